@@ -1,0 +1,55 @@
+# pegspread build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := $(sort $(wildcard rtl/*.sv))
+BUILD := build
+
+.PHONY: all build rtl synth test pytest logic signoff behav crossings slices clean
+
+all: build
+
+# BUILD FROM SOURCE
+build: rtl synth
+
+rtl: $(BUILD)/rtl/cosim_top.vvp
+
+$(BUILD)/rtl/cosim_top.vvp: $(RTL) model/cosim_top.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s cosim_top -o $@ $(RTL) model/cosim_top.sv
+
+synth: $(BUILD)/rtl/synth.log
+
+$(BUILD)/rtl/synth.log: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	yosys -q -l $@ -p "read_slang $(RTL) --top pll_core; synth -top pll_core; stat" > /dev/null
+
+# TESTS AND SIGN-OFF
+test: build pytest logic signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# LONGER RUNS, RECORDED IN doc/
+behav: rtl
+	$(PYTHON) scripts/behavioural.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+slices:
+	$(PYTHON) scripts/corner.py slice
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Closed loop in ngspice with behavioural stand-ins for the analog blocks and the real logic in d_cosim.
+
+The DCO is an XSPICE controlled oscillator whose frequency follows the code lines, the TDC a line of
+48 digital delays sampled by flip-flops at fs, and the counter a ripple of toggle flip-flops resampled
+and retimed as the transistor counter is. It is the fast check of the loop and the deck on which the
+spread is shown with the direct point on and off.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+F_REF = 50e6
+FCW = 20.0
+F_CENTRE = 1e9            # band 16, fine code 128
+BAND_STEP = 25e6
+LSB = 240e3
+STEP = 40e-12             # TDC stage
+WINDOW_DELAY = 2.5e-9     # fref to fs, longer than 48 stages
+PROFILE = 512             # reference cycles in one spread period
+
+BAND = [f"band{i}" for i in range(4, -1, -1)]
+THERM = [f"therm{i}" for i in range(15, -1, -1)]
+SUB = [f"sub{i}" for i in range(3, -1, -1)]
+CODE_LINES = BAND + THERM + SUB
+
+
+def control_expression():
+    """Control voltage of the oscillator, in GHz."""
+    band = " + ".join(f"{1 << i}*v(a_band{i})" for i in range(5))
+    units = " + ".join(f"v(a_therm{i})" for i in range(16))
+    sub = " + ".join(f"{1 << i}*v(a_sub{i})" for i in range(4))
+    return (f"({F_CENTRE:.6g} + {BAND_STEP:.6g}*(({band}) - 16) - {LSB:.6g}*(16*({units}) + ({sub}) - 128))/1e9")
+
+
+def deck(vvp, stop):
+    stages = []
+    for i in range(48):
+        source = "d_ckv" if i == 0 else f"tap{i - 1}"
+        stages.append(f"astage{i} {source} tap{i} stage")
+        stages.append(f"asample{i} tap{i} d_fs null null d_q{i} null sample")
+    counter = []
+    for i in range(5):
+        clock = "d_ckv" if i == 0 else f"bitn{i - 1}"
+        counter.append(f"abit{i} one {clock} null null bit{i} bitn{i} toggle")
+        counter.append(f"aretime{i} bit{i} d_ckr null null d_count{i} null sample")
+    inputs = ["d_fs", "d_rst_n"] + [f"d_count{i}" for i in range(4, -1, -1)] + [f"d_q{i}" for i in range(47, -1, -1)]
+    outputs = [f"d_{name}" for name in CODE_LINES]
+    analog = [f"a_{name}" for name in CODE_LINES]
+    return f"""* pegspread closed loop, behavioural stand-ins
+vref ref_source 0 pulse(0 1 0.3n 0.1n 0.1n 9.9n 20n)
+vreset reset_source 0 pwl(0 0 25n 0 25.1n 1)
+abridge_ref [ref_source reset_source] [d_fref d_rst_n] bridge_in
+.model bridge_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+aone one high
+.model high d_pullup
+
+* DCO
+bcontrol control 0 v={control_expression()}
+aoscillator control d_ckv dco
+.model dco d_osc(cntl_array=[0 2] freq_array=[0 2e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+
+* TDC
+awindow d_fref d_fs window
+.model window d_buffer(rise_delay={WINDOW_DELAY:.4g} fall_delay={WINDOW_DELAY:.4g})
+.model stage d_buffer(rise_delay={STEP:.4g} fall_delay={STEP:.4g})
+.model sample d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)
+{chr(10).join(stages)}
+
+* COUNTER
+.model toggle d_tff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)
+{chr(10).join(counter)}
+aresample d_fs d_ckv null null resampled null sample
+ackvb d_ckv ckvb invert
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
+ackr resampled ckvb null null d_ckr null sample
+
+* LOGIC
+alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./{vvp.name}"]
+abridge_out [{' '.join(outputs)}] [{' '.join(analog)}] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
+{chr(10).join(f"rload_{name} a_{name} 0 1meg" for name in CODE_LINES)}
+
+.tran 1n {stop:.6g} 0 1n
+.control
+run
+quit
+.endc
+.end
+"""
+
+
+def compile_logic(folder, preset):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [os.environ.get("COSIM_TOP", str(ROOT / "model/cosim_top.sv"))]
+    vvp = folder / "logic.vvp"
+    command = ["iverilog", "-g2012", "-s", "cosim_top", "-o", str(vvp)]
+    command += [f"-Pcosim_top.{key}={value}" for key, value in preset.items()] + sources
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return vvp
+
+
+def run(folder, direct, periods):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    preset = {"FCW": int(FCW * 65536), "PRESET_BAND": 16, "PRESET_CODE": 128 * 256, "PRESET_INTEGRATOR": 0,
+              "GAIN": round(F_REF / LSB * 64), "PERIOD": round(1 / (F_CENTRE * STEP) * 64),
+              "SPREAD_EN": int(periods > 0), "DIRECT_EN": int(direct)}
+    vvp = compile_logic(folder, preset)
+    stop = (40 + 64 + max(periods, 1) * PROFILE) / F_REF
+    (folder / "loop.sp").write_text(deck(vvp, stop))
+    (folder / "loop_log.txt").unlink(missing_ok=True)
+    start = time.process_time()
+    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    (folder / "loop.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise RuntimeError(f"ngspice failed, see {folder / 'loop.log'}")
+    return measure.parse_loop_log(folder / "loop_log.txt")
+
+
+def profile_error_ps(rows, periods):
+    """Peak of the phase error averaged over whole spread periods, at 1 GHz."""
+    tail = rows.phase_error_ui[-periods * PROFILE:]
+    if len(tail) < periods * PROFILE:
+        raise ValueError("the run holds fewer spread periods than asked")
+    mean = tail.reshape(periods, PROFILE).mean(axis=0)
+    return float(np.max(np.abs(mean)) / F_CENTRE * 1e12)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dir", default="build/behavioural")
+    parser.add_argument("--periods", type=int, default=3)
+    args = parser.parse_args()
+    folder = Path(args.dir)
+
+    rows = run(folder / "lock", True, 0)
+    since = rows.time_s - rows.time_s[0]
+    window = rows.phase_error_ui[(since >= 0.8e-6) & (since <= 1.12e-6)]
+    print(f"behavioural lock: start error {rows.phase_error_ui[0]:.3f} UI, largest |error| from 0.8 to 1.12 us {np.max(np.abs(window)):.4f} UI")
+    for direct, name in ((True, "spread_error_ps"), (False, "spread_open_ps")):
+        rows = run(folder / name, direct, args.periods + 1)
+        print(f"{name} = {profile_error_ps(rows, args.periods):.4g}")
+    print(f"behavioural deck, {args.periods} spread periods averaged after one settling period")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Corner benches of pegspread: fit the blocks at one corner, then run the loop on them.
+
+Run by signoff as a command bench (python3 scripts/corner.py loop), with the corner's model
+header in $SIGNOFF_HEADER, the cells' schematics in $SIGNOFF_NETLIST and a run folder in
+$SIGNOFF_DIR. For a run by hand, --header, --netlist and --dir give the same three.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+F_REF = 50e6
+FCW = 20.0
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+BAND = [f"band{i}" for i in range(4, -1, -1)]
+THERM = [f"therm{i}" for i in range(15, -1, -1)]
+SUB = [f"sub{i}" for i in range(3, -1, -1)]
+CODE_LINES = BAND + THERM + SUB
+Q = [f"q{i}" for i in range(47, -1, -1)]
+COUNT = [f"count{i}" for i in range(4, -1, -1)]
+
+# LOOP RUN PLAN
+LOOP_SPAN = 1.12e-6       # from the first loop cycle to the end of the lock window
+WINDOW = (0.80e-6, 1.12e-6)
+RESET_RELEASE = 25e-9
+START_ERROR_UI = 0.4      # phase error of the first loop cycle
+MAX_STEP = 20e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# SETUP
+
+class Corner:
+    def __init__(self, args):
+        self.name = os.environ.get("SIGNOFF_CORNER", args.corner)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+        self.header = Path(os.environ.get("SIGNOFF_HEADER", args.header or ""))
+        self.netlist = Path(os.environ.get("SIGNOFF_NETLIST", args.netlist or ""))
+        self.dir = Path(os.environ.get("SIGNOFF_DIR", args.dir or ""))
+        for path, what in ((self.header, "model header"), (self.netlist, "cell netlist")):
+            if not path.is_file():
+                raise BenchError(f"no {what} at '{path}'")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.kit = self.dir / "kit_cells.spice"
+        self.kit.write_text(kit_subckts(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]))
+
+
+def kit_subckts(names):
+    text = KIT_CELLS.read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
+        if not match:
+            raise BenchError(f"{name} is not in {KIT_CELLS}")
+        found.append(match[0])
+    return "\n".join(found) + "\n"
+
+
+def ngspice(corner, name, body, minutes=60):
+    """Run one deck in the corner's folder; return its log text and the CPU seconds it took."""
+    deck = corner.dir / f"{name}.sp"
+    deck.write_text(body)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.dir, capture_output=True, text=True,
+                          timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(corner.dir)})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (corner.dir / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice {name} failed ({done.returncode}): {bad[:2]}; see {corner.dir / (name + '.log')}")
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    print(f"# {name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall")
+    return log, cpu
+
+
+def spiceinit(corner):
+    (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+
+
+def values(log, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError(f"the log has no value {name}")
+        number = float(match[1])
+        if number != number:
+            raise BenchError(f"{name} is not a number")
+        found[name] = number
+    return found
+
+
+def code_levels(band, code, vdd):
+    """Static levels of the code lines for a band and an integer fine code."""
+    units, sub = divmod(code, 16)
+    bits = [(band >> i) & 1 for i in range(4, -1, -1)]
+    bits += [int(units > k) for k in range(15, -1, -1)]
+    bits += [(sub >> i) & 1 for i in range(3, -1, -1)]
+    return [vdd * bit for bit in bits]
+
+
+# DCO FIT
+
+def dco_deck(corner, band, code, stop=120e-9):
+    levels = code_levels(band, code, corner.vdd)
+    sources = "\n".join(f"vc_{name} {name} 0 {level:.4f}" for name, level in zip(CODE_LINES, levels))
+    return f"""* pegspread DCO point at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {corner.kit}
+vsupply vdd 0 {corner.vdd}
+ven en 0 {corner.vdd}
+vfast fast 0 0
+{sources}
+xbias vdd 0 en fast nbias pbias bias
+xdco vdd 0 en nbias {' '.join(CODE_LINES)} ckv dco
+xoutbuf vdd 0 ckv clk_out outbuf
+xsoc clk_out 0 0 vdd vdd soc_clock sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
+* TDC input gate and counter flops, estimated
+cload ckv 0 25f
+.option method=trap
+.tran 5p {stop:.4g} 0 {MAX_STEP:.3g}
+.control
+run
+meas tran t_first when v(ckv)={corner.vdd / 2} rise=40
+meas tran t_last when v(ckv)={corner.vdd / 2} rise=90
+let f_mhz = 50 / (t_last - t_first) / 1e6
+print f_mhz
+quit
+.endc
+.end
+"""
+
+
+def dco_frequency(corner, band, code):
+    log, _ = ngspice(corner, f"dco_b{band}_c{code}", dco_deck(corner, band, code))
+    return values(log, ["f_mhz"])["f_mhz"] * 1e6
+
+
+def fit_dco(corner, target):
+    """Band by bisection at mid code, then the fine code by interpolation between the rails."""
+    low, high = 0, 31
+    while low < high:
+        band = (low + high + 1) // 2
+        if dco_frequency(corner, band, 128) <= target:
+            low = band
+        else:
+            high = band - 1
+    band = low
+    f_top, f_bottom = dco_frequency(corner, band, 0), dco_frequency(corner, band, 256)
+    if not f_bottom <= target <= f_top:
+        band = min(band + 1, 31) if target > f_top else max(band - 1, 0)
+        f_top, f_bottom = dco_frequency(corner, band, 0), dco_frequency(corner, band, 256)
+    if not f_bottom <= target <= f_top:
+        raise BenchError(f"no band brackets {target / 1e6:.1f} MHz (band {band}: {f_bottom / 1e6:.1f} to {f_top / 1e6:.1f} MHz)")
+    lsb = (f_top - f_bottom) / 256
+    code = round((f_top - target) / lsb)
+    return {"band": band, "code": code, "lsb_hz": lsb, "f_top": f_top, "f_bottom": f_bottom}
+
+
+# TDC FIT
+
+def tdc_step(corner):
+    deck = (ROOT / "benches/tdc.sp").read_text().split("\n", 1)[1]
+    body = f"* pegspread TDC step at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n.include {corner.kit}\n{deck}"
+    log, _ = ngspice(corner, "tdc_step", body)
+    return values(log, ["step_ps"])["step_ps"] * 1e-12
+
+
+# LOOP DECK
+
+def compile_logic(corner, preset, name):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [os.environ.get("COSIM_TOP", str(ROOT / "model/cosim_top.sv"))]
+    parameters = [f"-Pcosim_top.{key}={value}" for key, value in preset.items()]
+    vvp = corner.dir / f"{name}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "cosim_top", "-o", str(vvp), *parameters, *sources],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return vvp
+
+
+def loop_deck(corner, vvp, ref_delay, stop):
+    vdd = corner.vdd
+    inputs = ["fs", "rst_n"] + COUNT + Q
+    digital_in = [f"d_{name}" for name in inputs]
+    digital_out = [f"d_{name}" for name in CODE_LINES]
+    bridged = [f"o_{name}" for name in CODE_LINES]
+    buffers = "\n".join(f"xbuf_{name} o_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in CODE_LINES)
+    loads = "\n".join(f"cin_{name} {name} 0 2.5f" for name in Q + COUNT)
+    return f"""* pegspread closed loop at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {corner.kit}
+.include {ROOT / 'spice/pll.sp'}
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+vref ref_source 0 pulse(0 {vdd} {ref_delay:.6g} 1n 1n 9n 20n)
+rref ref_source ref_in 50
+ven en 0 {vdd}
+vfast fast 0 0
+vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 0.2e-9:.4g} {vdd})
+rreset reset_source rst_n 1k
+
+xpll vdd 0 ref_in en fast {' '.join(CODE_LINES)}
++ {' '.join(Q)}
++ {' '.join(COUNT)} fref fs ckr ckv clk_out nbias pbias pll
+
+* LOADS
+xsoc clk_out 0 0 vdd vdd soc_clock sky130_fd_sc_hd__clkbuf_16
+cwire clk_out 0 100f
+* logic inputs, one cell input and wire each
+{loads}
+
+* LOGIC
+* One threshold on every bridge input, so that a clock edge never passes through an unknown state.
+abridge_in [{' '.join(inputs)}] [{' '.join(digital_in)}] bridge_in
+.model bridge_in adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)
+alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./{vvp.name}"]
+abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} t_rise=50p t_fall=50p)
+* output cells of the logic
+{buffers}
+
+.option method=trap klu
+.save v(ckv) v(fs) v(fref) i(vsupply)
+.tran 5p {stop:.6g} 0 {MAX_STEP:.3g}
+.control
+run
+wrdata loop_wave.txt v(ckv) v(fs) v(fref)
+meas tran supply_avg avg i(vsupply) from={max(stop - 0.3e-6, 0):.6g} to={stop:.6g}
+quit
+.endc
+.end
+"""
+
+
+def run_loop(corner, preset, ref_delay, stop, name):
+    vvp = compile_logic(corner, preset, name)
+    log_file = corner.dir / "loop_log.txt"
+    log_file.unlink(missing_ok=True)
+    log, cpu = ngspice(corner, name, loop_deck(corner, vvp, ref_delay, stop), minutes=110)
+    if not log_file.is_file():
+        raise BenchError("the logic wrote no loop_log.txt")
+    kept = corner.dir / f"{name}_log.txt"
+    log_file.rename(kept)
+    return log, cpu, measure.parse_loop_log(kept)
+
+
+def loop(corner):
+    spiceinit(corner)
+    target = FCW * F_REF
+
+    # block fits at this corner
+    dco = fit_dco(corner, target)
+    step = tdc_step(corner)
+    period_stages = 1 / (target * step)
+    gain = F_REF / dco["lsb_hz"]
+    print(f"# dco band {dco['band']} code {dco['code']}, lsb {dco['lsb_hz'] / 1e3:.1f} kHz, tdc step {step * 1e12:.1f} ps")
+    print(f"preset_band = {dco['band']}")
+    print(f"preset_code = {dco['code']}")
+    print(f"fit_lsb_khz = {dco['lsb_hz'] / 1e3:.4g}")
+    print(f"fit_step_ps = {step * 1e12:.4g}")
+    preset = {"FCW": int(FCW * 65536), "PRESET_BAND": dco["band"], "PRESET_CODE": dco["code"] * 256,
+              "PRESET_INTEGRATOR": 0, "GAIN": round(gain * 64), "PERIOD": round(period_stages * 64),
+              "SPREAD_EN": 0, "DIRECT_EN": 1}
+
+    # short run in reset: preset frequency and the start phase
+    probe_stop = RESET_RELEASE + 3 * 20e-9
+    _, _, rows = run_loop(corner, preset, 0.0, probe_stop, "loop_probe")
+    time_axis, wave = measure.read_wrdata(corner.dir / "loop_wave.txt")
+    ckv_edges = measure.crossings(time_axis, wave[:, 0], corner.vdd / 2, "rise")
+    _, preset_ppm = measure.frequency_error_ppm(ckv_edges, 10e-9, probe_stop - 2e-9, target)
+    print(f"preset_error_ppm = {abs(preset_ppm):.4g}")
+    if abs(preset_ppm) > 1000:
+        raise BenchError(f"the preset code is {preset_ppm:.0f} ppm from {target / 1e6:.0f} MHz in the loop deck")
+    start_error = rows.phase_error_ui[0]
+    # A later reference edge samples the free-running DCO later, so the first error shrinks by the delay in UI.
+    ref_delay = ((start_error - START_ERROR_UI) % 1.0) / target
+
+    # closed loop
+    t_start = rows.time_s[0] + ref_delay
+    stop = t_start + LOOP_SPAN + 5e-9
+    log, cpu, rows = run_loop(corner, preset, ref_delay, stop, "loop")
+    time_axis, wave = measure.read_wrdata(corner.dir / "loop_wave.txt")
+    ckv_edges = measure.crossings(time_axis, wave[:, 0], corner.vdd / 2, "rise")
+    fs_edges = measure.crossings(time_axis, wave[:, 1], corner.vdd / 2, "rise")
+    t_start = rows.time_s[0]
+    window = (t_start + WINDOW[0], t_start + WINDOW[1])
+
+    freq_ppm, _ = measure.frequency_error_ppm(ckv_edges, *window, target)
+    steps = measure.log_phase_error_steps(rows, *window)
+    spur = measure.spur_dbc(ckv_edges, *window, F_REF)
+    distance = measure.fs_distance_ui(fs_edges, ckv_edges, *window)
+    supply = values(log, ["supply_avg"])["supply_avg"]
+    print(f"start_error_ui = {rows.phase_error_ui[0]:.4g}")
+    print(f"freq_error_ppm = {freq_ppm:.4g}")
+    print(f"phase_error_steps = {steps:.4g}")
+    print(f"spur_dbc = {spur:.4g}")
+    print(f"fs_distance_ui = {distance:.4g}")
+    print(f"loop_power_mw = {abs(supply) * corner.vdd * 1e3:.4g}")
+    print(f"cpu_s_per_ns = {measure.cpu_seconds_per_ns(cpu, stop):.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+    try:
+        loop(Corner(args))
+    except (BenchError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"corner.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,311 @@
+import math
+from collections import namedtuple
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+MIN_WINDOW_CYCLES = 16
+LOG_FIELDS = ("time_ps", "phase_error_ui", "eps", "count", "code", "period_stages")
+SPUR_FLOOR_RAD = 1e-15  # keeps a noiseless carrier finite
+
+FrequencyError = namedtuple("FrequencyError", ["absolute_ppm", "signed_ppm"])  # signed > 0: DCO fast
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# INPUT CHECKS
+
+def _as_vector(values, name, min_length=1):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < min_length:
+        raise MeasureError(f"{name} holds {array.size} values, needs at least {min_length}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def _as_number(value, name, positive=False):
+    if value is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    if positive and number <= 0.0:
+        raise MeasureError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _check_increasing(times, name):
+    if np.any(np.diff(times) <= 0.0):
+        raise MeasureError(f"{name} must be strictly increasing")
+
+
+def _check_window(t_start, t_stop):
+    t_start = _as_number(t_start, "t_start")
+    t_stop = _as_number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasureError(f"empty window: t_start {t_start} is not before t_stop {t_stop}")
+    return t_start, t_stop
+
+
+def _window_cycles(t_start, t_stop, f_ref):
+    # a window of exactly 16 cycles must not lose one to rounding
+    cycles = int(math.floor((t_stop - t_start) * f_ref + 1e-6))
+    if cycles < MIN_WINDOW_CYCLES:
+        raise MeasureError(f"window holds {cycles} reference cycles, needs at least {MIN_WINDOW_CYCLES}")
+    return cycles
+
+
+# NGSPICE WRDATA
+
+def read_wrdata(path):
+    if path is None:
+        raise MeasureError("wrdata path is missing")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            rows.append(None)
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a numeric row: {line.strip()!r}") from None
+        if rows[-1] and not all(math.isfinite(value) for value in rows[-1]):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+
+    # blank lines are allowed only at the end
+    while rows and rows[-1] is None:
+        rows.pop()
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    if None in rows:
+        raise MeasureError(f"{path}:{rows.index(None) + 1}: blank line inside the data")
+
+    width = len(rows[0])
+    if width < 2 or width % 2:
+        raise MeasureError(f"{path}:1: expected time value pairs, got {width} columns")
+    for number, row in enumerate(rows, start=1):
+        if len(row) != width:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {width}")
+    table = np.array(rows)
+
+    time = table[:, 0]
+    for column in range(2, width, 2):
+        if not np.array_equal(table[:, column], time):
+            raise MeasureError(f"{path}: time column {column + 1} differs from column 1")
+    if time.size < 2:
+        raise MeasureError(f"{path}: only one time point")
+    _check_increasing(time, f"{path}: time")
+    return time, table[:, 1::2]
+
+
+# THRESHOLD CROSSINGS
+
+def crossings(t, v, level, edge="rise"):
+    t = _as_vector(t, "t", 2)
+    v = _as_vector(v, "v", 2)
+    level = _as_number(level, "level")
+    if t.size != v.size:
+        raise MeasureError(f"t and v differ in length ({t.size} and {v.size})")
+    _check_increasing(t, "t")
+
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        index = np.nonzero((before < level) & (after >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((before > level) & (after <= level))[0]
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+# EDGE PHASE
+
+def _edge_phase(edges, time):
+    # Extrapolate at most one period past the first or last edge, so a run that
+    # stops just after t_stop still reads its window.
+    last = edges.size - 1
+    if time < edges[0]:
+        period = edges[1] - edges[0]
+        if edges[0] - time > period:
+            raise MeasureError(f"no edge within a period before {time}")
+        return (time - edges[0]) / period
+    if time > edges[last]:
+        period = edges[last] - edges[last - 1]
+        if time - edges[last] > period:
+            raise MeasureError(f"no edge within a period after {time}")
+        return last + (time - edges[last]) / period
+    index = min(int(np.searchsorted(edges, time, side="right")) - 1, last - 1)
+    return index + (time - edges[index]) / (edges[index + 1] - edges[index])
+
+
+def frequency_error_ppm(ckv_rise_times, t_start, t_stop, f_target):
+    edges = _as_vector(ckv_rise_times, "ckv_rise_times", 2)
+    _check_increasing(edges, "ckv_rise_times")
+    t_start, t_stop = _check_window(t_start, t_stop)
+    f_target = _as_number(f_target, "f_target", positive=True)
+
+    inside = np.count_nonzero((edges >= t_start) & (edges <= t_stop))
+    if inside < 2:
+        raise MeasureError(f"window holds {inside} ckv edges, needs at least 2")
+
+    cycles = _edge_phase(edges, t_stop) - _edge_phase(edges, t_start)
+    signed = (cycles / (t_stop - t_start) / f_target - 1.0) * 1e6
+    return FrequencyError(abs(float(signed)), float(signed))
+
+
+# LOOP LOG
+
+@dataclass
+class LoopLog:
+    time_ps: np.ndarray
+    phase_error_ui: np.ndarray
+    eps: np.ndarray
+    count: np.ndarray
+    code: np.ndarray
+    period_stages: np.ndarray
+
+    @property
+    def time_s(self):
+        return self.time_ps * 1e-12
+
+
+def parse_loop_log(path):
+    if path is None:
+        raise MeasureError("loop log path is missing")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    previous_time = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != len(LOG_FIELDS):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(LOG_FIELDS)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not numeric: {text!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        if previous_time is not None and row[0] <= previous_time:
+            raise MeasureError(f"{path}:{number}: time does not increase")
+        if row[5] <= 0.0:
+            raise MeasureError(f"{path}:{number}: period_stages must be positive")
+        previous_time = row[0]
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    table = np.array(rows)
+    return LoopLog(*(table[:, column] for column in range(len(LOG_FIELDS))))
+
+
+# LOCK PHASE ERROR
+
+def phase_error_steps(phase_error_ui, times, period_stages, t_start, t_stop):
+    error = _as_vector(phase_error_ui, "phase_error_ui")
+    times = _as_vector(times, "times")
+    if times.size != error.size:
+        raise MeasureError(f"times and phase_error_ui differ in length ({times.size} and {error.size})")
+    _check_increasing(times, "times")
+    t_start, t_stop = _check_window(t_start, t_stop)
+
+    if np.ndim(period_stages) == 0:
+        period = np.full(error.size, _as_number(period_stages, "period_stages", positive=True))
+    else:
+        period = _as_vector(period_stages, "period_stages")
+        if period.size != error.size:
+            raise MeasureError("period_stages and phase_error_ui differ in length")
+        if np.any(period <= 0.0):
+            raise MeasureError("period_stages must be positive")
+
+    inside = (times >= t_start) & (times <= t_stop)
+    cycles = int(np.count_nonzero(inside))
+    if cycles < MIN_WINDOW_CYCLES:
+        raise MeasureError(f"window holds {cycles} reference cycles, needs at least {MIN_WINDOW_CYCLES}")
+    return float(np.max(np.abs(error[inside]) * period[inside]))
+
+
+def log_phase_error_steps(log, t_start, t_stop):
+    if not isinstance(log, LoopLog):
+        raise MeasureError(f"expected a parsed loop log, got {type(log).__name__}")
+    return phase_error_steps(log.phase_error_ui, log.time_s, log.period_stages, t_start, t_stop)
+
+
+# REFERENCE SPUR
+
+def spur_dbc(ckv_rise_times, t_start, t_stop, f_ref):
+    edges = _as_vector(ckv_rise_times, "ckv_rise_times", 2)
+    _check_increasing(edges, "ckv_rise_times")
+    t_start, t_stop = _check_window(t_start, t_stop)
+    f_ref = _as_number(f_ref, "f_ref", positive=True)
+
+    # whole reference cycles only, so f_ref falls on an exact bin
+    cycles = _window_cycles(t_start, t_stop, f_ref)
+    t_end = t_start + cycles / f_ref
+    window = edges[(edges >= t_start) & (edges < t_end)]
+    if window.size < 4 * cycles:
+        raise MeasureError(f"{window.size} ckv edges in {cycles} reference cycles, too few to resolve f_ref")
+    intervals = np.diff(window)
+    if np.max(intervals) > 1.5 * np.median(intervals):
+        raise MeasureError("ckv edge missing inside the window")
+
+    # time-interval error against a straight line
+    index = np.arange(window.size)
+    slope, offset = np.polyfit(index, window, 1)
+    tie = window - (offset + slope * index)
+    phase = -2.0 * np.pi * tie / slope
+
+    component = 2.0 * np.mean(phase * np.exp(-2j * np.pi * f_ref * (window - t_start)))
+    beta = abs(component)
+    return 20.0 * math.log10(max(float(beta) / 2.0, SPUR_FLOOR_RAD))
+
+
+# SAMPLING CLEARANCE
+
+def fs_distance_ui(fs_rise_times, ckv_rise_times, t_start, t_stop):
+    fs = _as_vector(fs_rise_times, "fs_rise_times")
+    ckv = _as_vector(ckv_rise_times, "ckv_rise_times", 2)
+    _check_increasing(ckv, "ckv_rise_times")
+    t_start, t_stop = _check_window(t_start, t_stop)
+
+    fs = fs[(fs >= t_start) & (fs <= t_stop)]
+    if fs.size == 0:
+        raise MeasureError("no fs edge inside the window")
+    after = np.searchsorted(ckv, fs, side="left")
+    if np.any(after == 0) or np.any(after == ckv.size):
+        raise MeasureError("an fs edge in the window is not enclosed by ckv edges")
+    next_edge = ckv[after]
+    previous_edge = ckv[after - 1]
+    distance = np.minimum(fs - previous_edge, next_edge - fs) / (next_edge - previous_edge)
+    return float(np.min(distance))
+
+
+# CPU TIME
+
+def cpu_seconds_per_ns(cpu_seconds, simulated_seconds):
+    cpu = _as_number(cpu_seconds, "cpu_seconds", positive=True)
+    simulated = _as_number(simulated_seconds, "simulated_seconds", positive=True)
+    return cpu / (simulated * 1e9)
