@@ -15,9 +15,13 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import behavioural  # noqa: E402
+import cosim  # noqa: E402
 import measure  # noqa: E402
 
 F_REF = 50e6
@@ -34,9 +38,10 @@ COUNT = [f"count{i}" for i in range(4, -1, -1)]
 # LOOP RUN PLAN
 LOOP_SPAN = 1.12e-6       # from the first loop cycle to the end of the lock window
 WINDOW = (0.80e-6, 1.12e-6)
-RESET_RELEASE = 25e-9
+RESET_RELEASE = 2e-9
 START_ERROR_UI = 0.4      # phase error of the first loop cycle
 MAX_STEP = 20e-12
+IN_LOCK_CYCLES = 16       # transistor run, one spur window
 
 
 class BenchError(RuntimeError):
@@ -91,7 +96,7 @@ def ngspice(corner, name, body, minutes=60):
 
 
 def spiceinit(corner):
-    (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\nset ngbehavior=hsa\n")
 
 
 def values(log, names):
@@ -118,7 +123,7 @@ def code_levels(band, code, vdd):
 
 # DCO FIT
 
-def dco_deck(corner, band, code, stop=120e-9):
+def dco_deck(corner, band, code, stop=70e-9):
     levels = code_levels(band, code, corner.vdd)
     sources = "\n".join(f"vc_{name} {name} 0 {level:.4f}" for name, level in zip(CODE_LINES, levels))
     return f"""* pegspread DCO point at {corner.name}
@@ -136,13 +141,14 @@ xsoc clk_out 0 0 vdd vdd soc_clock sky130_fd_sc_hd__clkbuf_16
 cwire clk_out 0 100f
 * TDC input gate and counter flops, estimated
 cload ckv 0 25f
+.ic v(xdco.x0)=0
 .option method=trap
 .tran 5p {stop:.4g} 0 {MAX_STEP:.3g}
 .control
 run
-meas tran t_first when v(ckv)={corner.vdd / 2} rise=40
-meas tran t_last when v(ckv)={corner.vdd / 2} rise=90
-let f_mhz = 50 / (t_last - t_first) / 1e6
+meas tran t_first when v(ckv)={corner.vdd / 2} rise=20
+meas tran t_last when v(ckv)={corner.vdd / 2} rise=60
+let f_mhz = 40 / (t_last - t_first) / 1e6
 print f_mhz
 quit
 .endc
@@ -187,18 +193,7 @@ def tdc_step(corner):
 
 # LOOP DECK
 
-def compile_logic(corner, preset, name):
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [os.environ.get("COSIM_TOP", str(ROOT / "model/cosim_top.sv"))]
-    parameters = [f"-Pcosim_top.{key}={value}" for key, value in preset.items()]
-    vvp = corner.dir / f"{name}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", "cosim_top", "-o", str(vvp), *parameters, *sources],
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
-    return vvp
-
-
-def loop_deck(corner, vvp, ref_delay, stop):
+def loop_deck(corner, library, ref_delay, stop):
     vdd = corner.vdd
     inputs = ["fs", "rst_n"] + COUNT + Q
     digital_in = [f"d_{name}" for name in inputs]
@@ -236,95 +231,143 @@ cwire clk_out 0 100f
 abridge_in [{' '.join(inputs)}] [{' '.join(digital_in)}] bridge_in
 .model bridge_in adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)
 alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["./{vvp.name}"]
+.model logic d_cosim simulation="{library}"
 abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} t_rise=50p t_fall=50p)
 * output cells of the logic
 {buffers}
 
+.ic v(xpll.xdco.x0)=0
 .option method=trap klu
-.save v(ckv) v(fs) v(fref) i(vsupply)
+.save v(ckv) v(fs) i(vsupply)
 .tran 5p {stop:.6g} 0 {MAX_STEP:.3g}
 .control
 run
-wrdata loop_wave.txt v(ckv) v(fs) v(fref)
+wrdata loop_wave.txt v(ckv) v(fs)
 meas tran supply_avg avg i(vsupply) from={max(stop - 0.3e-6, 0):.6g} to={stop:.6g}
+let points = length(time)
+print points
 quit
 .endc
 .end
 """
 
 
-def run_loop(corner, preset, ref_delay, stop, name):
-    vvp = compile_logic(corner, preset, name)
-    log_file = corner.dir / "loop_log.txt"
-    log_file.unlink(missing_ok=True)
-    log, cpu = ngspice(corner, name, loop_deck(corner, vvp, ref_delay, stop), minutes=110)
-    if not log_file.is_file():
-        raise BenchError("the logic wrote no loop_log.txt")
-    kept = corner.dir / f"{name}_log.txt"
-    log_file.rename(kept)
-    return log, cpu, measure.parse_loop_log(kept)
+def transistor_run(corner, preset, ref_delay, stop, name):
+    """The whole deck on transistors; returns the log text, CPU seconds, cycle log, ckv and fs edges."""
+    library = cosim.build(corner.dir / f"{name}_logic", preset)
+    log, cpu = ngspice(corner, name, loop_deck(corner, library, ref_delay, stop), minutes=110)
+    time_axis, wave = measure.read_wrdata(corner.dir / "loop_wave.txt")
+    (corner.dir / "loop_wave.txt").rename(corner.dir / f"{name}_wave.txt")
+    fs_edges = cosim.fs_edge_times(time_axis, wave[:, 1], corner.vdd / 2)
+    ckv_edges = measure.crossings(time_axis, wave[:, 0], corner.vdd / 2, "rise")
+    rows = cosim.loop_log(log, fs_edges, corner.dir / f"{name}_log.txt")
+    return log, cpu, rows, ckv_edges, fs_edges
+
+
+def preset_for(dco, step, code, **extra):
+    return {"FCW": int(FCW * 65536), "PRESET_BAND": dco["band"], "PRESET_CODE": round(code * 256),
+            "PRESET_INTEGRATOR": 0, "GAIN": round(F_REF / dco["lsb_hz"] * 64),
+            "PERIOD": round(1 / (FCW * F_REF * step) * 64), "SPREAD_EN": 0, "DIRECT_EN": 1} | extra
+
+
+# SETTLING RUN
+
+def settling_run(corner, dco, step):
+    """The 1.12 us lock run on behavioural DCO, counter and TDC fitted at this corner, real logic."""
+    fit = {"band": dco["band"], "f_top": dco["f_top"], "lsb_hz": dco["lsb_hz"], "band_step": 0.0, "step": step,
+           "window": 2.5e-9}
+    # preset code within 0.1 % of the target, as an integer code of the transistor fit
+    preset = preset_for(dco, step, dco["code"])
+    folder = corner.dir / "settling"
+    rows, _ = behavioural.run(folder / "probe", preset, 140e-9, fit)
+    ref_delay = 0.3e-9 + ((rows.phase_error_ui[0] - START_ERROR_UI) % 1.0) / (FCW * F_REF)
+    rows, ckv_edges = behavioural.run(folder / "run", preset, RESET_RELEASE + 60e-9 + LOOP_SPAN, fit, ref_delay)
+    window = (rows.time_s[0] + WINDOW[0], rows.time_s[0] + WINDOW[1])
+    freq_ppm, _ = measure.frequency_error_ppm(ckv_edges, *window, FCW * F_REF)
+    steps = measure.log_phase_error_steps(rows, *window)
+    return rows, freq_ppm, steps
+
+
+# IN-LOCK RUN
+
+def count_errors(rows):
+    """Cycles whose DCO phase advance, count plus TDC fraction, is not FCW within half a UI."""
+    phase = rows.count + rows.eps
+    advance = np.mod(np.diff(phase) - FCW + 16, 32) - 16
+    return int(np.sum(np.abs(advance) > 0.5))
+
+
+def correction_sign(rows, code):
+    """+1 when a positive phase error lowers the code (a faster DCO), as the loop needs; -1 otherwise."""
+    error = rows.phase_error_ui - np.mean(rows.phase_error_ui)
+    change = rows.code - code
+    slope = np.sum(error * (change - np.mean(change))) / np.sum(error * error)
+    return 1 if slope < 0 else -1
+
+
+def in_lock_run(corner, dco, step):
+    """16 reference cycles and more on transistors alone, from the fitted code, in tracking, phase aligned."""
+    code = (dco["f_top"] - FCW * F_REF) / dco["lsb_hz"]
+    preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0, START_ALIGNED=1)
+    stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9
+    log, cpu, rows, ckv_edges, fs_edges = transistor_run(corner, preset, 0.3e-9, stop, "in_lock")
+    if len(rows.time_s) < IN_LOCK_CYCLES + 1:
+        raise BenchError(f"the in-lock run logged {len(rows.time_s)} loop cycles, fewer than {IN_LOCK_CYCLES + 1}")
+    window = (rows.time_s[-IN_LOCK_CYCLES - 1], rows.time_s[-1])
+    return {
+        "count_errors": count_errors(rows),
+        "correction_sign": correction_sign(rows, code),
+        "spur_dbc": measure.spur_dbc(ckv_edges, *window, F_REF),
+        "lock_freq_ppm": measure.frequency_error_ppm(ckv_edges, *window, FCW * F_REF)[0],
+        "lock_phase_steps": measure.log_phase_error_steps(rows, *window),
+        "fs_distance_ui": measure.fs_distance_ui(fs_edges, ckv_edges, *window),
+        "power_mw": abs(values(log, ["supply_avg"])["supply_avg"]) * corner.vdd * 1e3,
+        "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop),
+    }
 
 
 def loop(corner):
     spiceinit(corner)
     target = FCW * F_REF
 
-    # block fits at this corner
+    # block fits at this corner, on transistors
     dco = fit_dco(corner, target)
     step = tdc_step(corner)
-    period_stages = 1 / (target * step)
-    gain = F_REF / dco["lsb_hz"]
-    print(f"# dco band {dco['band']} code {dco['code']}, lsb {dco['lsb_hz'] / 1e3:.1f} kHz, tdc step {step * 1e12:.1f} ps")
-    print(f"preset_band = {dco['band']}")
-    print(f"preset_code = {dco['code']}")
+    print(f"fit_band = {dco['band']}")
+    print(f"fit_code = {dco['code']}")
     print(f"fit_lsb_khz = {dco['lsb_hz'] / 1e3:.4g}")
     print(f"fit_step_ps = {step * 1e12:.4g}")
-    preset = {"FCW": int(FCW * 65536), "PRESET_BAND": dco["band"], "PRESET_CODE": dco["code"] * 256,
-              "PRESET_INTEGRATOR": 0, "GAIN": round(gain * 64), "PERIOD": round(period_stages * 64),
-              "SPREAD_EN": 0, "DIRECT_EN": 1}
 
-    # short run in reset: preset frequency and the start phase
-    probe_stop = RESET_RELEASE + 3 * 20e-9
-    _, _, rows = run_loop(corner, preset, 0.0, probe_stop, "loop_probe")
-    time_axis, wave = measure.read_wrdata(corner.dir / "loop_wave.txt")
-    ckv_edges = measure.crossings(time_axis, wave[:, 0], corner.vdd / 2, "rise")
-    _, preset_ppm = measure.frequency_error_ppm(ckv_edges, 10e-9, probe_stop - 2e-9, target)
-    print(f"preset_error_ppm = {abs(preset_ppm):.4g}")
-    if abs(preset_ppm) > 1000:
-        raise BenchError(f"the preset code is {preset_ppm:.0f} ppm from {target / 1e6:.0f} MHz in the loop deck")
-    start_error = rows.phase_error_ui[0]
-    # A later reference edge samples the free-running DCO later, so the first error shrinks by the delay in UI.
-    ref_delay = ((start_error - START_ERROR_UI) % 1.0) / target
-
-    # closed loop
-    t_start = rows.time_s[0] + ref_delay
-    stop = t_start + LOOP_SPAN + 5e-9
-    log, cpu, rows = run_loop(corner, preset, ref_delay, stop, "loop")
-    time_axis, wave = measure.read_wrdata(corner.dir / "loop_wave.txt")
-    ckv_edges = measure.crossings(time_axis, wave[:, 0], corner.vdd / 2, "rise")
-    fs_edges = measure.crossings(time_axis, wave[:, 1], corner.vdd / 2, "rise")
-    t_start = rows.time_s[0]
-    window = (t_start + WINDOW[0], t_start + WINDOW[1])
-
-    freq_ppm, _ = measure.frequency_error_ppm(ckv_edges, *window, target)
-    steps = measure.log_phase_error_steps(rows, *window)
-    spur = measure.spur_dbc(ckv_edges, *window, F_REF)
-    distance = measure.fs_distance_ui(fs_edges, ckv_edges, *window)
-    supply = values(log, ["supply_avg"])["supply_avg"]
+    # settling run: behavioural DCO, counter and TDC fitted above, the real logic
+    rows, freq_ppm, steps = settling_run(corner, dco, step)
+    print(f"# settling run on behavioural blocks fitted at {corner.name}: lock figures below")
     print(f"start_error_ui = {rows.phase_error_ui[0]:.4g}")
     print(f"freq_error_ppm = {freq_ppm:.4g}")
     print(f"phase_error_steps = {steps:.4g}")
-    print(f"spur_dbc = {spur:.4g}")
-    print(f"fs_distance_ui = {distance:.4g}")
-    print(f"loop_power_mw = {abs(supply) * corner.vdd * 1e3:.4g}")
-    print(f"cpu_s_per_ns = {measure.cpu_seconds_per_ns(cpu, stop):.4g}")
+
+    # in-lock run: every block on transistors
+    lock = in_lock_run(corner, dco, step)
+    print(f"# in-lock run on transistors alone, {IN_LOCK_CYCLES} reference cycles")
+    for name, value in lock.items():
+        print(f"{'transistor_' if name.startswith('lock_') else ''}{name} = {value:.4g}")
+
+
+def slice_run(corner):
+    """100 ns of the whole transistor deck at preset codes, timed for the run plan."""
+    spiceinit(corner)
+    dco = {"band": 16, "lsb_hz": 240e3}
+    preset = preset_for(dco, 40e-12, 128)
+    log, cpu, *_ = transistor_run(corner, preset, 0.3e-9, 100e-9, "slice")
+    points = values(log, ["points"])["points"]
+    print(f"slice_cpu_s = {cpu:.4g}")
+    print(f"slice_points = {points:.0f}")
+    print(f"cpu_s_per_ns = {measure.cpu_seconds_per_ns(cpu, 100e-9):.4g}")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "slice"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--header")
@@ -332,8 +375,8 @@ def main():
     parser.add_argument("--dir")
     args = parser.parse_args()
     try:
-        loop(Corner(args))
-    except (BenchError, ValueError, subprocess.TimeoutExpired) as error:
+        (loop if args.bench == "loop" else slice_run)(Corner(args))
+    except (BenchError, cosim.CosimError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"corner.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,63 @@
+// Loop logic wrapped for ngspice d_cosim, with its inputs in two ports of at most 32 bits.
+`timescale 1ps/1ps
+
+module cosim_top #(
+    parameter int FCW               = 20 * 65536,   // 5 integer, 16 fraction bits
+    parameter int PRESET_BAND       = 16,
+    parameter int PRESET_CODE       = 128 * 256,    // 9 integer, 8 fraction bits
+    parameter int PRESET_INTEGRATOR = 0,            // UI per cycle, 18 fraction bits
+    parameter int GAIN              = 208 * 64,     // LSB per UI per cycle, 6 fraction bits
+    parameter int PERIOD            = 25 * 64,      // stages, 6 fraction bits
+    parameter int SPREAD_EN         = 0,
+    parameter int DIRECT_EN         = 1
+) (
+    input  logic [22:0] din_high,   // fs, rst_n, count[4:0], q[47:32]
+    input  logic [31:0] din_low,    // q[31:0]
+    output logic [24:0] dout        // band[4:0], therm[15:0], sub[3:0]
+);
+
+    localparam int RECIPROCAL = ((1 << 24) + PERIOD / 2) / PERIOD;
+
+    logic               fs, rst_n;
+    logic [4:0]         count;
+    logic [47:0]        q;
+    logic [4:0]         band;
+    logic [15:0]        therm;
+    logic [3:0]         sub;
+    logic signed [14:0] phase_error;
+    logic [9:0]         eps;
+    logic [11:0]        period;
+    logic signed [23:0] integrator;
+    logic [16:0]        fine_code;
+    logic [15:0]        spread;
+    logic               running;
+    logic [15:0]        edge_index = '0;
+
+    // d_cosim passes at most 32 bits through one port, with Icarus and with Verilator alike, so
+    // the inputs come in two ports whose nodes are listed in this order.
+    assign {fs, rst_n, count, q} = {din_high, din_low};
+    assign dout = {band, therm, sub};
+
+    pll_core core (
+        .fs, .rst_n, .q, .count,
+        .fcw(21'(FCW)), .preset_band(5'(PRESET_BAND)), .preset_code(17'(PRESET_CODE)),
+        .preset_integrator(24'(PRESET_INTEGRATOR)), .gain(16'(GAIN)),
+        .preset_period(12'(PERIOD)), .preset_reciprocal(16'(RECIPROCAL)),
+        .spread_en(SPREAD_EN != 0), .direct_en(DIRECT_EN != 0),
+        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running
+    );
+
+    // CYCLE LOG
+    // One line per fs edge from the first loop cycle on, on standard output, because file output
+    // crashes the Verilator shim of d_cosim and its $time stays at zero. A line names its fs edge
+    // by the index of that edge from time zero. The values are read ahead of the edge's register
+    // updates, so a line holds the samples of the previous fs edge and the code this edge registers.
+    always @(posedge fs) begin
+        edge_index <= edge_index + 1'b1;
+        if (running || core.start)
+            $display("LOOP %0d %.6f %.6f %0d %.4f %.4f", edge_index,
+                     $itor(phase_error) / 1024.0, $itor(eps) / 1024.0, count,
+                     $itor(core.code_next) / 256.0, $itor(period) / 64.0);
+    end
+
+endmodule
