@@ -42,14 +42,14 @@ signoff:
 	done
 
 # LONGER RUNS, RECORDED IN doc/
-behav: rtl
-	$(PYTHON) scripts/behavioural.py
+behav:
+	$(PYTHON) scripts/model_loop.py --case all --work $(BUILD)/model
 
 crossings:
 	$(PYTHON) scripts/crossings.py
 
 slices:
-	$(PYTHON) scripts/corner.py slice
+	$(SIGNOFF) sim signoff/pegspread.toml slice --corner tt,ss,ff --out $(BUILD)/slices
 
 clean:
 	rm -rf $(BUILD)

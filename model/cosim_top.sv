@@ -9,7 +9,8 @@ module cosim_top #(
     parameter int GAIN              = 208 * 64,     // LSB per UI per cycle, 6 fraction bits
     parameter int PERIOD            = 25 * 64,      // stages, 6 fraction bits
     parameter int SPREAD_EN         = 0,
-    parameter int DIRECT_EN         = 1
+    parameter int DIRECT_EN         = 1,
+    parameter int ACQUISITION_CYCLES = 32
 ) (
     input  logic [22:0] din_high,   // fs, rst_n, count[4:0], q[47:32]
     input  logic [31:0] din_low,    // q[31:0]
@@ -38,7 +39,7 @@ module cosim_top #(
     assign {fs, rst_n, count, q} = {din_high, din_low};
     assign dout = {band, therm, sub};
 
-    pll_core core (
+    pll_core #(.ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
         .fs, .rst_n, .q, .count,
         .fcw(21'(FCW)), .preset_band(5'(PRESET_BAND)), .preset_code(17'(PRESET_CODE)),
         .preset_integrator(24'(PRESET_INTEGRATOR)), .gain(16'(GAIN)),

@@ -20,9 +20,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import behavioural  # noqa: E402
 import cosim  # noqa: E402
 import measure  # noqa: E402
+import model_loop  # noqa: E402
 
 F_REF = 50e6
 FCW = 20.0
@@ -62,7 +62,8 @@ class Corner:
                 raise BenchError(f"no {what} at '{path}'")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.kit = self.dir / "kit_cells.spice"
-        self.kit.write_text(kit_subckts(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"]))
+        named = set(re.findall(r"sky130_fd_sc_hd__\w+", (ROOT / "benches/tdc.sp").read_text()))
+        self.kit.write_text(kit_subckts(sorted(named | {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"})))
 
 
 def kit_subckts(names):
@@ -238,7 +239,7 @@ abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 {buffers}
 
 .ic v(xpll.xdco.x0)=0
-.option method=trap klu
+.option method=trap klu bypass=1
 .save v(ckv) v(fs) i(vsupply)
 .tran 5p {stop:.6g} 0 {MAX_STEP:.3g}
 .control
@@ -274,28 +275,30 @@ def preset_for(dco, step, code, **extra):
 # SETTLING RUN
 
 def settling_run(corner, dco, step):
-    """The 1.12 us lock run on behavioural DCO, counter and TDC fitted at this corner, real logic."""
-    fit = {"band": dco["band"], "f_top": dco["f_top"], "lsb_hz": dco["lsb_hz"], "band_step": 0.0, "step": step,
-           "window": 2.5e-9}
-    # preset code within 0.1 % of the target, as an integer code of the transistor fit
-    preset = preset_for(dco, step, dco["code"])
-    folder = corner.dir / "settling"
-    rows, _ = behavioural.run(folder / "probe", preset, 140e-9, fit)
-    ref_delay = 0.3e-9 + ((rows.phase_error_ui[0] - START_ERROR_UI) % 1.0) / (FCW * F_REF)
-    rows, ckv_edges = behavioural.run(folder / "run", preset, RESET_RELEASE + 60e-9 + LOOP_SPAN, fit, ref_delay)
-    window = (rows.time_s[0] + WINDOW[0], rows.time_s[0] + WINDOW[1])
-    freq_ppm, _ = measure.frequency_error_ppm(ckv_edges, *window, FCW * F_REF)
-    steps = measure.log_phase_error_steps(rows, *window)
-    return rows, freq_ppm, steps
+    """The 1.12 us lock run on the real-number DCO, counter and TDC fitted at this corner, real logic."""
+    centre = dco["f_top"] - 128 * dco["lsb_hz"]
+    parameters = {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
+                  "fine_lsb": f"{dco['lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
+                  "preset_code": str(dco["code"]), "start_error": f"{START_ERROR_UI}", "fcw": f"{FCW}"}
+    try:
+        return model_loop.lock_case(corner.dir / "settling", parameters)
+    except model_loop.ModelError as error:
+        raise BenchError(f"settling run: {error}") from None
 
 
 # IN-LOCK RUN
 
 def count_errors(rows):
-    """Cycles whose DCO phase advance, count plus TDC fraction, is not FCW within half a UI."""
+    """Cycles whose DCO phase advance, count plus TDC fraction, is not FCW within half a UI.
+
+    Where the fraction lies within 0.1 of a wrap at either end, the counter and the TDC may
+    disagree by one count, which the logic resolves, so one UI more is allowed there.
+    """
     phase = rows.count + rows.eps
     advance = np.mod(np.diff(phase) - FCW + 16, 32) - 16
-    return int(np.sum(np.abs(advance) > 0.5))
+    near = (rows.eps < 0.1) | (rows.eps > 0.9)
+    allowed = np.where(near[1:] | near[:-1], 1.5, 0.5)
+    return int(np.sum(np.abs(advance) > allowed))
 
 
 def correction_sign(rows, code):
@@ -307,15 +310,22 @@ def correction_sign(rows, code):
 
 
 def in_lock_run(corner, dco, step):
-    """16 reference cycles and more on transistors alone, from the fitted code, in tracking, phase aligned."""
+    """16 reference cycles and more on transistors alone, from the fitted code, in the tracking gear.
+
+    A probe up to the first loop cycle reads the start phase, and the reference edge is then delayed
+    so that the loop starts with no phase error and fs at mid-period of ckv.
+    """
     code = (dco["f_top"] - FCW * F_REF) / dco["lsb_hz"]
-    preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0, START_ALIGNED=1)
-    stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9
-    log, cpu, rows, ckv_edges, fs_edges = transistor_run(corner, preset, 0.3e-9, stop, "in_lock")
+    preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0)
+    _, _, rows, _, _ = transistor_run(corner, preset, 0.3e-9, RESET_RELEASE + 2 * 20e-9 + 10e-9, "in_lock_probe")
+    ref_delay = 0.3e-9 + (rows.phase_error_ui[0] % 1.0) / (FCW * F_REF)
+    stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9 + 2e-9
+    log, cpu, rows, ckv_edges, fs_edges = transistor_run(corner, preset, ref_delay, stop, "in_lock")
     if len(rows.time_s) < IN_LOCK_CYCLES + 1:
         raise BenchError(f"the in-lock run logged {len(rows.time_s)} loop cycles, fewer than {IN_LOCK_CYCLES + 1}")
     window = (rows.time_s[-IN_LOCK_CYCLES - 1], rows.time_s[-1])
     return {
+        "start_error_ui": rows.phase_error_ui[0],
         "count_errors": count_errors(rows),
         "correction_sign": correction_sign(rows, code),
         "spur_dbc": measure.spur_dbc(ckv_edges, *window, F_REF),
@@ -339,18 +349,18 @@ def loop(corner):
     print(f"fit_lsb_khz = {dco['lsb_hz'] / 1e3:.4g}")
     print(f"fit_step_ps = {step * 1e12:.4g}")
 
-    # settling run: behavioural DCO, counter and TDC fitted above, the real logic
-    rows, freq_ppm, steps = settling_run(corner, dco, step)
-    print(f"# settling run on behavioural blocks fitted at {corner.name}: lock figures below")
-    print(f"start_error_ui = {rows.phase_error_ui[0]:.4g}")
-    print(f"freq_error_ppm = {freq_ppm:.4g}")
-    print(f"phase_error_steps = {steps:.4g}")
+    # settling run: real-number DCO, counter and TDC fitted above, the real logic
+    settled = settling_run(corner, dco, step)
+    print(f"# settling run on the real-number blocks fitted at {corner.name}: lock figures below")
+    print(f"start_error_ui = {settled['start_error_ui']:.4g}")
+    print(f"freq_error_ppm = {abs(settled['freq_error_ppm']):.4g}")
+    print(f"phase_error_steps = {abs(settled['phase_error_steps']):.4g}")
 
     # in-lock run: every block on transistors
     lock = in_lock_run(corner, dco, step)
     print(f"# in-lock run on transistors alone, {IN_LOCK_CYCLES} reference cycles")
     for name, value in lock.items():
-        print(f"{'transistor_' if name.startswith('lock_') else ''}{name} = {value:.4g}")
+        print(f"{'' if name in ('spur_dbc', 'cpu_s_per_ns') else 'transistor_'}{name} = {value:.4g}")
 
 
 def slice_run(corner):

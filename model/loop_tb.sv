@@ -1,0 +1,274 @@
+// Closed-loop testbench of the loop logic around the DCO, TDC and counter models.
+`timescale 1ps/1fs
+
+module loop_tb #(
+    parameter int SPREAD_DELAY = 1
+);
+    import model_parameters::*;
+    import loop_figures::*;
+
+    // SETTINGS
+    real fcw_value, f_ref, preset_code_value, preset_integrator_value, gain_error, start_error;
+    real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui;
+    int  preset_band_value, spread_on, direct_on, cycles, settle_periods, measure_periods;
+    int  offset_steps, ideal_fraction;
+    string log_name;
+    integer log_file;
+
+    // LOGIC PORTS
+    logic               fs, rst_n;
+    logic [47:0]        q;
+    logic [4:0]         count;
+    logic [20:0]        fcw;
+    logic [4:0]         preset_band;
+    logic [16:0]        preset_code;
+    logic signed [23:0] preset_integrator;
+    logic [15:0]        gain;
+    logic [11:0]        preset_period;
+    logic [15:0]        preset_reciprocal;
+    logic               spread_en, direct_en;
+    logic [4:0]         band;
+    logic [15:0]        therm;
+    logic [3:0]         sub;
+    logic signed [14:0] phase_error;
+    logic [9:0]         eps;
+    logic [11:0]        period;
+    logic signed [23:0] integrator;
+    logic [16:0]        fine_code;
+    logic [15:0]        spread;
+    logic               running;
+
+    // DCO CONTROLS
+    // The bench holds the preset on the DCO until the logic drives it, so the start phase
+    // does not depend on the reset code.
+    logic               hold;
+    logic [4:0]         dco_band;
+    logic [15:0]        dco_therm, preset_therm;
+    logic [3:0]         dco_sub;
+    logic               ckv, ckr;
+
+    assign dco_band  = hold ? preset_band : band;
+    assign dco_therm = hold ? preset_therm : therm;
+    assign dco_sub   = hold ? preset_code[11:8] : sub;
+
+    always_comb
+        for (int k = 0; k < 16; k++)
+            preset_therm[k] = (preset_code[16:12] > 5'(k));
+
+    pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) core (
+        .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain,
+        .preset_period, .preset_reciprocal, .spread_en, .direct_en,
+        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running
+    );
+
+    dco_model dco (.band(dco_band), .therm(dco_therm), .sub(dco_sub), .ckv);
+    tdc_model tdc (.ckv, .fs, .q);
+    counter_model counter (.ckv, .fs, .count, .ckr);
+
+    // RESULTS
+    real    true_error [0:32767];
+    real    logic_error [0:32767];
+    real    edge_phase [0:32767];
+    real    edge_time [0:32767];
+    int     cycle;
+    real    last_sample_time;
+    real    reference_phase;
+    real    phase_offset;
+    real    ramp;
+
+    function automatic real wrap(input real value);
+        real wrapped;
+        wrapped = value - 32.0 * $floor(value / 32.0);
+        return (wrapped >= 16.0) ? wrapped - 32.0 : wrapped;
+    endfunction
+
+    // SETUP
+    initial begin
+        if (!$value$plusargs("log=%s", log_name))
+            log_name = "model_loop_log.txt";
+
+        fcw_value               = parameter_value("fcw", 20.0);
+        f_ref                   = parameter_value("f_ref", 50.0e6);
+        preset_band_value       = int'(parameter_value("preset_band", 16));
+        preset_code_value       = parameter_value("preset_code", 128.0);
+        preset_integrator_value = parameter_value("preset_integrator", 0.0);
+        gain_error              = parameter_value("gain_error", 0.0);
+        start_error             = parameter_value("start_error", 0.4);
+        spread_on               = int'(parameter_value("spread_en", 0));
+        direct_on               = int'(parameter_value("direct_en", 1));
+        cycles                  = int'(parameter_value("cycles", 60));
+        settle_periods          = int'(parameter_value("settle_periods", 2));
+        measure_periods         = int'(parameter_value("measure_periods", 16));
+        offset_steps            = int'(parameter_value("tdc_offset_steps", 1));
+        ideal_fraction          = int'(parameter_value("ideal_fraction", 0));
+        #0;
+        tdc_step   = tdc.step;
+        tdc_offset = tdc.offset;
+        check_names();
+
+        if (spread_on != 0)
+            cycles = (settle_periods + measure_periods) * 512;
+        if (cycles > 32000 || cycles < 60)
+            $fatal(1, "loop_tb: %0d cycles is outside 60 to 32000", cycles);
+
+        f_target      = fcw_value * f_ref;
+        step_ui       = tdc_step * f_target;
+        period_stages = 1.0 / step_ui;
+        gain_true     = f_ref / (dco.band_frequency[preset_band_value] * dco.fine_lsb / dco.f_center);
+
+        fcw               = 21'($rtoi(fcw_value * 65536.0 + 0.5));
+        preset_band       = 5'(preset_band_value);
+        preset_code       = 17'($rtoi(preset_code_value * 256.0 + 0.5));
+        preset_integrator = 24'($rtoi(preset_integrator_value * 262144.0));
+        gain              = 16'($rtoi(gain_true * (1.0 + gain_error) * 64.0 + 0.5));
+        preset_period     = 12'($rtoi(period_stages * 64.0 + 0.5));
+        preset_reciprocal = 16'($rtoi(16777216.0 / preset_period + 0.5));
+        spread_en         = (spread_on != 0);
+        direct_en         = (direct_on != 0);
+        log_file          = $fopen(log_name, "w");
+        $fdisplay(log_file, "# time_s error_ui true_error_ui code frequency_hz eps count period_stages");
+    end
+
+    // REFERENCE AND RESET
+    real t_period;
+    int  edge_index;
+    initial begin
+        fs = 1'b0;
+        rst_n = 1'b0;
+        hold = 1'b1;
+        edge_index = 0;
+        #1;
+        t_period = 1.0 / f_ref;
+
+        // Start phase: a rising edge 2.5 stages or more before the first sample of the start cycle,
+        // so the first error is start_error or a little above.
+        begin
+            real t_sample, tau, phase;
+            int  stages;
+            t_sample = 10.0e-9 + 2.0 * t_period;
+            stages = int'($floor((0.5 - start_error) / step_ui));
+            tau = (stages + 0.5) * tdc_step;
+            phase = 100.0 - (t_sample - tdc_offset - tau) * dco.frequency_of(preset_band, preset_therm, preset_code[11:8]);
+            dco.start(phase);
+        end
+
+        fork
+            forever begin
+                #(10.0e-9 * 1e12 - 1.0);
+                forever begin
+                    fs = 1'b1;
+                    #(t_period * 0.5e12);
+                    fs = 1'b0;
+                    #(t_period * 0.5e12);
+                end
+            end
+            begin
+                #(25.0e-9 * 1e12 - 1.0);
+                rst_n = 1'b1;
+            end
+        join_none
+    end
+
+    // Hold released just after the edge that loads the preset into the code registers.
+    always @(posedge fs) begin
+        edge_index++;
+        if (edge_index == 3)
+            #1 hold = 1'b0;
+    end
+
+    // IDEAL FRACTION
+    // For sweeps that must not see TDC quantisation, eps is overridden with the exact fraction of
+    // the DCO phase at the TDC sampling point, once the TDC outputs of this edge have settled.
+    always @(posedge fs) begin
+        real exact;
+        if (ideal_fraction != 0) begin
+            exact = dco.phase_at($realtime * 1e-12 - tdc_offset - tdc.offset_shift);
+            #5000;
+            force core.eps = 10'($rtoi((exact - $floor(exact)) * 1024.0));
+        end
+    end
+
+    // CYCLE RECORD
+    initial cycle = 0;
+
+    always @(posedge fs) begin
+        real now_s, sample_phase;
+        now_s = $realtime * 1e-12;
+        if (running || core.start) begin
+            reference_phase = core.start ? real'(count) + 0.5 : real'(core.detector.reference) / 65536.0;
+            sample_phase = dco.phase_at(last_sample_time - tdc_offset - tdc.offset_shift) + 1.0;
+            logic_error[cycle] = real'(phase_error) / 1024.0;
+            // true error aligned to the logic's first error, so it stays clear of the wrap
+            if (cycle == 0)
+                phase_offset = wrap(reference_phase - sample_phase) - logic_error[0];
+            true_error[cycle]  = wrap(reference_phase - sample_phase - phase_offset);
+            edge_phase[cycle]  = dco.phase_at(now_s);
+            edge_time[cycle]   = now_s;
+            $fdisplay(log_file, "%.12e %.6f %.6f %.4f %.1f %.6f %0d %.4f", now_s, logic_error[cycle],
+                      true_error[cycle], real'(core.code_next) / 256.0, dco.frequency, real'(eps) / 1024.0,
+                      count, real'(period) / 64.0);
+            cycle++;
+
+            // TDC offset moves by 1/16 of a stage over each measured profile period, up for 16
+            // periods and down for the next 16. It is ramped rather than stepped, because a step
+            // is a phase step to the loop and its transient would repeat at the same profile
+            // position in every period.
+            if (spread_on != 0 && offset_steps != 0) begin
+                ramp = real'(cycle - settle_periods * 512) / (16.0 * 512.0);
+                ramp = (ramp < 0.0) ? 0.0 : ramp - 2.0 * $floor(ramp / 2.0);
+                tdc.offset_shift = ((ramp > 1.0) ? 1.5 - ramp : ramp - 0.5) * tdc_step;
+            end
+
+            if (cycle >= cycles) begin
+                report();
+                $fclose(log_file);
+                $finish;
+            end
+        end
+        last_sample_time = now_s;
+    end
+
+    // FIGURES
+    task automatic report();
+        int  first, last;
+        real rms, worst, raw_peak, average;
+
+        $display("start_error_ui = %.4f", logic_error[0]);
+        $display("gain_lsb = %.4f", gain / 64.0);
+        $display("cycles = %0d", cycles);
+
+        // lock window, the 16 cycles from 0.8 to 1.12 us after the first loop cycle
+        first = 40;
+        last = 56;
+        $display("freq_error_ppm = %.2f", frequency_error_ppm(edge_phase[first], edge_phase[last],
+                 edge_time[first], edge_time[last], f_target));
+        for (int n = 0; n < cycles; n++)
+            store(n, logic_error[n]);
+        $display("phase_error_steps = %.3f", peak(first + 1, last) / step_ui);
+        average = 0.0;
+        for (int n = first + 1; n <= last; n++)
+            average += true_error[n] / (last - first);
+        for (int n = 0; n < cycles; n++)
+            store(n, true_error[n] - average);
+        $display("true_phase_error_steps = %.3f", peak(first + 1, last) / step_ui);
+
+        // spread figures from the true phase error averaged over the profile periods
+        if (spread_on != 0) begin
+            for (int n = 0; n < cycles; n++)
+                store(n, true_error[n]);
+            worst = profile_figure(settle_periods * 512, measure_periods, 1'b0);
+            rms = profile_figure(settle_periods * 512, measure_periods, 1'b1);
+            average = 0.0;
+            for (int n = settle_periods * 512; n < cycles; n++)
+                average += true_error[n] / (cycles - settle_periods * 512);
+            for (int n = 0; n < cycles; n++)
+                store(n, true_error[n] - average);
+            raw_peak = peak(settle_periods * 512, cycles - 1);
+            $display("spread_error_ps = %.3f", worst / f_target * 1e12);
+            $display("spread_rms_ps = %.3f", rms / f_target * 1e12);
+            $display("spread_peak_ps = %.3f", raw_peak / f_target * 1e12);
+            $display("spread_periods = %0d", measure_periods);
+        end
+    endtask
+
+endmodule

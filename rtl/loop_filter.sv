@@ -1,0 +1,84 @@
+// Proportional-integral loop filter with two gears and a saturating integrator.
+module loop_filter #(
+    parameter int ACQUIRE_CYCLES = 32       // 0 starts in the tracking gear
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               start,
+    input  logic               running,
+    input  logic signed [14:0] error,                 // UI, 10 fraction bits
+    input  logic signed [23:0] preset_integrator,     // UI per cycle, 18 fraction bits
+    input  logic [2:0]         alpha_acquire_mantissa,
+    input  logic [3:0]         alpha_acquire_shift,
+    input  logic [2:0]         rho_acquire_mantissa,
+    input  logic [3:0]         rho_acquire_shift,
+    input  logic [2:0]         alpha_track_mantissa,
+    input  logic [3:0]         alpha_track_shift,
+    input  logic [2:0]         rho_track_mantissa,
+    input  logic [3:0]         rho_track_shift,
+    output logic signed [23:0] correction,            // UI per cycle, 18 fraction bits
+    output logic signed [23:0] integrator,
+    output logic               tracking
+);
+
+    localparam logic signed [25:0] LIMIT = 26'sd8388607;
+
+    logic [5:0]         cycles;
+    logic               last_acquire;
+    logic [2:0]         alpha_mantissa, rho_mantissa;
+    logic [3:0]         alpha_shift, rho_shift;
+    logic signed [25:0] error_wide;
+    logic signed [25:0] proportional, integral_step, handover, integrator_sum, output_sum;
+    logic signed [23:0] integrator_next;
+    logic signed [23:0] integrator_now;
+
+    function automatic logic signed [23:0] saturate(input logic signed [25:0] value);
+        if (value > LIMIT)
+            saturate = 24'(LIMIT);
+        else if (value < -LIMIT)
+            saturate = 24'(-LIMIT);
+        else
+            saturate = 24'(value);
+    endfunction
+
+    // GEAR
+    assign tracking       = (cycles == 6'(ACQUIRE_CYCLES));
+    assign last_acquire   = running && (ACQUIRE_CYCLES > 0) && (cycles == 6'(ACQUIRE_CYCLES - 1));
+    assign alpha_mantissa = tracking ? alpha_track_mantissa : alpha_acquire_mantissa;
+    assign alpha_shift    = tracking ? alpha_track_shift : alpha_acquire_shift;
+    assign rho_mantissa   = tracking ? rho_track_mantissa : rho_acquire_mantissa;
+    assign rho_shift      = tracking ? rho_track_shift : rho_acquire_shift;
+
+    // TERMS
+    // Error widened to 18 fraction bits, so shifts up to 8 are exact.
+    assign error_wide    = 26'(error) <<< 8;
+    assign proportional  = (error_wide * $signed({1'b0, alpha_mantissa})) >>> alpha_shift;
+    assign integral_step = (error_wide * $signed({1'b0, rho_mantissa})) >>> rho_shift;
+
+    // The proportional gain drops at the gear change, so its change moves into the integrator
+    // and the correction does not step.
+    assign handover = last_acquire
+        ? ((error_wide * $signed({1'b0, alpha_acquire_mantissa})) >>> alpha_acquire_shift)
+          - ((error_wide * $signed({1'b0, alpha_track_mantissa})) >>> alpha_track_shift)
+        : 26'sd0;
+
+    // OUTPUT
+    // The preset stands for the integrator until the loop runs.
+    assign integrator_now  = running ? integrator : preset_integrator;
+    assign integrator_sum  = 26'(integrator_now) + integral_step;
+    assign output_sum      = proportional + 26'(saturate(integrator_sum));
+    assign correction      = (start || running) ? saturate(output_sum) : preset_integrator;
+    assign integrator_next = saturate(integrator_sum + handover);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integrator <= '0;
+            cycles     <= '0;
+        end else if (start || running) begin
+            integrator <= integrator_next;
+            if (!tracking)
+                cycles <= cycles + 6'd1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,162 @@
+// Loop datapath of the PLL on the sampling clock, from TDC and counter samples to DCO controls.
+module pll_core #(
+    parameter int SPREAD_REFERENCE_DELAY = 1,
+    parameter int ACQUISITION_CYCLES     = 32
+) (
+    input  logic               fs,
+    input  logic               rst_n,
+    input  logic [47:0]        q,
+    input  logic [4:0]         count,
+    input  logic [20:0]        fcw,                 // 5 integer, 16 fraction bits
+    input  logic [4:0]         preset_band,
+    input  logic [16:0]        preset_code,         // 9 integer, 8 fraction bits
+    input  logic signed [23:0] preset_integrator,   // UI per cycle, 18 fraction bits
+    input  logic [15:0]        gain,                // LSB per UI per cycle, 6 fraction bits
+    input  logic [11:0]        preset_period,       // stages, 6 fraction bits
+    input  logic [15:0]        preset_reciprocal,   // 1/stages, 18 fraction bits
+    input  logic               spread_en,
+    input  logic               direct_en,
+    output logic [4:0]         band,
+    output logic [15:0]        therm,
+    output logic [3:0]         sub,
+    output logic signed [14:0] phase_error,
+    output logic [9:0]         eps,
+    output logic [11:0]        period,
+    output logic signed [23:0] integrator,
+    output logic [16:0]        fine_code,
+    output logic [15:0]        spread,
+    output logic               running
+);
+
+    // LOOP GAINS
+    localparam logic [2:0] ALPHA_ACQUIRE_M = 3'd1, RHO_ACQUIRE_M = 3'd1;
+    localparam logic [3:0] ALPHA_ACQUIRE_S = 4'd1, RHO_ACQUIRE_S = 4'd5;
+    localparam logic [2:0] ALPHA_TRACK_M   = 3'd5, RHO_TRACK_M   = 3'd1;
+    localparam logic [3:0] ALPHA_TRACK_S   = 4'd5, RHO_TRACK_S   = 4'd8;
+
+    logic [1:0]         reset_sync;
+    logic               rst_early_n;
+    logic               rst_int_n;
+    logic               start;
+
+    logic [5:0]         rise, fall, high_width, low_width;
+    logic               rise_valid, fall_valid, high_valid, low_valid;
+    logic [15:0]        reciprocal;
+    logic [15:0]        spread_direct, spread_reference, depth;
+    logic [20:0]        reference;
+    logic signed [23:0] correction;
+    logic               tracking;
+
+    logic signed [24:0] command;
+    logic signed [19:0] command_clamped;
+    logic signed [36:0] scaled;
+    logic signed [22:0] delta;
+    logic signed [23:0] code_wide;
+    logic [16:0]        code_next;
+    logic [8:0]         applied;
+    logic [4:0]         band_registered;
+    logic [15:0]        therm_registered, preset_therm;
+    logic [3:0]         sub_registered;
+
+    // RESET SYNCHRONIZER
+    always_ff @(posedge fs or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    // The code registers leave reset one cycle ahead of the loop, so the DCO already runs the
+    // preset code over the cycle whose samples start the loop.
+    assign rst_early_n = reset_sync[0];
+    assign rst_int_n   = reset_sync[1];
+
+    // LOOP START
+    assign start = rst_int_n && !running && (rise_valid || fall_valid);
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n)
+            running <= 1'b0;
+        else if (start)
+            running <= 1'b1;
+
+    // DCO PHASE
+    tdc_decoder decoder (
+        .q, .rise, .rise_valid, .fall, .fall_valid,
+        .high_width, .high_valid, .low_width, .low_valid
+    );
+
+    tdc_normalizer normalizer (
+        .clk(fs), .rst_n(rst_int_n), .preset_period, .preset_reciprocal,
+        .rise, .rise_valid, .fall, .fall_valid,
+        .high_width, .high_valid, .low_width, .low_valid,
+        .eps, .period, .reciprocal
+    );
+
+    // SPREAD
+    spread_generator #(.REFERENCE_DELAY(SPREAD_REFERENCE_DELAY)) spreader (
+        .clk(fs), .rst_n(rst_int_n), .enable(spread_en && (start || running)), .fcw,
+        .direct(spread_direct), .reference(spread_reference), .depth
+    );
+
+    assign spread = spread_direct;
+
+    // PHASE ERROR AND FILTER
+    phase_detector detector (
+        .clk(fs), .rst_n(rst_int_n), .start, .running, .fcw, .spread(spread_reference),
+        .count, .eps, .error(phase_error), .reference
+    );
+
+    loop_filter #(.ACQUIRE_CYCLES(ACQUISITION_CYCLES)) filter (
+        .clk(fs), .rst_n(rst_int_n), .start, .running, .error(phase_error), .preset_integrator,
+        .alpha_acquire_mantissa(ALPHA_ACQUIRE_M), .alpha_acquire_shift(ALPHA_ACQUIRE_S),
+        .rho_acquire_mantissa(RHO_ACQUIRE_M), .rho_acquire_shift(RHO_ACQUIRE_S),
+        .alpha_track_mantissa(ALPHA_TRACK_M), .alpha_track_shift(ALPHA_TRACK_S),
+        .rho_track_mantissa(RHO_TRACK_M), .rho_track_shift(RHO_TRACK_S),
+        .correction, .integrator, .tracking
+    );
+
+    // NORMALISATION AND DIRECT POINT
+    // A larger code means a lower frequency, so the correction is subtracted and the spread added.
+    assign command = 25'(correction) - (direct_en ? $signed({7'd0, spread_direct, 2'd0}) : 25'sd0);
+
+    always_comb begin
+        if (command > 25'sd2097151)
+            command_clamped = 20'sd524287;
+        else if (command < -25'sd2097152)
+            command_clamped = -20'sd524288;
+        else
+            command_clamped = 20'(command >>> 2);
+    end
+
+    assign scaled    = command_clamped * $signed({1'b0, gain});
+    assign delta     = 23'((scaled + 37'sd8192) >>> 14);
+    assign code_wide = $signed({7'd0, preset_code}) - 24'(delta);
+    assign code_next = (code_wide < 0) ? 17'd0
+                     : (code_wide > 24'sd65536) ? 17'd65536 : 17'(code_wide);
+
+    // CODE REGISTERS
+    sigma_delta modulator (
+        .clk(fs), .rst_n(rst_early_n), .code(code_next), .therm(therm_registered), .sub(sub_registered), .applied
+    );
+
+    always_ff @(posedge fs or negedge rst_early_n)
+        if (!rst_early_n) begin
+            band_registered <= '0;
+            fine_code       <= '0;
+        end else begin
+            band_registered <= preset_band;
+            fine_code       <= code_next;
+        end
+
+    // PRESET THROUGH RESET
+    // The DCO runs through reset, so the outputs show the preset band and code until the code
+    // registers have been clocked once out of reset, and the loop starts from the DCO it will steer.
+    always_comb
+        for (int k = 0; k < 16; k++)
+            preset_therm[k] = (preset_code[16:12] > 5'(k));
+
+    assign band  = rst_int_n ? band_registered : preset_band;
+    assign therm = rst_int_n ? therm_registered : preset_therm;
+    assign sub   = rst_int_n ? sub_registered : preset_code[11:8];
+
+endmodule

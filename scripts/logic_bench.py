@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_loop  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RESULT = re.compile(r"^(PASS|FAIL|MISS) (\S+)")
+
+# testbench, sources besides the testbench
+BENCHES = [
+    ("figures_tb", ["model/loop_figures.sv"]),
+    ("sigma_delta_tb", ["rtl/sigma_delta.sv"]),
+    ("phase_detector_tb", ["rtl/phase_detector.sv"]),
+    ("tdc_tb", ["rtl/tdc_decoder.sv", "rtl/tdc_normalizer.sv"]),
+    ("loop_filter_tb", ["rtl/loop_filter.sv"]),
+    ("latency_tb", ["rtl/*.sv"]),
+    ("reset_tb", ["rtl/*.sv"]),
+    ("cosim_tb", ["model/model_parameters.sv", "rtl/*.sv", "model/cosim_top.sv", "model/dco_model.sv",
+                  "model/tdc_model.sv", "model/counter_model.sv"]),
+]
+
+# testbenches that must stop with a fatal error
+STOPPING_BENCHES = [
+    ("figures_span_tb", ["model/loop_figures.sv"]),
+]
+
+# lock limits and spread limits of the model runs
+LOCK_PPM = 200.0
+LOCK_STEPS = 2.0
+SPREAD_CLOSED_PS = 4.0
+SPREAD_OPEN_PS = 15.0
+LOCK_PRESETS = (124, 132)     # fine codes 0.096 % above and below 1 GHz at the tt targets
+
+
+class BenchError(Exception):
+    pass
+
+
+def expand(patterns):
+    files = []
+    for pattern in patterns:
+        found = sorted(ROOT.glob(pattern))
+        if not found:
+            raise BenchError(f"no source matches {pattern}")
+        files += [str(path) for path in found]
+    return files
+
+
+def simulate(work, name, sources):
+    """Compile one testbench with its sources and run it; returns the finished process."""
+    vvp = work / f"{name}.vvp"
+    bench = ROOT / "tests/logic" / f"{name}.sv"
+    done = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(vvp), *expand(sources), str(bench)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"{name}: iverilog failed: {done.stderr.strip()[:400]}")
+    return subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=work, timeout=600)
+
+
+def run_bench(work, name, sources):
+    """Compile and run one testbench; returns its PASS and FAIL lines and its output."""
+    done = simulate(work, name, sources)
+    if done.returncode:
+        raise BenchError(f"{name}: vvp failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    results = [RESULT.match(line) for line in done.stdout.splitlines()]
+    results = [(match.group(1), match.group(2), match.string) for match in results if match]
+    if not any(verdict != "MISS" for verdict, _, _ in results):
+        raise BenchError(f"{name}: printed no PASS or FAIL line")
+    return results, done.stdout
+
+
+def check_loop_lines(output):
+    """The wrapper's LOOP lines: edge index, error, eps, count, code, period, one per loop cycle."""
+    rows = [line.split()[1:] for line in output.splitlines() if line.startswith("LOOP ")]
+    if len(rows) < 90:
+        return "FAIL", f"{len(rows)} LOOP lines, expected at least 90"
+    for row in rows:
+        if len(row) != 6:
+            return "FAIL", f"LOOP line with {len(row)} fields"
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            return "FAIL", f"LOOP line that is not numbers: {' '.join(row)}"
+    indices = [int(row[0]) for row in rows]
+    if any(later != earlier + 1 for earlier, later in zip(indices, indices[1:])):
+        return "FAIL", "LOOP edge indices are not consecutive"
+    if abs(values[1]) > 0.1:
+        return "FAIL", f"last logged error {values[1]:.3f} UI"
+    return "PASS", f"{len(rows)} LOOP lines, last error {values[1]:.3f} UI"
+
+
+def run_stopping_bench(work, name, sources):
+    """A bench that must end in $fatal; a normal finish is a failure."""
+    done = simulate(work, name, sources)
+    stopped = done.returncode != 0 and "FATAL" in done.stdout + done.stderr
+    return judge(stopped), name.removesuffix("_tb")
+
+
+def run_script_tests():
+    done = subprocess.run([sys.executable, str(ROOT / "tests/logic/test_scripts.py")], capture_output=True,
+                          text=True, cwd=ROOT, timeout=600)
+    tail = (done.stdout + done.stderr).strip().splitlines()
+    return judge(done.returncode == 0), tail[-1] if tail else "no output"
+
+
+def known_misses():
+    """{case: reason} of the cases that are listed as failing today."""
+    misses = {}
+    for number, line in enumerate((ROOT / "tests/logic/known_misses.txt").read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split(None, 1)
+        if len(fields) != 2:
+            raise BenchError(f"known_misses.txt:{number}: a case needs its reason")
+        misses[fields[0]] = fields[1]
+    return misses
+
+
+def tally(verdict, case, listed):
+    """1 when the case counts as a failure: an unlisted failure, or a listed miss that passes."""
+    if case in listed:
+        return int(verdict == "PASS")
+    return int(verdict == "FAIL")
+
+
+def shown(verdict, case, text, listed):
+    if case not in listed:
+        return text
+    if verdict == "FAIL":
+        return f"MISS (listed: {listed[case]}) {text}"
+    return f"FAIL listed miss now passes, take it off the list: {text}"
+
+
+def judge(condition):
+    return "PASS" if condition else "FAIL"
+
+
+def model_cases(work, base):
+    """The model loop cases as (verdict, name, detail)."""
+    cases = []
+    for code in LOCK_PRESETS:
+        figures = model_loop.lock_case(work, dict(base, preset_code=str(code)), f"lock_code{code}")
+        ok = abs(figures["freq_error_ppm"]) < LOCK_PPM and figures["phase_error_steps"] < LOCK_STEPS
+        cases.append((judge(ok), f"model_lock_code{code}",
+                      f"start {figures['start_error_ui']:.3f} UI, {figures['freq_error_ppm']:.1f} ppm, "
+                      f"{figures['phase_error_steps']:.2f} steps"))
+
+    spread = model_loop.spread_case(work, base)
+    cases.append((judge(spread["spread_error_ps"] < SPREAD_CLOSED_PS), "model_spread_closed",
+                  f"spread_error_ps {spread['spread_error_ps']:.2f}, over {spread['spread_periods']:.0f} periods"))
+    cases.append((judge(spread["spread_open_ps"] > SPREAD_OPEN_PS), "model_spread_open",
+                  f"spread_open_ps {spread['spread_open_ps']:.2f}"))
+
+    sweep = model_loop.delay_sweep(work, base)
+    cases.append((judge(sweep["sweep_ideal_best_delay"] == 1), "model_spread_delay_sweep_exact_fraction",
+                  ", ".join(f"delay {delay} rms {sweep[f'sweep_ideal_delay{delay}_rms_ps']:.2f} ps"
+                            for delay in model_loop.SWEEP_DELAYS)))
+    cases.append((judge(sweep["sweep_best_delay"] == 1), "model_spread_delay_sweep",
+                  ", ".join(f"delay {delay} rms {sweep[f'sweep_delay{delay}_rms_ps']:.2f} ps"
+                            for delay in model_loop.SWEEP_DELAYS)))
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic testbenches and model loop cases")
+    parser.add_argument("--params", help="model parameter file (defaults: tt targets)")
+    parser.add_argument("--no-model", action="store_true", help="run the testbenches only")
+    args = parser.parse_args(argv)
+
+    failures = 0
+    unknown_outputs = None
+    try:
+        listed = known_misses()
+        base = model_loop.read_parameters(args.params) if args.params else {}
+        with tempfile.TemporaryDirectory() as temporary:
+            work = Path(temporary)
+            for name, sources in BENCHES:
+                results, output = run_bench(work, name, sources)
+                for verdict, case, line in results:
+                    print(line if verdict != "MISS" else f"  {line}")
+                    failures += verdict == "FAIL"
+                if name == "cosim_tb":
+                    verdict, detail = check_loop_lines(output)
+                    print(f"{verdict} cosim_loop_lines ({detail})")
+                    failures += verdict == "FAIL"
+                if name == "reset_tb":
+                    figures = model_loop.parse_figures(output, ["reset_unknown_outputs"])
+                    unknown_outputs = int(figures["reset_unknown_outputs"])
+            for name, sources in STOPPING_BENCHES:
+                verdict, case = run_stopping_bench(work, name, sources)
+                print(f"{verdict} {case} (stops on a bad input)")
+                failures += verdict == "FAIL"
+            verdict, detail = run_script_tests()
+            print(f"{verdict} script_tests ({detail})")
+            failures += verdict == "FAIL"
+            if not args.no_model:
+                for verdict, case, detail in model_cases(work, base):
+                    print(shown(verdict, case, f"{verdict} {case} ({detail})", listed))
+                    failures += tally(verdict, case, listed)
+    except (BenchError, model_loop.ModelError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"logic_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    if unknown_outputs is None:
+        print("logic_bench.py: the reset test printed no count of unknown outputs", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    print(f"reset_unknown_outputs = {unknown_outputs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,18 +1,80 @@
 # Design failures
 
-Each failure met while building pegspread, with its cause and the fix we took. The run that showed it is named
-with each.
+Each failure met while building pegspread, with its cause and the fix we took. Figures are from schematic runs
+at tt unless a corner is named.
 
-## d_cosim drops input ports wider than 32 bits
+## Loop and simulation
 
-The first behavioural loop ran with the logic frozen: no fs edge ever reached the Verilog. ngspice's d_cosim with
-Icarus passes at most 32 bits through one port, and our wrapper took all 55 inputs (fs, rst_n, count, q) as one
-vector. A bench with the clock on bit 32 of a 33-bit port showed no edge, while the same clock on a 32-bit port
-did. The wrapper now takes its inputs as two ports of 23 and 32 bits.
+- **d_cosim drops input ports wider than 32 bits.** The first closed loop ran with the logic frozen, because no
+  fs edge reached the Verilog. ngspice's d_cosim passes at most 32 bits through one port, with Icarus and with
+  Verilator alike, and the wrapper took all 55 inputs as one vector. A clock on bit 32 of a 33-bit port gave no
+  edge in either. The wrapper now takes its inputs as two ports of 23 and 32 bits.
+- **Icarus through d_cosim is slow.** 20 ns of the whole deck took 702 s of wall time for 264 s of CPU, because
+  the bridge hands control to the Verilog thread at every analog step. The logic now runs in Verilator
+  (`ngspice vlnggen`), 116 s for the same slice.
+- **Verilator through d_cosim crashes on file output.** `$fopen` and `$fdisplay` in the wrapper ended the run
+  with a double free, and `$time` stays at zero there. The wrapper prints one LOOP line per cycle on standard
+  output with the index of its fs edge, and the bench takes the times from the fs waveform.
+- **Code outputs at zero through reset.** The DCO ran band 0, code 0 through reset and jumped to the preset at
+  the first loop cycle, a 370 MHz step that the fine bank can't follow. The outputs now show the preset band
+  and code until the code registers have been clocked once out of reset. A first version switched to the
+  registers one edge too early and put code 0 on the DCO for one cycle.
+- **XSPICE flip-flops act one clock edge late.** In ngspice 45 a `d_dff` took its data at the second clock edge
+  after the data changed, and a pair of `d_dlatch` did the same, so a behavioural counter and TDC built of them
+  miscounted by up to 8 per cycle once the loop moved the code. The settling run uses the real-number models
+  of model/ in Icarus in their place.
+- **A behavioural oscillator needs its phase kept small.** Integrated as an absolute phase, the node reaches
+  1200 cycles in a microsecond and the relative tolerance then leaves whole cycles of error. The phase was
+  integrated as its deviation from a fixed carrier. This deck was retired with the item above.
 
-## Code outputs at zero through reset
+## Bias
 
-In the same behavioural run the DCO ran band 0, code 0 through reset and jumped to the preset code at the first
-loop cycle. The loop then started with a 370 MHz frequency error, far beyond the fine bank's reach, and slipped
-cycles without end. The code registers of the logic now reset to the preset band and code, so the DCO already runs
-the preset through reset.
+- **CTAT resistor across the beta multiplier's diode.** Most DC sweeps had no self-held operating point,
+  because the resistor steals current from the diode and the loop gain stays below one. The CTAT current now
+  comes from a separate VGS/R branch added on the PMOS side.
+- **10 pF filter capacitor.** nbias trailed the diode and crept 1.9 % after the release (settle 0.96 us from a
+  5 us ramp), since only the reference current charges about 17 pF of filter and DAC gates. The capacitor is
+  3 pF and the resistor 740 k, which keeps the corner under 100 kHz.
+- **Bypass switch at mid-rail.** settle_us was 9.86 at ss and -40 C, because a regular nfet with its source at
+  0.9 V is nearly off from body effect there. The switch is an lvt device of W = 8.
+- **Power-down leak.** 1.6 to 5 uA flowed with `en` low through a floating node of the VGS/R follower.
+  Pull-downs were added on both branch nodes (0.09 nA).
+- **pbias current 5 to 7 % low.** The W = 2, L = 2 copy device sat near triode. A separate W = 32, L = 4 mirror
+  brought the error to -1.4 % at tt and -3.2 % at worst.
+- **Bench DAC load read 12.6 % high.** W = 8 units against the W = 2 diode carry a narrow-width threshold shift.
+  The bench load uses W = 2 units.
+- **Flat reference current.** With a flat reference the DCO drifted -0.106 %/K at a fixed code. The two
+  currents were rebalanced for about +0.14 %/K of reference, which leaves -0.023 %/K on the DCO.
+- **Supply sensitivity.** With L = 2 PMOS mirrors the current moved 2.2 % from 1.71 to 1.89 V; L = 4 gives 1.4 %.
+- **Bench stopped on a bias that did not start.** It printed an error where the row needs a figure, so a bias
+  with a broken start-up could not fail the row. The bench now reads settle_us as the whole run in that case.
+
+## Counter and buffers
+
+- **Sampling instant off.** At 1 GHz, fs 43 ps before a ckv edge gave a count one too high. A two-inverter fs
+  buffer moved the sampling instant 45 to 80 ps ahead of the edge. fs now goes straight into the first flop's
+  pass gate, which puts the balance point within 5 ps of the edge at tt, ss and ff (15 ps at ss, -40 C).
+- **Bench start phase on an edge.** The 1.3 GHz run printed 22 errors for a counter that counted right, because
+  the first fs, the reference count, fell on a ckv edge. The first fs now lies 8.5 periods in, and a first
+  capture near an edge is a measurement failure.
+- **Stale duty cycle.** The outbuf bench printed -6e-7 % at 796 MHz from a measure window past the end of the
+  run. The window covers periods 5 to 15, and a failed measure prints no figure.
+- **Stronger resampling flop.** A larger first flop still settled 435 ps after the edge, since settling scales
+  with the latch's own capacitance. The plain flop was kept and its limit is listed (pending list).
+
+## Logic and model
+
+- **Loop started in reset.** The first model run logged loop cycles before reset ended, because the start signal
+  ignored the internal reset. It now waits for it.
+- **Preset integrator never used.** It was loaded only while the loop was idle, which never happened after
+  reset. The preset now stands in for the integrator until the loop runs.
+- **1 UI phase jumps under spread.** The TDC offset plus the model's offset step put counter and TDC
+  disagreements outside the 0.1 UI continuity zone (25.5 ps of spread error). The offset was centred, which
+  sets a rule for the TDC and counter: d0 plus one stage must stay under 0.1 UI.
+- **Continuity zone one code short.** Thresholds of 102 and 922 left out eps of 0.0996 and 0.9004. They are 103
+  and 921.
+- **DCO model hang.** The model stopped advancing on unknown controls at start. It now stops with an error, and a
+  reduction XOR replaces `$isunknown` on a concatenation, which misfired in Icarus.
+- **Spread error over its limit.** The model loop leaves 6.67 ps with the direct point on at the tt targets,
+  against 4 ps. Where the reference drifts slowly across the TDC grid the loop lags by part of a stage, and the
+  lag repeats with the profile. It stays a listed miss of the logic bench and a pending row.
