@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all build rtl synth test pytest logic signoff behav crossings slices clean
+.PHONY: all build rtl synth test pytest logic signoff behav crossings slices plots clean
 
 all: build
 
@@ -50,6 +50,12 @@ crossings:
 
 slices:
 	$(SIGNOFF) sim signoff/pegspread.toml slice --corner tt,ss,ff --out $(BUILD)/slices
+
+# datasheet plots from the last sign-off run at tt (needs matplotlib)
+RUNS := $(BUILD)/signoff/pegspread/spec
+plots:
+	$(PYTHON) scripts/plots.py --corner tt --dco-log $(RUNS)/dco/tt/run.log \
+	  --settling-log $(RUNS)/loop/tt/settling/lock.log --in-lock-log $(RUNS)/loop/tt/in_lock_log.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -276,6 +276,7 @@ def preset_for(dco, step, code, **extra):
 
 def settling_run(corner, dco, step):
     """The 1.12 us lock run on the real-number DCO, counter and TDC fitted at this corner, real logic."""
+    (corner.dir / "settling").mkdir(exist_ok=True)
     centre = dco["f_top"] - 128 * dco["lsb_hz"]
     parameters = {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
                   "fine_lsb": f"{dco['lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
@@ -301,11 +302,17 @@ def count_errors(rows):
     return int(np.sum(np.abs(advance) > allowed))
 
 
-def correction_sign(rows, code):
-    """+1 when a positive phase error lowers the code (a faster DCO), as the loop needs; -1 otherwise."""
-    error = rows.phase_error_ui - np.mean(rows.phase_error_ui)
-    change = rows.code - code
-    slope = np.sum(error * (change - np.mean(change))) / np.sum(error * error)
+def correction_sign(rows):
+    """+1 when a rise of the phase error lowers the code (speeds the DCO up), as the loop needs; -1 otherwise.
+
+    The sign is that of the regression of the code's step on the error's step, the proportional path.
+    0 says that the error never moved, so the run shows no correction to judge.
+    """
+    error_step = np.diff(rows.phase_error_ui)
+    code_step = np.diff(rows.code)
+    if not np.any(error_step):
+        return 0
+    slope = np.sum(error_step * code_step) / np.sum(error_step * error_step)
     return 1 if slope < 0 else -1
 
 
@@ -315,22 +322,35 @@ def in_lock_run(corner, dco, step):
     A probe up to the first loop cycle reads the start phase, and the reference edge is then delayed
     so that the loop starts with no phase error and fs at mid-period of ckv.
     """
-    code = (dco["f_top"] - FCW * F_REF) / dco["lsb_hz"]
+    target = FCW * F_REF
+    code = (dco["f_top"] - target) / dco["lsb_hz"]
     preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0)
-    _, _, rows, _, _ = transistor_run(corner, preset, 0.3e-9, RESET_RELEASE + 2 * 20e-9 + 10e-9, "in_lock_probe")
-    ref_delay = 0.3e-9 + (rows.phase_error_ui[0] % 1.0) / (FCW * F_REF)
+    _, _, rows, ckv_edges, _ = transistor_run(corner, preset, 0.3e-9, RESET_RELEASE + 2 * 20e-9 + 10e-9,
+                                              "in_lock_probe")
+
+    # The DCO bench loads ckv with an estimate, so the code is corrected by the probe's own frequency,
+    # and the start phase is predicted for the corrected code before the reference edge is placed.
+    first = rows.time_s[0]
+    _, probe_ppm = measure.frequency_error_ppm(ckv_edges, 10e-9, first - 1e-9, target)
+    offset = probe_ppm * 1e-6 * target
+    code += offset / dco["lsb_hz"]
+    preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0)
+    ref_delay = 0.3e-9 + ((rows.phase_error_ui[0] + offset * first) % 1.0) / target
     stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9 + 2e-9
     log, cpu, rows, ckv_edges, fs_edges = transistor_run(corner, preset, ref_delay, stop, "in_lock")
     if len(rows.time_s) < IN_LOCK_CYCLES + 1:
         raise BenchError(f"the in-lock run logged {len(rows.time_s)} loop cycles, fewer than {IN_LOCK_CYCLES + 1}")
-    window = (rows.time_s[-IN_LOCK_CYCLES - 1], rows.time_s[-1])
+    # exactly 16 reference cycles from the first sample of the last 17, so that fs jitter drops none
+    window = (rows.time_s[-IN_LOCK_CYCLES - 1], rows.time_s[-IN_LOCK_CYCLES - 1] + IN_LOCK_CYCLES / F_REF)
+    samples = (window[0] - 1e-9, window[1] + 1e-9)
     return {
+        "preset_error_ppm": probe_ppm,
         "start_error_ui": rows.phase_error_ui[0],
         "count_errors": count_errors(rows),
-        "correction_sign": correction_sign(rows, code),
+        "correction_sign": correction_sign(rows),
         "spur_dbc": measure.spur_dbc(ckv_edges, *window, F_REF),
-        "lock_freq_ppm": measure.frequency_error_ppm(ckv_edges, *window, FCW * F_REF)[0],
-        "lock_phase_steps": measure.log_phase_error_steps(rows, *window),
+        "lock_freq_ppm": measure.frequency_error_ppm(ckv_edges, *window, target)[0],
+        "lock_phase_steps": measure.log_phase_error_steps(rows, *samples),
         "fs_distance_ui": measure.fs_distance_ui(fs_edges, ckv_edges, *window),
         "power_mw": abs(values(log, ["supply_avg"])["supply_avg"]) * corner.vdd * 1e3,
         "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop),

@@ -68,12 +68,16 @@ def test_count_errors_catches_a_skip():
 
 def test_correction_sign_both_ways():
     errors = [0.3, -0.2, 0.1, -0.4, 0.2]
-    right = [100 - 50 * e for e in errors]
-    wrong = [100 + 50 * e for e in errors]
-    assert corner.correction_sign(log([0] * 5, [0.5] * 5, errors, right), 100) == 1
-    assert corner.correction_sign(log([0] * 5, [0.5] * 5, errors, wrong), 100) == -1
+    right = [100 - 26 * e for e in errors]
+    wrong = [100 + 26 * e for e in errors]
+    assert corner.correction_sign(log([0] * 5, [0.5] * 5, errors, right)) == 1
+    assert corner.correction_sign(log([0] * 5, [0.5] * 5, errors, wrong)) == -1
     flipped = [-e for e in errors]
-    assert corner.correction_sign(log([0] * 5, [0.5] * 5, flipped, right), 100) == -1
+    assert corner.correction_sign(log([0] * 5, [0.5] * 5, flipped, right)) == -1
+
+
+def test_correction_sign_without_a_moving_error_is_zero():
+    assert corner.correction_sign(log([0] * 4, [0.5] * 4, [0.1] * 4, [100, 101, 99, 100])) == 0
 
 
 # LOOP LINES OF THE LOGIC

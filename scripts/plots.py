@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the runs of a sign-off: DCO tuning curves and the lock transients at one corner."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+BAND_LINE = re.compile(r"^band (\d+): (\S+) MHz at fine code 0, (\S+) MHz at fine code 256", re.M)
+
+
+def band_table(log):
+    rows = [(int(band), float(top), float(bottom)) for band, top, bottom in BAND_LINE.findall(Path(log).read_text())]
+    if len(rows) != 32:
+        raise ValueError(f"{log} holds {len(rows)} band lines, not 32")
+    return np.array(rows)
+
+
+def tuning(log, corner, out):
+    table = band_table(log)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for band, top, bottom in table:
+        axes.plot([0, 256], [top, bottom], color="tab:blue", linewidth=1)
+    axes.axhspan(796, 1000, color="tab:green", alpha=0.12, label="796 to 1000 MHz")
+    axes.set_xlabel("fine code (LSB)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"DCO bands 0 to 31, schematic, {corner}")
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def lock(settling_log, in_lock_log, corner, out):
+    settling = np.loadtxt(settling_log)
+    in_lock = measure.parse_loop_log(in_lock_log)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5))
+    start = settling[0, 0]
+    top.plot((settling[:, 0] - start) * 1e6, settling[:, 1], marker=".", linewidth=0.8)
+    top.axvspan(0.8, 1.12, color="tab:green", alpha=0.15, label="lock window")
+    top.set_xlabel("time from the first loop cycle (us)")
+    top.set_ylabel("phase error (UI)")
+    top.set_title(f"Settling run from 0.4 UI, real-number model fitted at {corner}")
+    top.legend(loc="upper right")
+    cycles = np.arange(len(in_lock.time_s))
+    bottom.plot(cycles, in_lock.phase_error_ui * in_lock.period_stages, marker="o", label="phase error (steps)")
+    bottom.set_xlabel("loop cycle")
+    bottom.set_ylabel("TDC steps")
+    bottom.set_title(f"In-lock run, every block on transistors, {corner}")
+    twin = bottom.twinx()
+    twin.plot(cycles, in_lock.code, color="tab:orange", marker=".", label="fine code")
+    twin.set_ylabel("fine code (LSB)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dco-log", required=True, help="run.log of the dco bench")
+    parser.add_argument("--settling-log", required=True, help="lock.log of the loop bench's settling run")
+    parser.add_argument("--in-lock-log", required=True, help="in_lock_log.txt of the loop bench")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    tuning(args.dco_log, args.corner, out / f"dco_tuning_{args.corner}.png")
+    lock(args.settling_log, args.in_lock_log, args.corner, out / f"lock_{args.corner}.png")
+
+
+if __name__ == "__main__":
+    main()

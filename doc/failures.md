@@ -49,6 +49,41 @@ at tt unless a corner is named.
 - **Bench stopped on a bias that did not start.** It printed an error where the row needs a figure, so a bias
   with a broken start-up could not fail the row. The bench now reads settle_us as the whole run in that case.
 
+## DCO
+
+- **PMOS mirror diode out of headroom.** The diode sat at 0.06 to 0.34 V and the DAC legs went into triode,
+  since a regular pfet at L = 0.5 needs 1.35 to 1.46 V of source-gate voltage at 100 to 260 uA. The diode, its
+  copy and the starving devices are lvt and wider.
+- **Band range too narrow.** The bands spanned only 1.24 to 1.5 : 1 for a 2.3 : 1 current ratio, because the
+  high-threshold inverters and not the starving devices set the speed. lvt inverter devices reach 1.93 : 1.
+- **Fine range too wide.** It was 10 to 11 % and a load on x1 or x2 did not lower it, because the range follows
+  the capacitance of x0 alone. A 10 um^2 MOS load on x0 brings it to about 8 %.
+- **Band 0 and 1 did not overlap.** With a base leg of 15 units and a 22 um^2 load the overlap was -0.1 %; with
+  20 units f_low at ff rose to 799 MHz, above 796. A base leg of 16 units and the 10 um^2 load meet both.
+- **Bench crossing read before its window.** The bench stopped at ff band 21 because a crossing found with a
+  `td` of 39 ns is interpolated about 2 ps before it. The check now allows 0.1 ns.
+- **Bench too slow.** The first DCO bench took 26 minutes a corner. One run per band with an in-run code step
+  and a 20 ps step brought it to minutes.
+- **Fine bench drift.** Raising en in the run made the frequency drift 1.6 LSB in 72 ns. The bench starts from
+  the operating point with the ring parked by `.ic`, measures codes in the order c-8, c-1, c, c-1, c+7 so that a
+  linear drift cancels, and checks a repeat. A tighter reltol kept the operating point from converging.
+- **Hand-over mismatch over its limit.** With mismatch the step where the sub-units hand over to a unit is
+  0.11 to 0.47 LSB against 0.1 LSB. The errors often share their sign across hand-overs, since each swaps the
+  same sub-unit bank for a unit. A larger finger can't close a gap of 2 to 7 times within the power budget. The
+  next steps are a MIM finger behind a switch or the per-unit correction in the logic. The row stays pending.
+
+## TDC
+
+- **Step too long.** The first cut gave 62 ps at tt and 47 ps at ff, and 55 % wider inverters gained only 7 %,
+  because two minimum inverters alone take about 40 ps at ff. The stage stays at minimum devices and the flop's
+  input devices were made minimum, which gives 46 ps at ff. The plan's 28 ps at ff is not reachable with this
+  stage, and the span row still passes with margin.
+- **Window too short.** The first window line left -636 ps of margin at tt, since its stages were only 1.48
+  chain steps each. 2.5 um gate loads make each stage two chain steps, and 27 stages track the chain.
+- **Known answer missed at ff, 125 C, 1.71 V.** q was read during the precharge after fs fell, where it dips,
+  and the summed voltages missed an integer. Each q is now compared with vdd/2 and read while fs is low.
+- **Sparse solver slow.** The bench spent 27 ms per Newton iteration. `.option klu` made it 2.4 times faster.
+
 ## Counter and buffers
 
 - **Sampling instant off.** At 1 GHz, fs 43 ps before a ckv edge gave a count one too high. A two-inverter fs
