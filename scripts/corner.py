@@ -179,8 +179,17 @@ def fit_dco(corner, target):
     if not f_bottom <= target <= f_top:
         raise BenchError(f"no band brackets {target / 1e6:.1f} MHz (band {band}: {f_bottom / 1e6:.1f} to {f_top / 1e6:.1f} MHz)")
     lsb = (f_top - f_bottom) / 256
-    code = round((f_top - target) / lsb)
-    return {"band": band, "code": code, "lsb_hz": lsb, "f_top": f_top, "f_bottom": f_bottom}
+
+    # The fine bank is not linear, so the interpolated code is measured and moved by the mean LSB, twice at most.
+    code = min(max(round((f_top - target) / lsb), 0), 256)
+    for _ in range(2):
+        f_code = dco_frequency(corner, band, code)
+        if abs(f_code / target - 1) <= 0.5e-3:
+            break
+        code = min(max(code + round((f_code - target) / lsb), 0), 256)
+    else:
+        f_code = dco_frequency(corner, band, code)
+    return {"band": band, "code": code, "lsb_hz": lsb, "f_top": f_top, "f_bottom": f_bottom, "f_code": f_code}
 
 
 # TDC FIT
@@ -239,7 +248,8 @@ abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 {buffers}
 
 .ic v(xpll.xdco.x0)=0
-.option method=trap klu bypass=1
+* No device bypass: it moved the ring's frequency by 0.3 % in the DCO deck.
+.option method=trap klu
 .save v(ckv) v(fs) i(vsupply)
 .tran 5p {stop:.6g} 0 {MAX_STEP:.3g}
 .control
@@ -277,7 +287,8 @@ def preset_for(dco, step, code, **extra):
 def settling_run(corner, dco, step):
     """The 1.12 us lock run on the real-number DCO, counter and TDC fitted at this corner, real logic."""
     (corner.dir / "settling").mkdir(exist_ok=True)
-    centre = dco["f_top"] - 128 * dco["lsb_hz"]
+    # The model's fine bank is linear, so it is laid through the measured frequency at the preset code.
+    centre = dco["f_code"] + (dco["code"] - 128) * dco["lsb_hz"]
     parameters = {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
                   "fine_lsb": f"{dco['lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
                   "preset_code": str(dco["code"]), "start_error": f"{START_ERROR_UI}", "fcw": f"{FCW}"}
@@ -323,12 +334,12 @@ def in_lock_run(corner, dco, step):
     so that the loop starts with no phase error and fs at mid-period of ckv.
     """
     target = FCW * F_REF
-    code = (dco["f_top"] - target) / dco["lsb_hz"]
+    code = dco["code"] + (dco["f_code"] - target) / dco["lsb_hz"]
     preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0)
     _, _, rows, ckv_edges, _ = transistor_run(corner, preset, 0.3e-9, RESET_RELEASE + 2 * 20e-9 + 10e-9,
                                               "in_lock_probe")
 
-    # The DCO bench loads ckv with an estimate, so the code is corrected by the probe's own frequency,
+    # The fit deck loads ckv with an estimate, so the code is corrected by the probe's own frequency,
     # and the start phase is predicted for the corrected code before the reference edge is placed.
     first = rows.time_s[0]
     _, probe_ppm = measure.frequency_error_ppm(ckv_edges, 10e-9, first - 1e-9, target)
@@ -366,6 +377,7 @@ def loop(corner):
     step = tdc_step(corner)
     print(f"fit_band = {dco['band']}")
     print(f"fit_code = {dco['code']}")
+    print(f"fit_preset_error_ppm = {(dco['f_code'] / target - 1) * 1e6:.4g}")
     print(f"fit_lsb_khz = {dco['lsb_hz'] / 1e3:.4g}")
     print(f"fit_step_ps = {step * 1e12:.4g}")
 

@@ -57,7 +57,9 @@ make test
 |---|---|
 | `make build` | compiles the logic in Icarus and synthesises it in Yosys |
 | `make test` | pytest, the logic bench, then `signoff run` on every configuration |
-| `make behav` | the closed loop on behavioural stand-ins, spread with the direct point on and off |
+| `make behav` | the closed loop on the real-number models in Icarus, lock and spread with the direct point on and off |
+| `make slices` | 100 ns of the whole transistor deck at tt, ss and ff, timed (doc/run_plan.md) |
+| `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make crossings` | each block's shortest bench at the crossings of process and temperature |
 
 ## Layout of the repository
@@ -68,7 +70,7 @@ make test
 | rtl/ | synthesisable logic |
 | model/ | real-number models, the closed-loop model testbench and the d_cosim wrapper |
 | benches/ | ngspice decks |
-| scripts/ | corner.py (loop bench), measure.py, loop_calc.py, behavioural.py, logic_bench.py |
+| scripts/ | corner.py (loop bench), cosim.py, measure.py, loop_calc.py, model_loop.py, logic_bench.py, crossings.py, plots.py |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tests of the measurement code, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review, failure notes, plots |

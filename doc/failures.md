@@ -19,6 +19,14 @@ at tt unless a corner is named.
   the first loop cycle, a 370 MHz step that the fine bank can't follow. The outputs now show the preset band
   and code until the code registers have been clocked once out of reset. A first version switched to the
   registers one edge too early and put code 0 on the DCO for one cycle.
+- **Preset code 1 % off in the loop deck.** At tt the DCO bench fit put 1 GHz at band 12, code 92, but the same
+  code ran at 1.0094 GHz in the whole deck (probe of the in-lock run, 10 to 43 ns). The first in-lock run
+  therefore spent its 16 cycles pulling the code from 92 to 122 in the tracking gear and ended 0.95 UI off.
+  Two causes were found. The fit interpolated linearly between codes 0 and 256, while the fine bank bows: code
+  92 measured 996.1 MHz, 0.38 % under the line. And the loop deck ran with `.option bypass=1`, which alone moved
+  the DCO deck's frequency by 0.33 % (999.3 against 996.1 MHz) and more in the whole deck. The fit now measures
+  the interpolated code and moves it by the mean LSB until it lies within 0.05 % (code 79, 1000.26 MHz at tt),
+  device bypass is off, and the in-lock run still corrects its code by the frequency its probe measures.
 - **XSPICE flip-flops act one clock edge late.** In ngspice 45 a `d_dff` took its data at the second clock edge
   after the data changed, and a pair of `d_dlatch` did the same, so a behavioural counter and TDC built of them
   miscounted by up to 8 per cycle once the loop moved the code. The settling run uses the real-number models

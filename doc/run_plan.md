@@ -21,8 +21,9 @@ Two earlier measurements at tt set the simulator set-up:
 - With the logic in Icarus through d_cosim (`simulation="ivlng"`), 20 ns took 702 s of wall time for 264 s of
   CPU. The bridge hands control to the Verilog thread at every analog step. The same deck with the logic in
   Verilator took 116 s, and with the codes held by sources and no logic at all 83 s.
-- `.option bypass=1` cut a 15 ns slice from 92 s to 77 s. A larger maximum step (30 ps in place of 20 ps) did
-  not help, because the steps are set by the edges.
+- `.option bypass=1` cut a 15 ns slice from 92 s to 77 s, but it moved the DCO's frequency by 0.33 % in the DCO
+  deck, so it is not used. A larger maximum step (30 ps in place of 20 ps) did not help, because the steps are
+  set by the edges.
 
 ## The plan
 
@@ -34,12 +35,28 @@ run:
   DCO (band, fine LSB and frequency, from DCO runs in the bench itself) and the transistor TDC bench (stage
   delay), close the loop around the unchanged RTL in Icarus. It starts from the preset code within 0.1 % of
   1 GHz with a 0.4 UI phase error and runs 1.12 us. It gives `freq_error_ppm` and `phase_error_steps`.
-- **In-lock run.** Every block on transistors and the logic in Verilator through d_cosim, from the fitted code
-  (fraction included) in the tracking gear, the reference phase aligned to the DCO phase, for 17 loop cycles.
+- **In-lock run.** Every block on transistors and the logic in Verilator through d_cosim, in the tracking gear,
+  for 17 loop cycles. A probe of the same deck up to the first loop cycle (about 45 ns) measures the DCO's own
+  frequency at the fitted code and the start phase. The code is corrected by that frequency, because the DCO
+  bench loads ckv with an estimate and the loop deck with the real TDC, counter and output buffer, and the
+  reference edge is delayed so that the loop starts with no phase error and fs at the 0.5 UI lock point.
   It shows that the count advances by the FCW every cycle (`count_errors`), that the correction has the right
   sign (`correction_sign` = 1), and gives the reference spur, the lock figures on transistors
   (`transistor_freq_error_ppm`, `transistor_phase_error_steps`), the closest approach of fs to a ckv edge at
   FCW 20.0 (`fs_distance_ui`) and its CPU seconds per simulated nanosecond.
 
-The in-lock run is about 380 ns, near 40 minutes at tt and an hour at ff, so a CI run takes about an hour with
-the three corners side by side. A full 1.12 us transistor run from a 0.4 UI error is not part of CI.
+The in-lock run and its probe are about 430 ns, near 40 minutes at tt and an hour at ff, so a CI run takes
+about an hour and a half with the three corners side by side. A full 1.12 us transistor run from a 0.4 UI error
+is not part of CI and has not been run.
+
+## First in-lock runs at tt
+
+Two development runs at tt, outside CI, with the blocks as committed (schematic):
+
+- Without the probe's frequency correction the DCO in the loop deck ran 1815 ppm fast of the DCO bench's fit at
+  the same code. The loop pulled the code from 92 to 122 LSB with the right sign and every count right, but in
+  the tracking gear the phase error grew to 0.95 UI over the 16 cycles. The spur over those cycles read
+  -37.8 dBc. This run is why the probe corrects the code.
+- At the first loop cycle fs lay 0.71 UI after the last ckv rising edge while the TDC read a fraction of 0.51,
+  so the TDC input delay and the flops' late decision put the lock point about 0.2 UI later than the fraction.
+  At the 0.5 UI lock point fs then stands about 0.3 UI before the next ckv edge.
