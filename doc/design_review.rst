@@ -72,8 +72,10 @@ First review
      - serious
      - The chain is gated, open from fref until after fs, and a 100 ns slice of the whole deck is timed at each
        corner before the run plan is fixed.
-     - The loop bench prints ``cpu_s_per_ns``. The slices are recorded in doc/run_plan.md. The window measures
-       raise an error below 16 reference cycles (tests/test_measure.py).
+     - The slices (7.8, 6.1 and 9.5 CPU seconds per simulated ns at tt, ss and ff) are recorded in
+       doc/run_plan.md, and the loop bench takes the specification's fallback: a settling run on the fitted
+       real-number model and an in-lock run on transistors. The loop bench prints ``cpu_s_per_ns``. The window
+       measures raise an error below 16 reference cycles (tests/test_measure.py).
    * - 9
      - A half-cycle datapath leaves 9 ns for about 16 ns of logic at ss.
      - minor
@@ -101,8 +103,9 @@ First review
      - A reference phase started at 0 parks fs on a DCO edge at an integer FCW.
      - minor
      - The reference phase starts at 0.5 UI.
-     - The loop bench runs at FCW 20.0 and prints ``fs_distance_ui``, the closest approach of fs to a ckv edge
-       in lock.
+     - The loop bench's in-lock run is at FCW 20.0 and prints ``transistor_fs_distance_ui``, the closest
+       approach of fs to a ckv edge. At the lock point fs stands about 0.3 UI before the next ckv edge at tt
+       (doc/run_plan.md).
 
 Second review
 -------------

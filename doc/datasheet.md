@@ -37,7 +37,21 @@ band and code, the spread enables and the normalisation gain are parameters of t
 | Latency | one reference cycle from the samples to the code | logic bench |
 | Spread | 256 steps up and 256 down, depth FCW x 0.5 % | |
 
-LOOP_TABLE
+Closed loop at 1 GHz (FCW 20.0), from the clean-clone CI run of commit 10509b6. The settling run uses the
+real-number DCO, counter and TDC fitted at the corner around the unchanged logic; the in-lock run has every block
+on transistors (doc/run_plan.md).
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Frequency error, 0.8 to 1.12 us (ppm) | 29 | 6 | 11 | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.79 | 1.47 | 1.62 | settling run, model |
+| Reference spur over 16 cycles (dBc) | -54.1 | -47.1 | -52.0 | in-lock run, schematic |
+| Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
+| Sign of the correction | right | right | right | in-lock run, schematic |
+| Supply power without the logic (mW) | 4.3 | 4.1 | 4.9 | in-lock run, schematic |
+
+The in-lock runs of that CI run started 0.8 to 1.1 % off frequency and were still pulling in over their 16
+cycles, so their spur figures were read during the pull-in. doc/failures.md gives the cause and the fix.
 
 ## DCO
 
