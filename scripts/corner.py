@@ -36,8 +36,6 @@ Q = [f"q{i}" for i in range(47, -1, -1)]
 COUNT = [f"count{i}" for i in range(4, -1, -1)]
 
 # LOOP RUN PLAN
-LOOP_SPAN = 1.12e-6       # from the first loop cycle to the end of the lock window
-WINDOW = (0.80e-6, 1.12e-6)
 RESET_RELEASE = 2e-9
 START_ERROR_UI = 0.4      # phase error of the first loop cycle
 MAX_STEP = 20e-12
