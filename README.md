@@ -53,10 +53,12 @@ in-lock figures of the next CI run will differ (doc/run_plan.md).
 | Flow rows | | | | flow script not built | pending |
 
 The in-lock runs of that CI run showed every count right and the correction with the right sign at every
-corner. Their probes found the DCO 0.8 to 1.1 % fast at the fitted code (device bypass and the fine bank's bow,
-doc/failures.md), so over their 16 cycles the loop was still pulling in, with frequency errors of 116 to 1676 ppm
-and phase errors of 3.5 to 6.4 TDC steps. A development run at tt after the fix placed the fitted code at
-1000.26 MHz (259 ppm), and its settling run read 79 ppm and 0.21 steps.
+corner. Their probes found the DCO 0.8 to 1.1 % fast at the fitted code (doc/failures.md), so over their 16
+cycles the loop was still pulling in, with frequency errors of 116 to 1676 ppm and phase errors of 3.5 to 6.4 TDC
+steps. After the fit was made to measure its own code (1000.26 MHz at tt in the DCO fit deck) and device bypass
+was turned off, `signoff sim ... loop --corner tt,ff` read 79 ppm and 0.21 steps at tt and 27 ppm and 1.62 steps
+at ff in the settling run, but its probes still found the DCO 1.23 % (tt) and 1.07 % (ff) fast in the whole
+deck. That offset is not explained yet and stands on the pending list.
 
 doc/plots holds the DCO tuning curves and the two lock runs at tt of the same CI run, drawn by `make plots`
 (scripts/plots.py).

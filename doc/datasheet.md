@@ -51,7 +51,8 @@ on transistors (doc/run_plan.md).
 | Supply power without the logic (mW) | 4.3 | 4.1 | 4.9 | in-lock run, schematic |
 
 The in-lock runs of that CI run started 0.8 to 1.1 % off frequency and were still pulling in over their 16
-cycles, so their spur figures were read during the pull-in. doc/failures.md gives the cause and the fix.
+cycles, so their spur figures were read during the pull-in. doc/failures.md tells what was found and what is
+still open.
 
 ## DCO
 

@@ -22,11 +22,14 @@ at tt unless a corner is named.
 - **Preset code 1 % off in the loop deck.** At tt the DCO bench fit put 1 GHz at band 12, code 92, but the same
   code ran at 1.0094 GHz in the whole deck (probe of the in-lock run, 10 to 43 ns). The first in-lock run
   therefore spent its 16 cycles pulling the code from 92 to 122 in the tracking gear and ended 0.95 UI off.
-  Two causes were found. The fit interpolated linearly between codes 0 and 256, while the fine bank bows: code
-  92 measured 996.1 MHz, 0.38 % under the line. And the loop deck ran with `.option bypass=1`, which alone moved
-  the DCO deck's frequency by 0.33 % (999.3 against 996.1 MHz) and more in the whole deck. The fit now measures
-  the interpolated code and moves it by the mean LSB until it lies within 0.05 % (code 79, 1000.26 MHz at tt),
-  device bypass is off, and the in-lock run still corrects its code by the frequency its probe measures.
+  Two effects were found and fixed. The fit interpolated linearly between codes 0 and 256, while the fine bank
+  bows: code 92 measured 996.1 MHz, 0.38 % under the line. The fit now measures the interpolated code and moves
+  it by the mean LSB until it lies within 0.05 % (code 79, 1000.26 MHz at tt). And `.option bypass=1` moved
+  the DCO deck's frequency by 0.33 %, so device bypass is off. Neither explains the rest: with both fixes the
+  probe still found code 79 running 1.23 % fast at tt (1.07 % at ff) in the whole deck. Loading ckv with 1 fF
+  in place of 25 fF, and driving the code lines through kit buf_2 cells, each moved the DCO deck by under
+  0.01 %, so the cause is not isolated yet. The in-lock run corrects its code by the frequency its own probe
+  measures, and the finding stays open (pending row preset_offset).
 - **XSPICE flip-flops act one clock edge late.** In ngspice 45 a `d_dff` took its data at the second clock edge
   after the data changed, and a pair of `d_dlatch` did the same, so a behavioural counter and TDC built of them
   miscounted by up to 8 per cycle once the loop moved the code. The settling run uses the real-number models

@@ -22,7 +22,7 @@ Two earlier measurements at tt set the simulator set-up:
   CPU. The bridge hands control to the Verilog thread at every analog step. The same deck with the logic in
   Verilator took 116 s, and with the codes held by sources and no logic at all 83 s.
 - `.option bypass=1` cut a 15 ns slice from 92 s to 77 s, but it moved the DCO's frequency by 0.33 % in the DCO
-  deck, so it is not used. A larger maximum step (30 ps in place of 20 ps) did not help, because the steps are
+  deck, so it is not used. The CI run of commit 10509b6 still had it on. A larger maximum step (30 ps in place of 20 ps) did not help, because the steps are
   set by the edges.
 
 ## The plan
