@@ -337,8 +337,8 @@ def in_lock_run(corner, dco, step):
     _, _, rows, ckv_edges, _ = transistor_run(corner, preset, 0.3e-9, RESET_RELEASE + 2 * 20e-9 + 10e-9,
                                               "in_lock_probe")
 
-    # The fit deck loads ckv with an estimate, so the code is corrected by the probe's own frequency,
-    # and the start phase is predicted for the corrected code before the reference edge is placed.
+    # The DCO runs faster in the whole deck than in the fit deck, for a cause not found yet, so the code is
+    # corrected by the probe's own frequency, and the start phase is predicted for the corrected code.
     first = rows.time_s[0]
     _, probe_ppm = measure.frequency_error_ppm(ckv_edges, 10e-9, first - 1e-9, target)
     offset = probe_ppm * 1e-6 * target
