@@ -1,6 +1,6 @@
 dco band table with the real bias
 
-.param bnd=11 code=96 fine_step=96
+.param bnd=11 code=96 fine_step=96 fine_mid=96 en_start=0
 .func bit(x,n) = floor(x/pow(2,n)) - 2*floor(x/pow(2,n+1))
 .func unit(c,i) = floor(c/16) > i ? vdd : 0
 .csparam supply={vdd}
@@ -16,7 +16,7 @@ xbias vbias 0 bias_en bias_fast nbias pbias bias
 
 * ENABLE AND CODES
 * Every control is driven through 1 kOhm, in place of the buf_2 cells that drive it in the loop.
-ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
+ven en_src 0 pwl(0 {vdd*en_start} 2n {vdd*en_start} 2.1n {vdd})
 rensrc en_src en 1k
 vb4 b4 0 {vdd*bit(bnd,4)}
 vb3 b3 0 {vdd*bit(bnd,3)}
@@ -28,22 +28,22 @@ rb3 b3 band3 1k
 rb2 b2 band2 1k
 rb1 b1 band1 1k
 rb0 b0 band0 1k
-vt15 t15 0 pwl(0 {unit(code,15)} 37n {unit(code,15)} 37.1n {unit(fine_step,15)})
-vt14 t14 0 pwl(0 {unit(code,14)} 37n {unit(code,14)} 37.1n {unit(fine_step,14)})
-vt13 t13 0 pwl(0 {unit(code,13)} 37n {unit(code,13)} 37.1n {unit(fine_step,13)})
-vt12 t12 0 pwl(0 {unit(code,12)} 37n {unit(code,12)} 37.1n {unit(fine_step,12)})
-vt11 t11 0 pwl(0 {unit(code,11)} 37n {unit(code,11)} 37.1n {unit(fine_step,11)})
-vt10 t10 0 pwl(0 {unit(code,10)} 37n {unit(code,10)} 37.1n {unit(fine_step,10)})
-vt9 t9 0 pwl(0 {unit(code,9)} 37n {unit(code,9)} 37.1n {unit(fine_step,9)})
-vt8 t8 0 pwl(0 {unit(code,8)} 37n {unit(code,8)} 37.1n {unit(fine_step,8)})
-vt7 t7 0 pwl(0 {unit(code,7)} 37n {unit(code,7)} 37.1n {unit(fine_step,7)})
-vt6 t6 0 pwl(0 {unit(code,6)} 37n {unit(code,6)} 37.1n {unit(fine_step,6)})
-vt5 t5 0 pwl(0 {unit(code,5)} 37n {unit(code,5)} 37.1n {unit(fine_step,5)})
-vt4 t4 0 pwl(0 {unit(code,4)} 37n {unit(code,4)} 37.1n {unit(fine_step,4)})
-vt3 t3 0 pwl(0 {unit(code,3)} 37n {unit(code,3)} 37.1n {unit(fine_step,3)})
-vt2 t2 0 pwl(0 {unit(code,2)} 37n {unit(code,2)} 37.1n {unit(fine_step,2)})
-vt1 t1 0 pwl(0 {unit(code,1)} 37n {unit(code,1)} 37.1n {unit(fine_step,1)})
-vt0 t0 0 pwl(0 {unit(code,0)} 37n {unit(code,0)} 37.1n {unit(fine_step,0)})
+vt15 t15 0 pwl(0 {unit(code,15)} 24n {unit(code,15)} 24.1n {unit(fine_step,15)} 43n {unit(fine_step,15)} 43.1n {unit(fine_mid,15)})
+vt14 t14 0 pwl(0 {unit(code,14)} 24n {unit(code,14)} 24.1n {unit(fine_step,14)} 43n {unit(fine_step,14)} 43.1n {unit(fine_mid,14)})
+vt13 t13 0 pwl(0 {unit(code,13)} 24n {unit(code,13)} 24.1n {unit(fine_step,13)} 43n {unit(fine_step,13)} 43.1n {unit(fine_mid,13)})
+vt12 t12 0 pwl(0 {unit(code,12)} 24n {unit(code,12)} 24.1n {unit(fine_step,12)} 43n {unit(fine_step,12)} 43.1n {unit(fine_mid,12)})
+vt11 t11 0 pwl(0 {unit(code,11)} 24n {unit(code,11)} 24.1n {unit(fine_step,11)} 43n {unit(fine_step,11)} 43.1n {unit(fine_mid,11)})
+vt10 t10 0 pwl(0 {unit(code,10)} 24n {unit(code,10)} 24.1n {unit(fine_step,10)} 43n {unit(fine_step,10)} 43.1n {unit(fine_mid,10)})
+vt9 t9 0 pwl(0 {unit(code,9)} 24n {unit(code,9)} 24.1n {unit(fine_step,9)} 43n {unit(fine_step,9)} 43.1n {unit(fine_mid,9)})
+vt8 t8 0 pwl(0 {unit(code,8)} 24n {unit(code,8)} 24.1n {unit(fine_step,8)} 43n {unit(fine_step,8)} 43.1n {unit(fine_mid,8)})
+vt7 t7 0 pwl(0 {unit(code,7)} 24n {unit(code,7)} 24.1n {unit(fine_step,7)} 43n {unit(fine_step,7)} 43.1n {unit(fine_mid,7)})
+vt6 t6 0 pwl(0 {unit(code,6)} 24n {unit(code,6)} 24.1n {unit(fine_step,6)} 43n {unit(fine_step,6)} 43.1n {unit(fine_mid,6)})
+vt5 t5 0 pwl(0 {unit(code,5)} 24n {unit(code,5)} 24.1n {unit(fine_step,5)} 43n {unit(fine_step,5)} 43.1n {unit(fine_mid,5)})
+vt4 t4 0 pwl(0 {unit(code,4)} 24n {unit(code,4)} 24.1n {unit(fine_step,4)} 43n {unit(fine_step,4)} 43.1n {unit(fine_mid,4)})
+vt3 t3 0 pwl(0 {unit(code,3)} 24n {unit(code,3)} 24.1n {unit(fine_step,3)} 43n {unit(fine_step,3)} 43.1n {unit(fine_mid,3)})
+vt2 t2 0 pwl(0 {unit(code,2)} 24n {unit(code,2)} 24.1n {unit(fine_step,2)} 43n {unit(fine_step,2)} 43.1n {unit(fine_mid,2)})
+vt1 t1 0 pwl(0 {unit(code,1)} 24n {unit(code,1)} 24.1n {unit(fine_step,1)} 43n {unit(fine_step,1)} 43.1n {unit(fine_mid,1)})
+vt0 t0 0 pwl(0 {unit(code,0)} 24n {unit(code,0)} 24.1n {unit(fine_step,0)} 43n {unit(fine_step,0)} 43.1n {unit(fine_mid,0)})
 rt15 t15 therm15 1k
 rt14 t14 therm14 1k
 rt13 t13 therm13 1k
@@ -60,16 +60,17 @@ rt3 t3 therm3 1k
 rt2 t2 therm2 1k
 rt1 t1 therm1 1k
 rt0 t0 therm0 1k
-vs3 s3 0 pwl(0 {vdd*bit(code,3)} 37n {vdd*bit(code,3)} 37.1n {vdd*bit(fine_step,3)})
-vs2 s2 0 pwl(0 {vdd*bit(code,2)} 37n {vdd*bit(code,2)} 37.1n {vdd*bit(fine_step,2)})
-vs1 s1 0 pwl(0 {vdd*bit(code,1)} 37n {vdd*bit(code,1)} 37.1n {vdd*bit(fine_step,1)})
-vs0 s0 0 pwl(0 {vdd*bit(code,0)} 37n {vdd*bit(code,0)} 37.1n {vdd*bit(fine_step,0)})
+vs3 s3 0 pwl(0 {vdd*bit(code,3)} 24n {vdd*bit(code,3)} 24.1n {vdd*bit(fine_step,3)} 43n {vdd*bit(fine_step,3)} 43.1n {vdd*bit(fine_mid,3)})
+vs2 s2 0 pwl(0 {vdd*bit(code,2)} 24n {vdd*bit(code,2)} 24.1n {vdd*bit(fine_step,2)} 43n {vdd*bit(fine_step,2)} 43.1n {vdd*bit(fine_mid,2)})
+vs1 s1 0 pwl(0 {vdd*bit(code,1)} 24n {vdd*bit(code,1)} 24.1n {vdd*bit(fine_step,1)} 43n {vdd*bit(fine_step,1)} 43.1n {vdd*bit(fine_mid,1)})
+vs0 s0 0 pwl(0 {vdd*bit(code,0)} 24n {vdd*bit(code,0)} 24.1n {vdd*bit(fine_step,0)} 43n {vdd*bit(fine_step,0)} 43.1n {vdd*bit(fine_mid,0)})
 rs3 s3 sub3 1k
 rs2 s2 sub2 1k
 rs1 s1 sub1 1k
 rs0 s0 sub0 1k
 
 * DCO AND LOAD
+.ic v(xdut.x0)=0 v(xdut.x1)={vdd} v(xdut.x2)=0
 xdut vdco 0 en nbias band4 band3 band2 band1 band0
 + therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
 + therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
@@ -81,10 +82,11 @@ set num_threads=1
 let half = supply/2
 let full = 0.9*supply
 let fcode0 = vector(32)
+let fcode128 = vector(32)
 let fcode256 = vector(32)
 
-* STARTUP AND SUPPLY AT BAND 11, CODE 96 (ABOUT 1 GHZ AT TT)
-tran 5p 60n 0 5p
+* STARTUP AT BAND 11, CODE 96
+tran 5p 20n 0 5p
 let ten = -1
 let tfirst = -1
 meas tran ten when v(en)=half rise=1
@@ -95,11 +97,20 @@ if ten < 0 or tfirst < ten
 end
 let startup_ns = (tfirst - ten)*1e9
 print startup_ns
+destroy all
+
+* FIXED CODE AND SUPPLY AT BAND 11, CODE 96 (ABOUT 1 GHZ AT TT)
+* From here on every run starts from the operating point with en high and the ring parked by .ic, as the
+* loop starts with its codes in place. A 5 ps maximum step reads within 0.003 % of 2 ps at band 12, code 79, and
+* keeps about 100 steps a cycle at the fastest band.
+alterparam en_start = 1
+reset
+tran 5p 45n 0 5p
 let ta = -1
 let tb = -1
 let ia = 1
-meas tran ta when v(ckv)=half rise=1 td=30n
-meas tran tb when v(ckv)=half rise=21 td=30n
+meas tran ta when v(ckv)=half rise=1 td=8n
+meas tran tb when v(ckv)=half rise=21 td=8n
 if ta < 0 or tb < ta
   echo "error: ckv does not run at band 11, code 96"
   quit 1
@@ -115,32 +126,40 @@ print f_fixed_mhz dco_mw
 destroy all
 
 * BAND TABLE
-* Each band runs once from en. Fine code 0 is timed over 8 periods from 19 ns, when the mirrors have settled
-* to better than 0.01 %, then the code steps to 256 at 37 ns and is timed again from 39 ns.
+* Codes 0, 256 and 128 follow each other in one run of each band, switched at 24 ns and 43 ns, and each is
+* timed over 8 periods from 2 ns after its switch (code 0 from 8 ns).
 let b = 0
 while b < 32
   alterparam bnd = $&b
   alterparam code = 0
   alterparam fine_step = 256
+  alterparam fine_mid = 128
   reset
-  tran 20p 58n
+  tran 5p 64n 0 5p
   let ta = -1
   let tb = -1
   let tc = -1
   let td = -1
-  meas tran ta when v(ckv)=half rise=1 td=19n
-  meas tran tb when v(ckv)=half rise=9 td=19n
-  meas tran tc when v(ckv)=half rise=1 td=39n
-  meas tran td when v(ckv)=half rise=9 td=39n
-  if ta < 0 or tb < ta or tb > 37n or tc < 38.9n or td < tc
+  let te = -1
+  let tf = -1
+  meas tran ta when v(ckv)=half rise=1 td=8n
+  meas tran tb when v(ckv)=half rise=9 td=8n
+  meas tran tc when v(ckv)=half rise=1 td=26n
+  meas tran td when v(ckv)=half rise=9 td=26n
+  meas tran te when v(ckv)=half rise=1 td=45n
+  meas tran tf when v(ckv)=half rise=9 td=45n
+  if ta < 0 or tb < ta or tb > 24n or tc < 25.9n or td < tc or td > 43n or te < 44.9n or tf < te
     echo "error: ckv is missing or too slow at band $&b"
     quit 1
   end
   let fcode0[b] = 8/(tb - ta)/1e6
   let fcode256[b] = 8/(td - tc)/1e6
+  let fcode128[b] = 8/(tf - te)/1e6
   let f0 = fcode0[b]
+  let f128 = fcode128[b]
   let f256 = fcode256[b]
   echo "band $&b: $&f0 MHz at fine code 0, $&f256 MHz at fine code 256"
+  echo "band $&b: $&f128 MHz at fine code 128"
   destroy all
   let b = b + 1
 end

@@ -5,19 +5,47 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ logic only
 
 * STARVING DAC
+* Every leg conducts at all times, also while en is low, and the band lines and en only steer the current between
+* dsum and the dump node. A band change or the enable then moves no mirror drain out of saturation and no gate
+* charge onto the filtered nbias.
 xdbase dbase nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=16 mult=16 $ base leg, 16 units set band 0
+xsbase dsum vdd dbase vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 $ always on, matches the bit switches
 xdac0 dac0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ bit 0, a unit is a quarter of the nbias diode
 xdac1 dac1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=2 mult=2 $ bit 1, a unit is a quarter of the nbias diode
 xdac2 dac2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=4 mult=4 $ bit 2, a unit is a quarter of the nbias diode
 xdac3 dac3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=8 mult=8 $ bit 3, a unit is a quarter of the nbias diode
 xdac4 dac4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=16 mult=16 $ bit 4, a unit is a quarter of the nbias diode
-xsbase dsum en dbase vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 $ switch scaled with its leg
 xsw0 dsum band0 dac0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ switch scaled with its leg
 xsw1 dsum band1 dac1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 $ switch scaled with its leg
 xsw2 dsum band2 dac2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 $ switch scaled with its leg
 xsw3 dsum band3 dac3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8 $ switch scaled with its leg
 xsw4 dsum band4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 $ switch scaled with its leg
+xdump0 dump bandb0 dac0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as xsw0, so the leg drain sits alike either way
+xdump1 dump bandb1 dac1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 $ same as xsw1, so the leg drain sits alike either way
+xdump2 dump bandb2 dac2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 $ same as xsw2, so the leg drain sits alike either way
+xdump3 dump bandb3 dac3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8 $ same as xsw3, so the leg drain sits alike either way
+xdump4 dump bandb4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 $ same as xsw4, so the leg drain sits alike either way
 xsen pgate en dsum vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries the whole DAC current
+xspark pdump enb dsum vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xsen, parks the dsum current in the dump while en is low
+
+* BAND LINE INVERTERS
+* One per line, placed at its switches, so that the two switches of a leg swap within one gate delay.
+xbip0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, the line is static between band changes
+xbin0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum, the line is static between band changes
+xbip1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, the line is static between band changes
+xbin1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum, the line is static between band changes
+xbip2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, the line is static between band changes
+xbin2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum, the line is static between band changes
+xbip3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, the line is static between band changes
+xbin3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum, the line is static between band changes
+xbip4 bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, the line is static between band changes
+xbin4 bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum, the line is static between band changes
+
+* DUMP
+* A replica of xsen and xpdiode takes the steered-off legs, so the dump node sits near dsum at every band. While
+* en is low it takes the whole DAC current, about 0.17 mA at tt.
+xdsen pdump vdd dump vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xsen, so dump follows dsum
+xddiode pdump pdump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as xpdiode, so dump follows dsum
 
 * STARVING MIRRORS
 xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt for headroom at 1.71 V

@@ -1,6 +1,6 @@
 # DCO
 
-The DCO is a three-stage ring of current-starved inverters. Every stage has an lvt PMOS and an lvt NMOS inverter device (L = 0.35 and 0.3) between a starving PMOS and a starving NMOS (L = 0.5). The starving devices mirror the band current, which the 5-bit DAC makes from nbias. The DAC has a base leg of 16 units and binary legs of 1 to 16 units, each unit a W = 0.5, L = 2 nfet, so a unit carries about a quarter of the bias reference. The DAC current flows into the lvt PMOS diode xpdiode and, through the 1:1 copy xpcopy, into the NMOS diode xndiode. The ring's starving devices are 11.25 times these diodes.
+The DCO is a three-stage ring of current-starved inverters. Every stage has an lvt PMOS and an lvt NMOS inverter device (L = 0.35 and 0.3) between a starving PMOS and a starving NMOS (L = 0.5). The starving devices mirror the band current, which the 5-bit DAC makes from nbias. The DAC has a base leg of 16 units and binary legs of 1 to 16 units, each unit a W = 0.5, L = 2 nfet, so a unit carries about a quarter of the bias reference. The binary legs are steered rather than switched (see Band DAC below). The DAC current flows into the lvt PMOS diode xpdiode and, through the 1:1 copy xpcopy, into the NMOS diode xndiode. The ring's starving devices are 11.25 times these diodes.
 
 The fine bank hangs on ring node x0 alone. A finger is an nfet (W = 0.42, L = 0.2) whose gate is x0 and whose source and drain are tied to the inverted control line, so a high control line grounds the channel and adds the finger's gate capacitance. Each control line has its own inverter, one per finger, so every finger sees the same driver. The 16 thermometer lines carry 16 fingers each, and sub3 to sub0 carry 8, 4, 2 and 1. A fixed MOS load of 10 um2 on x0 sets the fine range near 8 %. The squaring buffer takes x2 and drives ckv through two inverters.
 
@@ -24,21 +24,55 @@ The fine code is 16 × units + sub, from 0 (highest frequency of a band) to 256 
 
 ## Results
 
-All figures are from the schematic with the real bias block, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing.
+All figures are from the schematic with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and each band runs codes 0, 256 and 128 in turn, each timed over 8 periods. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs /work/runs/dco/tables --jobs 2`, which also writes the logic bench's tables in tests/cases.
 
-| Corner | f_low_mhz (band 0, code 256) | f_high_mhz (band 31, code 0) | overlap_min_pct | Fine range | 1.000 GHz at |
+| Corner | f_low_mhz (band 0, code 256) | f_high_mhz (band 31, code 0) | overlap_min_pct | Fine range | 1.000 GHz in |
 |---|---|---|---|---|---|
-| tt | 628.8 | 1444.4 | 2.56 | 7.9 to 8.3 % | band 11, code about 96 |
-| ss | 548.4 | 1133.9 | 3.07 | 7.7 to 8.2 % | band 22, code about 109 |
-| ff | 713.0 | 1809.6 | 2.20 | 8.0 to 8.5 % | band 6, code about 112 |
-| ss, -40 C | 574.6 | 1215.1 | 1.56 | 6.0 to 6.3 % | band 19, code about 103 |
-| ff, 125 C, 1.71 V | 785.5 | 1460.7 | 3.69 | | |
-| tt, -40 C | 639.9 | 1497.7 | 2.18 | | |
-| tt, 125 C | 631.6 | 1346.9 | 3.09 | | |
+| tt | 616.7 | 1401.7 | 2.76 | 7.7 to 8.1 % | band 12 |
+| ss | 539.5 | 1109.3 | 3.44 | 7.5 to 8.3 % | band 24 |
+| ff | 697.3 | 1744.6 | 2.50 | 7.8 to 8.2 % | band 7 |
+| ss, -40 C | 564.3 | 1173.1 | 1.59 | 5.9 to 6.1 % | band 21 |
+| ff, 125 C, 1.71 V | 773.1 | 1443.0 | 3.85 | 7.7 to 8.4 % | band 6 |
 
-The bands rise monotonically at every corner, and the smallest overlap is always between bands 0 and 1, where a band step is the largest share of the frequency. The codes for 1.000 GHz are interpolated linearly between codes 0 and 256 of the band. Note that at ff, 125 C and 1.71 V band 0 with the fine bank full is only 1.3 % below 796 MHz.
+The bands rise monotonically at every corner. The fine range is (code 0 - code 256) / code 128 of each band. Note that at ff, 125 C and 1.71 V band 0 with the fine bank full is only 2.9 % below 796 MHz, and that at ss the highest band has 10.9 % of margin over 1000 MHz.
 
-At tt, band 11 with fine code 96 runs at 998.0 MHz, and the DCO draws 1.565 mA (2.82 mW) from its own supply there. At the same code the frequency is 1015.7 MHz at -40 C and 984.6 MHz at 125 C (`--corner tt --at temp=-40,125`), a drift of -0.019 %/K over the whole range with the bias block's own temperature slope. The mean fine LSB at band 12 is 357 kHz near code 16 and 299 kHz near code 128, so the gain at 1 GHz is about 0.3 MHz per LSB. The ring starts 5.99 ns after en rises at tt (first ckv edge above 90 % of vdd), 6.99 ns at ss, 4.92 ns at ff, 8.26 ns at ss and -40 C, and 4.61 ns at ff, 125 C and 1.71 V.
+At tt, band 11 with fine code 96 runs at 972.3 MHz, and the DCO draws 1.598 mA (2.88 mW) from its own supply there. At the same code it runs at 967.6 MHz at 57 C (`--corner tt --at temp=57`), a drift of -160 ppm/K. Band 12 with fine code 79 runs at 1002.08 MHz (band-step bench, held run). The mean fine LSB at band 13 is 311 kHz between codes 0 and 256. The ring starts 6.85 ns after en rises at tt (first ckv edge above 90 % of vdd).
+
+The band tables, the time-step runs and the dump node's operating point were made before xspark was added, when en still cut the DAC. With en high the circuit is the same, and the dco bench rerun at tt after the change (`signoff sim signoff/pegspread.toml dco --corner tt`) read every band at code 128 within 14 ppm of the table, with the same f_low_mhz, f_high_mhz and overlap_min_pct to four digits. Only the start-up time moved, from 5.82 ns.
+
+Earlier tables started each band from en rising, and read about 3 % high at tt (998.0 MHz at band 11, code 96), because the enable kicked nbias in the same way as a band change (see Band DAC).
+
+## Band DAC
+
+Every binary leg of the DAC conducts at all times. Its band line steers it through one nfet switch into dsum, which feeds xpdiode through xsen, and its inverse, made by a small inverter beside the switches, steers it through an equal switch into a dump node. The dump node is a replica of xsen and xpdiode, so a leg drain stays in saturation whichever way the leg is steered. At tt the operating point puts the dump node between 74 mV below and 85 mV above dsum (0.75 to 0.91 V) at bands 0 to 30, and band 31 leaves it empty (operating point of the band-step deck at tt with a sense source in series with the dump diode, ngspice). The base leg of 16 units always goes to dsum. While en is low, xspark parks the dsum current in the dump as well, so the enable moves no leg drain either. The DAC draws 47 units at every band, so the dump takes what the ring does not, 109 uA at band 0 and 71 uA at band 11 at tt (3.5 uA a unit).
+
+We replaced a DAC whose legs were switched off at their drains. An off leg sat in triode with its drain at 0 V, so a band change or the enable moved its gate charge onto nbias, which the bias block filters through about 740 kOhm and 3 pF. The filter held that charge for microseconds, which is longer than the band search waits before it counts. A first steering DAC still cut every leg while en was low, and raising en at band 12, code 79 then ran +4.4 % fast at 0.1 us (nbias +13 mV).
+
+benches/band_step.sp steps the band and fine code at 5 ns through the logic's buf_2 output cells, with a 10 fF wire estimate on each line, and compares the frequency from 0.1 us after the step (40 periods) with a second run that holds the new codes from the operating point. Both runs start from the operating point with the ring parked by .ic. A third run holds band 12, code 79 and raises en at 5 ns instead. The deck prints band_step_error_pct, the larger of the two band steps below, and enable_step_error_pct, and fails on its own when either exceeds 0.1 %. nbias_kick_mv is the largest excursion of nbias after the step, edges included.
+
+| Corner | Band 0, code 0 to band 12, code 79 | Band 15 to 16 at code 128 | Enable at band 12, code 79 | nbias_kick_mv |
+|---|---|---|---|---|
+| tt, switched DAC | +1.120 % (1002.08 MHz held) | +0.087 % (1077.78 MHz) | not run | 3.44 |
+| tt | +0.0048 % (1002.09 MHz held) | -0.0019 % (1077.78 MHz) | +0.048 % | 0.20 |
+| ss | +0.0038 % (835.36 MHz held) | -0.0016 % (887.64 MHz) | +0.038 % | 0.20 |
+| ff | +0.0057 % (1192.28 MHz held) | -0.0023 % (1297.69 MHz) | +0.061 % | 0.22 |
+
+The figures are from `signoff sim signoff/pegspread.toml band_step --corner tt` (and ss, ff), schematic with the real bias block. One corner takes about 8.5 CPU minutes.
+
+The bias filter is released (fast low) when the sequencer raises en. In a copy of this deck at tt with fast falling together with en, the DCO ran 0.49 % slow at 0.1 us and nbias had fallen by 1.4 mV, which we put down to the charge of the bias block's filter switch xswn. The band search then starts on a disturbed bias.
+
+## Time step
+
+The ring's frequency depends on the maximum time step. We ran the held run of benches/band_step.sp at tt, band 12, code 79, timing 40 periods from 15 ns, with the maximum step set to each value below (ngspice on the deck that `signoff sim ... band_step --corner tt` wrote, schematic, steering DAC).
+
+| Maximum step | Frequency | Against 2 ps |
+|---|---|---|
+| 20 ps | 1000.721 MHz | -0.138 % |
+| 10 ps | 1001.942 MHz | -0.016 % |
+| 5 ps | 1002.083 MHz | -0.002 % |
+| 2 ps | 1002.105 MHz | |
+
+Steps of 10 ps and below are within 0.05 % of 2 ps at 1 GHz. benches/dco.sp and benches/band_step.sp use 5 ps, because the fastest bands run near 1.8 GHz at ff, where 5 ps gives about the same number of steps a cycle as 10 ps at 1 GHz.
 
 ## Fine bank matching
 
@@ -62,5 +96,6 @@ The fine bank does not meet the 0.1 LSB hand-over limit with mismatch. The step 
 
 | Bench | Figures |
 |---|---|
-| benches/dco.sp | f_low_mhz, f_high_mhz, overlap_min_pct, with startup_ns, f_fixed_mhz and dco_mw at band 11, code 96, and every band at codes 0 and 256 as echo lines |
+| benches/dco.sp | f_low_mhz, f_high_mhz, overlap_min_pct, with startup_ns, f_fixed_mhz and dco_mw at band 11, code 96, and every band at codes 0, 128 and 256 as echo lines |
 | benches/fine.sp | boundary_dnl_lsb, drift_lsb |
+| benches/band_step.sp | band_step_error_pct, enable_step_error_pct, nbias_kick_mv |
