@@ -46,6 +46,9 @@ set failures = 0
 set errors_total = 0
 set ambiguous_total = 0
 set wrong_total = 0
+set setup_worst = 1
+set hold_worst = 1
+set resample_worst = 1
 
 * RUNS AT 1.0, 1.3 AND 1.6 GHZ
 * The fs phase takes 16 steps across the ckv period at 1 GHz and 8 at the higher rates, which keeps the run short.
@@ -71,7 +74,7 @@ foreach run 1 2 3
   let tv = 1/fv
   let tref = ((15 + 6*$run) + 1/steps)*tv
   let tstart = 8.5*tv
-  let tstop = tstart + steps*tref + 1e-9
+  let tstop = tstart + steps*tref + 34*tv
   let tmax = tv/50
   tran 2p $&tstop 0 $&tmax
 
@@ -80,7 +83,7 @@ foreach run 1 2 3
   let tv = 1/fv
   let tref = ((15 + 6*$run) + 1/steps)*tv
   let tstart = 8.5*tv
-  let tstop = tstart + steps*tref + 1e-9
+  let tstop = tstart + steps*tref + 34*tv
   let vdd_run = v(vdd)[0]
   let vmid = vdd_run/2
   let errors = 0
@@ -89,6 +92,9 @@ foreach run 1 2 3
   let missed = 0
   let ideal = 0
   let te_last = 0
+  let setup = 1
+  let hold = 1
+  let resample = 1
 
   * POWER AND CKV LOAD
   let power = -1
@@ -114,6 +120,37 @@ foreach run 1 2 3
     let after = te - tf
     let before = tv - after
     let near = (after lt 30e-12) - (before lt 30e-12)
+
+    * retiming window, ckr against the last and next change of any count bit
+    * Every bit crosses again within 32 cycles, so each measure below finds its crossing.
+    let tc = -1
+    meas tran tc when v(ckr)=$&vmid rise=1 td=$&tf
+    let missed = missed + (tc eq -1)
+    let tback = tc - tv
+    foreach bit 0 1 2 3 4
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(xdut.q$bit)=$&vmid cross=1 td=$&tback
+      meas tran t2 when v(xdut.q$bit)=$&vmid cross=1 td=$&tc
+      let missed = missed + (t1 eq -1) + (t2 eq -1)
+      let before_tc = (t1 lt tc)
+      let setup_bit = before_tc*(tc - t1) + (1 - before_tc)
+      let hold_bit = before_tc*(t2 - tc) + (1 - before_tc)*(t1 - tc)
+      let setup = setup - (setup - setup_bit)*(setup_bit lt setup)
+      let hold = hold - (hold - hold_bit)*(hold_bit lt hold)
+    end
+
+    * third resampling flop, fsq2 against the falling edge that follows its launch
+    let tq2 = -1
+    let tlaunch = -1
+    let tclose = -1
+    meas tran tq2 when v(xdut.fsq2)=$&vmid rise=1 td=$&tf
+    let tback = tq2 - tv
+    meas tran tlaunch when v(xdut.ck)=$&vmid rise=1 td=$&tback
+    meas tran tclose when v(xdut.ckb)=$&vmid rise=1 td=$&tlaunch
+    let missed = missed + (tq2 eq -1) + (tlaunch eq -1) + (tclose eq -1)
+    let resample_now = tclose - tq2
+    let resample = resample - (resample - resample_now)*(resample_now lt resample)
 
     * count read a few ns after fs and just before the next fs
     let value_early = 0
@@ -157,6 +194,9 @@ foreach run 1 2 3
     let j = j + 1
   end
 
+  let setup_ps = setup*1e12
+  let hold_ps = hold*1e12
+  let resample_ps = resample*1e12
   if $run = 1
     echo count_errors_1000 = $&errors
     echo power_mw = $&power_mw
@@ -167,6 +207,17 @@ foreach run 1 2 3
   end
   if $run = 3
     echo count_errors_1600 = $&errors
+    echo retime_setup_1600_ps = $&setup_ps
+    echo retime_hold_1600_ps = $&hold_ps
+    echo resample_setup_1600_ps = $&resample_ps
+  end
+  if $run lt 3
+    let worst = $setup_worst - ($setup_worst - setup)*(setup lt $setup_worst)
+    set setup_worst = "$&worst"
+    let worst = $hold_worst - ($hold_worst - hold)*(hold lt $hold_worst)
+    set hold_worst = "$&worst"
+    let worst = $resample_worst - ($resample_worst - resample)*(resample lt $resample_worst)
+    set resample_worst = "$&worst"
   end
   let sum = $failures + missed
   set failures = "$&sum"
@@ -179,22 +230,40 @@ foreach run 1 2 3
 end
 
 * METASTABLE CASE
-* fs is moved onto the ckv edge at 9 ns by bisection to 0.25 ps, and the slowest first-flop output seen is kept.
-* Finer steps are below the integration error of the run.
+* Two runs with fs clearly before and after the ckv edge at 9 ns give the two neighbouring counts. fs is
+* then moved onto the flop's balance point by bisection to 0.25 ps, and the slowest first-flop output seen
+* is kept. Finer steps are below the integration error of the run. A last run places fs on the ckv edge at
+* the pin, from the distance seen in the first bisection step.
 alterparam fv=1.0e9
 alterparam cycles=21
 alterparam steps=16
 set early_skew = 400e-12
 set late_skew = 650e-12
 set resolve = 0
+set slack = 1
 set resolve_bad = 0
+set count_wrong = 0
+set count_early = -1
+set count_late = -1
 set aperture = 0
-repeat 10
+set centre_skew = 0
+set centre_where = 0
+set edge_where = 1
+foreach point 1 2 3 4 5 6 7 8 9 10 11 12 13
   let skew = ($early_skew + $late_skew)/2
+  if $point = 1
+    let skew = $early_skew
+  end
+  if $point = 2
+    let skew = $late_skew
+  end
+  if $point = 13
+    let skew = $centre_skew - ($centre_where)
+  end
   set skew_now = "$&skew"
   alterparam skew=$skew_now
   reset
-  tran 2p 13e-9 0 20e-12
+  tran 2p 16e-9 0 20e-12
 
   let tv = 1e-9
   let vmid = v(vdd)[0]/2
@@ -203,47 +272,98 @@ repeat 10
   let tedge = -1
   let tfs_edge = -1
   let ckr_level = -99
+  let fsq2_level = -99
   meas tran tedge when v(ckv)=$&vmid rise=10
   meas tran tfs_edge when v(fs)=$&vmid rise=1
   meas tran tq when v(xdut.fsq)=$&vmid rise=1
-  let ckr_late = tedge + 2.5*tv
-  meas tran ckr_level find v(ckr) at=$&ckr_late
-  let missed = missed + (tedge eq -1) + (tfs_edge eq -1) + (ckr_level eq -99)
-  let levels_bad = (abs(ckr_level - vmid) lt 0.6*vmid)
-  let t_count = tedge + 3*tv
+  let t_levels = tedge + 4*tv
+  meas tran ckr_level find v(ckr) at=$&t_levels
+  meas tran fsq2_level find v(xdut.fsq2) at=$&t_levels
+  let missed = missed + (tedge eq -1) + (tfs_edge eq -1) + (tq eq -1) + (ckr_level eq -99) + (fsq2_level eq -99)
+  let levels_bad = (abs(ckr_level - vmid) lt 0.6*vmid) + (abs(fsq2_level - vmid) lt 0.6*vmid)
+
+  * count once the later capture is done
+  let t_count = tedge + 4.5*tv
+  let value = 0
   foreach bit 0 1 2 3 4
     let level = -99
     meas tran level find v(count$bit) at=$&t_count
     let missed = missed + (level eq -99)
     let levels_bad = levels_bad + (abs(level - vmid) lt 0.6*vmid)
+    let value = value + (level gt vmid)*2^$bit
   end
+  if $point = 1
+    set count_early = "$&value"
+  end
+  if $point = 2
+    set count_late = "$&value"
+  end
+  let wrong = (value ne $count_early)*(value ne $count_late)
+  let sum = $count_wrong + wrong
+  set count_wrong = "$&sum"
+
+  * bisection on the first flop, which has until the next rising edge to resolve
   let delay = tq - tedge
-  let first = (tq gt 0)*(delay lt tv)
+  let first = (delay lt tv)
+  let where = tfs_edge - tedge
+  if $point = 3
+    set centre_skew = "$skew_now"
+    set centre_where = "$&where"
+  end
+  if $point = 13
+    set edge_where = "$&where"
+  end
   if first = 1
-    set early_skew = "$skew_now"
     let slowest = $resolve + (delay - $resolve)*(delay gt $resolve)
     set resolve = "$&slowest"
-  else
-    set late_skew = "$skew_now"
+    let left = tv - delay
+    let least = $slack - ($slack - left)*(left lt $slack)
+    set slack = "$&least"
+  end
+  if $point lt 13
+    if first = 1
+      set early_skew = "$skew_now"
+    else
+      set late_skew = "$skew_now"
+    end
+    set aperture = "$&where"
   end
   let sum = $failures + missed
   set failures = "$&sum"
   let sum = $resolve_bad + levels_bad
   set resolve_bad = "$&sum"
-  let where = tfs_edge - tedge
-  set aperture = "$&where"
+  let where_ps = where*1e12
+  let delay_ps = delay*1e12
+  echo point $point fs_to_edge_ps $&where_ps first_flop_ps $&delay_ps count $&value
 end
+
+* the two neighbours must differ by exactly one count
+let step = $count_late - $count_early
+let step_bad = (step - 32*floor(step/32)) ne 1
+let sum = $count_wrong + step_bad
+set count_wrong = "$&sum"
 
 * RESULTS
 let sync_resolve_ps = $resolve*1e12
+let sync_slack_ps = $slack*1e12
 let sync_aperture_ps = $aperture*1e12
+let sync_edge_ps = $edge_where*1e12
+let retime_setup_ps = $setup_worst*1e12
+let retime_hold_ps = $hold_worst*1e12
+let resample_setup_ps = $resample_worst*1e12
 if $failures = 0
   echo count_errors = $errors_total
   echo count_ambiguous = $ambiguous_total
   echo count_ambiguous_wrong = $wrong_total
+  echo retime_setup_ps = $&retime_setup_ps
+  echo retime_hold_ps = $&retime_hold_ps
+  echo resample_setup_ps = $&resample_setup_ps
   echo sync_resolve_ps = $&sync_resolve_ps
+  echo sync_slack_ps = $&sync_slack_ps
   echo sync_bad_levels = $resolve_bad
+  echo sync_count_wrong = $count_wrong
   echo sync_aperture_ps = $&sync_aperture_ps
+  echo sync_edge_ps = $&sync_edge_ps
 else
   echo measure_failures = $failures
   echo ERROR: $failures measures found nothing and no count figure is printed

@@ -43,8 +43,11 @@ xmnc2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 nf=1 as=0.5481 ad=0.5
 
 * FS RESAMPLER
 * fs goes straight into the first pass gate. A buffer here would add its delay to the fs path and move the sampling instant 70 ps ahead of the ckv edge.
-xsync1 vdd vss ck ckb fs fsq counter_dff
-xsync2 vdd vss ckb ck fsq ckq counter_dff
+* The first two flops share the rising edge, so the first has a whole ckv cycle to resolve. The third runs
+* on the falling edge, so ckr captures the count half a cycle clear of its change on either side.
+xsync1 vdd vss ck ckb fs fsq counter_dff $ static flop, a stronger master loop was tried and resolved no faster
+xsync2 vdd vss ck ckb fsq fsq2 counter_dff $ same cell, samples fsq one cycle later
+xsync3 vdd vss ckb ck fsq2 ckq counter_dff $ same cell on the falling edge, drives the ckr buffer
 xmpr1 ckrb ckq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives five retiming clocks
 xmnr1 ckrb ckq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives five retiming clocks
 xmpr2 ckr ckrb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives five retiming clocks and the port

@@ -6,38 +6,54 @@ The counter is a 5-bit synchronous binary counter built from TSPC flops on a loc
 
 ckv drives only one small inverter, which starts a two-inverter local clock buffer. Every flop in the block, including the resampler, runs on this buffered clock, so the count and the sampling instant share one delay.
 
-fs is resampled by two static master-slave flops with clocked feedback. The first samples fs on the rising ckv edge and the second on the falling edge, and a two-inverter buffer turns the second flop's output into ckr. Five static flops capture the count on the rising edge of ckr. They hold count[4:0] for a whole reference cycle, which dynamic flops could not do at 125 °C. fs enters the first flop's pass gate with no buffer in front. A buffer there moved the sampling instant about 70 ps ahead of the ckv edge in the first cut.
+fs is resampled by three static master-slave flops with clocked feedback. The first two sample on the rising ckv edge, so the first flop has a whole ckv cycle to resolve before the second takes its output. The third samples on the falling edge, and a two-inverter buffer turns its output into ckr. Five static flops capture the count on the rising edge of ckr. They hold count[4:0] for a whole reference cycle, which dynamic flops could not do at 125 °C. fs enters the first flop's pass gate with no buffer in front. A buffer there moved the sampling instant about 70 ps ahead of the ckv edge in the first cut.
 
 | Port | Direction | Description |
 |---|---|---|
 | ckv | input | DCO clock, one inverter input |
 | fs | input | sampling clock from the TDC window delay |
-| count4 .. count0 | output | ckv rising edges up to and including the first one after fs, mod 32 |
+| count4 .. count0 | output | ckv rising edges up to and including the second one after fs, mod 32 |
 | ckr | output | fs resampled, rises half a ckv cycle after that edge |
 
-The block has 221 MOSFETs (45 in the count flops, 112 in the seven static flops).
+The block has 237 MOSFETs (45 in the count flops, 128 in the eight static flops).
 
 ### Timing
 
-The count is stable from the ckv edge plus one TSPC delay until the next ckv edge plus one TSPC delay. ckr rises after the falling ckv edge, the second flop's delay and the ckr buffer, which places the capture near the middle of that window. At ss the capture lands close to the next rising edge at 1.3 GHz, and the local clock buffer and the TSPC delay still keep it ahead of the next count change.
+The count is stable from a ckv edge plus one TSPC delay until the next ckv edge plus one TSPC delay. ckr rises after the falling ckv edge, the third flop's delay and the ckr buffer, which places the capture near the middle of that window. With both resampling flops on the rising edge, ckr would follow the same edge that changes the count by one flop delay against one TSPC delay, and a lost race at a carry such as 15 to 16 could capture any value. The falling-edge flop keeps the capture half a cycle away from either change.
 
-When fs lands near a ckv edge the first flop can go metastable. Its master loop then resolves while the second flop waits half a ckv cycle. A late resolution moves the capture by one ckv edge, so the count is one of its two neighbours. The logic resolves that case with the TDC fraction.
+The third flop makes the count one ckv edge later than the first cut, whose second flop sampled on the falling edge. The logic loads the reference phase from the count in the loop's first cycle and works on count differences after it, so a fixed offset of whole counts does not move the lock point.
+
+The bench measures the capture window at every reference cycle. retime_setup_ps runs from the last change of any count bit to the ckr edge and retime_hold_ps from the ckr edge to the next change, both at mid-supply on the internal nets. resample_setup_ps runs from the second flop's output to the falling edge on which the third flop samples it. Each is the least seen at 1.0 and 1.3 GHz, and the same figures at 1.6 GHz are printed apart.
+
+### Metastability
+
+When fs lands near a ckv edge the first flop can go metastable. Its master loop then resolves while the second flop waits for the next rising edge. A late resolution moves the capture by one ckv edge, so the count is one of its two neighbours. The logic resolves that case with the TDC fraction.
+
+The bench runs fs well before and well after the ckv edge at 9 ns, which gives the two neighbouring counts, and then moves fs onto the first flop's balance point by bisection down to 0.25 ps. A last run places fs on the ckv edge at the pin. Every run must give one of the two neighbours (sync_count_wrong), and ckr, the second flop's output and the count must be at a rail four cycles after the edge (sync_bad_levels). sync_resolve_ps is the slowest first-flop output seen, from the ckv edge at the pin, and sync_slack_ps is what is left of the 1 GHz cycle until the next edge at the pin. sync_aperture_ps is where fs crossed in the last bisection step and sync_edge_ps where it crossed in the run on the edge, both from the ckv edge.
 
 ### Results
 
-Every figure below is from the schematic and benches/counter.sp. The ff row was run by `signoff sim` with a scratch configuration that lists the bench, and the others by plain ngspice with the development model headers of each corner, with the temperature and supply changed for the crossings.
+Every figure below is from the schematic and benches/counter.sp. The corner rows were run by `signoff sim signoff/pegspread.toml counter --corner C --out /work/runs/counter/C`, and the ss row at −40 °C by the same command with `--corner ss --at temp=-40`. The ff row at 125 °C and 1.71 V comes from the crossings run of `make crossings` (Crossings, section Results).
 
-| Corner | count_errors | count_errors_1600 | count_ambiguous | count_ambiguous_wrong | sync_resolve_ps | sync_aperture_ps | sync_bad_levels | power_mw | ckv_load_ff |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 °C | 0 | 0 | 3 | 0 | 340 | −2.4 | 0 | 0.26 | 2.3 |
-| ss, 1.71 V, 125 °C | 0 | 0 | 3 | 0 | 491 | 2.9 | 0 | 0.25 | 2.3 |
-| ff, 1.89 V, −40 °C | 0 | 0 | 3 | 0 | 225 | −3.7 | 0 | 0.28 | 2.3 |
-| ss, 1.71 V, −40 °C | 0 | 0 | 3 | 0 | 589 | −14.6 | 0 | 0.23 | 2.2 |
-| ff, 1.71 V, 125 °C | 0 | 0 | 3 | 0 | 276 | 4.8 | 0 | 0.26 | 2.5 |
+| Corner | count_errors | count_ambiguous | count_ambiguous_wrong | sync_resolve_ps | sync_slack_ps | sync_aperture_ps | sync_edge_ps | sync_count_wrong | sync_bad_levels | power_mw | ckv_load_ff |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 °C | 0 | 3 | 0 | 358 | 642 | 5.0 | 0.00 | 0 | 0 | 0.27 | 2.3 |
+| ss, 1.71 V, 125 °C | 0 | 3 | 0 | 483 | 517 | 13.1 | 0.00 | 0 | 0 | 0.26 | 2.3 |
+| ff, 1.89 V, −40 °C | 0 | 3 | 0 | 220 | 780 | 1.3 | −0.05 | 0 | 0 | 0.30 | 2.3 |
+| ss, 1.71 V, −40 °C | 0 | 3 | 0 | 628 | 372 | −5.3 | 0.00 | 0 | 0 | 0.24 | 2.2 |
+| ff, 1.71 V, 125 °C | 0 | 3 | 0 | 305 | 695 | 12.0 | −0.01 | 0 | 0 | 0.27 | 2.5 |
 
-count_errors counts the reference cycles at 1.0 and 1.3 GHz, away from the ±30 ps zone around a ckv edge, whose count differs from the ideal count or changes before the next fs. The ideal count starts from the first capture and adds the ckv edges counted between the first edges after each fs. count_ambiguous counts the cycles inside the zone, and count_ambiguous_wrong those whose count is neither neighbour. The 1.6 GHz figure is not required at ss. fs runs at 47.6 to 48.4 MHz in this bench, an odd number of ckv periods plus a fraction, so that its phase walks across the ckv period and every count bit toggles between captures. The sync figures come from a bisection of the fs delay onto a ckv edge at 1 GHz, down to 0.25 ps. sync_resolve_ps is the slowest first-flop output seen, from the ckv edge at the pin, sync_aperture_ps is where fs then crosses, and sync_bad_levels counts ckr and count levels that are not at a rail 2.5 and 3 cycles later. power_mw is the block's supply at 1 GHz, and ckv_load_ff is the charge that ckv delivers over a rising edge divided by the supply.
+| Corner | retime_setup_ps | retime_hold_ps | resample_setup_ps | count_errors_1600 | retime_setup_1600_ps | retime_hold_1600_ps | resample_setup_1600_ps |
+|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 °C | 433 | 289 | 245 | 0 | 359 | 204 | 175 |
+| ss, 1.71 V, 125 °C | 436 | 256 | 182 | 0 | 472 | 69 | 110 |
+| ff, 1.89 V, −40 °C | 437 | 299 | 290 | 0 | 363 | 216 | 220 |
+| ss, 1.71 V, −40 °C | 459 | 241 | 203 | 0 | 500 | 56 | 131 |
+| ff, 1.71 V, 125 °C | 423 | 297 | 258 | 0 | 347 | 215 | 187 |
 
-The first flop is the weak point at ss. Its output normally follows the ckv edge by about 270 ps there, and its regeneration adds about 20 ps at tt and 30 ps at ss for every halving of the distance between fs and the balance point. The same bisection run at 1.3 GHz at ss (a scratch copy of the bench) found the output later than half a cycle (385 ps) only for fs within a band of about 1.3 ps, between 2.0 and 3.3 ps after the ckv edge. ckr and the count were at a rail three cycles later in all 12 steps of that run. At ss and −40 °C the slowest output in the 1 GHz bisection came 589 ps after the edge, past half a 1 GHz cycle, and the balance point moved to 15 ps before the edge. A stronger master loop in the first flop was tried and gave the same regeneration rate, because the loop's own capacitance grows with it. Clocking the first flop one inverter earlier, with fs delayed to match, would give it about 50 ps more and has not been tried.
+count_errors counts the reference cycles at 1.0 and 1.3 GHz, away from the ±30 ps zone around a ckv edge, whose count differs from the ideal count or changes before the next fs. The ideal count starts from the first capture and adds the ckv edges counted between the first edges after each fs. count_ambiguous counts the cycles inside the zone, and count_ambiguous_wrong those whose count is neither neighbour. fs runs at 47.6 to 48.4 MHz in this bench, an odd number of ckv periods plus a fraction, so that its phase walks across the ckv period and every count bit toggles between captures. power_mw is the block's supply at 1 GHz, and ckv_load_ff is the charge that ckv delivers over a rising edge divided by the supply. The bench took 6.0 to 6.7 CPU minutes a corner (user time of the `signoff sim` runs above).
+
+At ss and −40 °C the slowest first-flop output came 628 ps after the ckv edge, 0.25 ps or less from the balance point, which leaves 372 ps of the 1 GHz cycle. The first cut, with its second flop on the falling edge, gave 589 ps at the same corner against half a cycle. Near the balance point the output moved later by about 35 to 50 ps for each halving of the distance, so an output a whole cycle late would need fs within about 0.001 ps of the balance point or closer. That is an extrapolation of the bisection steps, not a simulation. The hold margin at 1.6 GHz is smallest at ss (56 ps at −40 °C) and stays positive at every corner and crossing.
 
 ## Reference buffer
 
