@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all build rtl synth test pytest logic signoff behav crossings slices plots clean
+.PHONY: all build rtl synth test pytest logic signoff behav crossings plots clean
 
 all: build
 
@@ -24,7 +24,7 @@ synth: $(BUILD)/rtl/synth.log
 
 $(BUILD)/rtl/synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $@ -p "read_slang $(RTL) --top pll_core; synth -top pll_core; stat" > /dev/null
+	yosys -q -l $@ -p "read_slang $(RTL) --top pll_top; synth -top pll_top; stat" > /dev/null
 
 # TESTS AND SIGN-OFF
 test: build pytest logic signoff
@@ -45,11 +45,11 @@ signoff:
 behav:
 	$(PYTHON) scripts/model_loop.py --case all --work $(BUILD)/model
 
+# some benches alone with CROSSINGS_BENCHES="dco fine"
+CROSSINGS_BENCHES ?=
+CROSSINGS_CORES ?= 2
 crossings:
-	$(PYTHON) scripts/crossings.py
-
-slices:
-	$(SIGNOFF) sim signoff/pegspread.toml slice --corner tt,ss,ff --out $(BUILD)/slices
+	$(PYTHON) scripts/crossings.py --out $(BUILD)/crossings --cores $(CROSSINGS_CORES) $(CROSSINGS_BENCHES)
 
 # datasheet plots from the last sign-off run at tt (needs matplotlib)
 RUNS := $(BUILD)/signoff/pegspread/spec

@@ -25,6 +25,7 @@ module loop_filter #(
 
     logic [5:0]         cycles;
     logic               last_acquire;
+    logic               settled;
     logic [2:0]         alpha_mantissa, rho_mantissa;
     logic [3:0]         alpha_shift, rho_shift;
     logic signed [25:0] error_wide;
@@ -56,8 +57,11 @@ module loop_filter #(
     assign integral_step = (error_wide * $signed({1'b0, rho_mantissa})) >>> rho_shift;
 
     // The proportional gain drops at the gear change, so its change moves into the integrator
-    // and the correction does not step.
-    assign handover = last_acquire
+    // and the correction does not step. An error within 1/8 UI is TDC quantisation, not a phase
+    // the loop still has to pull in, and moving it would leave a frequency offset that the slow
+    // tracking gear takes microseconds to remove, so it is not moved.
+    assign settled  = (error < 15'sd128) && (error > -15'sd128);
+    assign handover = (last_acquire && !settled)
         ? ((error_wide * $signed({1'b0, alpha_acquire_mantissa})) >>> alpha_acquire_shift)
           - ((error_wide * $signed({1'b0, alpha_track_mantissa})) >>> alpha_track_shift)
         : 26'sd0;

@@ -8,12 +8,14 @@ module phase_detector (
     input  logic [15:0]        spread,     // subtracted from the FCW, 16 fraction bits
     input  logic [4:0]         count,
     input  logic [9:0]         eps,        // 10 fraction bits
-    output logic signed [14:0] error,      // UI, 10 fraction bits, [-16, 16)
+    output logic signed [14:0] error,      // UI, 10 fraction bits, saturating at -16 and 16
     output logic [20:0]        reference
 );
 
-    localparam logic [9:0] WRAP_LOW  = 10'd103;   // eps below 0.1 (102.4)
-    localparam logic [9:0] WRAP_HIGH = 10'd921;   // eps above 0.9 (921.6)
+    // The counter and the TDC disagree up to 0.18 UI from a wrap at ss (input delay and one stage).
+    localparam logic [9:0] WRAP_LOW  = 10'd256;   // eps below 0.25
+    localparam logic [9:0] WRAP_HIGH = 10'd768;   // eps above 0.75
+    localparam logic signed [16:0] HALF_RANGE = 17'sd16384;   // 16 UI
 
     logic signed [14:0] previous;
     logic [14:0]        reference_now;
@@ -21,11 +23,16 @@ module phase_detector (
     logic signed [14:0] error_count, error_minus, error_plus, chosen;
     logic [15:0]        distance_count, distance_minus, distance_plus;
     logic               near_wrap;
+    logic signed [16:0] change;
+    logic signed [1:0]  slips, slips_next;
+    logic signed [16:0] unwrapped;
 
+    // Distances are taken modulo 32 UI, like the error, so that a candidate across the wrap is not
+    // preferred to the one beside the previous error.
     function automatic logic [15:0] distance(input logic signed [14:0] a, input logic signed [14:0] b);
-        logic signed [15:0] difference;
-        difference = 16'(a) - 16'(b);
-        distance = difference[15] ? -difference : difference;
+        logic signed [14:0] difference;
+        difference = a - b;
+        distance = difference[14] ? 16'(-17'(difference)) : 16'(difference);
     endfunction
 
     // PHASES
@@ -54,19 +61,49 @@ module phase_detector (
         end
     end
 
-    assign error = (start || running) ? chosen : 15'sd0;
+    // SLIPS
+    // A wrap of the chosen error between two cycles is a whole 32 UI slip. One slip either way is
+    // counted and the error is held at its end of the range, so that a frequency error the loop
+    // cannot follow keeps its sign instead of wrapping. The count only falls back when the phase
+    // returns through the same wrap.
+    assign change = 17'(chosen) - 17'(previous);
+
+    always_comb begin
+        slips_next = slips;
+        if (change < -HALF_RANGE && slips != 2'sd1)
+            slips_next = slips + 2'sd1;
+        else if (change >= HALF_RANGE && slips != -2'sd1)
+            slips_next = slips - 2'sd1;
+        if (!running)
+            slips_next = 2'sd0;
+    end
+
+    assign unwrapped = 17'(chosen) + 17'(slips_next) * 17'sd32768;
+
+    always_comb begin
+        if (!(start || running))
+            error = 15'sd0;
+        else if (unwrapped >= HALF_RANGE)
+            error = 15'sd16383;
+        else if (unwrapped < -HALF_RANGE)
+            error = -15'sd16384;
+        else
+            error = 15'(unwrapped);
+    end
 
     // REFERENCE ACCUMULATOR
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reference <= '0;
             previous  <= '0;
+            slips     <= '0;
         end else begin
             if (start)
                 reference <= {count, 16'h8000} + fcw - 21'(spread);
             else if (running)
                 reference <= reference + fcw - 21'(spread);
-            previous <= error;
+            previous <= (start || running) ? chosen : 15'sd0;
+            slips    <= slips_next;
         end
     end
 

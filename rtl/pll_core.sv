@@ -16,6 +16,9 @@ module pll_core #(
     input  logic [15:0]        preset_reciprocal,   // 1/stages, 18 fraction bits
     input  logic               spread_en,
     input  logic               direct_en,
+    input  logic [16:0]        spread_scale,        // profile scale, 65536 = generator depth
+    input  logic signed [15:0] training,            // UI per cycle, 16 fraction bits, added to the spread
+    input  logic [13:0]        track_gains,         // rho shift, rho mantissa, alpha shift, alpha mantissa
     output logic [4:0]         band,
     output logic [15:0]        therm,
     output logic [3:0]         sub,
@@ -25,14 +28,14 @@ module pll_core #(
     output logic signed [23:0] integrator,
     output logic [16:0]        fine_code,
     output logic [15:0]        spread,
-    output logic               running
+    output logic [15:0]        reciprocal,
+    output logic               running,
+    output logic               tracking
 );
 
     // LOOP GAINS
     localparam logic [2:0] ALPHA_ACQUIRE_M = 3'd1, RHO_ACQUIRE_M = 3'd1;
     localparam logic [3:0] ALPHA_ACQUIRE_S = 4'd1, RHO_ACQUIRE_S = 4'd5;
-    localparam logic [2:0] ALPHA_TRACK_M   = 3'd5, RHO_TRACK_M   = 3'd1;
-    localparam logic [3:0] ALPHA_TRACK_S   = 4'd5, RHO_TRACK_S   = 4'd8;
 
     logic [1:0]         reset_sync;
     logic               rst_early_n;
@@ -41,11 +44,18 @@ module pll_core #(
 
     logic [5:0]         rise, fall, high_width, low_width;
     logic               rise_valid, fall_valid, high_valid, low_valid;
-    logic [15:0]        reciprocal;
-    logic [15:0]        spread_direct, spread_reference, depth;
+    logic [15:0]        profile_direct, depth;
+    logic [32:0]        scaled_direct;
+    logic [16:0]        scale;
+    logic [15:0]        spread_direct;
+    logic signed [17:0] modulation;
+    logic [20:0]        fcw_anchor;
+    logic signed [21:0] fcw_offset;
+    logic signed [21:0] point_direct, point_reference;
+    logic signed [21:0] point_history [0:1];
+    logic [20:0]        fcw_reference;
     logic [20:0]        reference;
     logic signed [23:0] correction;
-    logic               tracking;
 
     logic signed [24:0] command;
     logic signed [19:0] command_clamped;
@@ -95,14 +105,58 @@ module pll_core #(
     // SPREAD
     spread_generator #(.REFERENCE_DELAY(SPREAD_REFERENCE_DELAY)) spreader (
         .clk(fs), .rst_n(rst_int_n), .enable(spread_en && (start || running)), .fcw,
-        .direct(spread_direct), .reference(spread_reference), .depth
+        .direct(profile_direct), .reference(), .depth
     );
 
-    assign spread = spread_direct;
+    // The scale waits for a zero sample, so a new depth starts at the top of the profile.
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n)
+            scale <= 17'd65536;
+        else if (profile_direct == 16'd0)
+            scale <= spread_scale;
+
+    // BOTH POINTS
+    // The scaled profile, the signed training step and any FCW change since the loop started go
+    // into the direct point, and the reference path takes their sum one cycle later. The reference
+    // accumulator then adds the FCW of the loop start less that sum, so the detector's own spread
+    // input stays at zero and an FCW write reaches both points like a spread sample.
+    assign scaled_direct = profile_direct * scale + 33'd32768;
+    assign spread_direct = (scaled_direct[32:16] > 17'd65535) ? 16'hffff : scaled_direct[31:16];
+    assign spread        = spread_direct;
+    assign modulation    = $signed({2'b0, spread_direct}) + 18'(training);
+    assign fcw_offset    = running ? $signed({1'b0, fcw_anchor}) - $signed({1'b0, fcw}) : 22'sd0;
+    assign point_direct  = 22'(modulation) + fcw_offset;
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n)
+            fcw_anchor <= '0;
+        else if (!running)
+            fcw_anchor <= fcw;
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n) begin
+            point_history[0] <= '0;
+            point_history[1] <= '0;
+        end else begin
+            point_history[0] <= point_direct;
+            point_history[1] <= point_history[0];
+        end
+
+    generate
+        if (SPREAD_REFERENCE_DELAY == 0) begin : g_delay0
+            assign point_reference = point_direct;
+        end else if (SPREAD_REFERENCE_DELAY == 1) begin : g_delay1
+            assign point_reference = point_history[0];
+        end else begin : g_delay2
+            assign point_reference = point_history[1];
+        end
+    endgenerate
+
+    assign fcw_reference = 21'($signed({1'b0, running ? fcw_anchor : fcw}) - point_reference);
 
     // PHASE ERROR AND FILTER
     phase_detector detector (
-        .clk(fs), .rst_n(rst_int_n), .start, .running, .fcw, .spread(spread_reference),
+        .clk(fs), .rst_n(rst_int_n), .start, .running, .fcw(fcw_reference), .spread(16'd0),
         .count, .eps, .error(phase_error), .reference
     );
 
@@ -110,14 +164,14 @@ module pll_core #(
         .clk(fs), .rst_n(rst_int_n), .start, .running, .error(phase_error), .preset_integrator,
         .alpha_acquire_mantissa(ALPHA_ACQUIRE_M), .alpha_acquire_shift(ALPHA_ACQUIRE_S),
         .rho_acquire_mantissa(RHO_ACQUIRE_M), .rho_acquire_shift(RHO_ACQUIRE_S),
-        .alpha_track_mantissa(ALPHA_TRACK_M), .alpha_track_shift(ALPHA_TRACK_S),
-        .rho_track_mantissa(RHO_TRACK_M), .rho_track_shift(RHO_TRACK_S),
+        .alpha_track_mantissa(track_gains[2:0]), .alpha_track_shift(track_gains[6:3]),
+        .rho_track_mantissa(track_gains[9:7]), .rho_track_shift(track_gains[13:10]),
         .correction, .integrator, .tracking
     );
 
     // NORMALISATION AND DIRECT POINT
     // A larger code means a lower frequency, so the correction is subtracted and the spread added.
-    assign command = 25'(correction) - (direct_en ? $signed({7'd0, spread_direct, 2'd0}) : 25'sd0);
+    assign command = 25'(correction) - ((direct_en ? 25'(modulation) : 25'sd0) + 25'(fcw_offset)) * 25'sd4;
 
     always_comb begin
         if (command > 25'sd2097151)

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,7 +22,13 @@ BENCHES = [
     ("phase_detector_tb", ["rtl/phase_detector.sv"]),
     ("tdc_tb", ["rtl/tdc_decoder.sv", "rtl/tdc_normalizer.sv"]),
     ("loop_filter_tb", ["rtl/loop_filter.sv"]),
+    ("band_search_tb", ["rtl/band_search.sv"]),
+    ("gain_calibration_tb", ["rtl/gain_calibration.sv"]),
+    ("lock_detector_tb", ["rtl/lock_detector.sv"]),
+    ("sequencer_tb", ["rtl/sequencer.sv"]),
+    ("registers_tb", ["rtl/registers.sv"]),
     ("latency_tb", ["rtl/*.sv"]),
+    ("spread_points_tb", ["rtl/*.sv"]),
     ("reset_tb", ["rtl/*.sv"]),
     ("cosim_tb", ["model/model_parameters.sv", "rtl/*.sv", "model/cosim_top.sv", "model/dco_model.sv",
                   "model/tdc_model.sv", "model/counter_model.sv"]),
@@ -36,6 +45,18 @@ LOCK_STEPS = 2.0
 SPREAD_CLOSED_PS = 4.0
 SPREAD_OPEN_PS = 15.0
 LOCK_PRESETS = (124, 132)     # fine codes 0.096 % above and below 1 GHz at the tt targets
+
+# closed-loop cases around pll_top, on the DCO tables of tests/cases
+SYSTEM_SOURCES = ["model/model_parameters.sv", "rtl/*.sv", "model/dco_model.sv", "model/tdc_model.sv",
+                  "model/counter_model.sv"]
+TABLES = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+COLD_START_WORDS = (16.25, 18.5, 20.0)
+UNREACHABLE_WORDS = (("ss", 0.0), ("ss", 2.0), ("ss", 23.0), ("ff", 0.0), ("ff", 2.0), ("ff", 23.0),
+                     ("top990", 20.0))
+SYSTEM_RESULT = re.compile(r"^(PASS|FAIL) (\S+) \((.*)\)$")
+F_REF = 50.0e6
+OVERRIDE_FALLBACK = 18.5
+SPREAD_DEPTH = 0.005
 
 
 class BenchError(Exception):
@@ -142,6 +163,134 @@ def judge(condition):
     return "PASS" if condition else "FAIL"
 
 
+def table_path(folder, table):
+    path = (Path(folder) / f"dco_table_{table}.txt").resolve()
+    if not path.is_file():
+        raise BenchError(f"no DCO table {path}")
+    return path
+
+
+def fine_reach(parameters, band):
+    """Frequencies of a band at fine codes 0 and 256 (fastest, slowest)."""
+    centre = float(parameters[f"f_band_{band}"])
+    relative_lsb = float(parameters["fine_lsb"]) / float(parameters["f_center"])
+    return centre * (1.0 + 128.0 * relative_lsb), centre * (1.0 - 128.0 * relative_lsb)
+
+
+def override_word(parameters):
+    """FCW from 16 to 20 in steps of 0.05 whose searched band has the neighbour farthest out of fine reach.
+
+    The search is taken as the band whose code 128 lies nearest the target lowered by half the spread."""
+    best = None
+    for step in range(81):
+        fcw = 16.0 + 0.05 * step
+        target = fcw * F_REF
+        chosen = min(range(32), key=lambda band: abs(float(parameters[f"f_band_{band}"])
+                                                     - target * (1.0 - SPREAD_DEPTH / 2.0)))
+        for neighbour in (chosen - 1, chosen + 1):
+            if not 0 <= neighbour <= 31:
+                continue
+            fastest, slowest = fine_reach(parameters, neighbour)
+            outside = max(target - fastest, slowest - target) / target
+            if best is None or outside > best[0]:
+                best = (outside, round(fcw, 2))
+    if best is None or best[0] <= 0.0:
+        raise BenchError("no FCW from 16 to 20 has a neighbour band out of fine reach")
+    return best[1]
+
+
+def override_case_word(parameters):
+    """The override case's FCW. Without a neighbour out of reach the case still runs, at a fixed word,
+    and the testbench fails it."""
+    try:
+        return override_word(parameters)
+    except BenchError as error:
+        print(f"logic_bench.py: {error}, band_override_tt runs at FCW {OVERRIDE_FALLBACK:g}", file=sys.stderr)
+        return OVERRIDE_FALLBACK
+
+
+def system_cases(override_fcw):
+    """(case, scenario, table, FCW) of every closed-loop case."""
+    cases = [(f"cold_start_{table}_fcw{fcw:g}", "cold_start", table, fcw)
+             for table in TABLES for fcw in COLD_START_WORDS]
+    # the lowest word, whose spread reaches 15.92, on the fast-hot crossing, where band 0 runs fastest
+    cases += [("cold_start_ff_hot_fcw16", "cold_start", "ff_hot", 16.0)]
+    cases += [(f"unreachable_{table}_fcw{fcw:g}", "unreachable", table, fcw) for table, fcw in UNREACHABLE_WORDS]
+    cases += [("fcw_split_write_tt", "split_write", "tt", 17.99),
+              ("spread_off_on_tt", "spread_toggle", "tt", 18.5),
+              ("phase_hit_tt", "phase_hit", "tt", 18.5),
+              ("drift_ramp_tt", "drift", "tt", 18.5),
+              ("band_override_tt", "band_override", "tt", override_fcw)]
+    return cases
+
+
+def expected_results(case, scenario):
+    extra = {"drift": "_band_change", "band_override": "_integrator_limit"}
+    return [case, case + extra[scenario]] if scenario in extra else [case]
+
+
+def read_system_output(text, case, scenario):
+    """The result lines of one system run as (verdict, name, line), and 1 or 0 for cal_fail_raised
+    (None outside the unreachable cases). A garbled or missing result or figure line is an error."""
+    results = []
+    for line in text.splitlines():
+        if not line.startswith(("PASS", "FAIL", "MISS")):
+            continue
+        match = SYSTEM_RESULT.match(line)
+        if not match:
+            raise BenchError(f"{case}: garbled result line: {line}")
+        results.append((match.group(1), match.group(2), line))
+    names = [name for _, name, _ in results]
+    if sorted(names) != sorted(expected_results(case, scenario)):
+        raise BenchError(f"{case}: expected results {expected_results(case, scenario)}, got {names}")
+    if scenario != "unreachable":
+        return results, None
+    try:
+        raised = model_loop.parse_figures(text, ["cal_fail_raised"])["cal_fail_raised"]
+    except model_loop.ModelError as error:
+        raise BenchError(f"{case}: {error}") from None
+    if raised not in (0.0, 1.0):
+        raise BenchError(f"{case}: cal_fail_raised is {raised:g}, not 0 or 1")
+    return results, int(raised)
+
+
+def run_system_case(vvp, folder, case, scenario, table, fcw):
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+params={table_path(folder, table)}", f"+case={case}",
+                           f"+scenario={scenario}", f"+fcw={fcw}"],
+                          capture_output=True, text=True, cwd=vvp.parent, timeout=1200)
+    if done.returncode or "FATAL" in done.stdout:
+        raise BenchError(f"{case}: vvp failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return read_system_output(done.stdout, case, scenario)
+
+
+def system_results(work, folder, jobs):
+    """Compile system_tb once and run every case, independent runs side by side.
+    Returns the result lines in case order and the number of unreachable words flagged."""
+    vvp = work / "system_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "system_tb", "-o", str(vvp), *expand(SYSTEM_SOURCES),
+                           str(ROOT / "tests/logic/system_tb.sv")], capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"system_tb: iverilog failed: {done.stderr.strip()[:400]}")
+    try:
+        word = override_case_word(model_loop.read_parameters(table_path(folder, "tt")))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"the tt DCO table has no usable {error}") from None
+    cases = system_cases(word)
+    for _, _, table, _ in cases:
+        table_path(folder, table)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(run_system_case, vvp, folder, *case) for case in cases]
+        try:
+            outcomes = [run.result() for run in runs]
+        except BaseException:
+            for run in runs:
+                run.cancel()
+            raise
+    results = [result for lines, _ in outcomes for result in lines]
+    flagged = sum(raised for _, raised in outcomes if raised is not None)
+    return results, flagged
+
+
 def model_cases(work, base):
     """The model loop cases as (verdict, name, detail)."""
     cases = []
@@ -172,10 +321,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="logic testbenches and model loop cases")
     parser.add_argument("--params", help="model parameter file (defaults: tt targets)")
     parser.add_argument("--no-model", action="store_true", help="run the testbenches only")
+    parser.add_argument("--tables", default=str(ROOT / "tests/cases"), help="folder of the dco_table_*.txt files")
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
+                        help="system cases run side by side")
     args = parser.parse_args(argv)
 
     failures = 0
     unknown_outputs = None
+    flagged = None
     try:
         listed = known_misses()
         base = model_loop.read_parameters(args.params) if args.params else {}
@@ -200,6 +353,10 @@ def main(argv=None):
             verdict, detail = run_script_tests()
             print(f"{verdict} script_tests ({detail})")
             failures += verdict == "FAIL"
+            results, flagged = system_results(work, args.tables, args.jobs)
+            for verdict, case, line in results:
+                print(shown(verdict, case, line, listed))
+                failures += tally(verdict, case, listed)
             if not args.no_model:
                 for verdict, case, detail in model_cases(work, base):
                     print(shown(verdict, case, f"{verdict} {case} ({detail})", listed))
@@ -211,7 +368,13 @@ def main(argv=None):
     if unknown_outputs is None:
         print("logic_bench.py: the reset test printed no count of unknown outputs", file=sys.stderr)
         return 1
+    if flagged is None:
+        print("logic_bench.py: the system cases gave no count of flagged words", file=sys.stderr)
+        return 1
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# bench CPU: {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f} s")
     print(f"failures = {failures}")
+    print(f"unreachable_flagged = {flagged}")
     print(f"reset_unknown_outputs = {unknown_outputs}")
     return 0
 

@@ -29,3 +29,85 @@ def test_known_misses_need_a_reason(tmp_path, monkeypatch):
     (tmp_path / "tests/logic/known_misses.txt").write_text("case_b\n")
     with pytest.raises(logic_bench.BenchError):
         logic_bench.known_misses()
+
+
+# SYSTEM CASES
+
+def test_system_output_is_read():
+    text = "noise\nPASS cold_start_tt_fcw18.5 (lock at 31.45 us)\n"
+    results, raised = logic_bench.read_system_output(text, "cold_start_tt_fcw18.5", "cold_start")
+    assert results == [("PASS", "cold_start_tt_fcw18.5", "PASS cold_start_tt_fcw18.5 (lock at 31.45 us)")]
+    assert raised is None
+
+
+def test_unreachable_case_gives_its_flag():
+    for value in (0, 1):
+        text = f"cal_fail_raised = {value}\nFAIL unreachable_ss_fcw0 (cal_fail never raised)\n"
+        assert logic_bench.read_system_output(text, "unreachable_ss_fcw0", "unreachable")[1] == value
+
+
+def test_missing_flag_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_system_output("PASS unreachable_ss_fcw0 (raised)\n", "unreachable_ss_fcw0", "unreachable")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_system_output("cal_fail_raised = 2\nPASS unreachable_ss_fcw0 (raised)\n",
+                                       "unreachable_ss_fcw0", "unreachable")
+
+
+def test_garbled_result_line_fails():
+    for line in ("PASS", "PASS phase_hit_tt", "PASSphase_hit_tt (x)", "FAIL phase_hit_tt (lost", "MISS phase_hit_tt"):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.read_system_output(line + "\n", "phase_hit_tt", "phase_hit")
+
+
+def test_missing_or_extra_result_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_system_output("vvp done\n", "phase_hit_tt", "phase_hit")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_system_output("PASS drift_ramp_tt (held)\n", "drift_ramp_tt", "drift")
+    both = "PASS drift_ramp_tt (held)\nFAIL drift_ramp_tt_band_change (no search)\n"
+    assert [name for _, name, _ in logic_bench.read_system_output(both, "drift_ramp_tt", "drift")[0]] == \
+        ["drift_ramp_tt", "drift_ramp_tt_band_change"]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_system_output(both + "PASS phase_hit_tt (x)\n", "drift_ramp_tt", "drift")
+
+
+def test_every_table_and_word_has_a_case():
+    cases = logic_bench.system_cases(16.4)
+    names = [case for case, _, _, _ in cases]
+    assert len(names) == len(set(names))
+    assert sum(scenario == "cold_start" for _, scenario, _, _ in cases) == 16
+    assert ("cold_start_ff_hot_fcw16", "cold_start", "ff_hot", 16.0) in cases
+    assert ("unreachable_top990_fcw20", "unreachable", "top990", 20.0) in cases
+    assert ("band_override_tt", "band_override", "tt", 16.4) in cases
+
+
+def two_step_table(step_low, step_high):
+    """Bands at 800 MHz and up, in relative steps step_low below band 8 and step_high from it, 8 % fine range."""
+    table = {"f_center": "1e9", "fine_lsb": str(1e9 * 0.08 / 256)}
+    frequency = 800e6
+    for band in range(32):
+        table[f"f_band_{band}"] = str(frequency)
+        frequency *= 1.0 + (step_low if band < 8 else step_high)
+    return table
+
+
+def test_override_word_is_where_the_neighbour_is_out_of_reach():
+    # Bands 6 % apart below band 8 leave a neighbour 2 % out of reach there, bands 1 % apart none.
+    word = logic_bench.override_word(two_step_table(0.06, 0.01))
+    assert 16.0 <= word < 800e6 * 1.06 ** 8 / 50e6
+    word = logic_bench.override_word(two_step_table(0.01, 0.06))
+    assert word >= 17.0
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.override_word(two_step_table(0.01, 0.01))
+
+
+def test_override_case_runs_without_a_neighbour_out_of_reach():
+    assert logic_bench.override_case_word(two_step_table(0.01, 0.01)) == logic_bench.OVERRIDE_FALLBACK
+    assert logic_bench.override_case_word(two_step_table(0.01, 0.06)) >= 17.0
+
+
+def test_fine_reach_puts_code_zero_fastest():
+    fastest, slowest = logic_bench.fine_reach(two_step_table(0.02, 0.02), 0)
+    assert fastest == pytest.approx(832e6)
+    assert slowest == pytest.approx(768e6)

@@ -1,4 +1,4 @@
-// Loop filter gains, gear change without a step, and integrator saturation.
+// Loop filter gains, gear change without a step, quantisation left at the gear change, and saturation.
 `timescale 1ns/1ps
 
 module loop_filter_tb;
@@ -78,6 +78,23 @@ module loop_filter_tb;
         error = -15'sd16384;
         repeat (30000) @(posedge clk);
         #1 expect_real("filter_saturate_low_value", ui(integrator), -8388607 / 262144.0, 1e-6);
+
+        // gear change with one TDC step of error, which stays out of the integrator
+        rst_n = 1'b0;
+        start = 1'b0;
+        running = 1'b0;
+        error = 15'sd62;                        // 0.06 UI
+        #25 rst_n = 1'b1;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) begin start = 1'b0; running = 1'b1; end
+        while (dut.cycles != 6'd31) @(negedge clk);
+        #1 value_before = ui(correction);
+        previous = ui(integrator);
+        @(negedge clk);
+        #1 value_after = ui(correction);
+        expect_real("filter_gear_quantisation_integrator", ui(integrator) - previous, 62.0 / 1024 / 32, 1e-6);
+        expect_real("filter_gear_quantisation_step", value_after - value_before,
+                    62.0 / 1024 * (5.0 / 32 - 0.5 + 1.0 / 256), 1e-6);
 
         $display("%s loop_filter (%0d misses)", misses == 0 ? "PASS" : "FAIL", misses);
         $finish;

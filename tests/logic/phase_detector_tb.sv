@@ -14,21 +14,23 @@ module phase_detector_tb;
 
     real phase, expected, step_phase;
     int  jumps, misses, forced;
+    int  reversals, held, wrong_end;
+    logic signed [14:0] last;
 
     phase_detector dut (.clk, .rst_n, .start, .running, .fcw, .spread, .count, .eps, .error, .reference);
 
     always #10 clk = !clk;
 
     // Present the DCO phase. With skew set, the counter is one ahead where the sampled fraction
-    // is above 0.9 and one behind where it is below 0.1.
+    // is above 0.8 and one behind where it is below 0.2, as at ss.
     task automatic present(input real value, input int skew);
         real fraction;
         int  whole;
         whole = int'($floor(value));
         fraction = value - whole;
         eps = 10'($rtoi(fraction * 1024.0));
-        if (skew != 0 && eps / 1024.0 > 0.9) whole += 1;
-        if (skew != 0 && eps / 1024.0 < 0.1) whole -= 1;
+        if (skew != 0 && eps / 1024.0 > 0.8) whole += 1;
+        if (skew != 0 && eps / 1024.0 < 0.2) whole -= 1;
         count = 5'(whole & 31);
     endtask
 
@@ -68,7 +70,7 @@ module phase_detector_tb;
             phase += step_phase;
             expected += 0.02;
             present(phase, 1);
-            if (eps / 1024.0 > 0.9 || eps / 1024.0 < 0.1) forced++;
+            if (eps / 1024.0 > 0.8 || eps / 1024.0 < 0.2) forced++;
             #1;
             if ($abs(as_ui(error) - expected) > 2.0 / 1024.0) begin
                 jumps++;
@@ -91,6 +93,29 @@ module phase_detector_tb;
             misses++;
             $display("MISS phase_detector_midrange: error %0.4f, expected %0.4f", as_ui(error), expected - 1.0);
         end
+
+        // FREQUENCY ERROR BEYOND THE RANGE
+        // 0.4 UI per cycle for 48 UI up, then 80 UI down: the error must move one way only, never
+        // by more than a step, and stand at each end of its range. The first cycle leaves the
+        // count of the case above and is not judged.
+        reversals = 0;
+        held = 0;
+        wrong_end = 0;
+        last = error;
+        for (int n = 1; n <= 320; n++) begin
+            @(negedge clk);
+            phase += (n <= 120) ? 20.25 - 0.4 : 20.25 + 0.4;
+            present(phase, 0);
+            #1;
+            if ((n <= 120 ? last - error : error - last) > 15'sd8 || $abs(as_ui(error) - as_ui(last)) > 0.45)
+                reversals += n > 1;
+            if (n <= 120 && error == 15'sd16383) held++;
+            if (n == 120 && error != 15'sd16383) wrong_end++;
+            if (n == 320 && error != -15'sd16384) wrong_end++;
+            last = error;
+        end
+        $display("%s phase_detector_saturation (%0d steps against the ramp, %0d cycles held at 16 UI, %0d wrong ends)",
+                 (reversals == 0 && held > 20 && wrong_end == 0) ? "PASS" : "FAIL", reversals, held, wrong_end);
 
         $display("%s phase_detector_start_and_midrange (%0d misses)", misses == 0 ? "PASS" : "FAIL", misses);
         $display("%s phase_detector_continuity (%0d jumps over 200 cycles, %0d with a skewed count)",

@@ -1,9 +1,9 @@
-// Reset test of the loop logic: no output may be unknown once reset has been applied.
+// Reset test of the loop logic and its top: no output may be unknown once reset has been applied.
 `timescale 1ns/1ps
 
 module reset_tb;
 
-    logic               fs = 1'b0, rst_n;
+    logic               fref = 1'b0, fs, rst_n;
     logic [47:0]        q;
     logic [4:0]         count;
     logic [4:0]         band;
@@ -16,8 +16,19 @@ module reset_tb;
     logic [16:0]        fine_code;
     logic [15:0]        spread;
     logic               running;
-    logic [123:0]       outputs;
-    logic [24:0]        code_outputs;
+    logic [15:0]        reciprocal;
+    logic               tracking;
+    logic [3:0]         reg_addr = '0;
+    logic [15:0]        reg_rdata;
+    logic               bias_fast, dco_en, lock, cal_fail;
+    logic [4:0]         top_band, top_count;
+    real                top_phase;
+    logic [15:0]        top_therm;
+    logic [3:0]         top_sub;
+    logic [140:0]       core_outputs;
+    logic [187:0]       outputs;
+    logic [63:0]        top_outputs;
+    logic [88:0]        code_outputs;
     int                 unknown, samples;
     bit                 inputs_known_in_reset;
 
@@ -25,13 +36,29 @@ module reset_tb;
         .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .preset_period(12'd1600),
         .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
-        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
+        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .reciprocal,
+        .running, .tracking
     );
 
-    assign outputs = {band, therm, sub, phase_error, eps, period, integrator, fine_code, spread, running};
-    assign code_outputs = {band, therm, sub};
+    pll_top top (
+        .fref, .fs, .rst_n, .reg_addr, .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata, .q, .count(top_count),
+        .bias_fast, .dco_en, .band(top_band), .therm(top_therm), .sub(top_sub), .lock, .cal_fail
+    );
 
-    always #10 fs = !fs;
+    assign core_outputs = {band, therm, sub, phase_error, eps, period, integrator, fine_code, spread, reciprocal,
+                           running, tracking};
+    assign top_outputs  = {reg_rdata, bias_fast, dco_en, top_band, top_therm, top_sub, lock, cal_fail, 16'd0};
+    assign outputs      = {core_outputs, top_outputs[63:16]};
+    assign code_outputs = {band, therm, sub, top_outputs[63:16]};
+
+    // fs is fref through the window delay
+    always #10 fref = !fref;
+    assign #3 fs = fref;
+
+    // every register is read in turn
+    always @(negedge fref)
+        reg_addr <= reg_addr + 4'd1;
 
     // DCO at 1 GHz seen by the TDC and the counter, mid-period at each sample
     always @(posedge fs) begin
@@ -42,6 +69,19 @@ module reset_tb;
             for (int i = 0; i < 48; i++)
                 q[i] <= ((i + 13) % 25) < 12;
             count <= (count === 5'bx) ? 5'd0 : count + 5'd20;
+        end
+    end
+
+    // The top's counter sees a DCO that follows its band and code, so that its sequence runs
+    // through the search, the calibration and the loop.
+    always @(posedge fs) begin
+        if (!rst_n && !inputs_known_in_reset) begin
+            top_count <= 'x;
+        end else if ($isunknown({top_band, top_therm, top_sub})) begin
+            top_count <= 5'd0;
+        end else begin
+            top_phase = top_phase + 19.6 + 0.025 * top_band - 0.0002 * ($countones(top_therm) * 16 + top_sub - 128);
+            top_count <= 5'($rtoi($floor(top_phase)) % 32);
         end
     end
 
@@ -64,7 +104,8 @@ module reset_tb;
         repeat (5) @(negedge fs) sample("held", known);
         rst_n = 1'b1;
         @(negedge fs) sample("released", known);
-        repeat (200) @(negedge fs) sample("running", 1'b1);
+        repeat (2500) @(negedge fs) sample("running", 1'b1);
+        $display("reset_tb: top reached state %0d, band %0d", top.state, top_band);
 
         // second reset in the middle of operation
         #3 rst_n = 1'b0;
@@ -77,6 +118,7 @@ module reset_tb;
     initial begin
         unknown = 0;
         samples = 0;
+        top_phase = 0.0;
         run_case(1'b1);
         run_case(1'b0);
         $display("%s reset_test (%0d unknown of %0d samples)", unknown == 0 ? "PASS" : "FAIL", unknown, samples);

@@ -1,0 +1,251 @@
+// Normalisation gain of the DCO, seeded by counting and refined by sign-sign LMS.
+module gain_calibration #(
+    parameter int SETTLE_CYCLES  = 2,
+    parameter int SEED_CYCLES    = 64,     // the seed numerator assumes 64
+    parameter int TRAIN_HALF     = 32,     // cycles of each level of the training step
+    parameter int TRAIN_UPDATES  = 15,
+    parameter int SPREAD_PERIOD  = 512
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               seed,            // count the seed while high
+    input  logic               train,           // training step and LMS while high
+    input  logic               background,      // LMS on the spread slope while high
+    input  logic               spread_en,
+    input  logic               direct_en,
+    input  logic [4:0]         count,
+    input  logic signed [14:0] phase_error,     // UI, 10 fraction bits
+    input  logic [15:0]        spread,          // direct point sample
+    input  logic [16:0]        fine_code,       // 9 integer, 8 fraction bits
+    output logic [8:0]         code,            // fine code integer during the seed
+    output logic               seed_done,
+    output logic               train_done,
+    output logic [15:0]        gain,            // LSB per UI per cycle, 6 fraction bits
+    output logic [15:0]        seed_gain,
+    output logic signed [15:0] training         // UI per cycle, 16 fraction bits
+);
+
+    localparam logic [15:0] NOMINAL_GAIN   = 16'd13312;    // 208 LSB per UI per cycle
+    localparam logic [8:0]  SEED_LOW_CODE  = 9'd64;
+    localparam logic [8:0]  SEED_HIGH_CODE = 9'd192;
+    // 64 cycles times 128 LSB times 64 for the gain's fraction bits
+    localparam logic [20:0] SEED_NUMERATOR = 21'd524288;
+    localparam logic signed [15:0] TRAINING_STEP = 16'sd16384;   // 1/4 UI per cycle
+    localparam logic [16:0] MID_CODE       = 17'd128 << 8;
+
+    typedef enum logic [2:0] {IDLE, SETTLE_LOW, COUNT_LOW, SETTLE_HIGH, COUNT_HIGH, DIVIDE, FINISHED} seed_state_t;
+
+    seed_state_t        seed_state;
+    logic [4:0]         previous_count;
+    logic [4:0]         difference;
+    logic [6:0]         cycles;
+    logic [10:0]        phase_low, phase_high;
+    logic signed [11:0] phase_drop;
+    logic [20:0]        remainder;
+    logic [20:0]        quotient;
+    logic [4:0]         bit_index;
+    logic [20:0]        shifted;
+
+    logic [16:0]        lower_bound, upper_bound;
+    logic signed [23:0] correlation;
+    logic [9:0]         period_cycles;
+    logic [4:0]         updates;
+    logic [3:0]         step_shift;
+    logic               update;
+    logic [15:0]        step;
+    logic signed [23:0] weighted;
+    logic               rising;
+    logic               direction_held;
+    logic               seed_finish;
+    logic [20:0]        seeded;
+    logic [15:0]        limited;
+    logic [15:0]        previous_spread;
+    logic               learning;
+    logic               training_negative;
+    logic [17:0]        raised, lowered, bounded;
+
+    // SEED COUNT
+    // The DCO runs at fine codes 64 and 192 for 64 cycles each, and the gain is the code step over
+    // the phase it lost: 64 x 128 / (phase_low - phase_high) LSB per UI per cycle.
+    assign difference = count - previous_count;
+    assign phase_drop = $signed({1'b0, phase_low}) - $signed({1'b0, phase_high});
+    assign code       = (seed_state == SETTLE_HIGH || seed_state == COUNT_HIGH) ? SEED_HIGH_CODE : SEED_LOW_CODE;
+    assign shifted    = {remainder[19:0], SEED_NUMERATOR[bit_index]};
+
+    // A drop below 8 UI leaves the gain as it was.
+    assign seed_finish = seed && seed_state == DIVIDE && (phase_drop < 12'sd8 || bit_index == 5'd0);
+    assign seeded      = (phase_drop < 12'sd8) ? 21'(gain) : {quotient[19:0], shifted >= 21'(phase_drop)};
+    assign limited     = (seeded > 21'd65535) ? 16'd65535 : seeded[15:0];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            previous_count <= '0;
+        else
+            previous_count <= count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            seed_state <= IDLE;
+            seed_done  <= 1'b0;
+            cycles     <= '0;
+            phase_low  <= '0;
+            phase_high <= '0;
+            remainder  <= '0;
+            quotient   <= '0;
+            bit_index  <= '0;
+        end else if (!seed) begin
+            seed_state <= IDLE;
+            seed_done  <= 1'b0;
+        end else begin
+            case (seed_state)
+                IDLE: begin
+                    cycles     <= '0;
+                    phase_low  <= '0;
+                    phase_high <= '0;
+                    seed_state <= SETTLE_LOW;
+                end
+                SETTLE_LOW, SETTLE_HIGH: begin
+                    cycles <= cycles + 7'd1;
+                    if (cycles == 7'(SETTLE_CYCLES - 1)) begin
+                        cycles     <= '0;
+                        if (seed_state == SETTLE_LOW)
+                            seed_state <= COUNT_LOW;
+                        else
+                            seed_state <= COUNT_HIGH;
+                    end
+                end
+                COUNT_LOW, COUNT_HIGH: begin
+                    cycles <= cycles + 7'd1;
+                    if (seed_state == COUNT_LOW)
+                        phase_low <= phase_low + 11'(difference);
+                    else
+                        phase_high <= phase_high + 11'(difference);
+                    if (cycles == 7'(SEED_CYCLES - 1)) begin
+                        cycles     <= '0;
+                        remainder  <= '0;
+                        quotient   <= '0;
+                        bit_index  <= 5'd20;
+                        if (seed_state == COUNT_LOW)
+                            seed_state <= SETTLE_HIGH;
+                        else
+                            seed_state <= DIVIDE;
+                    end
+                end
+                DIVIDE: begin
+                    // restoring division, one quotient bit a cycle
+                    if (phase_drop < 12'sd8) begin
+                        seed_state <= FINISHED;
+                    end else begin
+                        if (shifted >= 21'(phase_drop)) begin
+                            remainder <= shifted - 21'(phase_drop);
+                            quotient  <= {quotient[19:0], 1'b1};
+                        end else begin
+                            remainder <= shifted;
+                            quotient  <= {quotient[19:0], 1'b0};
+                        end
+                        bit_index <= bit_index - 5'd1;
+                        if (bit_index == 5'd0)
+                            seed_state <= FINISHED;
+                    end
+                end
+                default:
+                    seed_done <= 1'b1;
+            endcase
+        end
+    end
+
+    // LMS
+    // A lower gain leaves the DCO short of a downward step, so the phase error goes negative after
+    // it. The gain therefore moves against the sign of the error weighted by the step direction.
+    // The training step moves the fine code toward mid-scale, so that it stays clear of the rails.
+    assign learning = (train && !train_done && direct_en) || (background && spread_en && direct_en);
+    assign rising   = train ? ((training != 16'sd0) != training_negative)
+                    : (spread > previous_spread) || (spread == previous_spread && direction_held);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            previous_spread <= '0;
+            direction_held  <= 1'b0;
+        end else begin
+            previous_spread <= spread;
+            if (spread != previous_spread)
+                direction_held <= spread > previous_spread;
+        end
+
+    assign weighted = rising ? 24'(phase_error) : -24'(phase_error);
+    assign update   = learning && (train ? (period_cycles == 10'(2 * TRAIN_HALF - 1))
+                                         : (period_cycles == 10'(SPREAD_PERIOD - 1)));
+    assign step     = gain >> step_shift;
+
+    assign raised  = 18'(gain) + 18'(step);
+    assign lowered = (gain > step) ? 18'(gain - step) : 18'd0;
+    always_comb begin
+        bounded = (correlation < 0) ? raised : lowered;
+        if (correlation == 0)
+            bounded = 18'(gain);
+        if (bounded > 18'(upper_bound))
+            bounded = 18'(upper_bound);
+        else if (bounded < 18'(lower_bound))
+            bounded = 18'(lower_bound);
+    end
+
+    // GAIN AND BOUNDS
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain          <= NOMINAL_GAIN;
+            seed_gain     <= NOMINAL_GAIN;
+            lower_bound   <= 17'(NOMINAL_GAIN) - 17'(NOMINAL_GAIN >> 2);
+            upper_bound   <= 17'(NOMINAL_GAIN) + 17'(NOMINAL_GAIN >> 2);
+            correlation   <= '0;
+            period_cycles <= '0;
+            updates       <= '0;
+            step_shift    <= 4'd5;
+            train_done    <= 1'b0;
+            training      <= '0;
+            training_negative <= 1'b0;
+        end else begin
+            if (seed_finish) begin
+                gain        <= limited;
+                seed_gain   <= limited;
+                lower_bound <= 17'(limited) - 17'(limited >> 2);
+                upper_bound <= (17'(limited) + 17'(limited >> 2) > 17'd65535) ? 17'd65535
+                             : 17'(limited) + 17'(limited >> 2);
+            end
+
+            if (!train) begin
+                train_done        <= 1'b0;
+                updates           <= '0;
+                step_shift        <= 4'd5;
+                training          <= '0;
+                training_negative <= fine_code > MID_CODE;
+            end
+
+            if (!learning) begin
+                correlation   <= '0;
+                period_cycles <= '0;
+            end else begin
+                period_cycles <= update ? 10'd0 : period_cycles + 10'd1;
+                correlation   <= update ? 24'sd0 : correlation + weighted;
+                if (train)
+                    training <= (period_cycles == 10'(TRAIN_HALF - 1)) ? (training_negative ? -TRAINING_STEP : TRAINING_STEP)
+                              : (period_cycles == 10'(2 * TRAIN_HALF - 1)) ? 16'sd0 : training;
+                if (update) begin
+                    gain <= bounded[15:0];
+                    if (train) begin
+                        updates <= updates + 5'd1;
+                        if (updates[0] && step_shift < 4'd10)
+                            step_shift <= step_shift + 4'd1;
+                        if (updates == 5'(TRAIN_UPDATES - 1)) begin
+                            train_done <= 1'b1;
+                            training   <= '0;
+                        end
+                    end
+                end
+            end
+
+            if (background && !train)
+                step_shift <= 4'd10;
+        end
+    end
+
+endmodule

@@ -1,0 +1,182 @@
+// Top of the PLL logic: registers and sequencer on fref around the loop datapath on fs.
+module pll_top (
+    input  logic        fref,
+    input  logic        fs,
+    input  logic        rst_n,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    input  logic [47:0] q,
+    input  logic [4:0]  count,
+    output logic        bias_fast,
+    output logic        dco_en,
+    output logic [4:0]  band,
+    output logic [15:0] therm,
+    output logic [3:0]  sub,
+    output logic        lock,
+    output logic        cal_fail
+);
+
+    localparam logic [16:0] MID_CODE          = 17'd128 << 8;
+    localparam logic [11:0] PRESET_PERIOD     = 12'd1600;    // 25 stages
+    localparam logic [15:0] PRESET_RECIPROCAL = 16'd10486;
+
+    // fref domain
+    logic [1:0]         reference_sync;
+    logic               rst_reference_n;
+    logic               enable, spread_en, direct_en, calibrate_en;
+    logic [20:0]        fcw;
+    logic               fcw_write;
+    logic signed [21:0] fcw_step;
+    logic [15:0]        spread_depth;
+    logic [13:0]        track_gains;
+    logic               band_override;
+    logic [4:0]         override_band;
+    logic [3:0]         state;
+    logic               search, seed, loop_run, train, detect, spread_run;
+    logic               band_needed;
+    logic signed [38:0] code_shift;
+    logic signed [18:0] predicted_code;
+
+    // fs domain
+    logic [1:0]         sample_sync;
+    logic               rst_sample_n;
+    logic               search_fs, seed_fs, loop_run_fs, train_fs, detect_fs, spread_run_fs;
+    logic               direct_fs, spread_fs, calibrate_fs, override_fs;
+    logic [4:0]         override_band_fs;
+    logic [20:0]        fcw_fs;
+    logic [15:0]        depth_fs;
+    logic [13:0]        gains_fs;
+    logic [16:0]        spread_scale;
+    logic               core_rst_n;
+    logic [4:0]         search_band;
+    logic [8:0]         search_code, seed_code;
+    logic [16:0]        preset_code;
+    logic [4:0]         loop_band;
+    logic               search_done, search_fail, seed_done, train_done;
+    logic [15:0]        gain;
+    logic signed [15:0] training;
+    logic               locked, near_rail;
+
+    logic signed [14:0] phase_error;
+    logic [16:0]        fine_code;
+    logic [15:0]        spread, reciprocal;
+    logic               running;
+
+    // RESET SYNCHRONIZERS
+    always_ff @(posedge fref or negedge rst_n)
+        if (!rst_n)
+            reference_sync <= '0;
+        else
+            reference_sync <= {reference_sync[0], 1'b1};
+
+    always_ff @(posedge fs or negedge rst_n)
+        if (!rst_n)
+            sample_sync <= '0;
+        else
+            sample_sync <= {sample_sync[0], 1'b1};
+
+    assign rst_reference_n = reference_sync[1];
+    assign rst_sample_n    = sample_sync[1];
+
+    // REGISTERS AND SEQUENCE
+    registers register_port (
+        .clk(fref), .rst_n(rst_reference_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
+        .rdata(reg_rdata), .enable, .spread_en, .direct_en, .calibrate_en, .fcw, .fcw_write, .fcw_step,
+        .spread_depth, .track_gains, .band_override, .override_band,
+        .lock, .cal_fail, .state, .band, .gain
+    );
+
+    // A commit that would take the fine code within 8 LSB of a rail needs another band. The code
+    // moves by the FCW step times the gain, and down for a higher FCW.
+    assign code_shift     = fcw_step * $signed({1'b0, gain});
+    assign predicted_code = $signed({2'b0, fine_code}) - 19'(code_shift >>> 14);
+    assign band_needed    = (predicted_code < $signed(19'd2048)) || (predicted_code > $signed(19'd63488));
+
+    sequencer control (
+        .clk(fref), .rst_n(rst_reference_n), .enable, .spread_en, .direct_en, .calibrate_en,
+        .search_done, .search_fail, .seed_done, .train_done, .near_rail, .fcw_write, .band_needed,
+        .state, .bias_fast, .dco_en, .search, .seed, .loop_run, .train, .detect, .spread_run, .cal_fail
+    );
+
+    always_ff @(posedge fref or negedge rst_reference_n)
+        if (!rst_reference_n)
+            lock <= 1'b0;
+        else
+            lock <= locked && detect && !cal_fail;
+
+    // CROSSING TO FS
+    // fs is fref delayed by the window delay, so these flops take their inputs straight from fref
+    // flops with no logic between, and the crossing is timed as a related-clock path.
+    always_ff @(posedge fs or negedge rst_sample_n) begin
+        if (!rst_sample_n) begin
+            search_fs        <= 1'b0;
+            seed_fs          <= 1'b0;
+            loop_run_fs      <= 1'b0;
+            train_fs         <= 1'b0;
+            detect_fs        <= 1'b0;
+            spread_run_fs    <= 1'b0;
+            direct_fs        <= 1'b1;
+            spread_fs        <= 1'b0;
+            calibrate_fs     <= 1'b1;
+            override_fs      <= 1'b0;
+            override_band_fs <= 5'd16;
+            fcw_fs           <= 21'd20 << 16;
+            depth_fs         <= 16'd50;
+            gains_fs         <= {4'd8, 3'd1, 4'd5, 3'd5};
+        end else begin
+            search_fs        <= search;
+            seed_fs          <= seed;
+            loop_run_fs      <= loop_run;
+            train_fs         <= train;
+            detect_fs        <= detect;
+            spread_run_fs    <= spread_run;
+            direct_fs        <= direct_en;
+            spread_fs        <= spread_en;
+            calibrate_fs     <= calibrate_en;
+            override_fs      <= band_override;
+            override_band_fs <= override_band;
+            fcw_fs           <= fcw;
+            depth_fs         <= spread_depth;
+            gains_fs         <= track_gains;
+        end
+    end
+
+    // BAND SEARCH AND GAIN
+    band_search searcher (
+        .clk(fs), .rst_n(rst_sample_n), .run(search_fs), .fcw(fcw_fs), .spread_depth(depth_fs),
+        .override(override_fs), .override_band(override_band_fs), .count,
+        .band(search_band), .code(search_code), .done(search_done), .fail(search_fail)
+    );
+
+    gain_calibration calibrator (
+        .clk(fs), .rst_n(rst_sample_n), .seed(seed_fs), .train(train_fs),
+        .background(spread_run_fs && calibrate_fs), .spread_en(spread_fs), .direct_en(direct_fs),
+        .count, .phase_error, .spread, .fine_code, .code(seed_code), .seed_done, .train_done, .gain, .seed_gain(),
+        .training
+    );
+
+    lock_detector detector (
+        .clk(fs), .rst_n(rst_sample_n), .enable(detect_fs && running), .phase_error, .reciprocal,
+        .fine_code, .lock(locked), .near_rail
+    );
+
+    // LOOP
+    // The datapath is held in reset outside the closed-loop states and then shows its preset
+    // band and code on the DCO, which is how the search and the seed drive it. A band override
+    // also reaches the running loop, whose band register follows the preset every cycle.
+    assign core_rst_n   = rst_n && loop_run_fs;
+    assign loop_band    = (override_fs && loop_run_fs) ? override_band_fs : search_band;
+    assign preset_code  = loop_run_fs ? MID_CODE : seed_fs ? {seed_code, 8'd0} : {search_code, 8'd0};
+    assign spread_scale = (depth_fs >= 16'd50) ? 17'd65536 : 17'(depth_fs * 16'd1311);
+
+    pll_core core (
+        .fs, .rst_n(core_rst_n), .q, .count, .fcw(fcw_fs), .preset_band(loop_band), .preset_code,
+        .preset_integrator(24'sd0), .gain, .preset_period(PRESET_PERIOD), .preset_reciprocal(PRESET_RECIPROCAL),
+        .spread_en(spread_run_fs), .direct_en(direct_fs), .spread_scale, .training, .track_gains(gains_fs),
+        .band, .therm, .sub, .phase_error, .eps(), .period(), .integrator(), .fine_code, .spread, .reciprocal,
+        .running, .tracking()
+    );
+
+endmodule

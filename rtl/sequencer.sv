@@ -1,0 +1,114 @@
+// Start-up and mode sequence of the PLL, timed on the reference clock.
+module sequencer #(
+    parameter int BIAS_CYCLES        = 100,    // 2 us at 50 MHz
+    parameter int ENABLE_CYCLE       = 50,     // DCO enable 1 us into the bias wait
+    parameter int START_CYCLES       = 8,
+    parameter int ACQUISITION_CYCLES = 100
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       spread_en,
+    input  logic       direct_en,
+    input  logic       calibrate_en,
+    input  logic       search_done,
+    input  logic       search_fail,
+    input  logic       seed_done,
+    input  logic       train_done,
+    input  logic       near_rail,
+    input  logic       fcw_write,          // committed FCW write
+    input  logic       band_needed,        // with fcw_write: the new FCW is out of fine reach
+    output logic [3:0] state,
+    output logic       bias_fast,
+    output logic       dco_en,
+    output logic       search,
+    output logic       seed,
+    output logic       loop_run,
+    output logic       train,
+    output logic       detect,
+    output logic       spread_run,
+    output logic       cal_fail
+);
+
+    localparam logic [3:0] RESET     = 4'd0;
+    localparam logic [3:0] BIAS      = 4'd1;
+    localparam logic [3:0] START     = 4'd2;
+    localparam logic [3:0] SEARCH    = 4'd3;
+    localparam logic [3:0] SEED      = 4'd4;
+    localparam logic [3:0] ACQUIRE   = 4'd5;
+    localparam logic [3:0] CALIBRATE = 4'd6;
+    localparam logic [3:0] TRACK     = 4'd7;
+    localparam logic [3:0] SPREAD    = 4'd8;
+    localparam logic [3:0] FAIL      = 4'd9;
+
+    logic [7:0] cycles;
+    logic [3:0] next;
+    logic       closed;
+
+    // NEXT STATE
+    assign closed = (state == ACQUIRE) || (state == CALIBRATE) || (state == TRACK) || (state == SPREAD);
+
+    always_comb begin
+        next = state;
+        case (state)
+            RESET:     next = BIAS;
+            BIAS:      if (cycles == 8'(BIAS_CYCLES - 1)) next = START;
+            START:     if (cycles == 8'(START_CYCLES - 1)) next = SEARCH;
+            SEARCH:    if (search_done) next = search_fail ? FAIL : (calibrate_en ? SEED : ACQUIRE);
+            SEED:      if (seed_done) next = ACQUIRE;
+            ACQUIRE:   if (cycles == 8'(ACQUISITION_CYCLES - 1))
+                           next = (calibrate_en && direct_en) ? CALIBRATE : TRACK;
+            CALIBRATE: if (train_done || !calibrate_en || !direct_en) next = TRACK;
+            TRACK:     if (spread_en) next = SPREAD;
+            SPREAD:    if (!spread_en) next = TRACK;
+            default:   next = FAIL;
+        endcase
+
+        // A new FCW restarts a search that is under way, leaves a failed band, and reopens the
+        // search from the loop only when the fine code could not follow it.
+        if (fcw_write && (state == SEARCH || state == SEED || state == FAIL || (closed && band_needed)))
+            next = START;
+        if (closed && near_rail)
+            next = START;
+        if (!enable)
+            next = RESET;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state  <= RESET;
+            cycles <= '0;
+        end else begin
+            state  <= next;
+            cycles <= (next != state) ? 8'd0 : cycles + 8'd1;
+        end
+    end
+
+    // OUTPUTS
+    // The DCO is enabled while the bias filter is still bypassed, because switching its DAC on moves the
+    // charge of the mirror gates, which the filter would otherwise hold for microseconds.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_fast  <= 1'b0;
+            dco_en     <= 1'b0;
+            search     <= 1'b0;
+            seed       <= 1'b0;
+            loop_run   <= 1'b0;
+            train      <= 1'b0;
+            detect     <= 1'b0;
+            spread_run <= 1'b0;
+            cal_fail   <= 1'b0;
+        end else begin
+            bias_fast  <= next == BIAS;
+            dco_en     <= next != RESET && (next != BIAS || (state == BIAS && cycles >= 8'(ENABLE_CYCLE - 1)));
+            search     <= next == SEARCH;
+            seed       <= next == SEED;
+            loop_run   <= next == ACQUIRE || next == CALIBRATE || next == TRACK || next == SPREAD;
+            train      <= next == CALIBRATE;
+            detect     <= next == TRACK || next == SPREAD;
+            spread_run <= next == SPREAD;
+            cal_fail   <= next == FAIL;
+        end
+    end
+
+endmodule

@@ -1,0 +1,121 @@
+// Spread scale, training step and FCW steps on the two points of pll_core: alignment and the scale change at the top.
+`timescale 1ns/1ps
+
+module spread_points_tb;
+
+    logic               fs = 1'b0, rst_n = 1'b0;
+    logic [47:0]        q;
+    logic [4:0]         count = '0;
+    logic [16:0]        spread_scale = 17'd32768;
+    logic [20:0]        fcw = 21'd1310720;
+    logic signed [15:0] training = '0;
+    logic [4:0]         band;
+    logic [15:0]        therm;
+    logic [3:0]         sub;
+    logic signed [14:0] phase_error;
+    logic [9:0]         eps;
+    logic [11:0]        period;
+    logic signed [23:0] integrator;
+    logic [16:0]        fine_code;
+    logic [15:0]        spread, reciprocal;
+    logic               running, tracking;
+
+    int                 misses, late_changes, edges;
+    logic signed [21:0] direct_before;
+    logic [20:0]        fcw_before;
+    logic signed [17:0] modulation_before;
+    logic [15:0]        profile_before;
+    logic [16:0]        scale_before;
+
+    pll_core dut (
+        .fs, .rst_n, .q, .count, .fcw, .preset_band(5'd16), .preset_code(17'd32768),
+        .preset_integrator(24'sd0), .gain(16'd13333), .preset_period(12'd1600),
+        .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
+        .spread_scale, .training, .track_gains(14'h20ad),
+        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .reciprocal,
+        .running, .tracking
+    );
+
+    always #10 fs = !fs;
+
+    // DCO at exactly 20 UI per cycle
+    always @(posedge fs) begin
+        #2;
+        count <= count + 5'd20;
+        for (int i = 0; i < 48; i++)
+            q[i] <= ((i + 13) % 25) < 12;
+    end
+
+    // Each direct sample reaches the reference path one edge later, the reference accumulator adds
+    // the FCW and the modulation of the previous edge, and the scale of the profile changes only
+    // where the direct sample is zero.
+    always @(posedge fs) begin
+        direct_before    = dut.point_direct;
+        fcw_before       = fcw;
+        modulation_before = dut.modulation;
+        profile_before   = dut.profile_direct;
+        scale_before     = dut.scale;
+        #1;
+        if (running) begin
+            edges++;
+            if (dut.point_reference != direct_before
+                || dut.fcw_reference != 21'($signed({1'b0, fcw_before}) - 22'(modulation_before))) begin
+                misses++;
+                if (misses <= 5)
+                    $display("MISS spread_points: reference %0d, direct one edge before %0d", dut.point_reference, direct_before);
+            end
+            if (dut.scale != scale_before && profile_before != 16'd0)
+                late_changes++;
+        end
+    end
+
+    task automatic report(input string name, input bit ok, input string detail);
+        $display("%s %s (%s)", ok ? "PASS" : "FAIL", name, detail);
+    endtask
+
+    initial begin
+        misses = 0;
+        late_changes = 0;
+        edges = 0;
+        #25 rst_n = 1'b1;
+
+        // half scale: the profile's bottom is half of 0.5 % of 20
+        wait (dut.spreader.step == 9'd256);
+        @(negedge fs);
+        report("spread_scale_half", spread == 16'd3277 && dut.profile_direct == 16'd6554,
+               $sformatf("direct %0d at the bottom, generator %0d", spread, dut.profile_direct));
+
+        // a new scale written mid-profile waits for the top
+        spread_scale = 17'd65536;
+        repeat (100) @(negedge fs);
+        report("spread_scale_waits", dut.scale == 17'd32768, $sformatf("scale %0d 100 cycles after the write", dut.scale));
+        wait (dut.spreader.step == 9'd256);
+        @(negedge fs);
+        report("spread_scale_at_top", spread == 16'd6554 && late_changes == 0,
+               $sformatf("direct %0d at the next bottom, %0d changes away from the top", spread, late_changes));
+
+        // training step on both points
+        @(negedge fs) training = 16'sd16384;
+        #1 report("training_direct_at_once", dut.point_direct == 18'(spread) + 18'sd16384 && spread == dut.profile_direct,
+                  $sformatf("direct point %0d, spread %0d, profile %0d", dut.point_direct, spread, dut.profile_direct));
+        repeat (40) @(negedge fs);
+        training = -16'sd16384;
+        #1 report("training_negative", dut.point_direct == 18'(spread) - 18'sd16384,
+                  $sformatf("direct point %0d, spread %0d", dut.point_direct, spread));
+        repeat (40) @(negedge fs);
+        training = 16'sd0;
+        repeat (40) @(negedge fs);
+
+        // an FCW step reaches the code at once and the reference one edge later
+        fcw = 21'd1310720 + 21'd6554;
+        #1 report("fcw_step_direct", dut.fcw_offset == -22'sd6554 && dut.point_direct == 22'(spread) - 22'sd6554,
+                  $sformatf("offset %0d, direct point %0d, spread %0d", dut.fcw_offset, dut.point_direct, spread));
+        repeat (40) @(negedge fs);
+        fcw = 21'd1310720 - 21'd3277;
+        repeat (40) @(negedge fs);
+        report("spread_points_aligned", misses == 0 && edges > 800, $sformatf("%0d misaligned of %0d edges", misses, edges));
+
+        $finish;
+    end
+
+endmodule
