@@ -10,7 +10,8 @@ module cosim_top #(
     parameter int PERIOD            = 25 * 64,      // stages, 6 fraction bits
     parameter int SPREAD_EN         = 0,
     parameter int DIRECT_EN         = 1,
-    parameter int ACQUISITION_CYCLES = 32
+    parameter int ACQUISITION_CYCLES = 32,
+    parameter int INVERTED_LINES    = 0             // output lines behind an inverting cell
 ) (
     input  logic [22:0] din_high,   // fs, rst_n, count[4:0], q[47:32]
     input  logic [31:0] din_low,    // q[31:0]
@@ -37,7 +38,10 @@ module cosim_top #(
     // d_cosim passes at most 32 bits through one port, with Icarus and with Verilator alike, so
     // the inputs come in two ports whose nodes are listed in this order.
     assign {fs, rst_n, count, q} = {din_high, din_low};
-    assign dout = {band, therm, sub};
+    // d_cosim holds its outputs at 0 until its first evaluation, a few nanoseconds into a run. A line
+    // that is 1 at the preset therefore leaves through an inverting cell and carries its complement,
+    // so every code line stands at the preset from the operating point on.
+    assign dout = {band, therm, sub} ^ 25'(INVERTED_LINES);
 
     pll_core #(.ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
         .fs, .rst_n, .q, .count,
@@ -45,6 +49,7 @@ module cosim_top #(
         .preset_integrator(24'(PRESET_INTEGRATOR)), .gain(16'(GAIN)),
         .preset_period(12'(PERIOD)), .preset_reciprocal(16'(RECIPROCAL)),
         .spread_en(SPREAD_EN != 0), .direct_en(DIRECT_EN != 0),
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running
     );
 

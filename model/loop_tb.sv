@@ -2,7 +2,8 @@
 `timescale 1ps/1fs
 
 module loop_tb #(
-    parameter int SPREAD_DELAY = 1
+    parameter int SPREAD_DELAY = 1,
+    parameter bit PHASE_SAMPLED = 0     // TDC and counter read the DCO phase, no ckv edges
 );
     import model_parameters::*;
     import loop_figures::*;
@@ -11,7 +12,9 @@ module loop_tb #(
     real fcw_value, f_ref, preset_code_value, preset_integrator_value, gain_error, start_error;
     real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui;
     int  preset_band_value, spread_on, direct_on, cycles, settle_periods, measure_periods;
-    int  offset_steps, ideal_fraction;
+    int  offset_steps, ideal_fraction, offset_step_cycle, offset_step_spacing, dither_on;
+    real offset_step_ui;
+    logic [14:0] lfsr;          // dither sequence
     string log_name;
     integer log_file;
 
@@ -58,12 +61,13 @@ module loop_tb #(
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) core (
         .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain,
         .preset_period, .preset_reciprocal, .spread_en, .direct_en,
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running
     );
 
-    dco_model dco (.band(dco_band), .therm(dco_therm), .sub(dco_sub), .ckv);
-    tdc_model tdc (.ckv, .fs, .q);
-    counter_model counter (.ckv, .fs, .count, .ckr);
+    dco_model #(.EDGES(!PHASE_SAMPLED)) dco (.band(dco_band), .therm(dco_therm), .sub(dco_sub), .ckv);
+    tdc_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) tdc (.ckv, .fs, .q);
+    counter_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) counter (.ckv, .fs, .count, .ckr);
 
     // RESULTS
     real    true_error [0:32767];
@@ -101,6 +105,11 @@ module loop_tb #(
         measure_periods         = int'(parameter_value("measure_periods", 16));
         offset_steps            = int'(parameter_value("tdc_offset_steps", 1));
         ideal_fraction          = int'(parameter_value("ideal_fraction", 0));
+        dither_on               = int'(parameter_value("tdc_dither", 0));
+        lfsr                    = 15'($rtoi(parameter_value("dither_seed", 1)));
+        offset_step_cycle       = int'(parameter_value("offset_step_cycle", 0));
+        offset_step_ui          = parameter_value("offset_step_ui", 0.0);
+        offset_step_spacing     = int'(parameter_value("offset_step_spacing", 0));
         #0;
         tdc_step   = tdc.step;
         tdc_offset = tdc.offset;
@@ -179,14 +188,47 @@ module loop_tb #(
     // IDEAL FRACTION
     // For sweeps that must not see TDC quantisation, eps is overridden with the exact fraction of
     // the DCO phase at the TDC sampling point, once the TDC outputs of this edge have settled.
+    // ideal_fraction 2 keeps the quantiser of a uniform chain, with the exact period behind it,
+    // to tell the quantiser from the normaliser.
     always @(posedge fs) begin
-        real exact;
+        real exact, since, used;
         if (ideal_fraction != 0) begin
+            used = tdc.dither;
             exact = dco.phase_at($realtime * 1e-12 - tdc_offset - tdc.offset_shift);
+            if (ideal_fraction == 2) begin
+                since = (exact - $floor(exact)) / dco.frequency + used;
+                exact = ($floor(since / tdc_step) + 0.5) * tdc_step * dco.frequency - used * dco.frequency;
+            end
             #5000;
             force core.eps = 10'($rtoi((exact - $floor(exact)) * 1024.0));
         end
     end
+
+    // SUBTRACTIVE DITHER
+    // The TDC samples each edge a known 0 to 15/16 of a stage early, and the fraction gains the same
+    // amount back in the logic's own period (dither times reciprocal), so the detector's mean
+    // response is linear below one stage. A 15-bit LFSR picks the sixteenths.
+    logic [3:0]  sixteenths, applied;
+    always @(posedge fs) begin
+        logic [9:0] natural;
+        if (dither_on != 0 && ideal_fraction == 2) begin
+            lfsr = {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            #4000;
+            tdc.dither = lfsr[3:0] / 16.0 * tdc_step;
+        end
+        if (dither_on != 0 && ideal_fraction == 0) begin
+            applied = sixteenths;
+            lfsr = {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            sixteenths = lfsr[3:0];
+            #5000;
+            tdc.dither = sixteenths / 16.0 * tdc_step;
+            release core.eps;
+            #1;
+            natural = core.eps;
+            force core.eps = natural + 10'((32'(applied) * 32'(core.reciprocal) + 32'd2048) >> 12);
+        end
+    end
+    initial sixteenths = '0;
 
     // CYCLE RECORD
     initial cycle = 0;
@@ -208,6 +250,14 @@ module loop_tb #(
                       true_error[cycle], real'(core.code_next) / 256.0, dco.frequency, real'(eps) / 1024.0,
                       count, real'(period) / 64.0);
             cycle++;
+
+            // TDC offset steps, up and down in turn, whose responses give the closed-loop transfer function
+            if (offset_step_cycle > 0 && cycle >= offset_step_cycle) begin
+                if (cycle == offset_step_cycle)
+                    tdc.offset_shift = offset_step_ui / f_target;
+                else if (offset_step_spacing > 0 && (cycle - offset_step_cycle) % offset_step_spacing == 0)
+                    tdc.offset_shift = (tdc.offset_shift > 0.0) ? 0.0 : offset_step_ui / f_target;
+            end
 
             // TDC offset moves by 1/16 of a stage over each measured profile period, up for 16
             // periods and down for the next 16. It is ramped rather than stepped, because a step

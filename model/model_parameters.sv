@@ -1,7 +1,7 @@
 // Model parameters read from a file of "name value" lines given by +params=FILE.
 package model_parameters;
 
-    string asked [0:255];
+    string asked [0:1023];
     int    asked_count = 0;
 
     function automatic string parameter_file();
@@ -16,7 +16,7 @@ package model_parameters;
         real   value;
         int    handle, fields, found;
 
-        if (asked_count < 256) begin
+        if (asked_count < 1024) begin
             asked[asked_count] = name;
             asked_count++;
         end

@@ -53,12 +53,13 @@ def parse_figures(text, required):
     return figures
 
 
-def compile_model(work, delay):
-    vvp = work / f"loop_tb_delay{delay}.vvp"
+def compile_model(work, delay, phase_sampled=False):
+    vvp = work / f"loop_tb_delay{delay}{'_phase' if phase_sampled else ''}.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources += [str(ROOT / name) for name in MODEL_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-s", "loop_tb", f"-Ploop_tb.SPREAD_DELAY={delay}",
-                           "-o", str(vvp), *sources], capture_output=True, text=True)
+                           f"-Ploop_tb.PHASE_SAMPLED={int(phase_sampled)}", "-o", str(vvp), *sources],
+                          capture_output=True, text=True)
     if done.returncode:
         raise ModelError(f"iverilog failed: {done.stderr.strip()[:600]}")
     return vvp
