@@ -12,7 +12,9 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,8 +40,15 @@ COUNT = [f"count{i}" for i in range(4, -1, -1)]
 # LOOP RUN PLAN
 RESET_RELEASE = 2e-9
 START_ERROR_UI = 0.4      # phase error of the first loop cycle
-MAX_STEP = 20e-12
 IN_LOCK_CYCLES = 16       # transistor run, one spur window
+STEP_CYCLES = 8           # transistor step run, through the undershoot
+START_PPM = 200           # largest start error of a transistor run at the fitted code
+FIRST_EDGE = 0.3e-9       # earliest start of the reference ramp
+TDC_FIT_STOP = 42e-9      # end of the TDC bench's second cycle
+
+# The ring's frequency moves with the maximum step: 1000.26, 1001.81, 1002.03, 1002.08 and 1002.11 MHz
+# at 20, 10, 7, 5 and 2 ps in the DCO fit deck (tt, band 12, code 79). 10 ps is within 0.03 % of 2 ps.
+MAX_STEP = 10e-12
 
 
 class BenchError(RuntimeError):
@@ -61,7 +70,8 @@ class Corner:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.kit = self.dir / "kit_cells.spice"
         named = set(re.findall(r"sky130_fd_sc_hd__\w+", (ROOT / "benches/tdc.sp").read_text()))
-        self.kit.write_text(kit_subckts(sorted(named | {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16"})))
+        cells = {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_16"}
+        self.kit.write_text(kit_subckts(sorted(named | cells)))
 
 
 def kit_subckts(names):
@@ -79,18 +89,28 @@ def ngspice(corner, name, body, minutes=60):
     """Run one deck in the corner's folder; return its log text and the CPU seconds it took."""
     deck = corner.dir / f"{name}.sp"
     deck.write_text(body)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    path = corner.dir / f"{name}.log"
     start = time.time()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.dir, capture_output=True, text=True,
-                          timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(corner.dir)})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (corner.dir / f"{name}.log").write_text(log)
+
+    # The CPU time is read from this child alone, because two decks may run side by side.
+    with open(path, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.dir, stdout=stream, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=os.environ | {"SPICE_USERINIT_DIR": str(corner.dir)})
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = path.read_text(errors="replace")
+    if time.time() - start >= minutes * 60:
+        raise BenchError(f"ngspice {name} had not finished after {minutes} minutes; see {path}")
     bad = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice {name} failed ({done.returncode}): {bad[:2]}; see {corner.dir / (name + '.log')}")
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    print(f"# {name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall")
+    if process.returncode or bad:
+        raise BenchError(f"ngspice {name} failed ({process.returncode}): {bad[:2]}; see {path}")
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"# {name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall", flush=True)
     return log, cpu
 
 
@@ -148,20 +168,26 @@ run
 meas tran t_first when v(ckv)={corner.vdd / 2} rise=20
 meas tran t_last when v(ckv)={corner.vdd / 2} rise=60
 let f_mhz = 40 / (t_last - t_first) / 1e6
-print f_mhz
+print f_mhz t_first
 quit
 .endc
 .end
 """
 
 
-def dco_frequency(corner, band, code):
+def dco_point(corner, band, code):
+    """Frequency at a band and integer code, and the time of the 20th rising ckv edge from the operating point."""
     log, _ = ngspice(corner, f"dco_b{band}_c{code}", dco_deck(corner, band, code))
-    return values(log, ["f_mhz"])["f_mhz"] * 1e6
+    found = values(log, ["f_mhz", "t_first"])
+    return found["f_mhz"] * 1e6, found["t_first"]
+
+
+def dco_frequency(corner, band, code):
+    return dco_point(corner, band, code)[0]
 
 
 def fit_dco(corner, target):
-    """Band by bisection at mid code, then the fine code by interpolation between the rails."""
+    """Band by bisection at mid code, then the integer fine code nearest the target."""
     low, high = 0, 31
     while low < high:
         band = (low + high + 1) // 2
@@ -178,36 +204,91 @@ def fit_dco(corner, target):
         raise BenchError(f"no band brackets {target / 1e6:.1f} MHz (band {band}: {f_bottom / 1e6:.1f} to {f_top / 1e6:.1f} MHz)")
     lsb = (f_top - f_bottom) / 256
 
-    # The fine bank is not linear, so the interpolated code is measured and moved by the mean LSB, twice at most.
+    # The fine bank is not linear, so the interpolated code is measured and moved by the mean LSB, three times at most.
     code = min(max(round((f_top - target) / lsb), 0), 256)
-    for _ in range(2):
-        f_code = dco_frequency(corner, band, code)
-        if abs(f_code / target - 1) <= 0.5e-3:
+    measured = {}
+    for _ in range(3):
+        measured[code] = dco_point(corner, band, code)
+        moved = min(max(code + round((measured[code][0] - target) / lsb), 0), 256)
+        if moved in measured:
             break
-        code = min(max(code + round((f_code - target) / lsb), 0), 256)
-    else:
-        f_code = dco_frequency(corner, band, code)
-    return {"band": band, "code": code, "lsb_hz": lsb, "f_top": f_top, "f_bottom": f_bottom, "f_code": f_code}
+        code = moved
+    code = min(measured, key=lambda point: abs(measured[point][0] - target))
+    f_code, t_first = measured[code]
+    return {"band": band, "code": code, "lsb_hz": lsb, "f_top": f_top, "f_bottom": f_bottom, "f_code": f_code,
+            "t_first": t_first}
 
 
 # TDC FIT
 
-def tdc_step(corner):
+def tdc_fit(corner):
+    """Stage delay, and the timing that places the loop's first sample: the TDC bench with the reference buffer in front.
+
+    fs_delay runs from the start of a reference ramp to fs, input_delay from a ckv edge to the chain input,
+    and offset_stages is how many stages more the samplers hold than that time gives.
+    """
     deck = (ROOT / "benches/tdc.sp").read_text().split("\n", 1)[1]
-    body = f"* pegspread TDC step at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n.include {corner.kit}\n{deck}"
+    source, buffered = "rfref fref_src fref 50\n", "rfref fref_src ref_in 50\nxrefbuf vdd vss ref_in fref refbuf\n"
+    if deck.count(source) != 1 or deck.count("\n.control") != 1:
+        raise BenchError("benches/tdc.sp no longer drives fref through rfref, or has no single .control")
+    timing = (".meas tran t_ckv_rise when v(ckv)='vdd/2' rise=1\n"   # the 23.5 ns edge of cycle 2
+              ".meas tran fit_fs_delay param='t_fs2-22n'\n"          # second reference ramp starts at 22 ns
+              ".meas tran fit_input_delay param='t_in2-t_ckv_rise'\n")
+    deck = deck.replace(source, buffered).replace("\n.control", "\n" + timing + ".control")
+
+    # The fit needs cycles 1 and 2 alone, so the deck stops after them, and the figures of later cycles go.
+    deck, count = re.subn(r"(?m)^\.tran\s+(\S+)\s+\S+\s*$", rf".tran \1 {TDC_FIT_STOP * 1e9:g}n", deck)
+    later = re.compile(r"(?m)^\.meas tran (\w+[34]|ka[34]_\w+|samples_ok|span_ps|i_avg|power_mw)\s.*\n")
+    deck = later.sub("", deck)
+    if count != 1:
+        raise BenchError("benches/tdc.sp has no single .tran line of step and stop")
+    body = f"* pegspread TDC fit at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n.include {corner.kit}\n{deck}"
     log, _ = ngspice(corner, "tdc_step", body)
-    return values(log, ["step_ps"])["step_ps"] * 1e-12
+    found = values(log, ["step_ps", "fit_fs_delay", "fit_input_delay", "ka2_error"])
+    return {"step": found["step_ps"] * 1e-12, "fs_delay": found["fit_fs_delay"], "input_delay": found["fit_input_delay"],
+            "offset_stages": found["ka2_error"]}
+
+
+def tdc_step(corner):
+    return tdc_fit(corner)["step"]
+
+
+def reference_delay(dco, tdc, eps):
+    """Start of the first reference ramp that puts the TDC fraction at eps on every fs edge of the first cycles.
+
+    The whole deck starts from the same operating point as the fit deck, so its ckv edges follow the fit
+    deck's edges at the preset code: the 20th at t_first, then one each 1/f_code. The logic takes an edge
+    between samples i and i + 1 as i + 1.5 stages old, half a stage more than the samplers hold.
+    """
+    frequency = dco["f_code"]
+    phase = (FIRST_EDGE + tdc["fs_delay"] - tdc["input_delay"] - dco["t_first"]) * frequency
+    phase += (tdc["offset_stages"] + 0.5) * tdc["step"] * frequency
+    return FIRST_EDGE + ((eps - phase) % 1.0) / frequency
 
 
 # LOOP DECK
 
-def loop_deck(corner, library, ref_delay, stop):
+def inverted_lines(preset):
+    """Mask of the code lines that are 1 at the preset, in the order of the logic's output vector."""
+    levels = code_levels(preset["PRESET_BAND"], preset["PRESET_CODE"] >> 8, 1)
+    return sum(1 << (len(CODE_LINES) - 1 - index) for index, level in enumerate(levels) if level)
+
+
+def output_cells(mask):
+    cells = []
+    for index, name in enumerate(CODE_LINES):
+        cell = "inv_2" if mask >> (len(CODE_LINES) - 1 - index) & 1 else "buf_2"
+        cells.append(f"xcell_{name} o_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__{cell}")
+    return "\n".join(cells)
+
+
+def loop_deck(corner, library, mask, ref_delay, stop, name):
     vdd = corner.vdd
     inputs = ["fs", "rst_n"] + COUNT + Q
     digital_in = [f"d_{name}" for name in inputs]
     digital_out = [f"d_{name}" for name in CODE_LINES]
     bridged = [f"o_{name}" for name in CODE_LINES]
-    buffers = "\n".join(f"xbuf_{name} o_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in CODE_LINES)
+    buffers = output_cells(mask)
     loads = "\n".join(f"cin_{name} {name} 0 2.5f" for name in Q + COUNT)
     return f"""* pegspread closed loop at {corner.name}
 .include {corner.header}
@@ -242,17 +323,17 @@ alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic
 .model logic d_cosim simulation="{library}"
 abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} t_rise=50p t_fall=50p)
-* output cells of the logic
+* output cells of the logic, inverting where the line is 1 at the preset
 {buffers}
 
 .ic v(xpll.xdco.x0)=0
 * No device bypass: it moved the ring's frequency by 0.3 % in the DCO deck.
 .option method=trap klu
-.save v(ckv) v(fs) i(vsupply)
+.save v(ckv) v(fs) v(xpll.xtdc.c0) i(vsupply)
 .tran 5p {stop:.6g} 0 {MAX_STEP:.3g}
 .control
 run
-wrdata loop_wave.txt v(ckv) v(fs)
+wrdata {name}_wave.txt v(ckv) v(fs) v(xpll.xtdc.c0)
 meas tran supply_avg avg i(vsupply) from={max(stop - 0.3e-6, 0):.6g} to={stop:.6g}
 let points = length(time)
 print points
@@ -263,15 +344,16 @@ quit
 
 
 def transistor_run(corner, preset, ref_delay, stop, name):
-    """The whole deck on transistors; returns the log text, CPU seconds, cycle log, ckv and fs edges."""
-    library = cosim.build(corner.dir / f"{name}_logic", preset)
-    log, cpu = ngspice(corner, name, loop_deck(corner, library, ref_delay, stop), minutes=110)
-    time_axis, wave = measure.read_wrdata(corner.dir / "loop_wave.txt")
-    (corner.dir / "loop_wave.txt").rename(corner.dir / f"{name}_wave.txt")
+    """The whole deck on transistors; returns the log text, CPU seconds, cycle log, and the ckv, fs and chain input edges."""
+    mask = inverted_lines(preset)
+    library = cosim.build(corner.dir / f"{name}_logic", preset | {"INVERTED_LINES": mask})
+    log, cpu = ngspice(corner, name, loop_deck(corner, library, mask, ref_delay, stop, name), minutes=75)
+    time_axis, wave = measure.read_wrdata(corner.dir / f"{name}_wave.txt")
     fs_edges = cosim.fs_edge_times(time_axis, wave[:, 1], corner.vdd / 2)
     ckv_edges = measure.crossings(time_axis, wave[:, 0], corner.vdd / 2, "rise")
+    chain_edges = measure.crossings(time_axis, wave[:, 2], corner.vdd / 2, "rise")
     rows = cosim.loop_log(log, fs_edges, corner.dir / f"{name}_log.txt")
-    return log, cpu, rows, ckv_edges, fs_edges
+    return log, cpu, rows, ckv_edges, (fs_edges, chain_edges)
 
 
 def preset_for(dco, step, code, **extra):
@@ -282,16 +364,19 @@ def preset_for(dco, step, code, **extra):
 
 # SETTLING RUN
 
+def model_parameters(dco, step, start_error):
+    # The model's fine bank is linear, so it is laid through the measured frequency at the preset code.
+    centre = dco["f_code"] + (dco["code"] - 128) * dco["lsb_hz"]
+    return {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
+            "fine_lsb": f"{dco['lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
+            "preset_code": str(dco["code"]), "start_error": f"{start_error:.6g}", "fcw": f"{FCW}"}
+
+
 def settling_run(corner, dco, step):
     """The 1.12 us lock run on the real-number DCO, counter and TDC fitted at this corner, real logic."""
     (corner.dir / "settling").mkdir(exist_ok=True)
-    # The model's fine bank is linear, so it is laid through the measured frequency at the preset code.
-    centre = dco["f_code"] + (dco["code"] - 128) * dco["lsb_hz"]
-    parameters = {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
-                  "fine_lsb": f"{dco['lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
-                  "preset_code": str(dco["code"]), "start_error": f"{START_ERROR_UI}", "fcw": f"{FCW}"}
     try:
-        return model_loop.lock_case(corner.dir / "settling", parameters)
+        return model_loop.lock_case(corner.dir / "settling", model_parameters(dco, step, START_ERROR_UI))
     except model_loop.ModelError as error:
         raise BenchError(f"settling run: {error}") from None
 
@@ -325,35 +410,46 @@ def correction_sign(rows):
     return 1 if slope < 0 else -1
 
 
-def in_lock_run(corner, dco, step):
+def input_delay(ckv_edges, chain_edges, fs_edges):
+    """Median delay from a ckv rising edge to the chain input's, from the nearest ckv edge to the last chain edge before each fs edge.
+
+    The TDC fit takes this delay from an ideal 50 ps ckv edge, so the whole deck's own figure shows how far
+    the DCO's slower edge moves the lock point. It may be negative where the gate trips below mid-rail.
+    """
+    ckv, chain = np.asarray(ckv_edges), np.asarray(chain_edges)
+    delays = []
+    for fs in fs_edges:
+        inside = chain[chain < fs]
+        if inside.size and ckv.size:
+            nearest = ckv[np.argmin(np.abs(ckv - inside[-1]))]
+            delays.append(inside[-1] - nearest)
+    if not delays:
+        raise BenchError("no chain input edge follows a ckv edge before fs")
+    return float(np.median(delays))
+
+
+def start_frequency_ppm(rows, ckv_edges, target):
+    """Signed frequency error of the DCO from 10 ns to the first loop cycle, before the loop has acted."""
+    return measure.frequency_error_ppm(ckv_edges, 10e-9, rows.time_s[0] - 1e-9, target).signed_ppm
+
+
+def in_lock_run(corner, dco, tdc):
     """16 reference cycles and more on transistors alone, from the fitted code, in the tracking gear.
 
-    A probe up to the first loop cycle reads the start phase, and the reference edge is then delayed
-    so that the loop starts with no phase error and fs at mid-period of ckv.
+    The reference edge is placed so that the loop starts with no phase error and fs at the 0.5 UI lock point.
     """
     target = FCW * F_REF
-    code = dco["code"] + (dco["f_code"] - target) / dco["lsb_hz"]
-    preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0)
-    _, _, rows, ckv_edges, _ = transistor_run(corner, preset, 0.3e-9, RESET_RELEASE + 2 * 20e-9 + 10e-9,
-                                              "in_lock_probe")
-
-    # The DCO runs faster in the whole deck than in the fit deck, for a cause not found yet, so the code is
-    # corrected by the probe's own frequency, and the start phase is predicted for the corrected code.
-    first = rows.time_s[0]
-    _, probe_ppm = measure.frequency_error_ppm(ckv_edges, 10e-9, first - 1e-9, target)
-    offset = probe_ppm * 1e-6 * target
-    code += offset / dco["lsb_hz"]
-    preset = preset_for(dco, step, code, ACQUISITION_CYCLES=0)
-    ref_delay = 0.3e-9 + ((rows.phase_error_ui[0] + offset * first) % 1.0) / target
+    preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0)
     stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9 + 2e-9
-    log, cpu, rows, ckv_edges, fs_edges = transistor_run(corner, preset, ref_delay, stop, "in_lock")
+    log, cpu, rows, ckv_edges, (fs_edges, chain_edges) = transistor_run(corner, preset, reference_delay(dco, tdc, 0.5),
+                                                                         stop, "in_lock")
     if len(rows.time_s) < IN_LOCK_CYCLES + 1:
         raise BenchError(f"the in-lock run logged {len(rows.time_s)} loop cycles, fewer than {IN_LOCK_CYCLES + 1}")
     # exactly 16 reference cycles from the first sample of the last 17, so that fs jitter drops none
     window = (rows.time_s[-IN_LOCK_CYCLES - 1], rows.time_s[-IN_LOCK_CYCLES - 1] + IN_LOCK_CYCLES / F_REF)
     samples = (window[0] - 1e-9, window[1] + 1e-9)
     return {
-        "preset_error_ppm": probe_ppm,
+        "start_freq_ppm": start_frequency_ppm(rows, ckv_edges, target),
         "start_error_ui": rows.phase_error_ui[0],
         "count_errors": count_errors(rows),
         "correction_sign": correction_sign(rows),
@@ -361,9 +457,37 @@ def in_lock_run(corner, dco, step):
         "lock_freq_ppm": measure.frequency_error_ppm(ckv_edges, *window, target)[0],
         "lock_phase_steps": measure.log_phase_error_steps(rows, *samples),
         "fs_distance_ui": measure.fs_distance_ui(fs_edges, ckv_edges, *window),
+        "input_delay_ps": input_delay(ckv_edges, chain_edges, fs_edges) * 1e12,
         "power_mw": abs(values(log, ["supply_avg"])["supply_avg"]) * corner.vdd * 1e3,
         "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop),
     }
+
+
+# STEP RUN
+
+def step_run(corner, dco, tdc):
+    """The same codes with the 0.4 UI phase error, in the acquisition gear, for the model comparison."""
+    target = FCW * F_REF
+    preset = preset_for(dco, tdc["step"], dco["code"])
+    stop = RESET_RELEASE + 2 * 20e-9 + STEP_CYCLES * 20e-9 + 2e-9
+    _, cpu, rows, ckv_edges, (fs_edges, _) = transistor_run(corner, preset, reference_delay(dco, tdc, 0.5 - START_ERROR_UI),
+                                                            stop, "step")
+    if len(rows.time_s) < STEP_CYCLES:
+        raise BenchError(f"the step run logged {len(rows.time_s)} loop cycles, fewer than {STEP_CYCLES}")
+    return {"rows": rows, "true_error_ui": measure.true_phase_error_ui(rows, ckv_edges, fs_edges),
+            "start_freq_ppm": start_frequency_ppm(rows, ckv_edges, target),
+            "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop)}
+
+
+def model_step(corner, dco, step, start_error):
+    """The model fitted at this corner on the transistor run's own first phase error; its logic's and its true phase errors."""
+    (corner.dir / "step_model").mkdir(exist_ok=True)
+    try:
+        model_loop.lock_case(corner.dir / "step_model", model_parameters(dco, step, start_error), "step")
+    except model_loop.ModelError as error:
+        raise BenchError(f"step run on the model: {error}") from None
+    path = corner.dir / "step_model" / "step.log"
+    return measure.read_model_log(path), measure.read_model_log(path, "true_error_ui")
 
 
 def loop(corner):
@@ -372,12 +496,15 @@ def loop(corner):
 
     # block fits at this corner, on transistors
     dco = fit_dco(corner, target)
-    step = tdc_step(corner)
+    tdc = tdc_fit(corner)
+    step = tdc["step"]
     print(f"fit_band = {dco['band']}")
     print(f"fit_code = {dco['code']}")
     print(f"fit_preset_error_ppm = {(dco['f_code'] / target - 1) * 1e6:.4g}")
     print(f"fit_lsb_khz = {dco['lsb_hz'] / 1e3:.4g}")
     print(f"fit_step_ps = {step * 1e12:.4g}")
+    print(f"fit_fs_delay_ps = {tdc['fs_delay'] * 1e12:.4g}")
+    print(f"fit_input_delay_ps = {tdc['input_delay'] * 1e12:.4g}")
 
     # settling run: real-number DCO, counter and TDC fitted above, the real logic
     settled = settling_run(corner, dco, step)
@@ -386,28 +513,50 @@ def loop(corner):
     print(f"freq_error_ppm = {abs(settled['freq_error_ppm']):.4g}")
     print(f"phase_error_steps = {abs(settled['phase_error_steps']):.4g}")
 
-    # in-lock run: every block on transistors
-    lock = in_lock_run(corner, dco, step)
+    # in-lock and step runs on transistors, side by side
+    with ThreadPoolExecutor(2) as pool:
+        lock_future = pool.submit(in_lock_run, corner, dco, tdc)
+        step_future = pool.submit(step_run, corner, dco, tdc)
+        lock, stepped = lock_future.result(), step_future.result()
     print(f"# in-lock run on transistors alone, {IN_LOCK_CYCLES} reference cycles")
     for name, value in lock.items():
-        print(f"{'' if name in ('spur_dbc', 'cpu_s_per_ns') else 'transistor_'}{name} = {value:.4g}")
+        print(f"{'' if name == 'spur_dbc' else 'transistor_'}{name} = {value:.4g}")
+
+    # step response, transistors against the model
+    # The logic's errors are whole TDC steps on both sides, so the row compares the true phase errors.
+    logic = stepped["rows"].phase_error_ui[:STEP_CYCLES]
+    transistor = stepped["true_error_ui"][:STEP_CYCLES]
+    model_logic, model = model_step(corner, dco, step, logic[0])
+    print(f"# step run on transistors, {STEP_CYCLES} loop cycles in the acquisition gear, against the model")
+    print(f"transistor_step_start_freq_ppm = {stepped['start_freq_ppm']:.4g}")
+    print(f"transistor_step_start_error_ui = {logic[0]:.4g}")
+    print(f"transistor_step_cpu_s_per_ns = {stepped['cpu_s_per_ns']:.4g}")
+    print("# cycle, logic's phase error in UI on transistors and model: " +
+          ", ".join(f"{n} {a:.3f} {b:.3f}" for n, (a, b) in enumerate(zip(logic, model_logic))))
+    print("# cycle, true phase error in UI on transistors and model: " +
+          ", ".join(f"{n} {a:.3f} {b:.3f}" for n, (a, b) in enumerate(zip(transistor, model))))
+    print(f"model_logic_error_pct = {measure.model_error_pct(model_logic, logic):.4g}")
+    print(f"model_error_pct = {measure.model_error_pct(model, transistor):.4g}")
+    check_start({"in-lock": lock["start_freq_ppm"], "step": stepped["start_freq_ppm"]})
 
 
-def slice_run(corner):
-    """100 ns of the whole transistor deck at preset codes, timed for the run plan."""
-    spiceinit(corner)
-    dco = {"band": 16, "lsb_hz": 240e3}
-    preset = preset_for(dco, 40e-12, 128)
-    log, cpu, *_ = transistor_run(corner, preset, 0.3e-9, 100e-9, "slice")
-    points = values(log, ["points"])["points"]
-    print(f"slice_cpu_s = {cpu:.4g}")
-    print(f"slice_points = {points:.0f}")
-    print(f"cpu_s_per_ns = {measure.cpu_seconds_per_ns(cpu, 100e-9):.4g}")
+def check_start(start_ppm):
+    """A run that does not start at the fitted frequency shows neither lock nor the model's step."""
+    late = [name for name, ppm in start_ppm.items() if not abs(ppm) <= START_PPM]
+    if late:
+        raise BenchError(f"the {' and '.join(late)} run started more than {START_PPM:g} ppm from {FCW * F_REF / 1e6:g} MHz")
+
+
+def print_bench_cpu():
+    """CPU of this process and of every child it waited for, read by scripts/cpu_minutes.py, also after a failure."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# bench CPU: {seconds:.1f} s")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop", "slice"])
+    parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--header")
@@ -415,10 +564,16 @@ def main():
     parser.add_argument("--dir")
     args = parser.parse_args()
     try:
-        (loop if args.bench == "loop" else slice_run)(Corner(args))
+        if args.bench == "model":
+            import model_bench
+            model_bench.run(Corner(args))
+        else:
+            loop(Corner(args))
     except (BenchError, cosim.CosimError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"corner.py: {error}", file=sys.stderr)
         return 1
+    finally:
+        print_bench_cpu()
     return 0
 
 

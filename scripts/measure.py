@@ -309,3 +309,77 @@ def cpu_seconds_per_ns(cpu_seconds, simulated_seconds):
     cpu = _as_number(cpu_seconds, "cpu_seconds", positive=True)
     simulated = _as_number(simulated_seconds, "simulated_seconds", positive=True)
     return cpu / (simulated * 1e9)
+
+
+# MODEL AGREEMENT
+
+MODEL_LOG_FIELDS = ("time_s", "error_ui", "true_error_ui", "code", "frequency_hz", "eps", "count", "period_stages")
+MODEL_LOG_COLUMNS = len(MODEL_LOG_FIELDS)
+
+
+def read_model_log(path, field="error_ui"):
+    """One column of a model run's log, every loop cycle: by default the logic's phase error in UI."""
+    if field not in MODEL_LOG_FIELDS:
+        raise MeasureError(f"a model log has no field {field!r}")
+    if path is None:
+        raise MeasureError("model log path is missing")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    errors = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != MODEL_LOG_COLUMNS:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {MODEL_LOG_COLUMNS}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not numeric: {text!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        errors.append(row[MODEL_LOG_FIELDS.index(field)])
+    if not errors:
+        raise MeasureError(f"{path}: no data rows")
+    return np.array(errors)
+
+
+def model_error_pct(model_ui, transistor_ui):
+    """rms difference of the two phase-error responses over the rms transistor response, cycle by cycle from the step."""
+    transistor = _as_vector(transistor_ui, "transistor_ui", 2)
+    model = _as_vector(model_ui, "model_ui", transistor.size)
+    model = model[:transistor.size]
+    reference = math.sqrt(float(np.mean(transistor ** 2)))
+    if reference == 0.0:
+        raise MeasureError("the transistor response is zero, so there is no step to compare")
+    return 100.0 * math.sqrt(float(np.mean((model - transistor) ** 2))) / reference
+
+
+def true_phase_error_ui(log, ckv_rise_times, fs_rise_times):
+    """Phase error of every logged loop cycle from the waveforms, aligned to the logic's first error.
+
+    A cycle logged at an fs edge holds the sample of the fs edge before it. The error is 0.5 UI less the
+    time from the last ckv rising edge to that fs edge, as a share of its ckv period, and the whole
+    sequence is moved so that its first value is the logic's, as the model aligns its own true error.
+    """
+    if not isinstance(log, LoopLog):
+        raise MeasureError(f"expected a parsed loop log, got {type(log).__name__}")
+    ckv = _as_vector(ckv_rise_times, "ckv_rise_times", 2)
+    _check_increasing(ckv, "ckv_rise_times")
+    fs = _as_vector(fs_rise_times, "fs_rise_times", 2)
+    errors = []
+    for logged in log.time_s:
+        index = int(np.argmin(np.abs(fs - logged)))
+        if abs(fs[index] - logged) > 1e-12 or index == 0:
+            raise MeasureError(f"no fs edge before the cycle logged at {logged:.6g} s")
+        sample = fs[index - 1]
+        after = np.searchsorted(ckv, sample)
+        if after == 0 or after == ckv.size:
+            raise MeasureError(f"the fs edge at {sample:.6g} s has no ckv edge on both sides")
+        fraction = (sample - ckv[after - 1]) / (ckv[after] - ckv[after - 1])
+        errors.append(0.5 - fraction)
+    errors = np.array(errors)
+    shift = log.phase_error_ui[0] - errors[0]
+    return np.mod(errors + shift - log.phase_error_ui + 0.5, 1.0) - 0.5 + log.phase_error_ui

@@ -101,3 +101,77 @@ def test_loop_log_rejects_bad_input(tmp_path):
         cosim.loop_log("LOOP 5 0.4 0.1 7 128.0 25.0\n", edges, tmp_path / "c.txt")
     with pytest.raises(ValueError):
         cosim.loop_log("LOOP x 0.4 0.1 7 128.0 25.0\n", edges, tmp_path / "d.txt")
+
+
+# START IN PLACE
+
+def test_inverted_lines_follow_the_preset():
+    preset = {"PRESET_BAND": 0b10010, "PRESET_CODE": (16 * 3 + 5) * 256 + 200}
+    mask = corner.inverted_lines(preset)
+    lines = {name: mask >> (len(corner.CODE_LINES) - 1 - index) & 1 for index, name in enumerate(corner.CODE_LINES)}
+    assert [lines[f"band{i}"] for i in range(5)] == [0, 1, 0, 0, 1]
+    assert [lines[f"therm{k}"] for k in range(16)] == [1, 1, 1] + [0] * 13
+    # the fraction is not on any line before the logic runs
+    assert [lines[f"sub{i}"] for i in range(4)] == [1, 0, 1, 0]
+    assert mask >> 20 == 0b10010 and mask & 0xF == 5
+
+
+def test_output_cells_invert_exactly_the_masked_lines():
+    mask = corner.inverted_lines({"PRESET_BAND": 1, "PRESET_CODE": 0})
+    cells = corner.output_cells(mask).splitlines()
+    assert len(cells) == len(corner.CODE_LINES)
+    inverters = [line.split()[6] for line in cells if line.endswith("inv_2")]
+    assert inverters == ["band0"]
+    assert all(line.split()[1] == "o_" + line.split()[6] for line in cells)
+
+
+# REFERENCE EDGE
+
+def test_reference_delay_known_answer():
+    dco = {"f_code": 1e9, "t_first": 20e-9}
+    tdc = {"fs_delay": 2.25e-9, "input_delay": 0.2e-9, "offset_stages": -0.5, "step": 50e-12}
+    # fs at ref_delay + 2.25 ns, chain input edges at whole ns + 0.2 ns, and the logic's half stage cancelled
+    assert corner.reference_delay(dco, tdc, 0.5) == pytest.approx(0.45e-9)
+    assert corner.reference_delay(dco, tdc, 0.1) == pytest.approx(1.05e-9)
+    # two stages more in the samplers read 0.1 UI more
+    assert corner.reference_delay(dco, tdc | {"offset_stages": 1.5}, 0.5) == pytest.approx(0.35e-9)
+    # the logic's half stage alone reads 0.025 UI more
+    assert corner.reference_delay(dco, tdc | {"offset_stages": 0.0}, 0.5) == pytest.approx(0.425e-9)
+
+
+def test_reference_delay_at_another_frequency():
+    dco = {"f_code": 0.8e9, "t_first": 25e-9}
+    tdc = {"fs_delay": 2.25e-9, "input_delay": 0.2e-9, "offset_stages": -0.5, "step": 50e-12}
+    delay = corner.reference_delay(dco, tdc, 0.5)
+    assert delay == pytest.approx(1.075e-9)
+    assert corner.FIRST_EDGE <= delay < corner.FIRST_EDGE + 1.25e-9
+
+
+# DECK INPUT DELAY
+
+def test_input_delay_known_answer():
+    ckv = np.arange(0, 60) * 1e-9
+    chain = np.array([3.05e-9, 4.05e-9, 23.05e-9, 24.07e-9, 43.05e-9, 44.05e-9])
+    fs = [4.5e-9, 24.5e-9, 44.5e-9]
+    assert corner.input_delay(ckv, chain, fs) == pytest.approx(50e-12)
+    # a chain edge ahead of its ckv edge reads negative, not a period late
+    assert corner.input_delay(ckv, chain - 70e-12, fs) == pytest.approx(-20e-12)
+
+
+def test_input_delay_needs_a_chain_edge():
+    with pytest.raises(corner.BenchError):
+        corner.input_delay(np.arange(0, 10) * 1e-9, np.array([]), [4.5e-9])
+    with pytest.raises(corner.BenchError):
+        corner.input_delay(np.arange(0, 10) * 1e-9, np.array([5.05e-9]), [4.5e-9])
+
+
+# START FREQUENCY
+
+def test_start_within_200_ppm_passes():
+    corner.check_start({"in-lock": -199.9, "step": 150.0})
+
+
+@pytest.mark.parametrize("lock, step", [(-164.6, 200.1), (200.1, -164.6), (-250.0, 0.0), (float("nan"), 0.0)])
+def test_start_beyond_200_ppm_fails(lock, step):
+    with pytest.raises(corner.BenchError, match="more than 200 ppm"):
+        corner.check_start({"in-lock": lock, "step": step})

@@ -326,3 +326,107 @@ def test_log_phase_error_steps(tmp_path):
     assert measure.log_phase_error_steps(log, T_START, T_STOP) == pytest.approx(2.0, abs=1e-9)
     with pytest.raises(ValueError):
         measure.log_phase_error_steps(None, T_START, T_STOP)
+
+
+# MODEL AGREEMENT
+
+def test_read_model_log_case():
+    errors = measure.read_model_log(CASES / "model_step_log.txt")
+    assert list(errors) == pytest.approx([0.400391, 0.400391, 0.200195, -0.040039])
+
+
+def test_read_model_log_rejects_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError, match=":4: 7 fields"):
+        measure.read_model_log(CASES / "model_step_log_garbled.txt")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_model_log(tmp_path / "absent.log")
+    empty = tmp_path / "empty.log"
+    empty.write_text("# time_s error_ui\n")
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.read_model_log(empty)
+    words = tmp_path / "words.log"
+    words.write_text("1e-7 x 0.1 100 1e9 0.5 3 25\n")
+    with pytest.raises(measure.MeasureError, match="not numeric"):
+        measure.read_model_log(words)
+
+
+def test_model_error_known_answer():
+    transistor = np.array([0.4, 0.3, 0.0, 0.0])
+    assert measure.model_error_pct(transistor * 1.1, transistor) == pytest.approx(10.0)
+    # rms of the transistor response is 0.25, and a difference of 0.1 in one cycle of four is 0.05 rms
+    shifted = transistor + np.array([0.0, 0.0, -0.1, 0.0])
+    assert measure.model_error_pct(shifted, transistor) == pytest.approx(20.0)
+
+
+def test_model_error_is_over_the_transistor_response():
+    transistor = np.array([0.4, 0.2, 0.0, -0.2])
+    model = np.array([0.2, 0.1, 0.0, -0.1])
+    assert measure.model_error_pct(model, transistor) == pytest.approx(50.0)
+    assert measure.model_error_pct(transistor, model) == pytest.approx(100.0)
+
+
+def test_model_error_uses_the_transistor_cycles_only():
+    transistor = [0.4, 0.2, 0.1]
+    model = [0.4, 0.2, 0.1, 5.0, 5.0]
+    assert measure.model_error_pct(model, transistor) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([0.4, 0.2], [0.4, 0.2, 0.1]),        # model shorter than the transistor run
+    ([0.4, float("nan"), 0.1], [0.4, 0.2, 0.1]),
+    ([0.4, 0.2, 0.1], [0.0, 0.0, 0.0]),   # no step
+    ([0.4], [0.4]),
+    (None, [0.4, 0.2]),
+    ([[0.4, 0.2]], [0.4, 0.2]),
+])
+def test_model_error_rejects_bad_input(model, transistor):
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(model, transistor)
+
+
+# TRUE PHASE ERROR
+
+def _step_log(fs, logic):
+    size = len(logic)
+    return measure.LoopLog(np.asarray(fs[1:size + 1]) * 1e12, np.asarray(logic, float), 0.5 - np.asarray(logic),
+                           np.zeros(size), np.full(size, 128.0), np.full(size, 16.6))
+
+
+def test_true_phase_error_known_answer():
+    ckv = np.arange(0, 120) * 1e-9
+    # samples at 0.10, 0.30 and 0.45 UI after a ckv edge, logged one fs edge later
+    fs = [20.10e-9, 40.30e-9, 60.45e-9, 80.45e-9]
+    log = _step_log(fs, [0.375, 0.188, 0.062])
+    errors = measure.true_phase_error_ui(log, ckv, fs)
+    # 0.4, 0.2 and 0.05 UI, moved by the logic's first error less the first true error
+    assert errors == pytest.approx([0.375, 0.175, 0.025])
+
+
+def test_true_phase_error_stays_beside_the_logic_across_the_wrap():
+    ckv = np.arange(0, 120) * 1e-9
+    fs = [20.10e-9, 40.98e-9, 60.50e-9]
+    log = _step_log(fs, [0.4, -0.45])
+    errors = measure.true_phase_error_ui(log, ckv, fs)
+    assert errors == pytest.approx([0.4, -0.48])
+
+
+def test_true_phase_error_rejects_bad_input():
+    ckv = np.arange(0, 120) * 1e-9
+    fs = [20.10e-9, 40.30e-9, 60.45e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.true_phase_error_ui(None, ckv, fs)
+    # a logged cycle with no fs edge of its own
+    with pytest.raises(measure.MeasureError, match="no fs edge"):
+        measure.true_phase_error_ui(_step_log([20.10e-9, 40.31e-9, 60.45e-9], [0.4, 0.2]), ckv, fs)
+    # the first fs edge is not a sample of any logged cycle
+    with pytest.raises(measure.MeasureError, match="no fs edge"):
+        measure.true_phase_error_ui(_step_log([0.0] + fs, [0.4]), ckv, fs)
+    with pytest.raises(measure.MeasureError):
+        measure.true_phase_error_ui(_step_log(fs, [0.4, 0.2]), ckv[::-1], fs)
+
+
+def test_read_model_log_true_column():
+    errors = measure.read_model_log(CASES / "model_step_log.txt", "true_error_ui")
+    assert errors[2] == pytest.approx(0.185687)
+    with pytest.raises(measure.MeasureError, match="no field"):
+        measure.read_model_log(CASES / "model_step_log.txt", "phase")

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+BUDGET_MINUTES = 200
+BENCH_CPU = re.compile(r"(?m)^# bench CPU: ([0-9.]+) s$")
+COMMAND_BENCH = re.compile(r"\bbash -e -o pipefail -c ")  # how signoff starts a command bench
+
+
+class CpuError(RuntimeError):
+    pass
+
+
+def bench_of(relative):
+    """The bench a run belongs to, from its folder under the sign-off output."""
+    parts = relative.parts[:-1]
+    if "faults" in parts:
+        return "fault " + parts[parts.index("faults") + 1]
+    if "spec" in parts and len(parts) > parts.index("spec") + 1:
+        return parts[parts.index("spec") + 1]
+    if len(parts) >= 2:
+        return "/".join(parts[1:2]) + " (tool)"
+    return "/".join(parts) or "(top)"
+
+
+def run_seconds(command_file):
+    """CPU seconds of one run that signoff started.
+
+    A command bench may run processes side by side, so it must print its own CPU as '# bench CPU: N s'.
+    Every other run is one single-threaded tool that holds one core, from the moment signoff writes its
+    command line to the last line of its log, so that span is taken. It can only be longer than the
+    tool's CPU time.
+    """
+    log = command_file.with_name(command_file.name[:-len(".cmd")])
+    if not log.is_file():
+        raise CpuError(f"{command_file} has no log {log.name}")
+    printed = BENCH_CPU.findall(log.read_text(errors="replace"))
+    if len(printed) > 1:
+        raise CpuError(f"{log} prints its bench CPU {len(printed)} times")
+    if printed:
+        return float(printed[0])
+    if COMMAND_BENCH.search(command_file.read_text(errors="replace")):
+        raise CpuError(f"{log} is a command bench's log and prints no '# bench CPU: N s' line")
+    span = log.stat().st_mtime - command_file.stat().st_mtime
+    if span < 0:
+        raise CpuError(f"{log} is older than its command line")
+    return span
+
+
+def bench_minutes(folder):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CpuError(f"no sign-off output at {folder}")
+    minutes, runs = defaultdict(float), defaultdict(int)
+    for command_file in sorted(folder.rglob("*.log.cmd")):
+        bench = bench_of(command_file.relative_to(folder))
+        minutes[bench] += run_seconds(command_file) / 60
+        runs[bench] += 1
+    if not minutes:
+        raise CpuError(f"{folder} holds no run")
+    return dict(minutes), dict(runs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="CPU minutes of every bench of the last sign-off run")
+    parser.add_argument("folder", nargs="?", default="build/signoff")
+    args = parser.parse_args(argv)
+    try:
+        minutes, runs = bench_minutes(args.folder)
+    except (CpuError, OSError, ValueError) as error:
+        print(f"cpu_minutes.py: {error}", file=sys.stderr)
+        return 1
+
+    width = max(len(name) for name in [*minutes, "bench", "total"])
+    print(f"{'bench':<{width}}  runs  CPU minutes")
+    for name in sorted(minutes, key=minutes.get, reverse=True):
+        print(f"{name:<{width}}  {runs[name]:>4}  {minutes[name]:>11.1f}")
+    total = sum(minutes.values())
+    within = total < BUDGET_MINUTES
+    print(f"{'total':<{width}}  {sum(runs.values()):>4}  {total:>11.1f}  "
+          f"({'within' if within else 'OVER'} the {BUDGET_MINUTES} minute budget)")
+    # An overrun is a figure not met, which the pending list carries; only an unread run fails.
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+import os
+
+import pytest
+
+import cpu_minutes
+
+
+DECK = "cd here && stdbuf -oL ngspice -b run.sp\n"
+COMMAND = "cd here && bash -e -o pipefail -c 'python3 scripts/corner.py loop'\n"
+
+
+def run(folder, relative, log_text, started, ended):
+    log = folder / relative
+    log.parent.mkdir(parents=True, exist_ok=True)
+    command = log.with_name(log.name + ".cmd")
+    command.write_text(COMMAND if log.name == "command.log" else DECK)
+    log.write_text(log_text)
+    os.utime(command, (started, started))
+    os.utime(log, (ended, ended))
+
+
+def test_minutes_by_bench(tmp_path):
+    run(tmp_path, "pegspread/spec/dco/tt/run.log", "f_low_mhz = 713\n", 1000, 1060)
+    run(tmp_path, "pegspread/spec/dco/ff/run.log", "f_low_mhz = 720\n", 1000, 1180)
+    # two decks side by side: the bench's own CPU, not its span
+    run(tmp_path, "pegspread/spec/loop/tt/command.log", "spur_dbc = -40\n# bench CPU: 1500.0 s\n", 1000, 1900)
+    run(tmp_path, "pegspread/faults/bias_startup_rail/spec/bias/ss/run.log", "settle_us = 3\n", 0, 30)
+    minutes, runs = cpu_minutes.bench_minutes(tmp_path)
+    assert minutes == pytest.approx({"dco": 4.0, "loop": 25.0, "fault bias_startup_rail": 0.5})
+    assert runs == {"dco": 2, "loop": 1, "fault bias_startup_rail": 1}
+
+
+def test_main_prints_the_sum(tmp_path, capsys):
+    run(tmp_path, "pegspread/spec/tdc/tt/run.log", "", 0, 120)
+    run(tmp_path, "pegspread/spec/loop/tt/command.log", "# bench CPU: 60.0 s\n", 0, 10)
+    assert cpu_minutes.main([str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["tdc", "1", "2.0"]
+    assert lines[-1].split()[:3] == ["total", "2", "3.0"]
+    assert "within" in lines[-1]
+
+
+def test_over_budget_is_printed(tmp_path, capsys):
+    run(tmp_path, "pegspread/spec/loop/tt/command.log", "# bench CPU: 11940 s\n", 0, 10)
+    run(tmp_path, "pegspread/spec/dco/tt/run.log", "", 0, 61)
+    assert cpu_minutes.main([str(tmp_path)]) == 0
+    assert "OVER" in capsys.readouterr().out.splitlines()[-1]
+
+
+def test_command_bench_without_its_cpu_fails(tmp_path):
+    run(tmp_path, "pegspread/spec/logic/command.log", "failures = 0\n", 0, 60)
+    with pytest.raises(cpu_minutes.CpuError, match="prints no"):
+        cpu_minutes.bench_minutes(tmp_path)
+    assert cpu_minutes.main([str(tmp_path)]) == 1
+
+
+def test_unreadable_time_fails(tmp_path):
+    run(tmp_path, "pegspread/spec/dco/tt/run.log", "", 1000, 900)
+    with pytest.raises(cpu_minutes.CpuError, match="older"):
+        cpu_minutes.bench_minutes(tmp_path)
+    assert cpu_minutes.main([str(tmp_path)]) == 1
+
+
+def test_missing_log_fails(tmp_path):
+    run(tmp_path, "pegspread/spec/dco/tt/run.log", "", 0, 60)
+    (tmp_path / "pegspread/spec/dco/tt/run.log").unlink()
+    with pytest.raises(cpu_minutes.CpuError, match="no log"):
+        cpu_minutes.bench_minutes(tmp_path)
+
+
+def test_twice_printed_cpu_fails(tmp_path):
+    run(tmp_path, "pegspread/spec/loop/tt/command.log", "# bench CPU: 10 s\n# bench CPU: 20 s\n", 0, 60)
+    with pytest.raises(cpu_minutes.CpuError, match="2 times"):
+        cpu_minutes.bench_minutes(tmp_path)
+
+
+def test_no_runs_fail(tmp_path):
+    with pytest.raises(cpu_minutes.CpuError, match="no run"):
+        cpu_minutes.bench_minutes(tmp_path)
+    assert cpu_minutes.main([str(tmp_path / "absent")]) == 1

@@ -1,62 +1,146 @@
 # Loop run plan
 
 The lock rows ask for the closed loop on transistors from preset codes and a 0.4 UI phase error, read over the
-16 reference cycles from 0.8 to 1.12 us. Before the plan was fixed we timed a 100 ns slice of the whole
-transistor deck (every analog block as transistors, the logic in d_cosim, 25 kit buf_2 cells between the logic
-and the DCO, a kit clkbuf_16 and 100 fF on clk_out) at each corner.
+16 reference cycles from 0.8 to 1.12 us. A whole transistor run of that length takes two to three hours a
+corner, so the loop bench (`scripts/corner.py loop`) takes the specification's fallback at every corner. It fits
+the blocks on transistors, runs the lock on the fitted real-number model, and makes two short transistor runs
+side by side, one in lock and one from the step.
 
-## Slices
+## Runs at each corner
 
-`make slices` (`signoff sim signoff/pegspread.toml slice --corner tt,ss,ff`), schematic netlists, run with the
-three corners side by side on the 8-core machine while other simulations shared it.
+| Run | Blocks | Simulated | Figures |
+|---|---|---|---|
+| DCO fit | DCO with its bias, output buffer and load, codes held by sources | 70 ns a point, about 10 points | band, fine code, LSB, time of the 20th ckv edge |
+| TDC fit | TDC bench with the reference buffer in front | 42 ns | stage delay, fref to fs delay, input delay, sampler offset |
+| Settling run | real-number DCO, counter and TDC fitted above, logic in Icarus | 1.12 us | `freq_error_ppm`, `phase_error_steps` |
+| In-lock run | every block on transistors, logic in Verilator through d_cosim, tracking gear | 384 ns | start frequency, count, sign, spur, transistor lock figures |
+| Step run | as the in-lock run, acquisition gear, 0.4 UI error | 204 ns | the transistor side of `model_error_pct` |
+| Model step | the settling run's model from the step run's first phase error | 1.12 us | the model side of `model_error_pct` |
 
-| Corner | Time points in 100 ns | CPU seconds | CPU s per simulated ns | Projected 1.12 us run |
-|---|---|---|---|---|
-| tt | 8266 | 776 | 7.8 | 145 min |
-| ss | 6628 | 613 | 6.1 | 114 min |
-| ff | 10507 | 951 | 9.5 | 178 min |
+The in-lock and step runs are independent decks, so the bench starts them together and each holds one core.
 
-Two earlier measurements at tt set the simulator set-up:
+## Start in place
 
-- With the logic in Icarus through d_cosim (`simulation="ivlng"`), 20 ns took 702 s of wall time for 264 s of
-  CPU. The bridge hands control to the Verilog thread at every analog step. The same deck with the logic in
-  Verilator took 116 s, and with the codes held by sources and no logic at all 83 s.
-- `.option bypass=1` cut a 15 ns slice from 92 s to 77 s, but it moved the DCO's frequency by 0.33 % in the DCO
-  deck, so it is not used. The CI run of commit 10509b6 still had it on. A larger maximum step (30 ps in place of 20 ps) did not help, because the steps are
-  set by the edges.
+Both transistor runs start at the fitted band and integer fine code from the operating point. d_cosim holds its
+outputs at 0 until its first evaluation, so every code line that is 1 at the preset leaves the logic through an
+inverting kit cell (inv_2) in place of a buf_2, and the wrapper inverts the same lines (`INVERTED_LINES`). No
+code line moves before the logic drives it, so the DCO runs at the fitted code from the first cycle. There is no
+probe run and no code correction.
 
-## The plan
+The reference edge is placed from the fits alone. The fit deck starts from the same operating point as the
+whole deck, so the ckv edges follow the fit deck's 20th edge at one fitted period each, and fs follows the
+reference ramp by the TDC fit's delay. The ramp is placed so that the logic reads a fraction of 0.5 UI
+(in-lock run, no phase error) or 0.1 UI (step run, 0.4 UI error) at its first cycle. The logic takes an edge
+between samples i and i + 1 as i + 1.5 stages old, which the placement includes.
 
-A whole transistor run takes two to three hours a corner, well past the 30 minutes that the specification
-allows before the fallback. The loop bench therefore makes two runs at each corner, and each figure names its
-run:
+A transistor run that starts more than 200 ppm from 1 GHz fails the bench, because it shows neither lock nor the
+model's step. The start frequency is read from the ckv edges from 10 ns to the first loop cycle.
 
-- **Settling run.** The real-number DCO, counter and TDC of model/, fitted at the corner from the transistor
-  DCO (band, fine LSB and frequency, from DCO runs in the bench itself) and the transistor TDC bench (stage
-  delay), close the loop around the unchanged RTL in Icarus. It starts from the preset code within 0.1 % of
-  1 GHz with a 0.4 UI phase error and runs 1.12 us. It gives `freq_error_ppm` and `phase_error_steps`.
-- **In-lock run.** Every block on transistors and the logic in Verilator through d_cosim, in the tracking gear,
-  for 17 loop cycles. A probe of the same deck up to the first loop cycle (about 45 ns) measures the DCO's own
-  frequency at the fitted code and the start phase. The code is corrected by that frequency, because the DCO
-  bench loads ckv with an estimate and the loop deck with the real TDC, counter and output buffer, and the
-  reference edge is delayed so that the loop starts with no phase error and fs at the 0.5 UI lock point.
-  It shows that the count advances by the FCW every cycle (`count_errors`), that the correction has the right
-  sign (`correction_sign` = 1), and gives the reference spur, the lock figures on transistors
-  (`transistor_freq_error_ppm`, `transistor_phase_error_steps`), the closest approach of fs to a ckv edge at
-  FCW 20.0 (`fs_distance_ui`) and its CPU seconds per simulated nanosecond.
+## Model agreement
 
-The in-lock run and its probe are about 430 ns, near 40 minutes at tt and an hour at ff, so a CI run takes
-about an hour and a half with the three corners side by side. A full 1.12 us transistor run from a 0.4 UI error
-is not part of CI and has not been run.
+The step run's first 8 loop cycles are compared with the model run from the step run's own first phase error.
+The logic's phase error is quantised to whole TDC steps on both sides, so the row compares the true phase
+error, taken from the fs and ckv edges of the transistor run and from the model's own phase, each aligned to
+the logic's first error. `model_error_pct` is the rms difference over the rms transistor response. The bench
+also prints the same figure on the logic's errors as `model_logic_error_pct`.
 
-## First in-lock runs at tt
+## Measured at tt
 
-Two development runs at tt, outside CI, with the blocks as committed (schematic):
+Both runs used the schematic netlists with the band DAC that keeps nbias still through a band change, and the
+same fits. The first, `signoff sim signoff/pegspread.toml loop --corner tt --out /work/runs/loop/tt1`, was made
+before the bench took the half stage into the reference placement and the true phase error into the row, so
+its true-phase figure was computed afterwards from its own waveforms with the bench's code. The second is the
+same command with `--out /work/runs/loop/tt2`. Both ran on an 8-core machine shared with other simulations
+(load about 6).
 
-- Without the probe's frequency correction the DCO in the loop deck ran 1815 ppm fast of the DCO bench's fit at
-  the same code. The loop pulled the code from 92 to 122 LSB with the right sign and every count right, but in
-  the tracking gear the phase error grew to 0.95 UI over the 16 cycles. The spur over those cycles read
-  -37.8 dBc. This run is why the probe corrects the code.
-- At the first loop cycle fs lay 0.71 UI after the last ckv rising edge while the TDC read a fraction of 0.51,
-  so the TDC input delay and the flops' late decision put the lock point about 0.2 UI later than the fraction.
-  At the 0.5 UI lock point fs then stands about 0.3 UI before the next ckv edge.
+| Figure | First run | Second run |
+|---|---|---|
+| Fit: band, code, error at the code | 12, 85, -27.8 ppm | 12, 85, -27.8 ppm |
+| In-lock run: start frequency | -164.6 ppm | -148.7 ppm |
+| In-lock run: first phase error | -0.073 UI | -0.073 UI |
+| In-lock run: count errors, correction sign | 0, +1 | 0, +1 |
+| In-lock run: spur | -65.4 dBc | -58.6 dBc |
+| In-lock run: phase error on transistors | 1.21 steps | 1.21 steps |
+| In-lock run: frequency error on transistors | 330 ppm | 250 ppm |
+| In-lock run: input delay, ckv to chain input | | 57.5 ps (TDC fit 56.3 ps) |
+| Step run: start frequency | -166.5 ppm | -174.4 ppm |
+| Step run: first phase error | 0.289 UI | 0.350 UI |
+| model_error_pct (true phase) | 9.8 % | 13.9 % |
+| model_logic_error_pct (logic's errors) | 0 % | 19.7 % |
+| Settling run: frequency, phase error | 65.2 ppm, 2.22 steps | 65.2 ppm, 2.22 steps |
+| In-lock run CPU | 1997 s, 5.20 s/ns | 2080 s, 5.42 s/ns |
+| Step run CPU | 1058 s, 5.18 s/ns | 1118 s, 5.48 s/ns |
+| Bench CPU | 3620 s | 3779 s |
+
+Both transistor runs start within 200 ppm, with no probe and no code correction. The fit put code 85 at
+-27.8 ppm, and the whole deck runs it about 140 ppm slower, so the margin is small. One fine LSB is 300 ppm,
+and the nearest integer code can be 150 ppm off at another corner.
+
+The logic reads its fraction in quanta of one stage, (i + 1.5)/16.58 UI at tt, so the start phase lands within
+one quantum of its aim. The step run aimed at 0.1 UI and read 0.150. The deck's own input delay matches the
+TDC fit's, so the fit's ideal ckv edge does not move the placement.
+
+The step runs of the two runs differ by one quantum in their first reading, and the model follows the
+transistors within 0.07 UI over the first 8 cycles of the second run:
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Transistors (UI) | 0.350 | 0.354 | 0.170 | -0.040 | -0.184 | -0.188 | -0.100 | -0.007 |
+| Model (UI) | 0.350 | 0.350 | 0.166 | -0.032 | -0.146 | -0.164 | -0.122 | -0.073 |
+
+The settling run's phase error (2.22 steps) misses the lock_phase row at tt in both runs. It comes from the
+model and logic files as they stood when each run started.
+
+## CPU
+
+The deck runs at 5.2 to 5.5 CPU s per simulated ns at tt, against the plan's 3.5. Its cost is the transistors, not the
+logic's path, as the 30 ns cuts below of the step deck of the first run show (tt, run one after another on the
+same shared machine, so a few percent is noise).
+
+| Deck, first 30 ns of the step run | Time points | CPU s | CPU s/ns |
+|---|---|---|---|
+| As run: bridges, Verilator, kit output cells, 10 ps maximum step | 3257 | 160 | 5.3 |
+| The same with a 20 ps maximum step | 2533 | 172 | 5.7 |
+| Bridges and Verilator driving the code lines, no output cells | 3255 | 148 | 4.9 |
+| No logic, code lines held by sources at the preset | 3036 | 153 | 5.1 |
+
+The logic's whole path costs at most about 5 %, so cutting it cannot bring the deck to 3.5 CPU s/ns. The plan's
+2.9 CPU s/ns came from an unloaded core with a 20 ps step. The output cells stay, because they are the code
+lines' real drivers.
+
+A 20 ps maximum step saves points but not time, because each point then takes more iterations, and it moves
+the DCO by 0.18 %. The 10 ps step stays, within 0.03 % of the 2 ps result.
+
+The bench prints its own CPU (`# bench CPU: N s`), and `scripts/cpu_minutes.py` adds up every bench of a
+sign-off run, which .ci/run prints. The budget below is the plan's, against the loop bench at tt.
+
+| Bench | Budget, CPU minutes | Measured, tt alone |
+|---|---|---|
+| Transistor runs, three corners | 90 | 53.3 (in-lock 34.7, step 18.6) |
+| DCO and TDC fits of the loop bench, three corners | part of 30 | 9.0 |
+| Whole loop bench | | 63.0 |
+
+At tt the loop bench alone takes close to a third of the whole 200-minute budget, so three corners exceed it,
+and `scripts/cpu_minutes.py` fails a CI run that does. The ss and ff corners have not been run with this plan.
+Since these runs, the TDC fit stops after the bench's second cycle (42 ns in place of 105 ns), which gave the
+same stage delay, fs delay, input delay and sampler offset at tt in 145 CPU s in place of 360.
+
+The loop bench's time-out (`minutes` in signoff/pegspread.toml) is 90, for a 2-core machine where the two
+transistor runs may share their cores with another bench.
+
+## Wall time
+
+To be filled from the clean-clone CI run: wall time of `bash .ci/run` on 8 cores, and the CPU minutes of each
+bench as .ci/run prints them.
+
+## Earlier plans
+
+The first plan timed 100 ns slices of the whole deck (`make slices`, since removed with its bench) at 7.8, 6.1
+and 9.5 CPU s/ns at tt, ss and ff, three corners side by side on a loaded machine. With the logic in Icarus
+through d_cosim, 20 ns took 702 s of wall time for 264 s of CPU, so the logic runs in Verilator. Device bypass
+saved time but moved the DCO by 0.33 %, so it is off.
+
+The in-lock run of the first plan began with a probe up to the first loop cycle and corrected its code by the
+probe's frequency, because the DCO ran 1.23 % fast in the whole deck. The cause was the code lines stepping from
+0 to the preset a few nanoseconds into the run, which kicked nbias through the band DAC. With the lines in
+place from the operating point and the DAC mended, the probe and its correction were removed.
