@@ -55,7 +55,8 @@ crossings:
 RUNS := $(BUILD)/signoff/pegspread/spec
 plots:
 	$(PYTHON) scripts/plots.py --corner tt --dco-log $(RUNS)/dco/tt/run.log \
-	  --settling-log $(RUNS)/loop/tt/settling/lock.log --in-lock-log $(RUNS)/loop/tt/in_lock_log.txt
+	  --settling-log $(RUNS)/loop/tt/settling/lock.log --in-lock-log $(RUNS)/loop/tt/in_lock_log.txt \
+	  --spread-log $(RUNS)/model/tt/model/spread.log --spread-open-log $(RUNS)/model/tt/model/spread_open.log
 
 clean:
 	rm -rf $(BUILD)

@@ -383,3 +383,17 @@ def true_phase_error_ui(log, ckv_rise_times, fs_rise_times):
     errors = np.array(errors)
     shift = log.phase_error_ui[0] - errors[0]
     return np.mod(errors + shift - log.phase_error_ui + 0.5, 1.0) - 0.5 + log.phase_error_ui
+
+
+def profile_average(values, period, skip_periods, periods):
+    """Mean over whole profile periods after skip_periods, with its own mean removed; one value per cycle of a period."""
+    period = int(_as_number(period, "period", positive=True))
+    skip_periods = int(_as_number(skip_periods, "skip_periods"))
+    periods = int(_as_number(periods, "periods", positive=True))
+    values = _as_vector(values, "values", (skip_periods + periods) * period)
+    if skip_periods < 0:
+        raise MeasureError(f"skip_periods must not be negative, got {skip_periods}")
+    start = skip_periods * period
+    stacked = values[start:start + periods * period].reshape(periods, period)
+    averaged = stacked.mean(axis=0)
+    return averaged - averaged.mean()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of a sign-off: DCO tuning curves and the lock transients at one corner."""
+"""Datasheet plots from the runs of a sign-off: DCO tuning curves, the lock transients and the spread profile at one corner."""
 
 import argparse
 import re
@@ -62,18 +62,42 @@ def lock(settling_log, in_lock_log, corner, out):
     figure.savefig(out, dpi=90)
 
 
+def spread(closed_log, open_log, corner, out, period=512, settle=2, periods=16):
+    """Spread profile and its phase error over one period, averaged over 16 periods of the model bench's runs."""
+    frequency = measure.profile_average(measure.read_model_log(closed_log, "frequency_hz"), period, settle, periods)
+    mean_hz = float(np.mean(measure.read_model_log(closed_log, "frequency_hz")[settle * period:]))
+    closed = measure.profile_average(measure.read_model_log(closed_log, "true_error_ui"), period, settle, periods)
+    opened = measure.profile_average(measure.read_model_log(open_log, "true_error_ui"), period, settle, periods)
+    cycles = np.arange(period)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.plot(cycles, (frequency + mean_hz) / 1e6, linewidth=1)
+    top.set_ylabel("DCO frequency (MHz)")
+    top.set_title(f"Spread profile, 16 periods averaged, model bench at {corner} (model)")
+    bottom.plot(cycles, closed / mean_hz * 1e12, label=f"direct point on, calibrated gain, peak {np.max(np.abs(closed)) / mean_hz * 1e12:.1f} ps")
+    bottom.plot(cycles, opened / mean_hz * 1e12, label=f"direct point off, peak {np.max(np.abs(opened)) / mean_hz * 1e12:.1f} ps")
+    bottom.axhspan(-4, 4, color="tab:green", alpha=0.15, label="limit, 4 ps")
+    bottom.set_xlabel("reference cycle in the profile period")
+    bottom.set_ylabel("phase error (ps)")
+    bottom.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dco-log", required=True, help="run.log of the dco bench")
     parser.add_argument("--settling-log", required=True, help="lock.log of the loop bench's settling run")
     parser.add_argument("--in-lock-log", required=True, help="in_lock_log.txt of the loop bench")
+    parser.add_argument("--spread-log", required=True, help="spread.log of the model bench")
+    parser.add_argument("--spread-open-log", required=True, help="spread_open.log of the model bench")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     tuning(args.dco_log, args.corner, out / f"dco_tuning_{args.corner}.png")
     lock(args.settling_log, args.in_lock_log, args.corner, out / f"lock_{args.corner}.png")
+    spread(args.spread_log, args.spread_open_log, args.corner, out / f"spread_{args.corner}.png")
 
 
 if __name__ == "__main__":

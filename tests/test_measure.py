@@ -430,3 +430,29 @@ def test_read_model_log_true_column():
     assert errors[2] == pytest.approx(0.185687)
     with pytest.raises(measure.MeasureError, match="no field"):
         measure.read_model_log(CASES / "model_step_log.txt", "phase")
+
+
+# PROFILE AVERAGE
+
+def test_profile_average_known_answer():
+    period, periods = 512, 16
+    cycle = np.arange(period)
+    shape = 0.004 * np.sin(2 * np.pi * cycle / period) + 0.001
+    rng = np.random.default_rng(7)
+    settle = np.full(2 * period, 0.3)
+    measured = np.tile(shape, periods) + rng.normal(0.0, 0.002, periods * period)
+    average = measure.profile_average(np.concatenate([settle, measured]), period, 2, periods)
+    assert average.shape == (period,)
+    assert abs(average.mean()) < 1e-12
+    assert np.max(np.abs(average - (shape - shape.mean()))) < 0.002
+    assert 0.0035 < np.max(average) < 0.0055          # a factor of 2 either way fails
+    assert np.argmax(average) < period // 2           # the sign of the profile is kept
+
+
+def test_profile_average_needs_every_period():
+    with pytest.raises(measure.MeasureError):
+        measure.profile_average(np.zeros(17 * 512), 512, 2, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.profile_average(["a"] * (18 * 512), 512, 2, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.profile_average(None, 512, 2, 16)
