@@ -80,7 +80,7 @@ A BAND write with the override bit set puts the written band on the DCO at once 
 | Code | State | Leaves when | dco_en | Other outputs |
 |---|---|---|---|---|
 | 0 | RESET | at once, unless CONTROL.enable is 0 | 0 | |
-| 1 | BIAS | after 100 fref cycles (2 µs) | 0 | bias_fast |
+| 1 | BIAS | after 100 fref cycles (2 µs) | 1 from cycle 50 | bias_fast |
 | 2 | START | after 8 cycles | 1 | |
 | 3 | SEARCH | the band search is done | 1 | band search runs |
 | 4 | SEED | the gain seed is done | 1 | gain seed runs |
@@ -97,6 +97,8 @@ The seed counts with the loop open, so it runs before acquisition, and acquisiti
 - any FCW write during SEARCH, SEED or FAIL.
 
 CONTROL.enable cleared sends every state to RESET. lock is asserted only in TRACK and SPREAD.
+
+dco_en rises halfway through BIAS, while bias_fast still bypasses the bias filter, because switching the DCO's DAC on moves charge onto the mirror gates, which the filter would otherwise hold into the band search.
 
 | Cold start, tt targets of the model | Time |
 |---|---|
