@@ -32,15 +32,16 @@ First review
      - Gains are a 3-bit mantissa and a shift. Tracking uses alpha = 5/32 and rho = 2^-8 (1.96 MHz, 1.0 dB),
        after 32 cycles of acquisition gear (alpha = 1/2, rho = 2^-5).
      - Known-answer tests of the discrete-loop calculation (tests/test_loop_calc.py). The lock rows on
-       transistors at every corner (loop bench). The model's bandwidth and peaking rows are not built yet.
+       transistors at every corner (loop bench). The model bench's bandwidth and peaking rows at tt, ss and ff,
+       with the gain forced 4 % high and low.
    * - 3
      - The spread error terms repeat with the profile and add linearly, and TDC quantisation can repeat with
        the profile and survive averaging.
      - serious
      - Gain calibrated to 1 %, a linear budget, and the model TDC offset stepped by 1/16 step in each averaged
        period.
-     - Not built yet (the model bench's ``spread_error_ps``). The logic bench's model loop prints the spread
-       error with the gain set to the model's true value.
+     - The model bench's ``spread_error_ps`` at tt, ss and ff with the gain forced 1 % high and low, and
+       ``spread_error_fixed_offset_ps`` without the offset steps. The row is not met (finding 21).
    * - 4
      - The direct point acts a cycle before the accumulator sees the same sample, which leaves 2.9 to 4.2 ps
        even with an exact gain.
@@ -58,14 +59,17 @@ First review
      - Five binary steps can end a whole band below the target, out of fine reach, with no flag.
      - serious
      - A sixth count on the neighbouring band, 1 % overlap, and a bracket test at the rail bands.
-     - Not built yet (band search). The overlap row (``overlap_min_pct`` at 1 %) runs on the DCO bench.
+     - Logic bench: cold starts at FCW 16.25, 18.5 and 20.0 on the tables of tt, ss, ff and both crossings,
+       and FCW 20.0 on a table whose band 31 tops out at 990 MHz (cal_fail, lock never asserted). The overlap
+       row (``overlap_min_pct`` at 1 %) runs on the DCO bench.
    * - 7
      - A beta-multiplier DAC alone makes the ring about twice as fast hot as cold.
      - serious
      - A CTAT current is added to the DAC reference, and bands are placed from the DCO bench at the corners and
        crossings.
      - The bias bench prints the reference current. The DCO bench runs once at both crossings outside CI
-       (doc/crossings.md). The logic bench case at FCW 15.92 on a fast-hot model is not built yet.
+       (doc/crossings.md). The logic bench cold-starts FCW 16.0, whose spread reaches 15.92, on the
+       table of the fast-hot crossing (band 0, codes 140 to 158 over the profile).
    * - 8
      - A free-running 48-stage chain keeps the time step at a few picoseconds, so a transistor loop run takes
        hours.
@@ -87,18 +91,21 @@ First review
      - minor
      - The fault is aimed at a case with the band overridden to its neighbour, and the wrapping accumulators
        are named.
-     - Not built yet (the planted fault needs the band override and the rail rule).
+     - The planted fault integrator_wrap (tests/faults/integrator_wrap.patch) must fail the logic bench's
+       case with the band overridden to its neighbour.
    * - 11
      - The background LMS walks with the direct point off and drives the loop unstable.
      - minor
      - The LMS freezes while the spread or the direct point is off, and the gain is bounded to 25 % of its seed.
-     - Not built yet (gain calibration).
+     - Logic bench: with the spread switched off while locked, GAIN stays frozen, and it moves again once
+       the spread is back. The model run with the direct point off for 16 periods is not built yet.
    * - 12
      - A split FCW write steps the phase by 1 UI and drops lock.
      - minor
      - The fraction is shadowed and commits with the integer write, and the depth changes only at the top of the
        profile.
-     - Not built yet (register block). The depth rule is in the spread generator.
+     - Logic bench: 17.99 to 18.01 by two writes while locked, with lock held, and the unit cases of the
+       register block. The depth rule is in the spread generator.
    * - 13
      - A reference phase started at 0 parks fs on a DCO edge at an integer FCW.
      - minor
@@ -128,20 +135,132 @@ These cases came from a second reading of the plan, with no simulation. Each hel
      - serious
      - The sequencer gets a path from tracking that changes band and reacquires when the fine code nears a rail
        or a new FCW needs another band.
-     - Not built yet (sequencer). Model cases with a full temperature ramp and an FCW change are on the pending
-       list.
+     - Logic bench: a 30 K ramp after lock on the DCO's measured drift, and an FCW change to another band,
+       with lock regained through the search.
    * - S2
      - A part at the fine_matching limit (0.1 LSB) adds 2.6 ps to a 2.0 ps budget, so it misses 4 ps while both
        rows pass. The 7 to 8 sub-unit step also swaps seven fingers for eight others.
      - serious
      - The model's spread error is run with the fine-bank weights of the worst mismatch sample, every sub-unit
        step included.
-     - Not built yet (model bench). The case is on the pending list.
+     - The model bench puts the worst hand-over error of the fine bench's samples at every hand-over. The
+       crossed steps inside a unit are not measured yet (pending list).
    * - S3
      - At ff an unreachable FCW (2 or 0) aliases modulo 32 during band search and locks near 1.7 GHz with no
        cal_fail.
      - serious
      - cal_fail is raised before the search for any FCW outside 16 to 20, and the bracket test stays for words
        inside it.
-     - Not built yet (band search). Logic bench cases at FCW 0 and 2 with the fast-corner DCO table are on the
-       pending list.
+     - Logic bench: FCW 0, 2 and 23 on the ss and ff tables raise cal_fail before any lock.
+
+Review of the first closed loop
+-------------------------------
+
+These findings came from reading the first landing (netlists, benches, loop plots, the pending list and the
+sign-off configuration) with short runs at tt, and from one more reading of the changed plan (22 to 25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - A band change moved the gate charge of the DAC legs onto nbias, and the bias filter held it. The fit deck
+       ran 1.16 % fast with its code lines stepped from 0 at 5 ns, which is what the d_cosim outputs did at
+       the start of the loop deck.
+     - serious
+     - The DAC legs are steered between the ring's mirror and a dump node, a replica of the mirror's input path, so
+       no leg leaves saturation. While en is low the DAC current is parked in the dump, and the sequencer raises
+       the DCO enable halfway through the bias wait, while fast still bypasses the filter.
+     - The band_step bench at tt, ss and ff steps band 0, code 0 to band 12, code 79, band 15 to 16 and the
+       enable, and fails when the frequency from 0.1 us differs from the held codes by more than 0.1 %
+       (+0.0057 % at worst, ff). The release of fast still moves the DCO by -0.49 % (pending list).
+   * - 15
+     - The DCO fit deck read 1000.26, 1002.08 and 1002.11 MHz with maximum steps of 20, 5 and 2 ps.
+     - minor
+     - Every frequency figure uses a step that has converged to 0.05 %.
+     - doc/dco.md gives the ring at tt, band 12, code 79 with maximum steps of 20, 10, 5 and 2 ps. The DCO
+       benches use 5 ps (0.002 % from 2 ps), and the loop and model benches 10 ps (0.016 %).
+   * - 16
+     - The counter's second resampling flop sampled on the opposite ckv edge, leaving the first half a cycle
+       to resolve (589 ps at ss and -40 C for fs within 1.3 ps of an edge).
+     - serious
+     - Two resampling flops on the rising edge, so the first has a whole cycle, and a third on the falling edge
+       (finding 25).
+     - The counter bench at ss and -40 C with fs on the ckv edge counts right, with the first flop settled
+       628 ps after the edge and 372 ps of the cycle left (doc/counter.md).
+   * - 17
+     - The fine bank's hand-over errors share a sign, because every hand-over swaps the same 15 sub-unit
+       fingers for 16 others.
+     - serious
+     - Partial filling of the next unit (DCO drawing work).
+     - Not built yet. The fine bench measures one hand-over per unit today, and fine_matching stands on the
+       pending list with its figure.
+   * - 18
+     - The ring nodes, finger nets and mirror gates carry no wire estimate, and the extracted ring may run at
+       0.45 to 0.8 of the bare schematic.
+     - serious
+     - A floorplan's estimate on every such net before the drawing, with the range rows held.
+     - Not built yet (DCO drawing work, on the pending list as dco_layout).
+   * - 19
+     - doc/crossings.md was cited but did not exist, and the passives were crossed against the transistors
+       for the bias alone.
+     - minor
+     - scripts/crossings.py runs every block bench at four crossings, two of them with the passives crossed
+       against the transistors.
+     - ``make crossings``, recorded in doc/crossings.md. Every measured row is met. The DCO bench at
+       ff_rc_high and the fine bench at ss_cold and ff_rc_high stopped on timing windows too short for their
+       slower DCO (pending list).
+   * - 20
+     - The first CI took 67 minutes on 8 cores and would not fit 120 minutes on 2 cores once more benches land.
+     - serious
+     - CI prints each bench's CPU minutes and their sum, held under 200.
+     - .ci/run prints each bench's CPU minutes and their sum (scripts/cpu_minutes.py), and fails when a
+       run's CPU can't be read. The sum is over 200, because the loop bench alone takes 63 CPU minutes at tt
+       (pending list).
+   * - 21
+     - The model loop leaves 6.7 ps of spread error at tt with the gain exact, against 4 ps.
+     - serious
+     - The model bench takes the error apart by source (doc/failures.md). TDC quantisation is the largest
+       term. A dither of the sampling instant with a finer TDC step came near 4 ps in the model only.
+     - The model bench prints spread_error_ps at tt, ss and ff, with the gain forced 1 % high and low. The
+       row stands on the pending list with its best figure and three recorded attempts.
+   * - 22
+     - With partial filling the binary carry inside the filling unit (16k + 7 to 16k + 8) becomes the worst
+       crossed step.
+     - serious
+     - Every crossed step within 0.05 LSB with mismatch, by the choice of finger and a finer coding of the
+       filling unit.
+     - Not built yet (DCO drawing work).
+   * - 23
+     - The spread budget used the planned LSB in place of the measured 300 to 357 kHz.
+     - minor
+     - The budget carries the mismatch term at the measured LSB, and the bank is designed to 0.05 LSB.
+     - The model bench repeats the spread run with the worst hand-over of the fine bench's mismatch samples at
+       every hand-over. The crossed steps inside a unit are not measured yet.
+   * - 24
+     - The in-lock run and its probe at three corners took 168 CPU minutes, and a step run and power would
+       take the sum to about 325.
+     - serious
+     - A budget of 200 CPU minutes by bench, the logic's path into the deck cut first, and the in-lock and
+       step runs side by side.
+     - The loop bench runs the in-lock and step decks side by side. The deck runs at 5.2 to 5.5 CPU s/ns at
+       tt, and cutting the logic's path saved about 5 % (doc/run_plan.md), so the budget is not met yet
+       (pending list).
+   * - 25
+     - With both resampling flops on the rising edge, the capture clock would race the count it captures.
+     - serious
+     - A third flop on the falling edge, so the count is captured half a cycle after it settles.
+     - The counter bench prints the retiming setup and hold margins and the resampling setup margin at every
+       corner (doc/counter.md).
+   * - 26
+     - The in-lock run could not start within 200 ppm while the offset of finding 14 was unexplained.
+     - serious
+     - The loop deck starts with its codes in place from the operating point, and the probe and its code
+       correction are removed.
+     - The loop bench prints the start frequency of both transistor runs and fails one that starts beyond
+       200 ppm (-148.7 and -174.4 ppm at tt).

@@ -93,9 +93,8 @@ make test
 | `make build` | compiles the logic in Icarus and synthesises it in Yosys |
 | `make test` | pytest, the logic bench, then `signoff run` on every configuration |
 | `make behav` | the closed loop on the real-number models in Icarus, lock and spread with the direct point on and off |
-| `make slices` | 100 ns of the whole transistor deck at tt, ss and ff, timed (doc/run_plan.md) |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
-| `make crossings` | each block's shortest bench at the crossings of process and temperature |
+| `make crossings` | every block bench at four crossings of process, supply, temperature and passives (doc/crossings.md) |
 
 ## Layout of the repository
 

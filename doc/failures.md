@@ -37,6 +37,29 @@ at tt unless a corner is named.
 - **A behavioural oscillator needs its phase kept small.** Integrated as an absolute phase, the node reaches
   1200 cycles in a microsecond and the relative tolerance then leaves whole cycles of error. The phase was
   integrated as its deviation from a fixed carrier. This deck was retired with the item above.
+- **Model agreement on the logic's errors read zero.** The first step run at tt compared the logic's phase error
+  on transistors and on the model, and all 8 cycles agreed exactly, because both sides are whole TDC steps and
+  the model starts from the transistor run's first reading. model_error_pct now compares the true phase error,
+  from the fs and ckv edges of the transistor run and from the model's own phase (13.9 % at tt, loop bench).
+  The quantised comparison is still printed as model_logic_error_pct.
+- **Start phase placed 0.08 to 0.11 UI late.** The step run aimed at a TDC fraction of 0.1 and the logic read
+  0.211, because the placement left out the half stage that the logic adds to the edge position. That term is
+  now included. The rest comes from the input delay, which the TDC fit takes from an ideal ckv edge; the whole
+  deck's input delay is printed (57.5 ps against 56.3 ps at tt), and the placement is not corrected by it.
+- **Start frequency near its 200 ppm limit.** With the code lines in place from the operating point and the
+  steering DAC, the in-lock and step runs at tt started at -148.7 and -174.4 ppm. The fit put code 85 at
+  -27.8 ppm, so the whole deck runs about 140 ppm slower than the fit deck at the same code, and one fine LSB
+  is 300 ppm. The bench fails a run that starts beyond 200 ppm.
+- **The deck is not faster without the logic.** 30 ns of the step deck at tt took 160 CPU s as run, 148 s with
+  the bridges and Verilator but no output cells, 153 s with the code lines held by sources and no logic, and
+  172 s with a 20 ps maximum step, on a shared machine. The logic's path costs about 5 %, so the deck stays at
+  5.2 to 5.5 CPU s/ns at tt against the 3.5 of the plan, and the loop bench takes 63 CPU minutes at tt.
+- **Quantisation moved into the integrator at the gear change.** The settling run at tt read 2.22 TDC steps in
+  the lock window against 2. The loop had settled to within one step by 0.4 us, but on the last acquisition
+  cycle the logic read one step of quantisation (+0.048 UI), and the gear change moved (1/2 - 5/32) of it into
+  the integrator, 2.7 LSB that the tracking gear needs microseconds to remove. An error within 1/8 UI is no
+  longer moved. The same fit then read 1.21 steps, and 0.79 to 1.21 for start codes 84 to 86 and start errors
+  of -0.4 to +0.4 UI (model_loop lock case, model fitted at tt).
 
 ## Bias
 
@@ -59,6 +82,9 @@ at tt unless a corner is named.
 - **Supply sensitivity.** With L = 2 PMOS mirrors the current moved 2.2 % from 1.71 to 1.89 V; L = 4 gives 1.4 %.
 - **Bench stopped on a bias that did not start.** It printed an error where the row needs a figure, so a bias
   with a broken start-up could not fail the row. The bench now reads settle_us as the whole run in that case.
+- **Releasing fast kicks nbias.** With the steering DAC, a run at tt with fast falling as en rose moved nbias by
+  -1.4 mV and ran the DCO -0.49 % from 0.1 us (scratch copy of the band-step deck). We put it down to the channel
+  charge of xswn when it opens, which the filter then holds. Not mended yet; it stands on the pending list.
 
 ## DCO
 
@@ -82,6 +108,26 @@ at tt unless a corner is named.
   0.11 to 0.47 LSB against 0.1 LSB. The errors often share their sign across hand-overs, since each swaps the
   same sub-unit bank for a unit. A larger finger can't close a gap of 2 to 7 times within the power budget. The
   next steps are a MIM finger behind a switch or the per-unit correction in the logic. The row stays pending.
+- **Band steps kicked nbias (design review 14).** band_step at tt on the switched DAC: band 0, code 0 to band 12,
+  code 79 ran +1.120 % against the held codes from 0.1 us after the step (nbias +3.44 mV), and band 15 to 16
+  ran +0.087 %. A leg whose switch was off sat in triode with its drain at 0 V, so turning it on moved its gate
+  charge onto nbias, which the bias filter holds for microseconds. Every leg now conducts at all times and is
+  steered into the ring's mirror or into a dump node, a replica of that mirror's input path. Same bench:
+  +0.0048, +0.0038 and +0.0057 % at tt, ss and ff.
+- **The enable kicked nbias the same way.** On the first steering DAC en still cut every leg, and raising en ran
+  +4.42 % fast at 0.1 us (nbias +13 mV, tt). While en is low the DAC current is now parked in the dump, so no
+  leg leaves saturation: +0.048 % at tt. The sequencer also raises the DCO enable halfway through the bias
+  wait, while fast still bypasses the filter.
+- **Band tables read about 3 % high.** The dco bench started each band from en rising, which is the enable kick
+  above. It now starts from the operating point with en high and the ring parked by .ic (972.3 MHz at band 11,
+  code 96 at tt, against 998.0 MHz before).
+- **DCO bench window too short at ff_rc_high.** At ff, 1.89 V, -40 C with high resistors and capacitors band 0
+  ran at 534 MHz (code 0) and 493 MHz (code 256), and the ninth edge of code 256 came after its 43 ns window,
+  so the bench stopped with no figure (`make crossings`). A scratch copy with the code switches at 30 and 55 ns
+  met the range rows there (f_low 492 MHz, f_high 1377 MHz, overlap 2.18 %). The windows are not widened yet,
+  because that adds a quarter to the bench's CPU in CI; it stands on the pending list.
+- **Fine bench window too short at ss_cold and ff_rc_high.** The fine bench times 30 periods of band 12 in 34 ns,
+  which needs about 900 MHz. Band 12 ran at 869 and 903 MHz there, and no figure was printed. Not mended yet.
 
 ## TDC
 
@@ -107,6 +153,12 @@ at tt unless a corner is named.
   run. The window covers periods 5 to 15, and a failed measure prints no figure.
 - **Stronger resampling flop.** A larger first flop still settled 435 ps after the edge, since settling scales
   with the latch's own capacitance. The plain flop was kept and its limit is listed (pending list).
+- **Resampler with half a cycle (design review 16 and 25).** The second resampling flop sampled on the opposite
+  ckv edge, so the first had half a cycle to resolve, 589 ps after the edge at ss and -40 C. Both resampling
+  flops now take the rising edge and a third on the falling edge makes ckr. With fs on the ckv edge at ss and
+  -40 C the first flop settled 628 ps after it, with 372 ps of the 1 GHz cycle left, and the count was right
+  (counter bench). The count now includes the second ckv edge after fs, one more than model/counter_model.sv
+  counts; the loop takes counts as differences, so the constant does not reach the phase error.
 
 ## Logic and model
 
@@ -124,3 +176,81 @@ at tt unless a corner is named.
 - **Spread error over its limit.** The model loop leaves 6.67 ps with the direct point on at the tt targets,
   against 4 ps. Where the reference drifts slowly across the TDC grid the loop lags by part of a stage, and the
   lag repeats with the profile. It stays a listed miss of the logic bench and a pending row.
+- **BAND override missed the running loop.** A BAND write with the override bit reached band_search only, so a
+  locked loop kept its band until the next search, and the override case never saw the rail (band 5 stayed on the
+  DCO 12 cycles after band 4 was written, provisional tt table, system_tb). pll_top now feeds the written band to
+  pll_core's band register while the loop runs, and the search still loads it without counting.
+- **Phase error wrapped at 16 UI.** With the code at a rail the phase error ran as a sawtooth through its ±16 UI
+  wrap, so the integrator averaged it out and peaked near 2 UI per cycle against its 32 limit. The phase detector
+  now counts one 32 UI slip either way and holds the error at ±16 UI, so a frequency error the loop cannot follow
+  keeps its sign. With the fix the integrator reached 32.00 UI per cycle 642 cycles after the override
+  (band_override_tt, recorded tt table, FCW 16.3, Icarus, model), where the wrapping error had peaked at 12.45.
+- **Continuity rule picked a count one off at the wrap.** The new saturation test in phase_detector_tb showed the
+  error stepping 0.6 UI against a 0.4 UI per cycle ramp at +16 UI, because the distances of the count - 1, count
+  and count + 1 candidates were not taken modulo 32. They now are. In lock nothing changes, and the model's spread
+  error stayed at 6.67 ps.
+- **Integrator check passed a wrapping integrator.** The override case judged the integrator by its peak magnitude,
+  which a wrapping integrator also reaches just before it wraps. It now also fails on any move above 8 UI per cycle
+  between two running cycles. The wrapping integrator (saturate() returning its input, or integrator_next not
+  saturated) then failed band_override_tt_integrator_limit with 1 jump and a 31.98 peak, while the case line itself
+  passed.
+- **Rail return timed from the wrong cycle.** The override case first timed the return to the search from the start
+  of its own watch, 12 cycles after the write, when the code was already near the rail, and read 57 to 59 cycles
+  against the rule's 64. The testbench monitor now counts the consecutive cycles of the logic's fine code within 8
+  LSB of a rail, and the return came after 65.
+- **Peaking of 7.2 to 7.6 dB from one offset step.** The first model bench read the closed loop from a single
+  0.2 UI TDC offset step, and the sigma-delta's residual wander dominated the transfer above the bandwidth (tt,
+  2.08 MHz and 7.21 dB, where the discrete loop gives 1.01 dB). The bench averages eight steps of alternating
+  sign, cuts the impulse response at 256 cycles and looks for the peak below the 3 dB point only.
+- **Row figures printed twice.** The bench printed bandwidth_mhz for the calibrated case and again as the worst
+  case. Every case now has its own name, and each row figure is printed once.
+- **Counter model stuck at zero.** With the fitted counter skew of -30.5 ps (tt) the counter model delayed fs by
+  a negative time and its count stayed at 0. A negative skew now delays ckv at the counter.
+- **Counter probe ended before ckr.** With the third resampling flop, ckr rises 12.83 ns into the counter deck of
+  the model bench for a late probe, after the run's end at 12.5 ns. The deck runs to 14 ns and fails if ckr
+  has not risen 0.5 ns before the end.
+- **DCO points at a 20 ps step.** The model bench fitted the DCO at a 20 ps step, 0.18 % slow against a converged
+  step. It uses 10 ps.
+- **Counter and TDC disagree outside the continuity zone at ss.** In the model fitted at ss, d0 plus one stage is
+  180 ps, and under spread eps sweeps every value, so the logic error slipped by 1 UI every 45 to 59 cycles and
+  the spread error read 25 to 28 ps. The phase detector's zone is now 0.25 UI from a wrap. A copy of the logic
+  with a 0.2 UI zone read 18.1 ps at ss with the gain exact.
+- **Gain calibration 4 % off at ff.** The gain read from the GAIN register 10 us after lock is 4.06 % off the
+  fitted gain mid-profile at ff (-1.65 % at tt, -1.86 % at ss), against the 1 % that the spread budget takes,
+  and the spread error is 13.3 ps with it against 8.2 ps with the gain exact. Not investigated in the logic yet.
+- **Gain residual larger than budgeted.** At tt 1 % of gain error moves the spread error by about 2 ps, against
+  the 1.0 ps the budget carries.
+
+### Spread error by source (design review 21)
+
+Model fitted to the schematic at tt (`signoff sim signoff/pegspread.toml model --corner tt`, fine LSB 319.4 kHz
+at code 85.7 of band 12, TDC step 61.85 ps). Each source is turned off in the model from the gain exact at the
+middle of the profile. The spread error is the peak of the 16-period average, and the noise is the rms of
+what does not repeat with the profile. These runs were made before the continuity zone was widened.
+
+| Case | Spread error, ps | Noise, ps rms |
+|---|---|---|
+| Gain calibrated (kdco error -1.6 %) | 12.60 | 6.96 |
+| Gain exact mid-profile | 9.56 | 7.02 |
+| Gain exact, TDC offset not stepped | 7.97 | 7.06 |
+| Exact fraction in place of the TDC | 1.80 | 1.83 |
+| Fine-bank bow off, gain exact | 8.63 | 6.76 |
+| Exact fraction and bow off | 1.77 | 1.71 |
+| Uniform quantiser of one stage, exact period | 10.69 | 5.73 |
+| Worst fine sample's hand-over error at every hand-over, gain calibrated | 16.17 | 6.85 |
+
+TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual after calibration adds about
+3 ps, the worst-sample hand-over 3.6 ps, and the bow nothing visible above the noise.
+
+- **Attempt 1: subtractive dither of the sampling instant, model testbench only.** Each fs edge the TDC model
+  samples a known 0 to 15/16 of a stage early (4 bits of an LFSR), and the testbench adds the same amount back
+  to eps in the logic's own period, as the phase detector would. The uniform quantiser went from 10.69 to
+  3.95 ps, the real chain from 9.56 to 6.44 ps (tt), and 5.50 to 7.76 ps over three LFSR seeds on an earlier
+  fit. The noise rose from 7.02 to 7.54 ps rms, inside the 8.1 ps the jitter budget carries for TDC
+  quantisation. The dither removes the lag, but the quantisation noise left after 16 periods still peaks at 4
+  to 6 ps over the profile.
+- **Attempt 2: half the TDC step (31 ps, uniform stages), model testbench only.** 5.11 ps without dither, and
+  3.15, 3.51 and 4.47 ps with it for three seeds. Only the finer step and the dither together come near 4 ps,
+  and both need the TDC circuit and the phase detector changed, which is not done yet.
+- **Attempt 3: continuity zone widened to 0.25 UI (in the logic).** This removes the 1 UI slips at ss, which
+  dominated there (27.7 to about 18 ps in a copy of the logic). It does not touch the quantisation term.
