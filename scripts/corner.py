@@ -440,7 +440,8 @@ def in_lock_run(corner, dco, tdc):
     """
     target = FCW * F_REF
     preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0)
-    stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9 + 2e-9
+    # fs follows its reference edge by 3 to 6 ns, and the last fs edge of the window needs ckv edges after it
+    stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9 + 7e-9
     log, cpu, rows, ckv_edges, (fs_edges, chain_edges) = transistor_run(corner, preset, reference_delay(dco, tdc, 0.5),
                                                                          stop, "in_lock")
     if len(rows.time_s) < IN_LOCK_CYCLES + 1:
