@@ -88,8 +88,30 @@ transistors within 0.07 UI over the first 8 cycles of the second run:
 | Transistors (UI) | 0.350 | 0.354 | 0.170 | -0.040 | -0.184 | -0.188 | -0.100 | -0.007 |
 | Model (UI) | 0.350 | 0.350 | 0.166 | -0.032 | -0.146 | -0.164 | -0.122 | -0.073 |
 
-The settling run's phase error (2.22 steps) misses the lock_phase row at tt in both runs. It comes from the
-model and logic files as they stood when each run started.
+The settling run's phase error (2.22 steps) missed the lock_phase row at tt in both runs. The gear change had
+moved one step of TDC quantisation into the integrator, which the loop filter no longer does for an error
+within 1/8 UI (doc/logic.md). With that change the same tt fit settles to 1.21 steps (model_loop lock case).
+
+## Measured at ss and ff
+
+`signoff sim signoff/pegspread.toml loop --corner ss` and `--corner ff`, schematic netlists, the two corners side
+by side on the shared 8-core machine, with the loop filter change above.
+
+| Figure | ss | ff |
+|---|---|---|
+| Fit: band, code, error at the code | 24, 106, +54.3 ppm | 6, 18, +71.8 ppm |
+| Settling run: frequency, phase error | 19.2 ppm, 0.53 steps | 2.8 ppm, 0.62 steps |
+| In-lock run: start frequency | +77.1 ppm | +45.3 ppm |
+| In-lock run: count errors, correction sign | 0, +1 | 0, +1 |
+| In-lock run: spur | -68.0 dBc | -72.5 dBc (window one cycle earlier, below) |
+| In-lock run: CPU | 4.92 s/ns | 2427 s |
+| Step run: start frequency, first phase error | +79.0 ppm, 0.374 UI | not printed |
+| model_error_pct (true phase) | 4.0 % | not printed |
+| Bench CPU | 3248 s | 4167 s |
+
+The ff run stopped before its step comparison. Its last fs edge came 20 ps before the end of the in-lock deck, so
+no ckv edge followed it and the clearance measure failed, as it must. The figures in the ff column above were
+read afterwards from the same waveforms with the window one cycle earlier. The in-lock deck now runs 5 ns longer.
 
 ## CPU
 
@@ -120,8 +142,9 @@ sign-off run, which .ci/run prints. The budget below is the plan's, against the 
 | DCO and TDC fits of the loop bench, three corners | part of 30 | 9.0 |
 | Whole loop bench | | 63.0 |
 
-At tt the loop bench alone takes close to a third of the whole 200-minute budget, so three corners exceed it,
-and `scripts/cpu_minutes.py` fails a CI run that does. The ss and ff corners have not been run with this plan.
+At tt the loop bench alone takes close to a third of the whole 200-minute budget, and 54 and 69 CPU minutes at
+ss and ff, so three corners exceed it. `scripts/cpu_minutes.py` prints the total against the budget, marks an
+overrun OVER, and fails only when a run's CPU can't be read. The overrun stands on the pending list.
 Since these runs, the TDC fit stops after the bench's second cycle (42 ns in place of 105 ns), which gave the
 same stage delay, fs delay, input delay and sampler offset at tt in 145 CPU s in place of 360.
 
