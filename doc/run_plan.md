@@ -104,7 +104,7 @@ by side on the shared 8-core machine, with the loop filter change above.
 | In-lock run: start frequency | +77.1 ppm | +45.3 ppm |
 | In-lock run: count errors, correction sign | 0, +1 | 0, +1 |
 | In-lock run: spur | -68.0 dBc | -72.5 dBc (window one cycle earlier, below) |
-| In-lock run: CPU | 4.92 s/ns | 2427 s |
+| In-lock run: CPU | 4.92 s/ns | 6.32 s/ns |
 | Step run: start frequency, first phase error | +79.0 ppm, 0.374 UI | not printed |
 | model_error_pct (true phase) | 4.0 % | not printed |
 | Bench CPU | 3248 s | 4167 s |
