@@ -49,6 +49,8 @@ TDC_FIT_STOP = 42e-9      # end of the TDC bench's second cycle
 # The ring's frequency moves with the maximum step: 1000.26, 1001.81, 1002.03, 1002.08 and 1002.11 MHz
 # at 20, 10, 7, 5 and 2 ps in the DCO fit deck (tt, band 12, code 79). 10 ps is within 0.03 % of 2 ps.
 MAX_STEP = 10e-12
+LOCAL_CODES = 16          # fit points within this many codes set the local LSB
+LOCAL_STEP = 8            # code distance of the extra point when the fit measured only one
 
 
 class BenchError(RuntimeError):
@@ -215,8 +217,28 @@ def fit_dco(corner, target):
         code = moved
     code = min(measured, key=lambda point: abs(measured[point][0] - target))
     f_code, t_first = measured[code]
-    return {"band": band, "code": code, "lsb_hz": lsb, "f_top": f_top, "f_bottom": f_bottom, "f_code": f_code,
-            "t_first": t_first}
+
+    # The loop works on the local slope, which the bow makes up to a fifth steeper than the mean near code 0.
+    near = {point: measured[point][0] for point in measured if abs(point - code) <= LOCAL_CODES}
+    if len(near) < 2:
+        other = code + LOCAL_STEP if code + LOCAL_STEP <= 256 else code - LOCAL_STEP
+        near[other] = dco_frequency(corner, band, other)
+    return {"band": band, "code": code, "lsb_hz": lsb, "local_lsb_hz": local_lsb(near), "f_top": f_top,
+            "f_bottom": f_bottom, "f_code": f_code, "t_first": t_first}
+
+
+def local_lsb(frequencies):
+    """Fine LSB in Hz from the frequencies of two or more codes: the least-squares slope, taken positive downwards."""
+    if len(frequencies) < 2:
+        raise BenchError(f"a local LSB needs two codes, got {len(frequencies)}")
+    codes = np.array(sorted(frequencies), dtype=float)
+    values = np.array([frequencies[code] for code in sorted(frequencies)], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"a local LSB needs positive frequencies, got {values.tolist()}")
+    slope = -np.polyfit(codes, values, 1)[0]
+    if not slope > 0:
+        raise BenchError(f"the frequency does not fall with the fine code ({slope:.4g} Hz per code)")
+    return float(slope)
 
 
 # TDC FIT
@@ -365,10 +387,11 @@ def preset_for(dco, step, code, **extra):
 # SETTLING RUN
 
 def model_parameters(dco, step, start_error):
-    # The model's fine bank is linear, so it is laid through the measured frequency at the preset code.
-    centre = dco["f_code"] + (dco["code"] - 128) * dco["lsb_hz"]
+    # The model's fine bank is linear, so it is laid through the measured frequency at the preset code with the
+    # local slope there. The logic's gain keeps the mean LSB, as on transistors.
+    centre = dco["f_code"] + (dco["code"] - 128) * dco["local_lsb_hz"]
     return {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
-            "fine_lsb": f"{dco['lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
+            "fine_lsb": f"{dco['local_lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
             "preset_code": str(dco["code"]), "start_error": f"{start_error:.6g}", "fcw": f"{FCW}"}
 
 
@@ -503,6 +526,7 @@ def loop(corner):
     print(f"fit_code = {dco['code']}")
     print(f"fit_preset_error_ppm = {(dco['f_code'] / target - 1) * 1e6:.4g}")
     print(f"fit_lsb_khz = {dco['lsb_hz'] / 1e3:.4g}")
+    print(f"fit_local_lsb_khz = {dco['local_lsb_hz'] / 1e3:.4g}")
     print(f"fit_step_ps = {step * 1e12:.4g}")
     print(f"fit_fs_delay_ps = {tdc['fs_delay'] * 1e12:.4g}")
     print(f"fit_input_delay_ps = {tdc['input_delay'] * 1e12:.4g}")

@@ -175,3 +175,21 @@ def test_start_within_200_ppm_passes():
 def test_start_beyond_200_ppm_fails(lock, step):
     with pytest.raises(corner.BenchError, match="more than 200 ppm"):
         corner.check_start({"in-lock": lock, "step": step})
+
+
+# LOCAL LSB
+
+def test_local_lsb_known_answer():
+    frequencies = {17: 1000.4387e6, 18: 1000.0718e6, 22: 998.6568e6}
+    assert corner.local_lsb(frequencies) == pytest.approx(355.6e3, rel=2e-3)
+    assert corner.local_lsb(dict(reversed(list(frequencies.items())))) == pytest.approx(355.6e3, rel=2e-3)
+    assert corner.local_lsb({84: 1000.0e6, 96: 996.4e6}) == pytest.approx(300e3)
+
+
+def test_local_lsb_needs_two_falling_codes():
+    with pytest.raises(corner.BenchError):
+        corner.local_lsb({85: 1e9})
+    with pytest.raises(corner.BenchError):
+        corner.local_lsb({84: 996.4e6, 96: 1000.0e6})
+    with pytest.raises(corner.BenchError):
+        corner.local_lsb({84: float("nan"), 96: 1e9})
