@@ -5,66 +5,83 @@ with an optional 0.5 % triangle down-spread applied by two-point modulation. A r
 the frequency command word (FCW) every reference cycle, a counter and a 48-stage TDC measure the phase of a ring
 DCO, and a proportional-integral filter steers the DCO through a coarse current bank and a fine capacitor bank.
 The spread profile goes into the FCW and, scaled by the normalisation gain, straight into the fine code.
+From reset the logic starts the bias, searches the band by counting, seeds and trains the normalisation gain,
+locks and then turns the spread on, and it flags a command word that no band reaches. The SoC sees a register
+port on the reference clock, lock and cal_fail.
 
 ```
- ref_in ──► refbuf ──► fref ──► window delay ──► fs (sampling clock) ───────► logic clock
-                        │                         │              │
-                        │ gate            ┌───────▼─────┐  ┌─────▼──────┐
-                        └───────────────► │ tdc         │  │ counter    │
-              ┌─────────────────────────► │ 48 stages   │  │ 5-bit TSPC │
-              │                           │ + SAFFs     │  │ + retime   │
-              │                           └──────┬──────┘  └─────┬──────┘
-              │                             tdc[47:0]       count[4:0]
-              │                                  ▼               ▼
- bias ──► ┌───┴───┐ band[4:0]    ┌──────────────────────────────────────┐
-          │ dco   │◄─────────────┤ logic: phase detector, TDC norm,     │
-          │ ring  │ therm[15:0]  │ PI filter, spread, sigma-delta       │
-          │ banks │◄─────────────┤                                      │
-          └───┬───┘ sub[3:0]     └──────────────────────────────────────┘
-              └──► outbuf ──► clk_out
+ ref_in ──► refbuf ──► fref ──► window delay ──► fs (sampling clock)
+                        │  │                      │              │
+                        │  │ gate         ┌───────▼─────┐  ┌─────▼──────┐
+                        │  └────────────► │ tdc         │  │ counter    │
+              ┌─────────┼───────────────► │ 48 stages   │  │ 5-bit TSPC │
+              │         │                 │ + SAFFs     │  │ 3-flop     │
+              │         │                 └──────┬──────┘  └─────┬──────┘
+              │         │                   q[47:0]         count[4:0]
+              │         ▼                        ▼               ▼
+              │  ┌──────────────────────────────────────────────────────┐
+ bias ◄───────┼──┤ pll_top: registers, sequencer (fref)                 │◄── reg port, rst_n
+ (fast)       │  │ band search, gain calibration, lock detector (fs)    │──► lock, cal_fail
+   │ nbias    │  │ pll_core: phase detector, TDC normaliser, PI filter, │
+   ▼          │  │ spread, sigma-delta (fs)                             │
+ ┌───────┐    │  └───┬──────────────┬──────────────┬───────────────────┘
+ │ dco   │◄───┼──────┘ dco_en       │ band[4:0]    │ therm[15:0], sub[3:0]
+ │ ring  │◄───┼─────────────────────┘              │
+ │ banks │◄───┼────────────────────────────────────┘
+ └───┬───┘    │
+     └── ckv ─┴──► outbuf ──► clk_out
 ```
+
+Every block is a schematic for now. The DCO core is the block to be drawn, extracted and put back into the loop
+next, so no figure below comes from a layout.
 
 ## Results
 
-The table gives the worst case over tt, ss and ff (schematic netlists; no block is drawn yet). Except where a row
-says otherwise, the figures are from the clean-clone `bash .ci/run` of commit 10509b6 (67 minutes on 8 cores,
-SIGNOFF OPEN). The commit after it changed the loop bench's DCO fit and turned off device bypass, so the lock and
-in-lock figures of the next CI run will differ (doc/run_plan.md).
+The table gives the worst case over tt, ss and ff from the schematic netlists. Except where a row says otherwise,
+the figures are from the clean-clone `bash .ci/run` of commit 1078c81 (60 minutes on 8 cores, 267 CPU minutes in
+the sign-off run). That run ended SIGNOFF FAIL on one row that was not on the pending list, model agreement at
+ff (20.5 % against 20). The next commit lays the loop bench's model through the DCO's local slope at the preset
+code, and the same model runs on that CI run's own fits and transistor waveforms then read 13.5, 12.8 and
+13.7 % at tt, ss and ff, with the settling run at 0.79, 0.53 and 0.62 TDC steps. Those figures are marked
+below.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 796 MHz | 713.0 MHz | ff | dco bench, schematic | met |
-| DCO highest frequency | at least 1000 MHz | 1133.9 MHz | ss | dco bench, schematic | met |
-| Band overlap | at least 1 % | 2.20 % | ff | dco bench, schematic | met |
-| Fine hand-over with mismatch | at most 0.1 LSB | 0.47 LSB | tt, 8 samples | fine bench, schematic (one sample voided) | pending |
+| DCO lowest frequency | at most 796 MHz | 697.3 MHz | ff | dco bench, schematic | met |
+| DCO highest frequency | at least 1000 MHz | 1109.3 MHz | ss | dco bench, schematic | met |
+| Band overlap | at least 1 % | 2.50 % | ff | dco bench, schematic | met |
+| Fine hand-over with mismatch | at most 0.1 LSB | 0.52 LSB | tt, 8 samples | fine bench, schematic (one sample voided) | pending |
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
 | TDC step | none | 45.9 to 83.7 ps | | tdc bench, schematic | stretch |
 | Bias start | at most 2 us | 0.86 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 29 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
-| Lock phase error | at most 2 steps | 1.62 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -47.1 dBc | ss | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | | | not built | pending |
-| Power | at most 22 mW | | | not built; the in-lock run draws 4.3 to 4.9 mW without the logic | pending |
-| Cold start, bandwidth, peaking, spread error and open | | | | model bench not built | pending |
+| Lock frequency error | at most 200 ppm | 30.7 ppm (17.0 marked) | tt (ff) | loop bench, settling run on the model fitted at the corner | met |
+| Lock phase error | at most 2 steps | 0.62 steps (0.79 marked) | ff (tt) | loop bench, settling run on the model fitted at the corner | met |
+| Reference spur | at most -32 dBc | -56.7 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
+| Model against transistors | at most 20 % | 20.5 % (13.7 % marked) | ff | loop bench, step run on transistors against the model | missed in CI, met marked |
+| Power | at most 22 mW | | | not built; the in-lock run draws 4.1 to 5.0 mW without the logic | pending |
+| Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
+| Loop bandwidth | 1.5 to 2.5 MHz | 1.87 to 2.15 MHz | ss, ff | model bench, gain forced 4 % high and low included | met |
+| Peaking | at most 1.5 dB | 1.05 dB | ff | model bench | met |
+| Spread phase error | at most 4 ps | 21.06 ps | ff | model bench | pending |
+| Spread error, direct point off | at least 15 ps | 104.2 ps | tt | model bench | met |
+| Calibrated gain error | none | -1.9 to +4.1 % | ss, ff | model bench | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus (one listed miss) | met |
-| Unreachable word flagged | at least 1 | | | band search not built | pending |
+| Unreachable word flagged | at least 1 | 7 | | logic bench, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, Icarus | met |
 | Flow rows | | | | flow script not built | pending |
 
-The in-lock runs of that CI run showed every count right and the correction with the right sign at every
-corner. Their probes found the DCO 0.8 to 1.1 % fast at the fitted code (doc/failures.md), so over their 16
-cycles the loop was still pulling in, with frequency errors of 116 to 1676 ppm and phase errors of 3.5 to 6.4 TDC
-steps. After the fit was made to measure its own code (1000.26 MHz at tt in the DCO fit deck) and device bypass
-was turned off, `signoff sim ... loop --corner tt,ff` read 79 ppm and 0.21 steps at tt and 27 ppm and 1.62 steps
-at ff in the settling run, but its probes still found the DCO 1.23 % (tt) and 1.07 % (ff) fast in the whole
-deck. That offset is not explained yet and stands on the pending list.
+Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
+Every in-lock run counted right and corrected with the right sign, and both transistor runs started within
+200 ppm of 1 GHz at every corner (-177.9 to +79.0 ppm) with no code correction. The band step of the DCO moves its
+frequency by at most 0.006 % from 0.1 us after the step (`signoff sim ... band_step`, tt, ss and ff, doc/dco.md),
+a bench that `signoff run` skips because no row uses it.
 
-doc/plots holds the DCO tuning curves and the two lock runs at tt of the same CI run, drawn by `make plots`
-(scripts/plots.py).
+doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
+(scripts/plots.py) from the same CI run.
 
 Every row of the specification and its limit are in signoff/pegspread.limits.toml. What is not met or not built
-yet is listed in signoff/pending with its reason, and CI prints that list.
+yet is listed in signoff/pending with its reason, and CI prints that list with the CPU minutes of every bench.
 
 ## Running it
 

@@ -2,13 +2,13 @@
 
 pegspread makes an 800 to 1000 MHz clock from a 50 MHz reference on SKY130 at 1.8 V. It is an all-digital PLL with
 a three-stage current-starved ring DCO, a 48-stage TDC and a 5-bit TSPC counter, and it applies a 0.5 % triangle
-down-spread by two-point modulation. This first release holds the loop datapath with preset band and code. Band
-search, gain calibration, the sequencer, the lock detector and the register block are not built yet, and the
-signoff/pending list names every row that is not met.
+down-spread by two-point modulation. From reset the logic starts the bias, searches the band, calibrates the
+normalisation gain, locks and turns the spread on. A command word that no band reaches raises cal_fail.
 
-Every figure below is from a schematic simulation (no layout is drawn yet) or from the real-number model, and says
-which. The loop bench figures come from `signoff run signoff/pegspread.toml`; the block figures from
-`signoff sim signoff/pegspread.toml BENCH --corner C`, with the crossings run by `make crossings`.
+Every figure below names its run and says whether it comes from the schematic or the real-number model. No block
+is drawn yet. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
+the README (`bash .ci/run`, which runs `signoff run signoff/pegspread.toml`), and the crossings (ss at -40 C, ff
+at 125 C and 1.71 V) from `make crossings` (doc/crossings.md).
 
 ## Ports
 
@@ -16,66 +16,115 @@ which. The loop bench figures come from `signoff run signoff/pegspread.toml`; th
 |---|---|---|
 | ref_in | input | 50 MHz reference from a 50 ohm source |
 | clk_out | output | 796 to 1000 MHz clock, drives a clkbuf_16 input and 100 fF |
-| en | input | bias and DCO enable |
-| fast | input | closes the switch across the bias filter resistor |
-| rst_n | input | logic reset, asynchronous, released on fs |
+| rst_n | input | asynchronous reset of the logic, released through a synchroniser in each clock domain |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | input | register write on the rising edge of the buffered reference |
+| reg_rdata[15:0] | output | register read, combinational from reg_addr |
+| lock | output | high in TRACK and SPREAD after 16 cycles within 4 TDC steps |
+| cal_fail | output | the FCW is outside 16 to 20, or no band brackets it |
 | vdd, vss | supply | 1.8 V, 5 % |
 
-The register block of the plan (CONTROL, FCW, SPREAD, LOOP, STATUS, BAND, GAIN) is not built. The FCW, the preset
-band and code, the spread enables and the normalisation gain are parameters of the logic's top for now.
+The logic's top (rtl/pll_top.sv) drives the bias filter switch (bias_fast), the DCO enable and the DCO codes, and
+takes the TDC samples and the retimed count. doc/logic.md lists its ports, modules and clock domains.
 
-## Loop
+## Registers
 
-| Quantity | Value | Source |
-|---|---|---|
-| Reference | 50 MHz | |
-| FCW | 5 integer and 16 fraction bits, 16 to 20 | |
-| Tracking gains | alpha = 5/32, rho = 2^-8 | |
-| Acquisition gains | alpha = 1/2, rho = 2^-5, 32 cycles | |
-| Bandwidth, peaking | 1.97 MHz, 1.0 dB | discrete-loop calculation, scripts/loop_calc.py |
-| Bandwidth over a 4 % gain error | 1.87 to 2.07 MHz | discrete-loop calculation |
-| Latency | one reference cycle from the samples to the code | logic bench |
-| Spread | 256 steps up and 256 down, depth FCW x 0.5 % | |
+All registers are 16 bits, written on the rising reference edge while reg_we is high. Unused bits read 0.
 
-Closed loop at 1 GHz (FCW 20.0), from the clean-clone CI run of commit 10509b6. The settling run uses the
-real-number DCO, counter and TDC fitted at the corner around the unchanged logic; the in-lock run has every block
-on transistors (doc/run_plan.md).
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CONTROL | [0] enable, [1] spread, [2] direct point, [3] calibration | 4'b1101 |
+| 1 | FCW_FRACTION | [15:0] fraction, held until the integer write | 0 |
+| 2 | FCW_INTEGER | [4:0] integer; the write commits both parts at one edge | 20 |
+| 3 | SPREAD | depth in 0.01 % of the FCW, taken at the top of the profile | 50 |
+| 4 | LOOP | tracking α and ρ as mantissa and shift | 16'h20ad (α = 5/32, ρ = 2^-8) |
+| 5 | STATUS | read only: [0] lock, [1] cal_fail, [7:4] sequencer state | |
+| 6 | BAND | read [4:0] band in use; write [4:0] band and [8] override | override 0, band 16 |
+| 7 | GAIN | read only: normalisation gain, 10 integer and 6 fraction bits | 13312 |
+| 8 to 15 | | writes change nothing, reads return 0 | |
+
+## Start-up
+
+After reset the sequencer waits 2 µs for the bias with its filter bypassed and enables the DCO halfway through
+that wait. It then searches the band with five binary counts and one on the neighbouring band, 32 cycles each,
+seeds the normalisation gain by counting, acquires, trains the gain by LMS, tracks, and turns the spread on.
+Lock came 31.38 µs after reset at tt, ss and ff in the model bench, and 31.45 to 32.19 µs in the logic bench's
+cold starts on the five recorded DCO tables, against 50 µs.
+
+## Results
+
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 1078c81 unless marked. The
+settling run uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and
+step runs have every block on transistors (doc/run_plan.md).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 29 | 6 | 11 | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.79 | 1.47 | 1.62 | settling run, model |
-| Reference spur over 16 cycles (dBc) | -54.1 | -47.1 | -52.0 | in-lock run, schematic |
+| Frequency error, 0.8 to 1.12 us (ppm) | 6.5 * | 1.7 * | 17.0 * | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.79 * | 0.53 * | 0.62 * | settling run, model |
+| Start frequency of the in-lock run (ppm) | -151.2 | +77.1 | +45.1 | in-lock run, schematic |
+| Reference spur over 16 cycles (dBc) | -56.7 | -67.1 | -66.8 | in-lock run, schematic |
 | Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
 | Sign of the correction | right | right | right | in-lock run, schematic |
-| Supply power without the logic (mW) | 4.3 | 4.1 | 4.9 | in-lock run, schematic |
+| Supply power without the logic (mW) | 4.43 | 4.12 | 4.95 | in-lock run, schematic |
+| Step response, model against transistors (%) | 13.5 * | 12.8 * | 13.7 * | step run, schematic, and model |
+| Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
+| Loop bandwidth (MHz) | 1.875 | 1.870 | 2.154 | model bench, after calibration |
+| Peaking (dB) | 1.041 | 1.042 | 1.046 | model bench |
+| Calibrated gain against the fitted gain (%) | -1.73 | -1.89 | +4.06 | model bench |
+| Spread phase error, 16 periods averaged (ps) | 16.98 | 20.96 | 21.06 | model bench, limit 4 (not met) |
+| The same with the direct point off (ps) | 104.2 | 111.5 | 108.9 | model bench |
 
-The in-lock runs of that CI run started 0.8 to 1.1 % off frequency and were still pulling in over their 16
-cycles, so their spur figures were read during the pull-in. doc/failures.md tells what was found and what is
-still open.
+\* From the commit after 1078c81, which lays the loop bench's model through the DCO's local slope at the preset
+code. These figures come from that model run on the CI run's own fits and transistor waveforms; the CI run itself
+read 30.7, 19.2 and 2.8 ppm, 0.21, 0.53 and 0.62 steps, and 13.4, 4.0 and 20.5 % with the mean slope.
+
+The calibrated gain misses the 1 % that the spread budget takes at ff, and the spread phase error misses its
+limit at every corner. TDC quantisation is the largest term of that error (doc/failures.md).
+
+## Spread
+
+The profile is a triangle of 256 steps down and 256 up, FCW × 0.5 % deep, at 97.7 kHz with a 50 MHz reference.
+The plot shows the DCO's frequency and the true phase error over one period, averaged over 16 periods, with the
+direct point on (calibrated gain) and off, from the model bench at tt in the same CI run (model fitted to the
+schematic).
+
+![Spread profile](plots/spread_tt.png)
+
+![Lock transient at tt](plots/lock_tt.png)
 
 ## DCO
 
-Three current-starved stages, a 5-bit binary starving DAC with a base leg of 16 units mirrored from the bias, a
-16-unit thermometer bank of switched MOS capacitors on one ring node, and a 4-bit sub-unit bank of the same finger.
-A control line high switches capacitance in and lowers the frequency.
+Three current-starved stages, a 5-bit starving DAC with a base leg of 16 units mirrored from the bias, a 16-unit
+thermometer bank of switched MOS capacitors on one ring node, and a 4-bit sub-unit bank of the same finger. A
+control line high switches capacitance in and lowers the frequency. The DAC legs are steered between the ring's
+mirror and a dump node, so a band change or the enable leaves the bias undisturbed.
 
-| Corner | Band 0, code 256 (MHz) | Band 31, code 0 (MHz) | Smallest band overlap (%) |
+| Corner | Band 0, code 256 (MHz) | Band 31, code 0 (MHz) | Smallest band overlap (%) | Run |
+|---|---|---|---|---|
+| tt | 616.7 | 1401.7 | 2.76 | CI, dco bench, schematic |
+| ss | 539.5 | 1109.3 | 3.44 | CI, dco bench, schematic |
+| ff | 697.3 | 1744.6 | 2.50 | CI, dco bench, schematic |
+| ss, -40 C | 564 | 1173 | 1.59 | `make crossings`, schematic |
+| ff, 125 C, 1.71 V | 773 | 1443 | 3.85 | `make crossings`, schematic |
+
+| Band change, frequency from 0.1 µs against the held codes | tt | ss | ff |
 |---|---|---|---|
-| tt | 628.8 | 1444.4 | 2.56 |
-| ss | 548.4 | 1133.9 | 3.07 |
-| ff | 713.0 | 1809.6 | 2.20 |
-| ss, -40 C | 574.6 | 1215.1 | 1.56 |
-| ff, 125 C, 1.71 V | 785.5 | 1460.7 | 3.69 |
+| Band 0, code 0 to band 12, code 79 | +0.0048 % | +0.0038 % | +0.0057 % |
+| Band 15 to 16 at code 128 | -0.0019 % | -0.0016 % | -0.0023 % |
+| Enable raised at band 12, code 79 | +0.048 % | +0.038 % | +0.061 % |
 
-- The fine range is about 8 % of f at tt, ss and ff, and the fine LSB about 300 kHz at 1 GHz (tt).
-- At a fixed code (band 11, code 96, tt) the frequency moves -0.019 %/K from -40 to 125 C.
-- The DCO draws 1.57 mA (2.8 mW) at 998 MHz, tt.
-- The hand-over from 15 sub-units to one unit steps by 0.017 LSB without mismatch, and by 0.11 to 0.47 LSB in
-  seven of eight mismatch samples (the eighth was voided by the bench's repeat check). This misses the
-  fine_matching row (0.1 LSB).
+The band-change figures are from `signoff sim signoff/pegspread.toml band_step --corner C` (schematic). The
+bench has no row of its own, so `signoff run` does not run it; it fails itself beyond 0.1 %.
+
+- The fine LSB is about 300 kHz at 1 GHz (311 kHz at band 13, tt), and the fine range about 8 % of f.
+- The DCO draws 2.88 mW at 972 MHz (band 11, code 96, tt).
+- With mismatch the hand-over from 15 sub-units to one unit steps by 0.13 to 0.52 LSB in seven of eight samples
+  at tt (CI, fine bench; the bench's repeat check voided the fifth). This misses the fine_matching row (0.1 LSB),
+  and the partial filling that mends it is the next DCO work.
 
 ## TDC
+
+Step, span and window at each corner (CI run for tt, ss and ff; `make crossings` for the two crossings, schematic).
+
 
 | Corner | Step (ps) | Span (ps) | fref to fs (ps) | Window margin (ps) | Power (mW) |
 |---|---|---|---|---|---|
@@ -102,18 +151,13 @@ its frequency. Settling includes the release of the filter switch.
 
 ## Counter and buffers
 
-| Corner | Count errors at 1.0, 1.3 and 1.6 GHz | First flop resolves (ps) | fref delay (ps) | clk_out duty at 1 GHz (%) |
-|---|---|---|---|---|
-| tt | 0 | 340 | 270 | 50.4 |
-| ss | 0 | 491 | 321 | 50.0 |
-| ff | 0 | 225 | 231 | 51.1 |
-| ss, -40 C | 0 | 589 | 417 | 50.7 |
-| ff, 125 C, 1.71 V | 0 | 276 | 243 | 50.5 |
-
-At ss and -40 C the first resampling flop settles past half a 1 GHz cycle when fs lands within about 1.3 ps of a
-ckv edge. This case is on the pending list.
+The counter resamples fs with two flops on the rising ckv edge and captures the count on the falling edge.
+With fs on a ckv edge at ss and -40 C the first flop settles 628 ps after it, with 372 ps of the 1 GHz cycle
+left, and the count is right (counter bench, schematic). doc/counter.md gives the retiming margins at every
+corner; the counter bench has no row, so `signoff run` does not run it.
 
 ## Not yet characterised
 
-Power with spread on, random jitter, the reference spur at every corner, cold start, calibrated gain accuracy and
-the spread profile's phase error on a fitted model are not measured yet. Their rows stand on the pending list.
+Power with spread on and the logic, the random jitter estimate and the logic's timing after the flow are not
+measured yet. The DCO is not drawn, so no figure comes from an extracted layout. Their rows stand on the pending
+list.

@@ -61,6 +61,14 @@ at tt unless a corner is named.
   longer moved. The same fit then read 1.21 steps, and 0.79 to 1.21 for start codes 84 to 86 and start errors
   of -0.4 to +0.4 UI (model_loop lock case, model fitted at tt).
 
+- **Model agreement missed at ff.** The clean-clone CI run of commit 1078c81 read 20.5 % at ff against 20 (13.4 %
+  at tt, 4.0 % at ss). The transistors answered the step faster than the model, because the model's fine bank
+  took the mean slope over the band (298 kHz), while the ff fit sat at code 18, where the bow makes the slope
+  356 kHz. The model is now laid through the local slope of the fit points within 16 codes of the preset, and
+  the logic's gain keeps the mean slope, as on transistors. On the same run's fits and waveforms the model then
+  read 13.5, 12.8 and 13.7 % at tt, ss and ff. The comparison moves by several percent when a parameter moves
+  the logic's reading across one TDC step (ss read 4.0 % and 12.8 % for slopes 1.5 % apart).
+
 ## Bias
 
 - **CTAT resistor across the beta multiplier's diode.** Most DC sweeps had no self-held operating point,

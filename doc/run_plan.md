@@ -153,8 +153,25 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
-To be filled from the clean-clone CI run: wall time of `bash .ci/run` on 8 cores, and the CPU minutes of each
-bench as .ci/run prints them.
+The clean-clone `bash .ci/run` of commit 1078c81 took 59 minutes 45 seconds of wall time on 8 cores (265 CPU
+minutes of user time in all). It stopped at the sign-off's verdict, before its CPU summary, so
+`scripts/cpu_minutes.py` was run afterwards on that run's build/signoff:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| loop | 3 | 175.4 |
+| dco | 3 | 35.9 |
+| tdc | 3 | 17.2 |
+| model | 3 | 16.0 |
+| fine | 8 | 11.4 |
+| fault integrator_wrap | 3 | 6.5 |
+| logic | 1 | 4.2 |
+| fault bias_startup_rail | 5 | 0.3 |
+| bias | 3 | 0.2 |
+| Total | 32 | 267.3, over the 200 of the budget |
+
+`signoff run` skips the band_step, counter, refbuf and outbuf benches, because no row uses them. On 2 cores the
+same run would take more than 120 minutes; the overrun stands on the pending list.
 
 ## Earlier plans
 
