@@ -1,7 +1,7 @@
 dco band step through the logic's output cells
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param band_from=0 code_from=0 band_to=12 code_to=79 en_from=1
+.param band_from=0 code_from=0 band_to=12 code_to=79 en_from=1 fast_from=0
 .func bit(x,n) = floor(x/pow(2,n)) - 2*floor(x/pow(2,n+1))
 .func unit(c,i) = floor(c/16) > i ? vdd : 0
 .csparam supply={vdd}
@@ -13,7 +13,8 @@ vlogic vlogic 0 {vdd}
 
 * BIAS
 rbiasen vbias bias_en 1k
-rfast bias_fast 0 1k
+vfast fast_src 0 pwl(0 {vdd*fast_from} 5n {vdd*fast_from} 5.1n 0)
+rfast fast_src bias_fast 1k
 xbias vbias 0 bias_en bias_fast nbias pbias bias
 
 * ENABLE
@@ -111,11 +112,12 @@ cload ckv 0 40f $ estimate: TDC input buffer, seven TSPC clock inputs, output bu
 .control
 set num_threads=1
 let half = supply/2
-let from_band = vector(3)
-let from_code = vector(3)
-let to_band = vector(3)
-let to_code = vector(3)
-let enable = 0*vector(3)
+let from_band = vector(4)
+let from_code = vector(4)
+let to_band = vector(4)
+let to_code = vector(4)
+let enable = 0*vector(4)
+let release = 0*vector(4)
 let from_band[0] = 0
 let from_code[0] = 0
 let to_band[0] = 12
@@ -129,17 +131,23 @@ let from_code[2] = 79
 let to_band[2] = 12
 let to_code[2] = 79
 let enable[2] = 1
-let stepped = vector(3)
-let held = vector(3)
-let kick = vector(3)
+let from_band[3] = 12
+let from_code[3] = 79
+let to_band[3] = 12
+let to_code[3] = 79
+let release[3] = 1
+let stepped = vector(4)
+let held = vector(4)
+let kick = vector(4)
 
 * STEPPED AND HELD RUNS
 * Both runs start from the operating point with the ring parked by .ic. The stepped run starts at the old
 * code and the held run at the new one, and both are timed over the same 40 periods from 0.1 us after the
-* step at 5 ns. The last case holds band 12, code 79 and raises en at 5 ns instead, and shares its held run
-* with the first case.
+* step at 5 ns. The last two cases hold band 12, code 79 and share their held run with the first case. The
+* third raises en at 5 ns instead, and the fourth starts with en high and the bias filter bypassed, and drops
+* fast at 5 ns.
 let k = 0
-while k < 3
+while k < 4
   let run = 0
   while run < 2
     let fb = from_band[k]
@@ -147,12 +155,14 @@ while k < 3
     let tb = to_band[k]
     let tc = to_code[k]
     let ef = 1 - enable[k]
+    let ff = release[k]
     if run = 1
       let fb = tb
       let fc = tc
       let ef = 1
+      let ff = 0
     end
-    if run = 1 and enable[k] = 1
+    if run = 1 and enable[k] + release[k] > 0
       let held[k] = held[0]
     else
       alterparam band_from = $&fb
@@ -160,6 +170,7 @@ while k < 3
       alterparam band_to = $&tb
       alterparam code_to = $&tc
       alterparam en_from = $&ef
+      alterparam fast_from = $&ff
       reset
       tran 5p 160n 0 5p
       let t_first = -1
@@ -194,9 +205,10 @@ end
 * FIGURES
 let band_step_error_pct = 0
 let enable_step_error_pct = 0
+let fast_release_error_pct = 0
 let nbias_kick_mv = 0
 let k = 0
-while k < 3
+while k < 4
   let fb = from_band[k]
   let fc = from_code[k]
   let tb = to_band[k]
@@ -207,7 +219,12 @@ while k < 3
   if enable[k] = 1
     echo "enable at band $&tb code $&tc: $&error_pct % against $&f_mhz MHz held, nbias moved $&kick_mv mV"
     let enable_step_error_pct = abs(error_pct)
-  else
+  end
+  if release[k] = 1
+    echo "fast release at band $&tb code $&tc: $&error_pct % against $&f_mhz MHz held, nbias moved $&kick_mv mV"
+    let fast_release_error_pct = abs(error_pct)
+  end
+  if enable[k] + release[k] = 0
     echo "step band $&fb code $&fc to band $&tb code $&tc: $&error_pct % against $&f_mhz MHz held, nbias moved $&kick_mv mV"
     if abs(error_pct) > band_step_error_pct
       let band_step_error_pct = abs(error_pct)
@@ -218,11 +235,11 @@ while k < 3
   end
   let k = k + 1
 end
-print band_step_error_pct enable_step_error_pct nbias_kick_mv
+print band_step_error_pct enable_step_error_pct fast_release_error_pct nbias_kick_mv
 
 * The deck fails on its own beyond 0.1 %, because no row of the specification holds this figure.
-if band_step_error_pct > 0.1 or enable_step_error_pct > 0.1
-  echo "error: a band step or the enable moved the frequency by more than 0.1 % at 0.1 us"
+if band_step_error_pct > 0.1 or enable_step_error_pct > 0.1 or fast_release_error_pct > 0.1
+  echo "error: a band step, the enable or the release of fast moved the frequency by more than 0.1 % at 0.1 us"
   quit 1
 end
 .endc

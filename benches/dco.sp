@@ -1,6 +1,6 @@
 dco band table with the real bias
 
-.param bnd=11 code=96 fine_step=96 fine_mid=96 en_start=0
+.param bnd=11 code=96 en_start=0
 .func bit(x,n) = floor(x/pow(2,n)) - 2*floor(x/pow(2,n+1))
 .func unit(c,i) = floor(c/16) > i ? vdd : 0
 .csparam supply={vdd}
@@ -28,22 +28,22 @@ rb3 b3 band3 1k
 rb2 b2 band2 1k
 rb1 b1 band1 1k
 rb0 b0 band0 1k
-vt15 t15 0 pwl(0 {unit(code,15)} 24n {unit(code,15)} 24.1n {unit(fine_step,15)} 43n {unit(fine_step,15)} 43.1n {unit(fine_mid,15)})
-vt14 t14 0 pwl(0 {unit(code,14)} 24n {unit(code,14)} 24.1n {unit(fine_step,14)} 43n {unit(fine_step,14)} 43.1n {unit(fine_mid,14)})
-vt13 t13 0 pwl(0 {unit(code,13)} 24n {unit(code,13)} 24.1n {unit(fine_step,13)} 43n {unit(fine_step,13)} 43.1n {unit(fine_mid,13)})
-vt12 t12 0 pwl(0 {unit(code,12)} 24n {unit(code,12)} 24.1n {unit(fine_step,12)} 43n {unit(fine_step,12)} 43.1n {unit(fine_mid,12)})
-vt11 t11 0 pwl(0 {unit(code,11)} 24n {unit(code,11)} 24.1n {unit(fine_step,11)} 43n {unit(fine_step,11)} 43.1n {unit(fine_mid,11)})
-vt10 t10 0 pwl(0 {unit(code,10)} 24n {unit(code,10)} 24.1n {unit(fine_step,10)} 43n {unit(fine_step,10)} 43.1n {unit(fine_mid,10)})
-vt9 t9 0 pwl(0 {unit(code,9)} 24n {unit(code,9)} 24.1n {unit(fine_step,9)} 43n {unit(fine_step,9)} 43.1n {unit(fine_mid,9)})
-vt8 t8 0 pwl(0 {unit(code,8)} 24n {unit(code,8)} 24.1n {unit(fine_step,8)} 43n {unit(fine_step,8)} 43.1n {unit(fine_mid,8)})
-vt7 t7 0 pwl(0 {unit(code,7)} 24n {unit(code,7)} 24.1n {unit(fine_step,7)} 43n {unit(fine_step,7)} 43.1n {unit(fine_mid,7)})
-vt6 t6 0 pwl(0 {unit(code,6)} 24n {unit(code,6)} 24.1n {unit(fine_step,6)} 43n {unit(fine_step,6)} 43.1n {unit(fine_mid,6)})
-vt5 t5 0 pwl(0 {unit(code,5)} 24n {unit(code,5)} 24.1n {unit(fine_step,5)} 43n {unit(fine_step,5)} 43.1n {unit(fine_mid,5)})
-vt4 t4 0 pwl(0 {unit(code,4)} 24n {unit(code,4)} 24.1n {unit(fine_step,4)} 43n {unit(fine_step,4)} 43.1n {unit(fine_mid,4)})
-vt3 t3 0 pwl(0 {unit(code,3)} 24n {unit(code,3)} 24.1n {unit(fine_step,3)} 43n {unit(fine_step,3)} 43.1n {unit(fine_mid,3)})
-vt2 t2 0 pwl(0 {unit(code,2)} 24n {unit(code,2)} 24.1n {unit(fine_step,2)} 43n {unit(fine_step,2)} 43.1n {unit(fine_mid,2)})
-vt1 t1 0 pwl(0 {unit(code,1)} 24n {unit(code,1)} 24.1n {unit(fine_step,1)} 43n {unit(fine_step,1)} 43.1n {unit(fine_mid,1)})
-vt0 t0 0 pwl(0 {unit(code,0)} 24n {unit(code,0)} 24.1n {unit(fine_step,0)} 43n {unit(fine_step,0)} 43.1n {unit(fine_mid,0)})
+vt15 t15 0 {unit(code,15)}
+vt14 t14 0 {unit(code,14)}
+vt13 t13 0 {unit(code,13)}
+vt12 t12 0 {unit(code,12)}
+vt11 t11 0 {unit(code,11)}
+vt10 t10 0 {unit(code,10)}
+vt9 t9 0 {unit(code,9)}
+vt8 t8 0 {unit(code,8)}
+vt7 t7 0 {unit(code,7)}
+vt6 t6 0 {unit(code,6)}
+vt5 t5 0 {unit(code,5)}
+vt4 t4 0 {unit(code,4)}
+vt3 t3 0 {unit(code,3)}
+vt2 t2 0 {unit(code,2)}
+vt1 t1 0 {unit(code,1)}
+vt0 t0 0 {unit(code,0)}
 rt15 t15 therm15 1k
 rt14 t14 therm14 1k
 rt13 t13 therm13 1k
@@ -60,10 +60,10 @@ rt3 t3 therm3 1k
 rt2 t2 therm2 1k
 rt1 t1 therm1 1k
 rt0 t0 therm0 1k
-vs3 s3 0 pwl(0 {vdd*bit(code,3)} 24n {vdd*bit(code,3)} 24.1n {vdd*bit(fine_step,3)} 43n {vdd*bit(fine_step,3)} 43.1n {vdd*bit(fine_mid,3)})
-vs2 s2 0 pwl(0 {vdd*bit(code,2)} 24n {vdd*bit(code,2)} 24.1n {vdd*bit(fine_step,2)} 43n {vdd*bit(fine_step,2)} 43.1n {vdd*bit(fine_mid,2)})
-vs1 s1 0 pwl(0 {vdd*bit(code,1)} 24n {vdd*bit(code,1)} 24.1n {vdd*bit(fine_step,1)} 43n {vdd*bit(fine_step,1)} 43.1n {vdd*bit(fine_mid,1)})
-vs0 s0 0 pwl(0 {vdd*bit(code,0)} 24n {vdd*bit(code,0)} 24.1n {vdd*bit(fine_step,0)} 43n {vdd*bit(fine_step,0)} 43.1n {vdd*bit(fine_mid,0)})
+vs3 s3 0 {vdd*bit(code,3)}
+vs2 s2 0 {vdd*bit(code,2)}
+vs1 s1 0 {vdd*bit(code,1)}
+vs0 s0 0 {vdd*bit(code,0)}
 rs3 s3 sub3 1k
 rs2 s2 sub2 1k
 rs1 s1 sub1 1k
@@ -86,7 +86,7 @@ let fcode128 = vector(32)
 let fcode256 = vector(32)
 
 * STARTUP AT BAND 11, CODE 96
-tran 5p 20n 0 5p
+tran 5p 20n 0 10p
 let ten = -1
 let tfirst = -1
 meas tran ten when v(en)=half rise=1
@@ -101,11 +101,10 @@ destroy all
 
 * FIXED CODE AND SUPPLY AT BAND 11, CODE 96 (ABOUT 1 GHZ AT TT)
 * From here on every run starts from the operating point with en high and the ring parked by .ic, as the
-* loop starts with its codes in place. A 5 ps maximum step reads within 0.003 % of 2 ps at band 12, code 79, and
-* keeps about 100 steps a cycle at the fastest band.
+* loop starts with its codes in place. A 10 ps maximum step reads within 0.02 % of 2 ps up to 1.15 GHz.
 alterparam en_start = 1
 reset
-tran 5p 45n 0 5p
+tran 5p 45n 0 10p
 let ta = -1
 let tb = -1
 let ia = 1
@@ -126,41 +125,52 @@ print f_fixed_mhz dco_mw
 destroy all
 
 * BAND TABLE
-* Codes 0, 256 and 128 follow each other in one run of each band, switched at 24 ns and 43 ns, and each is
-* timed over 8 periods from 2 ns after its switch (code 0 from 8 ns).
+* Codes 0, 256 and 128 of each band run one at a time from the operating point, each timed over 8 periods from
+* 8 ns. A code switched within a run read up to 0.1 % low against its own run from the operating point (ff).
+* Each run is sized from the same code of the band below, taken 6 % faster: its stop leaves room for 10 periods,
+* and its maximum step gives 100 steps a cycle, because 10 ps read 0.098 % slow at 1675 MHz (ff, band 28).
+let codes = vector(3)
+let codes[1] = 256
+let codes[2] = 128
+let fmeas = vector(3)
 let b = 0
 while b < 32
-  alterparam bnd = $&b
-  alterparam code = 0
-  alterparam fine_step = 256
-  alterparam fine_mid = 128
-  reset
-  tran 5p 64n 0 5p
-  let ta = -1
-  let tb = -1
-  let tc = -1
-  let td = -1
-  let te = -1
-  let tf = -1
-  meas tran ta when v(ckv)=half rise=1 td=8n
-  meas tran tb when v(ckv)=half rise=9 td=8n
-  meas tran tc when v(ckv)=half rise=1 td=26n
-  meas tran td when v(ckv)=half rise=9 td=26n
-  meas tran te when v(ckv)=half rise=1 td=45n
-  meas tran tf when v(ckv)=half rise=9 td=45n
-  if ta < 0 or tb < ta or tb > 24n or tc < 25.9n or td < tc or td > 43n or te < 44.9n or tf < te
-    echo "error: ckv is missing or too slow at band $&b"
-    quit 1
+  let k = 0
+  while k < 3
+    let c = codes[k]
+    let fguess = 400e6
+    if b > 0
+      let fguess = 1.06*fmeas[k]
+    end
+    let tstop = 8n + 10/fguess
+    let tmax = 1/(100*fguess)
+    if tmax > 10p
+      let tmax = 10p
+    end
+    alterparam bnd = $&b
+    alterparam code = $&c
+    reset
+    tran 5p $&tstop 0 $&tmax
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ckv)=half rise=1 td=8n
+    meas tran tb when v(ckv)=half rise=9 td=8n
+    if ta < 0 or tb < ta
+      echo "error: ckv is missing or too slow at band $&b, code $&c"
+      quit 1
+    end
+    let fmeas[k] = 8/(tb - ta)
+    destroy all
+    let k = k + 1
   end
-  let fcode0[b] = 8/(tb - ta)/1e6
-  let fcode256[b] = 8/(td - tc)/1e6
-  let fcode128[b] = 8/(tf - te)/1e6
+  let fcode0[b] = fmeas[0]/1e6
+  let fcode256[b] = fmeas[1]/1e6
+  let fcode128[b] = fmeas[2]/1e6
   let f0 = fcode0[b]
   let f128 = fcode128[b]
   let f256 = fcode256[b]
   echo "band $&b: $&f0 MHz at fine code 0, $&f256 MHz at fine code 256"
   echo "band $&b: $&f128 MHz at fine code 128"
-  destroy all
   let b = b + 1
 end
 

@@ -178,13 +178,17 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
        the DCO enable halfway through the bias wait, while fast still bypasses the filter.
      - The band_step bench at tt, ss and ff steps band 0, code 0 to band 12, code 79, band 15 to 16 and the
        enable, and fails when the frequency from 0.1 us differs from the held codes by more than 0.1 %
-       (+0.0057 % at worst, ff). The release of fast still moves the DCO by -0.49 % (pending list).
+       (+0.0057 % at worst, ff). A fourth case drops fast, which moved the DCO by -0.54 % at tt before the
+       bias block's filter switches got dummy switches and a sharp drive of their own, and +0.052 % at worst
+       (ss) after.
    * - 15
      - The DCO fit deck read 1000.26, 1002.08 and 1002.11 MHz with maximum steps of 20, 5 and 2 ps.
      - minor
      - Every frequency figure uses a step that has converged to 0.05 %.
-     - doc/dco.md gives the ring at tt, band 12, code 79 with maximum steps of 20, 10, 5 and 2 ps. The DCO
-       benches use 5 ps (0.002 % from 2 ps), and the loop and model benches 10 ps (0.016 %).
+     - doc/dco.md gives the ring at tt, band 12, code 79 with maximum steps of 20, 10, 5 and 2 ps. The dco
+       bench keeps 100 steps a cycle (10 ps up to 1 GHz), because 10 ps read 0.098 % slow at 1675 MHz. The
+       band_step bench uses 5 ps, and the loop and model benches 10 ps, with the fit deck and the whole deck
+       within 0.032 and 0.039 % of 2 ps at tt (doc/run_plan.md).
    * - 16
      - The counter's second resampling flop sampled on the opposite ckv edge, leaving the first half a cycle
        to resolve (589 ps at ss and -40 C for fs within 1.3 ps of an edge).
@@ -212,9 +216,9 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - minor
      - scripts/crossings.py runs every block bench at four crossings, two of them with the passives crossed
        against the transistors.
-     - ``make crossings``, recorded in doc/crossings.md. Every measured row is met. The DCO bench at
-       ff_rc_high and the fine bench at ss_cold and ff_rc_high stopped on timing windows too short for their
-       slower DCO (pending list).
+     - ``make crossings``, recorded in doc/crossings.md. Every measured row is met. The DCO bench, its runs now
+       sized from the band below, meets the range rows at ff_rc_high too. The fine bench at ss_cold and
+       ff_rc_high stopped on timing windows too short for its slower DCO (pending list).
    * - 20
      - The first CI took 67 minutes on 8 cores and would not fit 120 minutes on 2 cores once more benches land.
      - serious

@@ -16,7 +16,6 @@ module gain_calibration #(
     input  logic [4:0]         count,
     input  logic signed [14:0] phase_error,     // UI, 10 fraction bits
     input  logic [15:0]        spread,          // direct point sample
-    input  logic [16:0]        fine_code,       // 9 integer, 8 fraction bits
     output logic [8:0]         code,            // fine code integer during the seed
     output logic               seed_done,
     output logic               train_done,
@@ -30,8 +29,9 @@ module gain_calibration #(
     localparam logic [8:0]  SEED_HIGH_CODE = 9'd192;
     // 64 cycles times 128 LSB times 64 for the gain's fraction bits
     localparam logic [20:0] SEED_NUMERATOR = 21'd524288;
-    localparam logic signed [15:0] TRAINING_STEP = 16'sd16384;   // 1/4 UI per cycle
-    localparam logic [16:0] MID_CODE       = 17'd128 << 8;
+    // training levels 1/4 UI per cycle apart about the middle of the 0.5 % spread at FCW 20
+    localparam logic signed [15:0] TRAINING_LOW  = -16'sd4915;   // 0.05 less 1/8 UI per cycle
+    localparam logic signed [15:0] TRAINING_HIGH = 16'sd11469;   // 0.05 plus 1/8 UI per cycle
 
     typedef enum logic [2:0] {IDLE, SETTLE_LOW, COUNT_LOW, SETTLE_HIGH, COUNT_HIGH, DIVIDE, FINISHED} seed_state_t;
 
@@ -61,7 +61,6 @@ module gain_calibration #(
     logic [15:0]        limited;
     logic [15:0]        previous_spread;
     logic               learning;
-    logic               training_negative;
     logic [17:0]        raised, lowered, bounded;
 
     // SEED COUNT
@@ -157,9 +156,10 @@ module gain_calibration #(
     // LMS
     // A lower gain leaves the DCO short of a downward step, so the phase error goes negative after
     // it. The gain therefore moves against the sign of the error weighted by the step direction.
-    // The training step moves the fine code toward mid-scale, so that it stays clear of the rails.
+    // The bow of the fine bank makes the LMS settle on the mean slope between the two codes that it
+    // works at, so the training levels straddle the codes that the spread will cross.
     assign learning = (train && !train_done && direct_en) || (background && spread_en && direct_en);
-    assign rising   = train ? ((training != 16'sd0) != training_negative)
+    assign rising   = train ? (training == TRAINING_HIGH)
                     : (spread > previous_spread) || (spread == previous_spread && direction_held);
 
     always_ff @(posedge clk or negedge rst_n)
@@ -202,7 +202,6 @@ module gain_calibration #(
             step_shift    <= 4'd5;
             train_done    <= 1'b0;
             training      <= '0;
-            training_negative <= 1'b0;
         end else begin
             if (seed_finish) begin
                 gain        <= limited;
@@ -213,11 +212,10 @@ module gain_calibration #(
             end
 
             if (!train) begin
-                train_done        <= 1'b0;
-                updates           <= '0;
-                step_shift        <= 4'd5;
-                training          <= '0;
-                training_negative <= fine_code > MID_CODE;
+                train_done <= 1'b0;
+                updates    <= '0;
+                step_shift <= 4'd5;
+                training   <= '0;
             end
 
             if (!learning) begin
@@ -227,8 +225,8 @@ module gain_calibration #(
                 period_cycles <= update ? 10'd0 : period_cycles + 10'd1;
                 correlation   <= update ? 24'sd0 : correlation + weighted;
                 if (train)
-                    training <= (period_cycles == 10'(TRAIN_HALF - 1)) ? (training_negative ? -TRAINING_STEP : TRAINING_STEP)
-                              : (period_cycles == 10'(2 * TRAIN_HALF - 1)) ? 16'sd0 : training;
+                    training <= (period_cycles >= 10'(TRAIN_HALF - 1) && period_cycles < 10'(2 * TRAIN_HALF - 1))
+                              ? TRAINING_HIGH : TRAINING_LOW;
                 if (update) begin
                     gain <= bounded[15:0];
                     if (train) begin

@@ -153,7 +153,7 @@ module pll_top (
     gain_calibration calibrator (
         .clk(fs), .rst_n(rst_sample_n), .seed(seed_fs), .train(train_fs),
         .background(spread_run_fs && calibrate_fs), .spread_en(spread_fs), .direct_en(direct_fs),
-        .count, .phase_error, .spread, .fine_code, .code(seed_code), .seed_done, .train_done, .gain, .seed_gain(),
+        .count, .phase_error, .spread, .code(seed_code), .seed_done, .train_done, .gain, .seed_gain(),
         .training
     );
 

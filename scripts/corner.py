@@ -39,6 +39,8 @@ COUNT = [f"count{i}" for i in range(4, -1, -1)]
 
 # LOOP RUN PLAN
 RESET_RELEASE = 2e-9
+FIRST_LOOP_EDGE = 2       # the loop's first fs edge follows two reset synchroniser edges
+END_MARGIN = 3e-9         # ckv edges after the last logged fs edge
 START_ERROR_UI = 0.4      # phase error of the first loop cycle
 IN_LOCK_CYCLES = 16       # transistor run, one spur window
 STEP_CYCLES = 8           # transistor step run, through the undershoot
@@ -144,11 +146,11 @@ def code_levels(band, code, vdd):
 
 # DCO FIT
 
-def dco_deck(corner, band, code, stop=70e-9):
+def dco_circuit(corner, band, code):
+    """The DCO with its bias, output buffer and loads, its code lines held by sources, from the operating point."""
     levels = code_levels(band, code, corner.vdd)
     sources = "\n".join(f"vc_{name} {name} 0 {level:.4f}" for name, level in zip(CODE_LINES, levels))
-    return f"""* pegspread DCO point at {corner.name}
-.include {corner.header}
+    return f""".include {corner.header}
 .include {corner.netlist}
 .include {corner.kit}
 vsupply vdd 0 {corner.vdd}
@@ -163,13 +165,18 @@ cwire clk_out 0 100f
 * TDC input gate and counter flops, estimated
 cload ckv 0 25f
 .ic v(xdco.x0)=0
-.option method=trap
+.option method=trap"""
+
+
+def dco_deck(corner, band, code, stop=50e-9):
+    return f"""* pegspread DCO point at {corner.name}
+{dco_circuit(corner, band, code)}
 .tran 5p {stop:.4g} 0 {MAX_STEP:.3g}
 .control
 run
 meas tran t_first when v(ckv)={corner.vdd / 2} rise=20
-meas tran t_last when v(ckv)={corner.vdd / 2} rise=60
-let f_mhz = 40 / (t_last - t_first) / 1e6
+meas tran t_last when v(ckv)={corner.vdd / 2} rise=40
+let f_mhz = 20 / (t_last - t_first) / 1e6
 print f_mhz t_first
 quit
 .endc
@@ -350,7 +357,9 @@ abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 
 .ic v(xpll.xdco.x0)=0
 * No device bypass: it moved the ring's frequency by 0.3 % in the DCO deck.
-.option method=trap klu
+* A loose chgtol leaves the step to the maximum step alone. With the default, the truncation check cut and
+* rejected steps around the chain's edges and took 18 % more CPU for a ring 2 ppm slower (ff, first 22 ns).
+.option method=trap klu chgtol=1e-12
 .save v(ckv) v(fs) v(xpll.xtdc.c0) i(vsupply)
 .tran 5p {stop:.6g} 0 {MAX_STEP:.3g}
 .control
@@ -363,6 +372,12 @@ quit
 .endc
 .end
 """
+
+
+def run_stop(tdc, ref_delay, cycles):
+    """End of a transistor run that logs this many loop cycles: the fitted time of its last fs edge and a margin."""
+    last_edge = ref_delay + (FIRST_LOOP_EDGE + cycles - 1) / F_REF + tdc["fs_delay"]
+    return last_edge + END_MARGIN
 
 
 def transistor_run(corner, preset, ref_delay, stop, name):
@@ -463,10 +478,9 @@ def in_lock_run(corner, dco, tdc):
     """
     target = FCW * F_REF
     preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0)
-    # fs follows its reference edge by 3 to 6 ns, and the last fs edge of the window needs ckv edges after it
-    stop = RESET_RELEASE + 2 * 20e-9 + (IN_LOCK_CYCLES + 1) * 20e-9 + 7e-9
-    log, cpu, rows, ckv_edges, (fs_edges, chain_edges) = transistor_run(corner, preset, reference_delay(dco, tdc, 0.5),
-                                                                         stop, "in_lock")
+    delay = reference_delay(dco, tdc, 0.5)
+    stop = run_stop(tdc, delay, IN_LOCK_CYCLES + 1)
+    log, cpu, rows, ckv_edges, (fs_edges, chain_edges) = transistor_run(corner, preset, delay, stop, "in_lock")
     if len(rows.time_s) < IN_LOCK_CYCLES + 1:
         raise BenchError(f"the in-lock run logged {len(rows.time_s)} loop cycles, fewer than {IN_LOCK_CYCLES + 1}")
     # exactly 16 reference cycles from the first sample of the last 17, so that fs jitter drops none
@@ -493,9 +507,9 @@ def step_run(corner, dco, tdc):
     """The same codes with the 0.4 UI phase error, in the acquisition gear, for the model comparison."""
     target = FCW * F_REF
     preset = preset_for(dco, tdc["step"], dco["code"])
-    stop = RESET_RELEASE + 2 * 20e-9 + STEP_CYCLES * 20e-9 + 2e-9
-    _, cpu, rows, ckv_edges, (fs_edges, _) = transistor_run(corner, preset, reference_delay(dco, tdc, 0.5 - START_ERROR_UI),
-                                                            stop, "step")
+    delay = reference_delay(dco, tdc, 0.5 - START_ERROR_UI)
+    stop = run_stop(tdc, delay, STEP_CYCLES)
+    _, cpu, rows, ckv_edges, (fs_edges, _) = transistor_run(corner, preset, delay, stop, "step")
     if len(rows.time_s) < STEP_CYCLES:
         raise BenchError(f"the step run logged {len(rows.time_s)} loop cycles, fewer than {STEP_CYCLES}")
     return {"rows": rows, "true_error_ui": measure.true_phase_error_ui(rows, ckv_edges, fs_edges),

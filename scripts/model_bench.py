@@ -65,7 +65,6 @@ class BenchError(blocks.BenchError):
 def dco_sweep_deck(corner, points, skip, periods):
     """One deck that runs each (band, code) point in turn and prints its frequency as point_N."""
     levels = blocks.code_levels(*points[0], corner.vdd)
-    sources = "\n".join(f"vc_{name} {name} 0 {level:.4f}" for name, level in zip(blocks.CODE_LINES, levels))
     runs = []
     previous = levels
     for index, (band, code) in enumerate(points):
@@ -91,22 +90,7 @@ def dco_sweep_deck(corner, points, skip, periods):
             "destroy all",
         ]))
     return f"""* pegspread DCO points at {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-.include {corner.kit}
-vsupply vdd 0 {corner.vdd}
-ven en 0 {corner.vdd}
-vfast fast 0 0
-{sources}
-xbias vdd 0 en fast nbias pbias bias
-xdco vdd 0 en nbias {' '.join(blocks.CODE_LINES)} ckv dco
-xoutbuf vdd 0 ckv clk_out outbuf
-xsoc clk_out 0 0 vdd vdd soc_clock sky130_fd_sc_hd__clkbuf_16
-cwire clk_out 0 100f
-* TDC input gate and counter flops, estimated
-cload ckv 0 25f
-.ic v(xdco.x0)=0
-.option method=trap
+{blocks.dco_circuit(corner, *points[0])}
 .control
 {chr(10).join(runs)}
 quit

@@ -147,6 +147,14 @@ def test_reference_delay_at_another_frequency():
     assert corner.FIRST_EDGE <= delay < corner.FIRST_EDGE + 1.25e-9
 
 
+def test_run_stop_follows_the_last_logged_fs_edge():
+    tdc = {"fs_delay": 3.3e-9}
+    # the ff step run of CI: first loop sample at 44.59 ns, eight samples, one each 20 ns
+    assert corner.run_stop(tdc, 1.29e-9, 8) == pytest.approx(184.59e-9 + corner.END_MARGIN, abs=1e-13)
+    assert corner.run_stop(tdc, 1.29e-9, 17) == pytest.approx(364.59e-9 + corner.END_MARGIN, abs=1e-13)
+    assert corner.run_stop(tdc | {"fs_delay": 5.3e-9}, 1.29e-9, 8) == pytest.approx(186.59e-9 + corner.END_MARGIN, abs=1e-13)
+
+
 # DECK INPUT DELAY
 
 def test_input_delay_known_answer():

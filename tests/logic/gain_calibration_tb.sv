@@ -1,4 +1,4 @@
-// Gain seed by counting, LMS sign, bounds and freeze of the gain calibration.
+// Gain seed by counting, training levels, LMS sign and bow, bounds and freeze of the gain calibration.
 `timescale 1ns/1ps
 
 module gain_calibration_tb;
@@ -21,9 +21,21 @@ module gain_calibration_tb;
     int                 profile_step;
     bit                 falling;
 
+    logic [16:0]        level_codes [0:1] = '{17'd200 << 8, 17'd60 << 8};
+    int                 level_signs [0:1] = '{1, -1};
+    logic [15:0]        level_gains [0:1] = '{16'd16896, 16'd15872};
+
+    logic signed [15:0] previous_training = '0;
+    bit                 stepped_up = 1'b0;
+    bit                 bowed = 1'b0;
+    real                bow;               // UI per cycle per LSB squared about code 128
+    real                loop_code;         // code the loop holds with no training
+    real                lower_level, upper_level, drop, expected_gain;
+    real                bowed_codes [0:1] = '{133.0, 86.0};
+
     gain_calibration dut (
         .clk, .rst_n, .seed, .train, .background, .spread_en, .direct_en, .count, .phase_error, .spread,
-        .fine_code, .code, .seed_done, .train_done, .gain, .seed_gain, .training
+        .code, .seed_done, .train_done, .gain, .seed_gain, .training
     );
 
     always #10 clk = !clk;
@@ -35,8 +47,7 @@ module gain_calibration_tb;
     end
 
     // A gain that is too low leaves the error negative after a downward step and positive after
-    // an upward one. Above mid-scale the training step goes up. A triangle profile stands in for
-    // the spread.
+    // an upward one. A triangle profile stands in for the spread.
     always @(posedge clk) begin
         if (background) begin
             if (!falling && profile_step == 255)
@@ -50,9 +61,30 @@ module gain_calibration_tb;
 
     always_comb begin
         if (train)
-            phase_error = 15'(error_sign * (((training != 0) != (fine_code > (17'd128 << 8))) ? -40 : 40));
+            phase_error = 15'(error_sign * (stepped_up ? -40 : 40));
         else
             phase_error = 15'(error_sign * (falling ? 40 : -40));
+    end
+
+    // BOWED DCO
+    // The loop holds loop_code, and each training level moves the code by the level times the gain.
+    // The error sign follows from the frequency step between the last two levels against the step
+    // the reference takes, so the LMS settles on the mean slope between their codes.
+    function automatic real loss(input real code_value);
+        return slope * (code_value - 128.0) - bow * (code_value - 128.0) ** 2;
+    endfunction
+
+    always @(posedge clk) begin
+        previous_training <= training;
+        if (training != previous_training) begin
+            stepped_up  <= training > previous_training;
+            lower_level = real'(training < previous_training ? training : previous_training) / 65536.0;
+            upper_level = real'(training < previous_training ? previous_training : training) / 65536.0;
+            if (bowed) begin
+                drop = loss(loop_code + upper_level * gain / 64.0) - loss(loop_code + lower_level * gain / 64.0);
+                error_sign <= (drop < upper_level - lower_level) ? 1 : -1;
+            end
+        end
     end
 
     task automatic report(input string name, input bit ok, input string detail);
@@ -105,7 +137,9 @@ module gain_calibration_tb;
             @(negedge clk) train = 1'b0;
             @(negedge clk) train = 1'b1;
         end
+        // the fourth training has just started at its lower level, and train low clears it
         @(negedge clk) train = 1'b0;
+        @(negedge clk);
         report("gain_lms_upper_bound", gain == 16'd20480 && training == 16'd0,
                $sformatf("gain %0d after three trainings, bound 20480, training %0d", gain, training));
 
@@ -116,16 +150,30 @@ module gain_calibration_tb;
         report("gain_lms_lowers", gain == 16'd16384 - 16'd512, $sformatf("gain %0d after one period, expected 15872", gain));
         @(negedge clk) train = 1'b0;
 
-        // upward training step above mid-scale
-        run_seed(1.0 / 256.0);
-        fine_code = 17'd200 << 8;
-        error_sign = 1;
-        @(negedge clk) train = 1'b1;
-        repeat (48) @(negedge clk);
-        report("gain_lms_step_up", training == -16'sd16384, $sformatf("training %0d at code 200", training));
-        repeat (16) @(negedge clk);
-        report("gain_lms_raises_step_up", gain == 16'd16384 + 16'd512, $sformatf("gain %0d after one period, expected 16896", gain));
-        @(negedge clk) train = 1'b0;
+        // TRAINING LEVELS
+        // 1/4 UI per cycle apart about 0.05 UI per cycle, the middle of the 0.5 % spread at FCW 20,
+        // the lower one first, and the same on either side of mid-scale, raising at one code and
+        // lowering at the other
+        foreach (level_codes[k]) begin
+            run_seed(1.0 / 256.0);
+            fine_code = level_codes[k];
+            error_sign = level_signs[k];
+            @(negedge clk) train = 1'b1;
+            repeat (16) @(negedge clk);
+            report($sformatf("gain_training_low_code%0d", fine_code >> 8), training == -16'sd4915,
+                   $sformatf("training %0d at code %0d, expected -4915", training, fine_code >> 8));
+            repeat (32) @(negedge clk);
+            report($sformatf("gain_training_high_code%0d", fine_code >> 8), training == 16'sd11469,
+                   $sformatf("training %0d at code %0d, expected 11469", training, fine_code >> 8));
+            repeat (16) @(negedge clk);
+            report($sformatf("gain_training_sign_code%0d", fine_code >> 8), gain == level_gains[k],
+                   $sformatf("gain %0d after one period at code %0d, expected %0d", gain, fine_code >> 8,
+                             level_gains[k]));
+            @(negedge clk) train = 1'b0;
+            @(negedge clk);
+            report($sformatf("gain_training_off_code%0d", fine_code >> 8), training == 16'sd0,
+                   $sformatf("training %0d after the training", training));
+        end
         fine_code = 17'd128 << 8;
 
         run_seed(1.0 / 256.0);
@@ -138,6 +186,30 @@ module gain_calibration_tb;
         end
         @(negedge clk) train = 1'b0;
         report("gain_lms_lower_bound", gain == 16'd12288, $sformatf("gain %0d after three trainings, bound 12288", gain));
+
+        // TRAINING WITH BOW
+        // A bow of 5e-6 UI per cycle per LSB squared (about 4200 ppm over 128 LSB at 20 UI per cycle).
+        // The trained gain must match the local slope in the middle of the spread, 0.05 UI per cycle
+        // above the loop's code, on either side of mid-scale.
+        bow = 5.0e-6;
+        foreach (bowed_codes[k]) begin
+            run_seed(1.0 / 160.0);
+            loop_code = bowed_codes[k];
+            fine_code = 17'($rtoi(loop_code * 256.0));
+            expected_gain = 1.0 / (slope - 2.0 * bow * (loop_code - 128.0));
+            expected_gain = 1.0 / (slope - 2.0 * bow * (loop_code + 0.05 * expected_gain - 128.0));
+            bowed = 1'b1;
+            @(negedge clk) train = 1'b1;
+            wait (train_done);
+            @(negedge clk) train = 1'b0;
+            bowed = 1'b0;
+            report($sformatf("gain_training_bow_code%0d", $rtoi(loop_code)),
+                   gain / 64.0 > expected_gain * 0.995 && gain / 64.0 < expected_gain * 1.005,
+                   $sformatf("gain %.2f, expected %.2f within 0.5 %%", gain / 64.0, expected_gain));
+        end
+        error_sign = 0;
+        slope = 1.0 / 256.0;
+        fine_code = 17'd128 << 8;
 
         // FREEZE
         run_seed(1.0 / 256.0);

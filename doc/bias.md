@@ -10,7 +10,23 @@ The PMOS mirrors are lvt devices with L = 4, because a regular pfet needs about 
 
 Each output has a low-pass filter made of a res_xhigh_po resistor (about 740 k) and a MOS capacitor (about 3 pF). On its own capacitance the nbias corner lies between 62 and 82 kHz over the corners, and the DAC gates on nbias lower it further. The capacitor is kept small because the reference current alone charges it after power-up.
 
-While fast is high, an nfet shorts each filter resistor. The nbias switch is an lvt device with W = 8, because at 0.9 V its body effect leaves a regular device almost off at ss and -40 C. Releasing fast moves the DAC current by at most 0.67 % in the testbench runs below.
+While fast is high, an nfet shorts each filter resistor. The nbias switch is an lvt device with W = 8, because at 0.9 V its body effect leaves a regular device almost off at ss and -40 C. When fast falls, each switch's channel and overlap charge would land on its filter capacitor, and the 740 k resistor holds such a step for microseconds. With the DCO at band 12, code 79 and en high, dropping fast moved nbias by -1.58 mV (tt), -1.42 mV (ss) and -1.90 mV (ff) 50 ns after the edge, and the DCO ran 0.54 % slow at 0.1 us (tt). With an ideal switch in place of xswn the step was -0.002 mV, and with xswn at half width it halved, so the switch's charge is the whole cause.
+
+A dummy nfet with source and drain on nbias (xdmn) therefore takes the charge back, and xdmp does the same on pbias. A chain of four inverters drives both switches (swgate) and a fifth drives both dummies (dumgate). The dummies turn on only after the switches are off, because dumgate rises as swgate falls through about 0.9 V, where xswn is far off (1 uS at 1.37 V, tt) and xswp is already above 1 Mohm.
+
+A half-width dummy cancels the overlap charge and half of the channel charge. The filter capacitor is much larger than the capacitance at nd, though, so it takes a little more than half of the switch's channel charge, and more of it as the switch's gate edge slows. That is why the chain gives the switches a sharp edge of their own (about 40 ps at tt, from the W = 2 last stage) whatever the edge on the fast pin, and why the dummies are a little over half of their switches (xdmn W = 4.25, xdmp W = 1.06).
+
+| Fall time at the fast pin | 100 ps | 5 ns |
+|---|---|---|
+| nbias, tt | +0.016 mV | +0.011 mV |
+| nbias, ss | +0.044 mV | +0.043 mV |
+| nbias, ff | -0.116 mV | -0.122 mV |
+
+These are nbias 50 ns after the edge. pbias moved by -0.016, +0.065 and -0.036 mV at tt, ss and ff with the 100 ps edge. The figures in this section are from ngspice decks with the band_step bench's corner headers, the bias block and the DCO at band 12, code 79 with en high (schematic, 5 ps step, 60 ns runs), with fast driven through 1 kOhm. Run for 160 ns with a 5 ns fall at the pin, the DCO error at 0.1 us after the release was -0.051 % at ff and +0.052 % at ss (1191.68 and 835.62 MHz against the bench's held runs), against -0.048 % and +0.052 % in the bench.
+
+Without the chain, with the dummies driven from an inverter on the pin, the release moved the DCO by -0.118 % with a 1 ns fall and -0.148 % with a 5 ns fall at ff, against -0.040 % with the bench's 100 ps edge.
+
+The dummies add junction leakage to nbias, which flows through xrn. With fast low, nbias sits 0.17 mV below nd at ss (125 C), against 0.08 mV without the dummies. This offset appears as a slow drift after the release and is part of the ss figure of the band_step bench. At tt the operating point of nbias moved by less than 2 uV and that of pbias by less than 1 uV.
 
 ## Start-up and power-down
 
@@ -47,12 +63,12 @@ All figures are from the schematic. The corner columns come from `signoff sim si
 
 | Figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
-| settle_us | 0.68 | 0.86 | 0.52 | 0.84 | 0.64 |
+| settle_us | 0.68 | 0.85 | 0.52 | 0.84 | 0.64 |
 | iref_ua | 14.7 | 14.1 | 16.0 | 11.3 | 20.5 |
-| release_step_pct | -0.34 | -0.08 | -0.52 | -0.20 | -0.20 |
+| release_step_pct | +0.036 | +0.18 | +0.005 | +0.16 | +0.026 |
 | power_uw | 142 | 132 | 159 | 101 | 194 |
 
-The limit on settle_us is 2 us at every corner. With a 100 us ramp (`--at tramp=100e-6`) the bias started and settled before the ramp ended at ss and -40 C, at ff, 125 C and 1.71 V, and at tt. The testbench also ran on eight samples of the tt mismatch models at -40 C and 1.71 V, where settle_us was 0.70 to 0.73 and iref_ua 12.3 to 13.6.
+The rows are from the bias block with its dummy switches and their drive. At ss and at ss, -40 C release_step_pct is mostly the bias still settling when fast falls 1 us after the ramp, and in a scratch copy of the testbench with an ideal switch in place of xswn it read +0.14 % and +0.09 % there. The crossings with the passives swapped against the transistors were not run again after the dummies. The limit on settle_us is 2 us at every corner. With a 100 us ramp (`--at tramp=100e-6`) the bias started and settled before the ramp ended at ss and -40 C, at ff, 125 C and 1.71 V, and at tt. The testbench also ran on eight samples of the tt mismatch models at -40 C and 1.71 V, where settle_us was 0.70 to 0.73 and iref_ua 12.3 to 13.6.
 
 Reference current against temperature, iref_ua from `--at temp=-40,27,125` at each corner:
 

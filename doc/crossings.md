@@ -34,7 +34,7 @@ All figures are from the schematics. The bias, TDC, reference buffer, output buf
 | bias_start, at most 2 us | 0.84 | 0.64 | 0.65 | 0.82 |
 | fine_matching (nominal), at most 0.1 LSB | not measured | 0.010 | not measured | 0.007 |
 
-Every row that was measured is met at every crossing. The DCO's range rows at ff_rc_high and the fine bench at ss_cold and ff_rc_high were not measured by the project's benches, because those benches stopped on a DCO slower than their timing windows allow. A scratch copy of the DCO bench with wider windows met the range rows at ff_rc_high (DCO, below). The counter, the buffers and the band step have no row of their own, and their bench checks (count errors, known answers, the 0.1 % band-step bound) passed at every crossing.
+Every row that was measured is met at every crossing. The fine bench at ss_cold and ff_rc_high was not measured, because it stopped on a DCO slower than its timing windows allow. The DCO bench stopped at ff_rc_high in the first run for the same reason, and met the range rows there after its windows were sized from the band below (DCO, below). The counter, the buffers and the band step have no row of their own, and their bench checks (count errors, known answers, the 0.1 % band-step bound) passed at every crossing.
 
 ### Bias
 
@@ -73,14 +73,16 @@ count_errors_1300 and count_errors_1600 were 0 and sync_bad_levels was 0 at ever
 
 | Crossing | f_low_mhz | f_high_mhz | overlap_min_pct | band 16, code 128 (MHz) | f_fixed_mhz | startup_ns | dco_mw |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 564 | 1173 | 1.59 | 915 | 832 | 8.0 | 1.81 |
-| ff_hot_low | 773 | 1443 | 3.85 | 1212 | 1131 | 4.5 | 3.57 |
-| ff_rc_high | 492 (scratch) | 1377 (scratch) | 2.18 (scratch) | 977 (scratch) | 850 | 5.9 | 2.95 |
-| ss_rc_low | 735 | 1274 | 4.11 | 1087 | 1022 | 5.4 | 2.87 |
+| ss_cold | 565 | 1173 | 1.63 | 915 | 832 | 9.4 | 1.81 |
+| ff_hot_low | 775 | 1443 | 3.70 | 1212 | 1130 | 5.1 | 3.57 |
+| ff_rc_high | 492 | 1377 | 2.15 | 977 | 850 | 7.1 | 2.94 |
+| ss_rc_low | 735 | 1274 | 4.07 | 1087 | 1022 | 6.1 | 2.87 |
 
-The DCO bench failed at ff_rc_high. High resistors with fast transistors at −40 °C give the lowest reference current of all corners and crossings (11.0 uA), and band 0 ran at 534 MHz with fine code 0 and about 493 MHz with code 256. The bench times eight periods of each code in fixed windows, code 256 between 26 and 43 ns, which holds nothing much slower than 500 MHz. The ninth edge of code 256 came at 43.67 ns, so it stopped at band 0 with "ckv is missing or too slow" and printed no range figures. The ring itself oscillated. The figures marked scratch come from a copy of the bench outside the project with every code's window moved later (code switches at 30 and 55 ns, an 80 ns run a band), split over two decks of 16 bands, run by `signoff sim` with a scratch configuration that includes scripts/crossings.toml at ff_rc_high on the 15:50 revision of spice/dco.sp (14.4 CPU minutes). They meet the range rows.
+The table is from `make crossings CROSSINGS_CORES=2 CROSSINGS_BENCHES="dco"` on the bench that runs every code from the operating point and sizes each run from the band below (21.1 CPU minutes), with spice/bias.sp before its dummy switches, which add no DC path. The first run, below, timed codes switched within a run in fixed windows.
 
-The range rows hold at the three other crossings. The lowest band reaches 796 MHz with the least margin at ff_hot_low (773 MHz), the top band 1000 MHz with the least at ss_cold (1173 MHz), and the smallest overlap is 1.59 % at ss_cold. Band 16 at mid-scale stays under 1.55 GHz at every crossing, 1212 MHz at most. At ff_rc_high band 12 runs at 870 MHz at mid-scale (scratch run), below the fine bench's floor.
+In the first run the DCO bench failed at ff_rc_high. High resistors with fast transistors at −40 °C give the lowest reference current of all corners and crossings (11.0 uA), and band 0 ran at 534 MHz with fine code 0 and about 493 MHz with code 256. The bench times eight periods of each code in fixed windows, code 256 between 26 and 43 ns, which holds nothing much slower than 500 MHz. The ninth edge of code 256 came at 43.67 ns, so it stopped at band 0 with "ckv is missing or too slow" and printed no range figures. The ring itself oscillated. The figures marked scratch come from a copy of the bench outside the project with every code's window moved later (code switches at 30 and 55 ns, an 80 ns run a band), split over two decks of 16 bands, run by `signoff sim` with a scratch configuration that includes scripts/crossings.toml at ff_rc_high on the 15:50 revision of spice/dco.sp (14.4 CPU minutes). They meet the range rows.
+
+The range rows hold at every crossing. The lowest band reaches 796 MHz with the least margin at ff_hot_low (775 MHz), the top band 1000 MHz with the least at ss_cold (1173 MHz), and the smallest overlap is 1.63 % at ss_cold. startup_ns moved by up to 1.4 ns between the two runs, because the start-up run now takes a 10 ps step in place of 5 ps; it is a printout, not a row. Band 16 at mid-scale stays under 1.55 GHz at every crossing, 1212 MHz at most. At ff_rc_high band 12 runs at 870 MHz at mid-scale, below the fine bench's floor.
 
 ### Band step
 

@@ -24,21 +24,21 @@ The fine code is 16 × units + sub, from 0 (highest frequency of a band) to 256 
 
 ## Results
 
-All figures are from the schematic with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and each band runs codes 0, 256 and 128 in turn, each timed over 8 periods. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs /work/runs/dco/tables --jobs 2`, which also writes the logic bench's tables in tests/cases.
+All figures are from the schematic with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and codes 0, 256 and 128 of each band run one at a time, each timed over 8 periods from 8 ns. Each run's length and maximum step follow from the same code of the band below, so a band slower than expected down to about 470 MHz still fits its window. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs /work/runs/dco/tables --jobs 2`, which also writes the logic bench's tables in tests/cases.
 
 | Corner | f_low_mhz (band 0, code 256) | f_high_mhz (band 31, code 0) | overlap_min_pct | Fine range | 1.000 GHz in |
 |---|---|---|---|---|---|
-| tt | 616.7 | 1401.7 | 2.76 | 7.7 to 8.1 % | band 12 |
-| ss | 539.5 | 1109.3 | 3.44 | 7.5 to 8.3 % | band 24 |
-| ff | 697.3 | 1744.6 | 2.50 | 7.8 to 8.2 % | band 7 |
-| ss, -40 C | 564.3 | 1173.1 | 1.59 | 5.9 to 6.1 % | band 21 |
-| ff, 125 C, 1.71 V | 773.1 | 1443.0 | 3.85 | 7.7 to 8.4 % | band 6 |
+| tt | 616.9 | 1401.6 | 2.73 | 7.7 to 8.0 % | band 12 |
+| ss | 540.2 | 1108.9 | 3.25 | 7.5 to 8.1 % | band 24 |
+| ff | 698.2 | 1744.5 | 2.35 | 7.8 to 8.1 % | band 7 |
+| ss, -40 C | 565.0 | 1173.0 | 1.63 | 5.9 to 6.1 % | band 21 |
+| ff, 125 C, 1.71 V | 774.6 | 1442.7 | 3.70 | 7.7 to 8.2 % | band 6 |
 
-The bands rise monotonically at every corner. The fine range is (code 0 - code 256) / code 128 of each band. Note that at ff, 125 C and 1.71 V band 0 with the fine bank full is only 2.9 % below 796 MHz, and that at ss the highest band has 10.9 % of margin over 1000 MHz.
+The bands rise monotonically at every corner. The fine range is (code 0 - code 256) / code 128 of each band. Note that at ff, 125 C and 1.71 V band 0 with the fine bank full is only 2.7 % below 796 MHz, and that at ss the highest band has 10.9 % of margin over 1000 MHz.
 
-At tt, band 11 with fine code 96 runs at 972.3 MHz, and the DCO draws 1.598 mA (2.88 mW) from its own supply there. At the same code it runs at 967.6 MHz at 57 C (`--corner tt --at temp=57`), a drift of -160 ppm/K. Band 12 with fine code 79 runs at 1002.08 MHz (band-step bench, held run). The mean fine LSB at band 13 is 311 kHz between codes 0 and 256. The ring starts 6.85 ns after en rises at tt (first ckv edge above 90 % of vdd).
+At tt, band 11 with fine code 96 runs at 972.2 MHz, and the DCO draws 1.598 mA (2.88 mW) from its own supply there. At the same code it runs at 967.5 MHz at 57 C (`--corner tt --at temp=57`), a drift of -161 ppm/K. Band 12 with fine code 79 runs at 1002.08 MHz (band-step bench, held run). The mean fine LSB at band 13 is 308 kHz between codes 0 and 256. The ring starts 6.85 ns after en rises at tt (first ckv edge above 90 % of vdd).
 
-The band tables, the time-step runs and the dump node's operating point were made before xspark was added, when en still cut the DAC. With en high the circuit is the same, and the dco bench rerun at tt after the change (`signoff sim signoff/pegspread.toml dco --corner tt`) read every band at code 128 within 14 ppm of the table, with the same f_low_mhz, f_high_mhz and overlap_min_pct to four digits. Only the start-up time moved, from 5.82 ns.
+The band tables above were made with every code run from the operating point. Earlier tables switched codes 0, 256 and 128 within one run of each band, and codes 256 and 128 read up to 0.13 % lower there, because the ring settles for some nanoseconds after a large step of its load. The time-step runs and the dump node's operating point were made before xspark was added, when en still cut the DAC. With en high the circuit is the same.
 
 Earlier tables started each band from en rising, and read about 3 % high at tt (998.0 MHz at band 11, code 96), because the enable kicked nbias in the same way as a band change (see Band DAC).
 
@@ -48,18 +48,19 @@ Every binary leg of the DAC conducts at all times. Its band line steers it throu
 
 We replaced a DAC whose legs were switched off at their drains. An off leg sat in triode with its drain at 0 V, so a band change or the enable moved its gate charge onto nbias, which the bias block filters through about 740 kOhm and 3 pF. The filter held that charge for microseconds, which is longer than the band search waits before it counts. A first steering DAC still cut every leg while en was low, and raising en at band 12, code 79 then ran +4.4 % fast at 0.1 us (nbias +13 mV).
 
-benches/band_step.sp steps the band and fine code at 5 ns through the logic's buf_2 output cells, with a 10 fF wire estimate on each line, and compares the frequency from 0.1 us after the step (40 periods) with a second run that holds the new codes from the operating point. Both runs start from the operating point with the ring parked by .ic. A third run holds band 12, code 79 and raises en at 5 ns instead. The deck prints band_step_error_pct, the larger of the two band steps below, and enable_step_error_pct, and fails on its own when either exceeds 0.1 %. nbias_kick_mv is the largest excursion of nbias after the step, edges included.
+benches/band_step.sp steps the band and fine code at 5 ns through the logic's buf_2 output cells, with a 10 fF wire estimate on each line, and compares the frequency from 0.1 us after the step (40 periods) with a second run that holds the new codes from the operating point. Both runs start from the operating point with the ring parked by .ic. Two more runs hold band 12, code 79 and share the held run of the first step. The third raises en at 5 ns instead. The fourth starts with en and fast high, so the bias filter is bypassed at the operating point, and drops fast at 5 ns with a 100 ps edge through 1 kOhm, as the sequencer does 1 us after it raises en. The deck prints band_step_error_pct, the larger of the two band steps below, enable_step_error_pct and fast_release_error_pct, and fails on its own when any of them exceeds 0.1 %. nbias_kick_mv is the largest excursion of nbias after the step, edges included.
 
-| Corner | Band 0, code 0 to band 12, code 79 | Band 15 to 16 at code 128 | Enable at band 12, code 79 | nbias_kick_mv |
-|---|---|---|---|---|
-| tt, switched DAC | +1.120 % (1002.08 MHz held) | +0.087 % (1077.78 MHz) | not run | 3.44 |
-| tt | +0.0048 % (1002.09 MHz held) | -0.0019 % (1077.78 MHz) | +0.048 % | 0.20 |
-| ss | +0.0038 % (835.36 MHz held) | -0.0016 % (887.64 MHz) | +0.038 % | 0.20 |
-| ff | +0.0057 % (1192.28 MHz held) | -0.0023 % (1297.69 MHz) | +0.061 % | 0.22 |
+| Corner | Band 0, code 0 to band 12, code 79 | Band 15 to 16 at code 128 | Enable at band 12, code 79 | Fast release at band 12, code 79 | nbias_kick_mv |
+|---|---|---|---|---|---|
+| tt, switched DAC | +1.120 % (1002.08 MHz held) | +0.087 % (1077.78 MHz) | not run | not run | 3.44 |
+| tt, bias without dummies | +0.0048 % (1002.09 MHz held) | -0.0019 % (1077.78 MHz) | +0.048 % | -0.536 % | 1.62 |
+| tt | +0.0048 % (1002.08 MHz held) | -0.0019 % (1077.78 MHz) | +0.048 % | +0.0073 % | 1.38 |
+| ss | +0.0040 % (835.19 MHz held) | -0.0013 % (887.47 MHz) | +0.038 % | +0.052 % | 1.19 |
+| ff | +0.0057 % (1192.28 MHz held) | -0.0023 % (1297.69 MHz) | +0.060 % | -0.048 % | 1.71 |
 
-The figures are from `signoff sim signoff/pegspread.toml band_step --corner tt` (and ss, ff), schematic with the real bias block. One corner takes about 8.5 CPU minutes.
+The tt, ss and ff rows are from `signoff sim signoff/pegspread.toml band_step --corner tt` (and ss, ff), schematic with the real bias block, about 11 CPU minutes a corner. The row without dummies ran the deck that signoff wrote for tt in ngspice, with the bias subcircuit as it was before the dummies, and the deck exited with its error. nbias_kick_mv now comes from the fast release. nbias dips by 1.4 mV (tt) and 1.7 mV (ff) between the moment xswn turns off and the moment its dummy turns on, and is back within 0.2 mV of its start after 0.12 to 0.14 ns (60 ns scratch runs of the bias and DCO with the same corner headers).
 
-The bias filter is released (fast low) when the sequencer raises en. In a copy of this deck at tt with fast falling together with en, the DCO ran 0.49 % slow at 0.1 us and nbias had fallen by 1.4 mV, which we put down to the charge of the bias block's filter switch xswn. The band search then starts on a disturbed bias.
+We first saw the release kick in a copy of this deck. It came from the channel and overlap charge of the bias block's filter switch xswn, which the bias block now cancels with dummy switches (see the bias notes).
 
 ## Time step
 
@@ -72,7 +73,7 @@ The ring's frequency depends on the maximum time step. We ran the held run of be
 | 5 ps | 1002.083 MHz | -0.002 % |
 | 2 ps | 1002.105 MHz | |
 
-Steps of 10 ps and below are within 0.05 % of 2 ps at 1 GHz. benches/dco.sp and benches/band_step.sp use 5 ps, because the fastest bands run near 1.8 GHz at ff, where 5 ps gives about the same number of steps a cycle as 10 ps at 1 GHz.
+Steps of 10 ps and below are within 0.05 % of 2 ps at 1 GHz. The error grows with the frequency, and at ff band 28, code 0 read 1674.60 MHz with 10 ps against 1676.24 MHz with 2 ps (-0.098 %). benches/dco.sp therefore keeps 100 steps a cycle, 10 ps up to 1 GHz and less above it, which read 1675.97 MHz there (-0.016 %). The loop's DCO fit and whole deck run near 1 GHz with 10 ps, and benches/band_step.sp uses 5 ps.
 
 ## Fine bank matching
 

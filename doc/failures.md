@@ -92,7 +92,37 @@ at tt unless a corner is named.
   with a broken start-up could not fail the row. The bench now reads settle_us as the whole run in that case.
 - **Releasing fast kicks nbias.** With the steering DAC, a run at tt with fast falling as en rose moved nbias by
   -1.4 mV and ran the DCO -0.49 % from 0.1 us (scratch copy of the band-step deck). We put it down to the channel
-  charge of xswn when it opens, which the filter then holds. Not mended yet; it stands on the pending list.
+  charge of xswn when it opens, which the filter then holds. Mended with dummy switches, below.
+- **Releasing the bias filter switch kicked nbias.** With band 12, code 79 held and en high, dropping fast at
+  5 ns moved nbias by -1.58 mV (tt), -1.42 mV (ss) and -1.90 mV (ff) at 50 ns, and the DCO ran 0.54 % slow
+  at 0.1 us against the run with fast low throughout (tt, 996.72 against 1002.09 MHz). The filter holds
+  such a step for microseconds, into the band search. Cause: the channel and overlap charge of the filter
+  switch xswn (W = 8). With xswn at W = 4 the kick halved (-0.76 mV), and with an ideal switch in its place
+  it was -0.002 mV. Scratch ngspice decks (schematic, bias and DCO, corner headers of the band_step
+  bench). pbias moved -0.64 mV in the same runs (tt).
+- **A half-size dummy left 5 to 16 % of the kick.** A W = 4 dummy on nbias, driven by the complement of fast,
+  cut the kick to -0.13 mV (tt), -0.07 mV (ss) and -0.30 mV (ff), always in the same direction, because the
+  large filter capacitor takes more than half of xswn's channel charge. A W = 4.5 dummy (9/16 of xswn) left
+  +0.05, +0.09 and -0.10 mV, and was kept.
+- **A smaller filter switch does not settle at ss, -40 C.** xswn at W = 2 with a scaled dummy gave a bias
+  settling time of 3.91 us at ss, -40 C in the bias bench (0.84 us at W = 8), because nbias has not caught up
+  with the reference diode through the switch when fast falls. xswn stays at W = 8.
+- **The dummy's cancellation followed the edge on the fast pin.** With xswn driven straight from the pin, the
+  W = 4.5 dummy left +0.09/-0.08/-0.17 mV (tt) and +0.04/-0.28/-0.34 mV (ff) on nbias for a 10 ps, 1 ns and
+  5 ns fall at the pin, and the DCO error at 0.1 us reached -0.118 % (1 ns) and -0.148 % (5 ns) at ff, against
+  +0.018 % (tt), +0.065 % (ss) and -0.040 % (ff) in the band_step bench's 100 ps edge (`signoff sim ...
+  band_step`, schematic). A slower gate edge sends more of xswn's channel charge to the large filter
+  capacitor. Two local inverters between the pin and the switch still let the switch edge slow from 36 to
+  119 ps for a 5 ns pin edge (tt), and the kick moved from -0.08 to -0.20 mV. Four inverters, the last one
+  W = 2/2, keep the switch edge sharp for any pin edge, and were kept.
+- **A capacitor on nd to balance the split failed the bias start-up.** A 3 pF MOS capacitor on nd, equal to
+  xcn, made the split even and the kick independent of the edge (-0.065 mV at every edge at tt with a W = 4
+  dummy, +0.007 to +0.017 mV with W = 4.2 at tt, ss, ff), but the bias bench then settled in 5.55 us at ss
+  (limit 2 us), because the reference current must charge both capacitors before fast falls. 1.5 pF settled
+  in 0.99 us at ss but raised the release step there to +0.40 %. Not used.
+  With that chain and dummies of W = 4.25 and 1.06, nbias moved +0.016/+0.011 mV (tt), +0.044/+0.043 mV (ss)
+  and -0.116/-0.122 mV (ff) for a 100 ps and a 5 ns pin edge, and the band_step bench's fast release read
+  +0.0073 % (tt), +0.052 % (ss) and -0.048 % (ff).
 
 ## DCO
 
@@ -132,8 +162,17 @@ at tt unless a corner is named.
 - **DCO bench window too short at ff_rc_high.** At ff, 1.89 V, -40 C with high resistors and capacitors band 0
   ran at 534 MHz (code 0) and 493 MHz (code 256), and the ninth edge of code 256 came after its 43 ns window,
   so the bench stopped with no figure (`make crossings`). A scratch copy with the code switches at 30 and 55 ns
-  met the range rows there (f_low 492 MHz, f_high 1377 MHz, overlap 2.18 %). The windows are not widened yet,
-  because that adds a quarter to the bench's CPU in CI; it stands on the pending list.
+  met the range rows there (f_low 492 MHz, f_high 1377 MHz, overlap 2.18 %). Each code now runs alone, sized
+  from the same code of the band below, and the bench met the range rows at ff_rc_high (f_low 491.8 MHz,
+  f_high 1377.2 MHz, overlap 2.15 %, `make crossings CROSSINGS_BENCHES="dco"`) in half its former CPU.
+- **Codes switched within a run read low.** The band table switched codes 0, 256 and 128 within one run of each
+  band and timed each from 2 ns after its switch. At ff, band 0, code 256 read 697.31 MHz (2 ps step) against
+  698.19 MHz in its own run from the operating point, 0.13 % low. A scratch run of band 6 at ff with all 16
+  units switched on at 23 ns read 0.058 % low from 25 ns, 0.006 % from 50 ns and 0.001 % from 100 ns against the
+  held code, with nbias unmoved to 2 uV, so the ring itself settles for some nanoseconds after a large step in
+  its load. Each code now runs from the operating point, timed from 8 ns as code 0 always was. At ff this
+  lowered overlap_min_pct from 2.50 to 2.35 % and raised f_low_mhz from 697.3 to 698.2 MHz. The fine bench
+  also times each code from 2 ns after a switch of 1 to 8 codes; how far that moves its steps was not measured.
 - **Fine bench window too short at ss_cold and ff_rc_high.** The fine bench times 30 periods of band 12 in 34 ns,
   which needs about 900 MHz. Band 12 ran at 869 and 903 MHz there, and no figure was printed. Not mended yet.
 
@@ -225,7 +264,26 @@ at tt unless a corner is named.
   with a 0.2 UI zone read 18.1 ps at ss with the gain exact.
 - **Gain calibration 4 % off at ff.** The gain read from the GAIN register 10 us after lock is 4.06 % off the
   fitted gain mid-profile at ff (-1.65 % at tt, -1.86 % at ss), against the 1 % that the spread budget takes,
-  and the spread error is 13.3 ps with it against 8.2 ps with the gain exact. Not investigated in the logic yet.
+  and the spread error is 13.3 ps with it against 8.2 ps with the gain exact.
+- **Gain calibration trained on the wrong codes.** The training step of the LMS went from the loop's code
+  toward mid-scale (1/4 UI per cycle, about 41 LSB), and with the bow of the fine bank sign-sign LMS settles on
+  the mean slope between the two codes it works at. At ff the code sat above mid-scale (133.1 on band 7), so
+  the step went down to code 93 while the spread runs from 133 up to 149, and kdco_error_pct read +4.06 % (the
+  calibrated gain 3.9 % below the gain mid-profile, `signoff sim signoff/pegspread.toml model --corner ff`, schematic fit). At tt (85.7)
+  and ss (106.7) the step went up past the spread and it read -1.73 and -1.89 % (CI). The secant over the
+  training codes predicts -1.69, -1.55 and +4.83 %. The seed (codes 64 and 192) is quantised to one count in
+  about 50 UI and is only a start, the background LMS never ran in the cold start (the spread is off at
+  reset and the testbench writes no register), and the bench's reference was right: a scratch copy of the
+  cold start with the spread switched on after lock walked the ff gain from 158.73 up toward the exact
+  165.18 by one 1/1024 step every 10.24 us (164.69 after 400 us).
+- **Fix.** The training levels are now -0.075 and +0.175 UI per cycle, 1/4 UI apart about 0.05 UI per cycle,
+  the middle of the 0.5 % spread at FCW 20, whatever the code. Cold start in Icarus on parameter files fitted to the
+  schematic (ff from the run above, tt and ss from earlier model bench runs), five fs delays (3.7 to 4.3 ns): -0.02 to -0.53 % at every corner, against -1.58 to -1.90 % (tt, ss) and
+  +3.92 to +4.49 % (ff) before. The model bench then read kdco_error_pct -0.386 (tt), -0.309 (ss) and
+  -0.110 % (ff) (`signoff sim signoff/pegspread.toml model --corner C`, schematic fit).
+- **Attempt: step from the loop's code over the spread's depth.** Levels 0 and +0.1 UI per cycle (the full
+  depth) put the secant's middle on the spread's middle too, but with 2.5 times less step the sign-sign LMS read
+  +0.25 to -1.41 % over the same five runs (ss worst), so the wider centred step was kept.
 - **Gain residual larger than budgeted.** At tt 1 % of gain error moves the spread error by about 2 ps, against
   the 1.0 ps the budget carries.
 

@@ -121,11 +121,13 @@ cal_fail is raised, before any count, for an FCW below 16 or above 20 (band 0 at
 
 The gain is G = f_ref / K_DCO in LSB per UI per cycle, with 6 fraction bits, the unit of pll_core's gain port. The seed holds the DCO at fine codes 64 and 192, 2 settling cycles and 64 counted cycles each, and divides 64 × 128 by the phase lost between them. The count of each window is exact to within one UI, so at 39 UI (the tt targets) the seed can be up to 5 % off. A drop below 8 UI keeps the previous gain.
 
-The seed sets the bounds, ±25 % of itself, and every later update is clamped to them. The training LMS adds a step of 1/4 UI per cycle (G/4, about 52 LSB) to both points, 32 cycles off and 32 cycles on, through the same path as the spread. The step lowers the frequency when the fine code is at or below 128 when the training starts, and raises it otherwise, so the code moves toward mid-scale and stays clear of the rails. The phase error is summed over each period, with a plus sign while the frequency is lowered. A gain that is too low leaves the DCO short of the step, so the sum comes out negative, and the gain is then raised by one step size, or lowered when the sum is positive. The step size is G/32 for the first 2 updates and halves every 2 updates down to G/1024, and the training ends after 15 updates (960 cycles), which together can move the gain by 12.7 %.
+The seed sets the bounds, ±25 % of itself, and every later update is clamped to them. The training LMS adds a two-level step to both points through the same path as the spread, 32 cycles at the lower level and 32 at the upper one. The levels are -0.075 and +0.175 UI per cycle, 1/4 UI per cycle apart (G/4, about 40 LSB) and centred on 0.05 UI per cycle, the middle of the 0.5 % spread at FCW 20. The fine bank's bow makes the LMS settle on the mean slope between the two codes it works at, so with the levels centred on the spread's middle it settles on the local slope there, which is the gain the direct point needs. The training takes the code about 12 LSB beyond the spread's codes on either side. The phase error is summed over each period, with a plus sign at the upper level, where the frequency is lower. A gain that is too low leaves the DCO short of the step, so the sum comes out negative, and the gain is then raised by one step size, or lowered when the sum is positive. The step size is G/32 for the first 2 updates and halves every 2 updates down to G/1024, and the training ends after 15 updates (960 cycles), which together can move the gain by 12.7 %.
 
 We chose the step size, the schedule and the amplitude on a discrete model of the loop with a quantising TDC (numpy, outside the repository). Over seed errors of ±6 % and 8 TDC offsets, the trained gain was within 0.49, 0.54 and 0.77 % of the true value at TDC steps of 0.04, 0.06 and 0.085 UI. An amplitude of 3/16 UI per cycle gave up to 1.45 % at 0.085 UI.
 
 In SPREAD the same rule runs in the background on the spread profile, with the sign of its slope in place of the step, a sum over 512 cycles and a step size of G/1024. Every update is frozen while the spread or the direct point is off.
+
+The training centre is fixed. At FCW 16 the spread's middle is 0.04 UI per cycle, and a smaller SPREAD depth moves it lower still. From the fitted bow at ff (4200 ppm over 128 LSB) we estimate 0.27 % of gain error at FCW 16 and 0.66 % at half the depth at FCW 20, which the background LMS then removes at G/1024 a profile period. Both figures are calculations, not runs, because the model bench runs FCW 20 only. The training used to step from the loop's code toward mid-scale, so at ff (code 133 of band 7) it trained on codes 93 to 133 while the spread runs from 133 to 149, and the calibrated gain read 4.06 % off the gain mid-profile in CI's model bench (commit 1078c81).
 
 ## Lock detector
 
@@ -348,7 +350,8 @@ With the exact fraction the sweep has a clear minimum at a delay of 1, and the o
 ## Open issues
 
 - The spread error misses 4 ps. With the TDC replaced by an exact fraction (1 ps resolution, forced in a scratch run) the same loop gives 1.34 ps, so the remainder comes from the 40 ps TDC quantisation. Where the reference phase drifts across the TDC grid slowly (near the top of the profile and where the spread per cycle is near a whole number of stages) the loop lags the drift by part of a stage, and that lag follows the profile. Moving the TDC offset does not average it out.
-- The trained gain has not yet been checked against the model's spread_error row, and the background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. How far that pulls the gain is not measured.
+- The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
+- The training centre does not follow FCW or the spread depth (Gain calibration above).
 - The seed uses counts only, so it can be 5 % off at 39 UI, against the 12.7 % that the training covers.
 - The normaliser restarts from the preset period of 25 stages every time the loop is released, and at a TDC step far from 40 ps its first 72 cycles use a wrong fraction. The acquisition gear and the lock figures above were not affected at 60 and 84 ps.
 - The measured period shows a bias of up to 0.5 % when the phase stands still (25.125 stages for 25 in the wrapper bench), because the two half-period means then come from different cycles.

@@ -31,7 +31,7 @@ The gain that the logic is given is referred to the straight line through code 1
 
 | Run | What it does |
 |---|---|
-| Cold start | pll_top from reset at FCW 20 with spread on, around the phase form, through bias wait, band search, gain seed, acquisition, LMS training, tracking and spread. Lock must rise and hold for 10 µs, and every state from search to tracking must have been passed. |
+| Cold start | pll_top from reset at FCW 20, around the phase form, through bias wait, band search, gain seed, acquisition, LMS training and tracking. It keeps the reset value of CONTROL, whose spread enable is clear, so it ends in tracking and the background LMS does not run in it. The calibrated gain that the later runs take is the one the training left. Lock must rise and hold for 10 µs, and every state from search to tracking must have been passed. |
 | Bandwidth | the tracking gear at the preset code, with the fraction exact, and eight TDC offset steps of 0.2 UI, up and down in turn, 1024 cycles apart. The step responses are averaged, the transfer function is that of the first difference over 256 cycles, and peaking is searched below the 3 dB point. Run with the calibrated gain and with the gain exact at the preset code and forced 4 % high and low. |
 | Spread | 2 settling and 16 measured profile periods with the direct point on, the TDC offset moved by 1/16 of a stage each period. The figure is the peak of the 16-period average with its mean removed. Run with the calibrated gain, with the gain exact mid-profile and forced 1 % high and low, and with the worst fine-bench sample's hand-over error. spread_open is the same run with the direct point off. |
 | Sources | the spread run with the gain exact mid-profile and each source turned off in turn (below) |

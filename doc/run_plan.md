@@ -10,14 +10,16 @@ side by side, one in lock and one from the step.
 
 | Run | Blocks | Simulated | Figures |
 |---|---|---|---|
-| DCO fit | DCO with its bias, output buffer and load, codes held by sources | 70 ns a point, about 10 points | band, fine code, LSB, time of the 20th ckv edge |
+| DCO fit | DCO with its bias, output buffer and load, codes held by sources | 50 ns a point, about 10 points | band, fine code, LSB (edges 20 to 40), time of the 20th ckv edge |
 | TDC fit | TDC bench with the reference buffer in front | 42 ns | stage delay, fref to fs delay, input delay, sampler offset |
 | Settling run | real-number DCO, counter and TDC fitted above, logic in Icarus | 1.12 us | `freq_error_ppm`, `phase_error_steps` |
-| In-lock run | every block on transistors, logic in Verilator through d_cosim, tracking gear | 384 ns | start frequency, count, sign, spur, transistor lock figures |
-| Step run | as the in-lock run, acquisition gear, 0.4 UI error | 204 ns | the transistor side of `model_error_pct` |
+| In-lock run | every block on transistors, logic in Verilator through d_cosim, tracking gear | 17 loop cycles, about 368 ns | start frequency, count, sign, spur, transistor lock figures |
+| Step run | as the in-lock run, acquisition gear, 0.4 UI error | 8 loop cycles, about 188 ns | the transistor side of `model_error_pct` |
 | Model step | the settling run's model from the step run's first phase error | 1.12 us | the model side of `model_error_pct` |
 
 The in-lock and step runs are independent decks, so the bench starts them together and each holds one core.
+Each stops 3 ns after the fitted time of its last logged fs edge, the reference ramp's start plus the fs delay of
+the TDC fit. The logic's first loop cycle is the third fs edge, after the two edges of its reset synchroniser.
 
 ## Start in place
 
@@ -35,6 +37,14 @@ between samples i and i + 1 as i + 1.5 stages old, which the placement includes.
 
 A transistor run that starts more than 200 ppm from 1 GHz fails the bench, because it shows neither lock nor the
 model's step. The start frequency is read from the ckv edges from 10 ns to the first loop cycle.
+
+Both decks depend on the maximum step, and by about the same amount. At tt, band 12, code 85 the fit deck read
+999.8745 MHz with a 10 ps maximum step and 1000.1905 MHz with 2 ps (+316 ppm), and the in-lock deck of the run
+under Wall time, stopped at 45 ns, read the DCO from 10 to 43 ns at -163, +159 and +229 ppm from 1 GHz with
+10, 5 and 2 ps (+392 ppm from 10 to 2 ps). Both are within 0.05 % of their 2 ps figure at 10 ps, and the whole
+deck runs 38 ppm slower than the fit at 10 ps and 38 ppm faster at 2 ps. The fit's 25 fF estimate on ckv
+is not what separates them: 0, 10 and 25 fF read within 1.5 ppm at 2 ps (ngspice on copies of the bench's
+decks).
 
 ## Model agreement
 
@@ -115,9 +125,28 @@ read afterwards from the same waveforms with the window one cycle earlier. The i
 
 ## CPU
 
-The deck runs at 5.2 to 5.5 CPU s per simulated ns at tt, against the plan's 3.5. Its cost is the transistors, not the
-logic's path, as the 30 ns cuts below of the step deck of the first run show (tt, run one after another on the
-same shared machine, so a few percent is noise).
+The whole deck runs at 3.3 to 3.8 CPU s per simulated ns, against the plan's 3.5. It ran at 4.2 to 5.6 until the
+deck's chgtol was loosened to 1e-12. With the default of 1e-14 the truncation check on the devices' charge cut
+and rejected steps around the chain's fast edges. The first 22 ns of the ff step deck of CI's run of commit
+f0be938, rerun five to seven at a time on the otherwise idle 8-core machine (ngspice 45, KLU):
+
+| Deck option | Accepted points | Rejected points | Newton iterations | CPU s | Ring, 5 to 21 ns |
+|---|---|---|---|---|---|
+| Default chgtol (1e-14), 10 ps maximum step | 2558 | 381 | 11719 | 137 | 1000.7132 MHz |
+| chgtol = 1e-13 | 2258 | 76 | 9684 | 113 | 1000.7112 MHz |
+| chgtol = 1e-12 | 2231 | 0 | 9300 | 121 | 1000.7171 MHz |
+| chgtol = 1e-12, reltol = 2e-3 | 2231 | 0 | 9150 | 112 | 1000.7907 MHz |
+| Default chgtol, 2 ps maximum step | 11028 | 0 | 34780 | 341 | 1001.1834 MHz |
+| chgtol = 1e-12, 2 ps maximum step | 11028 | 0 | 34780 | 346 | 1001.1834 MHz |
+
+With chgtol at 1e-12 the maximum step alone sets the points, and the ring moved by 4 ppm. At 2 ps the option
+changes nothing, because the step is already below what the charge check asks for. reltol = 2e-3 saved little
+more and moved the ring by 78 ppm, so it is not used. The DCO decks with the DCO alone took their steps from the
+maximum step already, and chgtol did not change their frequencies or time. The whole loop bench reruns after the
+change are under Wall time below.
+
+The logic's path was cut first, as the plan asks, in the 30 ns runs below of the step deck of the first run
+(tt, before the chgtol change, run one after another on the same shared machine, so a few percent is noise).
 
 | Deck, first 30 ns of the step run | Time points | CPU s | CPU s/ns |
 |---|---|---|---|
