@@ -224,8 +224,8 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - serious
      - CI prints each bench's CPU minutes and their sum, held under 200.
      - .ci/run prints each bench's CPU minutes and their sum (scripts/cpu_minutes.py), and fails when a
-       run's CPU can't be read. The sum is over 200, because the loop bench alone takes 63 CPU minutes at tt
-       (pending list).
+       run's CPU can't be read. The clean-clone CI run of commit a2b5255 took 42 minutes on 8 cores and
+       200.1 CPU minutes, 0.1 over the budget (pending list, doc/run_plan.md).
    * - 21
      - The model loop leaves 6.7 ps of spread error at tt with the gain exact, against 4 ps.
      - serious
@@ -252,9 +252,11 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - serious
      - A budget of 200 CPU minutes by bench, the logic's path into the deck cut first, and the in-lock and
        step runs side by side.
-     - The loop bench runs the in-lock and step decks side by side. The deck runs at 5.2 to 5.5 CPU s/ns at
-       tt, and cutting the logic's path saved about 5 % (doc/run_plan.md), so the budget is not met yet
-       (pending list).
+     - The loop bench runs the in-lock and step decks side by side. Cutting the logic's path saved about 5 %.
+       A chgtol of 1e-12 in the deck, which leaves the step to the maximum step, brought it from 4.2 to 5.6
+       to 3.7 to 4.3 CPU s/ns in CI, and the runs stop 3 ns after their last logged fs edge. The dco bench
+       halved its CPU. The sum is 200.1 CPU minutes, 110.3 of them in the transistor runs against 90, so the
+       budget is not met yet (pending list, doc/run_plan.md).
    * - 25
      - With both resampling flops on the rising edge, the capture clock would race the count it captures.
      - serious
@@ -267,4 +269,6 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - The loop deck starts with its codes in place from the operating point, and the probe and its code
        correction are removed.
      - The loop bench prints the start frequency of both transistor runs and fails one that starts beyond
-       200 ppm (-148.7 and -174.4 ppm at tt).
+       200 ppm (-172.4 and -195.8 ppm at tt in CI's run of commit a2b5255, where the nearest integer code
+       sits 131 ppm low). With maximum steps of 10 and 2 ps the whole deck ran 38 ppm slower and 38 ppm
+       faster than the fit deck at the same code (doc/run_plan.md).

@@ -37,34 +37,30 @@ next, so no figure below comes from a layout.
 
 ## Results
 
-The table gives the worst case over tt, ss and ff from the schematic netlists. Except where a row says otherwise,
-the figures are from the clean-clone `bash .ci/run` of commit 1078c81 (60 minutes on 8 cores, 267 CPU minutes in
-the sign-off run). That run ended SIGNOFF FAIL on one row that was not on the pending list, model agreement at
-ff (20.5 % against 20). The next commit lays the loop bench's model through the DCO's local slope at the preset
-code, and the same model runs on that CI run's own fits and transistor waveforms then read 13.5, 12.8 and
-13.7 % at tt, ss and ff, with the settling run at 0.79, 0.53 and 0.62 TDC steps. Those figures are marked
-below.
+The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
+clean-clone `bash .ci/run` of commit a2b5255 with an empty HOME (42 minutes on 8 cores, 200.1 CPU minutes in
+the sign-off run, SIGNOFF OPEN).
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 796 MHz | 697.3 MHz | ff | dco bench, schematic | met |
-| DCO highest frequency | at least 1000 MHz | 1109.3 MHz | ss | dco bench, schematic | met |
-| Band overlap | at least 1 % | 2.50 % | ff | dco bench, schematic | met |
-| Fine hand-over with mismatch | at most 0.1 LSB | 0.52 LSB | tt, 8 samples | fine bench, schematic (one sample voided) | pending |
+| DCO lowest frequency | at most 796 MHz | 698.2 MHz | ff | dco bench, schematic | met |
+| DCO highest frequency | at least 1000 MHz | 1108.9 MHz | ss | dco bench, schematic | met |
+| Band overlap | at least 1 % | 2.35 % | ff | dco bench, schematic | met |
+| Fine hand-over with mismatch | at most 0.1 LSB | 0.57 LSB | tt, 8 samples | fine bench, schematic | pending |
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
 | TDC step | none | 45.9 to 83.7 ps | | tdc bench, schematic | stretch |
-| Bias start | at most 2 us | 0.86 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 30.7 ppm (17.0 marked) | tt (ff) | loop bench, settling run on the model fitted at the corner | met |
-| Lock phase error | at most 2 steps | 0.62 steps (0.79 marked) | ff (tt) | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -56.7 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 20.5 % (13.7 % marked) | ff | loop bench, step run on transistors against the model | missed in CI, met marked |
+| Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
+| Lock frequency error | at most 200 ppm | 32.7 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
+| Lock phase error | at most 2 steps | 0.62 steps | ff | loop bench, settling run on the model fitted at the corner | met |
+| Reference spur | at most -32 dBc | -56.1 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
+| Model against transistors | at most 20 % | 13.6 % | tt | loop bench, step run on transistors against the model | met |
 | Power | at most 22 mW | | | not built; the in-lock run draws 4.1 to 5.0 mW without the logic | pending |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
-| Loop bandwidth | 1.5 to 2.5 MHz | 1.87 to 2.15 MHz | ss, ff | model bench, gain forced 4 % high and low included | met |
-| Peaking | at most 1.5 dB | 1.05 dB | ff | model bench | met |
-| Spread phase error | at most 4 ps | 21.06 ps | ff | model bench | pending |
-| Spread error, direct point off | at least 15 ps | 104.2 ps | tt | model bench | met |
-| Calibrated gain error | none | -1.9 to +4.1 % | ss, ff | model bench | stretch |
+| Loop bandwidth | 1.5 to 2.5 MHz | 1.86 to 2.07 MHz | tt, ss | model bench, gain forced 4 % high and low included | met |
+| Peaking | at most 1.5 dB | 1.09 dB | ss | model bench | met |
+| Spread phase error | at most 4 ps | 19.78 ps | ss | model bench | pending |
+| Spread error, direct point off | at least 15 ps | 106.5 ps | tt, ff | model bench | met |
+| Calibrated gain error | none | -0.48 to -0.11 % | ss, ff | model bench | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus (one listed miss) | met |
 | Unreachable word flagged | at least 1 | 7 | | logic bench, Icarus | met |
@@ -73,9 +69,10 @@ below.
 
 Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
 Every in-lock run counted right and corrected with the right sign, and both transistor runs started within
-200 ppm of 1 GHz at every corner (-177.9 to +79.0 ppm) with no code correction. The band step of the DCO moves its
-frequency by at most 0.006 % from 0.1 us after the step (`signoff sim ... band_step`, tt, ss and ff, doc/dco.md),
-a bench that `signoff run` skips because no row uses it.
+200 ppm of 1 GHz at every corner (-195.8 to +17.4 ppm) with no code correction; the tt margin is thin, because
+the nearest integer code sits 131 ppm below 1 GHz there. The band step of the DCO and the release of the bias
+filter move its frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`,
+tt, ss and ff, doc/dco.md), a bench that `signoff run` skips because no row uses it.
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
 (scripts/plots.py) from the same CI run.

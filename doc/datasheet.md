@@ -52,33 +52,30 @@ cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 1078c81 unless marked. The
-settling run uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and
-step runs have every block on transistors (doc/run_plan.md).
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit a2b5255. The settling run
+uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and step runs have
+every block on transistors (doc/run_plan.md).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 6.5 * | 1.7 * | 17.0 * | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.79 * | 0.53 * | 0.62 * | settling run, model |
-| Start frequency of the in-lock run (ppm) | -151.2 | +77.1 | +45.1 | in-lock run, schematic |
-| Reference spur over 16 cycles (dBc) | -56.7 | -67.1 | -66.8 | in-lock run, schematic |
+| Frequency error, 0.8 to 1.12 us (ppm) | 32.7 | 1.5 | 25.7 | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.21 | 0.53 | 0.62 | settling run, model |
+| Start frequency of the in-lock run (ppm) | -172.4 | -129.1 | +17.4 | in-lock run, schematic |
+| Reference spur over 16 cycles (dBc) | -56.1 | -57.4 | -68.0 | in-lock run, schematic |
 | Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
 | Sign of the correction | right | right | right | in-lock run, schematic |
-| Supply power without the logic (mW) | 4.43 | 4.12 | 4.95 | in-lock run, schematic |
-| Step response, model against transistors (%) | 13.5 * | 12.8 * | 13.7 * | step run, schematic, and model |
+| Supply power without the logic (mW) | 4.43 | 4.11 | 4.95 | in-lock run, schematic |
+| Step response, model against transistors (%) | 13.6 | 12.7 | 13.5 | step run, schematic, and model |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
-| Loop bandwidth (MHz) | 1.875 | 1.870 | 2.154 | model bench, after calibration |
-| Peaking (dB) | 1.041 | 1.042 | 1.046 | model bench |
-| Calibrated gain against the fitted gain (%) | -1.73 | -1.89 | +4.06 | model bench |
-| Spread phase error, 16 periods averaged (ps) | 16.98 | 20.96 | 21.06 | model bench, limit 4 (not met) |
-| The same with the direct point off (ps) | 104.2 | 111.5 | 108.9 | model bench |
+| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.862 | 2.073 | 1.890 | model bench |
+| Peaking, worst of the same (dB) | 1.041 | 1.088 | 1.066 | model bench |
+| Calibrated gain against the fitted gain mid-profile (%) | -0.39 | -0.48 | -0.11 | model bench |
+| Spread phase error, 16 periods averaged (ps) | 15.64 | 19.78 | 15.86 | model bench, limit 4 (not met) |
+| The same with the direct point off (ps) | 106.5 | 115.5 | 106.5 | model bench |
 
-\* From the commit after 1078c81, which lays the loop bench's model through the DCO's local slope at the preset
-code. These figures come from that model run on the CI run's own fits and transistor waveforms; the CI run itself
-read 30.7, 19.2 and 2.8 ppm, 0.21, 0.53 and 0.62 steps, and 13.4, 4.0 and 20.5 % with the mean slope.
-
-The calibrated gain misses the 1 % that the spread budget takes at ff, and the spread phase error misses its
-limit at every corner. TDC quantisation is the largest term of that error (doc/failures.md).
+The calibrated gain is within 0.5 % of the local gain in the middle of the spread at every corner, inside the
+1 % that the spread budget takes. The spread phase error misses its limit at every corner. TDC quantisation is
+the largest term of that error (doc/failures.md).
 
 ## Spread
 
@@ -100,26 +97,27 @@ mirror and a dump node, so a band change or the enable leaves the bias undisturb
 
 | Corner | Band 0, code 256 (MHz) | Band 31, code 0 (MHz) | Smallest band overlap (%) | Run |
 |---|---|---|---|---|
-| tt | 616.7 | 1401.7 | 2.76 | CI, dco bench, schematic |
-| ss | 539.5 | 1109.3 | 3.44 | CI, dco bench, schematic |
-| ff | 697.3 | 1744.6 | 2.50 | CI, dco bench, schematic |
-| ss, -40 C | 564 | 1173 | 1.59 | `make crossings`, schematic |
-| ff, 125 C, 1.71 V | 773 | 1443 | 3.85 | `make crossings`, schematic |
+| tt | 616.9 | 1401.6 | 2.73 | CI, dco bench, schematic |
+| ss | 540.2 | 1108.9 | 3.25 | CI, dco bench, schematic |
+| ff | 698.2 | 1744.5 | 2.35 | CI, dco bench, schematic |
+| ss, -40 C | 565 | 1173 | 1.63 | `make crossings`, schematic |
+| ff, 125 C, 1.71 V | 775 | 1443 | 3.70 | `make crossings`, schematic |
 
 | Band change, frequency from 0.1 µs against the held codes | tt | ss | ff |
 |---|---|---|---|
 | Band 0, code 0 to band 12, code 79 | +0.0048 % | +0.0038 % | +0.0057 % |
 | Band 15 to 16 at code 128 | -0.0019 % | -0.0016 % | -0.0023 % |
-| Enable raised at band 12, code 79 | +0.048 % | +0.038 % | +0.061 % |
+| Enable raised at band 12, code 79 | +0.048 % | +0.038 % | +0.060 % |
+| Bias filter released (fast falls) at band 12, code 79 | +0.0073 % | +0.052 % | -0.048 % |
 
 The band-change figures are from `signoff sim signoff/pegspread.toml band_step --corner C` (schematic). The
 bench has no row of its own, so `signoff run` does not run it; it fails itself beyond 0.1 %.
 
-- The fine LSB is about 300 kHz at 1 GHz (311 kHz at band 13, tt), and the fine range about 8 % of f.
+- The fine LSB is about 300 kHz at 1 GHz (308 kHz at band 13, tt), and the fine range about 8 % of f.
 - The DCO draws 2.88 mW at 972 MHz (band 11, code 96, tt).
-- With mismatch the hand-over from 15 sub-units to one unit steps by 0.13 to 0.52 LSB in seven of eight samples
-  at tt (CI, fine bench; the bench's repeat check voided the fifth). This misses the fine_matching row (0.1 LSB),
-  and the partial filling that mends it is the next DCO work.
+- With mismatch the hand-over from 15 sub-units to one unit steps by 0.17 to 0.57 LSB in the eight samples at
+  tt (CI, fine bench). This misses the fine_matching row (0.1 LSB), and the partial filling that mends it is
+  the next DCO work.
 
 ## TDC
 

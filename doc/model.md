@@ -42,36 +42,37 @@ The fine bench measures the hand-overs at codes 16, 32 and 128 only, not the ste
 
 ## Rows
 
-From `signoff sim signoff/pegspread.toml model --corner C --out /work/runs/model/C`, model fitted to the schematic at each corner. The bench took 6.1 (tt), 3.9 (ss) and 4.8 (ff) CPU minutes.
+From the model bench in the clean-clone CI run of commit a2b5255, model fitted to the schematic at each corner. The bench took 4.7 (tt), 4.0 (ss) and 5.5 (ff) CPU minutes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | cold_start_us | ≤ 50 | 31.38 | 31.38 | 31.38 |
-| bandwidth_mhz | 1.5 to 2.5 | 1.866 | 1.921 | 2.154 |
-| peaking_db | ≤ 1.5 | 1.034 | 1.035 | 1.046 |
-| spread_error_ps | ≤ 4 | 16.17 | 27.65 | 20.91 |
-| spread_open_ps | ≥ 15 | 106.9 | 115.2 | 109.1 |
-| kdco_error_pct | datasheet | −1.65 | −1.86 | +4.06 |
+| bandwidth_mhz | 1.5 to 2.5 | 1.862 | 2.073 | 1.890 |
+| peaking_db | ≤ 1.5 | 1.041 | 1.088 | 1.066 |
+| spread_error_ps | ≤ 4 | 15.64 | 19.78 | 15.86 |
+| spread_open_ps | ≥ 15 | 106.5 | 115.5 | 106.5 |
+| kdco_error_pct | datasheet | −0.39 | −0.48 | −0.11 |
 
-The cold start took the same 31.38 µs at every corner. The calibrated gain is within 2 % of the fitted gain mid-profile at tt and ss, but 4.06 % off at ff, where the spread error with the calibrated gain (13.31 ps) is 5 ps above the one with the gain exact (8.15 ps).
+The cold start took the same 31.38 µs at every corner. The calibrated gain is within 0.5 % of the fitted gain mid-profile at every corner, since the training straddles the codes that the spread crosses (Gain calibration in the logic notes). It read −1.73, −1.89 and +4.06 % in CI's run of commit 1078c81, when the training stepped toward mid-scale. TDC quantisation still sets the spread error: the exact fraction in place of the TDC leaves 3.3, 2.7 and 2.7 ps.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth, gain calibrated, MHz | 2.101 | 2.044 | 1.943 |
-| Bandwidth, gain 4 % high, MHz | 2.070 | 2.057 | 2.154 |
-| Bandwidth, gain 4 % low, MHz | 1.866 | 1.921 | 1.877 |
-| Peaking, largest of the three, dB | 1.034 | 1.035 | 1.046 |
-| Spread error, gain calibrated, ps | 12.60 | 27.65 | 13.31 |
-| Spread error, gain 1 % high, ps | 11.96 | 25.01 | 8.10 |
-| Spread error, gain 1 % low, ps | 7.51 | 26.97 | 9.12 |
-| Spread error, worst fine sample, ps | 16.17 | 23.82 | 20.91 |
-| Spread error, TDC offset not stepped, ps | 11.15 | 17.45 | 12.54 |
+| Bandwidth, gain calibrated, MHz | 2.028 | 2.008 | 1.925 |
+| Bandwidth, gain 4 % high, MHz | 2.025 | 2.073 | 1.964 |
+| Bandwidth, gain 4 % low, MHz | 1.862 | 1.936 | 1.890 |
+| Peaking, largest of the three, dB | 1.041 | 1.088 | 1.066 |
+| Spread error, gain calibrated, ps | 10.13 | 16.61 | 8.99 |
+| Spread error, gain 1 % high, ps | 11.30 | 18.82 | 9.24 |
+| Spread error, gain 1 % low, ps | 8.81 | 19.78 | 9.77 |
+| Spread error, worst fine sample, ps | 15.64 | 17.12 | 15.86 |
+| Spread error, TDC offset not stepped, ps | 9.47 | 14.69 | 8.18 |
+| Spread error, exact fraction in place of the TDC, ps | 3.33 | 2.74 | 2.73 |
 
 | Fit | tt | ss | ff |
 |---|---|---|---|
-| Band, preset code | 12, 85.72 | 24, 106.7 | 7, 133.1 |
-| Local LSB, kHz | 319.4 | 302.1 | 306.9 |
-| Bow, b × 128², ppm | 3716 | 3060 | 4199 |
+| Band, preset code | 12, 85.59 | 24, 106.1 | 7, 133.1 |
+| Local LSB, kHz | 319.5 | 302.2 | 306.9 |
+| Bow, b × 128², ppm | 3718 | 3063 | 4202 |
 | TDC step, ps | 61.85 | 84.68 | 47.91 |
 | d0, ps | 73.09 | 95.31 | 62.82 |
 | Counter skew, ps | −30.47 | −35.16 | −25.78 |

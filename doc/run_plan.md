@@ -125,8 +125,9 @@ read afterwards from the same waveforms with the window one cycle earlier. The i
 
 ## CPU
 
-The whole deck runs at 3.3 to 3.8 CPU s per simulated ns, against the plan's 3.5. It ran at 4.2 to 5.6 until the
-deck's chgtol was loosened to 1e-12. With the default of 1e-14 the truncation check on the devices' charge cut
+The whole deck ran at 3.3 to 3.8 CPU s per simulated ns in three loop benches side by side, and at 3.7 to 4.3
+in CI (Wall time), against the plan's 3.5. It ran at 4.2 to 5.6 in CI until the deck's chgtol was loosened to
+1e-12. With the default of 1e-14 the truncation check on the devices' charge cut
 and rejected steps around the chain's fast edges. The first 22 ns of the ff step deck of CI's run of commit
 f0be938, rerun five to seven at a time on the otherwise idle 8-core machine (ngspice 45, KLU):
 
@@ -163,7 +164,8 @@ A 20 ps maximum step saves points but not time, because each point then takes mo
 the DCO by 0.18 %. The 10 ps step stays, within 0.03 % of the 2 ps result.
 
 The bench prints its own CPU (`# bench CPU: N s`), and `scripts/cpu_minutes.py` adds up every bench of a
-sign-off run, which .ci/run prints. The budget below is the plan's, against the loop bench at tt.
+sign-off run, which .ci/run prints. The budget below is the plan's, against the loop bench at tt before the
+chgtol change.
 
 | Bench | Budget, CPU minutes | Measured, tt alone |
 |---|---|---|
@@ -182,25 +184,34 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
-The clean-clone `bash .ci/run` of commit 1078c81 took 59 minutes 45 seconds of wall time on 8 cores (265 CPU
-minutes of user time in all). It stopped at the sign-off's verdict, before its CPU summary, so
-`scripts/cpu_minutes.py` was run afterwards on that run's build/signoff:
+The clean-clone `bash .ci/run` of commit a2b5255, with an empty HOME, took 41 minutes 48 seconds of wall time
+on 8 cores and ended SIGNOFF OPEN. Its CPU summary, printed by .ci/run:
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| loop | 3 | 175.4 |
-| dco | 3 | 35.9 |
-| tdc | 3 | 17.2 |
-| model | 3 | 16.0 |
-| fine | 8 | 11.4 |
-| fault integrator_wrap | 3 | 6.5 |
-| logic | 1 | 4.2 |
-| fault bias_startup_rail | 5 | 0.3 |
-| bias | 3 | 0.2 |
-| Total | 32 | 267.3, over the 200 of the budget |
+| Bench | Runs | CPU minutes | Commit 1078c81 |
+|---|---|---|---|
+| loop | 3 | 125.5 | 175.4 |
+| dco | 3 | 17.8 | 35.9 |
+| tdc | 3 | 16.1 | 17.2 |
+| fine | 8 | 14.3 | 11.4 |
+| model | 3 | 14.2 | 16.0 |
+| fault integrator_wrap | 3 | 7.5 | 6.5 |
+| logic | 1 | 4.0 | 4.2 |
+| fault bias_startup_rail | 5 | 0.5 | 0.3 |
+| bias | 3 | 0.2 | 0.2 |
+| Total | 32 | 200.1 | 267.3 |
 
-`signoff run` skips the band_step, counter, refbuf and outbuf benches, because no row uses them. On 2 cores the
-same run would take more than 120 minutes; the overrun stands on the pending list.
+The sum sits 0.1 minutes over the budget, so a 2-core machine would need about 100 minutes for the sign-off
+run alone, with little room for the setup or the benches still to come. The loop bench's transistor runs took
+4 to 20 % more CPU in CI than in the three loop benches run side by side before it (`signoff sim
+signoff/pegspread.toml loop --corner C`), which had fewer simulations beside them: at tt the in-lock run took
+1433 s (3.90 CPU s/ns) and the step run 799 s (4.23), against 1334 and 667 s. The three corners' transistor
+runs took 110.3 CPU minutes against the plan's 90. Of each corner's 556 simulated
+ns, 88 are the two runs' 44 ns before the logic's first loop cycle, which its reset synchroniser sets, and a
+bench that let the logic start one or two reference cycles earlier would save up to 17 CPU minutes. That is
+not done yet, and the overrun stands on the pending list. `signoff run` skips the band_step, counter, refbuf
+and outbuf benches, because no row uses them.
+
+The clean-clone run of commit 1078c81 took 59 minutes 45 seconds on 8 cores.
 
 ## Earlier plans
 
