@@ -206,9 +206,13 @@ run alone, with little room for the setup or the benches still to come. The loop
 signoff/pegspread.toml loop --corner C`), which had fewer simulations beside them: at tt the in-lock run took
 1433 s (3.90 CPU s/ns) and the step run 799 s (4.23), against 1334 and 667 s. The three corners' transistor
 runs took 110.3 CPU minutes against the plan's 90. Of each corner's 556 simulated
-ns, 88 are the two runs' 44 ns before the logic's first loop cycle, which its reset synchroniser sets, and a
-bench that let the logic start one or two reference cycles earlier would save up to 17 CPU minutes. That is
-not done yet, and the overrun stands on the pending list. `signoff run` skips the band_step, counter, refbuf
+ns, 88 are the two runs' 44 ns before the logic's first loop cycle, which its reset synchroniser sets. A
+scratch copy of the tt step deck with one extra reference pulse 11 ns after the first (6 ns high, 2 ns low
+before the second) gave the synchroniser its second edge early, and the loop started one period sooner, but
+its second cycle read a 10.35 UI error. The loop takes its reference phase at its first cycle from the samples
+of the fs edge before it, which was then the extra one, 8.8 ns and not 20 ns earlier. A shorter lead-in
+therefore needs a change to the logic's start, not to the bench's reference, and it stays for now. The overrun stands on the pending
+list. `signoff run` skips the band_step, counter, refbuf
 and outbuf benches, because no row uses them.
 
 The clean-clone run of commit 1078c81 took 59 minutes 45 seconds on 8 cores.
