@@ -126,7 +126,7 @@ destroy all
 
 * BAND TABLE
 * Codes 0, 256 and 128 of each band run one at a time from the operating point, each timed over 8 periods from
-* 8 ns. A code switched within a run read up to 0.1 % low against its own run from the operating point (ff).
+* 8 ns. A code switched within a run read up to 0.13 % low against its own run from the operating point (ff).
 * Each run is sized from the same code of the band below, taken 6 % faster: its stop leaves room for 10 periods,
 * and its maximum step gives 100 steps a cycle, because 10 ps read 0.098 % slow at 1675 MHz (ff, band 28).
 let codes = vector(3)

@@ -69,7 +69,7 @@ at tt unless a corner is named.
   read 13.5, 12.8 and 13.7 % at tt, ss and ff. The comparison moves by several percent when a parameter moves
   the logic's reading across one TDC step (ss read 4.0 % and 12.8 % for slopes 1.5 % apart).
 
-- **An extra reference pulse to shorten the lead-in.** Each transistor run spends 44 ns before the logic's first
+- **An extra reference pulse to start the loop one reference period sooner.** Each transistor run spends 44 ns before the logic's first
   loop cycle, while the reset synchroniser takes two fs edges. One extra reference pulse inside the first
   period (tt step deck, scratch copy) started the loop 20 ns sooner, but the second cycle read 10.35 UI of
   error, because the first cycle takes its reference phase from the samples of the edge before it, the extra

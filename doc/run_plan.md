@@ -210,8 +210,8 @@ ns, 88 are the two runs' 44 ns before the logic's first loop cycle, which its re
 scratch copy of the tt step deck with one extra reference pulse 11 ns after the first (6 ns high, 2 ns low
 before the second) gave the synchroniser its second edge early, and the loop started one period sooner, but
 its second cycle read a 10.35 UI error. The loop takes its reference phase at its first cycle from the samples
-of the fs edge before it, which was then the extra one, 8.8 ns and not 20 ns earlier. A shorter lead-in
-therefore needs a change to the logic's start, not to the bench's reference, and it stays for now. The overrun stands on the pending
+of the fs edge before it, which was then the extra one, 8.8 ns and not 20 ns earlier. Starting the loop
+sooner therefore needs a change to the logic's start, not to the bench's reference, and the wait stays. The overrun stands on the pending
 list. `signoff run` skips the band_step, counter, refbuf
 and outbuf benches, because no row uses them.
 
