@@ -1,9 +1,13 @@
 dco band table with the real bias
 
 .param bnd=11 code=96 en_start=0
+* mid=1 adds fine code 128 of every band, which the DCO tables of the logic bench need (scripts/dco_table.py
+* sets it); no row reads it, so the sign-off run leaves it out and saves a third of the band table.
+.param mid=0
 .func bit(x,n) = floor(x/pow(2,n)) - 2*floor(x/pow(2,n+1))
 .func unit(c,i) = floor(c/16) > i ? vdd : 0
 .csparam supply={vdd}
+.csparam with_mid={mid}
 
 * SUPPLIES
 vdco vdco 0 {vdd}
@@ -125,10 +129,11 @@ print f_fixed_mhz dco_mw
 destroy all
 
 * BAND TABLE
-* Codes 0, 256 and 128 of each band run one at a time from the operating point, each timed over 8 periods from
+* Codes 0, 256 (and 128 with mid=1) of each band run one at a time from the operating point, each timed over 8 periods from
 * 8 ns. A code switched within a run read up to 0.13 % low against its own run from the operating point (ff).
 * Each run is sized from the same code of the band below, taken 6 % faster: its stop leaves room for 10 periods,
 * and its maximum step gives 100 steps a cycle, because 10 ps read 0.098 % slow at 1675 MHz (ff, band 28).
+let ncodes = 2 + with_mid
 let codes = vector(3)
 let codes[1] = 256
 let codes[2] = 128
@@ -136,7 +141,7 @@ let fmeas = vector(3)
 let b = 0
 while b < 32
   let k = 0
-  while k < 3
+  while k < ncodes
     let c = codes[k]
     let fguess = 400e6
     if b > 0
@@ -170,7 +175,9 @@ while b < 32
   let f128 = fcode128[b]
   let f256 = fcode256[b]
   echo "band $&b: $&f0 MHz at fine code 0, $&f256 MHz at fine code 256"
-  echo "band $&b: $&f128 MHz at fine code 128"
+  if with_mid > 0
+    echo "band $&b: $&f128 MHz at fine code 128"
+  end
   let b = b + 1
 end
 

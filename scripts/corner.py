@@ -39,13 +39,15 @@ COUNT = [f"count{i}" for i in range(4, -1, -1)]
 
 # LOOP RUN PLAN
 RESET_RELEASE = 2e-9
-FIRST_LOOP_EDGE = 2       # the loop's first fs edge follows two reset synchroniser edges
+WAKE_EDGE = 0.3e-9        # start of the one reference pulse before the 50 MHz train
+WAKE_HIGH = 3e-9          # the wake pulse falls 2.7 ns or more before the train's first rise, and fs with it
+FIRST_LOOP_EDGE = 1       # the wake pulse and the train's first edge clock the reset synchroniser
 END_MARGIN = 3e-9         # ckv edges after the last logged fs edge
 START_ERROR_UI = 0.4      # phase error of the first loop cycle
 IN_LOCK_CYCLES = 16       # transistor run, one spur window
 STEP_CYCLES = 8           # transistor step run, through the undershoot
 START_PPM = 200           # largest start error of a transistor run at the fitted code
-FIRST_EDGE = 0.3e-9       # earliest start of the reference ramp
+FIRST_EDGE = 7e-9         # earliest start of the train's first reference ramp
 TDC_FIT_STOP = 42e-9      # end of the TDC bench's second cycle
 
 # The ring's frequency moves with the maximum step: 1000.26, 1001.81, 1002.03, 1002.08 and 1002.11 MHz
@@ -327,7 +329,11 @@ def loop_deck(corner, library, mask, ref_delay, stop, name):
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
-vref ref_source 0 pulse(0 {vdd} {ref_delay:.6g} 1n 1n 9n 20n)
+* The logic's first loop cycle takes its reference from the samples of the fs edge before it, so the train
+* starts one period before it, and a single wake pulse ahead of the train gives the reset synchroniser its
+* first edge. The loop starts 20 ns sooner than with three edges of the train.
+vwake ref_wake 0 pulse(0 {vdd} {WAKE_EDGE:.4g} 1n 1n {WAKE_HIGH:.4g} 1)
+vref ref_source ref_wake pulse(0 {vdd} {ref_delay:.6g} 1n 1n 9n 20n)
 rref ref_source ref_in 50
 ven en 0 {vdd}
 vfast fast 0 0

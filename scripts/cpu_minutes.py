@@ -9,6 +9,7 @@ from pathlib import Path
 BUDGET_MINUTES = 200
 BENCH_CPU = re.compile(r"(?m)^# bench CPU: ([0-9.]+) s$")
 COMMAND_BENCH = re.compile(r"\bbash -e -o pipefail -c ")  # how signoff starts a command bench
+NESTED_RUN = re.compile(r"\bsignoff run\b.*?--out (\S+)")     # how signoff starts a planted fault's run
 
 
 class CpuError(RuntimeError):
@@ -33,11 +34,20 @@ def run_seconds(command_file):
     A command bench may run processes side by side, so it must print its own CPU as '# bench CPU: N s'.
     Every other run is one single-threaded tool that holds one core, from the moment signoff writes its
     command line to the last line of its log, so that span is taken. It can only be longer than the
-    tool's CPU time.
+    tool's CPU time. A planted fault's own sign-off run is only the parent of runs counted in its folder.
     """
     log = command_file.with_name(command_file.name[:-len(".cmd")])
     if not log.is_file():
         raise CpuError(f"{command_file} has no log {log.name}")
+    nested = NESTED_RUN.search(command_file.read_text(errors="replace"))
+    if nested:
+        # A fault's sign-off run only waits for its own runs, which are counted where they lie.
+        inner = Path(nested[1]).resolve()
+        if not inner.is_relative_to(command_file.parent.resolve()):
+            raise CpuError(f"{command_file} starts a sign-off run outside its own folder, at {inner}")
+        if not any(inner.rglob("*.log.cmd")):
+            raise CpuError(f"{command_file} starts a sign-off run whose folder {inner} holds no run")
+        return 0.0
     printed = BENCH_CPU.findall(log.read_text(errors="replace"))
     if len(printed) > 1:
         raise CpuError(f"{log} prints its bench CPU {len(printed)} times")

@@ -1,3 +1,6 @@
+import re
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -131,28 +134,41 @@ def test_reference_delay_known_answer():
     dco = {"f_code": 1e9, "t_first": 20e-9}
     tdc = {"fs_delay": 2.25e-9, "input_delay": 0.2e-9, "offset_stages": -0.5, "step": 50e-12}
     # fs at ref_delay + 2.25 ns, chain input edges at whole ns + 0.2 ns, and the logic's half stage cancelled
-    assert corner.reference_delay(dco, tdc, 0.5) == pytest.approx(0.45e-9)
-    assert corner.reference_delay(dco, tdc, 0.1) == pytest.approx(1.05e-9)
+    assert corner.reference_delay(dco, tdc, 0.5) == pytest.approx(7.45e-9)
+    assert corner.reference_delay(dco, tdc, 0.1) == pytest.approx(7.05e-9)
     # two stages more in the samplers read 0.1 UI more
-    assert corner.reference_delay(dco, tdc | {"offset_stages": 1.5}, 0.5) == pytest.approx(0.35e-9)
+    assert corner.reference_delay(dco, tdc | {"offset_stages": 1.5}, 0.5) == pytest.approx(7.35e-9)
     # the logic's half stage alone reads 0.025 UI more
-    assert corner.reference_delay(dco, tdc | {"offset_stages": 0.0}, 0.5) == pytest.approx(0.425e-9)
+    assert corner.reference_delay(dco, tdc | {"offset_stages": 0.0}, 0.5) == pytest.approx(7.425e-9)
 
 
 def test_reference_delay_at_another_frequency():
     dco = {"f_code": 0.8e9, "t_first": 25e-9}
     tdc = {"fs_delay": 2.25e-9, "input_delay": 0.2e-9, "offset_stages": -0.5, "step": 50e-12}
     delay = corner.reference_delay(dco, tdc, 0.5)
-    assert delay == pytest.approx(1.075e-9)
+    assert delay == pytest.approx(7.325e-9)
     assert corner.FIRST_EDGE <= delay < corner.FIRST_EDGE + 1.25e-9
 
 
 def test_run_stop_follows_the_last_logged_fs_edge():
     tdc = {"fs_delay": 3.3e-9}
-    # the ff step run of CI: first loop sample at 44.59 ns, eight samples, one each 20 ns
-    assert corner.run_stop(tdc, 1.29e-9, 8) == pytest.approx(184.59e-9 + corner.END_MARGIN, abs=1e-13)
-    assert corner.run_stop(tdc, 1.29e-9, 17) == pytest.approx(364.59e-9 + corner.END_MARGIN, abs=1e-13)
-    assert corner.run_stop(tdc | {"fs_delay": 5.3e-9}, 1.29e-9, 8) == pytest.approx(186.59e-9 + corner.END_MARGIN, abs=1e-13)
+    # a train from 7.29 ns: first loop sample on its second edge at 30.59 ns, eight samples, one each 20 ns
+    assert corner.run_stop(tdc, 7.29e-9, 8) == pytest.approx(170.59e-9 + corner.END_MARGIN, abs=1e-13)
+    assert corner.run_stop(tdc, 7.29e-9, 17) == pytest.approx(350.59e-9 + corner.END_MARGIN, abs=1e-13)
+    assert corner.run_stop(tdc | {"fs_delay": 5.3e-9}, 7.29e-9, 8) == pytest.approx(172.59e-9 + corner.END_MARGIN, abs=1e-13)
+
+
+def test_loop_deck_has_one_wake_pulse_before_the_train():
+    place = SimpleNamespace(name="tt", vdd=1.8, header="h.spice", netlist="n.spice", kit="k.spice")
+    deck = corner.loop_deck(place, "logic.so", 0, 7.29e-9, 200e-9, "step")
+    wake = re.findall(r"(?m)^vwake ref_wake 0 pulse\(0 1.8 (\S+) 1n 1n (\S+) 1\)$", deck)
+    train = re.findall(r"(?m)^vref ref_source ref_wake pulse\(0 1.8 (\S+) 1n 1n 9n 20n\)$", deck)
+    assert len(wake) == 1 and len(train) == 1
+    wake_fall = float(wake[0][0]) + 1e-9 + float(wake[0][1]) + 0.5e-9
+    assert float(train[0]) == pytest.approx(7.29e-9)
+    assert 2e-9 <= float(train[0]) + 0.5e-9 - wake_fall
+    # the fastest fs delay (3.3 ns at ff) still puts the wake pulse's fs edge after the reset release
+    assert float(wake[0][0]) + 0.5e-9 + 3.3e-9 > corner.RESET_RELEASE + 0.2e-9
 
 
 # DECK INPUT DELAY

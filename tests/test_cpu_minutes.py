@@ -78,3 +78,38 @@ def test_no_runs_fail(tmp_path):
     with pytest.raises(cpu_minutes.CpuError, match="no run"):
         cpu_minutes.bench_minutes(tmp_path)
     assert cpu_minutes.main([str(tmp_path / "absent")]) == 1
+
+
+def fault(folder, name, inner_runs):
+    """A planted fault's sign-off run, as signoff starts it, and the runs inside its folder."""
+    outer = folder / "pegspread/faults" / name / "run.log"
+    outer.parent.mkdir(parents=True, exist_ok=True)
+    command = outer.with_name("run.log.cmd")
+    command.write_text(f"cd /tmp/x && signoff run signoff/pegspread.toml --only =spec --out {outer.parent / 'run'} -j 4\n")
+    outer.write_text("SIGNOFF FAIL pegspread\n")
+    os.utime(command, (0, 0))
+    os.utime(outer, (600, 600))
+    for relative, log_text, started, ended in inner_runs:
+        run(outer.parent / "run", relative, log_text, started, ended)
+
+
+def test_fault_run_counts_its_runs_once(tmp_path):
+    # the outer run waits 600 s for a bench of 240 CPU seconds: only the bench counts
+    fault(tmp_path, "integrator_wrap", [("spec/logic/tt/command.log", "# bench CPU: 240.0 s\n", 0, 590)])
+    minutes, runs = cpu_minutes.bench_minutes(tmp_path)
+    assert minutes == pytest.approx({"fault integrator_wrap": 4.0})
+    assert runs == {"fault integrator_wrap": 2}
+
+
+def test_fault_run_with_no_runs_fails(tmp_path):
+    fault(tmp_path, "integrator_wrap", [])
+    with pytest.raises(cpu_minutes.CpuError, match="holds no run"):
+        cpu_minutes.bench_minutes(tmp_path)
+
+
+def test_fault_run_elsewhere_fails(tmp_path):
+    fault(tmp_path, "integrator_wrap", [("spec/logic/tt/command.log", "# bench CPU: 240.0 s\n", 0, 590)])
+    command = tmp_path / "pegspread/faults/integrator_wrap/run.log.cmd"
+    command.write_text(f"signoff run signoff/pegspread.toml --out {tmp_path / 'other'} -j 4\n")
+    with pytest.raises(cpu_minutes.CpuError, match="outside its own folder"):
+        cpu_minutes.bench_minutes(tmp_path)

@@ -73,7 +73,9 @@ at tt unless a corner is named.
   loop cycle, while the reset synchroniser takes two fs edges. One extra reference pulse inside the first
   period (tt step deck, scratch copy) started the loop 20 ns sooner, but the second cycle read 10.35 UI of
   error, because the first cycle takes its reference phase from the samples of the edge before it, the extra
-  one. Not used, and the CPU overrun stands on the pending list.
+  one. Fixed by putting the extra pulse ahead of the 50 MHz train (a 3 ns wake pulse from 0.3 ns, the train from
+  7 to 8 ns): the edge before the first loop cycle is then the train's own. The loop starts at about 31 ns in
+  place of 45, with the same first readings at tt (Loop run plan, CPU).
 
 ## Bias
 

@@ -13,13 +13,17 @@ side by side, one in lock and one from the step.
 | DCO fit | DCO with its bias, output buffer and load, codes held by sources | 50 ns a point, about 10 points | band, fine code, LSB (edges 20 to 40), time of the 20th ckv edge |
 | TDC fit | TDC bench with the reference buffer in front | 42 ns | stage delay, fref to fs delay, input delay, sampler offset |
 | Settling run | real-number DCO, counter and TDC fitted above, logic in Icarus | 1.12 us | `freq_error_ppm`, `phase_error_steps` |
-| In-lock run | every block on transistors, logic in Verilator through d_cosim, tracking gear | 17 loop cycles, about 368 ns | start frequency, count, sign, spur, transistor lock figures |
-| Step run | as the in-lock run, acquisition gear, 0.4 UI error | 8 loop cycles, about 188 ns | the transistor side of `model_error_pct` |
+| In-lock run | every block on transistors, logic in Verilator through d_cosim, tracking gear | 17 loop cycles, about 355 ns | start frequency, count, sign, spur, transistor lock figures |
+| Step run | as the in-lock run, acquisition gear, 0.4 UI error | 8 loop cycles, about 175 ns | the transistor side of `model_error_pct` |
 | Model step | the settling run's model from the step run's first phase error | 1.12 us | the model side of `model_error_pct` |
 
 The in-lock and step runs are independent decks, so the bench starts them together and each holds one core.
 Each stops 3 ns after the fitted time of its last logged fs edge, the reference ramp's start plus the fs delay of
-the TDC fit. The logic's first loop cycle is the third fs edge, after the two edges of its reset synchroniser.
+the TDC fit. The logic's reset synchroniser takes two fs edges, and its first loop cycle takes its reference
+phase from the samples of the edge before it, which must therefore lie one reference period earlier. So the
+deck gives one short wake pulse (ramp from 0.3 ns, 3 ns high) ahead of the 50 MHz train, which starts between 7
+and 8 ns; the wake pulse and the train's first edge clock the synchroniser, and the loop's first cycle is the
+train's second edge, about 31 ns into the run in place of 45.
 
 ## Start in place
 
@@ -206,14 +210,27 @@ run alone, with little room for the setup or the benches still to come. The loop
 signoff/pegspread.toml loop --corner C`), which had fewer simulations beside them: at tt the in-lock run took
 1433 s (3.90 CPU s/ns) and the step run 799 s (4.23), against 1334 and 667 s. The three corners' transistor
 runs took 110.3 CPU minutes against the plan's 90. Of each corner's 556 simulated
-ns, 88 are the two runs' 44 ns before the logic's first loop cycle, which its reset synchroniser sets. A
+ns, 88 were the two runs' 44 ns before the logic's first loop cycle, which its reset synchroniser sets. A
 scratch copy of the tt step deck with one extra reference pulse 11 ns after the first (6 ns high, 2 ns low
 before the second) gave the synchroniser its second edge early, and the loop started one period sooner, but
 its second cycle read a 10.35 UI error. The loop takes its reference phase at its first cycle from the samples
-of the fs edge before it, which was then the extra one, 8.8 ns and not 20 ns earlier. Starting the loop
-sooner therefore needs a change to the logic's start, not to the bench's reference, and the wait stays. The overrun stands on the pending
-list. `signoff run` skips the band_step, counter, refbuf
-and outbuf benches, because no row uses them.
+of the fs edge before it, which was then the extra one, 8.8 ns and not 20 ns earlier. The extra pulse now comes
+before the train instead (Runs at each corner): the edge before the loop's first cycle is then the train's own,
+one period earlier. `signoff sim signoff/pegspread.toml loop --corner tt --out /work/runs/s11/loop_tt` (schematic,
+8-core machine with five to seven other simulations) started the loop at 31.7 ns in place of 45 ns, with the
+same first readings (0.350 UI in the step run, -0.073 UI in the in-lock run) and these figures against the CI
+run of commit a2b5255 at tt: start frequency -152.6 and -168.9 ppm (in-lock, step) against -172.4 and -195.8,
+model_error_pct 13.46 % against 13.6, lock 32.69 ppm and 0.21 steps on the model as before, spur -77.7 dBc
+against -56.1. The runs stopped at 355 and 175 ns and took 1241 and 609 CPU s (3.49 CPU s/ns), and the bench
+2136 CPU s in all.
+
+Two other items came off the sum. The DCO bench measured fine code 128 of every band, which no row reads and
+only the DCO tables of the logic bench need; it now does so only when asked (`--at mid=1`, which
+scripts/dco_table.py passes), a third less of its band table. And `scripts/cpu_minutes.py` counted each planted
+fault twice: the span of the fault's own sign-off run, which only waits for its bench, and that bench's CPU
+(189 + 262 s for integrator_wrap in the run of commit a2b5255, 3.3 minutes too many over both faults). A
+fault's sign-off run now counts nothing of its own, and the script fails when that run's folder holds no run.
+`signoff run` skips the band_step, counter, refbuf and outbuf benches, because no row uses them.
 
 The clean-clone run of commit 1078c81 took 59 minutes 45 seconds on 8 cores.
 
