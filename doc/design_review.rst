@@ -68,7 +68,7 @@ First review
      - A CTAT current is added to the DAC reference, and bands are placed from the DCO bench at the corners and
        crossings.
      - The bias bench prints the reference current. The DCO bench runs once at both crossings outside CI
-       (doc/crossings.md). The logic bench cold-starts FCW 16.0, whose spread reaches 15.92, on the
+       ('Crossings'). The logic bench cold-starts FCW 16.0, whose spread reaches 15.92, on the
        table of the fast-hot crossing (band 0, codes 140 to 158 over the profile).
    * - 8
      - A free-running 48-stage chain keeps the time step at a few picoseconds, so a transistor loop run takes
@@ -77,7 +77,7 @@ First review
      - The chain is gated, open from fref until after fs, and a 100 ns slice of the whole deck is timed at each
        corner before the run plan is fixed.
      - The slices (7.8, 6.1 and 9.5 CPU seconds per simulated ns at tt, ss and ff) are recorded in
-       doc/run_plan.md, and the loop bench takes the specification's fallback: a settling run on the fitted
+       the loop run plan, and the loop bench takes the specification's fallback: a settling run on the fitted
        real-number model and an in-lock run on transistors. The loop bench prints ``cpu_s_per_ns``. The window
        measures raise an error below 16 reference cycles (tests/test_measure.py).
    * - 9
@@ -112,7 +112,7 @@ First review
      - The reference phase starts at 0.5 UI.
      - The loop bench's in-lock run is at FCW 20.0 and prints ``transistor_fs_distance_ui``, the closest
        approach of fs to a ckv edge. At the lock point fs stands about 0.3 UI before the next ckv edge at tt
-       (doc/run_plan.md).
+       ('Loop run plan').
 
 Second review
 -------------
@@ -185,10 +185,10 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - The DCO fit deck read 1000.26, 1002.08 and 1002.11 MHz with maximum steps of 20, 5 and 2 ps.
      - minor
      - Every frequency figure uses a step that has converged to 0.05 %.
-     - doc/dco.md gives the ring at tt, band 12, code 79 with maximum steps of 20, 10, 5 and 2 ps. The dco
+     - 'DCO', Time step gives the ring at tt, band 12, code 79 with maximum steps of 20, 10, 5 and 2 ps. The dco
        bench keeps 100 steps a cycle (10 ps up to 1 GHz), because 10 ps read 0.098 % slow at 1675 MHz. The
        band_step bench uses 5 ps, and the loop and model benches 10 ps, with the fit deck and the whole deck
-       within 0.032 and 0.039 % of 2 ps at tt (doc/run_plan.md).
+       within 0.032 and 0.039 % of 2 ps at tt ('Loop run plan', Start in place).
    * - 16
      - The counter's second resampling flop sampled on the opposite ckv edge, leaving the first half a cycle
        to resolve (589 ps at ss and -40 C for fs within 1.3 ps of an edge).
@@ -196,7 +196,7 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - Two resampling flops on the rising edge, so the first has a whole cycle, and a third on the falling edge
        (finding 25).
      - The counter bench at ss and -40 C with fs on the ckv edge counts right, with the first flop settled
-       628 ps after the edge and 372 ps of the cycle left (doc/counter.md).
+       628 ps after the edge and 372 ps of the cycle left ('Counter, reference buffer and output buffer', Timing).
    * - 17
      - The fine bank's hand-over errors share a sign, because every hand-over swaps the same 15 sub-unit
        fingers for 16 others.
@@ -211,12 +211,12 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - A floorplan's estimate on every such net before the drawing, with the range rows held.
      - Not built yet (DCO drawing work, on the pending list as dco_layout).
    * - 19
-     - doc/crossings.md was cited but did not exist, and the passives were crossed against the transistors
+     - The record of the crossings was cited but did not exist, and the passives were crossed against the transistors
        for the bias alone.
      - minor
      - scripts/crossings.py runs every block bench at four crossings, two of them with the passives crossed
        against the transistors.
-     - ``make crossings``, recorded in doc/crossings.md. Every measured row is met. The DCO bench, its runs now
+     - ``make crossings``, recorded in 'Crossings'. Every measured row is met. The DCO bench, its runs now
        sized from the band below, meets the range rows at ff_rc_high too. The fine bench at ss_cold and
        ff_rc_high stopped on timing windows too short for its slower DCO (pending list).
    * - 20
@@ -224,12 +224,13 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - serious
      - CI prints each bench's CPU minutes and their sum, held under 200.
      - .ci/run prints each bench's CPU minutes and their sum (scripts/cpu_minutes.py), and fails when a
-       run's CPU can't be read. The clean-clone CI run of commit a2b5255 took 42 minutes on 8 cores and
-       200.1 CPU minutes, 0.1 over the budget (pending list, doc/run_plan.md).
+       run's CPU can't be read. The clean-clone CI run of commit f5c8999 took 39 minutes on 8 cores and
+       180.4 CPU minutes, within the budget (Loop run plan, Wall time). No 2-core run was made; at two
+       cores the sign-off run alone would take about 90 minutes.
    * - 21
      - The model loop leaves 6.7 ps of spread error at tt with the gain exact, against 4 ps.
      - serious
-     - The model bench takes the error apart by source (doc/failures.md). TDC quantisation is the largest
+     - The model bench takes the error apart by source ('Design failures', Spread error by source). TDC quantisation is the largest
        term. A dither of the sampling instant with a finer TDC step came near 4 ps in the model only.
      - The model bench prints spread_error_ps at tt, ss and ff, with the gain forced 1 % high and low. The
        row stands on the pending list with its best figure and three recorded attempts.
@@ -255,20 +256,22 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - The loop bench runs the in-lock and step decks side by side. Cutting the logic's path saved about 5 %.
        A chgtol of 1e-12 in the deck, which leaves the step to the maximum step, brought it from 4.2 to 5.6
        to 3.7 to 4.3 CPU s/ns in CI, and the runs stop 3 ns after their last logged fs edge. The dco bench
-       halved its CPU. The sum is 200.1 CPU minutes, 110.3 of them in the transistor runs against 90, so the
-       budget is not met yet (pending list, doc/run_plan.md).
+       halved its CPU. A wake pulse ahead of the reference train starts the loop 13 ns sooner in each run,
+       the dco bench measures fine code 128 only for the logic bench's tables, and the CPU sum no longer
+       counts each planted fault's bench twice. The sum is 180.4 CPU minutes (CI run of commit f5c8999),
+       98.3 of them in the transistor runs, still over their own 90, within the whole budget of 200.
    * - 25
      - With both resampling flops on the rising edge, the capture clock would race the count it captures.
      - serious
      - A third flop on the falling edge, so the count is captured half a cycle after it settles.
      - The counter bench prints the retiming setup and hold margins and the resampling setup margin at every
-       corner (doc/counter.md).
+       corner ('Counter, reference buffer and output buffer', Timing).
    * - 26
      - The in-lock run could not start within 200 ppm while the offset of finding 14 was unexplained.
      - serious
      - The loop deck starts with its codes in place from the operating point, and the probe and its code
        correction are removed.
      - The loop bench prints the start frequency of both transistor runs and fails one that starts beyond
-       200 ppm (-172.4 and -195.8 ppm at tt in CI's run of commit a2b5255, where the nearest integer code
+       200 ppm (-152.6 and -168.9 ppm at tt in CI's run of commit f5c8999, where the nearest integer code
        sits 131 ppm low). With maximum steps of 10 and 2 ps the whole deck ran 38 ppm slower and 38 ppm
-       faster than the fit deck at the same code (doc/run_plan.md).
+       faster than the fit deck at the same code ('Loop run plan', Start in place).

@@ -38,7 +38,7 @@ next, so no figure below comes from a layout.
 ## Results
 
 The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
-clean-clone `bash .ci/run` of commit a2b5255 with an empty HOME (42 minutes on 8 cores, 200.1 CPU minutes in
+clean-clone `bash .ci/run` of commit f5c8999 with an empty HOME (39 minutes on 8 cores, 180.4 CPU minutes in
 the sign-off run, SIGNOFF OPEN).
 
 | Row | Limit | Worst | Where | Run | Status |
@@ -52,8 +52,8 @@ the sign-off run, SIGNOFF OPEN).
 | Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
 | Lock frequency error | at most 200 ppm | 32.7 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
 | Lock phase error | at most 2 steps | 0.62 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -56.1 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 13.6 % | tt | loop bench, step run on transistors against the model | met |
+| Reference spur | at most -32 dBc | -55.1 dBc | ss | loop bench, in-lock run on transistors | met (stretch -35 met) |
+| Model against transistors | at most 20 % | 13.6 % | ff | loop bench, step run on transistors against the model | met |
 | Power | at most 22 mW | | | not built; the in-lock run draws 4.1 to 5.0 mW without the logic | pending |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
 | Loop bandwidth | 1.5 to 2.5 MHz | 1.86 to 2.07 MHz | tt, ss | model bench, gain forced 4 % high and low included | met |
@@ -69,10 +69,10 @@ the sign-off run, SIGNOFF OPEN).
 
 Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
 Every in-lock run counted right and corrected with the right sign, and both transistor runs started within
-200 ppm of 1 GHz at every corner (-195.8 to +17.4 ppm) with no code correction; the tt margin is thin, because
-the nearest integer code sits 131 ppm below 1 GHz there. The band step of the DCO and the release of the bias
+200 ppm of 1 GHz at every corner (-168.9 to +55.7 ppm) with no code correction; the tt step run keeps the least
+margin (31 ppm), because the nearest integer code sits 131 ppm below 1 GHz there. The band step of the DCO and the release of the bias
 filter move its frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`,
-tt, ss and ff, doc/dco.md), a bench that `signoff run` skips because no row uses it.
+tt, ss and ff; 'DCO', Band DAC), a bench that `signoff run` skips because no row uses it.
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
 (scripts/plots.py) from the same CI run.
@@ -108,7 +108,7 @@ make test
 | `make test` | pytest, the logic bench, then `signoff run` on every configuration |
 | `make behav` | the closed loop on the real-number models in Icarus, lock and spread with the direct point on and off |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
-| `make crossings` | every block bench at four crossings of process, supply, temperature and passives (doc/crossings.md) |
+| `make crossings` | every block bench at four crossings of process, supply, temperature and passives ('Crossings') |
 
 ## Layout of the repository
 

@@ -8,7 +8,7 @@ normalisation gain, locks and turns the spread on. A command word that no band r
 Every figure below names its run and says whether it comes from the schematic or the real-number model. No block
 is drawn yet. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
 the README (`bash .ci/run`, which runs `signoff run signoff/pegspread.toml`), and the crossings (ss at -40 C, ff
-at 125 C and 1.71 V) from `make crossings` (doc/crossings.md).
+at 125 C and 1.71 V) from `make crossings` ('Crossings', Results).
 
 ## Ports
 
@@ -24,7 +24,7 @@ at 125 C and 1.71 V) from `make crossings` (doc/crossings.md).
 | vdd, vss | supply | 1.8 V, 5 % |
 
 The logic's top (rtl/pll_top.sv) drives the bias filter switch (bias_fast), the DCO enable and the DCO codes, and
-takes the TDC samples and the retimed count. doc/logic.md lists its ports, modules and clock domains.
+takes the TDC samples and the retimed count. 'Loop logic' lists its ports, modules and clock domains.
 
 ## Registers
 
@@ -52,20 +52,20 @@ cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit a2b5255. The settling run
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit f5c8999. The settling run
 uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and step runs have
-every block on transistors (doc/run_plan.md).
+every block on transistors ('Loop run plan').
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Frequency error, 0.8 to 1.12 us (ppm) | 32.7 | 1.5 | 25.7 | settling run, model |
 | Phase error, 0.8 to 1.12 us (TDC steps) | 0.21 | 0.53 | 0.62 | settling run, model |
-| Start frequency of the in-lock run (ppm) | -172.4 | -129.1 | +17.4 | in-lock run, schematic |
-| Reference spur over 16 cycles (dBc) | -56.1 | -57.4 | -68.0 | in-lock run, schematic |
+| Start frequency of the in-lock run (ppm) | -152.6 | -116.3 | +55.7 | in-lock run, schematic |
+| Reference spur over 16 cycles (dBc) | -77.7 | -55.1 | -68.4 | in-lock run, schematic |
 | Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
 | Sign of the correction | right | right | right | in-lock run, schematic |
 | Supply power without the logic (mW) | 4.43 | 4.11 | 4.95 | in-lock run, schematic |
-| Step response, model against transistors (%) | 13.6 | 12.7 | 13.5 | step run, schematic, and model |
+| Step response, model against transistors (%) | 13.5 | 11.4 | 13.6 | step run, schematic, and model |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
 | Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.862 | 2.073 | 1.890 | model bench |
 | Peaking, worst of the same (dB) | 1.041 | 1.088 | 1.066 | model bench |
@@ -75,7 +75,7 @@ every block on transistors (doc/run_plan.md).
 
 The calibrated gain is within 0.5 % of the local gain in the middle of the spread at every corner, inside the
 1 % that the spread budget takes. The spread phase error misses its limit at every corner. TDC quantisation is
-the largest term of that error (doc/failures.md).
+the largest term of that error ('Design failures', Spread error by source).
 
 ## Spread
 
@@ -151,7 +151,7 @@ its frequency. Settling includes the release of the filter switch.
 
 The counter resamples fs with two flops on the rising ckv edge and captures the count on the falling edge.
 With fs on a ckv edge at ss and -40 C the first flop settles 628 ps after it, with 372 ps of the 1 GHz cycle
-left, and the count is right (counter bench, schematic). doc/counter.md gives the retiming margins at every
+left, and the count is right (counter bench, schematic). 'Counter, reference buffer and output buffer' gives the retiming margins at every
 corner; the counter bench has no row, so `signoff run` does not run it.
 
 ## Not yet characterised

@@ -104,7 +104,7 @@ transistors within 0.07 UI over the first 8 cycles of the second run:
 
 The settling run's phase error (2.22 steps) missed the lock_phase row at tt in both runs. The gear change had
 moved one step of TDC quantisation into the integrator, which the loop filter no longer does for an error
-within 1/8 UI (doc/logic.md). With that change the same tt fit settles to 1.21 steps (model_loop lock case).
+within 1/8 UI ('Loop logic', Loop filter). With that change the same tt fit settles to 1.21 steps (model_loop lock case).
 
 ## Measured at ss and ff
 
@@ -188,24 +188,29 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
-The clean-clone `bash .ci/run` of commit a2b5255, with an empty HOME, took 41 minutes 48 seconds of wall time
-on 8 cores and ended SIGNOFF OPEN. Its CPU summary, printed by .ci/run:
+The clean-clone `bash .ci/run` of commit f5c8999, with an empty HOME, took 39 minutes 21 seconds of wall time
+on 8 cores and ended SIGNOFF OPEN with both planted faults caught. Its CPU summary, printed by .ci/run, beside
+the two runs before it (the fault rows of those count each fault's bench twice, as below):
 
-| Bench | Runs | CPU minutes | Commit 1078c81 |
-|---|---|---|---|
-| loop | 3 | 125.5 | 175.4 |
-| dco | 3 | 17.8 | 35.9 |
-| tdc | 3 | 16.1 | 17.2 |
-| fine | 8 | 14.3 | 11.4 |
-| model | 3 | 14.2 | 16.0 |
-| fault integrator_wrap | 3 | 7.5 | 6.5 |
-| logic | 1 | 4.0 | 4.2 |
-| fault bias_startup_rail | 5 | 0.5 | 0.3 |
-| bias | 3 | 0.2 | 0.2 |
-| Total | 32 | 200.1 | 267.3 |
+| Bench | Runs | Commit f5c8999 | Commit a2b5255 | Commit 1078c81 |
+|---|---|---|---|---|
+| loop | 3 | 112.8 | 125.5 | 175.4 |
+| tdc | 3 | 15.8 | 16.1 | 17.2 |
+| fine | 8 | 14.9 | 14.3 | 11.4 |
+| model | 3 | 14.8 | 14.2 | 16.0 |
+| dco | 3 | 13.4 | 17.8 | 35.9 |
+| fault integrator_wrap | 3 | 4.2 | 7.5 | 6.5 |
+| logic | 1 | 3.9 | 4.0 | 4.2 |
+| fault bias_startup_rail | 5 | 0.3 | 0.5 | 0.3 |
+| bias | 3 | 0.3 | 0.2 | 0.2 |
+| Total | 32 | 180.4 | 200.1 | 267.3 |
 
-The sum sits 0.1 minutes over the budget, so a 2-core machine would need about 100 minutes for the sign-off
-run alone, with little room for the setup or the benches still to come. The loop bench's transistor runs took
+The sum is 19.6 minutes under the budget. The three corners' transistor runs took 98.3 CPU minutes (in-lock
+1339, 1281 and 1404 s, step 625, 596 and 652 s at tt, ss and ff, 3.4 to 4.0 CPU s/ns) against the plan's 90,
+and the loop bench's fits and model runs 14.5. A 2-core machine would need about 90 minutes for the sign-off run alone; no
+2-core run was made. The paragraphs below tell how the sum came down from the run of commit a2b5255.
+
+In the run of commit a2b5255 the sum sat 0.1 minutes over the budget. The loop bench's transistor runs took
 4 to 20 % more CPU in CI than in the three loop benches run side by side before it (`signoff sim
 signoff/pegspread.toml loop --corner C`), which had fewer simulations beside them: at tt the in-lock run took
 1433 s (3.90 CPU s/ns) and the step run 799 s (4.23), against 1334 and 667 s. The three corners' transistor
@@ -231,6 +236,13 @@ fault twice: the span of the fault's own sign-off run, which only waits for its 
 (189 + 262 s for integrator_wrap in the run of commit a2b5255, 3.3 minutes too many over both faults). A
 fault's sign-off run now counts nothing of its own, and the script fails when that run's folder holds no run.
 `signoff run` skips the band_step, counter, refbuf and outbuf benches, because no row uses them.
+
+Three more cuts were tried on copies of CI's tt decks and left. The TDC fit deck (42 ns) took its 4250 points
+at the 10 ps maximum step with none rejected, so chgtol = 1e-12 changed neither its points nor its figures, and
+saving only the measured vectors did not shorten it (118 and 120 CPU s). A longer maximum step in the DCO fit
+deck with chgtol = 1e-12 (band 12, code 85) read 1000.1855, 1000.1355, 999.8690, 999.2770 and 998.4160 MHz at 2, 5,
+10, 15 and 20 ps, so only 10 ps or less stays within 0.05 % of 2 ps. KLU in the DCO fit deck saved nothing
+measurable (9.1 against 9.8 CPU s, with other runs beside it).
 
 The clean-clone run of commit 1078c81 took 59 minutes 45 seconds on 8 cores.
 
