@@ -331,7 +331,7 @@ def loop_deck(corner, library, mask, ref_delay, stop, name):
 vsupply vdd 0 {vdd}
 * The logic's first loop cycle takes its reference from the samples of the fs edge before it, so the train
 * starts one period before it, and a single wake pulse ahead of the train gives the reset synchroniser its
-* first edge. The loop starts 20 ns sooner than with three edges of the train.
+* first edge. The loop starts about 13 ns sooner than with three edges of a train from 0.3 ns.
 vwake ref_wake 0 pulse(0 {vdd} {WAKE_EDGE:.4g} 1n 1n {WAKE_HIGH:.4g} 1)
 vref ref_source ref_wake pulse(0 {vdd} {ref_delay:.6g} 1n 1n 9n 20n)
 rref ref_source ref_in 50
