@@ -225,8 +225,8 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - CI prints each bench's CPU minutes and their sum, held under 200.
      - .ci/run prints each bench's CPU minutes and their sum (scripts/cpu_minutes.py), and fails when a
        run's CPU can't be read. The clean-clone CI run of commit f5c8999 took 39 minutes on 8 cores and
-       180.4 CPU minutes, within the budget (Loop run plan, Wall time). No 2-core run was made; at two
-       cores the sign-off run alone would take about 90 minutes.
+       180.4 CPU minutes, within the budget. A clean-clone run of commit 09be6ce held to two cores
+       took 100 minutes (Loop run plan, Wall time).
    * - 21
      - The model loop leaves 6.7 ps of spread error at tt with the gain exact, against 4 ps.
      - serious

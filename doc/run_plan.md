@@ -207,8 +207,16 @@ the two runs before it (the fault rows of those count each fault's bench twice, 
 
 The sum is 19.6 minutes under the budget. The three corners' transistor runs took 98.3 CPU minutes (in-lock
 1339, 1281 and 1404 s, step 625, 596 and 652 s at tt, ss and ff, 3.4 to 4.0 CPU s/ns) against the plan's 90,
-and the loop bench's fits and model runs 14.5. A 2-core machine would need about 90 minutes for the sign-off run alone; no
-2-core run was made. The paragraphs below tell how the sum came down from the run of commit a2b5255.
+and the loop bench's fits and model runs 14.5. The paragraphs below tell how the sum came down from the run of
+commit a2b5255.
+
+Commit 09be6ce, which changes two comments and the docs over f5c8999, ran twice from clean clones with an empty
+HOME at the same time: under `taskset -c 0,1`, so that the run had two cores and signoff took two jobs (it
+sets its default from the cores it may use), it took 100 minutes 7 seconds of wall time and 181.9 CPU minutes;
+held to the other six cores, 44 minutes 18 seconds and 183.2 CPU minutes. Both ended SIGNOFF OPEN with exit 0,
+both planted faults caught and the same figures as the run of f5c8999. On two cores the setup, pytest and the
+logic bench took 4 minutes before the sign-off run, and the three loop benches 74 minutes from the first one's
+start to the last one's end, sharing the two cores with each other and with the other benches. That leaves about 20 minutes of the 120 for the benches still to come.
 
 In the run of commit a2b5255 the sum sat 0.1 minutes over the budget. The loop bench's transistor runs took
 4 to 20 % more CPU in CI than in the three loop benches run side by side before it (`signoff sim
