@@ -130,7 +130,8 @@ destroy all
 
 * BAND TABLE
 * Codes 0 and 256 of each band (and 128 with mid=1) run one at a time from the operating point, each timed over
-* 8 periods from 8 ns. A code switched within a run read up to 0.13 % low against its own run from the operating point (ff).
+* 8 periods from 8 ns. A code switched within a run read up to 0.13 % low against its own run from the operating
+* point (ff).
 * Each run is sized from the same code of the band below, taken 6 % faster: its stop leaves room for 10 periods,
 * and its maximum step gives 100 steps a cycle, because 10 ps read 0.098 % slow at 1675 MHz (ff, band 28).
 let ncodes = 2 + with_mid

@@ -39,7 +39,8 @@ def run_seconds(command_file):
     log = command_file.with_name(command_file.name[:-len(".cmd")])
     if not log.is_file():
         raise CpuError(f"{command_file} has no log {log.name}")
-    nested = NESTED_RUN.search(command_file.read_text(errors="replace"))
+    command = command_file.read_text(errors="replace")
+    nested = NESTED_RUN.search(command)
     if nested:
         # A fault's sign-off run only waits for its own runs, which are counted where they lie.
         inner = Path(nested[1]).resolve()
@@ -53,7 +54,7 @@ def run_seconds(command_file):
         raise CpuError(f"{log} prints its bench CPU {len(printed)} times")
     if printed:
         return float(printed[0])
-    if COMMAND_BENCH.search(command_file.read_text(errors="replace")):
+    if COMMAND_BENCH.search(command):
         raise CpuError(f"{log} is a command bench's log and prints no '# bench CPU: N s' line")
     span = log.stat().st_mtime - command_file.stat().st_mtime
     if span < 0:
