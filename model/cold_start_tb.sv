@@ -6,7 +6,7 @@ module cold_start_tb;
 
     // SETTINGS
     real f_ref, window_delay, limit, hold_time, release_time, lock_time, fcw_value;
-    int  lock_seen, lock_lost, states_seen;
+    int  lock_seen, lock_lost, states_seen, background_periods, spread_lock_lost;
 
     // LOGIC PORTS
     logic        fref, fs, rst_n;
@@ -19,16 +19,17 @@ module cold_start_tb;
     logic [4:0]  band;
     logic [15:0] therm;
     logic [3:0]  sub;
+    logic [3:0]  dither;
     logic        lock, cal_fail;
     logic        ckv, ckr;
 
     pll_top top (
         .fref, .fs, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .q, .count,
-        .bias_fast, .dco_en, .band, .therm, .sub, .lock, .cal_fail
+        .bias_fast, .dco_en, .band, .therm, .sub, .dither, .lock, .cal_fail
     );
 
     dco_model #(.EDGES(0)) dco (.band, .therm, .sub, .ckv);
-    tdc_model #(.PHASE_SAMPLED(1)) tdc (.ckv, .fs, .q);
+    tdc_model #(.PHASE_SAMPLED(1)) tdc (.ckv, .fs, .dither, .q);
     counter_model #(.PHASE_SAMPLED(1)) counter (.ckv, .fs, .count, .ckr);
 
     initial begin
@@ -37,6 +38,7 @@ module cold_start_tb;
         limit        = parameter_value("cold_start_limit", 100.0e-6);
         hold_time    = parameter_value("hold_time", 10.0e-6);
         fcw_value    = parameter_value("fcw", 20.0);
+        background_periods = int'(parameter_value("background_periods", 0));
         // the loop bench's other names are read and ignored, so one parameter file serves both
         void'(parameter_value("preset_band", 16));
         void'(parameter_value("preset_code", 128));
@@ -108,6 +110,26 @@ module cold_start_tb;
             reg_addr = 4'd7;
             #1;
             $display("cold_start_gain = %.6f", real'(reg_rdata) / 64.0);
+
+            // BACKGROUND CALIBRATION
+            // The spread is turned on, and the background LMS trains each half's gain on its slope.
+            if (background_periods > 0) begin
+                @(negedge fref);
+                reg_addr = 4'd0;
+                reg_wdata = 16'hf;
+                reg_we = 1'b1;
+                @(negedge fref);
+                reg_we = 1'b0;
+                spread_lock_lost = 0;
+                fork
+                    @(negedge lock) spread_lock_lost = 1;
+                    #(background_periods * 512.0 / f_ref * 1e12);
+                join_any
+                disable fork;
+                $display("background_lock_lost = %0d", spread_lock_lost);
+                $display("background_gain = %.6f", real'(top.gain) / 64.0);
+                $display("background_gain_lower = %.6f", real'(top.gain_lower) / 64.0);
+            end
         end
         $finish;
     end

@@ -15,7 +15,7 @@ module cosim_top #(
 ) (
     input  logic [22:0] din_high,   // fs, rst_n, count[4:0], q[47:32]
     input  logic [31:0] din_low,    // q[31:0]
-    output logic [24:0] dout        // band[4:0], therm[15:0], sub[3:0]
+    output logic [28:0] dout        // band[4:0], therm[15:0], sub[3:0], dither[3:0]
 );
 
     localparam int RECIPROCAL = ((1 << 24) + PERIOD / 2) / PERIOD;
@@ -26,6 +26,7 @@ module cosim_top #(
     logic [4:0]         band;
     logic [15:0]        therm;
     logic [3:0]         sub;
+    logic [3:0]         dither;
     logic signed [14:0] phase_error;
     logic [9:0]         eps;
     logic [11:0]        period;
@@ -41,16 +42,17 @@ module cosim_top #(
     // d_cosim holds its outputs at 0 until its first evaluation, a few nanoseconds into a run. A line
     // that is 1 at the preset therefore leaves through an inverting cell and carries its complement,
     // so every code line stands at the preset from the operating point on.
-    assign dout = {band, therm, sub} ^ 25'(INVERTED_LINES);
+    assign dout = {band, therm, sub, dither} ^ 29'(INVERTED_LINES);
 
     pll_core #(.ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
         .fs, .rst_n, .q, .count,
         .fcw(21'(FCW)), .preset_band(5'(PRESET_BAND)), .preset_code(17'(PRESET_CODE)),
-        .preset_integrator(24'(PRESET_INTEGRATOR)), .gain(16'(GAIN)),
+        .preset_integrator(24'(PRESET_INTEGRATOR)), .gain(16'(GAIN)), .gain_lower(16'(GAIN)),
         .preset_period(12'(PERIOD)), .preset_reciprocal(16'(RECIPROCAL)),
         .spread_en(SPREAD_EN != 0), .direct_en(DIRECT_EN != 0),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
-        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running
+        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running,
+        .spread_knot(), .dither
     );
 
     // CYCLE LOG

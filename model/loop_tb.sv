@@ -9,12 +9,11 @@ module loop_tb #(
     import loop_figures::*;
 
     // SETTINGS
-    real fcw_value, f_ref, preset_code_value, preset_integrator_value, gain_error, start_error;
+    real fcw_value, f_ref, preset_code_value, preset_integrator_value, gain_error, gain_lower_error, start_error;
     real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui;
     int  preset_band_value, spread_on, direct_on, cycles, settle_periods, measure_periods;
-    int  offset_steps, ideal_fraction, offset_step_cycle, offset_step_spacing, dither_on;
+    int  offset_steps, ideal_fraction, offset_step_cycle, offset_step_spacing, dither_on, one_edge;
     real offset_step_ui;
-    logic [14:0] lfsr;          // dither sequence
     string log_name;
     integer log_file;
 
@@ -26,7 +25,8 @@ module loop_tb #(
     logic [4:0]         preset_band;
     logic [16:0]        preset_code;
     logic signed [23:0] preset_integrator;
-    logic [15:0]        gain;
+    logic [15:0]        gain, gain_lower;
+    logic [3:0]         dither_code;
     logic [11:0]        preset_period;
     logic [15:0]        preset_reciprocal;
     logic               spread_en, direct_en;
@@ -59,14 +59,15 @@ module loop_tb #(
             preset_therm[k] = (preset_code[16:12] > 5'(k));
 
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) core (
-        .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain,
+        .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain, .gain_lower,
         .preset_period, .preset_reciprocal, .spread_en, .direct_en,
         .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
-        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running
+        .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running,
+        .spread_knot(), .dither(dither_code)
     );
 
     dco_model #(.EDGES(!PHASE_SAMPLED)) dco (.band(dco_band), .therm(dco_therm), .sub(dco_sub), .ckv);
-    tdc_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) tdc (.ckv, .fs, .q);
+    tdc_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) tdc (.ckv, .fs, .dither(dither_code), .q);
     counter_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) counter (.ckv, .fs, .count, .ckr);
 
     // RESULTS
@@ -97,6 +98,7 @@ module loop_tb #(
         preset_code_value       = parameter_value("preset_code", 128.0);
         preset_integrator_value = parameter_value("preset_integrator", 0.0);
         gain_error              = parameter_value("gain_error", 0.0);
+        gain_lower_error        = parameter_value("gain_lower_error", gain_error);
         start_error             = parameter_value("start_error", 0.4);
         spread_on               = int'(parameter_value("spread_en", 0));
         direct_on               = int'(parameter_value("direct_en", 1));
@@ -105,8 +107,8 @@ module loop_tb #(
         measure_periods         = int'(parameter_value("measure_periods", 16));
         offset_steps            = int'(parameter_value("tdc_offset_steps", 1));
         ideal_fraction          = int'(parameter_value("ideal_fraction", 0));
-        dither_on               = int'(parameter_value("tdc_dither", 0));
-        lfsr                    = 15'($rtoi(parameter_value("dither_seed", 1)));
+        dither_on               = int'(parameter_value("tdc_dither", 1));
+        one_edge                = int'(parameter_value("one_edge", 0));
         offset_step_cycle       = int'(parameter_value("offset_step_cycle", 0));
         offset_step_ui          = parameter_value("offset_step_ui", 0.0);
         offset_step_spacing     = int'(parameter_value("offset_step_spacing", 0));
@@ -114,6 +116,16 @@ module loop_tb #(
         tdc_step   = tdc.step;
         tdc_offset = tdc.offset;
         check_names();
+
+        // cases with the newest edge alone keep the detector off its every-edge mean
+        if (one_edge != 0)
+            force core.normalizer.every_usable = 1'b0;
+
+        // cases without the dither hold the logic's code at zero
+        if (dither_on == 0) begin
+            force core.sampling_dither.code = 4'd0;
+            force core.sampling_dither.current = 4'd0;
+        end
 
         if (spread_on != 0)
             cycles = (settle_periods + measure_periods) * 512;
@@ -130,6 +142,7 @@ module loop_tb #(
         preset_code       = 17'($rtoi(preset_code_value * 256.0 + 0.5));
         preset_integrator = 24'($rtoi(preset_integrator_value * 262144.0));
         gain              = 16'($rtoi(gain_true * (1.0 + gain_error) * 64.0 + 0.5));
+        gain_lower        = 16'($rtoi(gain_true * (1.0 + gain_lower_error) * 64.0 + 0.5));
         preset_period     = 12'($rtoi(period_stages * 64.0 + 0.5));
         preset_reciprocal = 16'($rtoi(16777216.0 / preset_period + 0.5));
         spread_en         = (spread_on != 0);
@@ -188,47 +201,21 @@ module loop_tb #(
     // IDEAL FRACTION
     // For sweeps that must not see TDC quantisation, eps is overridden with the exact fraction of
     // the DCO phase at the TDC sampling point, once the TDC outputs of this edge have settled.
+    // The sampling point carries this edge's dither delay, which the logic takes out again.
     // ideal_fraction 2 keeps the quantiser of a uniform chain, with the exact period behind it,
     // to tell the quantiser from the normaliser.
     always @(posedge fs) begin
-        real exact, since, used;
+        real exact, since;
         if (ideal_fraction != 0) begin
-            used = tdc.dither;
-            exact = dco.phase_at($realtime * 1e-12 - tdc_offset - tdc.offset_shift);
+            exact = dco.phase_at($realtime * 1e-12 - tdc_offset - tdc.offset_shift + tdc.dither_delay[dither_code]);
             if (ideal_fraction == 2) begin
-                since = (exact - $floor(exact)) / dco.frequency + used;
-                exact = ($floor(since / tdc_step) + 0.5) * tdc_step * dco.frequency - used * dco.frequency;
+                since = (exact - $floor(exact)) / dco.frequency;
+                exact = ($floor(since / tdc_step) + 0.5) * tdc_step * dco.frequency;
             end
             #5000;
             force core.eps = 10'($rtoi((exact - $floor(exact)) * 1024.0));
         end
     end
-
-    // SUBTRACTIVE DITHER
-    // The TDC samples each edge a known 0 to 15/16 of a stage early, and the fraction gains the same
-    // amount back in the logic's own period (dither times reciprocal), so the detector's mean
-    // response is linear below one stage. A 15-bit LFSR picks the sixteenths.
-    logic [3:0]  sixteenths, applied;
-    always @(posedge fs) begin
-        logic [9:0] natural;
-        if (dither_on != 0 && ideal_fraction == 2) begin
-            lfsr = {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-            #4000;
-            tdc.dither = lfsr[3:0] / 16.0 * tdc_step;
-        end
-        if (dither_on != 0 && ideal_fraction == 0) begin
-            applied = sixteenths;
-            lfsr = {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-            sixteenths = lfsr[3:0];
-            #5000;
-            tdc.dither = sixteenths / 16.0 * tdc_step;
-            release core.eps;
-            #1;
-            natural = core.eps;
-            force core.eps = natural + 10'((32'(applied) * 32'(core.reciprocal) + 32'd2048) >> 12);
-        end
-    end
-    initial sixteenths = '0;
 
     // CYCLE RECORD
     initial cycle = 0;

@@ -16,10 +16,12 @@ module gain_calibration #(
     input  logic [4:0]         count,
     input  logic signed [14:0] phase_error,     // UI, 10 fraction bits
     input  logic [15:0]        spread,          // direct point sample
+    input  logic [15:0]        spread_knot,     // half the current depth
     output logic [8:0]         code,            // fine code integer during the seed
     output logic               seed_done,
     output logic               train_done,
-    output logic [15:0]        gain,            // LSB per UI per cycle, 6 fraction bits
+    output logic [15:0]        gain,            // LSB per UI per cycle, 6 fraction bits, upper half
+    output logic [15:0]        gain_lower,      // the same, lower half of the depth
     output logic [15:0]        seed_gain,
     output logic signed [15:0] training         // UI per cycle, 16 fraction bits
 );
@@ -47,12 +49,13 @@ module gain_calibration #(
     logic [20:0]        shifted;
 
     logic [16:0]        lower_bound, upper_bound;
-    logic signed [23:0] correlation;
+    logic signed [23:0] correlation, correlation_lower;
+    logic               lower_half;
     logic [9:0]         period_cycles;
     logic [4:0]         updates;
     logic [3:0]         step_shift;
     logic               update;
-    logic [15:0]        step;
+    logic [15:0]        step, step_lower;
     logic signed [23:0] weighted;
     logic               rising;
     logic               direction_held;
@@ -62,6 +65,7 @@ module gain_calibration #(
     logic [15:0]        previous_spread;
     logic               learning;
     logic [17:0]        raised, lowered, bounded;
+    logic [17:0]        raised_lower, lowered_lower, bounded_lower;
 
     // SEED COUNT
     // The DCO runs at fine codes 64 and 192 for 64 cycles each, and the gain is the code step over
@@ -172,10 +176,12 @@ module gain_calibration #(
                 direction_held <= spread > previous_spread;
         end
 
-    assign weighted = rising ? 24'(phase_error) : -24'(phase_error);
+    assign weighted   = rising ? 24'(phase_error) : -24'(phase_error);
+    assign lower_half = !train && spread > spread_knot;
     assign update   = learning && (train ? (period_cycles == 10'(2 * TRAIN_HALF - 1))
                                          : (period_cycles == 10'(SPREAD_PERIOD - 1)));
-    assign step     = gain >> step_shift;
+    assign step       = gain >> step_shift;
+    assign step_lower = gain_lower >> step_shift;
 
     assign raised  = 18'(gain) + 18'(step);
     assign lowered = (gain > step) ? 18'(gain - step) : 18'd0;
@@ -189,14 +195,28 @@ module gain_calibration #(
             bounded = 18'(lower_bound);
     end
 
+    assign raised_lower  = 18'(gain_lower) + 18'(step_lower);
+    assign lowered_lower = (gain_lower > step_lower) ? 18'(gain_lower - step_lower) : 18'd0;
+    always_comb begin
+        bounded_lower = (correlation_lower < 0) ? raised_lower : lowered_lower;
+        if (correlation_lower == 0)
+            bounded_lower = 18'(gain_lower);
+        if (bounded_lower > 18'(upper_bound))
+            bounded_lower = 18'(upper_bound);
+        else if (bounded_lower < 18'(lower_bound))
+            bounded_lower = 18'(lower_bound);
+    end
+
     // GAIN AND BOUNDS
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gain          <= NOMINAL_GAIN;
+            gain_lower    <= NOMINAL_GAIN;
             seed_gain     <= NOMINAL_GAIN;
             lower_bound   <= 17'(NOMINAL_GAIN) - 17'(NOMINAL_GAIN >> 2);
             upper_bound   <= 17'(NOMINAL_GAIN) + 17'(NOMINAL_GAIN >> 2);
             correlation   <= '0;
+            correlation_lower <= '0;
             period_cycles <= '0;
             updates       <= '0;
             step_shift    <= 4'd5;
@@ -205,6 +225,7 @@ module gain_calibration #(
         end else begin
             if (seed_finish) begin
                 gain        <= limited;
+                gain_lower  <= limited;
                 seed_gain   <= limited;
                 lower_bound <= 17'(limited) - 17'(limited >> 2);
                 upper_bound <= (17'(limited) + 17'(limited >> 2) > 17'd65535) ? 17'd65535
@@ -219,16 +240,20 @@ module gain_calibration #(
             end
 
             if (!learning) begin
-                correlation   <= '0;
-                period_cycles <= '0;
+                correlation       <= '0;
+                correlation_lower <= '0;
+                period_cycles     <= '0;
             end else begin
-                period_cycles <= update ? 10'd0 : period_cycles + 10'd1;
-                correlation   <= update ? 24'sd0 : correlation + weighted;
+                // the training step and the upper half of the spread train the loop's gain
+                period_cycles     <= update ? 10'd0 : period_cycles + 10'd1;
+                correlation       <= update ? 24'sd0 : lower_half ? correlation : correlation + weighted;
+                correlation_lower <= update ? 24'sd0 : lower_half ? correlation_lower + weighted : correlation_lower;
                 if (train)
                     training <= (period_cycles >= 10'(TRAIN_HALF - 1) && period_cycles < 10'(2 * TRAIN_HALF - 1))
                               ? TRAINING_HIGH : TRAINING_LOW;
                 if (update) begin
-                    gain <= bounded[15:0];
+                    gain       <= bounded[15:0];
+                    gain_lower <= train ? bounded[15:0] : bounded_lower[15:0];
                     if (train) begin
                         updates <= updates + 5'd1;
                         if (updates[0] && step_shift < 4'd10)

@@ -8,6 +8,8 @@ module phase_detector (
     input  logic [15:0]        spread,     // subtracted from the FCW, 16 fraction bits
     input  logic [4:0]         count,
     input  logic [9:0]         eps,        // 10 fraction bits
+    input  logic [3:0]         dither,     // sampling delay of this edge, sixteenths of a stage
+    input  logic [15:0]        reciprocal, // 1/stages, 18 fraction bits
     output logic signed [14:0] error,      // UI, 10 fraction bits, saturating at -16 and 16
     output logic [20:0]        reference
 );
@@ -20,6 +22,8 @@ module phase_detector (
     logic signed [14:0] previous;
     logic [14:0]        reference_now;
     logic [14:0]        phase;
+    logic [19:0]        dither_product;
+    logic [14:0]        dither_ui;
     logic signed [14:0] error_count, error_minus, error_plus, chosen;
     logic [15:0]        distance_count, distance_minus, distance_plus;
     logic               near_wrap;
@@ -37,7 +41,11 @@ module phase_detector (
 
     // PHASES
     assign reference_now = start ? {count, 10'd512} : 15'((reference + 21'd32) >> 6);
-    assign phase = {count, eps};
+    // The dithered edge was sampled late by dither/16 of a stage, so that much of the period is taken
+    // back out of the phase, borrowing from the count where the fraction is smaller.
+    assign dither_product = 20'(dither) * 20'(reciprocal) + 20'd2048;
+    assign dither_ui      = 15'(dither_product >> 12);
+    assign phase          = {count, eps} - dither_ui;
 
     // ERROR CANDIDATES
     // count - 1 raises the error by one UI and count + 1 lowers it, wrapping modulo 32
@@ -46,6 +54,8 @@ module phase_detector (
     assign error_plus  = error_count - 15'sd1024;
 
     // CONTINUITY NEAR A WRAP
+    // The counter and the TDC disagree where the sampled fraction wraps, so the zone is read before
+    // the dither is taken out.
     assign near_wrap = (eps < WRAP_LOW) || (eps > WRAP_HIGH);
     assign distance_count = distance(error_count, previous);
     assign distance_minus = distance(error_minus, previous);

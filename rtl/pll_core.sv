@@ -11,7 +11,8 @@ module pll_core #(
     input  logic [4:0]         preset_band,
     input  logic [16:0]        preset_code,         // 9 integer, 8 fraction bits
     input  logic signed [23:0] preset_integrator,   // UI per cycle, 18 fraction bits
-    input  logic [15:0]        gain,                // LSB per UI per cycle, 6 fraction bits
+    input  logic [15:0]        gain,                // LSB per UI per cycle, 6 fraction bits, loop and upper half
+    input  logic [15:0]        gain_lower,          // the same, lower half of the spread's depth
     input  logic [11:0]        preset_period,       // stages, 6 fraction bits
     input  logic [15:0]        preset_reciprocal,   // 1/stages, 18 fraction bits
     input  logic               spread_en,
@@ -29,6 +30,8 @@ module pll_core #(
     output logic [16:0]        fine_code,
     output logic [15:0]        spread,
     output logic [15:0]        reciprocal,
+    output logic [15:0]        spread_knot,         // half the current depth, UI per cycle, 16 fraction bits
+    output logic [3:0]         dither,              // TDC dither lines for the next fs edge
     output logic               running,
     output logic               tracking
 );
@@ -44,7 +47,15 @@ module pll_core #(
 
     logic [5:0]         rise, fall, high_width, low_width;
     logic               rise_valid, fall_valid, high_valid, low_valid;
+    logic [5:0]         edge_count, falling_count;
+    logic [10:0]        position_sum;
+    logic               newest_falling, every_edge;
     logic [15:0]        profile_direct, depth;
+    logic [3:0]         dither_current;
+    logic [32:0]        scaled_depth;
+    logic [15:0]        excess;
+    logic signed [16:0] gain_step;
+    logic signed [33:0] excess_scaled;
     logic [32:0]        scaled_direct;
     logic [16:0]        scale;
     logic [15:0]        spread_direct;
@@ -92,14 +103,18 @@ module pll_core #(
     // DCO PHASE
     tdc_decoder decoder (
         .q, .rise, .rise_valid, .fall, .fall_valid,
-        .high_width, .high_valid, .low_width, .low_valid
+        .high_width, .high_valid, .low_width, .low_valid,
+        .edge_count, .falling_count, .position_sum, .newest_falling
     );
+
+    dither sampling_dither (.clk(fs), .rst_n(rst_int_n), .code(dither), .current(dither_current));
 
     tdc_normalizer normalizer (
         .clk(fs), .rst_n(rst_int_n), .preset_period, .preset_reciprocal,
         .rise, .rise_valid, .fall, .fall_valid,
         .high_width, .high_valid, .low_width, .low_valid,
-        .eps, .period, .reciprocal
+        .edge_count, .falling_count, .position_sum, .newest_falling, .fcw(fcw_reference), .band,
+        .eps, .period, .reciprocal, .every_edge
     );
 
     // SPREAD
@@ -157,7 +172,7 @@ module pll_core #(
     // PHASE ERROR AND FILTER
     phase_detector detector (
         .clk(fs), .rst_n(rst_int_n), .start, .running, .fcw(fcw_reference), .spread(16'd0),
-        .count, .eps, .error(phase_error), .reference
+        .count, .eps, .dither(dither_current), .reciprocal, .error(phase_error), .reference
     );
 
     loop_filter #(.ACQUIRE_CYCLES(ACQUISITION_CYCLES)) filter (
@@ -182,7 +197,17 @@ module pll_core #(
             command_clamped = 20'(command >>> 2);
     end
 
-    assign scaled    = command_clamped * $signed({1'b0, gain});
+    // TWO GAINS
+    // Below half the depth the direct code continues from the knot with the lower half's gain, so the
+    // code is piecewise linear and continuous. The loop's correction and the other direct terms keep the
+    // upper half's gain.
+    assign scaled_depth  = depth * scale;
+    assign spread_knot   = scaled_depth[32:17];
+    assign excess        = (direct_en && spread_direct > spread_knot) ? spread_direct - spread_knot : 16'd0;
+    assign gain_step     = $signed({1'b0, gain_lower}) - $signed({1'b0, gain});
+    assign excess_scaled = $signed({1'b0, excess}) * gain_step;
+
+    assign scaled    = command_clamped * $signed({1'b0, gain}) - 37'(excess_scaled);
     assign delta     = 23'((scaled + 37'sd8192) >>> 14);
     assign code_wide = $signed({7'd0, preset_code}) - 24'(delta);
     assign code_next = (code_wide < 0) ? 17'd0

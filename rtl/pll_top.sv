@@ -14,6 +14,7 @@ module pll_top (
     output logic [4:0]  band,
     output logic [15:0] therm,
     output logic [3:0]  sub,
+    output logic [3:0]  dither,
     output logic        lock,
     output logic        cal_fail
 );
@@ -55,13 +56,13 @@ module pll_top (
     logic [16:0]        preset_code;
     logic [4:0]         loop_band;
     logic               search_done, search_fail, seed_done, train_done;
-    logic [15:0]        gain;
+    logic [15:0]        gain, gain_lower;
     logic signed [15:0] training;
     logic               locked, near_rail;
 
     logic signed [14:0] phase_error;
     logic [16:0]        fine_code;
-    logic [15:0]        spread, reciprocal;
+    logic [15:0]        spread, spread_knot, reciprocal;
     logic               running;
 
     // RESET SYNCHRONIZERS
@@ -153,7 +154,8 @@ module pll_top (
     gain_calibration calibrator (
         .clk(fs), .rst_n(rst_sample_n), .seed(seed_fs), .train(train_fs),
         .background(spread_run_fs && calibrate_fs), .spread_en(spread_fs), .direct_en(direct_fs),
-        .count, .phase_error, .spread, .code(seed_code), .seed_done, .train_done, .gain, .seed_gain(),
+        .count, .phase_error, .spread, .spread_knot, .code(seed_code), .seed_done, .train_done, .gain, .gain_lower,
+        .seed_gain(),
         .training
     );
 
@@ -173,10 +175,10 @@ module pll_top (
 
     pll_core core (
         .fs, .rst_n(core_rst_n), .q, .count, .fcw(fcw_fs), .preset_band(loop_band), .preset_code,
-        .preset_integrator(24'sd0), .gain, .preset_period(PRESET_PERIOD), .preset_reciprocal(PRESET_RECIPROCAL),
+        .preset_integrator(24'sd0), .gain, .gain_lower, .preset_period(PRESET_PERIOD), .preset_reciprocal(PRESET_RECIPROCAL),
         .spread_en(spread_run_fs), .direct_en(direct_fs), .spread_scale, .training, .track_gains(gains_fs),
         .band, .therm, .sub, .phase_error, .eps(), .period(), .integrator(), .fine_code, .spread, .reciprocal,
-        .running, .tracking()
+        .spread_knot, .dither, .running, .tracking()
     );
 
 endmodule

@@ -49,6 +49,10 @@ STEP_CYCLES = 8           # transistor step run, through the undershoot
 START_PPM = 200           # largest start error of a transistor run at the fitted code
 FIRST_EDGE = 7e-9         # earliest start of the train's first reference ramp
 TDC_FIT_STOP = 42e-9      # end of the TDC bench's second cycle
+DITHER_CODES = 16
+DITHER_START = 3e-9       # first pulse of the dither deck's train
+DITHER_PERIOD = 2e-9      # one pulse and one code each, as in the TDC bench's train
+DITHER_SET = 1.1e-9       # a code is set this long after the start of the pulse before it, while fref is high
 
 # The ring's frequency moves with the maximum step: 1000.26, 1001.81, 1002.03, 1002.08 and 1002.11 MHz
 # at 20, 10, 7, 5 and 2 ps in the DCO fit deck (tt, band 12, code 79). 10 ps is within 0.03 % of 2 ps.
@@ -269,7 +273,7 @@ def tdc_fit(corner):
 
     # The fit needs cycles 1 and 2 alone, so the deck stops after them, and the figures of later cycles go.
     deck, count = re.subn(r"(?m)^\.tran\s+(\S+)\s+\S+\s*$", rf".tran \1 {TDC_FIT_STOP * 1e9:g}n", deck)
-    later = re.compile(r"(?m)^\.meas tran (\w+[34]|ka[34]_\w+|samples_ok|span_ps|i_avg|power_mw)\s.*\n")
+    later = re.compile(r"(?m)^\.meas tran (\w+[34]|ka[34]_\w+|samples_ok|span_ps|edges_1ghz|dither\w*|i_avg|power_mw)\s.*\n")
     deck = later.sub("", deck)
     if count != 1:
         raise BenchError("benches/tdc.sp has no single .tran line of step and stop")
@@ -283,6 +287,74 @@ def tdc_fit(corner):
 def tdc_step(corner):
     return tdc_fit(corner)["step"]
 
+
+
+# TDC DITHER
+
+def dither_stimulus(vdd):
+    """Sources of the dither deck: ckv held low, a train of one fref pulse a code, and the code k set for pulse k."""
+    fref = ["0 0"]
+    for pulse in range(DITHER_CODES):
+        start = DITHER_START + pulse * DITHER_PERIOD
+        fref += [f"{start:.4g} 0", f"{start + 1e-9:.4g} {vdd}"]
+    fref.append(f"{DITHER_START + DITHER_CODES * DITHER_PERIOD:.4g} 0")
+    lines = [f"vfref fref_src 0 pwl({' '.join(fref)})", "vckv ckv_src 0 0"]
+    for bit in range(3, -1, -1):
+        points, level = ["0 0"], 0
+        for code in range(1, DITHER_CODES):
+            if (code >> bit) & 1 != level:
+                at = DITHER_START + (code - 1) * DITHER_PERIOD + DITHER_SET
+                points += [f"{at:.4g} {level * vdd}", f"{at + 0.1e-9:.4g} {(1 - level) * vdd}"]
+                level = 1 - level
+        lines.append(f"vdither{bit} dither{bit}_src 0 pwl({' '.join(points)})")
+    return lines
+
+
+def dither_deck(corner):
+    """The TDC bench's circuit and loads with the train alone, and the fs delay of each code."""
+    circuit = (ROOT / "benches/tdc.sp").read_text().split("\n", 1)[1].split(".option", 1)[0]
+    for line in dither_stimulus(corner.vdd):
+        name = line.split()[0]
+        circuit, count = re.subn(rf"(?m)^{name} .*$", line, circuit)
+        if count != 1:
+            raise BenchError(f"benches/tdc.sp has no single source {name}")
+    half = corner.vdd / 2
+    measures = "\n".join(f".meas tran dither_delay{code} trig v(fref) val={half} rise={code + 1} targ v(fs) val={half} rise={code + 1}"
+                         for code in range(DITHER_CODES))
+    # the last fs edge comes up to 5 ns after its pulse at ss
+    stop = DITHER_START + DITHER_CODES * DITHER_PERIOD + 6e-9
+    return f"""* pegspread TDC dither at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {corner.kit}
+{circuit}.option method=trap klu
+.tran 10p {stop * 1e9:g}n
+{measures}
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+def dither_profile(log):
+    """fs delays of codes 0 to 15 relative to code 0 (s) from the dither deck's log, rising with the code."""
+    found = values(log, [f"dither_delay{code}" for code in range(DITHER_CODES)])
+    delays = np.array([found[f"dither_delay{code}"] for code in range(DITHER_CODES)])
+    if np.any(delays <= 0):
+        raise BenchError(f"a dither delay is not positive: {delays.tolist()}")
+    relative = delays - delays[0]
+    steps = np.diff(relative)
+    if not np.all(steps > 0):
+        worst = int(np.argmin(steps)) + 1
+        raise BenchError(f"the fs delay does not rise with the dither code: {steps[worst - 1] * 1e12:.3g} ps from code {worst - 1} to {worst}")
+    return relative.tolist()
+
+
+def dither_delays(corner):
+    """fs delays of dither codes 0 to 15 relative to code 0 (s), from the TDC with its loads at this corner."""
+    log, _ = ngspice(corner, "tdc_dither", dither_deck(corner))
+    return dither_profile(log)
 
 def reference_delay(dco, tdc, eps):
     """Start of the first reference ramp that puts the TDC fraction at eps on every fs edge of the first cycles.

@@ -30,29 +30,35 @@ FINE_SKIP, FINE_PERIODS = 8, 24
 # MODEL RUNS
 LOOP_GAIN_ERROR = 0.04        # forced gain error of the bandwidth runs
 SPREAD_GAIN_ERROR = 0.01      # forced gain error of the spread runs
+STEP_SCALE = 0.02             # chain step moved up and down for the detector cases
+BACKGROUND_PERIODS = 24       # profile periods of background calibration after the cold start
 STEP_CYCLE = 400              # loop cycle of the TDC offset step in the bandwidth runs
 STEP_UI = 0.2
-STEP_COUNT = 8                # offset steps averaged, up and down in turn
+STEP_COUNT = 4                # offset steps averaged, up and down in turn
 RESPONSE_CYCLES = 1024
 IMPULSE_CYCLES = 256
 PROFILE_CYCLES = 512
-SETTLE_PERIODS = 2            # the model testbench's default
+SETTLE_PERIODS = 1            # profile periods before the 16 measured, ample for a 2 MHz loop
 
 # Worst hand-over step error of the fine bench's eight mismatch samples (sample 8 at tt, hand-over
 # 31 to 32). The bench measures the hand-overs at 16, 32 and 128 only, not the steps that the
 # profile crosses, so this error is put at every hand-over as a stand-in for that sample's weights.
 WORST_SAMPLE_STEP_LSB = -0.554
 
-# Spread error sources, each turned off in the model
-SPREAD_TERMS = [
-    ("exact", {}),
-    ("exact_fixed_offset", {"tdc_offset_steps": 0}),
+# Spread error by source, from the gains exact at the middle of each half of the profile. The detector
+# cases run on the calibrated gains, with the newest edge alone or every edge, and the chain's step moved.
+SOURCE_TERMS = [
     ("ideal_tdc", {"ideal_fraction": 1}),
-    ("no_bow", {"fine_bow": 0, "gain_error": 0}),
-    ("ideal_tdc_no_bow", {"ideal_fraction": 1, "fine_bow": 0, "gain_error": 0}),
-    ("uniform_quantiser", {"ideal_fraction": 2}),
+    ("ideal_tdc_no_bow", {"ideal_fraction": 1, "fine_bow": 0, "gain_error": 0, "gain_lower_error": 0}),
+    ("uniform_quantiser", {"ideal_fraction": 2, "tdc_dither": 0}),
     ("uniform_quantiser_dither", {"ideal_fraction": 2, "tdc_dither": 1}),
-    ("dither", {"tdc_dither": 1}),
+]
+DETECTOR_TERMS = [
+    ("one_edge", {"one_edge": 1}),
+    ("every_edge_step_high", {"tdc_step_scale": 1 + STEP_SCALE}),
+    ("every_edge_step_low", {"tdc_step_scale": 1 - STEP_SCALE}),
+    ("one_edge_step_high", {"one_edge": 1, "tdc_step_scale": 1 + STEP_SCALE}),
+    ("one_edge_step_low", {"one_edge": 1, "tdc_step_scale": 1 - STEP_SCALE}),
 ]
 
 
@@ -472,9 +478,11 @@ def read_true_error(path):
     return np.array(rows)
 
 
-def bandwidth_run(work, vvp, base, gain_error, label):
+def bandwidth_run(work, vvp, base, gains, label):
+    """Bandwidth and peaking with the gains given as {"gain_error": ..., "gain_lower_error": ...}."""
     steps = [STEP_CYCLE + index * RESPONSE_CYCLES for index in range(STEP_COUNT)]
-    parameters = dict(base, gain_error=f"{gain_error:.6g}", ideal_fraction="1", start_error="0.1",
+    parameters = dict(base, **{name: f"{value:.6g}" for name, value in gains.items()}, ideal_fraction="1",
+                      start_error="0.1",
                       cycles=str(steps[-1] + RESPONSE_CYCLES + 8), offset_step_cycle=str(STEP_CYCLE),
                       offset_step_spacing=str(RESPONSE_CYCLES), offset_step_ui=f"{STEP_UI}")
     model_loop.run_model(work, vvp, parameters, label, ["cycles"])
@@ -482,7 +490,8 @@ def bandwidth_run(work, vvp, base, gain_error, label):
 
 
 def spread_run(work, vvp, base, label, **extra):
-    parameters = dict(base, spread_en="1", **{name: str(value) for name, value in extra.items()})
+    extra = {name: f"{value:.6g}" if isinstance(value, float) else str(value) for name, value in extra.items()}
+    parameters = dict(base, spread_en="1", settle_periods=str(SETTLE_PERIODS), **extra)
     figures = model_loop.run_model(work, vvp, parameters, label,
                                    ["spread_error_ps", "spread_rms_ps", "spread_periods"])
     first = int(parameters.get("settle_periods", SETTLE_PERIODS)) * PROFILE_CYCLES
@@ -554,8 +563,12 @@ def cold_start(work, parameters):
     passed = 0b11111000
     if int(figures["cold_start_states"]) & passed != passed:
         raise BenchError(f"the cold start locked without passing every state (states {figures['cold_start_states']:.0f})")
-    model_loop.parse_figures("\n".join(f"{name} = {value}" for name, value in figures.items()),
-                             ["cold_start_us", "cold_start_gain", "cold_start_band"])
+    required = ["cold_start_us", "cold_start_gain", "cold_start_band"]
+    if int(parameters.get("background_periods", 0)):
+        required += ["background_lock_lost", "background_gain", "background_gain_lower"]
+    model_loop.parse_figures("\n".join(f"{name} = {value}" for name, value in figures.items()), required)
+    if figures.get("background_lock_lost", 0):
+        raise BenchError("lock fell during the background calibration with the spread on")
     return figures
 
 
@@ -574,56 +587,62 @@ def run(corner):
     work.mkdir(exist_ok=True)
     line_gain = F_REF / (fitted["f_128"] * fitted["slope"])
     exact = exact_gain_error(fitted, fitted["code"])
-    middle = exact_gain_error(fitted, fitted["code"] + FCW * HALF_SPREAD / (fitted["lsb_hz"] / F_REF))
+    depth_codes = FCW * 2 * HALF_SPREAD / (fitted["lsb_hz"] / F_REF)
+    middle = exact_gain_error(fitted, fitted["code"] + depth_codes / 2)
+    halves = {"gain_error": exact_gain_error(fitted, fitted["code"] + depth_codes / 4),
+              "gain_lower_error": exact_gain_error(fitted, fitted["code"] + 3 * depth_codes / 4)}
     try:
-        # cold start through the whole logic, whose calibrated gain the later runs take
-        started = cold_start(work, parameters)
+        # cold start through the whole logic, then the background calibration whose two gains the later runs take
+        started = cold_start(work, dict(parameters, background_periods=str(BACKGROUND_PERIODS)))
         if started is None:
             raise BenchError("the cold start did not lock and hold lock, so no cold_start_us, no calibrated gain")
         if started["cold_start_band"] != fitted["band"]:
             print(f"# the band search chose band {started['cold_start_band']:.0f}, the fit band {fitted['band']}")
-        calibrated = started["cold_start_gain"] / line_gain - 1
+        calibrated = {"gain_error": started["background_gain"] / line_gain - 1,
+                      "gain_lower_error": started["background_gain_lower"] / line_gain - 1}
 
         vvp = model_loop.compile_model(work, 1, phase_sampled=True)
 
         # bandwidth and peaking, gain calibrated and forced 4 % off the fitted gain
         loop = {"calibrated": bandwidth_run(work, vvp, parameters, calibrated, "bandwidth")}
         for name, error in (("gain_high", LOOP_GAIN_ERROR), ("gain_low", -LOOP_GAIN_ERROR)):
-            loop[name] = bandwidth_run(work, vvp, parameters, (1 + exact) * (1 + error) - 1, f"bandwidth_{name}")
+            loop[name] = bandwidth_run(work, vvp, parameters, {"gain_error": scaled(exact, error)},
+                                       f"bandwidth_{name}")
 
-        # spread, gain calibrated, and forced 1 % off the gain exact at the middle of the profile
-        spread = {"calibrated": spread_run(work, vvp, parameters, "spread", gain_error=calibrated)}
+        # spread, gains calibrated, and forced 1 % off the gains exact in each half of the profile
+        spread = {"calibrated": spread_run(work, vvp, parameters, "spread", **calibrated)}
         for name, error in (("gain_high", SPREAD_GAIN_ERROR), ("gain_low", -SPREAD_GAIN_ERROR)):
             spread[name] = spread_run(work, vvp, parameters, f"spread_{name}",
-                                      gain_error=(1 + middle) * (1 + error) - 1)
+                                      **{key: scaled(value, error) for key, value in halves.items()})
         spread["worst_sample"] = spread_run(work, vvp, dict(parameters, **handover_errors(WORST_SAMPLE_STEP_LSB)),
-                                            "spread_worst_sample", gain_error=calibrated)
-        fixed = spread_run(work, vvp, parameters, "spread_fixed_offset", gain_error=calibrated, tdc_offset_steps=0)
-        opened = spread_run(work, vvp, parameters, "spread_open", gain_error=calibrated, direct_en=0)
+                                            "spread_worst_sample", **calibrated)
+        opened = spread_run(work, vvp, parameters, "spread_open", direct_en=0, **calibrated)
 
-        # error by source, each turned off in turn from the gain exact at the middle of the profile,
-        # every source at tt and the TDC alone at the other corners, to keep within the CPU budget
+        # error by source, and the detector with the newest edge alone and the chain's step moved
         terms = {}
-        chosen = [term for term in SPREAD_TERMS if corner.name == "tt" or term[0] in ("exact", "ideal_tdc")]
-        for name, extra in chosen:
-            case = dict(extra)
-            case.setdefault("gain_error", middle)
-            terms[name] = spread_run(work, vvp, parameters, f"spread_{name}", **case)
+        for name, extra in SOURCE_TERMS:
+            terms[name] = spread_run(work, vvp, parameters, f"spread_{name}", **dict(halves, **extra))
+        for name, extra in DETECTOR_TERMS:
+            terms[name] = spread_run(work, vvp, parameters, f"spread_{name}", **dict(calibrated, **extra))
     except model_loop.ModelError as error:
         raise BenchError(str(error)) from None
 
     for name, (bandwidth, peaking) in loop.items():
         print(f"bandwidth_{name}_mhz = {bandwidth / 1e6:.4g}")
         print(f"peaking_{name}_db = {peaking:.4g}")
-    for name, figures in list(spread.items()) + [("fixed_offset", fixed)] + list(terms.items()):
+    for name, figures in list(spread.items()) + [("open", opened)] + list(terms.items()):
         print(f"spread_error_{name}_ps = {figures['spread_error_ps']:.4g}")
         print(f"spread_noise_{name}_ps = {figures['spread_noise_ps']:.4g}")
         print(f"spread_slips_{name} = {figures['spread_slips']}")
 
     # row figures, the worst of their cases
     print(f"cold_start_us = {started['cold_start_us']:.4g}")
-    # the background calibration works on the spread slope, so its reference is the gain mid-profile
-    print(f"kdco_error_pct = {((1 + middle) / (1 + calibrated) - 1) * 100:.4g}")
+    # each half's calibrated gain against the fitted gain in the middle of that half
+    errors = {name: ((1 + halves[key]) / (1 + calibrated[key]) - 1) * 100
+              for name, key in (("upper", "gain_error"), ("lower", "gain_lower_error"))}
+    for name, error in errors.items():
+        print(f"kdco_error_{name}_pct = {error:.4g}")
+    print(f"kdco_error_pct = {signed_worst(errors.values()):.4g}")
     print(f"bandwidth_mhz = {worst_bandwidth(loop) / 1e6:.4g}")
     print(f"peaking_db = {worst(peaking for _, peaking in loop.values()):.4g}")
     print(f"spread_error_ps = {worst(figures['spread_error_ps'] for figures in spread.values()):.4g}")
@@ -631,6 +650,19 @@ def run(corner):
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
+
+
+def scaled(gain_error, error):
+    """gain_error of a gain moved by a further relative error."""
+    return (1 + gain_error) * (1 + error) - 1
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign; an empty or non-finite set is an error."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"no worst case in {values}")
+    return max(values, key=abs)
 
 
 def worst_bandwidth(loop, centre=2e6):

@@ -198,6 +198,23 @@ def test_worst_in_both_orders():
         model_bench.worst([1.0, float("nan")])
 
 
+def test_signed_worst_keeps_the_sign_in_both_orders():
+    assert model_bench.signed_worst([0.3, -0.5]) == -0.5
+    assert model_bench.signed_worst([-0.5, 0.3]) == -0.5
+    assert model_bench.signed_worst([0.2, 0.7, -0.4]) == 0.7
+    with pytest.raises(model_bench.BenchError):
+        model_bench.signed_worst([])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.signed_worst([0.1, float("inf")])
+
+
+def test_scaled_gain_error_compounds():
+    # a gain 2 % low, forced 1 % higher, is 1.02 % low, not 1 % low
+    assert model_bench.scaled(-0.02, 0.01) == pytest.approx(0.98 * 1.01 - 1)
+    assert model_bench.scaled(0.0, -0.01) == pytest.approx(-0.01)
+    assert model_bench.scaled(0.05, 0.0) == pytest.approx(0.05)
+
+
 def test_worst_bandwidth_in_both_orders():
     low_first = {"a": (1.7e6, 0.9), "b": (2.1e6, 1.0), "c": (2.2e6, 1.2)}
     high_first = {"c": (2.2e6, 1.2), "b": (2.1e6, 1.0), "a": (1.7e6, 0.9)}

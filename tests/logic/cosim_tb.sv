@@ -7,7 +7,7 @@ module cosim_tb;
     logic [47:0] q;
     logic [4:0]  count;
     logic [54:0] din;
-    logic [24:0] dout;
+    logic [28:0] dout;
     logic        ckv, ckr;
     int          misses;
     real         period, last_error;
@@ -17,8 +17,8 @@ module cosim_tb;
     cosim_top #(.FCW(20 * 65536), .PRESET_BAND(16), .PRESET_CODE(130 * 256), .GAIN(13333),
                 .PERIOD(1600)) dut (.din_high(din[54:32]), .din_low(din[31:0]), .dout);
 
-    dco_model dco (.band(dout[24:20]), .therm(dout[19:4]), .sub(dout[3:0]), .ckv);
-    tdc_model tdc (.ckv, .fs, .q);
+    dco_model dco (.band(dout[28:24]), .therm(dout[23:8]), .sub(dout[7:4]), .ckv);
+    tdc_model tdc (.ckv, .fs, .dither(dout[3:0]), .q);
     counter_model counter (.ckv, .fs, .count, .ckr);
 
     always #10000 fs = !fs;
@@ -30,9 +30,9 @@ module cosim_tb;
         #2000000;
 
         // output vector order: band 16 in the top five bits once the preset is loaded
-        if (dout[24:20] != 5'd16) begin
+        if (dout[28:24] != 5'd16) begin
             misses++;
-            $display("MISS cosim_band: band %0d", dout[24:20]);
+            $display("MISS cosim_band: band %0d", dout[28:24]);
         end
 
         // lock through the wrapper, read from the core

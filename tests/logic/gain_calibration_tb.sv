@@ -9,14 +9,18 @@ module gain_calibration_tb;
     logic [4:0]         count = '0;
     logic signed [14:0] phase_error = '0;
     logic [15:0]        spread = '0;
+    logic [15:0]        spread_knot = 16'd3188;   // half of the profile's 255 x 25
     logic [16:0]        fine_code = 17'd128 << 8;
     logic [8:0]         code;
     logic               seed_done, train_done;
-    logic [15:0]        gain, seed_gain;
+    logic [15:0]        gain, gain_lower, seed_gain;
     logic signed [15:0] training;
 
     real                slope, phase = 0.0;
     int                 error_sign;        // +1: the gain is too low, -1: too high, 0: no error
+    int                 error_sign_lower;  // the same below the knot, when the halves differ
+    bit                 halves_differ = 1'b0;
+    logic [15:0]        previous_lower;
     logic [15:0]        previous_gain;
     int                 profile_step;
     bit                 falling;
@@ -35,7 +39,7 @@ module gain_calibration_tb;
 
     gain_calibration dut (
         .clk, .rst_n, .seed, .train, .background, .spread_en, .direct_en, .count, .phase_error, .spread,
-        .code, .seed_done, .train_done, .gain, .seed_gain, .training
+        .spread_knot, .code, .seed_done, .train_done, .gain, .gain_lower, .seed_gain, .training
     );
 
     always #10 clk = !clk;
@@ -63,7 +67,8 @@ module gain_calibration_tb;
         if (train)
             phase_error = 15'(error_sign * (stepped_up ? -40 : 40));
         else
-            phase_error = 15'(error_sign * (falling ? 40 : -40));
+            phase_error = 15'((halves_differ && spread > spread_knot ? error_sign_lower : error_sign)
+                              * (falling ? 40 : -40));
     end
 
     // BOWED DCO
@@ -132,6 +137,7 @@ module gain_calibration_tb;
         @(negedge clk) train = 1'b1;
         repeat (64) @(negedge clk);
         report("gain_lms_raises", gain == 16'd16384 + 16'd512, $sformatf("gain %0d after one period, expected 16896", gain));
+        report("gain_lms_both_halves", gain_lower == gain, $sformatf("lower half's gain %0d, gain %0d", gain_lower, gain));
         for (int run = 0; run < 3; run++) begin
             wait (train_done);
             @(negedge clk) train = 1'b0;
@@ -240,10 +246,33 @@ module gain_calibration_tb;
         previous_gain = gain;
         repeat (4096) @(negedge clk);
         report("gain_background_lowers", gain < previous_gain, $sformatf("gain %0d, before %0d", gain, previous_gain));
+
+        // TWO HALVES
+        // too low a gain above the knot and too high below it: each half's gain moves its own way
+        error_sign = 1;
+        error_sign_lower = -1;
+        halves_differ = 1'b1;
+        previous_gain = gain;
+        previous_lower = gain_lower;
+        repeat (4096) @(negedge clk);
+        report("gain_background_upper_half", gain > previous_gain, $sformatf("gain %0d, before %0d", gain, previous_gain));
+        report("gain_background_lower_half", gain_lower < previous_lower,
+               $sformatf("lower half's gain %0d, before %0d", gain_lower, previous_lower));
+        error_sign = -1;
+        error_sign_lower = 1;
+        previous_gain = gain;
+        previous_lower = gain_lower;
+        repeat (4096) @(negedge clk);
+        report("gain_background_halves_swapped", gain < previous_gain && gain_lower > previous_lower,
+               $sformatf("gain %0d, before %0d; lower %0d, before %0d", gain, previous_gain, gain_lower, previous_lower));
+        halves_differ = 1'b0;
+
         background = 1'b0;
         previous_gain = gain;
+        previous_lower = gain_lower;
         repeat (1024) @(negedge clk);
-        report("gain_freeze_background_off", gain == previous_gain, $sformatf("gain %0d, before %0d", gain, previous_gain));
+        report("gain_freeze_background_off", gain == previous_gain && gain_lower == previous_lower,
+               $sformatf("gain %0d, before %0d; lower %0d, before %0d", gain, previous_gain, gain_lower, previous_lower));
 
         $finish;
     end

@@ -17,7 +17,8 @@ module phase_detector_tb;
     int  reversals, held, wrong_end;
     logic signed [14:0] last;
 
-    phase_detector dut (.clk, .rst_n, .start, .running, .fcw, .spread, .count, .eps, .error, .reference);
+    phase_detector dut (.clk, .rst_n, .start, .running, .fcw, .spread, .count, .eps, .dither(4'd0),
+                        .reciprocal(16'd0), .error, .reference);
 
     always #10 clk = !clk;
 

@@ -18,6 +18,8 @@ module reset_tb;
     logic               running;
     logic [15:0]        reciprocal;
     logic               tracking;
+    logic [15:0]        spread_knot;
+    logic [3:0]         dither, top_dither;
     logic [3:0]         reg_addr = '0;
     logic [15:0]        reg_rdata;
     logic               bias_fast, dco_en, lock, cal_fail;
@@ -25,32 +27,33 @@ module reset_tb;
     real                top_phase;
     logic [15:0]        top_therm;
     logic [3:0]         top_sub;
-    logic [140:0]       core_outputs;
-    logic [187:0]       outputs;
-    logic [63:0]        top_outputs;
-    logic [88:0]        code_outputs;
+    logic [156:0]       core_outputs;
+    logic [205:0]       outputs;
+    logic [48:0]        top_outputs;
+    logic [73:0]        code_outputs;
     int                 unknown, samples;
     bit                 inputs_known_in_reset;
 
     pll_core dut (
         .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
-        .preset_integrator(24'sd0), .gain(16'd13333), .preset_period(12'd1600),
-        .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
+        .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13000),
+        .preset_period(12'd1600), .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .reciprocal,
-        .running, .tracking
+        .spread_knot, .dither, .running, .tracking
     );
 
     pll_top top (
         .fref, .fs, .rst_n, .reg_addr, .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata, .q, .count(top_count),
-        .bias_fast, .dco_en, .band(top_band), .therm(top_therm), .sub(top_sub), .lock, .cal_fail
+        .bias_fast, .dco_en, .band(top_band), .therm(top_therm), .sub(top_sub), .dither(top_dither), .lock,
+        .cal_fail
     );
 
     assign core_outputs = {band, therm, sub, phase_error, eps, period, integrator, fine_code, spread, reciprocal,
-                           running, tracking};
-    assign top_outputs  = {reg_rdata, bias_fast, dco_en, top_band, top_therm, top_sub, lock, cal_fail, 16'd0};
-    assign outputs      = {core_outputs, top_outputs[63:16]};
-    assign code_outputs = {band, therm, sub, top_outputs[63:16]};
+                           running, tracking, spread_knot, dither};
+    assign top_outputs  = {reg_rdata, bias_fast, dco_en, top_band, top_therm, top_sub, top_dither, lock, cal_fail};
+    assign outputs      = {core_outputs, top_outputs};
+    assign code_outputs = {band, therm, sub, top_outputs};
 
     // fs is fref through the window delay
     always #10 fref = !fref;

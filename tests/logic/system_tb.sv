@@ -57,15 +57,16 @@ module system_tb #(
     logic [4:0]  band;
     logic [15:0] therm;
     logic [3:0]  sub;
+    logic [3:0]  dither;
     logic        ckv, ckr;
 
     pll_top top (
         .fref, .fs, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .q, .count,
-        .bias_fast, .dco_en, .band, .therm, .sub, .lock, .cal_fail
+        .bias_fast, .dco_en, .band, .therm, .sub, .dither, .lock, .cal_fail
     );
 
     dco_model #(.EDGES(!PHASE_SAMPLED)) dco (.band, .therm, .sub, .ckv);
-    tdc_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) tdc (.ckv, .fs, .q);
+    tdc_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) tdc (.ckv, .fs, .dither, .q);
     counter_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) counter (.ckv, .fs, .count, .ckr);
 
     function automatic real now();

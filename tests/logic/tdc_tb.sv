@@ -10,13 +10,19 @@ module tdc_tb;
     logic [9:0]  eps;
     logic [11:0] period;
     logic [15:0] reciprocal;
+    logic [5:0]  edge_count, falling_count;
+    logic [10:0] position_sum;
+    logic        newest_falling, every_edge;
     int          misses, bubble_cases;
+    logic [20:0] fcw = 21'(20 * 65536);
+    logic [4:0]  band = 5'd12;
 
     tdc_decoder decoder (.q, .rise, .rise_valid, .fall, .fall_valid, .high_width, .high_valid,
-                         .low_width, .low_valid);
+                         .low_width, .low_valid, .edge_count, .falling_count, .position_sum, .newest_falling);
     tdc_normalizer normalizer (.clk, .rst_n, .preset_period(12'd1920), .preset_reciprocal(16'd8738),
                                .rise, .rise_valid, .fall, .fall_valid, .high_width, .high_valid,
-                               .low_width, .low_valid, .eps, .period, .reciprocal);
+                               .low_width, .low_valid, .edge_count, .falling_count, .position_sum,
+                               .newest_falling, .fcw(fcw), .band(band), .eps, .period, .reciprocal, .every_edge);
 
     always #10 clk = !clk;
 
@@ -28,6 +34,56 @@ module tdc_tb;
             pattern[i] = (position >= low);
         end
     endfunction
+
+    // ckv whose newest rising edge lies since stages before the first sample point, sample i taken
+    // i + 1 stages before it
+    function automatic logic [47:0] sampled_at(input real since, input real period_stages, input real high);
+        real back;
+        for (int i = 0; i < 48; i++) begin
+            back = since - (i + 1);
+            back = back - period_stages * $floor(back / period_stages);
+            sampled_at[i] = back < high;
+        end
+    endfunction
+
+    function automatic real wrapped(input real value);
+        return value - $floor(value + 0.5);
+    endfunction
+
+    task automatic every_edge_case(input real period_stages);
+        real since, one_error, every_error, one_square, every_square, every_sum, high;
+        int  cycles, every_cycles;
+        high = 0.5 * period_stages + 0.25;
+        rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        since = 3.0;
+        one_square = 0.0;
+        every_square = 0.0;
+        every_sum = 0.0;
+        cycles = 0;
+        every_cycles = 0;
+        for (int n = 0; n < 1200; n++) begin
+            @(negedge clk);
+            since = since + 0.37;
+            if (since >= period_stages) since -= period_stages;
+            q = sampled_at(since, period_stages, high);
+            #1;
+            if (n >= 1000) begin
+                one_error = wrapped(((rise * 2 + 3) / 2.0) / period_stages - since / period_stages) * period_stages;
+                every_error = wrapped(eps / 1024.0 - since / period_stages) * period_stages;
+                one_square += one_error ** 2;
+                every_square += every_error ** 2;
+                every_sum += every_error;
+                every_cycles += every_edge;
+                cycles++;
+            end
+        end
+        $display("%s normalizer_every_edge_%0d (rms %0.3f stage against %0.3f for the newest edge, mean %0.3f, %0d of %0d cycles)",
+                 (every_cycles == cycles && $sqrt(every_square / cycles) < 0.2
+                  && $sqrt(every_square / cycles) < 0.75 * $sqrt(one_square / cycles)
+                  && $abs(every_sum / cycles) < 0.05) ? "PASS" : "FAIL", $rtoi(period_stages * 10.0),
+                 $sqrt(every_square / cycles), $sqrt(one_square / cycles), every_sum / cycles, every_cycles, cycles);
+    endtask
 
     task automatic expect_value(input string label, input int got, input int want, input int tolerance);
         if (got > want + tolerance || got < want - tolerance) begin
@@ -72,10 +128,15 @@ module tdc_tb;
         #1;
         expect_value("normalizer_preset_period", period, 1920, 0);
         rst_n = 1'b1;
-        repeat (64 + 12) @(posedge clk);
+        repeat (64 + 32) @(posedge clk);
         #1;
         expect_value("normalizer_period", period, 25 * 64, 0);
         expect_value("normalizer_reciprocal", reciprocal, (1 << 24) / (25 * 64), 1);
+        // K and its reciprocal follow within the next 24 cycles
+        repeat (24) @(posedge clk);
+        #1;
+        expect_value("normalizer_every_edge", every_edge, 1, 0);
+        // every edge of an exact pattern gives the newest edge's own answer
         expect_value("normalizer_eps", eps, ((9 * 2 + 3) * 1024 + 25) / 50, 1);
 
         // one polarity only: a window that holds a single low half-period of 20 stages
@@ -87,6 +148,28 @@ module tdc_tb;
 
         $display("%s tdc_decoder_and_normalizer (%0d misses, %0d bubble cases)", misses == 0 ? "PASS" : "FAIL",
                  misses, bubble_cases);
+
+        // EVERY EDGE
+        // Periods of 24.5 and 11.8 stages (the chain at ff and at ss) with a high time 0.25 stage over
+        // half, whose phase moves 0.37 stage a cycle, so each edge falls on the grid at its own fraction.
+        // The newest edge alone is off by up to half a stage; the mean of every edge must come out well
+        // inside that, with no bias. A wrong unwrap, a wrong sign of the duty term or an overflow moves
+        // it by a stage or more.
+        every_edge_case(24.5);
+        every_edge_case(11.8);
+        begin
+            int every_cycles;
+            // a band change falls back to the newest edge until a block on the new band is measured
+            @(negedge clk);
+            band = 5'd13;
+            @(negedge clk);
+            #1;
+            every_cycles = every_edge;
+            repeat (64 + 56) @(negedge clk);
+            #1;
+            $display("%s normalizer_band_change (every edge %0d after the change, %0d a block later)",
+                     (every_cycles == 0 && every_edge == 1) ? "PASS" : "FAIL", every_cycles, every_edge);
+        end
         $finish;
     end
 
