@@ -38,19 +38,6 @@ module tdc_decoder (
                 |(lowest & MASK_2), |(lowest & MASK_1), |(lowest & MASK_0)};
     endfunction
 
-    // ones in a vector, by adding neighbouring fields in place
-    function automatic logic [5:0] ones(input logic [46:0] vector);
-        logic [63:0] x;
-        x = {17'd0, vector};
-        x = (x & 64'h5555555555555555) + ((x >> 1) & 64'h5555555555555555);
-        x = (x & 64'h3333333333333333) + ((x >> 2) & 64'h3333333333333333);
-        x = (x & 64'h0F0F0F0F0F0F0F0F) + ((x >> 4) & 64'h0F0F0F0F0F0F0F0F);
-        x = (x & 64'h00FF00FF00FF00FF) + ((x >> 8) & 64'h00FF00FF00FF00FF);
-        x = (x & 64'h0000FFFF0000FFFF) + ((x >> 16) & 64'h0000FFFF0000FFFF);
-        x = (x & 64'h00000000FFFFFFFF) + (x >> 32);
-        return x[5:0];
-    endfunction
-
     // stages beyond a position
     function automatic logic [46:0] above(input logic [5:0] position);
         return ~((47'd2 << position) - 47'd1);
@@ -80,12 +67,12 @@ module tdc_decoder (
 
     // EVERY EDGE
     // The positions add up bit by bit: bit k of the sum's terms is the count of edges in MASK_k.
-    assign edges          = rising | falling;
-    assign edge_count     = ones(edges);
-    assign falling_count  = ones(falling);
-    assign position_sum   = 11'(ones(edges & MASK_0)) + (11'(ones(edges & MASK_1)) << 1)
-                          + (11'(ones(edges & MASK_2)) << 2) + (11'(ones(edges & MASK_3)) << 3)
-                          + (11'(ones(edges & MASK_4)) << 4) + (11'(ones(edges & MASK_5)) << 5);
+    assign edges          = clean[46:0] ^ clean[47:1];
+    assign edge_count     = 6'($countones(edges));
+    assign falling_count  = 6'($countones(falling));
+    assign position_sum   = 11'($countones(edges & MASK_0)) + (11'($countones(edges & MASK_1)) << 1)
+                          + (11'($countones(edges & MASK_2)) << 2) + (11'($countones(edges & MASK_3)) << 3)
+                          + (11'($countones(edges & MASK_4)) << 4) + (11'($countones(edges & MASK_5)) << 5);
     assign newest_falling = fall_valid && (!rise_valid || fall < rise);
 
 endmodule
