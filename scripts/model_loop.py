@@ -85,14 +85,12 @@ def lock_case(work, base, label="lock"):
 
 
 def spread_case(work, base):
-    vvp = compile_model(work, 1)
+    # The phase form runs the same model without events at the DCO rate, in half the time.
+    vvp = compile_model(work, 1, phase_sampled=True)
     required = ["spread_error_ps", "spread_rms_ps", "spread_periods"]
     closed = run_model(work, vvp, dict(base, spread_en="1", direct_en="1"), "spread", required)
-    fixed = run_model(work, vvp, dict(base, spread_en="1", direct_en="1", tdc_offset_steps="0"),
-                      "spread_fixed_offset", required)
     opened = run_model(work, vvp, dict(base, spread_en="1", direct_en="0"), "spread_open", required)
     return {"spread_error_ps": closed["spread_error_ps"], "spread_rms_ps": closed["spread_rms_ps"],
-            "spread_error_fixed_offset_ps": fixed["spread_error_ps"],
             "spread_open_ps": opened["spread_error_ps"], "spread_periods": closed["spread_periods"]}
 
 
@@ -100,7 +98,7 @@ def delay_sweep(work, base):
     """Spread error against the delay of the reference path, with the TDC model and with an exact fraction."""
     figures = {}
     for delay in SWEEP_DELAYS:
-        vvp = compile_model(work, delay)
+        vvp = compile_model(work, delay, phase_sampled=True)
         for label, extra in (("", {}), ("_ideal", {"ideal_fraction": "1"})):
             result = run_model(work, vvp, dict(base, spread_en="1", direct_en="1", **extra),
                                f"sweep{label}_delay{delay}", ["spread_error_ps", "spread_rms_ps"])

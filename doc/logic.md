@@ -9,9 +9,10 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 | Module | Function |
 |---|---|
 | pll_core | top of the datapath, reset synchroniser, loop start, normalisation and direct point |
-| tdc_decoder | three-tap majority filter on q, most recent rising and falling edges, the two half-periods |
-| tdc_normalizer | period from 64 cycles of half-periods, reciprocal by a sequential divider, fraction eps |
-| phase_detector | reference accumulator, phase error, continuity near a wrap, slip count and saturation |
+| tdc_decoder | three-tap majority filter on q, most recent rising and falling edges, the two half-periods, count and position sum of every edge |
+| tdc_normalizer | period from 64 cycles of half-periods, reference period in stages filtered over 16 blocks, reciprocals by a sequential divider, fraction eps of the newest edge or of every edge |
+| dither | 16-bit LFSR, the 4-bit sampling dither of the next fs edge and the dither of the current one |
+| phase_detector | reference accumulator, phase error, the dither taken out of the fraction, continuity near a wrap, slip count and saturation |
 | loop_filter | PI with acquisition and tracking gears and a saturating integrator |
 | spread_generator | triangle profile, its depth, and the delay of the reference path |
 | sigma_delta | first-order modulator on the code fraction, thermometer and sub-unit split |
@@ -19,7 +20,7 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 | registers | register port on fref, shadowed FCW fraction |
 | sequencer | start-up and mode states on fref |
 | band_search | coarse band from counts over 32 cycles, rail check |
-| gain_calibration | gain seed by counting, sign-sign LMS on a training step and on the spread |
+| gain_calibration | gain seed by counting, sign-sign LMS on a training step, and on the spread with one gain for each half of its depth |
 | lock_detector | lock, loss of lock, and the fine-code rail watch |
 
 ## Ports of pll_top
@@ -36,13 +37,14 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 | bias_fast | output | bias filter switch closed |
 | dco_en | output | DCO enabled |
 | band[4:0], therm[15:0], sub[3:0] | output | DCO controls |
+| dither[3:0] | output | TDC sampling dither of the next fs edge, registered on fs, 0 through reset |
 | lock, cal_fail | output | status, registered on fref |
 
 ## Clock domains
 
 fs is fref delayed by a few nanoseconds, and static timing treats the two as related clocks. Every signal that goes from fref to fs is taken by an fs flop straight from an fref flop, with no logic between, because that path has only the window delay to settle. Signals from fs to fref have the rest of the cycle. The handshakes between the sequencer and the fs blocks are levels that are held until answered, so they work whichever edge takes them first.
 
-The sample-to-code path of pll_core is unchanged by the new blocks. The spread scale, the training step and the loop gains enter it from registers.
+The spread scale, the training step and the loop gains enter the sample-to-code path of pll_core from registers. The every-edge mean lengthens that path by a table lookup, a multiply and an adder tree, and its timing is left to the flow's slack rows.
 
 ## Registers
 
@@ -125,7 +127,9 @@ The seed sets the bounds, ±25 % of itself, and every later update is clamped to
 
 We chose the step size, the schedule and the amplitude on a discrete model of the loop with a quantising TDC (numpy, outside the repository). Over seed errors of ±6 % and 8 TDC offsets, the trained gain was within 0.49, 0.54 and 0.77 % of the true value at TDC steps of 0.04, 0.06 and 0.085 UI. An amplitude of 3/16 UI per cycle gave up to 1.45 % at 0.085 UI.
 
-In SPREAD the same rule runs in the background on the spread profile, with the sign of its slope in place of the step, a sum over 512 cycles and a step size of G/1024. Every update is frozen while the spread or the direct point is off.
+In SPREAD the same rule runs in the background on the spread profile, with the sign of its slope in place of the step, a sum over 512 cycles and a step size of G/1024. There are two gains there, one for each half of the spread's depth, both seeded and trained as one until the background starts. Cycles whose spread sample is at or above the knot, half the current depth, go into the lower half's sum, and the others into the upper half's, and both gains are updated at the end of each profile period. Every update is frozen while the spread or the direct point is off, and both gains keep the bounds of the seed.
+
+The direct code is piecewise linear and continuous in the spread s: G1 s up to the knot s_k, and G1 s_k + G2 (s - s_k) beyond it. Scaling the whole direct code by the gain of the current half would step the code by about 0.23 LSB where the profile crosses the knot, twice a period. The loop's correction, the training step and FCW changes are scaled by G1 alone. The GAIN register reads G1.
 
 The training centre is fixed. At FCW 16 the spread's middle is 0.04 UI per cycle, and a smaller SPREAD depth moves it lower still. From the fitted bow at ff (4200 ppm over 128 LSB) we estimate 0.27 % of gain error at FCW 16 and 0.66 % at half the depth at FCW 20, which the background LMS then removes at G/1024 a profile period. Both figures are calculations, not runs, because the model bench runs FCW 20 only. The training used to step from the loop's code toward mid-scale, so at ff (code 133 of band 7) it trained on codes 93 to 133 while the spread runs from 133 to 149, and the calibrated gain read 4.06 % off the gain mid-profile in CI's model bench (commit 1078c81).
 
@@ -150,7 +154,8 @@ The lock count restarts after the code leaves a rail where it timed out, so the 
 | preset_band[4:0] | input | band shown through reset and registered from then on |
 | preset_code[16:0] | input | fine code, 9 integer and 8 fraction bits |
 | preset_integrator[23:0] | input | signed, UI per cycle, 18 fraction bits |
-| gain[15:0] | input | G in LSB per UI per cycle, 10 integer and 6 fraction bits |
+| gain[15:0] | input | G1 in LSB per UI per cycle, 10 integer and 6 fraction bits: the loop, and the spread above the knot |
+| gain_lower[15:0] | input | G2, the same format, the spread beyond the knot |
 | preset_period[11:0] | input | TDC period in stages, 6 fraction bits |
 | preset_reciprocal[15:0] | input | 1 / preset_period in 1/stages, 18 fraction bits |
 | spread_en, direct_en | input | spread on, direct point on |
@@ -159,7 +164,9 @@ The lock count restarts after the code leaves a rail where it timed out, so the 
 | track_gains[13:0] | input | tracking gains in the LOOP register layout |
 | band[4:0], therm[15:0], sub[3:0] | output | DCO controls, registered on fs |
 | phase_error, eps, period, integrator, fine_code, spread, running | output | for benches and the calibration |
-| reciprocal, tracking | output | 1 / period for the lock threshold, tracking gear |
+| reciprocal, tracking | output | 1 / period in use for the lock threshold and the dither, tracking gear |
+| spread_knot[15:0] | output | half the current depth, UI per cycle, 16 fraction bits |
+| dither[3:0] | output | TDC sampling dither of the next fs edge |
 
 The reciprocal of the preset period is an input because the sequential divider needs 8 cycles and the loop starts two cycles after reset. The wrapper computes it from its PERIOD parameter.
 
@@ -187,7 +194,9 @@ The code is preset_code - G (y - s + ΔFCW), with s the spread plus the training
 | phase error to the integrator | 1 |
 | spread profile, training step and FCW change to the code (direct point) | 1 (the same code registers) |
 | spread profile, training step and FCW change to the reference accumulator | 2 (one delay register, then the accumulator) |
-| TDC half-periods to the reciprocal | 64-cycle block, then 8 cycles of division |
+| TDC half-periods to the period and its reciprocal | 64-cycle block, then 16 cycles of division |
+| the same block to K, 1/K and every edge | about 25 more cycles of division, then one register for 1/P |
+| dither code to the TDC | 1 (set at one fs edge for the next) |
 | rst_n release to the code registers | 1 synchroniser stage (the preset is shown before) |
 | rst_n release to the first loop cycle | 2 synchroniser stages |
 
@@ -199,13 +208,23 @@ On the first loop cycle the reference phase loads count + 0.5, so an integer FCW
 
 A jump of more than 16 UI in that difference from one cycle to the next is a slip of 32 UI, because the error cannot move that far in one cycle. The detector counts one slip either way, adds it back, and holds the error at -16 or +16 while the count is not zero. A frequency error that the loop cannot follow, as with the code at a rail, therefore gives an error of one sign, and the integrator runs to its limit instead of integrating a sawtooth. The count returns to zero only when the phase comes back through the same wrap, so a loop that recovers after slipping more than one turn locks a whole number of cycles away, which does not matter. In lock the error stays near zero, and the rule never acts.
 
-Where eps is below 0.25 or above 0.75, the counter and the TDC can disagree by one cycle. There the detector takes count - 1, count or count + 1, whichever keeps the error nearest its previous value, with the distances taken modulo 32 UI like the error. The rule holds only while the disagreement stays inside that zone. In the model the counter sees fs and the TDC sees fs - d0, so d0 plus one TDC stage must stay below 0.25 UI (250 ps at 1 GHz). The zone was 0.1 UI at first, but the model fitted at ss has d0 plus one stage near 180 ps, and its spread runs slipped by 1 UI every 45 to 59 cycles. The lock point (0.5 UI) and the largest change of the error in one cycle after the acquisition step (0.4 UI) both stay clear of the wider zone.
+The TDC samples each edge late by the dither d of that edge, d/16 of a stage, so the detector takes d / 16 × reciprocal out of count + eps before the error is formed. A fraction below the dither borrows from the count. The dither module sets the code at one fs edge for the next and keeps the code of the edge whose samples are being decoded. It advances a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1) four bits a cycle, so successive codes share no bits, and holds both codes at 0 through reset.
+
+Where eps is below 0.25 or above 0.75, the counter and the TDC can disagree by one cycle. The zone is read on eps as sampled, before the dither is taken out, because the disagreement belongs to the sample. There the detector takes count - 1, count or count + 1, whichever keeps the error nearest its previous value, with the distances taken modulo 32 UI like the error. The rule holds only while the disagreement stays inside that zone. In the model the counter sees fs and the TDC sees fs - d0, so d0 plus one TDC stage must stay below 0.25 UI (250 ps at 1 GHz). The zone was 0.1 UI at first, but the model fitted at ss has d0 plus one stage near 180 ps, and its spread runs slipped by 1 UI every 45 to 59 cycles. The lock point (0.5 UI) and the largest change of the error in one cycle after the acquisition step (0.4 UI) both stay clear of the wider zone.
 
 ## TDC normalisation
 
 The edge search runs on a majority-filtered copy of q, so a single flipped bit moves an edge by one stage at most. The end bits 0 and 47 are used as sampled. The high half-period runs from the most recent falling edge to the next older rising edge, and the low half-period likewise. Each block of 64 cycles gives mean high plus mean low as the period, or twice the one mean when only one polarity was seen. The divider then takes 4 cycles for the period and 4 for the reciprocal, and both are updated together.
 
-The fraction is eps = (rise + 1.5) / period. The edge lies between samples rise and rise + 1, so rise + 1.5 is the middle of the stage. With rise + 1, the phase is biased by half a stage wherever it sweeps across the TDC grid, but not where the loop sits on one threshold. Under the spread profile that bias followed the profile and added 2.3 ps to the spread error (9.0 ps against 6.7 ps, model at tt).
+The fraction of the newest edge is eps = (rise + 1.5) / period. The edge lies between samples rise and rise + 1, so rise + 1.5 is the middle of the stage. With rise + 1, the phase is biased by half a stage wherever it sweeps across the TDC grid, but not where the loop sits on one threshold. Under the spread profile that bias followed the profile and added 2.3 ps to the spread error (9.0 ps against 6.7 ps, model at tt).
+
+The chain holds 4 to 8 DCO edges, and once the period is measured on the current band the fraction is the mean of every edge's estimate. Edge j, counted from the newest, at p_j + 1.5 stages, is unwrapped by its m_j whole periods and, when it falls, by the high time P/2 + δ:
+
+    eps = ((Σp + 1.5 N + F δ) / P + F / 2 - Σm) / N
+
+N edges are seen, F of them falling, and Σm is floor(N² / 4) when the newest edge rises and floor((N - 1)² / 4) when it falls. The decoder gives N and F as popcounts and Σp as the sum over the six position bits of each bit's popcount weighted by its place, so the mean needs no search for each edge. 1/(N P) is formed from a table of 1/N beside that sum, and a single multiply follows it. Above 15 edges the newest edge serves.
+
+An edge m half-periods back carries m times any error of the period, so the period must not lag the spread. The normaliser filters the reference period in stages, K = P (FCW - s), which the spread does not move: each block gives K from its period and the mean of the detector's FCW input over the block, and K moves 1/16 of the way to it (about 1024 cycles), seeded by the first block. The duty offset δ, the mean high time less half the period, is filtered beside it. The divider forms 1/K after each update, and each cycle 1/P = (FCW - s) / K is registered for the next. A band change clears K and starts a new block, so the first block after it, and the preset period before any block, use the newest edge alone. The divider takes 2 quotient bits a cycle. A first cut with a 26-bit 1/K overflowed for K below 241 stages, which takes in ss (236 stages), and put the mean 1.9 stages late there. The quotient now has 25 bits of a 2^40 numerator, enough for K down to 64 stages.
 
 ## Loop filter
 
@@ -230,7 +249,7 @@ rst_n clears every register at once. While the code registers are in reset, band
 
 ## d_cosim wrapper
 
-model/cosim_top.sv wraps pll_core for ngspice d_cosim, built with Icarus (simulation="ivlng") or with Verilator through vlnggen. The presets are module parameters (FCW, PRESET_BAND, PRESET_CODE, PRESET_INTEGRATOR, GAIN, PERIOD, SPREAD_EN, DIRECT_EN) in the fixed-point formats above, and the wrapper computes the preset reciprocal from PERIOD. The input is two ports, din_high[22:0] = {fs, rst_n, count[4:0], q[47:32]} and din_low[31:0] = q[31:0], and the output is dout[24:0] = {band[4:0], therm[15:0], sub[3:0]}. The input is split because d_cosim passes at most 32 bits through one port (with Icarus the bits above 31 were folded onto the low word). In port order the XSPICE node list is fs, rst_n, count4 to count0, q47 to q0.
+model/cosim_top.sv wraps pll_core for ngspice d_cosim, built with Icarus (simulation="ivlng") or with Verilator through vlnggen. The presets are module parameters (FCW, PRESET_BAND, PRESET_CODE, PRESET_INTEGRATOR, GAIN, PERIOD, SPREAD_EN, DIRECT_EN) in the fixed-point formats above, and the wrapper computes the preset reciprocal from PERIOD. The input is two ports, din_high[22:0] = {fs, rst_n, count[4:0], q[47:32]} and din_low[31:0] = q[31:0], and the output is dout[28:0] = {band[4:0], therm[15:0], sub[3:0], dither[3:0]}. The wrapper gives both gain ports the GAIN parameter. The input is split because d_cosim passes at most 32 bits through one port (with Icarus the bits above 31 were folded onto the low word). In port order the XSPICE node list is fs, rst_n, count4 to count0, q47 to q0.
 
 From the first loop cycle on, the wrapper prints one line per fs edge on standard output: LOOP, the index of the fs edge from time zero, the phase error in UI, eps, count, the fine code in LSB and the period in stages. Each line holds the samples of the previous fs edge and the code registered at that edge. Standard output is used because file output crashed the Verilator shim of d_cosim.
 
