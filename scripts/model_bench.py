@@ -24,8 +24,8 @@ SPREAD_CODES = 24             # fine codes the profile crosses above the top cod
 # FIT POINTS
 DCO_STEP = blocks.MAX_STEP
 COARSE_BANDS = (0, 8, 16, 24, 31)
-BAND_SKIP, BAND_PERIODS = 6, 10
-FINE_SKIP, FINE_PERIODS = 8, 24
+BAND_SKIP, BAND_PERIODS = 6, 6
+FINE_SKIP, FINE_PERIODS = 8, 16
 
 # MODEL RUNS
 LOOP_GAIN_ERROR = 0.04        # forced gain error of the bandwidth runs
