@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * REFERENCE, 50 MHz with 1 ns edges
-vfref fref_src 0 pwl(0 0 2n 0 3n {vdd} 12n {vdd} 13n 0 22n 0 23n {vdd} 32n {vdd} 33n 0 42n 0 43n {vdd} 52n {vdd} 53n 0 62n 0 63n {vdd} 72n {vdd} 73n 0 82n 0 83n {vdd} 92n {vdd} 93n 0 102n 0 103n {vdd} 112n {vdd} 113n 0)
+vfref fref_src 0 pwl(0 0 2n 0 3n {vdd} 12n {vdd} 13n 0 22n 0 23n {vdd} 32n {vdd} 33n 0 42n 0 43n {vdd} 52n {vdd} 53n 0 62n 0 63n {vdd} 72n {vdd} 73n 0 82n 0 83n {vdd} 92n {vdd} 93n 0)
 rfref fref_src fref 50
 
 * DCO CLOCK, 50 ps edges
@@ -15,8 +15,20 @@ rfref fref_src fref 50
 vckv ckv_src 0 pwl(0 {vdd} 3.300n {vdd} 3.350n 0 23.500n 0 23.550n {vdd} 35.000n {vdd} 35.050n 0 44.500n 0 44.550n {vdd} 64.000n {vdd} 64.050n 0 70.000n 0 70.050n {vdd} 70.500n {vdd} 70.550n 0 71.000n 0 71.050n {vdd} 71.500n {vdd} 71.550n 0 72.000n 0 72.050n {vdd} 72.500n {vdd} 72.550n 0 73.000n 0 73.050n {vdd} 73.500n {vdd} 73.550n 0 74.000n 0 74.050n {vdd} 74.500n {vdd} 74.550n 0 75.000n 0 75.050n {vdd} 75.500n {vdd} 75.550n 0 76.000n 0 76.050n {vdd} 76.500n {vdd} 76.550n 0 77.000n 0 77.050n {vdd} 77.500n {vdd} 77.550n 0 78.000n 0 78.050n {vdd} 78.500n {vdd} 78.550n 0 79.000n 0 79.050n {vdd} 79.500n {vdd} 79.550n 0 80.000n 0 80.050n {vdd} 80.500n {vdd} 80.550n 0 81.000n 0 81.050n {vdd} 81.500n {vdd} 81.550n 0 82.000n 0 82.050n {vdd} 82.500n {vdd} 82.550n 0 83.000n 0 83.050n {vdd} 83.500n {vdd} 83.550n 0 84.000n 0 84.050n {vdd} 84.500n {vdd} 84.550n 0 85.000n 0 85.050n {vdd} 85.500n {vdd} 85.550n 0 86.000n 0 86.050n {vdd} 86.500n {vdd} 86.550n 0 87.000n 0 87.050n {vdd} 87.500n {vdd} 87.550n 0 88.000n 0 88.050n {vdd} 88.500n {vdd} 88.550n 0 89.000n 0 89.050n {vdd} 89.500n {vdd} 89.550n 0 90.000n 0 90.050n {vdd} 90.500n {vdd} 90.550n 0 91.000n 0 91.050n {vdd} 91.500n {vdd} 91.550n 0 92.000n 0 92.050n {vdd} 92.500n {vdd} 92.550n 0 93.000n 0 93.050n {vdd} 93.500n {vdd} 93.550n 0 94.000n 0 94.050n {vdd} 94.500n {vdd} 94.550n 0 95.000n 0 95.050n {vdd} 95.500n {vdd} 95.550n 0 96.000n 0 96.050n {vdd} 96.500n {vdd} 96.550n 0 97.000n 0 97.050n {vdd} 97.500n {vdd} 97.550n 0 98.000n 0 98.050n {vdd} 98.500n {vdd} 98.550n 0 99.000n 0 99.050n {vdd} 99.500n {vdd} 99.550n 0 100.000n 0 100.050n {vdd} 100.500n {vdd} 100.550n 0 101.000n 0 101.050n {vdd} 101.500n {vdd} 101.550n 0 102.000n 0 102.050n {vdd} 102.500n {vdd} 102.550n 0 103.000n 0 103.050n {vdd} 103.500n {vdd} 103.550n 0 104.000n 0 104.050n {vdd} 104.500n {vdd} 104.550n 0)
 rckv ckv_src ckv 500
 
+* DITHER CODE, through the logic's output cells
+* Code 0 in cycles 1 and 2, 15 in cycles 3 and 4 and 0 again in cycle 5, each set 1 ns or more
+* after fs as the logic sets it.
+vdither3 dither3_src 0 pwl(0 0 28.500n 0 28.600n {vdd} 68.500n {vdd} 68.600n 0)
+vdither2 dither2_src 0 pwl(0 0 28.500n 0 28.600n {vdd} 68.500n {vdd} 68.600n 0)
+vdither1 dither1_src 0 pwl(0 0 28.500n 0 28.600n {vdd} 68.500n {vdd} 68.600n 0)
+vdither0 dither0_src 0 pwl(0 0 28.500n 0 28.600n {vdd} 68.500n {vdd} 68.600n 0)
+xdither3 dither3_src vss vss vdd vdd dither3 sky130_fd_sc_hd__buf_2
+xdither2 dither2_src vss vss vdd vdd dither2 sky130_fd_sc_hd__buf_2
+xdither1 dither1_src vss vss vdd vdd dither1 sky130_fd_sc_hd__buf_2
+xdither0 dither0_src vss vss vdd vdd dither0 sky130_fd_sc_hd__buf_2
+
 * DEVICE UNDER TEST
-xdut vdd vss ckv fref fs
+xdut vdd vss ckv fref dither3 dither2 dither1 dither0 fs
 + q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
 + q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + tdc
@@ -122,11 +134,24 @@ xlq47 q47 vss vss vdd vdd qb47 sky130_fd_sc_hd__buf_2
 .meas tran t_close when v(xdut.c1)='vdd/2' fall=2
 .meas tran close_after_fs_ps param='(t_close-t_fs2)*1e12'
 
+* DITHER AT CODE 15, cycles 3 and 4
+* Cycle 4 opens the gate on a high ckv as cycle 1 does, and cycle 3 closes it on a high ckv.
+* The mean step comes from cycles 2 and 3. Each code's own step is measured on the dither stage
+* alone, in the model bench's fit, where a train of one pulse a code costs seconds, not minutes.
+.meas tran t_out_rise4 when v(xdut.c48)='vdd/2' rise=1 td=62n
+.meas tran dither_window_margin_ps param='(t_fs4-t_out_rise4)*1e12'
+.meas tran t_close3 when v(xdut.c1)='vdd/2' fall=1 td=45n
+.meas tran dither_close_after_fs_ps param='(t_close3-t_fs3)*1e12'
+.meas tran dither_ref2 when v(fref)='vdd/2' rise=2
+.meas tran dither_ref3 when v(fref)='vdd/2' rise=3
+.meas tran dither_step_stages param='((t_fs3-dither_ref3)-(t_fs2-dither_ref2))*1e12/step_ps/15'
+
 * SPAN
 * The span is reported as zero when a known answer is missed or the window is too short,
 * so that a broken sampler or window fails the span row and not only these printouts.
-.meas tran samples_ok param='(abs(ka2_error)<2.5)*(abs(ka2_order)<0.5)*(abs(ka3_error)<2.5)*(abs(ka3_order)<0.5)*(abs(ka4_error)<2.5)*(abs(ka4_order)<0.5)*(window_margin_ps>0)'
+.meas tran samples_ok param='(abs(ka2_error)<2.5)*(abs(ka2_order)<0.5)*(abs(ka3_error)<2.5)*(abs(ka3_order)<0.5)*(abs(ka4_error)<2.5)*(abs(ka4_order)<0.5)*(window_margin_ps>0)*(dither_window_margin_ps>0)'
 .meas tran span_ps param='chain_ps*samples_ok'
+.meas tran edges_1ghz param='span_ps/500'
 
 * POWER, 1 GHz ckv over one reference period
 .meas tran i_avg avg i(vdd) from=81n to=101n

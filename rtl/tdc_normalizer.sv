@@ -99,8 +99,9 @@ module tdc_normalizer (
         step_done      = 1'b0;
         for (int k = 0; k < STEPS; k++) begin
             if (!step_done) begin
-                if (step_remainder >= (42'(divisor) << step_index)) begin
-                    step_remainder = step_remainder - (42'(divisor) << step_index);
+                // the shifted divisor is compared in 48 bits, since it can pass the remainder's 42
+                if (48'(step_remainder) >= (48'(divisor) << step_index)) begin
+                    step_remainder = 42'(48'(step_remainder) - (48'(divisor) << step_index));
                     step_quotient[step_index[4:0]] = 1'b1;
                 end
                 if (step_index == 0)

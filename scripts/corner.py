@@ -34,6 +34,8 @@ BAND = [f"band{i}" for i in range(4, -1, -1)]
 THERM = [f"therm{i}" for i in range(15, -1, -1)]
 SUB = [f"sub{i}" for i in range(3, -1, -1)]
 CODE_LINES = BAND + THERM + SUB
+DITHER = [f"dither{i}" for i in range(3, -1, -1)]
+OUTPUT_LINES = CODE_LINES + DITHER
 Q = [f"q{i}" for i in range(47, -1, -1)]
 COUNT = [f"count{i}" for i in range(4, -1, -1)]
 
@@ -50,9 +52,13 @@ START_PPM = 200           # largest start error of a transistor run at the fitte
 FIRST_EDGE = 7e-9         # earliest start of the train's first reference ramp
 TDC_FIT_STOP = 42e-9      # end of the TDC bench's second cycle
 DITHER_CODES = 16
+DITHER_LEAD = 3           # pulses at code 0 ahead of the measured ones; the third of a train is the first to repeat
 DITHER_START = 3e-9       # first pulse of the dither deck's train
-DITHER_PERIOD = 2e-9      # one pulse and one code each, as in the TDC bench's train
+DITHER_PERIOD = 2e-9      # fref rises for 1 ns and falls for 1 ns, as in the TDC bench's train
 DITHER_SET = 1.1e-9       # a code is set this long after the start of the pulse before it, while fref is high
+# The single code steps at ff scattered over 2.39 to 3.26 ps at the TDC bench's 10 ps maximum step, over 2.78 to
+# 2.92 ps at 5 ps and over 2.84 to 2.88 ps at 2 ps, so the dither deck takes 5 ps (1.7 times the CPU of 10 ps).
+DITHER_MAX_STEP = 5e-12
 
 # The ring's frequency moves with the maximum step: 1000.26, 1001.81, 1002.03, 1002.08 and 1002.11 MHz
 # at 20, 10, 7, 5 and 2 ps in the DCO fit deck (tt, band 12, code 79). 10 ps is within 0.03 % of 2 ps.
@@ -288,22 +294,21 @@ def tdc_step(corner):
     return tdc_fit(corner)["step"]
 
 
-
 # TDC DITHER
 
 def dither_stimulus(vdd):
-    """Sources of the dither deck: ckv held low, a train of one fref pulse a code, and the code k set for pulse k."""
+    """Sources of the dither deck: fref a train of lead pulses and one pulse a code, code k set for its pulse."""
     fref = ["0 0"]
-    for pulse in range(DITHER_CODES):
+    for pulse in range(DITHER_LEAD + DITHER_CODES):
         start = DITHER_START + pulse * DITHER_PERIOD
-        fref += [f"{start:.4g} 0", f"{start + 1e-9:.4g} {vdd}"]
-    fref.append(f"{DITHER_START + DITHER_CODES * DITHER_PERIOD:.4g} 0")
-    lines = [f"vfref fref_src 0 pwl({' '.join(fref)})", "vckv ckv_src 0 0"]
+        fref += [f"{start:.4g} 0", f"{start + DITHER_PERIOD / 2:.4g} {vdd}"]
+    fref.append(f"{DITHER_START + (DITHER_LEAD + DITHER_CODES) * DITHER_PERIOD:.4g} 0")
+    lines = [f"vfref fref_src 0 pwl({' '.join(fref)})"]
     for bit in range(3, -1, -1):
         points, level = ["0 0"], 0
         for code in range(1, DITHER_CODES):
             if (code >> bit) & 1 != level:
-                at = DITHER_START + (code - 1) * DITHER_PERIOD + DITHER_SET
+                at = DITHER_START + (DITHER_LEAD + code - 1) * DITHER_PERIOD + DITHER_SET
                 points += [f"{at:.4g} {level * vdd}", f"{at + 0.1e-9:.4g} {(1 - level) * vdd}"]
                 level = 1 - level
         lines.append(f"vdither{bit} dither{bit}_src 0 pwl({' '.join(points)})")
@@ -311,24 +316,41 @@ def dither_stimulus(vdd):
 
 
 def dither_deck(corner):
-    """The TDC bench's circuit and loads with the train alone, and the fs delay of each code."""
-    circuit = (ROOT / "benches/tdc.sp").read_text().split("\n", 1)[1].split(".option", 1)[0]
-    for line in dither_stimulus(corner.vdd):
-        name = line.split()[0]
-        circuit, count = re.subn(rf"(?m)^{name} .*$", line, circuit)
-        if count != 1:
-            raise BenchError(f"benches/tdc.sp has no single source {name}")
-    half = corner.vdd / 2
-    measures = "\n".join(f".meas tran dither_delay{code} trig v(fref) val={half} rise={code + 1} targ v(fs) val={half} rise={code + 1}"
-                         for code in range(DITHER_CODES))
-    # the last fs edge comes up to 5 ns after its pulse at ss
-    stop = DITHER_START + DITHER_CODES * DITHER_PERIOD + 6e-9
-    return f"""* pegspread TDC dither at {corner.name}
+    """The first window stage with its dither alone, driven as in the TDC and loaded by the next two stages.
+
+    The step is the stage's own: the rest of the window line and the clock tree add the same delay at every
+    code. A deck of the whole TDC took 395 CPU s a corner for the same figures.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    edge = [DITHER_LEAD + code + 1 for code in range(DITHER_CODES)]
+    measures = "\n".join(f".meas tran dither_delay{code} trig v(frefd) val={half} rise={edge[code]} "
+                         f"targ v(w1) val={half} rise={edge[code]}" for code in range(DITHER_CODES))
+    stop = DITHER_START + (DITHER_LEAD + DITHER_CODES) * DITHER_PERIOD + 1e-9
+    cells = "\n".join(f"xcell_dither{bit} dither{bit}_src vss vss vdd vdd dither{bit} sky130_fd_sc_hd__buf_2"
+                      for bit in range(3, -1, -1))
+    return f"""* pegspread TDC dither stage at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 .include {corner.kit}
-{circuit}.option method=trap klu
-.tran 10p {stop * 1e9:g}n
+vsupply vdd 0 {vdd}
+vground vss 0 0
+{chr(10).join(dither_stimulus(vdd))}
+rfref fref_src fref 50
+* the TDC's reference buffer, and the gate input that frefd also drives
+xpf1 frefb fref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnf1 frefb fref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpf2 frefd frefb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xnf2 frefd frefb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpg vdd frefd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xng vss frefd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+* the dither lines through the logic's output cells
+{cells}
+xstage vdd vss frefd w1 dither3 dither2 dither1 dither0 tdc_dither
+xw1 vdd vss w1 w2 tdc_window
+xw2 vdd vss w2 w3 tdc_window
+.option method=trap klu
+.tran 10p {stop * 1e9:g}n 0 {DITHER_MAX_STEP * 1e12:g}p
 {measures}
 .control
 set num_threads=1
@@ -352,9 +374,10 @@ def dither_profile(log):
 
 
 def dither_delays(corner):
-    """fs delays of dither codes 0 to 15 relative to code 0 (s), from the TDC with its loads at this corner."""
+    """Delays of dither codes 0 to 15 relative to code 0 (s), from the dither stage at this corner."""
     log, _ = ngspice(corner, "tdc_dither", dither_deck(corner))
     return dither_profile(log)
+
 
 def reference_delay(dco, tdc, eps):
     """Start of the first reference ramp that puts the TDC fraction at eps on every fs edge of the first cycles.
@@ -372,15 +395,18 @@ def reference_delay(dco, tdc, eps):
 # LOOP DECK
 
 def inverted_lines(preset):
-    """Mask of the code lines that are 1 at the preset, in the order of the logic's output vector."""
-    levels = code_levels(preset["PRESET_BAND"], preset["PRESET_CODE"] >> 8, 1)
-    return sum(1 << (len(CODE_LINES) - 1 - index) for index, level in enumerate(levels) if level)
+    """Mask of the output lines that are 1 at the preset, in the order of the logic's output vector.
+
+    The dither lines are 0 through reset, so none of them is inverted.
+    """
+    levels = code_levels(preset["PRESET_BAND"], preset["PRESET_CODE"] >> 8, 1) + [0] * len(DITHER)
+    return sum(1 << (len(OUTPUT_LINES) - 1 - index) for index, level in enumerate(levels) if level)
 
 
 def output_cells(mask):
     cells = []
-    for index, name in enumerate(CODE_LINES):
-        cell = "inv_2" if mask >> (len(CODE_LINES) - 1 - index) & 1 else "buf_2"
+    for index, name in enumerate(OUTPUT_LINES):
+        cell = "inv_2" if mask >> (len(OUTPUT_LINES) - 1 - index) & 1 else "buf_2"
         cells.append(f"xcell_{name} o_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__{cell}")
     return "\n".join(cells)
 
@@ -389,8 +415,8 @@ def loop_deck(corner, library, mask, ref_delay, stop, name):
     vdd = corner.vdd
     inputs = ["fs", "rst_n"] + COUNT + Q
     digital_in = [f"d_{name}" for name in inputs]
-    digital_out = [f"d_{name}" for name in CODE_LINES]
-    bridged = [f"o_{name}" for name in CODE_LINES]
+    digital_out = [f"d_{name}" for name in OUTPUT_LINES]
+    bridged = [f"o_{name}" for name in OUTPUT_LINES]
     buffers = output_cells(mask)
     loads = "\n".join(f"cin_{name} {name} 0 2.5f" for name in Q + COUNT)
     return f"""* pegspread closed loop at {corner.name}
@@ -413,6 +439,7 @@ vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 0.2e-9:.4g}
 rreset reset_source rst_n 1k
 
 xpll vdd 0 ref_in en fast {' '.join(CODE_LINES)}
++ {' '.join(DITHER)}
 + {' '.join(Q)}
 + {' '.join(COUNT)} fref fs ckr ckv clk_out nbias pbias pll
 

@@ -367,15 +367,17 @@ def fit(corner):
                                            ["t_ckv", "t_fs", "t_clk"] +
                                            [f"{edge}_{node}" for node in range(49) for edge in "rf"]))
     skew = counter_skew(corner)
+    dither = blocks.dither_delays(corner)
 
     parameters = {"fcw": f"{FCW}", "f_center": f"{f_128:.9g}", "fine_lsb": f"{slope * f_128:.6g}",
                   "fine_bow": f"{bow:.6g}", "preset_band": str(band), "preset_code": f"{top:.4f}",
                   "tdc_step": f"{stages.mean():.6g}", "tdc_offset": f"{offset:.6g}", "counter_skew": f"{skew:.6g}"}
     parameters.update({f"f_band_{b}": f"{table[b]:.9g}" for b in range(32)})
     parameters.update({f"tdc_stage_{i}": f"{stages[i]:.6g}" for i in range(48)})
+    parameters.update({f"tdc_dither_{code}": f"{delay:.6g}" for code, delay in enumerate(dither)})
     return parameters, {"band": band, "code": top, "lsb_hz": local_lsb(f_128, slope, bow, top),
                         "slope": slope, "bow": bow, "f_128": f_128, "step": stages.mean(), "offset": offset,
-                        "skew": skew}
+                        "skew": skew, "dither": dither}
 
 
 # MODEL RUNS
@@ -582,6 +584,10 @@ def run(corner):
     print(f"fit_step_ps = {fitted['step'] * 1e12:.4g}")
     print(f"fit_tdc_offset_ps = {fitted['offset'] * 1e12:.4g}")
     print(f"fit_counter_skew_ps = {fitted['skew'] * 1e12:.4g}")
+    steps = np.diff(fitted["dither"]) / fitted["step"]
+    print(f"fit_dither_step_stages = {fitted['dither'][-1] / 15 / fitted['step']:.4g}")
+    print(f"fit_dither_step_min_stages = {steps.min():.4g}")
+    print(f"fit_dither_step_max_stages = {steps.max():.4g}")
 
     work = corner.dir / "model"
     work.mkdir(exist_ok=True)

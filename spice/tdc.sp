@@ -1,4 +1,4 @@
-.subckt tdc vdd vss ckv fref fs
+.subckt tdc vdd vss ckv fref dither3 dither2 dither1 dither0 fs
 + q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
 + q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 
@@ -121,7 +121,8 @@ xff46 vdd vss clk_d c47 m46 q46 saff
 xff47 vdd vss clk_d c48 m47 q47 saff
 
 * WINDOW DELAY
-xw0 vdd vss frefd w1 tdc_window
+* The first stage carries the sampling dither.
+xw0 vdd vss frefd w1 dither3 dither2 dither1 dither0 tdc_dither
 xw1 vdd vss w1 w2 tdc_window
 xw2 vdd vss w2 w3 tdc_window
 xw3 vdd vss w3 w4 tdc_window
@@ -196,3 +197,48 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.12
 xc1 vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ gate load, two chain steps a stage
 xc2 vss out vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ gate load, two chain steps a stage
 .ends tdc_window
+
+.subckt tdc_dither vdd vss in out dither3 dither2 dither1 dither0
+* WINDOW STAGE
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same inverter as the chain
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same inverter as the chain, pulls the loaded node down
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same inverter as the chain
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same inverter as the chain
+xc1 vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ gate load, two chain steps a stage
+xc2 vss out vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ gate load, two chain steps a stage
+
+* CONTROL DRIVERS
+* Each bit's control carries the charge of its units whenever mid switches, so its inverter
+* is scaled with the units, 0.42 um of each device a unit. With a minimum pfet on every bit,
+* the step from code 7 to 8 came out 1.6 times the others.
+xpd3 ctl3 dither3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 $ eight units, holds the units off
+xnd3 ctl3 dither3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 $ eight units, holds the units on
+xpd2 ctl2 dither2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ four units, holds the units off
+xnd2 ctl2 dither2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ four units, holds the units on
+xpd1 ctl1 dither1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two units, holds the units off
+xnd1 ctl1 dither1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two units, holds the units on
+xpd0 ctl0 dither0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one unit, holds the unit off
+xnd0 ctl0 dither0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one unit, holds the unit on
+
+* SWITCHED LOADS
+* A unit is an nfet gate on mid with its source and drain on the bit's control. With the
+* control low the channel is there while mid falls through the upper part of its swing, as
+* for the gate loads. With the control high the channel never forms. The code changes while
+* fref is high and mid is low, where no unit has a channel, and a change of all four bits
+* then kicks mid by about 0.36 V, which the next inverter does not pass.
+xu0 ctl0 mid ctl0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 1/16 chain step at tt, ss and ff
+xu1a ctl1 mid ctl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu1b ctl1 mid ctl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu2a ctl2 mid ctl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu2b ctl2 mid ctl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu2c ctl2 mid ctl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu2d ctl2 mid ctl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3a ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3b ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3c ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3d ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3e ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3f ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3g ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+xu3h ctl3 mid ctl3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same unit, binary weight by count
+.ends tdc_dither

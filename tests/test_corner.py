@@ -111,18 +111,20 @@ def test_loop_log_rejects_bad_input(tmp_path):
 def test_inverted_lines_follow_the_preset():
     preset = {"PRESET_BAND": 0b10010, "PRESET_CODE": (16 * 3 + 5) * 256 + 200}
     mask = corner.inverted_lines(preset)
-    lines = {name: mask >> (len(corner.CODE_LINES) - 1 - index) & 1 for index, name in enumerate(corner.CODE_LINES)}
+    lines = {name: mask >> (len(corner.OUTPUT_LINES) - 1 - index) & 1 for index, name in enumerate(corner.OUTPUT_LINES)}
     assert [lines[f"band{i}"] for i in range(5)] == [0, 1, 0, 0, 1]
     assert [lines[f"therm{k}"] for k in range(16)] == [1, 1, 1] + [0] * 13
     # the fraction is not on any line before the logic runs
     assert [lines[f"sub{i}"] for i in range(4)] == [1, 0, 1, 0]
-    assert mask >> 20 == 0b10010 and mask & 0xF == 5
+    # the dither lines are 0 through reset
+    assert [lines[f"dither{i}"] for i in range(4)] == [0] * 4
+    assert mask >> 24 == 0b10010 and mask >> 4 & 0xF == 5 and mask & 0xF == 0
 
 
 def test_output_cells_invert_exactly_the_masked_lines():
     mask = corner.inverted_lines({"PRESET_BAND": 1, "PRESET_CODE": 0})
     cells = corner.output_cells(mask).splitlines()
-    assert len(cells) == len(corner.CODE_LINES)
+    assert len(cells) == len(corner.OUTPUT_LINES) == 29
     inverters = [line.split()[6] for line in cells if line.endswith("inv_2")]
     assert inverters == ["band0"]
     assert all(line.split()[1] == "o_" + line.split()[6] for line in cells)
@@ -217,3 +219,37 @@ def test_local_lsb_needs_two_falling_codes():
         corner.local_lsb({84: 996.4e6, 96: 1000.0e6})
     with pytest.raises(corner.BenchError):
         corner.local_lsb({84: float("nan"), 96: 1e9})
+
+
+# TDC DITHER
+
+def dither_log(delays):
+    return "".join(f"dither_delay{code}      =  {delay:.6e} targ=  {1e-7 + delay:.6e} trig=  1.000000e-07\n"
+                   for code, delay in enumerate(delays))
+
+
+def test_dither_profile_known_answer():
+    delays = [3.6e-9 + 3.8e-12 * code for code in range(16)]
+    relative = corner.dither_profile("noise\n" + dither_log(delays))
+    assert len(relative) == 16 and relative[0] == 0
+    assert relative == pytest.approx([3.8e-12 * code for code in range(16)], abs=1e-15)
+
+
+def test_dither_profile_rejects_a_garbled_log():
+    delays = [3.6e-9 + 3.8e-12 * code for code in range(16)]
+    with pytest.raises(corner.BenchError):
+        corner.dither_profile(dither_log(delays[:15]))
+    with pytest.raises(corner.BenchError):
+        corner.dither_profile(dither_log(delays).replace("dither_delay9      =  3.634200e-09", "dither_delay9      =  nan"))
+    with pytest.raises(corner.BenchError):
+        corner.dither_profile(dither_log([-1.0] + delays[1:]))
+
+
+def test_dither_profile_rejects_a_falling_step():
+    delays = [3.6e-9 + 3.8e-12 * code for code in range(16)]
+    delays[8] = delays[7] - 0.1e-12
+    with pytest.raises(corner.BenchError, match="code 7 to 8"):
+        corner.dither_profile(dither_log(delays))
+    delays[8] = delays[7]
+    with pytest.raises(corner.BenchError, match="code 7 to 8"):
+        corner.dither_profile(dither_log(delays))

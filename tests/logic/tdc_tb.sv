@@ -150,13 +150,45 @@ module tdc_tb;
                  misses, bubble_cases);
 
         // EVERY EDGE
-        // Periods of 24.5 and 11.8 stages (the chain at ff and at ss) with a high time 0.25 stage over
+        // Periods of 24.5, 15.9 and 11.8 stages (the chain at ff, tt and ss) with a high time 0.25 stage over
         // half, whose phase moves 0.37 stage a cycle, so each edge falls on the grid at its own fraction.
         // The newest edge alone is off by up to half a stage; the mean of every edge must come out well
         // inside that, with no bias. A wrong unwrap, a wrong sign of the duty term or an overflow moves
         // it by a stage or more.
         every_edge_case(24.5);
+        every_edge_case(15.9);
         every_edge_case(11.8);
+
+        // The per-cycle 1/P from K must agree with the block's own 1/P wherever the chain may sit, so
+        // the dividers are swept over 11 to 26 stages a period (K from 220 to 520 stages).
+        begin
+            real since, expected;
+            int  sweep_misses, sweep_cases;
+            sweep_misses = 0;
+            sweep_cases = 0;
+            for (real period_stages = 11.0; period_stages <= 26.0; period_stages += 0.25) begin
+                rst_n = 1'b0;
+                #1 rst_n = 1'b1;
+                since = 3.0;
+                repeat (112) begin
+                    @(negedge clk);
+                    since = since + 0.37;
+                    if (since >= period_stages) since -= period_stages;
+                    q = sampled_at(since, period_stages, 0.5 * period_stages + 0.25);
+                end
+                #1;
+                expected = 16777216.0 / period;
+                sweep_cases++;
+                if (!every_edge || $abs(reciprocal - expected) > 0.005 * expected) begin
+                    sweep_misses++;
+                    if (sweep_misses <= 5)
+                        $display("MISS normalizer_reciprocal_sweep: %0.2f stages, reciprocal %0d, block's %0.1f, every edge %0d",
+                                 period_stages, reciprocal, expected, every_edge);
+                end
+            end
+            $display("%s normalizer_reciprocal_sweep (%0d misses in %0d periods)", sweep_misses == 0 ? "PASS" : "FAIL",
+                     sweep_misses, sweep_cases);
+        end
         begin
             int every_cycles;
             // a band change falls back to the newest edge until a block on the new band is measured

@@ -195,6 +195,15 @@ at tt unless a corner is named.
 - **Known answer missed at ff, 125 C, 1.71 V.** q was read during the precharge after fs fell, where it dips,
   and the summed voltages missed an integer. Each q is now compared with vdd/2 and read while fs is low.
 - **Sparse solver slow.** The bench spent 27 ms per Newton iteration. `.option klu` made it 2.4 times faster.
+- **Dither step from code 7 to 8 too large.** With the dither drivers' nfets scaled with their units and a
+  minimum pfet on every bit, the step from code 7 to 8 was 6.3 ps against 3.9 to 4.8 ps for the others at tt
+  (scratch deck of the dithered stage at all 16 codes). The pfet holds a bit's units off, and the eight off units
+  of bit 3 behind one minimum pfet loaded mid less than eight single ones. With ideal controls the steps were
+  even. The pfets are now scaled with the units too, and the steps came within 3.93 to 3.97 ps.
+- **First dither steps short.** With code 0 on the first pulse of the bench's dither train, the first two code
+  steps read 0.046 and 0.040 stage against 0.064 to 0.069 for the others (tt). The first pulse after a long low
+  time reached fs 2.7 ps later than the pulses that followed 2 ns after another, and the third pulse was the first
+  to repeat. Three pulses at code 0 now lead the train, in the bench and in the dither deck of scripts/corner.py.
 
 ## Counter and buffers
 

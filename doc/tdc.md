@@ -8,9 +8,19 @@ so a rising ckv edge shows as q[i] = 1, q[i+1] = 0, and a larger i looks further
 
 ## Window
 
-The input gate is a three-input NAND of ckv, the buffered fref and the release signal lateb, followed by an inverter. It opens on fref rising and closes shortly after fs, so the chain is still for most of the 20 ns reference period. fs is fref delayed by a window line of 27 stages. Each window stage is the chain's inverter pair with a 2.5 um nfet gate on each node, which makes it close to two chain steps at every corner (1.92 at ss, 1.96 at tt and 1.99 at ff in a 12-stage scratch deck), so the window follows the chain over process, supply and temperature.
+The input gate is a three-input NAND of ckv, the buffered fref and the release signal lateb, followed by an inverter. It opens on fref rising and closes shortly after fs, so the chain is still for most of the 20 ns reference period. fs is fref delayed by a window line of 27 stages, the first of which carries the sampling dither (below). Each window stage is the chain's inverter pair with a 2.5 um nfet gate on each node, which makes it close to two chain steps at every corner (1.92 at ss, 1.96 at tt and 1.99 at ff in a 12-stage scratch deck), so the window follows the chain over process, supply and temperature.
 
 Opening the gate while ckv is high launches an edge into the chain that belongs to no DCO edge. The window must let that edge leave stage 47 before the flops sample, so the margin is taken as the time from that edge at c48 to fs. The gate closes four inverter delays after the root of the clock tree switches. The edge made by closing must reach stage 0's output after the flops have decided, and the bench prints that time as close_after_fs_ps.
+
+## Sampling dither
+
+The logic sets a code d from 0 to 15 on dither3..dither0 after each fs edge, and the first window stage delays the next fs edge by about d/16 of a chain stage. The phase detector takes d/16 of a stage back out of that edge's fraction, so the quantisation error turns into white noise.
+
+The delay comes from switched loads on the stage's inner node, which falls when fref rises. There are 15 equal units: one on dither0, two on dither1, four on dither2 and eight on dither3. A unit is an nfet of 0.84 by 0.15 um with its gate on the node and its source and drain on its bit's control. With the control low, the unit's channel is present while the node falls through the upper part of its swing, as for the flop inputs that load the chain, so the step follows the chain stage over process, supply and temperature (0.88 to 1.11 of 1/16 stage over the corners and crossings below). With the control high the channel never forms. The off units still load the node, which makes fs 56 to 113 ps later than without them at code 0 and widens the window margin by as much.
+
+Each control is driven by an inverter from its dither input, with 0.42 um of nfet and 0.42 um of pfet for every unit on that bit. The channel charge then moves every bit's control alike, and the units keep their binary weights. A dither input therefore loads the logic's buf_2 with 0.84 um (dither0) to 6.72 um (dither3) of gate.
+
+The code changes about 1 ns after fs, while fref is high and the loaded node is low, where no unit has a channel. In a scratch deck of the stage at tt, ss and ff, a change of all four bits at once moved the node by 0.36 V at most and the stage's output by less than 20 mV. The code moves fs, the clock tree and the gate release together, so the release after fs is the same at codes 0 and 15 (close_after_fs_ps and dither_close_after_fs_ps in the table below), and the window margin grows with the code.
 
 ## Sampling flip-flop
 
@@ -25,24 +35,37 @@ The flop decides well after the clock edge. In a scratch sweep at tt (48 flops o
 | vdd, vss | supply | 1.8 V |
 | ckv | input | DCO clock, one NAND input of load |
 | fref | input | reference, one minimum inverter of load |
+| dither3 .. dither0 | input | sampling dither code d for the next fs edge, each step delays fs by about 1/16 stage, 0.84 um (dither0) to 6.72 um (dither3) of gate load |
 | fs | output | sampling clock, drives the logic clock and the counter's resampling flop |
 | q47 .. q0 | output | samples, held from one fs rising edge to the next |
 
 ## Results
 
-All figures are from the schematic, with the bench benches/tdc.sp run by `signoff sim signoff/pegspread.toml tdc --corner C`, and the crossings with `--at temp=-40` (ss) and `--at temp=125 --at vdd=1.71` (ff). The bench drives fref through 50 ohm with 1 ns edges and ckv through 500 ohm with 50 ps edges, loads fs with a buf_2 and an inv_2 (standing for the counter's TSPC clock input), and loads every q with a buf_2.
+All figures are from the schematic, with the bench benches/tdc.sp run by `signoff sim signoff/pegspread.toml tdc --corner C`, and the crossings with `--at temp=-40` (ss) and `--at temp=125 --at vdd=1.71` (ff). The bench drives fref through 50 ohm with 1 ns edges and ckv through 500 ohm with 50 ps edges, drives each dither line through a buf_2 (standing for the logic's output cell) from a source with 100 ps edges, loads fs with a buf_2 and an inv_2 (standing for the counter's TSPC clock input), and loads every q with a buf_2.
 
 | Corner | step (ps) | span (ps) | fref to fs (ps) | input delay (ps) | window margin (ps) | power (mW) |
 |---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 60.3 | 2895 | 3545 | 235 | 415 | 0.34 |
-| ss, 1.71 V, 125 C | 83.7 | 4015 | 4835 | 337 | 483 | 0.40 |
-| ff, 1.89 V, -40 C | 45.9 | 2204 | 2719 | 155 | 360 | 0.35 |
-| ss, 1.71 V, -40 C | 83.2 | 3993 | 4878 | 348 | 537 | 0.37 |
-| ff, 1.71 V, 125 C | 53.9 | 2588 | 3163 | 217 | 359 | 0.34 |
+| tt, 1.80 V, 27 C | 60.3 | 2895 | 3623 | 235 | 493 | 0.38 |
+| ss, 1.71 V, 125 C | 83.6 | 4014 | 4948 | 337 | 595 | 0.40 |
+| ff, 1.89 V, -40 C | 45.9 | 2204 | 2775 | 155 | 416 | 0.35 |
+| ss, 1.71 V, -40 C | 83.2 | 3993 | 4986 | 348 | 645 | 0.38 |
+| ff, 1.71 V, 125 C | 53.9 | 2588 | 3232 | 217 | 428 | 0.33 |
 
-The span is the delay of one edge from c0 to c48 under the real flop loads, and the smaller of the rising and falling edge is reported (they differ by 1 % at most). The step is the span over 48. Power is the average from vdd over one reference period with ckv at 1 GHz and fref at 50 MHz.
+The span is the delay of one edge from c0 to c48 under the real flop loads, and the smaller of the rising and falling edge is reported (they differ by 1 % at most). The step is the span over 48. fref to fs and the window margin are taken at code 0. Power is the average from vdd over one reference period with ckv at 1 GHz and fref at 50 MHz.
 
-The bench also checks the samples against known answers. Cycles 2 and 3 send a single rising ckv edge and cycle 4 a single falling edge at a known time after fref. The number of ones (or zeros) must match (t_fs - t_c0) / step within 2.5 stages, and the pattern must be a thermometer starting at q0. The errors were 0.2 to 1.3 stages at every corner and crossing, positive because of the late decision of the flop. The samples are read while fs is low, so the check also shows that q holds through the precharge. The edge made by closing the gate reached stage 0's output 215 ps after fs at tt and 185 ps after fs at ff, 125 C, 1.71 V, later than the hold time of the flop. The span row is printed as zero when a known answer is missed or the margin is negative.
+The bench also checks the samples against known answers. Cycles 2 and 3 send a single rising ckv edge and cycle 4 a single falling edge at a known time after fref. The number of ones (or zeros) must match (t_fs - t_c0) / step within 2.5 stages, and the pattern must be a thermometer starting at q0. The errors were 0.1 to 1.6 stages at every corner and crossing, positive because of the late decision of the flop. Cycles 3 and 4 run at code 15, so two of the three checks are made with a dithered fs. The samples are read while fs is low, so the check also shows that q holds through the precharge. The edge made by closing the gate reached stage 0's output 215 ps after fs at tt and 185 ps after fs at ff, 125 C, 1.71 V, later than the hold time of the flop. The span row is printed as zero when a known answer is missed or the margin is negative at code 0 or 15.
+
+The dither is measured on a train at the end of the bench. From 105 ns, with ckv held low so that the chain is still, fref carries 19 pulses 2 ns apart (1 ns ramps through the same 50 ohm), three at code 0 and then one for each code from 0 to 15. Each code is set at the top of the pulse before it, while the loaded node is low, as in the loop. A code step is the difference of the fref to fs delays of two neighbouring pulses, over the measured chain stage. The dither step (dither_step_stages) is the mean of the 15 steps, whose target is 1/16 = 0.0625 stage within 20 %. The bench also takes a mean step from the fref to fs delays of cycles 2 and 3 (codes 0 and 15, 20 ns apart, with different samples in the flops), which reads 1 to 5 % above the train's.
+
+| Corner | dither step (stages) | smallest code step (stages) | largest code step (stages) | dither step (ps) | from cycles 2 and 3 (stages) | window margin at code 15 (ps) | release after fs, code 0 / 15 (ps) | DCO edges in the chain at 1 GHz |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0.0652 | 0.0639 | 0.0691 | 3.93 | 0.0665 | 548 | 215 / 215 | 5.79 |
+| ss, 1.71 V, 125 C | 0.0691 | 0.0677 | 0.0713 | 5.78 | 0.0702 | 675 | 306 / 306 | 8.03 |
+| ff, 1.89 V, -40 C | 0.0620 | 0.0521 | 0.0709 | 2.85 | 0.0643 | 457 | 156 / 155 | 4.41 |
+| ss, 1.71 V, -40 C | 0.0552 | 0.0518 | 0.0588 | 4.60 | 0.0578 | 709 | 307 / 307 | 7.99 |
+| ff, 1.71 V, 125 C | 0.0650 | 0.0606 | 0.0683 | 3.50 | 0.0656 | 476 | 185 / 185 | 5.18 |
+
+The bench's 10 ps maximum step leaves noise on the single steps, most at ff. The dither deck of scripts/corner.py (dither_delays), which is the bench's circuit and loads with the train alone, read the single steps at ff as 2.39 to 3.26 ps at a 10 ps maximum step, 2.78 to 2.92 ps at 5 ps and 2.84 to 2.88 ps at 2 ps, with means of 2.85, 2.86 and 2.86 ps (schematic, scratch runs of dither_delays with the maximum step changed). The mean is therefore sound at 10 ps, and dither_delays uses 5 ps for the single codes.
 
 | SAFF at tt (scratch sweep) | capture of a 1 | capture of a 0 |
 |---|---|---|
@@ -57,9 +80,10 @@ The setup and hold window is about 80 ps wide, but a pushed-out clock to q only 
 
 ## Size
 
-The TDC has 1202 MOSFETs: 816 in the 48 flops, 192 in the chain, 162 in the window line and 32 in the reference buffer, gate, clock tree and release.
+The TDC has 1225 MOSFETs: 816 in the 48 flops, 192 in the chain, 185 in the window line (23 of them in the dither's drivers and units) and 32 in the reference buffer, gate, clock tree and release.
 
 ## Notes
 
 - The step is longer than the 27.5 ps minimum by a wide margin. Two minimum inverters in sky130 take about 40 ps at ff unloaded, and wider devices only load themselves (inverters 55 % wider gave 7 % less delay at tt). The span row holds easily, but the quantisation term of the jitter estimate has to use the measured 60 ps step at tt.
 - The bench uses the KLU solver, which ran a 2 ns slice of it 2.4 times faster than the default sparse solver.
+- The dither train costs the bench about 4 to 5 CPU minutes a corner. ngspice's total analysis time was 669, 673 and 669 s at tt, ss and ff with the train (three runs side by side), against 390, 416 and 443 s before the dither (two runs side by side). Each pulse of the train costs about 6 s and each nanosecond about 1.8 s, so a 1.5 ns period with 0.5 ns ramps saved only 9 % of the dither deck's CPU at tt (scratch runs of dither_delays).
