@@ -203,7 +203,10 @@ at tt unless a corner is named.
 - **First dither steps short.** With code 0 on the first pulse of the bench's dither train, the first two code
   steps read 0.046 and 0.040 stage against 0.064 to 0.069 for the others (tt). The first pulse after a long low
   time reached fs 2.7 ps later than the pulses that followed 2 ns after another, and the third pulse was the first
-  to repeat. Three pulses at code 0 now lead the train, in the bench and in the dither deck of scripts/corner.py.
+  to repeat. Three pulses at code 0 now lead the train of the dither deck (scripts/corner.py).
+- **Dither train too costly in the bench.** The train of 19 pulses took the tdc bench from 390 to 443 CPU s a
+  corner to 669 to 673 s. The bench now takes the mean step from cycles 2 and 3 at codes 0 and 15, and the
+  model bench's fit runs the train on the dither stage alone, in 5 to 8 s a corner.
 
 ## Counter and buffers
 
@@ -303,6 +306,24 @@ at tt unless a corner is named.
   +0.25 to -1.41 % over the same five runs (ss worst), so the wider centred step was kept.
 - **Gain residual larger than budgeted.** At tt 1 % of gain error moves the spread error by about 2 ps, against
   the 1.0 ps the budget carries.
+
+- **1/K overflowed at ss.** The first every-edge normaliser kept 1/K in 26 bits of a 2^44 numerator, which holds
+  K down to 241 stages, and K is the reference period in stages, 236 at ss. The mean of every edge then came out
+  1.9 stages late, the lock point moved 0.164 UI toward the counter's disagreement zone, and the logic slipped by
+  1 UI 11 times (spread error 20.1 ps, model fitted at ss, scratch run of the loop testbench). The quotient now has
+  25 bits of a 2^40 numerator, enough for K down to 64 stages, and tdc_tb runs every edge at 11.8 stages a period
+  as well as 24.5, where the old width fails by -1.94 stages.
+- **Icarus spent most of a loop cycle in the decoder.** A 47-iteration function per search and a bit-by-bit
+  majority filter made the decoder 73 % of pll_core's simulation time, 1.25 ms a cycle in a 4000-cycle scratch
+  run. The filter is now one vector expression, the searches isolate the lowest set bit and read its position
+  through six masks, and the counts use $countones, which Yosys maps to an adder tree. The same scratch run takes
+  0.37 ms a cycle with every edge in.
+- **Divider compared in too few bits.** After the widths were trimmed, the restoring divider shifted the divisor
+  within the remainder's 42 bits, and K times 1024 shifted by 24 places needs 43 for K above 256 stages. 1/K
+  then came out wrong for K from about 250 to 340 stages, which takes in tt with a chain 2 % slower (317
+  stages): the model bench read 266.6 ps and 1897 slipped cycles there, every edge being 0.75 UI off. The
+  shifted divisor is now compared in 48 bits, and tdc_tb sweeps the period from 11 to 26 stages a period and
+  checks 1/P from K against the block's, where the old divider missed 15 of 61 periods.
 
 ### Spread error by source (design review 21)
 

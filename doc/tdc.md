@@ -22,6 +22,35 @@ Each control is driven by an inverter from its dither input, with 0.42 um of nfe
 
 The code changes about 1 ns after fs, while fref is high and the loaded node is low, where no unit has a channel. In a scratch deck of the stage at tt, ss and ff, a change of all four bits at once moved the node by 0.36 V at most and the stage's output by less than 20 mV. The code moves fs, the clock tree and the gate release together, so the release after fs is the same at codes 0 and 15 (close_after_fs_ps and dither_close_after_fs_ps in the table below), and the window margin grows with the code.
 
+## Phase detector: every edge
+
+The logic averages every edge in the chain. The chain holds 4.4 (ff), 5.8 (tt) and 8.1 (ss) DCO edges at 1 GHz,
+and where the half period is not close to a whole number of stages their quantisation errors differ, so their
+mean is finer than one stage. The sampling dither keeps each edge's error uniform, whatever the phase. The
+formula and the period filter it needs are in the logic notes (TDC normalisation).
+
+We modelled it before it went into the logic. A stand-in for the detector in the model testbench, in real
+numbers, averaged every complete edge with the reference period in stages filtered per cycle, and was compared
+with the newest edge alone through the logic's dither. Both ran on parameter files fitted to the schematic by the
+model bench at each corner, with the gain exact at the middle of the profile (one gain), in scratch runs of the
+loop testbench:
+
+| Corner | newest edge | every edge, stand-in |
+|---|---|---|
+| tt | 6.20 ps | 2.91 ps |
+| ss | 7.08 ps | 2.53 ps |
+| ff | 5.20 ps | 2.85 ps |
+
+Every edge lowered the spread error at every corner, so it went into the logic as an adder tree and popcounts
+over the edge vector. With the logic's own detector and the two direct-point gains exact in each half, the same
+runs read 3.09, 1.83 and 2.03 ps (tt, ss, ff), against 5.57, 10.30 and 5.03 ps with the newest edge alone.
+
+The gain depends on the half period's fraction of a stage (finding 41 of the design review). At tt the 1 GHz half
+period is 8.08 stages, close to a whole number, and tt gains least. A chain 2 % faster puts ss's half period on
+6.02 stages, where every edge gave 5.30 ps against 1.95 ps for a chain 2 % slower (model bench at ss). A chain
+resized to move tt away from 8 stages moves ff's 10.44 stages toward 11 by about as much, so we kept the chain's
+inverters as they are. The model bench prints both detectors with the step moved by ±2 % at every corner.
+
 ## Sampling flip-flop
 
 The flop (saff) is a StrongARM latch followed by a NAND SR latch, so q holds while clk is low and the latch precharges. The inner nodes of the StrongARM are not precharged. The cross-coupled nfets pull them to about vdd - vt while both outputs are high, which is enough because d and db always swing rail to rail. The q output drives a buf_2-sized input and a 2 fF wire estimate.
@@ -55,7 +84,7 @@ The span is the delay of one edge from c0 to c48 under the real flop loads, and 
 
 The bench also checks the samples against known answers. Cycles 2 and 3 send a single rising ckv edge and cycle 4 a single falling edge at a known time after fref. The number of ones (or zeros) must match (t_fs - t_c0) / step within 2.5 stages, and the pattern must be a thermometer starting at q0. The errors were 0.1 to 1.6 stages at every corner and crossing, positive because of the late decision of the flop. Cycles 3 and 4 run at code 15, so two of the three checks are made with a dithered fs. The samples are read while fs is low, so the check also shows that q holds through the precharge. The edge made by closing the gate reached stage 0's output 215 ps after fs at tt and 185 ps after fs at ff, 125 C, 1.71 V, later than the hold time of the flop. The span row is printed as zero when a known answer is missed or the margin is negative at code 0 or 15.
 
-The dither is measured on a train at the end of the bench. From 105 ns, with ckv held low so that the chain is still, fref carries 19 pulses 2 ns apart (1 ns ramps through the same 50 ohm), three at code 0 and then one for each code from 0 to 15. Each code is set at the top of the pulse before it, while the loaded node is low, as in the loop. A code step is the difference of the fref to fs delays of two neighbouring pulses, over the measured chain stage. The dither step (dither_step_stages) is the mean of the 15 steps, whose target is 1/16 = 0.0625 stage within 20 %. The bench also takes a mean step from the fref to fs delays of cycles 2 and 3 (codes 0 and 15, 20 ns apart, with different samples in the flops), which reads 1 to 5 % above the train's.
+The bench takes the mean dither step from the fref to fs delays of cycles 2 and 3, at codes 0 and 15 (20 ns apart), over the measured chain stage. Each code's own step is measured on the dither stage alone, in the model bench's fit (dither_delays in scripts/corner.py). There the stage is driven by the TDC's reference buffer and loaded by the next two window stages, its dither lines come through buf_2 cells, and fref carries 19 pulses 2 ns apart, three at code 0 and then one for each code from 0 to 15, each code set while fref is high. The rest of the window line and the clock tree add the same delay at every code. The fit fails when a code step does not rise, and prints the mean, smallest and largest step in stages. The same train on the whole TDC took 669 CPU s a corner against 5 to 8 s for the stage alone, and the table below comes from that first version, with the train at the end of the bench (scratch runs of `signoff sim signoff/pegspread.toml tdc --corner C`, schematic). The mean from cycles 2 and 3 read 1 to 5 % above the train's.
 
 | Corner | dither step (stages) | smallest code step (stages) | largest code step (stages) | dither step (ps) | from cycles 2 and 3 (stages) | window margin at code 15 (ps) | release after fs, code 0 / 15 (ps) | DCO edges in the chain at 1 GHz |
 |---|---|---|---|---|---|---|---|---|
@@ -65,7 +94,7 @@ The dither is measured on a train at the end of the bench. From 105 ns, with ckv
 | ss, 1.71 V, -40 C | 0.0552 | 0.0518 | 0.0588 | 4.60 | 0.0578 | 709 | 307 / 307 | 7.99 |
 | ff, 1.71 V, 125 C | 0.0650 | 0.0606 | 0.0683 | 3.50 | 0.0656 | 476 | 185 / 185 | 5.18 |
 
-The bench's 10 ps maximum step leaves noise on the single steps, most at ff. The dither deck of scripts/corner.py (dither_delays), which is the bench's circuit and loads with the train alone, read the single steps at ff as 2.39 to 3.26 ps at a 10 ps maximum step, 2.78 to 2.92 ps at 5 ps and 2.84 to 2.88 ps at 2 ps, with means of 2.85, 2.86 and 2.86 ps (schematic, scratch runs of dither_delays with the maximum step changed). The mean is therefore sound at 10 ps, and dither_delays uses 5 ps for the single codes.
+The 10 ps maximum step leaves noise on the single steps, most at ff. The whole TDC with the train read the single steps at ff as 2.39 to 3.26 ps at a 10 ps maximum step, 2.78 to 2.92 ps at 5 ps and 2.84 to 2.88 ps at 2 ps, with means of 2.85, 2.86 and 2.86 ps (scratch runs). The mean is therefore sound at 10 ps, and dither_delays uses 5 ps for the single codes. On the stage alone at 5 ps the single steps were 3.85 to 3.91 ps at tt, 5.48 to 5.68 ps at ss and 2.83 to 2.87 ps at ff, with means of 3.88, 5.59 and 2.85 ps (scratch runs of dither_delays on the schematic).
 
 | SAFF at tt (scratch sweep) | capture of a 1 | capture of a 0 |
 |---|---|---|
@@ -86,4 +115,3 @@ The TDC has 1225 MOSFETs: 816 in the 48 flops, 192 in the chain, 185 in the wind
 
 - The step is longer than the 27.5 ps minimum by a wide margin. Two minimum inverters in sky130 take about 40 ps at ff unloaded, and wider devices only load themselves (inverters 55 % wider gave 7 % less delay at tt). The span row holds easily, but the quantisation term of the jitter estimate has to use the measured 60 ps step at tt.
 - The bench uses the KLU solver, which ran a 2 ns slice of it 2.4 times faster than the default sparse solver.
-- The dither train costs the bench about 4 to 5 CPU minutes a corner. ngspice's total analysis time was 669, 673 and 669 s at tt, ss and ff with the train (three runs side by side), against 390, 416 and 443 s before the dither (two runs side by side). Each pulse of the train costs about 6 s and each nanosecond about 1.8 s, so a 1.5 ns period with 0.5 ns ramps saved only 9 % of the dither deck's CPU at tt (scratch runs of dither_delays).
