@@ -20,6 +20,7 @@ module tdc_decoder (
     logic [5:0]  rise_before, fall_before;
     logic        rise_before_valid, fall_before_valid;
     logic [46:0] edges;
+    logic [5:0]  plane [0:5];       // edges in each position bit
 
     // POSITION MASKS
     // Bit k of an edge's position is set for the stages in MASK_k. The searches isolate the lowest
@@ -36,6 +37,20 @@ module tdc_decoder (
         lowest = vector & (~vector + 47'd1);
         return {|vector, |(lowest & MASK_5), |(lowest & MASK_4), |(lowest & MASK_3),
                 |(lowest & MASK_2), |(lowest & MASK_1), |(lowest & MASK_0)};
+    endfunction
+
+    // Ones in a vector, by adding neighbouring fields in place. $countones simulates faster, but ABC
+    // took over 15 minutes on the design with it, against under 2 with this.
+    function automatic logic [5:0] ones(input logic [46:0] vector);
+        logic [63:0] x;
+        x = {17'd0, vector};
+        x = (x & 64'h5555555555555555) + ((x >> 1) & 64'h5555555555555555);
+        x = (x & 64'h3333333333333333) + ((x >> 2) & 64'h3333333333333333);
+        x = (x & 64'h0F0F0F0F0F0F0F0F) + ((x >> 4) & 64'h0F0F0F0F0F0F0F0F);
+        x = (x & 64'h00FF00FF00FF00FF) + ((x >> 8) & 64'h00FF00FF00FF00FF);
+        x = (x & 64'h0000FFFF0000FFFF) + ((x >> 16) & 64'h0000FFFF0000FFFF);
+        x = (x & 64'h00000000FFFFFFFF) + (x >> 32);
+        return x[5:0];
     endfunction
 
     // stages beyond a position
@@ -68,11 +83,16 @@ module tdc_decoder (
     // EVERY EDGE
     // The positions add up bit by bit: bit k of the sum's terms is the count of edges in MASK_k.
     assign edges          = clean[46:0] ^ clean[47:1];
-    assign edge_count     = 6'($countones(edges));
-    assign falling_count  = 6'($countones(falling));
-    assign position_sum   = 11'($countones(edges & MASK_0)) + (11'($countones(edges & MASK_1)) << 1)
-                          + (11'($countones(edges & MASK_2)) << 2) + (11'($countones(edges & MASK_3)) << 3)
-                          + (11'($countones(edges & MASK_4)) << 4) + (11'($countones(edges & MASK_5)) << 5);
+    assign edge_count     = ones(edges);
+    assign falling_count  = ones(falling);
+    assign plane[0]       = ones(edges & MASK_0);
+    assign plane[1]       = ones(edges & MASK_1);
+    assign plane[2]       = ones(edges & MASK_2);
+    assign plane[3]       = ones(edges & MASK_3);
+    assign plane[4]       = ones(edges & MASK_4);
+    assign plane[5]       = ones(edges & MASK_5);
+    assign position_sum   = 11'(plane[0]) + (11'(plane[1]) << 1) + (11'(plane[2]) << 2) + (11'(plane[3]) << 3)
+                          + (11'(plane[4]) << 4) + (11'(plane[5]) << 5);
     assign newest_falling = fall_valid && (!rise_valid || fall < rise);
 
 endmodule

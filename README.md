@@ -11,19 +11,19 @@ port on the reference clock, lock and cal_fail.
 
 ```
  ref_in ──► refbuf ──► fref ──► window delay ──► fs (sampling clock)
-                        │  │                      │              │
-                        │  │ gate         ┌───────▼─────┐  ┌─────▼──────┐
-                        │  └────────────► │ tdc         │  │ counter    │
-              ┌─────────┼───────────────► │ 48 stages   │  │ 5-bit TSPC │
-              │         │                 │ + SAFFs     │  │ 3-flop     │
-              │         │                 └──────┬──────┘  └─────┬──────┘
-              │         │                   q[47:0]         count[4:0]
-              │         ▼                        ▼               ▼
-              │  ┌──────────────────────────────────────────────────────┐
+                        │  │          ▲           │              │
+                        │  │ gate     │   ┌───────▼─────┐  ┌─────▼──────┐
+                        │  └──────────┼─► │ tdc         │  │ counter    │
+              ┌─────────┼─────────────┼─► │ 48 stages   │  │ 5-bit TSPC │
+              │         │             │   │ + SAFFs     │  │ 3-flop     │
+              │         │      dither │   └──────┬──────┘  └─────┬──────┘
+              │         │       [3:0] │     q[47:0]         count[4:0]
+              │         ▼             │          ▼               ▼
+              │  ┌────────────────────┴─────────────────────────────────┐
  bias ◄───────┼──┤ pll_top: registers, sequencer (fref)                 │◄── reg port, rst_n
  (fast)       │  │ band search, gain calibration, lock detector (fs)    │──► lock, cal_fail
-   │ nbias    │  │ pll_core: phase detector, TDC normaliser, PI filter, │
-   ▼          │  │ spread, sigma-delta (fs)                             │
+   │ nbias    │  │ pll_core: phase detector, every-edge TDC normaliser, │
+   ▼          │  │ sampling dither, PI filter, spread, sigma-delta (fs) │
  ┌───────┐    │  └───┬──────────────┬──────────────┬───────────────────┘
  │ dco   │◄───┼──────┘ dco_en       │ band[4:0]    │ therm[15:0], sub[3:0]
  │ ring  │◄───┼─────────────────────┘              │
