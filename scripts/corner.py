@@ -617,7 +617,9 @@ def step_run(corner, dco, tdc):
     _, cpu, rows, ckv_edges, (fs_edges, _) = transistor_run(corner, preset, delay, stop, "step")
     if len(rows.time_s) < STEP_CYCLES:
         raise BenchError(f"the step run logged {len(rows.time_s)} loop cycles, fewer than {STEP_CYCLES}")
-    return {"rows": rows, "true_error_ui": measure.true_phase_error_ui(rows, ckv_edges, fs_edges),
+    # the model reads its phase at the undithered sampling instant, so the transistor run does too
+    nominal = measure.reference_grid(fs_edges, 1 / F_REF, FIRST_LOOP_EDGE)
+    return {"rows": rows, "true_error_ui": measure.true_phase_error_ui(rows, ckv_edges, fs_edges, nominal),
             "start_freq_ppm": start_frequency_ppm(rows, ckv_edges, target),
             "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop)}
 

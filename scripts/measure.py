@@ -357,24 +357,29 @@ def model_error_pct(model_ui, transistor_ui):
     return 100.0 * math.sqrt(float(np.mean((model - transistor) ** 2))) / reference
 
 
-def true_phase_error_ui(log, ckv_rise_times, fs_rise_times):
+def true_phase_error_ui(log, ckv_rise_times, fs_rise_times, sample_times=None):
     """Phase error of every logged loop cycle from the waveforms, aligned to the logic's first error.
 
     A cycle logged at an fs edge holds the sample of the fs edge before it. The error is 0.5 UI less the
     time from the last ckv rising edge to that fs edge, as a share of its ckv period, and the whole
     sequence is moved so that its first value is the logic's, as the model aligns its own true error.
+    With sample_times, one for each fs edge, the phase is read at those instants in place of the fs
+    edges, which is how the sampling dither is taken out.
     """
     if not isinstance(log, LoopLog):
         raise MeasureError(f"expected a parsed loop log, got {type(log).__name__}")
     ckv = _as_vector(ckv_rise_times, "ckv_rise_times", 2)
     _check_increasing(ckv, "ckv_rise_times")
     fs = _as_vector(fs_rise_times, "fs_rise_times", 2)
+    instants = fs if sample_times is None else _as_vector(sample_times, "sample_times", fs.size)
+    if instants.size != fs.size:
+        raise MeasureError(f"{instants.size} sample times for {fs.size} fs edges")
     errors = []
     for logged in log.time_s:
         index = int(np.argmin(np.abs(fs - logged)))
         if abs(fs[index] - logged) > 1e-12 or index == 0:
             raise MeasureError(f"no fs edge before the cycle logged at {logged:.6g} s")
-        sample = fs[index - 1]
+        sample = instants[index - 1]
         after = np.searchsorted(ckv, sample)
         if after == 0 or after == ckv.size:
             raise MeasureError(f"the fs edge at {sample:.6g} s has no ckv edge on both sides")
@@ -383,6 +388,28 @@ def true_phase_error_ui(log, ckv_rise_times, fs_rise_times):
     errors = np.array(errors)
     shift = log.phase_error_ui[0] - errors[0]
     return np.mod(errors + shift - log.phase_error_ui + 0.5, 1.0) - 0.5 + log.phase_error_ui
+
+
+def reference_grid(fs_rise_times, period, first):
+    """The fs edges from index first on, moved onto an exact grid of the reference period.
+
+    The dither moves each fs edge by its own code, and the reference edges that start them are exact, so the
+    undithered instants are a grid whose offset is the edges' mean. The offset is the mean dither delay, which
+    only shifts every phase alike. Edges before first (the wake pulse) are kept as they are.
+    """
+    fs = _as_vector(fs_rise_times, "fs_rise_times", 1)
+    _check_increasing(fs, "fs_rise_times")
+    period = _as_number(period, "period", positive=True)
+    first = int(_as_number(first, "first"))
+    if first < 0 or fs.size - first < 2:
+        raise MeasureError(f"{fs.size} fs edges leave fewer than two on the grid from edge {first}")
+    steps = np.arange(fs.size - first)
+    offset = np.mean(fs[first:] - steps * period)
+    grid = fs.copy()
+    grid[first:] = offset + steps * period
+    if np.max(np.abs(grid[first:] - fs[first:])) > 0.25 * period:
+        raise MeasureError("the fs edges do not follow the reference period")
+    return grid
 
 
 def profile_average(values, period, skip_periods, periods):

@@ -425,6 +425,45 @@ def test_true_phase_error_rejects_bad_input():
         measure.true_phase_error_ui(_step_log(fs, [0.4, 0.2]), ckv[::-1], fs)
 
 
+def test_true_phase_error_at_the_undithered_instants():
+    ckv = np.arange(0, 120) * 1e-9
+    # the phase sits 0.10 UI after a ckv edge at every nominal instant, and each fs edge is dithered late
+    dither = [0.0, 0.06e-9, 0.02e-9, 0.09e-9, 0.0]
+    nominal = np.array([20.10e-9, 40.10e-9, 60.10e-9, 80.10e-9, 100.10e-9])
+    fs = nominal + dither
+    log = _step_log(fs, [0.4, 0.4, 0.4, 0.4])
+    assert measure.true_phase_error_ui(log, ckv, fs, nominal) == pytest.approx([0.4] * 4)
+    # read at the dithered edges, the phase carries each edge's dither
+    assert measure.true_phase_error_ui(log, ckv, fs) == pytest.approx([0.4, 0.34, 0.38, 0.31])
+    with pytest.raises(measure.MeasureError):
+        measure.true_phase_error_ui(log, ckv, fs, nominal[:4])
+    with pytest.raises(measure.MeasureError, match="sample times"):
+        measure.true_phase_error_ui(log, ckv, fs, np.append(nominal, 120.1e-9))
+
+
+def test_reference_grid_known_answer():
+    period = 20e-9
+    dither = np.array([0.0, 30e-12, -10e-12, 50e-12, -20e-12, 10e-12, -60e-12])
+    wake = 1.5e-9
+    train = 7.3e-9 + np.arange(dither.size) * period + dither
+    grid = measure.reference_grid(np.concatenate([[wake], train]), period, 1)
+    assert grid[0] == wake
+    # the grid's offset is the mean delay, so the dither comes out less its mean
+    assert grid[1:] - train == pytest.approx(-(dither - dither.mean()), abs=1e-15)
+    assert np.diff(grid[1:]) == pytest.approx([period] * (dither.size - 1), rel=1e-12)
+
+
+def test_reference_grid_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.reference_grid([1e-9, 21e-9], 20e-9, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.reference_grid([1e-9, 21e-9, 19e-9], 20e-9, 0)
+    with pytest.raises(measure.MeasureError, match="reference period"):
+        measure.reference_grid([1e-9, 21e-9, 41e-9, 70e-9], 20e-9, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.reference_grid([1e-9, 21e-9, 41e-9], -20e-9, 0)
+
+
 def test_read_model_log_true_column():
     errors = measure.read_model_log(CASES / "model_step_log.txt", "true_error_ui")
     assert errors[2] == pytest.approx(0.185687)
