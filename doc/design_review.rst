@@ -275,3 +275,81 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
        200 ppm (-152.6 and -168.9 ppm at tt in CI's run of commit f5c8999, where the nearest integer code
        sits 131 ppm low). With maximum steps of 10 and 2 ps the whole deck ran 38 ppm slower and 38 ppm
        faster than the fit deck at the same code ('Loop run plan', Start in place).
+
+Review of the calibrating loop and of every-edge averaging
+----------------------------------------------------------
+
+These findings came from reading the calibrating loop's landing with runs of the model and loop benches at tt
+(27 and 28), from a review of the plan's TDC and logic changes (37) and from a review of every-edge averaging (39
+to 42). Findings 29 to 36 and 38 (output enable, failure state, word check, CPU slices and documents) are not
+built yet and stand on the pending list. Figures are from the clean-clone CI run of commit 4fa2df7, model fitted
+to the schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - TDC quantisation is the largest spread term: with a uniform quantiser of one stage the model left
+       11.2 ps at tt, with an ideal TDC 3.3 ps, and the step of 46 to 84 ps cannot be shortened by wider
+       inverters.
+     - serious
+     - A 4-bit dither of the sampling instant, switched loads on the first window stage set by an LFSR in the
+       logic and taken back out by the phase detector, and a detector that averages every edge in the chain.
+     - dither_tb checks the LFSR's sequence and the subtraction against a known dither (a missing, doubled or
+       reversed subtraction fails it). tdc_tb checks every edge at 24.5 and 11.8 stages a period. The tdc bench
+       prints the dither step in stages, its smallest and largest code step and the edges in the chain at
+       every corner (0.064 to 0.070 stage). The model bench's fit measures every code on the dither stage and
+       fails on a step that does not rise (0.059 to 0.067 stage). It prints the spread error with the uniform
+       quantiser with and without the dither (11.63 and 5.46 ps at tt), the newest edge against every edge
+       (5.44 and 3.01 ps at tt) and an ideal TDC, at every corner. spread_error stays pending
+       ('Design failures', Spread error by source).
+   * - 28
+     - With an ideal TDC the bow of the fine bank left 3.3 ps at tt against 1.3 ps without it.
+     - serious
+     - One background gain for each half of the spread's depth.
+     - gain_calibration_tb trains each half's gain its own way and swaps them. The model bench prints the
+       ideal TDC with and without the bow (2.11 and 1.51 ps at tt) and kdco_error_pct for each half, within
+       0.17 % at every corner.
+   * - 37
+     - Scaling the whole direct code by the gain of the current half steps the code by 0.23 LSB where the
+       profile crosses half depth.
+     - serious
+     - The direct code is piecewise linear and continuous, with its knot at half the current depth.
+     - The model bench's spread cases at every corner. The spread_points testbench keeps the two points
+       aligned with equal gains.
+   * - 39
+     - The 64-cycle period lags the spread and carries the widths' quantisation, and every edge multiplies its
+       error by up to 2.25.
+     - serious
+     - The normaliser filters K = P (FCW - s) over 16 blocks, with the duty offset beside it, and forms
+       1/P = (FCW - s) / K every cycle.
+     - The model bench's every-edge cases at every corner, with the period from the logic. tdc_tb checks every
+       edge at 24.5, 15.9 and 11.8 stages a period, and 1/P from K against the block's from 11 to 26 stages.
+   * - 40
+     - A serial search for eight edges adds 60 to 80 gate levels to the one-cycle path.
+     - serious
+     - The sum of positions is one adder tree over the six position bits, the counts are popcounts, and a table
+       of 1/N is multiplied by 1/P beside the tree, so one multiply follows it.
+     - Synthesis in Yosys (``make build``). The flow's setup slack at the slow corner is not built yet, so the
+       path's timing is not known.
+   * - 41
+     - The gain of every edge depends on the half period's fraction of a stage.
+     - serious
+     - The chain is kept as it is, because moving tt's 8.08 stages away from 8 moves ff's 10.44 toward 11.
+     - The model bench prints both detectors with the chain's step moved by 2 % either way at every corner
+       (every edge 1.69 to 4.55 ps, the newest edge 4.25 to 7.89 ps). The jitter estimate at the worst command
+       word is not built yet.
+   * - 42
+     - The preset period unwraps the farthest edge by many stages, and a block across a band change mixes two
+       bands.
+     - serious
+     - The newest edge alone until K has been measured on the current band, and a band change clears K and
+       starts a new block.
+     - tdc_tb's band-change case. The lock rows from preset codes at every corner, whose window ends before the
+       first K. The logic bench's relock after a band-changing write (drift_ramp_tt_band_change).

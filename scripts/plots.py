@@ -62,7 +62,7 @@ def lock(settling_log, in_lock_log, corner, out):
     figure.savefig(out, dpi=90)
 
 
-def spread(closed_log, open_log, corner, out, period=512, settle=2, periods=16):
+def spread(closed_log, open_log, corner, out, period=512, settle=1, periods=16):
     """Spread profile and its phase error over one period, averaged over 16 periods of the model bench's runs."""
     frequency = measure.profile_average(measure.read_model_log(closed_log, "frequency_hz"), period, settle, periods)
     mean_hz = float(np.mean(measure.read_model_log(closed_log, "frequency_hz")[settle * period:]))

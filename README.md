@@ -4,10 +4,12 @@ pegspread is an all-digital PLL for SKY130 at 1.8 V that makes an 800 to 1000 MH
 with an optional 0.5 % triangle down-spread applied by two-point modulation. A reference phase accumulator adds
 the frequency command word (FCW) every reference cycle, a counter and a 48-stage TDC measure the phase of a ring
 DCO, and a proportional-integral filter steers the DCO through a coarse current bank and a fine capacitor bank.
-The spread profile goes into the FCW and, scaled by the normalisation gain, straight into the fine code.
-From reset the logic starts the bias, searches the band by counting, seeds and trains the normalisation gain,
-locks and then turns the spread on, and it flags a command word that no band reaches. The SoC sees a register
-port on the reference clock, lock and cal_fail.
+The spread profile goes into the FCW and, scaled by one normalisation gain for each half of its depth, straight
+into the fine code. The TDC's sampling instant is dithered by a code that the logic sets and takes back out, and
+the phase detector averages every DCO edge in the chain once the period is measured. From reset the logic starts
+the bias, searches the band by counting, seeds and trains the normalisation gain, locks and then turns the spread
+on, and it flags a command word that no band reaches. The SoC sees a register port on the reference clock, lock
+and cal_fail.
 
 ```
  ref_in ──► refbuf ──► fref ──► window delay ──► fs (sampling clock)
@@ -38,8 +40,11 @@ next, so no figure below comes from a layout.
 ## Results
 
 The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
-clean-clone `bash .ci/run` of commit f5c8999 with an empty HOME (39 minutes on 8 cores, 180.4 CPU minutes in
-the sign-off run, SIGNOFF OPEN).
+clean-clone `bash .ci/run` of commit 4fa2df7 with an empty HOME (51 minutes on 8 cores, 250.8 CPU minutes in the
+sign-off run). That run ended SIGNOFF FAIL on model_agreement at ss (20.79 %), because the transistor step run
+read its true phase at the dithered fs edges while the model reads it at the undithered instant. Commit 5fee617
+reads both at the undithered instants, and the model agreement row below is that function on the same run's
+waveforms; the whole CI was not run again.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -48,34 +53,43 @@ the sign-off run, SIGNOFF OPEN).
 | Band overlap | at least 1 % | 2.35 % | ff | dco bench, schematic | met |
 | Fine hand-over with mismatch | at most 0.1 LSB | 0.57 LSB | tt, 8 samples | fine bench, schematic | pending |
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
-| TDC step | none | 45.9 to 83.7 ps | | tdc bench, schematic | stretch |
+| TDC step | none | 45.9 to 83.6 ps | | tdc bench, schematic | stretch |
 | Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 32.7 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
-| Lock phase error | at most 2 steps | 0.62 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -55.1 dBc | ss | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 13.6 % | ff | loop bench, step run on transistors against the model | met |
-| Power | at most 22 mW | | | not built; the in-lock run draws 4.1 to 5.0 mW without the logic | pending |
+| Lock frequency error | at most 200 ppm | 19.9 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
+| Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
+| Reference spur | at most -32 dBc | -65.3 dBc | ss | loop bench, in-lock run on transistors | met (stretch -35 met) |
+| Model against transistors | at most 20 % | 18.49 % | ss | loop bench, step run on transistors against the model, recomputed as above | met |
+| Power | at most 22 mW | | | not built | pending |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
-| Loop bandwidth | 1.5 to 2.5 MHz | 1.86 to 2.07 MHz | tt, ss | model bench, gain forced 4 % high and low included | met |
-| Peaking | at most 1.5 dB | 1.09 dB | ss | model bench | met |
-| Spread phase error | at most 4 ps | 19.78 ps | ss | model bench | pending |
-| Spread error, direct point off | at least 15 ps | 106.5 ps | tt, ff | model bench | met |
-| Calibrated gain error | none | -0.48 to -0.11 % | ss, ff | model bench | stretch |
+| Loop bandwidth | 1.5 to 2.5 MHz | 1.83 to 2.13 MHz | ff, ss | model bench, gain forced 4 % high and low included | met |
+| Peaking | at most 1.5 dB | 1.14 dB | tt | model bench | met |
+| Spread phase error | at most 4 ps | 19.73 ps | tt | model bench, worst fine-bench sample at every hand-over; 1.89 to 4.08 ps without it | pending |
+| Spread error, direct point off | at least 15 ps | 102.3 ps | ff | model bench | met |
+| Calibrated gain error | none | -0.17 to +0.04 % | tt, ff | model bench, the larger of the two halves | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
-| Logic bench failures | 0 | 0 | | logic bench, Icarus (one listed miss) | met |
+| Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
 | Unreachable word flagged | at least 1 | 7 | | logic bench, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, Icarus | met |
 | Flow rows | | | | flow script not built | pending |
 
 Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
 Every in-lock run counted right and corrected with the right sign, and both transistor runs started within
-200 ppm of 1 GHz at every corner (-168.9 to +55.7 ppm) with no code correction; the tt step run keeps the least
-margin (31 ppm), because the nearest integer code sits 131 ppm below 1 GHz there. The band step of the DCO and the release of the bias
-filter move its frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`,
-tt, ss and ff; 'DCO', Band DAC), a bench that `signoff run` skips because no row uses it.
+200 ppm of 1 GHz at every corner (-166.9 to +46.0 ppm) with no code correction. The model agreement read 6.69,
+18.49 and 8.92 % at tt, ss and ff; at ss the transistor run's phase crossed a TDC stage between its first two
+cycles, where the model's did not. The band step of the DCO and the release of the bias filter move its
+frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`, tt, ss and ff;
+'DCO', Band DAC), a bench that `signoff run` skips because no row uses it.
+
+The spread error stands at 3.01, 1.97 and 1.89 ps at tt, ss and ff with the gains calibrated, against 5.44, 7.97
+and 4.19 ps with the newest TDC edge alone ('Real-number model', Spread error by source). The row misses through
+the worst fine-bench sample's hand-over error, which the fine bank's partial filling is to remove.
+
+The sign-off run's 250.8 CPU minutes are over the 200 of the budget and the 180 of the run before. The benches
+that did not change (fine and dco) took 46 to 55 % longer than in that run, so the machine ran slower, but the
+figure stands as measured and on the pending list ('Loop run plan', Wall time).
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
-(scripts/plots.py) from the same CI run.
+(scripts/plots.py) from the CI run of commit 4fa2df7.
 
 Every row of the specification and its limit are in signoff/pegspread.limits.toml. What is not met or not built
 yet is listed in signoff/pending with its reason, and CI prints that list with the CPU minutes of every bench.

@@ -52,36 +52,50 @@ cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit f5c8999. The settling run
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 4fa2df7. The settling run
 uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and step runs have
-every block on transistors ('Loop run plan').
+every block on transistors ('Loop run plan'). The step response against the model is that run's waveforms read
+at the undithered sampling instants, as the loop bench does from commit 5fee617 on (README, Results).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 32.7 | 1.5 | 25.7 | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.21 | 0.53 | 0.62 | settling run, model |
-| Start frequency of the in-lock run (ppm) | -152.6 | -116.3 | +55.7 | in-lock run, schematic |
-| Reference spur over 16 cycles (dBc) | -77.7 | -55.1 | -68.4 | in-lock run, schematic |
+| Frequency error, 0.8 to 1.12 us (ppm) | 6.73 | 19.93 | 3.38 | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.84 | 0.90 | 1.06 | settling run, model |
+| Start frequency of the in-lock run (ppm) | -166.9 | -115.1 | +45.5 | in-lock run, schematic |
+| Reference spur over 16 cycles (dBc) | -74.8 | -65.3 | -81.4 | in-lock run, schematic |
 | Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
 | Sign of the correction | right | right | right | in-lock run, schematic |
-| Supply power without the logic (mW) | 4.43 | 4.11 | 4.95 | in-lock run, schematic |
-| Step response, model against transistors (%) | 13.5 | 11.4 | 13.6 | step run, schematic, and model |
+| Supply power without the logic (mW) | 4.43 | 4.12 | 4.96 | in-lock run, schematic |
+| Step response, model against transistors (%) | 6.69 | 18.49 | 8.92 | step run, schematic, and model |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
-| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.862 | 2.073 | 1.890 | model bench |
-| Peaking, worst of the same (dB) | 1.041 | 1.088 | 1.066 | model bench |
-| Calibrated gain against the fitted gain mid-profile (%) | -0.39 | -0.48 | -0.11 | model bench |
-| Spread phase error, 16 periods averaged (ps) | 15.64 | 19.78 | 15.86 | model bench, limit 4 (not met) |
-| The same with the direct point off (ps) | 106.5 | 115.5 | 106.5 | model bench |
+| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.863 | 1.861 | 1.833 | model bench |
+| Peaking, worst of the same (dB) | 1.138 | 1.047 | 1.091 | model bench |
+| Calibrated gains against the fitted gains of their halves (%) | -0.13, -0.17 | -0.03, -0.12 | -0.02, +0.04 | model bench, upper and lower half |
+| Spread phase error, 16 periods averaged, gains calibrated (ps) | 3.01 | 1.97 | 1.89 | model bench |
+| The same, gains 1 % high and low (ps) | 4.08, 3.61 | 3.26, 3.40 | 3.15, 2.71 | model bench |
+| The same, worst fine-bench sample at every hand-over (ps) | 19.73 | 17.77 | 18.52 | model bench, the row's figure, limit 4 (not met) |
+| The same with the direct point off (ps) | 102.9 | 102.6 | 102.3 | model bench |
 
-The calibrated gain is within 0.5 % of the local gain in the middle of the spread at every corner, inside the
-1 % that the spread budget takes. The spread phase error misses its limit at every corner. TDC quantisation is
-the largest term of that error ('Design failures', Spread error by source).
+The calibrated gains are within 0.2 % of the local gain in the middle of each half of the spread at every
+corner. The spread phase error meets 4 ps with the gains calibrated and with them 1 % low at every corner, and
+with them 1 % high at ss and ff, but the row takes the worst fine-bench sample's hand-over error at every
+hand-over, and misses there by about five times. That error is the fine bank's ('Design failures', Spread error by
+source).
+
+| Spread phase error by source (ps) | tt | ss | ff |
+|---|---|---|---|
+| Every edge, gains calibrated (the design) | 3.01 | 1.97 | 1.89 |
+| Newest TDC edge alone | 5.44 | 7.97 | 4.19 |
+| Exact fraction in place of the TDC | 2.11 | 2.45 | 1.54 |
+| Exact fraction, fine-bank bow off | 1.51 | 1.48 | 1.36 |
+| Uniform quantiser of one stage, no dither | 11.63 | 14.81 | 7.67 |
+| The same with the sampling dither | 5.46 | 7.27 | 3.44 |
 
 ## Spread
 
 The profile is a triangle of 256 steps down and 256 up, FCW × 0.5 % deep, at 97.7 kHz with a 50 MHz reference.
 The plot shows the DCO's frequency and the true phase error over one period, averaged over 16 periods, with the
-direct point on (calibrated gain) and off, from the model bench at tt in the same CI run (model fitted to the
+direct point on (calibrated gains) and off, from the model bench at tt in the same CI run (model fitted to the
 schematic).
 
 ![Spread profile](plots/spread_tt.png)
@@ -121,18 +135,27 @@ bench has no row of its own, so `signoff run` does not run it; it fails itself b
 
 ## TDC
 
-Step, span and window at each corner (CI run for tt, ss and ff; `make crossings` for the two crossings, schematic).
+Step, span, window and sampling dither at each corner (CI run for tt, ss and ff, schematic; the crossings from
+scratch runs of the tdc bench with the dither in place, 'TDC', Results).
 
+| Corner | Step (ps) | Span (ps) | DCO edges in the chain at 1 GHz | fref to fs (ps) | Window margin, code 0 / 15 (ps) | Power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 60.3 | 2895 | 5.79 | 3623 | 493 / 548 | 0.38 |
+| ss | 83.6 | 4014 | 8.03 | 4948 | 595 / 675 | 0.40 |
+| ff | 45.9 | 2204 | 4.41 | 2775 | 416 / 457 | 0.35 |
+| ss, -40 C | 83.2 | 3993 | 7.99 | 4986 | 645 / 709 | 0.38 |
+| ff, 125 C, 1.71 V | 53.9 | 2588 | 5.18 | 3232 | 428 / 476 | 0.33 |
 
-| Corner | Step (ps) | Span (ps) | fref to fs (ps) | Window margin (ps) | Power (mW) |
-|---|---|---|---|---|---|
-| tt | 60.3 | 2895 | 3545 | 415 | 0.34 |
-| ss | 83.7 | 4015 | 4835 | 483 | 0.40 |
-| ff | 45.9 | 2204 | 2719 | 360 | 0.35 |
-| ss, -40 C | 83.2 | 3993 | 4878 | 537 | 0.37 |
-| ff, 125 C, 1.71 V | 53.9 | 2588 | 3163 | 359 | 0.34 |
+| Sampling dither, stages of the chain a code | tt | ss | ff |
+|---|---|---|---|
+| Mean step, tdc bench (codes 0 and 15) | 0.0665 | 0.0702 | 0.0643 |
+| Mean step on the dither stage, model bench's fit | 0.0628 | 0.0661 | 0.0595 |
+| Smallest and largest code step, the same fit | 0.0623 / 0.0633 | 0.0647 / 0.0671 | 0.0591 / 0.0599 |
 
-The chain is gated open from fref until just after fs, so it idles through most of the reference period.
+The chain is gated open from fref until just after fs, so it idles through most of the reference period. The
+logic sets a dither code of 0 to 15 after each fs edge, which delays the next fs edge by about 1/16 of a stage a
+code, and takes the same amount back out of that edge's fraction. Once the period is measured on the band in use,
+the phase detector averages every edge in the chain.
 
 ## Bias
 

@@ -77,6 +77,15 @@ at tt unless a corner is named.
   7 to 8 ns): the edge before the first loop cycle is then the train's own. The loop starts at about 31 ns in
   place of 45, with the same first readings at tt (Loop run plan, CPU).
 
+- **Model agreement over its limit at ss with the dither.** The transistor step run read its true phase at each
+  fs edge, which the dither now moves by up to 15/16 of a stage, while the model reads its phase at the
+  undithered instant. The row read 14.72, 20.79 and 19.45 % at tt, ss and ff (clean-clone CI of commit
+  4fa2df7) against 13.46 to 13.57 % before. The loop bench now reads the transistor run's phase on an exact
+  grid of the reference period (measure.reference_grid), and the same run's waveforms then give 6.69, 18.49
+  and 8.92 %. At ss the transistor run's phase crosses a TDC stage between its first two cycles and the model's
+  does not, which sets what is left there. Giving the model the fitted dither delays of each code changed
+  nothing in the first eight cycles (scratch runs of the model step run).
+
 ## Bias
 
 - **CTAT resistor across the beta multiplier's diode.** Most DC sweeps had no self-held operating point,
@@ -358,3 +367,29 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   and both need the TDC circuit and the phase detector changed, which is not done yet.
 - **Attempt 3: continuity zone widened to 0.25 UI (in the logic).** This removes the 1 UI slips at ss, which
   dominated there (27.7 to about 18 ps in a copy of the logic). It does not touch the quantisation term.
+- **Attempt 4: the sampling dither in the design.** The dither of attempt 1 is now the circuit's (15 switched
+  units on the first window stage, 0.059 to 0.066 stage a code in the model bench's fit at tt, ss and ff), set
+  by an LFSR in the logic and taken out by the phase detector, and the model's TDC carries each code's fitted
+  delay. In scratch runs of the loop testbench on parameter files fitted by the model bench, with the gain exact
+  mid-profile, the newest edge went from 10.77 to 6.20 ps at tt with the dither, and read 7.08 ps at ss and
+  5.20 ps at ff. The uniform quantiser went from 11.63 to 5.46 ps at tt, 14.81 to 7.27 at ss and 7.67 to 3.44
+  at ff (model bench, clean-clone CI of commit 4fa2df7).
+- **Attempt 5: every edge in the chain.** Modelled first with a stand-in for the detector in the testbench
+  (2.91, 2.53 and 2.85 ps at tt, ss and ff against 6.20, 7.08 and 5.20 for the newest edge, same scratch runs),
+  then built into the logic ('TDC', Phase detector: every edge). In the CI run above, with the gains
+  calibrated, every edge reads 3.01, 1.97 and 1.89 ps and the newest edge 5.44, 7.97 and 4.19 ps.
+- **Attempt 6: two gains for the direct point.** One background gain for each half of the spread's depth, with
+  a continuous direct code. The calibrated gains came within 0.17 % of the fitted gains of their halves at every
+  corner (CI). An ideal TDC leaves 2.11, 2.45 and 1.54 ps, and 1.51, 1.48 and 1.36 ps without the bow.
+- **Result.** The row still misses at every corner: 19.73, 17.77 and 18.52 ps at tt, ss and ff, each set by the
+  worst fine-bench sample's hand-over error (-0.554 LSB) put at every hand-over. Without that case the worst is
+  4.08 ps, at tt with the gains forced 1 % high. The cases 1 % high and low read 3.26 and 3.40 ps at ss and
+  3.15 and 2.71 ps at ff.
+- **What is left.** The hand-over case is the fine bank's. A 0.554 LSB step, about 170 kHz at 1 GHz, crossed
+  once or twice a period, is a frequency step that the 2 MHz loop turns into a phase error of about 15 ps, and
+  the partial filling of the next unit is designed to hold every crossed step within 0.05 LSB (1.6 ps by the
+  budget). What remains without it is TDC noise: every edge leaves 3.5 ps rms at tt that does not repeat with
+  the profile (1.8 ps with an ideal TDC, 7.0 ps with the newest edge), whose 16-period average still peaks near 2 ps, and each 1 % of gain
+  error adds about 1 ps on top. At tt the 1 GHz half period is 8.08 stages, close to a whole number, so the
+  edges' quantisation errors are nearly alike and the mean gains least there. A finer TDC (a vernier) is the way
+  past that noise, and it is later work.

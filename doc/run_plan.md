@@ -55,7 +55,9 @@ decks).
 The step run's first 8 loop cycles are compared with the model run from the step run's own first phase error.
 The logic's phase error is quantised to whole TDC steps on both sides, so the row compares the true phase
 error, taken from the fs and ckv edges of the transistor run and from the model's own phase, each aligned to
-the logic's first error. `model_error_pct` is the rms difference over the rms transistor response. The bench
+the logic's first error. The sampling dither moves each fs edge by its own code, so the transistor run's phase
+is read on an exact grid of the reference period through the fs edges of the reference train, which is where
+the model reads its own. Read at the dithered edges it differed from the model by up to 0.09 UI a cycle. `model_error_pct` is the rms difference over the rms transistor response. The bench
 also prints the same figure on the logic's errors as `model_logic_error_pct`.
 
 ## Measured at tt
@@ -187,6 +189,31 @@ The loop bench's time-out (`minutes` in signoff/pegspread.toml) is 90, for a 2-c
 transistor runs may share their cores with another bench.
 
 ## Wall time
+
+The clean-clone `bash .ci/run` of commit 4fa2df7, with an empty HOME, took 51 minutes 3 seconds of wall time on
+8 cores and ended SIGNOFF FAIL on model_agreement at ss (20.79 %), before .ci/run printed its CPU summary.
+`python3 scripts/cpu_minutes.py build/signoff` on that run's folder gave 250.8 CPU minutes:
+
+| Bench | Runs | Commit 4fa2df7 | Commit f5c8999 |
+|---|---|---|---|
+| loop | 3 | 158.8 | 112.8 |
+| tdc | 3 | 23.5 | 15.8 |
+| fine | 8 | 23.1 | 14.9 |
+| dco | 3 | 19.5 | 13.4 |
+| model | 3 | 19.1 | 14.8 |
+| logic | 1 | 3.0 | 3.9 |
+| fault integrator_wrap | 3 | 2.9 | 4.2 |
+| bias | 3 | 0.4 | 0.3 |
+| fault bias_startup_rail | 5 | 0.3 | 0.3 |
+| Total | 32 | 250.8 | 180.4 |
+
+The fine and dco benches did not change between the two commits and took 55 and 46 % longer, and the tdc bench's
+own analysis time was 456 to 471 s a corner against 347 to 349 s in a scratch run of the same deck an hour
+before, so the machine ran slower in this run. The transistor deck read 5.0 to 5.4 CPU s/ns (3.4 to 4.0 before).
+Scaled by the unchanged benches the sum would be near 167, but that is an estimate, and the measured 250.8
+stands on the pending list as cpu_budget. The model bench grew by its by-source cases and the logic bench
+shrank by running its spread cases on the phase form. On 2 cores 250.8 CPU minutes would take more than the
+120 minutes that CI allows, which the CPU work of design review 32 and 38 must bring back.
 
 The clean-clone `bash .ci/run` of commit f5c8999, with an empty HOME, took 39 minutes 21 seconds of wall time
 on 8 cores and ended SIGNOFF OPEN with both planted faults caught. Its CPU summary, printed by .ci/run, beside

@@ -24,7 +24,7 @@ The code changes about 1 ns after fs, while fref is high and the loaded node is 
 
 ## Phase detector: every edge
 
-The logic averages every edge in the chain. The chain holds 4.4 (ff), 5.8 (tt) and 8.1 (ss) DCO edges at 1 GHz,
+The logic averages every edge in the chain. The chain holds 4.4 (ff), 5.8 (tt) and 8.0 (ss) DCO edges at 1 GHz,
 and where the half period is not close to a whole number of stages their quantisation errors differ, so their
 mean is finer than one stage. The sampling dither keeps each edge's error uniform, whatever the phase. The
 formula and the period filter it needs are in the logic notes (TDC normalisation).
@@ -43,13 +43,25 @@ loop testbench:
 
 Every edge lowered the spread error at every corner, so it went into the logic as an adder tree and popcounts
 over the edge vector. With the logic's own detector and the two direct-point gains exact in each half, the same
-runs read 3.09, 1.83 and 2.03 ps (tt, ss, ff), against 5.57, 10.30 and 5.03 ps with the newest edge alone.
+runs read 3.09, 1.83 and 2.03 ps (tt, ss, ff), against 5.57, 10.30 and 5.03 ps with the newest edge alone. The
+model bench now prints both detectors with the gains calibrated, and with the chain's step moved by 2 % either
+way (clean-clone CI of commit 4fa2df7, model fitted to the schematic):
+
+| Spread error (ps) | tt | ss | ff |
+|---|---|---|---|
+| every edge | 3.01 | 1.97 | 1.89 |
+| every edge, step 2 % longer | 3.67 | 1.92 | 1.69 |
+| every edge, step 2 % shorter | 1.89 | 4.55 | 2.07 |
+| newest edge | 5.44 | 7.97 | 4.19 |
+| newest edge, step 2 % longer | 4.84 | 7.89 | 4.96 |
+| newest edge, step 2 % shorter | 7.54 | 7.44 | 4.25 |
+| noise that does not repeat, every edge / newest edge (ps rms) | 3.48 / 7.01 | 3.22 / 10.49 | 2.62 / 5.26 |
 
 The gain depends on the half period's fraction of a stage (finding 41 of the design review). At tt the 1 GHz half
 period is 8.08 stages, close to a whole number, and tt gains least. A chain 2 % faster puts ss's half period on
-6.02 stages, where every edge gave 5.30 ps against 1.95 ps for a chain 2 % slower (model bench at ss). A chain
-resized to move tt away from 8 stages moves ff's 10.44 stages toward 11 by about as much, so we kept the chain's
-inverters as they are. The model bench prints both detectors with the step moved by ±2 % at every corner.
+6.02 stages, where every edge gave 4.55 ps against 1.92 ps for a chain 2 % slower. A chain resized to move tt
+away from 8 stages moves ff's 10.44 stages toward 11 by about as much, and every edge stays ahead of the newest
+edge in every case above, so we kept the chain's inverters as they are.
 
 ## Sampling flip-flop
 
@@ -93,6 +105,17 @@ The bench takes the mean dither step from the fref to fs delays of cycles 2 and 
 | ff, 1.89 V, -40 C | 0.0620 | 0.0521 | 0.0709 | 2.85 | 0.0643 | 457 | 156 / 155 | 4.41 |
 | ss, 1.71 V, -40 C | 0.0552 | 0.0518 | 0.0588 | 4.60 | 0.0578 | 709 | 307 / 307 | 7.99 |
 | ff, 1.71 V, 125 C | 0.0650 | 0.0606 | 0.0683 | 3.50 | 0.0656 | 476 | 185 / 185 | 5.18 |
+
+In the clean-clone CI run of commit 4fa2df7 (schematic), the tdc bench and the model bench's fit read:
+
+| Corner | mean step, tdc bench (stages) | mean step on the stage alone (stages) | smallest and largest code step (stages) | DCO edges in the chain at 1 GHz |
+|---|---|---|---|---|
+| tt | 0.0665 | 0.0628 | 0.0623 / 0.0633 | 5.79 |
+| ss | 0.0702 | 0.0661 | 0.0647 / 0.0671 | 8.03 |
+| ff | 0.0643 | 0.0595 | 0.0591 / 0.0599 | 4.41 |
+
+Every mean is within 13 % of 1/16 stage, and the code steps rise at every corner. The bench's mean, from two
+cycles 20 ns apart with the chain and flops at work, reads 6 to 8 % above the stage's own.
 
 The 10 ps maximum step leaves noise on the single steps, most at ff. The whole TDC with the train read the single steps at ff as 2.39 to 3.26 ps at a 10 ps maximum step, 2.78 to 2.92 ps at 5 ps and 2.84 to 2.88 ps at 2 ps, with means of 2.85, 2.86 and 2.86 ps (scratch runs). The mean is therefore sound at 10 ps, and dither_delays uses 5 ps for the single codes. On the stage alone at 5 ps the single steps were 3.85 to 3.91 ps at tt, 5.48 to 5.68 ps at ss and 2.83 to 2.87 ps at ff, with means of 3.88, 5.59 and 2.85 ps (scratch runs of dither_delays on the schematic).
 
