@@ -64,8 +64,7 @@ module gain_calibration #(
     logic [15:0]        limited;
     logic [15:0]        previous_spread;
     logic               learning;
-    logic [17:0]        raised, lowered, bounded;
-    logic [17:0]        raised_lower, lowered_lower, bounded_lower;
+    logic [17:0]        bounded, bounded_lower;
 
     // SEED COUNT
     // The DCO runs at fine codes 64 and 192 for 64 cycles each, and the gain is the code step over
@@ -183,29 +182,26 @@ module gain_calibration #(
     assign step       = gain >> step_shift;
     assign step_lower = gain_lower >> step_shift;
 
-    assign raised  = 18'(gain) + 18'(step);
-    assign lowered = (gain > step) ? 18'(gain - step) : 18'd0;
-    always_comb begin
-        bounded = (correlation < 0) ? raised : lowered;
-        if (correlation == 0)
-            bounded = 18'(gain);
-        if (bounded > 18'(upper_bound))
-            bounded = 18'(upper_bound);
-        else if (bounded < 18'(lower_bound))
-            bounded = 18'(lower_bound);
-    end
+    // One step against the sign of the sum, held within the seed's bounds.
+    function automatic logic [17:0] stepped(input logic [15:0] value, input logic [15:0] size,
+                                            input logic signed [23:0] sum, input logic [16:0] low,
+                                            input logic [16:0] high);
+        logic [17:0] moved;
+        if (sum == 0)
+            moved = 18'(value);
+        else if (sum < 0)
+            moved = 18'(value) + 18'(size);
+        else
+            moved = (value > size) ? 18'(value - size) : 18'd0;
+        if (moved > 18'(high))
+            moved = 18'(high);
+        else if (moved < 18'(low))
+            moved = 18'(low);
+        return moved;
+    endfunction
 
-    assign raised_lower  = 18'(gain_lower) + 18'(step_lower);
-    assign lowered_lower = (gain_lower > step_lower) ? 18'(gain_lower - step_lower) : 18'd0;
-    always_comb begin
-        bounded_lower = (correlation_lower < 0) ? raised_lower : lowered_lower;
-        if (correlation_lower == 0)
-            bounded_lower = 18'(gain_lower);
-        if (bounded_lower > 18'(upper_bound))
-            bounded_lower = 18'(upper_bound);
-        else if (bounded_lower < 18'(lower_bound))
-            bounded_lower = 18'(lower_bound);
-    end
+    assign bounded       = stepped(gain, step, correlation, lower_bound, upper_bound);
+    assign bounded_lower = stepped(gain_lower, step_lower, correlation_lower, lower_bound, upper_bound);
 
     // GAIN AND BOUNDS
     always_ff @(posedge clk or negedge rst_n) begin

@@ -302,28 +302,23 @@ The override case sees the rail twice. In SPREAD the rail rule returns the loop 
 
 ## Results
 
-The figures below come from one run of `python3 scripts/logic_bench.py --jobs 1` in Icarus. The system cases use the DCO tables of tests/cases, which scripts/dco_table.py recorded from the schematic DCO bench at each corner and crossing. The model loop rows (lock, spread, sweep) are at the tt targets of the plan (1 GHz at band 16 and code 128, fine LSB 240 kHz, TDC step 40 ps, d0 20 ps), not fitted to the transistor benches. The whole bench took 221 CPU seconds of child processes on one core.
+The figures below come from the logic bench in the clean-clone CI run of commit 4fa2df7 (`python3 scripts/logic_bench.py`, Icarus), unless a row names another run. The system cases use the DCO tables of tests/cases, which scripts/dco_table.py recorded from the schematic DCO bench at each corner and crossing. The model loop rows (lock, spread, sweep) are at the tt targets of the plan (1 GHz at band 16 and code 128, fine LSB 240 kHz, TDC step 40 ps, d0 20 ps), not fitted to the transistor benches, and they run the model's phase form. The whole bench took 166 CPU seconds.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| logic bench failures | 0, with model_spread_closed a listed miss | 0 | `python3 scripts/logic_bench.py` |
+| logic bench failures | 0, with no listed miss | 0 | `python3 scripts/logic_bench.py` |
 | unreachable_flagged | 7 of 7 words | at least 1 | same run, system_tb |
 | reset_unknown_outputs | 0 | 0 | same run, reset_tb |
-| lock, preset code 124 (+0.096 %) | -0.1 ppm, 1.00 TDC steps, start 0.400 UI | 200 ppm, 2 steps | same run |
-| lock, preset code 132 (-0.096 %) | -14.9 ppm, 0.00 TDC steps, start 0.400 UI | 200 ppm, 2 steps | same run |
-| spread_error_ps, 16 periods, offset ramped | 6.67 | 4 | same run (miss) |
-| spread_error_ps, fixed TDC offset | 7.90 | | `scripts/model_loop.py --case spread` |
-| spread_open_ps, direct point off | 105.8 | above 15 | `python3 scripts/logic_bench.py` |
-| delay sweep 0, 1, 2, rms of the averaged error | 2.68, 1.88, 1.95 ps | minimum at 1 | `scripts/model_loop.py --case sweep` |
-| delay sweep 0, 1, 2, exact fraction, peak | 4.94, 1.18, 4.55 ps | minimum at 1 | same run |
-| spread_error_ps, exact fraction, fine LSB 60 kHz | 0.40 | | loop_tb with ideal_fraction 1, fine_lsb 60e3 |
-| spread_error_ps, gain 1 % high and low | 8.19, 7.52 | | loop_tb with gain_error 0.01 and -0.01 |
-| Yosys synth of pll_core | passes, 12094 generic cells | | `yosys -p "read_slang rtl/*.sv --top pll_core; synth -top pll_core"` |
-| Verilator lint, -Wall | no warning besides unused signals | | `verilator --lint-only -Wall rtl/*.sv --top-module pll_core` |
-| unit testbenches of the new blocks and pll_top's reset | 96 PASS lines over all testbenches, no FAIL | 0 | each testbench of BENCHES in scripts/logic_bench.py, Icarus |
-| Yosys synth of pll_top | passes, 22458 generic cells | | `make build` |
-| Verilator lint of pll_top, -Wall | unused signals and empty pins only | | `verilator --lint-only -Wall rtl/*.sv --top-module pll_top` |
+| lock, preset code 124 (+0.096 %) | 0.0 ppm, 1.07 TDC steps, start 0.400 UI | 200 ppm, 2 steps | same run |
+| lock, preset code 132 (-0.096 %) | -14.9 ppm, 0.56 TDC steps, start 0.400 UI | 200 ppm, 2 steps | same run |
+| spread_error_ps, 16 periods, offset ramped | 1.95 | 4 | same run |
+| spread_open_ps, direct point off | 101.29 | above 15 | same run |
+| delay sweep 0, 1, 2, rms of the averaged error | 1.53, 0.55, 1.53 ps | minimum at 1 | same run |
+| delay sweep 0, 1, 2, exact fraction, rms | 1.49, 0.42, 1.47 ps | minimum at 1 | same run |
+| Yosys synth of pll_top | passes, 38910 generic cells (22449 before the dither, every edge and the two gains) | | `make build` in the same run and a scratch run of the commit before |
 | d_cosim with Icarus under ngspice 45 | runs, band 16 on the outputs, LOOP lines printed | | scratch deck outside the repository |
+
+The model loop's spread case passes since the dither and every edge went in, and model_spread_closed left the list of known misses. The rows of earlier runs below (lock times, code ranges, the trained gain) are the logic bench's system cases, which the CI run repeats with the same results.
 
 Every system case passed in the same run. Lock came 31.45 µs after the start of the run in 14 of the 15 cold starts, and 32.19 µs on ff_hot at 16.25, where the search ends at band 0 and makes its extra rail count. The case at FCW 16.0 on ff_hot, added later and run alone through system_tb, locked at 32.19 µs on band 0 with the code at 140 to 158. The code range is the applied code over the 512 cycles in SPREAD after lock.
 
@@ -368,9 +363,9 @@ With the exact fraction the sweep has a clear minimum at a delay of 1, and the o
 
 ## Open issues
 
-- The spread error misses 4 ps. With the TDC replaced by an exact fraction (1 ps resolution, forced in a scratch run) the same loop gives 1.34 ps, so the remainder comes from the 40 ps TDC quantisation. Where the reference phase drifts across the TDC grid slowly (near the top of the profile and where the spread per cycle is near a whole number of stages) the loop lags the drift by part of a stage, and that lag follows the profile. Moving the TDC offset does not average it out.
+- The every-edge mean lengthens the sample-to-code path by a multiply after an adder tree, and the logic has nearly twice the generic cells it had. Its timing is not known until the flow runs.
 - The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
 - The training centre does not follow FCW or the spread depth (Gain calibration above).
 - The seed uses counts only, so it can be 5 % off at 39 UI, against the 12.7 % that the training covers.
-- The normaliser restarts from the preset period of 25 stages every time the loop is released, and at a TDC step far from 40 ps its first 72 cycles use a wrong fraction. The acquisition gear and the lock figures above were not affected at 60 and 84 ps.
+- The normaliser restarts from the preset period of 25 stages every time the loop is released, and at a TDC step far from 40 ps its first 80 cycles use a wrong fraction. The acquisition gear and the lock figures above were not affected at 60 and 84 ps.
 - The measured period shows a bias of up to 0.5 % when the phase stands still (25.125 stages for 25 in the wrapper bench), because the two half-period means then come from different cycles.
