@@ -324,9 +324,12 @@ at tt unless a corner is named.
   as well as 24.5, where the old width fails by -1.94 stages.
 - **Icarus spent most of a loop cycle in the decoder.** A 47-iteration function per search and a bit-by-bit
   majority filter made the decoder 73 % of pll_core's simulation time, 1.25 ms a cycle in a 4000-cycle scratch
-  run. The filter is now one vector expression, the searches isolate the lowest set bit and read its position
-  through six masks, and the counts use $countones, which Yosys maps to an adder tree. The same scratch run takes
-  0.37 ms a cycle with every edge in.
+  run. The filter is now one vector expression, and the searches isolate the lowest set bit and read its position
+  through six masks. The same scratch run took 0.37 ms a cycle with every edge in and its counts by $countones.
+- **Synthesis did not finish with $countones.** Yosys maps $countones, but ABC then ran for over 15 minutes on
+  pll_top without finishing, in `make build` of a clean-clone CI run (stopped) and in a scratch run, against
+  101 s with the counts written as fields added in place. The counts are written that way, and they cost the
+  decoder about 40 % more simulation time in Icarus than $countones.
 - **Divider compared in too few bits.** After the widths were trimmed, the restoring divider shifted the divisor
   within the remainder's 42 bits, and K times 1024 shifted by 24 places needs 43 for K above 256 stages. 1/K
   then came out wrong for K from about 250 to 340 stages, which takes in tt with a chain 2 % slower (317
