@@ -26,7 +26,7 @@ The bench runs five decks through the corner's model header and the cells' schem
 | Counter skew | the counter with fs bisected in seven probes across a ckv edge, each run to 14 ns | t_skew as the middle of the last early and first late probe, each probe's ckr at least 0.5 ns before the end |
 | Dither delays | the first window stage with its dither alone, driven by the TDC's reference buffer, one fref pulse a code after three lead pulses, 5 ps maximum step | t_d of codes 0 to 15 against code 0, which must rise with the code |
 
-The band points run 6 skipped and 6 measured periods, and the fine points 8 and 16, shared by the three codes of the band. Longer windows (10 and 24) moved the tt fit by 0.3 codes at the preset and by 0.05 % of the bow, at 30 % more CPU.
+The band points run 6 skipped and 6 measured periods, and the fine points 8 and 16, shared by the three codes of the band. Longer windows (10 and 24) moved the tt fit by 0.3 codes at the preset and by 0.05 % of the bow, and took about 20 % more CPU in the DCO decks (scratch runs of the model bench at tt).
 
 The gain that the logic is given is referred to the straight line through code 128, so the bench converts the bow into a gain error at the code in question (the preset code, or the middle of the spread profile).
 
