@@ -44,7 +44,8 @@ clean-clone `bash .ci/run` of commit 4fa2df7 with an empty HOME (51 minutes on 8
 sign-off run). That run ended SIGNOFF FAIL on model_agreement at ss (20.79 %), because the transistor step run
 read its true phase at the dithered fs edges while the model reads it at the undithered instant. Commit 5fee617
 reads both at the undithered instants, and the model agreement row below is that function on the same run's
-waveforms; the whole CI was not run again.
+waveforms. The whole CI was not run again, but the loop bench at ss was (`signoff sim signoff/pegspread.toml loop
+--corner ss` on commit ca5bff8), and its row read 18.44 % with every other figure of that bench unchanged.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
