@@ -59,7 +59,7 @@ waveforms. The whole CI was not run again, but the loop bench at ss was (`signof
 | Lock frequency error | at most 200 ppm | 19.9 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
 | Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
 | Reference spur | at most -32 dBc | -65.3 dBc | ss | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 18.49 % | ss | loop bench, step run on transistors against the model, recomputed as above | met |
+| Model against transistors | at most 20 % | 18.44 % | ss | loop bench, step run on transistors against the model, rerun at ss as above | met |
 | Power | at most 22 mW | | | not built | pending |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
 | Loop bandwidth | 1.5 to 2.5 MHz | 1.83 to 2.13 MHz | ff, ss | model bench, gain forced 4 % high and low included | met |
@@ -75,8 +75,8 @@ waveforms. The whole CI was not run again, but the loop bench at ss was (`signof
 
 Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
 Every in-lock run counted right and corrected with the right sign, and both transistor runs started within
-200 ppm of 1 GHz at every corner (-166.9 to +46.0 ppm) with no code correction. The model agreement read 6.69,
-18.49 and 8.92 % at tt, ss and ff; at ss the transistor run's phase crossed a TDC stage between its first two
+200 ppm of 1 GHz at every corner (-166.9 to +46.0 ppm) with no code correction. The model agreement read 6.69
+and 8.92 % at tt and ff on the CI run's waveforms and 18.44 % at ss in the rerun; at ss the transistor run's phase crossed a TDC stage between its first two
 cycles, where the model's did not. The band step of the DCO and the release of the bias filter move its
 frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`, tt, ss and ff;
 'DCO', Band DAC), a bench that `signoff run` skips because no row uses it.

@@ -66,7 +66,7 @@ at the undithered sampling instants, as the loop bench does from commit 5fee617 
 | Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
 | Sign of the correction | right | right | right | in-lock run, schematic |
 | Supply power without the logic (mW) | 4.43 | 4.12 | 4.96 | in-lock run, schematic |
-| Step response, model against transistors (%) | 6.69 | 18.49 | 8.92 | step run, schematic, and model |
+| Step response, model against transistors (%) | 6.69 | 18.44 | 8.92 | step run, schematic, and model (ss from the loop bench rerun on commit ca5bff8) |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
 | Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.863 | 1.861 | 1.833 | model bench |
 | Peaking, worst of the same (dB) | 1.138 | 1.047 | 1.091 | model bench |

@@ -82,7 +82,7 @@ at tt unless a corner is named.
   undithered instant. The row read 14.72, 20.79 and 19.45 % at tt, ss and ff (clean-clone CI of commit
   4fa2df7) against 13.46 to 13.57 % before. The loop bench now reads the transistor run's phase on an exact
   grid of the reference period (measure.reference_grid), and the same run's waveforms then give 6.69, 18.49
-  and 8.92 %. At ss the transistor run's phase crosses a TDC stage between its first two cycles and the model's
+  and 8.92 % (18.44 % at ss in a rerun of the loop bench, with the model's own unrounded errors). At ss the transistor run's phase crosses a TDC stage between its first two cycles and the model's
   does not, which sets what is left there. Giving the model the fitted dither delays of each code changed
   nothing in the first eight cycles (scratch runs of the model step run).
 
