@@ -33,7 +33,7 @@ The bench runs fs well before and well after the ckv edge at 9 ns, which gives t
 
 ### Results
 
-Every figure below is from the schematic and benches/counter.sp. The corner rows were run by `signoff sim signoff/pegspread.toml counter --corner C --out /work/runs/counter/C`, and the ss row at −40 °C by the same command with `--corner ss --at temp=-40`. The ff row at 125 °C and 1.71 V comes from the crossings run of `make crossings` (Crossings, section Results).
+Every figure below is from the schematic and benches/counter.sp. The corner rows were run by `signoff sim signoff/pegspread.toml counter --corner C --out build/runs/counter/C`, and the ss row at −40 °C by the same command with `--corner ss --at temp=-40`. The ff row at 125 °C and 1.71 V comes from the crossings run of `make crossings` (Crossings, section Results).
 
 | Corner | count_errors | count_ambiguous | count_ambiguous_wrong | sync_resolve_ps | sync_slack_ps | sync_aperture_ps | sync_edge_ps | sync_count_wrong | sync_bad_levels | power_mw | ckv_load_ff |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -24,7 +24,7 @@ The fine code is 16 × units + sub, from 0 (highest frequency of a band) to 256 
 
 ## Results
 
-All figures are from the schematic with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and codes 0 and 256 of each band run one at a time, each timed over 8 periods from 8 ns; code 128 of each band is added with `--at mid=1`, which only the tables need. Each run's length and maximum step follow from the same code of the band below, so a band slower than expected down to about 470 MHz still fits its window. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs /work/runs/dco/tables --jobs 2`, which passes `--at mid=1` and also writes the logic bench's tables in tests/cases. The tables were last made with `--runs /work/runs/s11/tables --jobs 3`; against the tables before, ss and 125 C ff moved by +10 to +16 ppm, because the ss and ff_hot tables before had been made while the dummy switches of the bias filter were still 4.5 um and driven from the fast line (as the run folder of those tables shows), and the others moved by less than 1 ppm.
+All figures are from the schematic with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and codes 0 and 256 of each band run one at a time, each timed over 8 periods from 8 ns; code 128 of each band is added with `--at mid=1`, which only the tables need. Each run's length and maximum step follow from the same code of the band below, so a band slower than expected down to about 470 MHz still fits its window. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs build/runs/dco/tables --jobs 2`, which passes `--at mid=1` and also writes the logic bench's tables in tests/cases. The tables were last made with `--jobs 3` and a run folder of their own; against the tables before, ss and 125 C ff moved by +10 to +16 ppm, because the ss and ff_hot tables before had been made while the dummy switches of the bias filter were still 4.5 um and driven from the fast line (as the run folder of those tables shows), and the others moved by less than 1 ppm.
 
 | Corner | f_low_mhz (band 0, code 256) | f_high_mhz (band 31, code 0) | overlap_min_pct | Fine range | 1.000 GHz in |
 |---|---|---|---|---|---|

@@ -63,10 +63,10 @@ also prints the same figure on the logic's errors as `model_logic_error_pct`.
 ## Measured at tt
 
 Both runs used the schematic netlists with the band DAC that keeps nbias still through a band change, and the
-same fits. The first, `signoff sim signoff/pegspread.toml loop --corner tt --out /work/runs/loop/tt1`, was made
+same fits. The first, `signoff sim signoff/pegspread.toml loop --corner tt --out build/runs/loop/tt1`, was made
 before the bench took the half stage into the reference placement and the true phase error into the row, so
 its true-phase figure was computed afterwards from its own waveforms with the bench's code. The second is the
-same command with `--out /work/runs/loop/tt2`. Both ran on an 8-core machine shared with other simulations
+same command with `--out build/runs/loop/tt2`. Both ran on an 8-core machine shared with other simulations
 (load about 6).
 
 | Figure | First run | Second run |
@@ -256,7 +256,7 @@ before the second) gave the synchroniser its second edge early, and the loop sta
 its second cycle read a 10.35 UI error. The loop takes its reference phase at its first cycle from the samples
 of the fs edge before it, which was then the extra one, 8.8 ns and not 20 ns earlier. The extra pulse now comes
 before the train instead (Runs at each corner): the edge before the loop's first cycle is then the train's own,
-one period earlier. `signoff sim signoff/pegspread.toml loop --corner tt --out /work/runs/s11/loop_tt` (schematic,
+one period earlier. `signoff sim signoff/pegspread.toml loop --corner tt --out build/runs/loop_tt` (schematic,
 8-core machine with five to seven other simulations) started the loop at 31.7 ns in place of 45 ns, with the
 same first readings (0.350 UI in the step run, -0.073 UI in the in-lock run) and these figures against the CI
 run of commit a2b5255 at tt: start frequency -152.6 and -168.9 ppm (in-lock, step) against -172.4 and -195.8,
