@@ -198,7 +198,7 @@ module pll_core #(
     end
 
     // TWO GAINS
-    // Below half the depth the direct code continues from the knot with the lower half's gain, so the
+    // Beyond half the depth the direct code continues from the knot with the lower half's gain, so the
     // code is piecewise linear and continuous. The loop's correction and the other direct terms keep the
     // upper half's gain.
     assign scaled_depth  = depth * scale;

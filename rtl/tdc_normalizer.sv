@@ -76,6 +76,8 @@ module tdc_normalizer (
     logic signed [23:0] k_step;
     logic signed [16:0] duty_block;
     logic signed [17:0] duty_step;
+    logic [21:0] k_next;             // K after this block's update, seeded by the first block
+    logic signed [15:0] duty_next;
     logic [45:0] reciprocal_product;
 
     logic [15:0] one_reciprocal;
@@ -147,6 +149,8 @@ module tdc_normalizer (
     assign k_step     = $signed({2'b0, k_block}) - $signed({2'b0, k_period});
     assign duty_block = $signed({1'b0, block_high, 4'd0}) - $signed({2'b0, block_period, 3'd0});
     assign duty_step  = 18'(duty_block) - 18'(duty);
+    assign k_next     = seeded ? 22'($signed({2'b0, k_period}) + (k_step >>> FILTER)) : k_block;
+    assign duty_next  = seeded ? 16'($signed(18'(duty)) + (duty_step >>> FILTER)) : 16'(duty_block);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -191,6 +195,13 @@ module tdc_normalizer (
                 fcw_sum    <= next_fcw_sum;
             end
 
+            // every division advances here, and a state that starts the next one overrides it below
+            if (phase != IDLE) begin
+                remainder <= step_remainder;
+                quotient  <= step_quotient;
+                bit_index <= step_index;
+            end
+
             case (phase)
                 IDLE: begin
                     if (block == 6'd63 && !band_changed && (next_count_high != 0 || next_count_low != 0)) begin
@@ -207,9 +218,6 @@ module tdc_normalizer (
                 end
 
                 DIVIDE_PERIOD: begin
-                    remainder <= step_remainder;
-                    quotient  <= step_quotient;
-                    bit_index <= step_index;
                     if (step_done) begin
                         block_period <= clamped_period[11:0];
                         phase     <= DIVIDE_RECIPROCAL;
@@ -221,9 +229,6 @@ module tdc_normalizer (
                 end
 
                 DIVIDE_RECIPROCAL: begin
-                    remainder <= step_remainder;
-                    quotient  <= step_quotient;
-                    bit_index <= step_index;
                     // one polarity alone gives no duty offset, so K waits for a block with both
                     if (step_done) begin
                         if (block_both)
@@ -238,9 +243,6 @@ module tdc_normalizer (
                 end
 
                 DIVIDE_HIGH: begin
-                    remainder <= step_remainder;
-                    quotient  <= step_quotient;
-                    bit_index <= step_index;
                     if (step_done) begin
                         block_high <= step_quotient[11:0];
                         phase      <= UPDATE;
@@ -248,25 +250,17 @@ module tdc_normalizer (
                 end
 
                 UPDATE: begin
-                    if (!seeded) begin
-                        k_period <= k_block;
-                        duty     <= 16'(duty_block);
-                        seeded   <= 1'b1;
-                    end else begin
-                        k_period <= 22'($signed({2'b0, k_period}) + (k_step >>> FILTER));
-                        duty     <= 16'($signed(18'(duty)) + (duty_step >>> FILTER));
-                    end
+                    k_period  <= k_next;
+                    duty      <= duty_next;
+                    seeded    <= 1'b1;
                     phase     <= DIVIDE_K;
                     remainder <= 42'h100_0000_0000;
-                    divisor   <= 24'(seeded ? 22'($signed({2'b0, k_period}) + (k_step >>> FILTER)) : k_block);
+                    divisor   <= 24'(k_next);
                     quotient  <= '0;
                     bit_index <= 6'd24;
                 end
 
                 default: begin
-                    remainder <= step_remainder;
-                    quotient  <= step_quotient;
-                    bit_index <= step_index;
                     if (step_done) begin
                         k_reciprocal <= step_quotient;
                         k_ready      <= 1'b1;

@@ -594,7 +594,6 @@ def run(corner):
     line_gain = F_REF / (fitted["f_128"] * fitted["slope"])
     exact = exact_gain_error(fitted, fitted["code"])
     depth_codes = FCW * 2 * HALF_SPREAD / (fitted["lsb_hz"] / F_REF)
-    middle = exact_gain_error(fitted, fitted["code"] + depth_codes / 2)
     halves = {"gain_error": exact_gain_error(fitted, fitted["code"] + depth_codes / 4),
               "gain_lower_error": exact_gain_error(fitted, fitted["code"] + 3 * depth_codes / 4)}
     try:
