@@ -16,7 +16,8 @@ module pll_top (
     output logic [3:0]  sub,
     output logic [3:0]  dither,
     output logic        lock,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        clk_en
 );
 
     localparam logic [16:0] MID_CODE          = 17'd128 << 8;
@@ -30,6 +31,7 @@ module pll_top (
     logic [20:0]        fcw;
     logic               fcw_write;
     logic signed [21:0] fcw_step;
+    logic               fcw_refused;
     logic [15:0]        spread_depth;
     logic [13:0]        track_gains;
     logic               band_override;
@@ -85,7 +87,7 @@ module pll_top (
     registers register_port (
         .clk(fref), .rst_n(rst_reference_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
         .rdata(reg_rdata), .enable, .spread_en, .direct_en, .calibrate_en, .fcw, .fcw_write, .fcw_step,
-        .spread_depth, .track_gains, .band_override, .override_band,
+        .fcw_refused, .spread_depth, .track_gains, .band_override, .override_band,
         .lock, .cal_fail, .state, .band, .gain
     );
 
@@ -98,7 +100,8 @@ module pll_top (
     sequencer control (
         .clk(fref), .rst_n(rst_reference_n), .enable, .spread_en, .direct_en, .calibrate_en,
         .search_done, .search_fail, .seed_done, .train_done, .near_rail, .fcw_write, .band_needed,
-        .state, .bias_fast, .dco_en, .search, .seed, .loop_run, .train, .detect, .spread_run, .cal_fail
+        .fcw_refused, .lock, .state, .bias_fast, .dco_en, .search, .seed, .loop_run, .train, .detect,
+        .spread_run, .cal_fail, .clk_en
     );
 
     always_ff @(posedge fref or negedge rst_reference_n)

@@ -10,9 +10,10 @@ module registers (
     output logic               spread_en,
     output logic               direct_en,
     output logic               calibrate_en,
-    output logic [20:0]        fcw,             // 5 integer, 16 fraction bits
+    output logic [20:0]        fcw,             // last accepted word, 5 integer, 16 fraction bits
     output logic               fcw_write,       // one cycle after each commit
-    output logic signed [21:0] fcw_step,        // the change of that commit
+    output logic signed [21:0] fcw_step,        // the change of that commit, 0 when refused
+    output logic               fcw_refused,     // the committed word lies outside 16.0 to 20.0
     output logic [15:0]        spread_depth,    // 0.01 % of the FCW
     output logic [13:0]        track_gains,
     output logic               band_override,
@@ -34,20 +35,28 @@ module registers (
     localparam logic [3:0] GAIN         = 4'd7;
 
     localparam logic [13:0] TRACK_GAINS = {4'd8, 3'd1, 4'd5, 3'd5};   // rho 2^-8, alpha 5/32
+    localparam logic [23:0] WORD_LOW    = 24'd16 << 16;
+    localparam logic [23:0] WORD_HIGH   = 24'd20 << 16;
 
     logic [15:0] fraction_shadow;
-    logic [20:0] fcw_next;
+    logic [23:0] word;                          // committed, 8 integer, 16 fraction bits
+    logic [23:0] word_next;
+    logic        word_inside;
 
-    assign fcw_next = {wdata[4:0], fraction_shadow};
+    // WORD CHECK
+    assign word_next   = {wdata[7:0], fraction_shadow};
+    assign word_inside = (word_next >= WORD_LOW) && (word_next <= WORD_HIGH);
 
     // WRITE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             {calibrate_en, direct_en, spread_en, enable} <= 4'b1101;
             fraction_shadow <= '0;
+            word            <= 24'd20 << 16;
             fcw             <= 21'd20 << 16;
             fcw_write       <= 1'b0;
             fcw_step        <= '0;
+            fcw_refused     <= 1'b0;
             spread_depth    <= 16'd50;
             track_gains     <= TRACK_GAINS;
             band_override   <= 1'b0;
@@ -58,10 +67,18 @@ module registers (
                 case (addr)
                     CONTROL:      {calibrate_en, direct_en, spread_en, enable} <= wdata[3:0];
                     FCW_FRACTION: fraction_shadow <= wdata;
+                    // A refused word never reaches the loop, which would otherwise run one cycle
+                    // on its low bits before the sequencer stops it.
                     FCW_INTEGER: begin
-                        fcw       <= fcw_next;
-                        fcw_write <= 1'b1;
-                        fcw_step  <= $signed({1'b0, fcw_next}) - $signed({1'b0, fcw});
+                        word        <= word_next;
+                        fcw_write   <= 1'b1;
+                        fcw_refused <= !word_inside;
+                        if (word_inside) begin
+                            fcw      <= word_next[20:0];
+                            fcw_step <= $signed({1'b0, word_next[20:0]}) - $signed({1'b0, fcw});
+                        end else begin
+                            fcw_step <= '0;
+                        end
                     end
                     SPREAD:       spread_depth <= wdata;
                     LOOP:         track_gains <= wdata[13:0];
@@ -76,8 +93,8 @@ module registers (
     always_comb begin
         case (addr)
             CONTROL:      rdata = {12'd0, calibrate_en, direct_en, spread_en, enable};
-            FCW_FRACTION: rdata = fcw[15:0];
-            FCW_INTEGER:  rdata = {11'd0, fcw[20:16]};
+            FCW_FRACTION: rdata = word[15:0];
+            FCW_INTEGER:  rdata = {8'd0, word[23:16]};
             SPREAD:       rdata = spread_depth;
             LOOP:         rdata = {2'd0, track_gains};
             STATUS:       rdata = {8'd0, state, 2'd0, cal_fail, lock};

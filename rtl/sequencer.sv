@@ -18,6 +18,8 @@ module sequencer #(
     input  logic       near_rail,
     input  logic       fcw_write,          // committed FCW write
     input  logic       band_needed,        // with fcw_write: the new FCW is out of fine reach
+    input  logic       fcw_refused,        // the committed FCW lies outside 16.0 to 20.0
+    input  logic       lock,
     output logic [3:0] state,
     output logic       bias_fast,
     output logic       dco_en,
@@ -27,7 +29,8 @@ module sequencer #(
     output logic       train,
     output logic       detect,
     output logic       spread_run,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       clk_en              // output buffer enable
 );
 
     localparam logic [3:0] RESET     = 4'd0;
@@ -43,10 +46,11 @@ module sequencer #(
 
     logic [7:0] cycles;
     logic [3:0] next;
-    logic       closed;
+    logic       closed, closed_next;
 
     // NEXT STATE
-    assign closed = (state == ACQUIRE) || (state == CALIBRATE) || (state == TRACK) || (state == SPREAD);
+    assign closed      = (state == ACQUIRE) || (state == CALIBRATE) || (state == TRACK) || (state == SPREAD);
+    assign closed_next = (next == ACQUIRE) || (next == CALIBRATE) || (next == TRACK) || (next == SPREAD);
 
     always_comb begin
         next = state;
@@ -64,12 +68,17 @@ module sequencer #(
             default:   next = FAIL;
         endcase
 
-        // A new FCW restarts a search that is under way, leaves a failed band, and reopens the
-        // search from the loop only when the fine code could not follow it.
-        if (fcw_write && (state == SEARCH || state == SEED || state == FAIL || (closed && band_needed)))
+        // A new FCW restarts a search that is under way, and reopens the search from the loop only
+        // when the fine code could not follow it. FAIL is left through the bias wait, because the
+        // DCO is off there and switching it on must again be settled with the bias filter bypassed.
+        if (fcw_write && (state == SEARCH || state == SEED || (closed && band_needed)))
             next = START;
+        if (fcw_write && state == FAIL)
+            next = BIAS;
         if (closed && near_rail)
             next = START;
+        if (fcw_refused)
+            next = FAIL;
         if (!enable)
             next = RESET;
     end
@@ -87,6 +96,8 @@ module sequencer #(
     // OUTPUTS
     // The DCO is enabled while the bias filter is still bypassed, because switching its DAC on moves the
     // charge of the mirror gates, which the filter would otherwise hold for microseconds.
+    // clk_en rises only at a lock and falls as the loop opens, so clk_out never carries the frequencies
+    // of the search, the seed or the training.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bias_fast  <= 1'b0;
@@ -98,16 +109,19 @@ module sequencer #(
             detect     <= 1'b0;
             spread_run <= 1'b0;
             cal_fail   <= 1'b0;
+            clk_en     <= 1'b0;
         end else begin
             bias_fast  <= next == BIAS;
-            dco_en     <= next != RESET && (next != BIAS || (state == BIAS && cycles >= 8'(ENABLE_CYCLE - 1)));
+            dco_en     <= next != RESET && next != FAIL
+                          && (next != BIAS || (state == BIAS && cycles >= 8'(ENABLE_CYCLE - 1)));
             search     <= next == SEARCH;
             seed       <= next == SEED;
-            loop_run   <= next == ACQUIRE || next == CALIBRATE || next == TRACK || next == SPREAD;
+            loop_run   <= closed_next;
             train      <= next == CALIBRATE;
             detect     <= next == TRACK || next == SPREAD;
             spread_run <= next == SPREAD;
             cal_fail   <= next == FAIL;
+            clk_en     <= closed_next && (clk_en || lock);
         end
     end
 

@@ -54,6 +54,7 @@ TABLES = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 COLD_START_WORDS = (16.25, 18.5, 20.0)
 UNREACHABLE_WORDS = (("ss", 0.0), ("ss", 2.0), ("ss", 23.0), ("ff", 0.0), ("ff", 2.0), ("ff", 23.0),
                      ("top990", 20.0))
+REFUSED_WORDS = (48.0, 20.5)   # integer 48, and fraction 0x8000 on integer 20
 SYSTEM_RESULT = re.compile(r"^(PASS|FAIL) (\S+) \((.*)\)$")
 F_REF = 50.0e6
 OVERRIDE_FALLBACK = 18.5
@@ -221,12 +222,17 @@ def system_cases(override_fcw):
               ("spread_off_on_tt", "spread_toggle", "tt", 18.5),
               ("phase_hit_tt", "phase_hit", "tt", 18.5),
               ("drift_ramp_tt", "drift", "tt", 18.5),
-              ("band_override_tt", "band_override", "tt", override_fcw)]
+              ("band_override_tt", "band_override", "tt", override_fcw),
+              ("band_change_tt", "band_change", "tt", 18.5),
+              ("word_limits_tt", "word_limits", "tt", 20.0)]
+    cases += [(f"refused_word_tt_fcw{fcw:g}", "refused_word", "tt", fcw) for fcw in REFUSED_WORDS]
+    cases += [(f"refused_in_lock_tt_fcw{fcw:g}", "refused_in_lock", "tt", fcw) for fcw in REFUSED_WORDS]
     return cases
 
 
 def expected_results(case, scenario):
-    extra = {"drift": "_band_change", "band_override": "_integrator_limit"}
+    extra = {"drift": "_band_change", "band_override": "_integrator_limit", "cold_start": "_clk_en",
+             "unreachable": "_disabled", "refused_word": "_recovery"}
     return [case, case + extra[scenario]] if scenario in extra else [case]
 
 

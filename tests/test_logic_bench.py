@@ -34,23 +34,39 @@ def test_known_misses_need_a_reason(tmp_path, monkeypatch):
 # SYSTEM CASES
 
 def test_system_output_is_read():
-    text = "noise\nPASS cold_start_tt_fcw18.5 (lock at 31.45 us)\n"
+    text = "noise\nPASS cold_start_tt_fcw18.5 (lock at 31.45 us)\nPASS cold_start_tt_fcw18.5_clk_en (rose)\n"
     results, raised = logic_bench.read_system_output(text, "cold_start_tt_fcw18.5", "cold_start")
-    assert results == [("PASS", "cold_start_tt_fcw18.5", "PASS cold_start_tt_fcw18.5 (lock at 31.45 us)")]
+    assert results == [("PASS", "cold_start_tt_fcw18.5", "PASS cold_start_tt_fcw18.5 (lock at 31.45 us)"),
+                       ("PASS", "cold_start_tt_fcw18.5_clk_en", "PASS cold_start_tt_fcw18.5_clk_en (rose)")]
     assert raised is None
+
+
+def test_cold_start_needs_its_clk_en_line():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_system_output("PASS cold_start_tt_fcw18.5 (lock at 31.45 us)\n", "cold_start_tt_fcw18.5",
+                                       "cold_start")
+
+
+UNREACHABLE_LINES = "FAIL unreachable_ss_fcw0 (cal_fail never raised)\nPASS unreachable_ss_fcw0_disabled (off)\n"
 
 
 def test_unreachable_case_gives_its_flag():
     for value in (0, 1):
-        text = f"cal_fail_raised = {value}\nFAIL unreachable_ss_fcw0 (cal_fail never raised)\n"
+        text = f"cal_fail_raised = {value}\n" + UNREACHABLE_LINES
         assert logic_bench.read_system_output(text, "unreachable_ss_fcw0", "unreachable")[1] == value
 
 
 def test_missing_flag_fails():
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_system_output("PASS unreachable_ss_fcw0 (raised)\n", "unreachable_ss_fcw0", "unreachable")
+        logic_bench.read_system_output(UNREACHABLE_LINES, "unreachable_ss_fcw0", "unreachable")
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_system_output("cal_fail_raised = 2\nPASS unreachable_ss_fcw0 (raised)\n",
+        logic_bench.read_system_output("cal_fail_raised = 2\n" + UNREACHABLE_LINES, "unreachable_ss_fcw0",
+                                       "unreachable")
+
+
+def test_unreachable_case_needs_its_disabled_line():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_system_output("cal_fail_raised = 1\nPASS unreachable_ss_fcw0 (raised)\n",
                                        "unreachable_ss_fcw0", "unreachable")
 
 
@@ -80,6 +96,18 @@ def test_every_table_and_word_has_a_case():
     assert ("cold_start_ff_hot_fcw16", "cold_start", "ff_hot", 16.0) in cases
     assert ("unreachable_top990_fcw20", "unreachable", "top990", 20.0) in cases
     assert ("band_override_tt", "band_override", "tt", 16.4) in cases
+
+
+def test_word_cases():
+    cases = logic_bench.system_cases(16.4)
+    for fcw in (48.0, 20.5):
+        assert (f"refused_word_tt_fcw{fcw:g}", "refused_word", "tt", fcw) in cases
+        assert (f"refused_in_lock_tt_fcw{fcw:g}", "refused_in_lock", "tt", fcw) in cases
+    assert ("word_limits_tt", "word_limits", "tt", 20.0) in cases
+    assert ("band_change_tt", "band_change", "tt", 18.5) in cases
+    assert logic_bench.expected_results("refused_word_tt_fcw48", "refused_word") == \
+        ["refused_word_tt_fcw48", "refused_word_tt_fcw48_recovery"]
+    assert logic_bench.expected_results("word_limits_tt", "word_limits") == ["word_limits_tt"]
 
 
 def two_step_table(step_low, step_high):

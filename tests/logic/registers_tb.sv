@@ -1,4 +1,4 @@
-// Register writes and reads: reset values, the split FCW write, unused addresses, override and status.
+// Register writes and reads: reset values, the split FCW write and its word check, unused addresses, override and status.
 `timescale 1ns/1ps
 
 module registers_tb;
@@ -12,6 +12,7 @@ module registers_tb;
     logic [20:0]        fcw;
     logic               fcw_write;
     logic signed [21:0] fcw_step;
+    logic               fcw_refused;
     logic [15:0]        spread_depth;
     logic [13:0]        track_gains;
     logic               band_override;
@@ -29,11 +30,11 @@ module registers_tb;
 
     registers dut (
         .clk, .rst_n, .addr, .wdata, .we, .rdata, .enable, .spread_en, .direct_en, .calibrate_en,
-        .fcw, .fcw_write, .fcw_step, .spread_depth, .track_gains, .band_override, .override_band,
+        .fcw, .fcw_write, .fcw_step, .fcw_refused, .spread_depth, .track_gains, .band_override, .override_band,
         .lock, .cal_fail, .state, .band, .gain
     );
 
-    assign fields = {enable, spread_en, direct_en, calibrate_en, fcw, spread_depth, track_gains,
+    assign fields = {enable, spread_en, direct_en, calibrate_en, fcw, fcw_refused, spread_depth, track_gains,
                      band_override, override_band, 5'd0};
 
     always #10 clk = !clk;
@@ -65,6 +66,24 @@ module registers_tb;
     function automatic logic [15:0] read(input int where);
         return image[where];
     endfunction
+
+    task automatic write_word(input logic [15:0] whole, input logic [15:0] fraction);
+        write(1, fraction);
+        write(2, whole);
+        snapshot();
+    endtask
+
+    // one word against the range: refused or taken by the loop, and read back as written
+    task automatic check_word(input string name, input logic [15:0] whole, input logic [15:0] fraction,
+                              input bit refused);
+        logic [20:0] held;
+        held = fcw;
+        write_word(whole, fraction);
+        report(name, fcw_refused == refused && fcw == (refused ? held : {whole[4:0], fraction})
+                     && read(1) == fraction && read(2) == whole,
+               $sformatf("%0d + %0d/65536 read %0d + %0d/65536, refused %b, loop word %h",
+                         whole, fraction, read(2), read(1), fcw_refused, fcw));
+    endtask
 
     initial begin
         commits = 0;
@@ -102,6 +121,27 @@ module registers_tb;
         write(1, 16'd0);
         write(2, 16'd17);
         report("registers_fcw_step_down", fcw_step == -22'sd66191, $sformatf("step %0d", fcw_step));
+
+        // WORD CHECK
+        @(negedge clk);
+        commits = 0;
+        check_word("registers_fcw_integer_48", 16'd48, 16'd0, 1'b1);
+        report("registers_fcw_refused_step", fcw_step == 22'sd0 && commits == 1,
+               $sformatf("step %0d, %0d commits", fcw_step, commits));
+        check_word("registers_fcw_20_5", 16'd20, 16'h8000, 1'b1);
+        check_word("registers_fcw_limit_16", 16'd16, 16'd0, 1'b0);
+        check_word("registers_fcw_limit_20", 16'd20, 16'd0, 1'b0);
+        check_word("registers_fcw_below_16", 16'd15, 16'hffff, 1'b1);
+        check_word("registers_fcw_above_20", 16'd20, 16'd1, 1'b1);
+        check_word("registers_fcw_integer_0", 16'd0, 16'd0, 1'b1);
+        check_word("registers_fcw_integer_255", 16'd255, 16'd0, 1'b1);
+        write_word(16'hff12, 16'd0);
+        report("registers_fcw_integer_bits", read(2) == 16'd18 && fcw == {5'd18, 16'd0} && !fcw_refused,
+               $sformatf("integer write ff12 reads %h, loop word %h, refused %b", read(2), fcw, fcw_refused));
+        write_word(16'd48, 16'd0);
+        write_word(16'd17, 16'd0);
+        report("registers_fcw_step_after_refused", fcw_step == -22'sd65536 && !fcw_refused,
+               $sformatf("step %0d from the last accepted word, refused %b", fcw_step, fcw_refused));
 
         // OTHER WRITES
         write(0, 16'hfff6);

@@ -22,16 +22,17 @@ module reset_tb;
     logic [3:0]         dither, top_dither;
     logic [3:0]         reg_addr = '0;
     logic [15:0]        reg_rdata;
-    logic               bias_fast, dco_en, lock, cal_fail;
+    logic               bias_fast, dco_en, lock, cal_fail, clk_en;
     logic [4:0]         top_band, top_count;
     real                top_phase;
     logic [15:0]        top_therm;
     logic [3:0]         top_sub;
     logic [156:0]       core_outputs;
-    logic [205:0]       outputs;
-    logic [48:0]        top_outputs;
-    logic [73:0]        code_outputs;
+    logic [206:0]       outputs;
+    logic [49:0]        top_outputs;
+    logic [74:0]        code_outputs;
     int                 unknown, samples;
+    int                 enabled_in_reset, reset_samples;
     bit                 inputs_known_in_reset;
 
     pll_core dut (
@@ -46,12 +47,13 @@ module reset_tb;
     pll_top top (
         .fref, .fs, .rst_n, .reg_addr, .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata, .q, .count(top_count),
         .bias_fast, .dco_en, .band(top_band), .therm(top_therm), .sub(top_sub), .dither(top_dither), .lock,
-        .cal_fail
+        .cal_fail, .clk_en
     );
 
     assign core_outputs = {band, therm, sub, phase_error, eps, period, integrator, fine_code, spread, reciprocal,
                            running, tracking, spread_knot, dither};
-    assign top_outputs  = {reg_rdata, bias_fast, dco_en, top_band, top_therm, top_sub, top_dither, lock, cal_fail};
+    assign top_outputs  = {reg_rdata, bias_fast, dco_en, top_band, top_therm, top_sub, top_dither, lock, cal_fail,
+                           clk_en};
     assign outputs      = {core_outputs, top_outputs};
     assign code_outputs = {band, therm, sub, top_outputs};
 
@@ -90,6 +92,10 @@ module reset_tb;
 
     task automatic sample(input string label, input bit all_outputs);
         samples++;
+        if (rst_n !== 1'b1) begin
+            reset_samples++;
+            enabled_in_reset += clk_en !== 1'b0;
+        end
         if (all_outputs ? $isunknown(outputs) : $isunknown(code_outputs)) begin
             unknown++;
             if (unknown <= 5)
@@ -121,10 +127,14 @@ module reset_tb;
     initial begin
         unknown = 0;
         samples = 0;
+        enabled_in_reset = 0;
+        reset_samples = 0;
         top_phase = 0.0;
         run_case(1'b1);
         run_case(1'b0);
         $display("%s reset_test (%0d unknown of %0d samples)", unknown == 0 ? "PASS" : "FAIL", unknown, samples);
+        $display("%s reset_clk_en_low (clk_en not low in %0d of %0d samples in reset)",
+                 enabled_in_reset == 0 ? "PASS" : "FAIL", enabled_in_reset, reset_samples);
         $display("reset_unknown_outputs = %0d", unknown);
         $finish;
     end

@@ -1,4 +1,4 @@
-// Sequencer states, their timing and outputs, and the paths back to band search.
+// Sequencer states, their timing and outputs, the paths back to band search, and the output enable.
 `timescale 1ns/1ps
 
 module sequencer_tb;
@@ -9,16 +9,23 @@ module sequencer_tb;
     logic       clk = 1'b0, rst_n = 1'b0;
     logic       enable = 1'b1, spread_en = 1'b0, direct_en = 1'b1, calibrate_en = 1'b1;
     logic       search_done = 1'b0, search_fail = 1'b0, seed_done = 1'b0, train_done = 1'b0;
-    logic       near_rail = 1'b0, fcw_write = 1'b0, band_needed = 1'b0;
+    logic       near_rail = 1'b0, fcw_write = 1'b0, band_needed = 1'b0, fcw_refused = 1'b0, lock = 1'b0;
     logic [3:0] state;
-    logic       bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail;
+    logic       bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail, clk_en;
     int         cycles, bias_cycles, overlap_cycles, acquire_cycles;
+    int         armed_cycles = 0;
+    int         enable_faults = 0;       // cycles with clk_en high without a lock since the loop closed
+    bit         locked_since_close = 1'b0;
+    bit         lock_before = 1'b0, enable_before = 1'b0;
+    int         lock_rise = 0, enable_rise = 0;    // cycle of the latest rise
+    int         edge_count = 0;
+    bit         was_enabled;
     string      path;
 
     sequencer dut (
         .clk, .rst_n, .enable, .spread_en, .direct_en, .calibrate_en, .search_done, .search_fail,
-        .seed_done, .train_done, .near_rail, .fcw_write, .band_needed, .state, .bias_fast, .dco_en,
-        .search, .seed, .loop_run, .train, .detect, .spread_run, .cal_fail
+        .seed_done, .train_done, .near_rail, .fcw_write, .band_needed, .fcw_refused, .lock, .state, .bias_fast,
+        .dco_en, .search, .seed, .loop_run, .train, .detect, .spread_run, .cal_fail, .clk_en
     );
 
     always #10 clk = !clk;
@@ -31,6 +38,30 @@ module sequencer_tb;
         bias_cycles <= bias_fast ? bias_cycles + 1 : bias_cycles;
         overlap_cycles <= bias_fast && dco_en ? overlap_cycles + 1 : overlap_cycles;
         acquire_cycles <= (state == ACQUIRE) ? acquire_cycles + 1 : acquire_cycles;
+    end
+
+    // The lock detector answers 16 cycles after it is armed, registered like the lock output.
+    always @(posedge clk) begin
+        armed_cycles <= detect ? armed_cycles + 1 : 0;
+        lock <= detect && armed_cycles >= 16;
+    end
+
+    // OUTPUT ENABLE WATCH
+    function automatic bit loop_state(input int code);
+        return code == ACQUIRE || code == CALIBRATE || code == TRACK || code == SPREAD;
+    endfunction
+
+    always @(negedge clk) begin
+        edge_count++;
+        if (clk_en && !(locked_since_close && loop_state(state)))
+            enable_faults++;
+        if (lock && !lock_before)
+            lock_rise = edge_count;
+        if (clk_en && !enable_before)
+            enable_rise = edge_count;
+        lock_before = lock;
+        enable_before = clk_en;
+        locked_since_close = loop_state(state) && (locked_since_close || lock);
     end
 
     task automatic report(input string name, input bit ok, input string detail);
@@ -53,18 +84,32 @@ module sequencer_tb;
         path = $sformatf("%s %0d", path, state);
     endtask
 
-    task automatic pulse_write(input bit needed);
+    // fcw_refused is a level that holds until the next commit, as in the register block.
+    task automatic commit(input bit needed, input bit refused);
         @(negedge clk);
         fcw_write = 1'b1;
         band_needed = needed;
+        fcw_refused = refused;
         @(negedge clk);
         fcw_write = 1'b0;
         band_needed = 1'b0;
     endtask
 
-    // outputs as one word: bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail
-    function automatic logic [8:0] outputs();
-        return {bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail};
+    task automatic pulse_write(input bit needed);
+        commit(needed, 1'b0);
+    endtask
+
+    task automatic wait_lock(input int limit);
+        cycles = 0;
+        while (!(lock && clk_en) && cycles < limit) begin
+            @(negedge clk);
+            cycles++;
+        end
+    endtask
+
+    // outputs as one word: bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail, clk_en
+    function automatic logic [9:0] outputs();
+        return {bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail, clk_en};
     endfunction
 
     initial begin
@@ -81,46 +126,66 @@ module sequencer_tb;
         report("sequencer_enable_in_bias_wait", overlap_cycles == 50,
                $sformatf("dco_en high for %0d cycles before bias_fast falls", overlap_cycles));
         report("sequencer_acquisition", acquire_cycles == 100, $sformatf("acquisition for %0d cycles", acquire_cycles));
-        report("sequencer_track_outputs", outputs() == 9'b010010100, $sformatf("outputs %b", outputs()));
+        report("sequencer_track_outputs", outputs() == 10'b0100101000, $sformatf("outputs %b", outputs()));
+        wait_lock(40);
+        report("sequencer_clk_en_first_lock", clk_en && enable_rise == lock_rise + 1 && enable_faults == 0,
+               $sformatf("clk_en rose %0d cycles after lock, %0d cycles high before a lock or outside the loop",
+                         enable_rise - lock_rise, enable_faults));
 
         spread_en = 1'b1;
         reach(SPREAD, 5);
-        report("sequencer_spread", state == SPREAD && outputs() == 9'b010010110, $sformatf("state %0d outputs %b", state, outputs()));
+        report("sequencer_spread", state == SPREAD && outputs() == 10'b0100101101, $sformatf("state %0d outputs %b", state, outputs()));
         spread_en = 1'b0;
         reach(TRACK, 5);
-        report("sequencer_spread_off", state == TRACK, $sformatf("state %0d", state));
+        report("sequencer_spread_off", state == TRACK && clk_en, $sformatf("state %0d clk_en %b", state, clk_en));
 
         // FCW WRITES
         pulse_write(1'b0);
         repeat (20) @(negedge clk);
-        report("sequencer_write_in_band", state == TRACK, $sformatf("state %0d after a write in fine reach", state));
+        report("sequencer_write_in_band", state == TRACK && clk_en, $sformatf("state %0d clk_en %b after a write in fine reach", state, clk_en));
+        was_enabled = clk_en;
         pulse_write(1'b1);
+        report("sequencer_clk_en_leaves_loop", was_enabled && state == START && !clk_en,
+               $sformatf("clk_en %b, then state %0d clk_en %b one cycle after a write out of fine reach",
+                         was_enabled, state, clk_en));
         reach(SEARCH, 40);
         report("sequencer_write_new_band", state == SEARCH && path == " 2 3", $sformatf("states%s", path));
+        reach(TRACK, 2000);
+        wait_lock(40);
+        report("sequencer_clk_en_relock", clk_en && enable_rise == lock_rise + 1 && enable_faults == 0,
+               $sformatf("clk_en rose %0d cycles after lock, %0d cycles high before a lock or outside the loop",
+                         enable_rise - lock_rise, enable_faults));
 
         // RAIL RETURN
-        reach(TRACK, 2000);
         @(negedge clk) near_rail = 1'b1;
         @(negedge clk) near_rail = 1'b0;
         reach(SEARCH, 40);
         report("sequencer_rail_return", state == SEARCH && path == " 2 3", $sformatf("states%s", path));
         spread_en = 1'b1;
         reach(SPREAD, 2000);
+        wait_lock(40);
         @(negedge clk) near_rail = 1'b1;
         @(negedge clk) near_rail = 1'b0;
         reach(SEARCH, 40);
-        report("sequencer_rail_return_spread", state == SEARCH && path == " 2 3", $sformatf("states%s", path));
+        report("sequencer_rail_return_spread", state == SEARCH && path == " 2 3" && enable_faults == 0,
+               $sformatf("states%s, %0d cycles with clk_en high before a lock or outside the loop", path, enable_faults));
         spread_en = 1'b0;
 
         // SEARCH FAILURE
         search_fail = 1'b1;
         reach(FAIL, 100);
+        report("sequencer_fail_dco_off", state == FAIL && !dco_en && cal_fail,
+               $sformatf("state %0d dco_en %b cal_fail %b on entering", state, dco_en, cal_fail));
         repeat (200) @(negedge clk);
-        report("sequencer_fail_holds", state == FAIL && outputs() == 9'b010000001,
+        report("sequencer_fail_holds", state == FAIL && outputs() == 10'b0000000010,
                $sformatf("state %0d outputs %b 200 cycles after the failure", state, outputs()));
+        bias_cycles = 0;
+        overlap_cycles = 0;
         pulse_write(1'b0);
-        reach(SEARCH, 40);
-        report("sequencer_fail_retry", state == SEARCH, $sformatf("states%s after a new FCW", path));
+        reach(SEARCH, 200);
+        report("sequencer_fail_retry", state == SEARCH && path == " 1 2 3" && bias_cycles == 100 && overlap_cycles == 50,
+               $sformatf("states%s after a new FCW, bias_fast for %0d cycles, dco_en for %0d of them",
+                         path, bias_cycles, overlap_cycles));
         search_fail = 1'b0;
 
         // CALIBRATION OFF
@@ -134,15 +199,49 @@ module sequencer_tb;
         report("sequencer_direct_off", path == " 2 3 4 5 7", $sformatf("states%s", path));
         direct_en = 1'b1;
 
+        // REFUSED WORDS
+        wait_lock(40);
+        was_enabled = clk_en;
+        commit(1'b0, 1'b1);
+        report("sequencer_refused_in_loop", was_enabled && state == FAIL && outputs() == 10'b0000000010,
+               $sformatf("clk_en %b, then state %0d outputs %b one cycle after a refused word in tracking",
+                         was_enabled, state, outputs()));
+        commit(1'b0, 1'b1);
+        repeat (20) @(negedge clk);
+        report("sequencer_refused_twice", state == FAIL && outputs() == 10'b0000000010,
+               $sformatf("state %0d outputs %b after a second refused word", state, outputs()));
+        pulse_write(1'b0);
+        repeat (60) @(negedge clk);
+        commit(1'b0, 1'b1);
+        report("sequencer_refused_in_bias_wait", state == FAIL && !dco_en && !bias_fast && cal_fail,
+               $sformatf("state %0d dco_en %b bias_fast %b cal_fail %b", state, dco_en, bias_fast, cal_fail));
+        pulse_write(1'b0);
+        reach(SEARCH, 200);
+        commit(1'b0, 1'b1);
+        report("sequencer_refused_in_search", state == FAIL && !dco_en && cal_fail,
+               $sformatf("state %0d dco_en %b cal_fail %b after a refused word in the search", state, dco_en, cal_fail));
+        pulse_write(1'b0);
+        reach(TRACK, 2000);
+        report("sequencer_refused_retry", path == " 1 2 3 4 5 6 7" && !cal_fail,
+               $sformatf("states%s after a good word", path));
+
         // DISABLE
+        wait_lock(40);
+        was_enabled = clk_en;
         @(negedge clk) enable = 1'b0;
-        repeat (50) @(negedge clk);
-        report("sequencer_disable", state == RESET && outputs() == 9'b0, $sformatf("state %0d outputs %b", state, outputs()));
+        @(negedge clk);
+        report("sequencer_clk_en_disable", was_enabled && state == RESET && !clk_en && !dco_en,
+               $sformatf("clk_en %b, then state %0d clk_en %b dco_en %b one cycle after enable falls",
+                         was_enabled, state, clk_en, dco_en));
+        repeat (49) @(negedge clk);
+        report("sequencer_disable", state == RESET && outputs() == 10'b0, $sformatf("state %0d outputs %b", state, outputs()));
         bias_cycles = 0;
         @(negedge clk) enable = 1'b1;
         reach(SEARCH, 200);
         report("sequencer_enable_again", path == " 0 1 2 3" && bias_cycles == 100,
                $sformatf("states%s, bias_fast for %0d cycles", path, bias_cycles));
+        report("sequencer_clk_en_only_after_lock", enable_faults == 0,
+               $sformatf("%0d cycles with clk_en high before a lock or outside the loop over the whole run", enable_faults));
 
         $finish;
     end

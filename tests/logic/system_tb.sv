@@ -18,11 +18,13 @@ module system_tb #(
     localparam logic [15:0] OVERRIDE     = 16'h0100;
 
     // SEQUENCER STATES
-    localparam int STATE_START  = 2;
-    localparam int STATE_SEARCH = 3;
-    localparam int STATE_TRACK  = 7;
-    localparam int STATE_SPREAD = 8;
-    localparam int STATE_FAIL   = 9;
+    localparam int STATE_START     = 2;
+    localparam int STATE_SEARCH    = 3;
+    localparam int STATE_ACQUIRE   = 5;
+    localparam int STATE_CALIBRATE = 6;
+    localparam int STATE_TRACK     = 7;
+    localparam int STATE_SPREAD    = 8;
+    localparam int STATE_FAIL      = 9;
 
     // TIMING AND LIMITS
     localparam real REFERENCE_PERIOD = 20.0e-9;   // s
@@ -41,6 +43,10 @@ module system_tb #(
     localparam real INTEGRATOR_LIMIT = 31.99;     // UI per cycle, the filter's saturation less a step
     localparam real INTEGRATOR_JUMP  = 8.0;       // UI per cycle in one cycle
     localparam int  OVERRIDE_CYCLES  = 3000;      // two returns to the search with the calibration between
+    localparam int  ENABLE_CYCLES    = 2;         // lock to clk_en, registered on fref
+    localparam int  DISABLE_CYCLES   = 2;         // cal_fail to dco_en low
+    localparam int  REFUSED_CYCLES   = 250;       // held in FAIL before the good word
+    localparam real GOOD_FCW         = 18.5;      // locks on every table
 
     // SETTINGS
     string case_name, scenario;
@@ -53,7 +59,7 @@ module system_tb #(
     logic        reg_we;
     logic [47:0] q;
     logic [4:0]  count;
-    logic        bias_fast, dco_en, lock, cal_fail;
+    logic        bias_fast, dco_en, lock, cal_fail, clk_en;
     logic [4:0]  band;
     logic [15:0] therm;
     logic [3:0]  sub;
@@ -62,7 +68,7 @@ module system_tb #(
 
     pll_top top (
         .fref, .fs, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .q, .count,
-        .bias_fast, .dco_en, .band, .therm, .sub, .dither, .lock, .cal_fail
+        .bias_fast, .dco_en, .band, .therm, .sub, .dither, .lock, .cal_fail, .clk_en
     );
 
     dco_model #(.EDGES(!PHASE_SAMPLED)) dco (.band, .therm, .sub, .ckv);
@@ -84,8 +90,8 @@ module system_tb #(
         fs <= #(WINDOW_DELAY * 1e12) fref;
 
     // DCO ENABLE
-    // The model has no enable input, so the testbench starts it on the first rise of dco_en.
-    // No case here expects dco_en to fall again, so every later fall is counted as a fault.
+    // The model has no enable input, so the testbench starts it on the first rise of dco_en and
+    // leaves it running. Outside the failure cases every later fall of dco_en is counted as a fault.
     int dco_drops = 0;
 
     always @(posedge dco_en)
@@ -116,6 +122,19 @@ module system_tb #(
     int          near_rail_before;
     logic        lock_previous = 1'b0;
 
+    // output enable and failure, from time zero
+    int          enable_faults = 0;       // samples with clk_en high without a lock since the loop closed
+    int          enable_high = 0;
+    bit          locked_since_close = 1'b0;
+    bit          lock_before = 1'b0, enable_before = 1'b0;
+    int          lock_rise = -1, enable_rise = -1;     // cycle of the latest rise
+    int          first_lock_cycle = -1, first_enable_cycle = -1;
+    int          fail_cycle = -1;         // first sample with cal_fail high
+    int          dco_late = 0;            // samples with dco_en not low from DISABLE_CYCLES after it
+    int          dco_high = 0;
+    int          enable_low;              // in the window
+    int          first_write_cycle;       // the FCW write after reset
+
     task automatic open_window();
         lock_low        = 0;
         lock_high       = 0;
@@ -126,12 +145,17 @@ module system_tb #(
         code_min        = 256;
         code_max        = 0;
         gain_changes    = 0;
+        enable_low      = 0;
         gain_previous   = gain_read;
         integrator_peak = 0.0;
         integrator_jumps = 0;
         for (int k = 0; k < 16; k++)
             visits[k] = 0;
     endtask
+
+    function automatic bit loop_state(input logic [3:0] code);
+        return code == STATE_ACQUIRE || code == STATE_CALIBRATE || code == STATE_TRACK || code == STATE_SPREAD;
+    endfunction
 
     // Registers are read 4 ns after the fs edge, between the writes, which hold the port from the
     // falling fref edge to 1 ns after the rising one.
@@ -149,7 +173,7 @@ module system_tb #(
             reg_addr = STATUS;
         end
 
-        if ((^{lock, cal_fail, band, therm, sub}) === 1'bx)
+        if ((^{lock, cal_fail, clk_en, band, therm, sub}) === 1'bx)
             unknown_outputs++;
         if (lock === 1'b1)
             lock_high++;
@@ -185,6 +209,35 @@ module system_tb #(
             near_rail_cycles = 0;
         else
             near_rail_cycles++;
+
+        // clk_en may rise only after a lock seen since the loop last closed, and must be low outside it.
+        // The sequencer state is read from the top, because the register reads skip the write cycles.
+        if (clk_en === 1'b1) begin
+            enable_high++;
+            if (!(locked_since_close && loop_state(top.state)))
+                enable_faults++;
+        end else begin
+            enable_low++;
+        end
+        if (lock === 1'b1 && !lock_before) begin
+            lock_rise = cycle;
+            if (first_lock_cycle < 0)
+                first_lock_cycle = cycle;
+        end
+        if (clk_en === 1'b1 && !enable_before) begin
+            enable_rise = cycle;
+            if (first_enable_cycle < 0)
+                first_enable_cycle = cycle;
+        end
+        lock_before = lock === 1'b1;
+        enable_before = clk_en === 1'b1;
+        locked_since_close = loop_state(top.state) && (locked_since_close || lock === 1'b1);
+        if (dco_en === 1'b1)
+            dco_high++;
+        if (cal_fail === 1'b1 && fail_cycle < 0)
+            fail_cycle = cycle;
+        if (fail_cycle >= 0 && cycle >= fail_cycle + DISABLE_CYCLES && dco_en !== 1'b0)
+            dco_late++;
         -> sampled;
     end
 
@@ -211,9 +264,13 @@ module system_tb #(
         return 16'($rtoi((value - $floor(value)) * 65536.0 + 0.5));
     endfunction
 
+    task automatic write_word(input logic [15:0] whole, input logic [15:0] fraction);
+        write_register(FCW_FRACTION, fraction);
+        write_register(FCW_INTEGER, whole);
+    endtask
+
     task automatic write_fcw(input real value);
-        write_register(FCW_FRACTION, fraction_bits(value));
-        write_register(FCW_INTEGER, 16'($rtoi($floor(value))));
+        write_word(16'($rtoi($floor(value))), fraction_bits(value));
     endtask
 
     // WAITS
@@ -262,13 +319,33 @@ module system_tb #(
     endtask
 
     // CASES
+    function automatic string lock_text(input real locked_at, input real written_at);
+        if (locked_at < 0.0)
+            return "no lock";
+        return $sformatf("lock %.2f us after the write", (locked_at - written_at) * 1e6);
+    endfunction
+
+    function automatic string cycles_after(input int seen, input int written);
+        if (seen < 0)
+            return "never";
+        return $sformatf("%0d cycles after the write", seen - written);
+    endfunction
+
+    function automatic string enable_rise_text(input int rise, input int locked);
+        if (rise < 0)
+            return "clk_en never rose";
+        return $sformatf("clk_en rose %0d cycles after the lock", rise - locked);
+    endfunction
+
     task automatic cold_start();
         real locked_at;
         bit  ok;
 
         first_lock(locked_at);
-        if (locked_at < 0.0)
+        if (locked_at < 0.0) begin
+            report({case_name, "_clk_en"}, 0, $sformatf("no lock, clk_en high for %0d cycles", enable_high));
             return;
+        end
         open_window();
         wait_cycles(SPREAD_PERIOD);
         ok = lock_low == 0 && fail_high == 0 && clear_of_rails() && visits[STATE_SPREAD] == SPREAD_PERIOD
@@ -277,6 +354,13 @@ module system_tb #(
                                          "lock low %0d, cal_fail high %0d, DCO disabled %0d times"},
                                         locked_at * 1e6, band, code_range(), SPREAD_PERIOD,
                                         visits[STATE_SPREAD], lock_low, fail_high, dco_drops));
+        ok = first_enable_cycle > first_lock_cycle && first_enable_cycle <= first_lock_cycle + ENABLE_CYCLES
+             && enable_faults == 0 && enable_low == 0;
+        report({case_name, "_clk_en"}, ok,
+               $sformatf({"%s at cycle %0d, %0d cycles high before a lock or outside the loop, ",
+                          "low for %0d of the %0d cycles after"},
+                         enable_rise_text(first_enable_cycle, first_lock_cycle), first_lock_cycle, enable_faults,
+                         enable_low, SPREAD_PERIOD));
     endtask
 
     task automatic unreachable();
@@ -298,6 +382,168 @@ module system_tb #(
         ok = flagged_at >= 0.0 && cal_fail === 1'b1 && lock_high == 0 && unknown_outputs == 0;
         report(case_name, ok, $sformatf("cal_fail %s, lock high for %0d of %0d cycles up to %.0f us, band %0d, %s",
                                         flag, lock_high, cycle, LOCK_LIMIT * 1e6, band, code_range()));
+        ok = fail_cycle >= 0 && dco_late == 0 && dco_en === 1'b0 && enable_high == 0;
+        report({case_name, "_disabled"}, ok,
+               $sformatf({"dco_en high for %0d cycles in all and for %0d from %0d cycles after cal_fail, ",
+                          "clk_en high for %0d cycles"},
+                         dco_high, dco_late, DISABLE_CYCLES, enable_high));
+    endtask
+
+    // A refused word written after reset: FAIL at once, with the DCO and the output off, then a
+    // good word that must lock.
+    task automatic refused_word();
+        int          refused_dco, refused_enable, refused_lock;
+        logic [15:0] fraction, whole;
+        string       flag;
+        real         written_at, locked_at;
+        bit          ok;
+
+        wait_cycles(REFUSED_CYCLES);
+        read_register(FCW_FRACTION, fraction);
+        read_register(FCW_INTEGER, whole);
+        refused_dco = dco_high;
+        refused_enable = enable_high;
+        refused_lock = lock_high;
+        flag = cycles_after(fail_cycle, first_write_cycle);
+        ok = fail_cycle >= 0 && fail_cycle <= first_write_cycle + CROSSING_CYCLES && cal_fail === 1'b1
+             && state == STATE_FAIL && dco_late == 0 && dco_en === 1'b0 && refused_enable == 0 && refused_lock == 0
+             && whole == 16'($rtoi($floor(fcw_value))) && fraction == fraction_bits(fcw_value);
+        report(case_name, ok,
+               $sformatf({"FCW read %0d + %0d/65536, cal_fail raised %s, state %0d, dco_en high %0d cycles, ",
+                          "clk_en %0d, lock %0d in %0d cycles from reset"},
+                         whole, fraction, flag, state, refused_dco, refused_enable, refused_lock, cycle));
+
+        written_at = now();
+        write_fcw(GOOD_FCW);
+        wait_for_lock(now() + LOCK_LIMIT, locked_at);
+        if (locked_at >= 0.0)
+            wait_cycles(ENABLE_CYCLES);
+        ok = locked_at >= 0.0 && cal_fail === 1'b0 && clk_en === 1'b1 && enable_faults == 0
+             && enable_rise > lock_rise && enable_rise <= lock_rise + ENABLE_CYCLES;
+        report({case_name, "_recovery"}, ok,
+               $sformatf("FCW %.2f, %s, cal_fail %b, %s, %0d cycles of clk_en before a lock or outside the loop",
+                         GOOD_FCW,
+                         lock_text(locked_at, written_at),
+                         cal_fail, enable_rise_text(enable_rise, lock_rise), enable_faults));
+    endtask
+
+    // A refused word written while locked must stop the output at once and never reach the loop.
+    task automatic refused_in_lock();
+        real         locked_at;
+        int          written_cycle, loop_words, enable_cycle, lock_cycle;
+        logic [20:0] held;
+        bit          ok, enabled;
+
+        first_lock(locked_at);
+        if (locked_at < 0.0)
+            return;
+        wait_cycles(SETTLE_CYCLES);
+        enabled = clk_en === 1'b1;
+        held = top.fcw_fs;
+        written_cycle = cycle;
+        enable_cycle = -1;
+        lock_cycle = -1;
+        loop_words = 0;
+        write_fcw(fcw_value);
+        repeat (REFUSED_CYCLES) begin
+            @(sampled);
+            if (enable_cycle < 0 && clk_en !== 1'b1)
+                enable_cycle = cycle;
+            if (lock_cycle < 0 && lock !== 1'b1)
+                lock_cycle = cycle;
+            if (top.fcw_fs !== held)
+                loop_words++;
+        end
+        ok = enabled && enable_cycle >= 0 && enable_cycle <= written_cycle + CROSSING_CYCLES
+             && lock_cycle >= 0 && lock_cycle <= written_cycle + CROSSING_CYCLES
+             && fail_cycle >= 0 && fail_cycle <= written_cycle + CROSSING_CYCLES && dco_late == 0
+             && clk_en === 1'b0 && lock !== 1'b1 && state == STATE_FAIL && loop_words == 0;
+        report(case_name, ok,
+               $sformatf({"clk_en %b before, clk_en low %s, lock low %s, cal_fail %s, dco_en not low %0d cycles ",
+                          "after it, state %0d, the loop word changed in %0d cycles"},
+                         enabled, cycles_after(enable_cycle, written_cycle), cycles_after(lock_cycle, written_cycle),
+                         cycles_after(fail_cycle, written_cycle), dco_late, state, loop_words));
+    endtask
+
+    // The ends of the range, 16.0 and 20.0, are accepted and the words one LSB outside them refused.
+    task automatic limit_word(input int k, output logic [15:0] whole, output logic [15:0] fraction,
+                              output bit refused);
+        case (k)
+            0:       {whole, fraction, refused} = {16'd15, 16'hffff, 1'b1};
+            1:       {whole, fraction, refused} = {16'd16, 16'h0000, 1'b0};
+            2:       {whole, fraction, refused} = {16'd20, 16'h0001, 1'b1};
+            default: {whole, fraction, refused} = {16'd20, 16'h0000, 1'b0};
+        endcase
+    endtask
+
+    task automatic word_limits();
+        logic [15:0] whole, fraction;
+        bit          refused;
+        string       seen;
+        real         written_at, locked_at;
+        bit          ok;
+
+        ok = 1'b1;
+        seen = "";
+        for (int k = 0; k < 4; k++) begin
+            limit_word(k, whole, fraction, refused);
+            written_at = now();
+            write_word(whole, fraction);
+            wait_cycles(CROSSING_CYCLES);
+            ok &= (cal_fail === refused) && ((state == STATE_FAIL) == refused);
+            if (k > 0)
+                seen = {seen, ", "};
+            seen = {seen, $sformatf("%0d + %0d/65536 ", whole, fraction)};
+            if (cal_fail === 1'b1)
+                seen = {seen, "refused"};
+            else
+                seen = {seen, "accepted"};
+        end
+        wait_for_lock(now() + LOCK_LIMIT, locked_at);
+        ok &= locked_at >= 0.0;
+        report(case_name, ok, $sformatf("%s, %s", seen, lock_text(locked_at, written_at)));
+    endtask
+
+    // clk_en through a write that takes the loop back to the search
+    task automatic band_change();
+        real   locked_at, relocked_at, written_at;
+        int    changed_cycle, left_cycle, band_before;
+        bit    ok, enabled, low_on_leaving;
+        string leaving;
+
+        first_lock(locked_at);
+        if (locked_at < 0.0)
+            return;
+        wait_cycles(SETTLE_CYCLES);
+        enabled = clk_en === 1'b1;
+        band_before = band;
+        changed_cycle = cycle;
+        written_at = now();
+        left_cycle = -1;
+        low_on_leaving = 1'b0;
+        write_fcw(BAND_CHANGE_FCW);
+        while (left_cycle < 0 && cycle < changed_cycle + 200) begin
+            @(sampled);
+            if (!loop_state(top.state)) begin
+                left_cycle = cycle;
+                low_on_leaving = clk_en === 1'b0;
+            end
+        end
+        leaving = "the loop never left within 200 cycles";
+        if (left_cycle >= 0)
+            leaving = $sformatf("the loop left %0d cycles after the write with clk_en %b", left_cycle - changed_cycle,
+                                !low_on_leaving);
+        wait_for_lock(now() + LOCK_LIMIT, relocked_at);
+        if (relocked_at >= 0.0)
+            wait_cycles(ENABLE_CYCLES);
+        ok = enabled && left_cycle >= 0 && low_on_leaving && relocked_at >= 0.0 && band != band_before
+             && enable_faults == 0 && enable_rise > lock_rise && enable_rise <= lock_rise + ENABLE_CYCLES;
+        report(case_name, ok,
+               $sformatf({"FCW %.2f to %.2f, band %0d to %0d, clk_en %b before, %s, %s, %s, ",
+                          "%0d cycles of clk_en before a lock or outside the loop"},
+                         fcw_value, BAND_CHANGE_FCW, band_before, band, enabled, leaving,
+                         lock_text(relocked_at, written_at),
+                         enable_rise_text(enable_rise, lock_rise), enable_faults));
     endtask
 
     task automatic split_write();
@@ -585,7 +831,8 @@ module system_tb #(
         repeat (4) @(posedge fref);
 
         write_register(CONTROL, SPREAD_ON);
-        write_fcw(fcw_value);
+        write_fcw(scenario == "refused_in_lock" ? GOOD_FCW : fcw_value);
+        first_write_cycle = cycle;
 
         if (scenario == "cold_start")
             cold_start();
@@ -601,6 +848,14 @@ module system_tb #(
             drift_then_band_change();
         else if (scenario == "band_override")
             band_override();
+        else if (scenario == "band_change")
+            band_change();
+        else if (scenario == "refused_word")
+            refused_word();
+        else if (scenario == "refused_in_lock")
+            refused_in_lock();
+        else if (scenario == "word_limits")
+            word_limits();
         else
             $fatal(1, "system_tb: unknown scenario %s", scenario);
         $finish;

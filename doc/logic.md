@@ -17,8 +17,8 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 | spread_generator | triangle profile, its depth, and the delay of the reference path |
 | sigma_delta | first-order modulator on the code fraction, thermometer and sub-unit split |
 | pll_top | top of the logic, reset synchronisers, fref to fs crossing, preset multiplexer, band check on FCW writes |
-| registers | register port on fref, shadowed FCW fraction |
-| sequencer | start-up and mode states on fref |
+| registers | register port on fref, shadowed FCW fraction, range check of the committed FCW |
+| sequencer | start-up and mode states on fref, output buffer enable |
 | band_search | coarse band from counts over 32 cycles, rail check |
 | gain_calibration | gain seed by counting, sign-sign LMS on a training step, and on the spread with one gain for each half of its depth |
 | lock_detector | lock, loss of lock, and the fine-code rail watch |
@@ -39,6 +39,7 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 | band[4:0], therm[15:0], sub[3:0] | output | DCO controls |
 | dither[3:0] | output | TDC sampling dither of the next fs edge, registered on fs, 0 through reset |
 | lock, cal_fail | output | status, registered on fref |
+| clk_en | output | enable of the output buffer, registered on fref, low from reset until the first lock |
 
 ## Clock domains
 
@@ -54,7 +55,7 @@ All registers are 16 bits, written on the rising fref edge while reg_we is high.
 |---|---|---|---|
 | 0 | CONTROL | [0] enable, [1] spread enable, [2] direct point enable, [3] calibration enable | 4'b1101 |
 | 1 | FCW_FRACTION | [15:0] fraction of the FCW, held in a shadow until the integer write | 0 |
-| 2 | FCW_INTEGER | [4:0] integer of the FCW. A write commits it and the shadowed fraction at one edge | 20 |
+| 2 | FCW_INTEGER | [7:0] integer of the FCW. A write commits it and the shadowed fraction at one edge | 20 |
 | 3 | SPREAD | [15:0] depth in 0.01 % of the FCW | 50 |
 | 4 | LOOP | tracking gains, see below | 16'h20ad |
 | 5 | STATUS | read only: [0] lock, [1] cal_fail, [7:4] sequencer state | |
@@ -63,6 +64,8 @@ All registers are 16 bits, written on the rising fref edge while reg_we is high.
 | 8 to 15 | | writes change nothing, reads return 0 | |
 
 FCW_FRACTION and FCW_INTEGER read the committed word, not the shadow. A write to STATUS or GAIN changes nothing.
+
+The committed word of 24 bits is checked against 16.0 to 20.0 inclusive, fraction included. A word outside the range is refused. It still reads back as written, but it sends the sequencer to FAIL and never reaches the loop, which keeps the last accepted word. Refusing it in the register block avoids one loop cycle on the low 21 bits of the word before the sequencer stops the loop. For example 16.0 and 20.0 are accepted, while 15 + 65535/65536, 20 + 1/65536, 20 + 32768/65536 and 48 are refused.
 
 | LOOP bits | Field | Reset |
 |---|---|---|
@@ -75,7 +78,7 @@ The gain is mantissa / 2^shift, so the reset value gives α = 5/32 and ρ = 2^-8
 
 The spread depth acts as a scale on the generator's profile, which is already FCW × 0.5 % limited to keep FCW - depth at or above 15.92. A depth of 50 or more gives that profile unchanged, and a lower depth scales it by depth × 1311 / 2^16. Depths above 0.5 % are not possible, since they would take FCW 16 below 15.92. The new scale is taken only where the profile sample is zero, at the top of the frequency profile.
 
-A BAND write with the override bit set puts the written band on the DCO at once while the loop runs (ACQUIRE to SPREAD), and every following search loads it without counting. The loop keeps its integrator and fine code through the change, so it relocks on the new band when the target lies in its fine range and runs into a rail otherwise. Clearing the override returns a running loop to the band of the last search. In FAIL the DCO stays at the failed band whatever BAND holds.
+A BAND write with the override bit set puts the written band on the DCO at once while the loop runs (ACQUIRE to SPREAD), and every following search loads it without counting. The loop keeps its integrator and fine code through the change, so it relocks on the new band when the target lies in its fine range and runs into a rail otherwise. Clearing the override returns a running loop to the band of the last search. In FAIL the DCO is disabled and the band output stays at the failed band whatever BAND holds.
 
 ## Sequencer
 
@@ -90,17 +93,22 @@ A BAND write with the override bit set puts the written band on the DCO at once 
 | 6 | CALIBRATE | the training LMS is done | 1 | loop runs, training step on both points |
 | 7 | TRACK | CONTROL.spread enable is set | 1 | loop runs, lock detector armed |
 | 8 | SPREAD | CONTROL.spread enable is cleared | 1 | loop runs, spread on, background LMS, lock detector armed |
-| 9 | FAIL | an FCW write, or CONTROL.enable cleared | 1 | cal_fail, DCO held at the failed band with the fine code clamped |
+| 9 | FAIL | an accepted FCW write (to BIAS), or CONTROL.enable cleared | 0 | cal_fail, band and fine code held at the failed values |
 
 The seed counts with the loop open, so it runs before acquisition, and acquisition then uses the seeded gain. With the calibration disabled SEED and CALIBRATE are skipped, and CALIBRATE is also skipped while the direct point is off. The paths back to the search all go through START, where the search request falls and the band search clears:
 
 - a committed FCW write in ACQUIRE, CALIBRATE, TRACK or SPREAD whose predicted fine code lies within 8 LSB of a rail. The prediction is the present fine code minus the FCW step times the gain. A write that stays in fine reach leaves the loop running. Its step enters both points like a spread sample, so the code moves by G times the step at once and the reference accumulator takes the new word one cycle later.
 - the fine code within 8 LSB of a rail for 64 cycles in TRACK or SPREAD.
-- any FCW write during SEARCH, SEED or FAIL.
+- any FCW write during SEARCH or SEED.
+- an accepted FCW write in FAIL, which goes through BIAS first (see below).
+
+A search that fails at a rail band, and a refused FCW in any state, send the sequencer to FAIL at the next edge. Further refused words keep it there.
 
 CONTROL.enable cleared sends every state to RESET. lock is asserted only in TRACK and SPREAD.
 
-dco_en rises halfway through BIAS, while bias_fast still bypasses the bias filter, because switching the DCO's DAC on moves charge onto the mirror gates, which the filter would otherwise hold into the band search.
+dco_en rises halfway through BIAS, while bias_fast still bypasses the bias filter, because switching the DCO's DAC on moves charge onto the mirror gates, which the filter would otherwise hold into the band search. The DCO is off in FAIL, so an accepted FCW write leaves FAIL for BIAS rather than START, and the retry repeats the whole 2 µs bias wait with the same enable at cycle 50.
+
+clk_en enables the output buffer, which applies it only while ckv is low. It rises one cycle after lock is first asserted in TRACK or SPREAD, and it then stays high for as long as the sequencer stays in ACQUIRE to SPREAD, even if lock falls. It falls at the edge where the sequencer leaves these states (a return to START, FAIL, or RESET with CONTROL.enable cleared), and it rises again only at the next lock. clk_out is therefore held low through the band search, the seed and the training, which run the DCO away from the command word.
 
 | Cold start, tt targets of the model | Time |
 |---|---|
@@ -117,7 +125,9 @@ dco_en rises halfway through BIAS, while bias_fast still bypasses the bias filte
 
 Each count runs the DCO at fine code 128 for 4 settling cycles and then sums the count differences, modulo 32, over 32 cycles. The target is 32 (FCW - depth / 2), with the depth taken from SPREAD as above, whether or not the spread is on. The first probe is band 16, and five binary steps keep a band bit when its count is below the target. The pair of bands that straddles the target then gets its missing count (band B + 1 when the last probe at B was below the target, band B - 1 otherwise), and the band whose count is nearer the target is kept.
 
-cal_fail is raised, before any count, for an FCW below 16 or above 20 (band 0 at code 256, or band 31 at code 0, is then held). A search that ends at band 0 or 31 makes one more count at the fine code that moves toward the target (code 0 when the mid-scale count is below it, 256 when above). The target must lie between that count and the mid-scale count, or cal_fail is raised and the DCO is held at that code. The other end of the bracket follows from the mid-scale count, so it is not counted.
+A search that ends at band 0 or 31 makes one more count at the fine code that moves toward the target (code 0 when the mid-scale count is below it, 256 when above). The target must lie between that count and the mid-scale count, or the search fails, and the band and code stay at that count while the sequencer holds FAIL. The other end of the bracket follows from the mid-scale count, so it is not counted.
+
+The search also fails before any count for an FCW below 16 or above 20 (band 0 at code 256, or band 31 at code 0, is then held). In pll_top the register block refuses such a word first, so only band_search_tb reaches that check.
 
 ## Gain calibration
 
@@ -284,7 +294,7 @@ The spread figures use the true phase error, the reference accumulator minus the
 
 tests/logic/system_tb.sv closes the loop of pll_top around the DCO, TDC and counter models in Icarus, with fs 3 ns after fref and the TDC and counter reading the DCO phase. Each case is one run of the compiled testbench with +params (a DCO table), +case, +scenario and +fcw, and it prints its own PASS or FAIL line. scripts/logic_bench.py runs every case after the unit testbenches, on the tables dco_table_{tt,ss,ff,ss_cold,ff_hot,top990}.txt of tests/cases (or of the folder given by --tables), with --jobs runs side by side. The tables hold the band frequencies at code 128, the fine LSB and the drift measured by the DCO bench, and top990 is the tt table scaled by scripts/scale_dco_table.py so that band 31 at code 0 runs at 990 MHz.
 
-Every case starts from reset, writes CONTROL with the spread on and then the FCW. The override case takes the FCW from 16 to 20, in steps of 0.05, at which a neighbour of the searched band is farthest out of fine reach on the tt table.
+Every case starts from reset, writes CONTROL with the spread on and then the FCW (18.5 for refused_in_lock, which writes its own word once locked). The override case takes the FCW from 16 to 20, in steps of 0.05, at which a neighbour of the searched band is farthest out of fine reach on the tt table. The DCO model has no enable input. It starts at the first rise of dco_en and keeps running when dco_en falls, so the failure cases check dco_en itself.
 
 | Case | Tables and FCW | Passes when |
 |---|---|---|
@@ -297,6 +307,15 @@ Every case starts from reset, writes CONTROL with the spread on and then the FCW
 | drift_ramp_band_change | tt, 18.5 to 16.25 | the search entered within 4 µs, lock regained on another band and held for 512 cycles with the code within 8 to 248 |
 | band_override | tt, see above | the neighbour out of reach on the DCO within 12 cycles of the BAND write, the code at a rail, lock lost and never asserted again, the return to the search after 64 to 70 cycles within 8 LSB of a rail, and a second return after the loop has run again on the same band |
 | band_override_integrator_limit | same run | the integrator at 31.99 UI per cycle or more, and never moving by more than 8 UI per cycle between two running cycles |
+| cold_start_clk_en | the cold_start runs | clk_en low from reset, rising 1 or 2 cycles after the first lock, never high before a lock or outside ACQUIRE to SPREAD, and high over the 512 cycles |
+| unreachable_disabled | the unreachable runs | dco_en low from 2 cycles after cal_fail up to 50 µs, clk_en never high |
+| band_change | tt, 18.5 to 16.25 | clk_en high before the write and low on the first sample outside ACQUIRE to SPREAD, lock regained on another band, clk_en rising 1 or 2 cycles after it and never high before it |
+| refused_word | tt, 48, and 20.5 written as fraction 0x8000 then integer 20 | the word reads back as written, cal_fail within 6 cycles of the write, FAIL, dco_en low from 2 cycles after cal_fail, clk_en and lock never high over 250 cycles |
+| refused_word_recovery | same runs, then 18.5 | lock within 50 µs of the write, cal_fail low, clk_en rising 1 or 2 cycles after the lock |
+| refused_in_lock | tt, 48 and 20.5 written while locked at 18.5 | clk_en and lock low and cal_fail high within 6 cycles of the write, dco_en low from 2 cycles after cal_fail, FAIL, and the FCW on fs never changing over 250 cycles |
+| word_limits | tt | 15 + 65535/65536 and 20 + 1/65536 refused, 16.0 and 20.0 accepted, each read 6 cycles after its write, then lock at 20.0 within 50 µs |
+
+The words of the unreachable cases on ss and ff lie outside 16 to 20, so the register block refuses them and only top990 reaches the search's rail check.
 
 The override case sees the rail twice. In SPREAD the rail rule returns the loop to the search within 64 cycles, long before the integrator can wind up. The search then loads the same band, and through ACQUIRE and CALIBRATE, where no rail rule applies, the phase error stands at its saturation and the integrator runs to its limit, until the rail rule trips again in tracking. A wrapping integrator reaches nearly the same peak, but it jumps from one limit to the other, which the second line catches.
 
@@ -341,6 +360,18 @@ Every system case passed in the same run. Lock came 31.45 µs after the start of
 | drift_ramp_tt_band_change | FCW 18.5 to 16.25, band 9 to 5 through the search, lock regained 29.40 µs after the write, then code 61 to 79 |
 | band_override_tt | FCW 16.3, band 5 overridden to 4 (1.8 % out of fine reach), code at a rail and lock lost 13 cycles after the write, back to the search after 65 cycles within 8 LSB of a rail, and again 1123 cycles after the loop restarted |
 | band_override_tt_integrator_limit | 32.00 UI per cycle, reached 642 cycles after the write, no jump |
+
+The output enable and the word check were run with `python3 scripts/logic_bench.py --jobs 3` on the working tree that added them. Every case passed (failures 0, unreachable_flagged 7, reset_unknown_outputs 0, 186 CPU seconds for the whole bench). `make synth` on the same tree gave 39225 generic cells, and the same Yosys command on the previous commit 39063.
+
+| Case | Result |
+|---|---|
+| cold_start_*_clk_en | clk_en rose 1 cycle after the first lock in all 16 cold starts, never high before it, high over the 512 cycles |
+| unreachable, ss and ff at 0, 2 and 23 | cal_fail at 0.21 µs by the word check, dco_en and clk_en never high |
+| unreachable_top990_fcw20 | cal_fail at 6.77 µs, dco_en low from the same edge, clk_en never high |
+| band_change_tt | the loop left 3 cycles after the write with clk_en low, lock 29.40 µs after the write, clk_en 1 cycle after it |
+| refused_word_tt_fcw48 and fcw20.5 | cal_fail 1 cycle after the commit, DCO never enabled, lock 31.40 µs after the write of 18.5 |
+| refused_in_lock_tt_fcw48 and fcw20.5 | clk_en low 1 cycle and lock low 2 cycles after the commit, FCW on fs unchanged |
+| word_limits_tt | both words outside refused, 16.0 and 20.0 accepted, lock 31.40 µs after the write of 20.0 |
 
 With the integrator made to wrap (saturate() returning its input, a patch kept outside the repository) band_override_tt still passed and band_override_tt_integrator_limit failed with a 31.98 UI per cycle peak and one jump. With the phase detector of the previous revision, whose error wrapped at 16 UI, the integrator peaked at 12.45 UI per cycle and the limit line failed. Both runs are single system_tb runs of band_override_tt on the tt table at FCW 16.3.
 
