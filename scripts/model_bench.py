@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import corner as blocks  # noqa: E402
+import fit as blocks  # noqa: E402
 import measure  # noqa: E402
 import model_loop  # noqa: E402
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import corner
+import fit
 import cosim
 import measure
 
@@ -18,8 +19,8 @@ def log(counts, eps, errors, codes):
 # CODE LEVELS
 
 def test_code_levels_mid_code():
-    levels = corner.code_levels(16, 128, 1.8)
-    lines = dict(zip(corner.CODE_LINES, levels))
+    levels = fit.code_levels(16, 128, 1.8)
+    lines = dict(zip(fit.CODE_LINES, levels))
     assert lines["band4"] == 1.8 and all(lines[f"band{i}"] == 0 for i in range(4))
     assert all(lines[f"therm{k}"] == 1.8 for k in range(8))
     assert all(lines[f"therm{k}"] == 0 for k in range(8, 16))
@@ -27,11 +28,11 @@ def test_code_levels_mid_code():
 
 
 def test_code_levels_hand_over_and_rail():
-    lines = dict(zip(corner.CODE_LINES, corner.code_levels(1, 15, 1.0)))
+    lines = dict(zip(fit.CODE_LINES, fit.code_levels(1, 15, 1.0)))
     assert [lines[f"sub{i}"] for i in range(4)] == [1.0] * 4
     assert all(lines[f"therm{k}"] == 0 for k in range(16))
     assert lines["band0"] == 1.0 and lines["band1"] == 0
-    full = dict(zip(corner.CODE_LINES, corner.code_levels(0, 256, 1.0)))
+    full = dict(zip(fit.CODE_LINES, fit.code_levels(0, 256, 1.0)))
     assert all(full[f"therm{k}"] == 1.0 for k in range(16))
     assert all(full[f"sub{i}"] == 0 for i in range(4))
 
@@ -40,11 +41,11 @@ def test_code_levels_hand_over_and_rail():
 
 def test_values_reads_and_rejects():
     text = "f_mhz = 1.0e3\nother = 2\n"
-    assert corner.values(text, ["f_mhz"]) == {"f_mhz": 1000.0}
-    with pytest.raises(corner.BenchError):
-        corner.values(text, ["missing"])
-    with pytest.raises(corner.BenchError):
-        corner.values("f_mhz = nan\n", ["f_mhz"])
+    assert fit.values(text, ["f_mhz"]) == {"f_mhz": 1000.0}
+    with pytest.raises(fit.BenchError):
+        fit.values(text, ["missing"])
+    with pytest.raises(fit.BenchError):
+        fit.values("f_mhz = nan\n", ["f_mhz"])
 
 
 # COUNT AND SIGN OF THE CORRECTION
@@ -162,7 +163,7 @@ def test_run_stop_follows_the_last_logged_fs_edge():
 
 def test_loop_deck_has_one_wake_pulse_before_the_train():
     place = SimpleNamespace(name="tt", vdd=1.8, header="h.spice", netlist="n.spice", kit="k.spice")
-    deck = corner.loop_deck(place, "logic.so", 0, 7.29e-9, 200e-9, "step")
+    deck = corner.loop_deck(place, "logic.so", 0, 7.29e-9, 200e-9, "step", 10e-12)
     wake = re.findall(r"(?m)^vwake ref_wake 0 pulse\(0 1.8 (\S+) 1n 1n (\S+) 1\)$", deck)
     train = re.findall(r"(?m)^vref ref_source ref_wake pulse\(0 1.8 (\S+) 1n 1n 9n 20n\)$", deck)
     assert len(wake) == 1 and len(train) == 1
@@ -185,9 +186,9 @@ def test_input_delay_known_answer():
 
 
 def test_input_delay_needs_a_chain_edge():
-    with pytest.raises(corner.BenchError):
+    with pytest.raises(fit.BenchError):
         corner.input_delay(np.arange(0, 10) * 1e-9, np.array([]), [4.5e-9])
-    with pytest.raises(corner.BenchError):
+    with pytest.raises(fit.BenchError):
         corner.input_delay(np.arange(0, 10) * 1e-9, np.array([5.05e-9]), [4.5e-9])
 
 
@@ -199,7 +200,7 @@ def test_start_within_200_ppm_passes():
 
 @pytest.mark.parametrize("lock, step", [(-164.6, 200.1), (200.1, -164.6), (-250.0, 0.0), (float("nan"), 0.0)])
 def test_start_beyond_200_ppm_fails(lock, step):
-    with pytest.raises(corner.BenchError, match="more than 200 ppm"):
+    with pytest.raises(fit.BenchError, match="more than 200 ppm"):
         corner.check_start({"in-lock": lock, "step": step})
 
 
@@ -207,18 +208,18 @@ def test_start_beyond_200_ppm_fails(lock, step):
 
 def test_local_lsb_known_answer():
     frequencies = {17: 1000.4387e6, 18: 1000.0718e6, 22: 998.6568e6}
-    assert corner.local_lsb(frequencies) == pytest.approx(355.6e3, rel=2e-3)
-    assert corner.local_lsb(dict(reversed(list(frequencies.items())))) == pytest.approx(355.6e3, rel=2e-3)
-    assert corner.local_lsb({84: 1000.0e6, 96: 996.4e6}) == pytest.approx(300e3)
+    assert fit.local_lsb(frequencies) == pytest.approx(355.6e3, rel=2e-3)
+    assert fit.local_lsb(dict(reversed(list(frequencies.items())))) == pytest.approx(355.6e3, rel=2e-3)
+    assert fit.local_lsb({84: 1000.0e6, 96: 996.4e6}) == pytest.approx(300e3)
 
 
 def test_local_lsb_needs_two_falling_codes():
-    with pytest.raises(corner.BenchError):
-        corner.local_lsb({85: 1e9})
-    with pytest.raises(corner.BenchError):
-        corner.local_lsb({84: 996.4e6, 96: 1000.0e6})
-    with pytest.raises(corner.BenchError):
-        corner.local_lsb({84: float("nan"), 96: 1e9})
+    with pytest.raises(fit.BenchError):
+        fit.local_lsb({85: 1e9})
+    with pytest.raises(fit.BenchError):
+        fit.local_lsb({84: 996.4e6, 96: 1000.0e6})
+    with pytest.raises(fit.BenchError):
+        fit.local_lsb({84: float("nan"), 96: 1e9})
 
 
 # TDC DITHER
@@ -230,26 +231,26 @@ def dither_log(delays):
 
 def test_dither_profile_known_answer():
     delays = [3.6e-9 + 3.8e-12 * code for code in range(16)]
-    relative = corner.dither_profile("noise\n" + dither_log(delays))
+    relative = fit.dither_profile("noise\n" + dither_log(delays))
     assert len(relative) == 16 and relative[0] == 0
     assert relative == pytest.approx([3.8e-12 * code for code in range(16)], abs=1e-15)
 
 
 def test_dither_profile_rejects_a_garbled_log():
     delays = [3.6e-9 + 3.8e-12 * code for code in range(16)]
-    with pytest.raises(corner.BenchError):
-        corner.dither_profile(dither_log(delays[:15]))
-    with pytest.raises(corner.BenchError):
-        corner.dither_profile(dither_log(delays).replace("dither_delay9      =  3.634200e-09", "dither_delay9      =  nan"))
-    with pytest.raises(corner.BenchError):
-        corner.dither_profile(dither_log([-1.0] + delays[1:]))
+    with pytest.raises(fit.BenchError):
+        fit.dither_profile(dither_log(delays[:15]))
+    with pytest.raises(fit.BenchError):
+        fit.dither_profile(dither_log(delays).replace("dither_delay9      =  3.634200e-09", "dither_delay9      =  nan"))
+    with pytest.raises(fit.BenchError):
+        fit.dither_profile(dither_log([-1.0] + delays[1:]))
 
 
 def test_dither_profile_rejects_a_falling_step():
     delays = [3.6e-9 + 3.8e-12 * code for code in range(16)]
     delays[8] = delays[7] - 0.1e-12
-    with pytest.raises(corner.BenchError, match="code 7 to 8"):
-        corner.dither_profile(dither_log(delays))
+    with pytest.raises(fit.BenchError, match="code 7 to 8"):
+        fit.dither_profile(dither_log(delays))
     delays[8] = delays[7]
-    with pytest.raises(corner.BenchError, match="code 7 to 8"):
-        corner.dither_profile(dither_log(delays))
+    with pytest.raises(fit.BenchError, match="code 7 to 8"):
+        fit.dither_profile(dither_log(delays))
