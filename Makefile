@@ -27,7 +27,8 @@ $(BUILD)/rtl/synth.log: $(RTL)
 	yosys -q -l $@ -p "read_slang $(RTL) --top pll_top; synth -top pll_top; stat" > /dev/null
 
 # TESTS AND SIGN-OFF
-test: build pytest logic signoff
+# The sign-off run includes the logic bench, so `make test` runs it once.
+test: build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -113,14 +113,15 @@ or, with the tools and Python packages in place:
 make test
 ```
 
-`make test` builds the logic, runs the tests of the measurement code and the logic bench, and then
-`signoff run` on each configuration in signoff/. Single benches run while designing with
+`make test` builds the logic, runs the tests of the measurement code, and then `signoff run` on each
+configuration in signoff/, which runs the logic bench once among its benches. Single benches run while designing with
 `signoff sim signoff/pegspread.toml BENCH --corner tt`.
 
 | Target | What it runs |
 |---|---|
 | `make build` | compiles the logic in Icarus and synthesises it in Yosys |
-| `make test` | pytest, the logic bench, then `signoff run` on every configuration |
+| `make test` | pytest, then `signoff run` on every configuration (the logic bench runs inside it) |
+| `make logic` | the logic bench alone |
 | `make behav` | the closed loop on the real-number models in Icarus, lock and spread with the direct point on and off |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make crossings` | every block bench at four crossings of process, supply, temperature and passives ('Crossings') |
