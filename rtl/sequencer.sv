@@ -97,7 +97,8 @@ module sequencer #(
     // The DCO is enabled while the bias filter is still bypassed, because switching its DAC on moves the
     // charge of the mirror gates, which the filter would otherwise hold for microseconds.
     // clk_en rises only at a lock and falls as the loop opens, so clk_out never carries the frequencies
-    // of the search, the seed or the training.
+    // of the search, the seed or the training. The DCO stops one cycle after clk_en falls, because the
+    // output buffer's enable flops need ckv edges to close the gate.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bias_fast  <= 1'b0;
@@ -112,8 +113,8 @@ module sequencer #(
             clk_en     <= 1'b0;
         end else begin
             bias_fast  <= next == BIAS;
-            dco_en     <= next != RESET && next != FAIL
-                          && (next != BIAS || (state == BIAS && cycles >= 8'(ENABLE_CYCLE - 1)));
+            dco_en     <= (next == RESET || next == FAIL) ? dco_en && state != next
+                          : next != BIAS || (state == BIAS && cycles >= 8'(ENABLE_CYCLE - 1));
             search     <= next == SEARCH;
             seed       <= next == SEED;
             loop_run   <= closed_next;

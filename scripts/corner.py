@@ -52,7 +52,7 @@ def reference_delay(dco, tdc, eps):
     """Start of the first reference ramp that puts the TDC fraction at eps on every fs edge of the first cycles.
 
     The whole deck starts from the same operating point as the fit deck, so its ckv edges follow the fit
-    deck's edges at the preset code: the 20th at t_first, then one each 1/f_code. The logic takes an edge
+    deck's edges at the preset code: the first it reads at t_first, then one each 1/f_code. The logic takes an edge
     between samples i and i + 1 as i + 1.5 stages old, half a stage more than the samplers hold.
     """
     frequency = dco["f_code"]
@@ -104,10 +104,12 @@ vref ref_source ref_wake pulse(0 {vdd} {ref_delay:.6g} 1n 1n 9n 20n)
 rref ref_source ref_in 50
 ven en 0 {vdd}
 vfast fast 0 0
+* The runs start in lock, where the sequencer, which is not in the deck, holds the output enabled.
+vclk_en clk_en 0 {vdd}
 vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 0.2e-9:.4g} {vdd})
 rreset reset_source rst_n 1k
 
-xpll vdd 0 ref_in en fast {' '.join(fit.CODE_LINES)}
+xpll vdd 0 ref_in en fast clk_en {' '.join(fit.CODE_LINES)}
 + {' '.join(DITHER)}
 + {' '.join(Q)}
 + {' '.join(COUNT)} fref fs ckr ckv clk_out nbias pbias pll
@@ -310,7 +312,7 @@ def loop(corner):
 
     # block fits at this corner, on transistors
     dco = fit.fit_dco(corner, target, loop_step())
-    tdc = fit.tdc_fit(corner)
+    tdc = fit.tdc_fit(corner, dco["max_step"])
     step = tdc["step"]
     print(f"loop_max_step_ps = {dco['max_step'] * 1e12:.4g}")
     print(f"fit_band = {dco['band']}")
@@ -379,7 +381,7 @@ def slice_run(corner):
     target = FCW * F_REF
     start = children_cpu()
     dco = fit.fit_dco(corner, target, step)
-    tdc = fit.tdc_fit(corner)
+    tdc = fit.tdc_fit(corner, step)
     fitted = children_cpu()
     preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0)
     delay = reference_delay(dco, tdc, 0.5)

@@ -35,6 +35,10 @@ DITHER_MAX_STEP = 5e-12
 # The ring's frequency moves with the maximum step: 1000.26, 1001.81, 1002.03, 1002.08 and 1002.11 MHz
 # at 20, 10, 7, 5 and 2 ps in the DCO fit deck (tt, band 12, code 79). 10 ps is within 0.03 % of 2 ps.
 MAX_STEP = 10e-12
+# The loop deck reads its start frequency from 10 ns to its first loop cycle near 31 ns, while the ring is
+# still settling from the operating point (edges 10 to 20 ran 110 ppm above edges 20 to 40 at ss with a
+# 20 ps maximum step), so the fit reads the same edges.
+FIT_EDGES = (10, 30)
 LOCAL_CODES = 16          # fit points within this many codes set the local LSB
 LOCAL_STEP = 8            # code distance of the extra point when the fit measured only one
 
@@ -143,7 +147,7 @@ vfast fast 0 0
 {sources}
 xbias vdd 0 en fast nbias pbias bias
 xdco vdd 0 en nbias {' '.join(CODE_LINES)} ckv dco
-xoutbuf vdd 0 ckv clk_out outbuf
+xoutbuf vdd 0 ckv vdd clk_out outbuf
 xsoc clk_out 0 0 vdd vdd soc_clock sky130_fd_sc_hd__clkbuf_16
 cwire clk_out 0 100f
 * TDC input gate and counter flops, estimated
@@ -158,9 +162,9 @@ def dco_deck(corner, band, code, stop=50e-9, step=MAX_STEP):
 .tran 5p {stop:.4g} 0 {step:.3g}
 .control
 run
-meas tran t_first when v(ckv)={corner.vdd / 2} rise=20
-meas tran t_last when v(ckv)={corner.vdd / 2} rise=40
-let f_mhz = 20 / (t_last - t_first) / 1e6
+meas tran t_first when v(ckv)={corner.vdd / 2} rise={FIT_EDGES[0]}
+meas tran t_last when v(ckv)={corner.vdd / 2} rise={FIT_EDGES[1]}
+let f_mhz = {FIT_EDGES[1] - FIT_EDGES[0]} / (t_last - t_first) / 1e6
 print f_mhz t_first
 quit
 .endc
@@ -169,7 +173,7 @@ quit
 
 
 def dco_point(corner, band, code, step=MAX_STEP):
-    """Frequency at a band and integer code, and the time of the 20th rising ckv edge from the operating point."""
+    """Frequency at a band and integer code, and the time of the first rising ckv edge it is read from."""
     log, _ = ngspice(corner, f"dco_b{band}_c{code}", dco_deck(corner, band, code, step=step))
     found = values(log, ["f_mhz", "t_first"])
     return found["f_mhz"] * 1e6, found["t_first"]
@@ -234,10 +238,11 @@ def local_lsb(frequencies):
 
 # TDC FIT
 
-def tdc_fit(corner):
+def tdc_fit(corner, step=MAX_STEP):
     """Stage delay, and the timing that places the loop's first sample: the TDC bench with the reference buffer in front.
 
-    fs_delay runs from the start of a reference ramp to fs, input_delay from a ckv edge to the chain input,
+    The chain's delay moves with the maximum step (60.3, 62.6 and 69.7 ps a stage at 10, 25 and 50 ps, tt),
+    so the fit takes the step of the run that it places. fs_delay runs from the start of a reference ramp to fs, input_delay from a ckv edge to the chain input,
     and offset_stages is how many stages more the samplers hold than that time gives.
     """
     deck = (ROOT / "benches/tdc.sp").read_text().split("\n", 1)[1]
@@ -250,7 +255,7 @@ def tdc_fit(corner):
     deck = deck.replace(source, buffered).replace("\n.control", "\n" + timing + ".control")
 
     # The fit needs cycles 1 and 2 alone, so the deck stops after them, and the figures of later cycles go.
-    deck, count = re.subn(r"(?m)^\.tran\s+(\S+)\s+\S+\s*$", rf".tran \1 {TDC_FIT_STOP * 1e9:g}n", deck)
+    deck, count = re.subn(r"(?m)^\.tran\s+(\S+)\s+\S+\s*$", rf".tran \1 {TDC_FIT_STOP * 1e9:g}n 0 {step * 1e12:g}p", deck)
     later = re.compile(r"(?m)^\.meas tran (\w+[34]|ka[34]_\w+|samples_ok|span_ps|edges_1ghz|dither\w*|i_avg|power_mw)\s.*\n")
     deck = later.sub("", deck)
     if count != 1:
@@ -258,7 +263,7 @@ def tdc_fit(corner):
     body = f"* pegspread TDC fit at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n.include {corner.kit}\n{deck}"
     log, _ = ngspice(corner, "tdc_step", body)
     found = values(log, ["step_ps", "fit_fs_delay", "fit_input_delay", "ka2_error"])
-    return {"step": found["step_ps"] * 1e-12, "fs_delay": found["fit_fs_delay"], "input_delay": found["fit_input_delay"],
+    return {"step": found["step_ps"] * 1e-12, "max_step": step, "fs_delay": found["fit_fs_delay"], "input_delay": found["fit_input_delay"],
             "offset_stages": found["ka2_error"]}
 
 

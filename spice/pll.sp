@@ -1,4 +1,4 @@
-.subckt pll vdd vss ref_in en fast
+.subckt pll vdd vss ref_in en fast clk_en
 + band4 band3 band2 band1 band0
 + therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 therm0
@@ -23,5 +23,5 @@ xtdc vdd vss ckv fref dither3 dither2 dither1 dither0 fs
 + q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + tdc
 xcounter vdd vss ckv fs count4 count3 count2 count1 count0 ckr counter
-xoutbuf vdd vss ckv clk_out outbuf
+xoutbuf vdd vss ckv clk_en clk_out outbuf
 .ends pll

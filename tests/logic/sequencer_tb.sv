@@ -174,8 +174,11 @@ module sequencer_tb;
         // SEARCH FAILURE
         search_fail = 1'b1;
         reach(FAIL, 100);
-        report("sequencer_fail_dco_off", state == FAIL && !dco_en && cal_fail,
-               $sformatf("state %0d dco_en %b cal_fail %b on entering", state, dco_en, cal_fail));
+        was_enabled = dco_en;
+        @(negedge clk);
+        report("sequencer_fail_dco_off", was_enabled && state == FAIL && !dco_en && cal_fail,
+               $sformatf("dco_en %b on entering, then state %0d dco_en %b cal_fail %b one cycle later",
+                         was_enabled, state, dco_en, cal_fail));
         repeat (200) @(negedge clk);
         report("sequencer_fail_holds", state == FAIL && outputs() == 10'b0000000010,
                $sformatf("state %0d outputs %b 200 cycles after the failure", state, outputs()));
@@ -203,9 +206,12 @@ module sequencer_tb;
         wait_lock(40);
         was_enabled = clk_en;
         commit(1'b0, 1'b1);
-        report("sequencer_refused_in_loop", was_enabled && state == FAIL && outputs() == 10'b0000000010,
-               $sformatf("clk_en %b, then state %0d outputs %b one cycle after a refused word in tracking",
-                         was_enabled, state, outputs()));
+        report("sequencer_refused_in_loop", was_enabled && state == FAIL && !clk_en && dco_en,
+               $sformatf("clk_en %b, then state %0d clk_en %b dco_en %b one cycle after a refused word in tracking",
+                         was_enabled, state, clk_en, dco_en));
+        @(negedge clk);
+        report("sequencer_refused_in_loop_dco_off", state == FAIL && outputs() == 10'b0000000010,
+               $sformatf("state %0d outputs %b two cycles after a refused word in tracking", state, outputs()));
         commit(1'b0, 1'b1);
         repeat (20) @(negedge clk);
         report("sequencer_refused_twice", state == FAIL && outputs() == 10'b0000000010,
@@ -213,13 +219,15 @@ module sequencer_tb;
         pulse_write(1'b0);
         repeat (60) @(negedge clk);
         commit(1'b0, 1'b1);
+        @(negedge clk);
         report("sequencer_refused_in_bias_wait", state == FAIL && !dco_en && !bias_fast && cal_fail,
                $sformatf("state %0d dco_en %b bias_fast %b cal_fail %b", state, dco_en, bias_fast, cal_fail));
         pulse_write(1'b0);
         reach(SEARCH, 200);
         commit(1'b0, 1'b1);
+        @(negedge clk);
         report("sequencer_refused_in_search", state == FAIL && !dco_en && cal_fail,
-               $sformatf("state %0d dco_en %b cal_fail %b after a refused word in the search", state, dco_en, cal_fail));
+               $sformatf("state %0d dco_en %b cal_fail %b one cycle after a refused word in the search", state, dco_en, cal_fail));
         pulse_write(1'b0);
         reach(TRACK, 2000);
         report("sequencer_refused_retry", path == " 1 2 3 4 5 6 7" && !cal_fail,
@@ -230,10 +238,13 @@ module sequencer_tb;
         was_enabled = clk_en;
         @(negedge clk) enable = 1'b0;
         @(negedge clk);
-        report("sequencer_clk_en_disable", was_enabled && state == RESET && !clk_en && !dco_en,
+        report("sequencer_clk_en_disable", was_enabled && state == RESET && !clk_en && dco_en,
                $sformatf("clk_en %b, then state %0d clk_en %b dco_en %b one cycle after enable falls",
                          was_enabled, state, clk_en, dco_en));
-        repeat (49) @(negedge clk);
+        @(negedge clk);
+        report("sequencer_disable_dco_off", state == RESET && !dco_en,
+               $sformatf("state %0d dco_en %b two cycles after enable falls", state, dco_en));
+        repeat (48) @(negedge clk);
         report("sequencer_disable", state == RESET && outputs() == 10'b0, $sformatf("state %0d outputs %b", state, outputs()));
         bias_cycles = 0;
         @(negedge clk) enable = 1'b1;

@@ -73,16 +73,51 @@ The delay is mostly the time that the 1 ns input edge takes to reach the first s
 
 ## Output buffer
 
-The output buffer is a chain of four inverters tapered by about 2.5, which drives a kit clkbuf_16 input and 100 fF of wire. Every stage has the same 2:1 width ratio, so the rise and fall skews of alternate stages cancel and the output duty cycle follows ckv. The bench drives ckv through 100 Ω with 80 ps edges (0 to 100 %). That is an estimate of the DCO squaring buffer's edges, which were not measured here.
+The output buffer gates ckv with the sequencer's enable and drives a kit clkbuf_16 input and 100 fF of wire. Its first stage is a NAND of ckv and the latched enable (gate), followed by three inverters tapered by about 3.3. The NAND and the inverters have about the same p to n strength ratio and there are four inversions, so the rise and fall skews cancel in pairs and the output duty cycle follows ckv.
 
-| Corner | duty_pct, 1000 MHz | duty_pct, 796 MHz | 45 % input | 55 % input | power_mw, 1000 MHz |
-|---|---|---|---|---|---|
-| tt, 1.80 V, 27 °C | 50.44 | 50.35 | 45.44 | 55.44 | 0.70 |
-| ss, 1.71 V, 125 °C | 49.99 | 49.99 | 44.99 | 54.99 | 0.65 |
-| ff, 1.89 V, −40 °C | 51.06 | 50.84 | 46.06 | 56.06 | 0.76 |
-| ss, 1.71 V, −40 °C | 50.67 | 50.53 | 45.67 | 55.67 | 0.62 |
-| ff, 1.71 V, 125 °C | 50.46 | 50.37 | 45.46 | 55.46 | 0.66 |
+clk_en is registered on the reference clock and is asynchronous to ckv. It passes through two static master-slave flops on the falling ckv edge. The first is a synchroniser. When clk_en changes right as ckv falls, its first latch can go metastable, and it then has a whole ckv period to resolve before the second flop samples it. The second flop's slave is the usual gating latch, transparent while ckv is low and holding while ckv is high, so gate changes only while ckv holds the NAND's output high and clk_out carries whole pulses. An enable edge reaches gate at the second falling ckv edge after it, and clk_out starts or stops at the next rising edge, 1.5 to 2.5 ckv periods after clk_en. With clk_en low, clk_out sits low.
 
-All figures are from the schematic and benches/outbuf.sp, run by plain ngspice with the development model headers of each corner. The ss figures were also reproduced by `signoff sim` with a scratch configuration that lists the bench. The input duty cycle at the ckv pin was within 0.01 points of the source setting in every run.
+ckv drives only the NAND's ckv pair (0.68 and 0.42 µm) and one minimum inverter (0.42 and 0.42 µm) that starts the latches' local clock, 1.94 µm of gate against the 1.89 µm of the first inverter before the enable was added.
 
-The output duty cycle moves one for one with the input duty cycle, offset by 0 to 1.1 points. clk_out therefore stays within 50 ± 5 % only while the DCO's own ckv lies within about 46 to 54 %.
+| Port | Direction | Description |
+|---|---|---|
+| ckv | input | DCO clock, the NAND's ckv pair and one minimum inverter |
+| clk_en | input | enable from the sequencer, asynchronous to ckv, high to pass ckv |
+| clk_out | output | gated ckv, whole pulses only, low while disabled |
+| vdd, vss | supply | 1.8 V |
+
+The block has 46 MOSFETs.
+
+The latches have no reset, and the DCO parks ckv low while it is disabled. Until two ckv periods have passed with clk_en low, the latches can still hold a one, from power-up or from a DCO that was stopped within that time, and up to two pulses then leave when the DCO starts again. The sequencer must therefore keep the DCO running for at least two ckv periods after clk_en falls.
+
+### Bench
+
+The bench drives ckv through 100 Ω with 80 ps edges (0 to 100 %). That is an estimate of the DCO squaring buffer's edges, which were not measured here. The runs at 1000 and 796 MHz and on a 45 % and 55 % input hold clk_en high. The 1000 MHz run also gives the delay from ckv to clk_out at mid-supply and ckv_load_ff, the charge that ckv delivers over a rising edge divided by the supply.
+
+The enable runs move clk_en (50 ps edges) across one 1 GHz ckv period. Its rising edge and, five periods later, its falling edge are first placed together at 19 positions from the midpoint of the ckv rising edge (0, 5, 15 and 40 ps, 250 ps, 460 to 600 ps around the falling edge at 500 ps, and 750, 960, 985 and 995 ps). Each edge is then bisected 12 times towards the position where the first pulse that it changes moves by one period, which is where the synchroniser's first latch decides. The last runs leave each edge within 4 to 37 fs of that point.
+
+Every ckv period from the third is a window that holds the pulse its rising edge launches. A pulse is absent when clk_out stays below 10 % of the supply, and whole when it crosses mid-supply once, reaches 90 % of the supply and has a high time within 10 % of the high time with the enable held. At 1 GHz that limit is the output's 50 ± 5 % duty cycle. enable_runt_pulses counts the pulses that are neither. enable_stray_pulses counts pulses in the two periods before the enable can arrive and the two after it has surely left, and enable_missing_pulses counts the four periods in between that are not whole. All three must be 0, and each adds to failures, which is printed last. enable_rise_decision_ps and enable_fall_decision_ps are where the bisections ended.
+
+### Results
+
+All figures are from the schematic and benches/outbuf.sp. The corners were run by `signoff sim signoff/pegspread.toml outbuf --corner tt,ss,ff -j 3` and the two crossings by `python3 scripts/crossings.py --cores 2 outbuf`, each with a run folder of its own. A corner took 85 to 106 CPU seconds (user time of two runs of that command on a shared machine). The input duty cycle at the ckv pin was within 0.01 points of the source setting in every run.
+
+| Corner | duty_pct, 1000 MHz | duty_pct, 796 MHz | 45 % input | 55 % input | power_mw, 1000 MHz | delay_rise_ps | delay_fall_ps | ckv_load_ff |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 °C | 50.22 | 50.18 | 45.22 | 55.22 | 0.71 | 217 | 219 | 2.52 |
+| ss, 1.71 V, 125 °C | 49.15 | 49.32 | 44.14 | 54.15 | 0.65 | 283 | 275 | 2.51 |
+| ff, 1.89 V, −40 °C | 50.00 | 50.00 | 45.00 | 55.00 | 0.77 | 172 | 172 | 2.57 |
+| ss, 1.71 V, −40 °C | 50.93 | 50.74 | 45.93 | 55.93 | 0.63 | 273 | 282 | 2.34 |
+| ff, 1.71 V, 125 °C | 49.82 | 49.86 | 44.82 | 54.82 | 0.66 | 211 | 209 | 2.67 |
+
+| Corner | enable_runt_pulses | enable_stray_pulses | enable_missing_pulses | enable_high_min_ps | enable_high_max_ps | enable_rise_decision_ps | enable_fall_decision_ps |
+|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 °C | 0 | 0 | 0 | 502.5 | 505.0 | 525.1 | 589.2 |
+| ss, 1.71 V, 125 °C | 0 | 0 | 0 | 487.6 | 492.5 | 519.8 | 607.3 |
+| ff, 1.89 V, −40 °C | 0 | 0 | 0 | 500.0 | 502.5 | 528.8 | 571.1 |
+| ss, 1.71 V, −40 °C | 0 | 0 | 0 | 505.2 | 511.3 | 517.5 | 635.3 |
+| ff, 1.71 V, 125 °C | 0 | 0 | 0 | 497.5 | 500.0 | 523.1 | 569.8 |
+
+The output duty cycle moves one for one with the input duty cycle, offset by −0.9 to +0.9 points. clk_out therefore stays within 50 ± 5 % only while the DCO's own ckv lies within about 46 to 54 %. Every pulse at the enable's edges was absent or whole, within 1 % of the high time with the enable held.
+
+The same charge measurement on the buffer before the enable, in a scratch deck at 1 GHz through 100 Ω, read 2.40, 2.42 and 2.42 fF at tt, ss and ff, so ckv's load rose by 0.09 to 0.15 fF (4 to 6 %). With clk_en low it reads 2.16 to 2.19 fF. The ckv pin crossed mid-supply 0.23 to 0.26 ps after the 100 Ω source did, with either buffer.

@@ -108,11 +108,20 @@ These are nominal devices (`--samples 0`), so they show the systematic hand-over
 
 ### Reference and output buffers
 
-| Crossing | fref_delay_ps | fref_rise_ps | fref_fall_ps | refbuf power_mw | duty_pct, 1000 MHz | duty_pct, 796 MHz | 45 % input | 55 % input | outbuf power_mw |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 417 | 61 | 42 | 0.014 | 50.67 | 50.53 | 45.67 | 55.67 | 0.62 |
-| ff_hot_low | 243 | 53 | 45 | 0.017 | 50.46 | 50.37 | 45.46 | 55.46 | 0.66 |
-| ff_rc_high | 231 | 42 | 30 | 0.017 | 51.06 | 50.84 | 46.06 | 56.06 | 0.76 |
-| ss_rc_low | 321 | 63 | 51 | 0.015 | 49.99 | 49.99 | 44.99 | 54.99 | 0.65 |
+| Crossing | fref_delay_ps | fref_rise_ps | fref_fall_ps | refbuf power_mw |
+|---|---|---|---|---|
+| ss_cold | 417 | 61 | 42 | 0.014 |
+| ff_hot_low | 243 | 53 | 45 | 0.017 |
+| ff_rc_high | 231 | 42 | 30 | 0.017 |
+| ss_rc_low | 321 | 63 | 51 | 0.015 |
+
+The output buffer was run again after it gained its enable, by `python3 scripts/crossings.py --cores 2 outbuf` with a run folder of its own.
+
+| Crossing | duty_pct, 1000 MHz | duty_pct, 796 MHz | 45 % input | 55 % input | outbuf power_mw | enable_runt_pulses | enable_stray_pulses | enable_missing_pulses |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 50.93 | 50.74 | 45.93 | 55.93 | 0.63 | 0 | 0 | 0 |
+| ff_hot_low | 49.82 | 49.86 | 44.82 | 54.82 | 0.66 | 0 | 0 | 0 |
+| ff_rc_high | 50.00 | 50.00 | 45.00 | 55.00 | 0.77 | 0 | 0 | 0 |
+| ss_rc_low | 49.15 | 49.32 | 44.14 | 54.15 | 0.65 | 0 | 0 | 0 |
 
 Both buffers give the figures of their own note at ss_cold and ff_hot_low, and those of the ff and ss corners at the passive crossings.

@@ -235,6 +235,14 @@ at tt unless a corner is named.
   -40 C the first flop settled 628 ps after it, with 372 ps of the 1 GHz cycle left, and the count was right
   (counter bench). The count now includes the second ckv edge after fs, one more than model/counter_model.sv
   counts; the loop takes counts as differences, so the constant does not reach the phase error.
+- **Output enable through one latch (design review 35).** The usual gating latch, transparent while ckv is low,
+  took clk_en straight from the reference domain. An enable edge 53 to 74 ps before a ckv rising edge reached the
+  latch as it closed, and pulses of 130 ps came out. A latch transparent while ckv is high was put in front of
+  it, which makes a flop on the falling ckv edge.
+- **Output enable through one flop.** That flop had only the half period while ckv is low to resolve. At ss,
+  enable edges bisected to within a few fs of its decision point let pulses as short as 175 ps through. A second
+  flop on the falling edge now gives the first a whole ckv period, and the outbuf bench bisects both enable edges
+  to that point at every corner.
 
 ## Logic and model
 
