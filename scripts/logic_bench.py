@@ -53,7 +53,7 @@ SYSTEM_SOURCES = ["model/model_parameters.sv", "rtl/*.sv", "model/dco_model.sv",
 TABLES = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 COLD_START_WORDS = (16.25, 18.5, 20.0)
 UNREACHABLE_WORDS = (("ss", 0.0), ("ss", 2.0), ("ss", 23.0), ("ff", 0.0), ("ff", 2.0), ("ff", 23.0),
-                     ("top990", 20.0))
+                     ("top990", 20.0), ("bottom810", 16.0))
 REFUSED_WORDS = (48.0, 20.5)   # integer 48, and fraction 0x8000 on integer 20
 SYSTEM_RESULT = re.compile(r"^(PASS|FAIL) (\S+) \((.*)\)$")
 F_REF = 50.0e6

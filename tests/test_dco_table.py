@@ -149,6 +149,30 @@ def test_scaled_table_tops_out_at_the_given_frequency(tmp_path):
     assert after["drift_ppm_per_k"] == before["drift_ppm_per_k"]
 
 
+def test_scaled_table_bottoms_out_at_the_given_frequency(tmp_path):
+    source = round_table(tmp_path)
+    output = tmp_path / "dco_table_bottom810.txt"
+    assert scale_dco_table.main([str(source), str(output), "--bottom-mhz", "810"]) == 0
+    before, after = read_values(source), read_values(output)
+
+    # band 0 runs at 800 MHz at code 128 and 4 % slower at code 256
+    assert scale_dco_table.bottom_frequency(before) == pytest.approx(768e6)
+    assert scale_dco_table.bottom_frequency(after) == pytest.approx(810e6, rel=1e-6)
+    assert after["f_band_31"] == pytest.approx(1110e6 * 810 / 768, rel=1e-6)
+    assert after["fine_lsb"] / after["f_center"] == pytest.approx(before["fine_lsb"] / before["f_center"], rel=1e-6)
+    assert after["drift_ppm_per_k"] == before["drift_ppm_per_k"]
+    assert output.read_text().splitlines()[0].endswith("band 0 at fine code 256 runs at 810 MHz")
+
+
+def test_scaled_table_takes_one_end_only(tmp_path):
+    source = round_table(tmp_path)
+    with pytest.raises(SystemExit):
+        scale_dco_table.main([str(source), str(tmp_path / "out.txt"), "--top-mhz", "990", "--bottom-mhz", "810"])
+    with pytest.raises(SystemExit):
+        scale_dco_table.main([str(source), str(tmp_path / "out.txt"), "--bottom-mhz", "0"])
+    assert not (tmp_path / "out.txt").exists()
+
+
 def test_scaled_table_without_a_band_fails(tmp_path):
     source = round_table(tmp_path)
     source.write_text("".join(line + "\n" for line in source.read_text().splitlines()

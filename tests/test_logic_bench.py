@@ -95,6 +95,8 @@ def test_every_table_and_word_has_a_case():
     assert sum(scenario == "cold_start" for _, scenario, _, _ in cases) == 16
     assert ("cold_start_ff_hot_fcw16", "cold_start", "ff_hot", 16.0) in cases
     assert ("unreachable_top990_fcw20", "unreachable", "top990", 20.0) in cases
+    assert ("unreachable_bottom810_fcw16", "unreachable", "bottom810", 16.0) in cases
+    assert sum(scenario == "unreachable" for _, scenario, _, _ in cases) == 8
     assert ("band_override_tt", "band_override", "tt", 16.4) in cases
 
 

@@ -106,7 +106,7 @@ A search that fails at a rail band, and a refused FCW in any state, send the seq
 
 CONTROL.enable cleared sends every state to RESET. lock is asserted only in TRACK and SPREAD.
 
-dco_en rises halfway through BIAS, while bias_fast still bypasses the bias filter, because switching the DCO's DAC on moves charge onto the mirror gates, which the filter would otherwise hold into the band search. The DCO is off in FAIL, so an accepted FCW write leaves FAIL for BIAS rather than START, and the retry repeats the whole 2 µs bias wait with the same enable at cycle 50.
+dco_en rises halfway through BIAS, while bias_fast still bypasses the bias filter, because switching the DCO's DAC on moves charge onto the mirror gates, which the filter would otherwise hold into the band search. The DCO is off in FAIL, so an accepted FCW write leaves FAIL for BIAS rather than START, and the retry repeats the whole 2 µs bias wait with the same enable at cycle 50. On the way into FAIL or RESET, dco_en falls one cycle after clk_en, because the output buffer's enable flops close the gate on ckv edges and would hold a stopped DCO's last state.
 
 clk_en enables the output buffer, which applies it only while ckv is low. It rises one cycle after lock is first asserted in TRACK or SPREAD, and it then stays high for as long as the sequencer stays in ACQUIRE to SPREAD, even if lock falls. It falls at the edge where the sequencer leaves these states (a return to START, FAIL, or RESET with CONTROL.enable cleared), and it rises again only at the next lock. clk_out is therefore held low through the band search, the seed and the training, which run the DCO away from the command word.
 
@@ -292,14 +292,14 @@ The spread figures use the true phase error, the reference accumulator minus the
 
 ## System cases
 
-tests/logic/system_tb.sv closes the loop of pll_top around the DCO, TDC and counter models in Icarus, with fs 3 ns after fref and the TDC and counter reading the DCO phase. Each case is one run of the compiled testbench with +params (a DCO table), +case, +scenario and +fcw, and it prints its own PASS or FAIL line. scripts/logic_bench.py runs every case after the unit testbenches, on the tables dco_table_{tt,ss,ff,ss_cold,ff_hot,top990}.txt of tests/cases (or of the folder given by --tables), with --jobs runs side by side. The tables hold the band frequencies at code 128, the fine LSB and the drift measured by the DCO bench, and top990 is the tt table scaled by scripts/scale_dco_table.py so that band 31 at code 0 runs at 990 MHz.
+tests/logic/system_tb.sv closes the loop of pll_top around the DCO, TDC and counter models in Icarus, with fs 3 ns after fref and the TDC and counter reading the DCO phase. Each case is one run of the compiled testbench with +params (a DCO table), +case, +scenario and +fcw, and it prints its own PASS or FAIL line. scripts/logic_bench.py runs every case after the unit testbenches, on the tables dco_table_{tt,ss,ff,ss_cold,ff_hot,top990,bottom810}.txt of tests/cases (or of the folder given by --tables), with --jobs runs side by side. The tables hold the band frequencies at code 128, the fine LSB and the drift measured by the DCO bench. top990 and bottom810 are the tt table scaled by scripts/scale_dco_table.py so that band 31 at code 0 runs at 990 MHz, or band 0 at code 256 at 810 MHz.
 
 Every case starts from reset, writes CONTROL with the spread on and then the FCW (18.5 for refused_in_lock, which writes its own word once locked). The override case takes the FCW from 16 to 20, in steps of 0.05, at which a neighbour of the searched band is farthest out of fine reach on the tt table. The DCO model has no enable input. It starts at the first rise of dco_en and keeps running when dco_en falls, so the failure cases check dco_en itself.
 
 | Case | Tables and FCW | Passes when |
 |---|---|---|
 | cold_start | every table, 16.25, 18.5 and 20.0, and 16.0 on ff_hot | lock within 50 µs, then 512 cycles in SPREAD with lock held, cal_fail low, the code within 8 to 248, dco_en never falling and no unknown output |
-| unreachable | ss and ff at 0, 2 and 23, top990 at 20.0 | cal_fail raised and high at 50 µs, lock never asserted. The count of raised flags is printed as unreachable_flagged |
+| unreachable | ss and ff at 0, 2 and 23, top990 at 20.0, bottom810 at 16.0 | cal_fail raised and high at 50 µs, lock never asserted. The count of raised flags is printed as unreachable_flagged |
 | fcw_split_write | tt, 17.99 to 18.01 | lock held over the fraction write, the integer write 20 cycles later and 256 cycles after, no search, both halves read back |
 | spread_off_on | tt, 18.5 | spread off for 1024 cycles then on for 1024, lock held, GAIN frozen while off and moving again while on |
 | phase_hit | tt, 18.5 | after 1 UI taken from the DCO phase, lock falls and returns within 50 µs |
@@ -315,7 +315,7 @@ Every case starts from reset, writes CONTROL with the spread on and then the FCW
 | refused_in_lock | tt, 48 and 20.5 written while locked at 18.5 | clk_en and lock low and cal_fail high within 6 cycles of the write, dco_en low from 2 cycles after cal_fail, FAIL, and the FCW on fs never changing over 250 cycles |
 | word_limits | tt | 15 + 65535/65536 and 20 + 1/65536 refused, 16.0 and 20.0 accepted, each read 6 cycles after its write, then lock at 20.0 within 50 µs |
 
-The words of the unreachable cases on ss and ff lie outside 16 to 20, so the register block refuses them and only top990 reaches the search's rail check.
+The words of the unreachable cases on ss and ff lie outside 16 to 20, so the register block refuses them. Only top990 and bottom810 reach the search's rail check, at band 31 and at band 0. At FCW 16 the search aims at 798 MHz (the word lowered by half the spread), and band 0 of bottom810 runs 1.5 % above that even at code 256.
 
 The override case sees the rail twice. In SPREAD the rail rule returns the loop to the search within 64 cycles, long before the integrator can wind up. The search then loads the same band, and through ACQUIRE and CALIBRATE, where no rail rule applies, the phase error stands at its saturation and the integrator runs to its limit, until the rail rule trips again in tracking. A wrapping integrator reaches nearly the same peak, but it jumps from one limit to the other, which the second line catches.
 
@@ -367,11 +367,21 @@ The output enable and the word check were run with `python3 scripts/logic_bench.
 |---|---|
 | cold_start_*_clk_en | clk_en rose 1 cycle after the first lock in all 16 cold starts, never high before it, high over the 512 cycles |
 | unreachable, ss and ff at 0, 2 and 23 | cal_fail at 0.21 µs by the word check, dco_en and clk_en never high |
-| unreachable_top990_fcw20 | cal_fail at 6.77 µs, dco_en low from the same edge, clk_en never high |
+| unreachable_top990_fcw20 | cal_fail at 6.77 µs, dco_en low from the same edge (one edge later since the DCO stops after clk_en), clk_en never high |
 | band_change_tt | the loop left 3 cycles after the write with clk_en low, lock 29.40 µs after the write, clk_en 1 cycle after it |
 | refused_word_tt_fcw48 and fcw20.5 | cal_fail 1 cycle after the commit, DCO never enabled, lock 31.40 µs after the write of 18.5 |
 | refused_in_lock_tt_fcw48 and fcw20.5 | clk_en low 1 cycle and lock low 2 cycles after the commit, FCW on fs unchanged |
 | word_limits_tt | both words outside refused, 16.0 and 20.0 accepted, lock 31.40 µs after the write of 20.0 |
+
+The low-end case unreachable_bottom810_fcw16 was added later and run with `python3 scripts/logic_bench.py --jobs 2` on the working tree that added it. Every case passed (failures 0, unreachable_flagged 8, reset_unknown_outputs 0, 175 CPU seconds for the whole bench). Since commit 0c87ad9 the sequencer holds dco_en for one more cycle on entering FAIL, so in both rail cases dco_en now falls one cycle after cal_fail rises, within the 2 cycles that the check allows.
+
+| Case | Result |
+|---|---|
+| unreachable_bottom810_fcw16 | cal_fail at 7.51 µs after the rail count at band 0, code 256, lock never high |
+| unreachable_bottom810_fcw16_disabled | dco_en high for 321 cycles and low from the cycle after cal_fail, clk_en never high |
+| unreachable_top990_fcw20 | cal_fail at 6.77 µs as before, dco_en high for 284 cycles and low from the cycle after cal_fail |
+
+The low end fails 0.74 µs (one count) later than the top, because the binary steps end on band 1 and band 0 then needs its own count before the rail count. At the top the last probe is band 31, which has no neighbour above.
 
 With the integrator made to wrap (saturate() returning its input, a patch kept outside the repository) band_override_tt still passed and band_override_tt_integrator_limit failed with a 31.98 UI per cycle peak and one jump. With the phase detector of the previous revision, whose error wrapped at 16 UI, the integrator peaked at 12.45 UI per cycle and the limit line failed. Both runs are single system_tb runs of band_override_tt on the tt table at FCW 16.3.
 
