@@ -6,7 +6,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-BUDGET_MINUTES = 200
+BUDGET_MINUTES = 130
+RUN_LIMIT_MINUTES = 25                                                 # one transistor run of the loop bench
+TRANSISTOR_RUNS = ("in_lock", "step")
+DECK_CPU = re.compile(r"(?m)^# (\w+): ([0-9.]+) s CPU, [0-9.]+ s wall$")  # printed by corner.py for each deck
 BENCH_CPU = re.compile(r"(?m)^# bench CPU: ([0-9.]+) s$")
 COMMAND_BENCH = re.compile(r"\bbash -e -o pipefail -c ")  # how signoff starts a command bench
 NESTED_RUN = re.compile(r"\bsignoff run\b.*?--out (\S+)")     # how signoff starts a planted fault's run
@@ -76,12 +79,25 @@ def bench_minutes(folder):
     return dict(minutes), dict(runs)
 
 
+def transistor_runs(folder):
+    """CPU minutes of each transistor run of the loop bench, as (corner, run, minutes), from its command logs."""
+    found = []
+    for log in sorted(Path(folder).rglob("spec/loop/*/command.log")):
+        decks = dict(DECK_CPU.findall(log.read_text(errors="replace")))
+        for name in TRANSISTOR_RUNS:
+            if name not in decks:
+                raise CpuError(f"{log} prints no CPU for its {name} run")
+            found.append((log.parent.name, name, float(decks[name]) / 60))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU minutes of every bench of the last sign-off run")
     parser.add_argument("folder", nargs="?", default="build/signoff")
     args = parser.parse_args(argv)
     try:
         minutes, runs = bench_minutes(args.folder)
+        loop_runs = transistor_runs(args.folder)
     except (CpuError, OSError, ValueError) as error:
         print(f"cpu_minutes.py: {error}", file=sys.stderr)
         return 1
@@ -94,6 +110,9 @@ def main(argv=None):
     within = total < BUDGET_MINUTES
     print(f"{'total':<{width}}  {sum(runs.values()):>4}  {total:>11.1f}  "
           f"({'within' if within else 'OVER'} the {BUDGET_MINUTES} minute budget)")
+    for corner, name, run_minutes in loop_runs:
+        print(f"loop {corner} {name} run: {run_minutes:.1f} CPU minutes "
+              f"({'within' if run_minutes <= RUN_LIMIT_MINUTES else 'OVER'} the {RUN_LIMIT_MINUTES} minute limit)")
     # An overrun is a figure not met, which the pending list carries; only an unread run fails.
     return 0
 

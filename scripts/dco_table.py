@@ -108,6 +108,16 @@ def table_values(bands, fixed_cold, fixed_hot):
     return values, nearest, slope
 
 
+def shown_arguments(arguments):
+    """The command's arguments for a table's header, with a run folder outside the project shown as RUNS."""
+    shown = list(arguments)
+    for index, argument in enumerate(shown[:-1]):
+        if argument == "--runs":
+            folder = Path(shown[index + 1]).resolve()
+            shown[index + 1] = str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else "RUNS"
+    return shown
+
+
 def table_text(condition, command, arguments, bands, fixed_cold, fixed_hot):
     values, nearest, slope = table_values(bands, fixed_cold, fixed_hot)
     lines = [
@@ -168,7 +178,7 @@ def main(argv=None):
 
     fixed_cold = parse_log(run_log(runs / "tt"))[1]
     fixed_hot = parse_log(run_log(runs / "tt_hot30"))[1]
-    command = shlex.join(["python3", "scripts/dco_table.py", *(argv if argv is not None else sys.argv[1:])])
+    command = shlex.join(["python3", "scripts/dco_table.py", *shown_arguments(argv if argv is not None else sys.argv[1:])])
     for name in args.conditions:
         bands, _ = parse_log(run_log(runs / name))
         path = Path(args.out) / f"dco_table_{name}.txt"

@@ -32,7 +32,7 @@ def test_minutes_by_bench(tmp_path):
 
 def test_main_prints_the_sum(tmp_path, capsys):
     run(tmp_path, "pegspread/spec/tdc/tt/run.log", "", 0, 120)
-    run(tmp_path, "pegspread/spec/loop/tt/command.log", "# bench CPU: 60.0 s\n", 0, 10)
+    run(tmp_path, "pegspread/spec/model/tt/command.log", "# bench CPU: 60.0 s\n", 0, 10)
     assert cpu_minutes.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[1].split() == ["tdc", "1", "2.0"]
@@ -41,7 +41,7 @@ def test_main_prints_the_sum(tmp_path, capsys):
 
 
 def test_over_budget_is_printed(tmp_path, capsys):
-    run(tmp_path, "pegspread/spec/loop/tt/command.log", "# bench CPU: 11940 s\n", 0, 10)
+    run(tmp_path, "pegspread/spec/model/tt/command.log", "# bench CPU: 7740 s\n", 0, 10)
     run(tmp_path, "pegspread/spec/dco/tt/run.log", "", 0, 61)
     assert cpu_minutes.main([str(tmp_path)]) == 0
     assert "OVER" in capsys.readouterr().out.splitlines()[-1]
@@ -113,3 +113,24 @@ def test_fault_run_elsewhere_fails(tmp_path):
     command.write_text(f"signoff run signoff/pegspread.toml --out {tmp_path / 'other'} -j 4\n")
     with pytest.raises(cpu_minutes.CpuError, match="outside its own folder"):
         cpu_minutes.bench_minutes(tmp_path)
+
+
+def test_transistor_runs_are_listed_with_their_limit(tmp_path, capsys):
+    fits = "# dco_b12_c85: 20.0 s CPU, 20.1 s wall\n"
+    run(tmp_path, "pegspread/spec/loop/tt/command.log",
+        fits + "# in_lock: 1620.0 s CPU, 1700.0 s wall\n# step: 600.0 s CPU, 610.0 s wall\n# bench CPU: 2300.0 s\n", 0, 10)
+    run(tmp_path, "pegspread/spec/loop/ss/command.log",
+        fits + "# step: 1380.0 s CPU, 1400.0 s wall\n# in_lock: 1440.0 s CPU, 1500.0 s wall\n# bench CPU: 2900.0 s\n", 0, 10)
+    assert cpu_minutes.transistor_runs(tmp_path) == [("ss", "in_lock", 24.0), ("ss", "step", 23.0),
+                                                     ("tt", "in_lock", 27.0), ("tt", "step", 10.0)]
+    assert cpu_minutes.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "loop tt in_lock run: 27.0 CPU minutes (OVER the 25 minute limit)" in out
+    assert "loop ss in_lock run: 24.0 CPU minutes (within the 25 minute limit)" in out
+
+
+def test_a_loop_log_without_its_run_fails(tmp_path):
+    run(tmp_path, "pegspread/spec/loop/ff/command.log", "# in_lock: 1000.0 s CPU, 1001.0 s wall\n# bench CPU: 1100.0 s\n", 0, 10)
+    with pytest.raises(cpu_minutes.CpuError):
+        cpu_minutes.transistor_runs(tmp_path)
+    assert cpu_minutes.main([str(tmp_path)]) == 1

@@ -185,3 +185,10 @@ def test_scaled_table_with_a_garbled_value_fails(tmp_path):
     source = round_table(tmp_path)
     source.write_text(source.read_text().replace("f_center 960000000.0", "f_center 96O000000.0"))
     assert scale_dco_table.main([str(source), str(tmp_path / "out.txt")]) == 1
+
+
+def test_header_shows_a_run_folder_outside_the_project_as_runs():
+    outside = ["tt", "--runs", "/nowhere/tables", "--jobs", "3"]
+    assert dco_table.shown_arguments(outside) == ["tt", "--runs", "RUNS", "--jobs", "3"]
+    inside = ["tt", "--runs", str(dco_table.ROOT / "build" / "tables")]
+    assert dco_table.shown_arguments(inside) == ["tt", "--runs", "build/tables"]
