@@ -35,10 +35,9 @@ DITHER_MAX_STEP = 5e-12
 # The ring's frequency moves with the maximum step: 1000.26, 1001.81, 1002.03, 1002.08 and 1002.11 MHz
 # at 20, 10, 7, 5 and 2 ps in the DCO fit deck (tt, band 12, code 79). 10 ps is within 0.03 % of 2 ps.
 MAX_STEP = 10e-12
-# The loop deck reads its start frequency from 10 ns to its first loop cycle near 31 ns, while the ring is
-# still settling from the operating point (edges 10 to 20 ran 110 ppm above edges 20 to 40 at ss with a
-# 20 ps maximum step), so the fit reads the same edges.
-FIT_EDGES = (10, 30)
+# Rising ckv edges that the fit times. Edges 10 to 20 ran 110 ppm above edges 20 to 40 at ss with a 20 ps
+# maximum step, while the ring settles from the operating point, and edges 20 to 40 agreed with 40 to 100.
+FIT_EDGES = (20, 40)
 LOCAL_CODES = 16          # fit points within this many codes set the local LSB
 LOCAL_STEP = 8            # code distance of the extra point when the fit measured only one
 
