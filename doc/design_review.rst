@@ -281,8 +281,8 @@ Review of the calibrating loop and of every-edge averaging
 
 These findings came from reading the calibrating loop's landing with runs of the model and loop benches at tt
 (27 and 28), from a review of the plan's TDC and logic changes (37) and from a review of every-edge averaging (39
-to 42). Findings 29 to 36 and 38 (output enable, failure state, word check, CPU slices and documents) are not
-built yet and stand on the pending list. Figures are from the clean-clone CI run of commit 4fa2df7, model fitted
+to 42), and from the review of the landing's CI and of command words that the logic bench did not contain (29
+to 36 and 38). Figures are from the clean-clone CI run of commit 4fa2df7, model fitted
 to the schematic, unless a row says otherwise.
 
 .. list-table::
@@ -316,6 +316,63 @@ to the schematic, unless a row says otherwise.
      - gain_calibration_tb trains each half's gain its own way and swaps them. The model bench prints the
        ideal TDC with and without the bow (2.11 and 1.51 ps at tt) and kdco_error_pct for each half, within
        0.17 % at every corner.
+   * - 29
+     - The training levels run the DCO up to 0.075 UI a cycle above the command word for about 19 us, near
+       1003.75 MHz at FCW 20.0, while clk_out feeds the SoC.
+     - serious
+     - clk_out is held low by the output buffer's enable until the first lock (finding 35). The training
+       levels stay.
+     - As finding 35.
+   * - 30
+     - A failed calibration leaves the DCO running at a rail band, about 1106 MHz at FCW 21.5 on the ss table.
+     - serious
+     - The DCO is off in the failure state. It stops one reference cycle after clk_en falls, because the
+       buffer's enable flops need ckv edges to close the gate, and a good word restarts from the bias wait.
+     - The logic bench's unreachable cases check that dco_en is low from two cycles after cal_fail and that
+       clk_en never rises (unreachable_*_disabled). sequencer_tb checks the order of the two enables.
+   * - 31
+     - The FCW register keeps five integer bits, so a write of 48 commits 16.0 and locks at 800 MHz.
+     - serious
+     - Eight integer bits, and the word check of finding 34.
+     - registers_tb reads back 48 and 255 with eight bits. The logic bench writes 48 from reset and in lock
+       (refused_word_tt_fcw48, refused_in_lock_tt_fcw48): cal_fail, the DCO off and no lock, then a good word
+       locks again.
+   * - 32
+     - CI took 180 CPU minutes, 39 minutes on 8 cores and 100 on 2, and ``make test`` ran the logic bench twice.
+     - serious
+     - The transistor runs are placed from fits made at their own maximum step, a coarser step was timed and
+       compared with the finer one (finding 38), and the logic bench runs once, inside the sign-off run.
+     - ``make test`` runs pytest and the sign-off run. The CPU of the sign-off run is under 'Loop run plan',
+       Wall time, and stays on the pending list.
+   * - 33
+     - The run plan named folders of one machine, and the loop and model benches imported each other.
+     - minor
+     - Commands name their output folders relative to the project. The block fits live in scripts/fit.py,
+       which both benches import.
+     - pytest imports each module alone (tests/test_corner.py, tests/test_model_bench.py).
+   * - 34
+     - A fraction on integer 20 passes an integer check and locks at 1025 MHz with no flag.
+     - serious
+     - The committed 24-bit word is checked against 16.0 to 20.0 inclusive, and a word outside it sends the
+       sequencer to its failure state. A refused word never reaches the loop, which keeps the last good one.
+     - The logic bench writes 20.5 from reset and in lock, and word_limits_tt accepts 16.0 and 20.0 and refuses
+       15 + 65535/65536 and 20 + 1/65536.
+   * - 35
+     - The band search probes bands far from the command word (band 16 near 1.02 GHz at tt), so holding the
+       training below it cannot keep clk_out in range.
+     - serious
+     - The output buffer gates ckv with an enable that is resynchronised by two flops on the falling ckv edge,
+       the second flop's slave being the gating latch, so clk_out changes only while ckv is low. The sequencer
+       raises clk_en one cycle after the first lock and drops it whenever it leaves the closed-loop states.
+     - The outbuf bench sweeps both enable edges over a ckv period and bisects each to the first flop's decision
+       point at tt, ss and ff: no runt, stray or missing pulse, high times 487.6 to 505 ps. The logic bench
+       checks clk_en through every cold start (cold_start_*_clk_en), the relock after a band-changing write
+       (band_change_tt) and the unreachable and refused words; reset_tb covers clk_en.
+   * - 36
+     - Training at or below the command word leaves the fine bank's reach at FCW 16.0.
+     - minor
+     - The training levels stay as they are, and finding 35 keeps their frequencies off clk_out.
+     - The cold starts at FCW 16.25 of the logic bench and the model bench's cold_start_us at every corner.
    * - 37
      - Scaling the whole direct code by the gain of the current half steps the code by 0.23 LSB where the
        profile crosses half depth.
@@ -323,6 +380,16 @@ to the schematic, unless a row says otherwise.
      - The direct code is piecewise linear and continuous, with its knot at half the current depth.
      - The model bench's spread cases at every corner. The spread_points testbench keeps the two points
        aligned with equal gains.
+   * - 38
+     - At 3.5 to 5.5 CPU s/ns, 530 ns of transistor runs a corner cost 93 to 146 CPU minutes, and comparing
+       every figure against a finer step in CI would double that.
+     - serious
+     - A 100 ns slice and its fit were timed at 10, 15 and 20 ps at every corner (slice bench, outside CI), and
+       the whole loop bench was compared once at 20 and 10 ps. A 20 ps step met the rates (2.7 to 3.1 CPU
+       s/ns) but moved the deck up to 282 ppm from its fit, failed the start at tt and moved the ff spur by
+       17 dB, so the runs stay at 10 ps and the budget does not close.
+     - 'Loop run plan', Slices and the maximum step. .ci/run prints each bench's CPU minutes and each
+       transistor run's against 25, and cpu_budget stands on the pending list with the measured sum.
    * - 39
      - The 64-cycle period lags the spread and carries the widths' quantisation, and every edge multiplies its
        error by up to 2.25.

@@ -8,8 +8,8 @@ The spread profile goes into the FCW and, scaled by one normalisation gain for e
 into the fine code. The TDC's sampling instant is dithered by a code that the logic sets and takes back out, and
 the phase detector averages every DCO edge in the chain once the period is measured. From reset the logic starts
 the bias, searches the band by counting, seeds and trains the normalisation gain, locks and then turns the spread
-on, and it flags a command word that no band reaches. The SoC sees a register port on the reference clock, lock
-and cal_fail.
+on. It holds clk_out low until the first lock, and it flags and stops on a command word outside 16.0 to 20.0
+or one that no band reaches. The SoC sees a register port on the reference clock, lock and cal_fail.
 
 ```
  ref_in ──► refbuf ──► fref ──► window delay ──► fs (sampling clock)
@@ -30,12 +30,36 @@ and cal_fail.
  │ dco   │◄───┼──────┘ dco_en       │ band[4:0]    │ therm[15:0], sub[3:0]
  │ ring  │◄───┼─────────────────────┘              │
  │ banks │◄───┼────────────────────────────────────┘
- └───┬───┘    │
-     └── ckv ─┴──► outbuf ──► clk_out
+ └───┬───┘    │         clk_en (from the sequencer)
+     │        │                ▼
+     └── ckv ─┴──────────► outbuf ──► clk_out
 ```
 
 Every block is a schematic for now. The DCO core is the block to be drawn, extracted and put back into the loop
 next, so no figure below comes from a layout.
+
+## Ports and registers
+
+| Port | Direction | Use |
+|---|---|---|
+| ref_in | input | 50 MHz reference |
+| clk_out | output | 796 to 1000 MHz clock, low until the first lock, on a return to the band search and on failure |
+| rst_n | input | asynchronous reset |
+| reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | input, output | register port on the reference clock |
+| lock, cal_fail | output | status on the reference clock |
+| vdd, vss | supply | 1.8 V, 5 % |
+
+| Address | Register | Contents |
+|---|---|---|
+| 0 | CONTROL | enable, spread, direct point, calibration |
+| 1, 2 | FCW | 16 fraction bits (held), then 8 integer bits (commits both); a word outside 16.0 to 20.0 raises cal_fail |
+| 3 | SPREAD | depth in 0.01 % of the FCW, default 50 |
+| 4 | LOOP | tracking gains α and ρ |
+| 5 | STATUS | lock, cal_fail, sequencer state |
+| 6 | BAND | band in use, override |
+| 7 | GAIN | calibrated normalisation gain |
+
+The datasheet gives the bits, reset values and timing.
 
 ## Results
 

@@ -3,7 +3,8 @@
 pegspread makes an 800 to 1000 MHz clock from a 50 MHz reference on SKY130 at 1.8 V. It is an all-digital PLL with
 a three-stage current-starved ring DCO, a 48-stage TDC and a 5-bit TSPC counter, and it applies a 0.5 % triangle
 down-spread by two-point modulation. From reset the logic starts the bias, searches the band, calibrates the
-normalisation gain, locks and turns the spread on. A command word that no band reaches raises cal_fail.
+normalisation gain, locks and turns the spread on. clk_out stays low until the first lock. A command word
+outside 16.0 to 20.0, or one that no band reaches, raises cal_fail and stops the DCO.
 
 Every figure below names its run and says whether it comes from the schematic or the real-number model. No block
 is drawn yet. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
@@ -15,15 +16,15 @@ at 125 C and 1.71 V) from `make crossings` ('Crossings', Results).
 | Port | Direction | Description |
 |---|---|---|
 | ref_in | input | 50 MHz reference from a 50 ohm source |
-| clk_out | output | 796 to 1000 MHz clock, drives a clkbuf_16 input and 100 fF |
+| clk_out | output | 796 to 1000 MHz clock, drives a clkbuf_16 input and 100 fF; held low from reset until the first lock, whenever the loop returns to the band search and in the failure state, and gated only while ckv is low, so it starts and stops on whole pulses |
 | rst_n | input | asynchronous reset of the logic, released through a synchroniser in each clock domain |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | input | register write on the rising edge of the buffered reference |
 | reg_rdata[15:0] | output | register read, combinational from reg_addr |
 | lock | output | high in TRACK and SPREAD after 16 cycles within 4 TDC steps |
-| cal_fail | output | the FCW is outside 16 to 20, or no band brackets it |
+| cal_fail | output | the committed FCW is outside 16.0 to 20.0 inclusive, fraction included, or no band brackets it; the DCO is then off until a good word is written |
 | vdd, vss | supply | 1.8 V, 5 % |
 
-The logic's top (rtl/pll_top.sv) drives the bias filter switch (bias_fast), the DCO enable and the DCO codes, and
+The logic's top (rtl/pll_top.sv) drives the bias filter switch (bias_fast), the DCO enable, the output enable (clk_en) and the DCO codes, and
 takes the TDC samples and the retimed count. 'Loop logic' lists its ports, modules and clock domains.
 
 ## Registers
@@ -34,7 +35,7 @@ All registers are 16 bits, written on the rising reference edge while reg_we is 
 |---|---|---|---|
 | 0 | CONTROL | [0] enable, [1] spread, [2] direct point, [3] calibration | 4'b1101 |
 | 1 | FCW_FRACTION | [15:0] fraction, held until the integer write | 0 |
-| 2 | FCW_INTEGER | [4:0] integer; the write commits both parts at one edge | 20 |
+| 2 | FCW_INTEGER | [7:0] integer; the write commits both parts at one edge, and a word outside 16.0 to 20.0 is refused (the loop keeps the last good word) | 20 |
 | 3 | SPREAD | depth in 0.01 % of the FCW, taken at the top of the profile | 50 |
 | 4 | LOOP | tracking α and ρ as mantissa and shift | 16'h20ad (α = 5/32, ρ = 2^-8) |
 | 5 | STATUS | read only: [0] lock, [1] cal_fail, [7:4] sequencer state | |

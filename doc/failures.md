@@ -86,6 +86,22 @@ at tt unless a corner is named.
   does not, which sets what is left there. Giving the model the fitted dither delays of each code changed
   nothing in the first eight cycles (scratch runs of the model step run).
 
+- **A coarser maximum step for the transistor runs (design review 32 and 38).** Three attempts to cut the runs'
+  CPU by their step, each with the fit at the same step ('Loop run plan', Slices and the maximum step). At 20 ps
+  with the fit on edges 20 to 40 the 100 ns slice ran at 2.7 to 3.1 CPU s/ns, but the deck started 82 and 148
+  ppm from its fit at ss and ff (2 to 36 ppm at 10 ps). With the fit on edges 10 to 30, the deck's own start
+  window, and the TDC fit at 20 ps, it started 9 to 194 ppm from the fit. At 15 ps the gap reached 282 ppm at ff
+  for a quarter less CPU. The whole loop bench at 20 ps then failed its 200 ppm start at tt (-382 ppm in lock),
+  moved the ff spur from -77.4 to -60.3 dBc and doubled the model agreement at tt. The fit deck holds the DCO
+  alone, while the whole deck's other edges decide where its short steps fall, so the two share only part of the
+  ring's error at a coarse step. The runs stay at 10 ps, and the CPU budget stays on the pending list.
+- **Model agreement at ss over its limit again after the output enable.** With the enable in the output buffer
+  and the fit on edges 10 to 30, the ss step run read 20.24 % at 10 ps. Its TDC read one stage below the model
+  at cycles 1 and 2 while the true phases agreed within 0.003 UI, so the loop corrected less. The model with the
+  fitted offset and dither delays read 20.21 % on the same waveforms. The fit window went back to edges 20 to 40,
+  and a loop bench at ss on commit 6ca573a gave the same transistor readings and 18.47 % (the model step recomputed
+  from that run's step waveforms, the in-lock run stopped early). The margin at ss stays one TDC stage.
+
 ## Bias
 
 - **CTAT resistor across the beta multiplier's diode.** Most DC sweeps had no self-held operating point,

@@ -129,6 +129,77 @@ The ff run stopped before its step comparison. Its last fs edge came 20 ps befor
 no ckv edge followed it and the clearance measure failed, as it must. The figures in the ff column above were
 read afterwards from the same waveforms with the window one cycle earlier. The in-lock deck now runs 5 ns longer.
 
+## Slices and the maximum step
+
+The transistor runs, the DCO fit that places them and the TDC fit share one maximum step (`LOOP_STEP` in
+scripts/corner.py, 10 ps), because the ring's frequency and the chain's delay both move with it (the chain read
+60.3, 62.6 and 69.7 ps a stage at tt with 10, 25 and 50 ps). The slice bench times the fit and the first 100 ns of
+the in-lock deck at one step and prints the deck's start frequency beside the fit's error at the fitted code:
+`signoff sim signoff/pegspread.toml slice --corner tt,ss,ff --at max_step_ps=10,20 -j 3`. The loop bench takes the
+same `--at max_step_ps=N` for a comparison by hand. Neither runs in CI. The slices ran on the 8-core machine
+beside other simulations (load 4 to 7), so their CPU rates sit above an idle machine's.
+
+| Maximum step, fit window | Corner | Code | Fit, ppm | Deck start, ppm | Deck less fit, ppm | Fit CPU s | Deck CPU s/ns |
+|---|---|---|---|---|---|---|---|
+| 10 ps, edges 20 to 40 | tt | 85 | -131 | -166.9 | -36 | 306 | 5.10 |
+| | ss | 106 | -113 | -115.1 | -2 | 311 | 4.73 |
+| | ff | 18 | +63 | +45.5 | -18 | 420 | 5.13 |
+| 20 ps, edges 20 to 40 | tt | 80 | -76.5 | -82.1 | -6 | 243 | 2.86 |
+| | ss | 101 | +150.5 | +232.1 | +82 | 269 | 3.13 |
+| | ff | 127 | +105 | +253.2 | +148 | 335 | 3.07 |
+| 20 ps, edges 10 to 30 | tt | 80 | +2.6 | +97.4 | +95 | 185 | 2.71 |
+| | ss | 102 | -99.2 | -89.8 | +9 | 177 | 2.70 |
+| | ff | 128 | -169.6 | +24.4 | +194 | 202 | 3.08 |
+| 15 ps, edges 10 to 30 | tt | 83 | -133.6 | -115.6 | +18 | 255 | 3.79 |
+| | ss | 104 | +48.6 | +3.3 | -45 | 237 | 3.69 |
+| | ff | 17 | +7.4 | -274.4 | -282 | 280 | 3.97 |
+
+In the first two blocks the TDC fit ran at 10 ps, and in the last two at the run's step. The deck reads its
+start from 10 ns to its first loop cycle near 31 ns. In the ss fit deck at 20 ps, edges 10 to 20 ran 110 ppm
+above edges 20 to 40, which agreed within 6 ppm with edges 40 to 100, so the later blocks tried the fit on edges
+10 to 30, the deck's own window.
+
+A 20 ps step nearly halves the deck's CPU (2.7 to 3.1 CPU s/ns against 4.7 to 5.1), and 15 ps saves a quarter,
+which meets the plan's rates. But at 10 ps the deck starts within 36 ppm of its fit at every corner, and at 15
+and 20 ps up to 282 ppm away, in either direction. The fit deck holds the DCO alone, while in the whole deck the
+chain's, the counter's and the logic's edges force short steps at times of their own, so the ring's error at a
+coarse step is only partly the same in the two decks. One fine LSB is about 300 ppm, so the nearest code alone
+may sit 150 ppm from the target, and a deck that moves 100 to 280 ppm from its fit misses the 200 ppm start.
+
+### Figures of the whole loop bench at 20 and 10 ps
+
+`signoff sim signoff/pegspread.toml loop --corner tt,ss,ff --at max_step_ps=20,10 -j 6`, schematic, the tree of
+commit 0c87ad9 (output buffer with its enable, fit on edges 10 to 30), six benches side by side with two
+transistor runs each on the 8-core machine, so the CPU is that of twelve runs on eight cores.
+
+| Figure | tt, 20 ps | tt, 10 ps | ss, 20 ps | ss, 10 ps | ff, 20 ps | ff, 10 ps |
+|---|---|---|---|---|---|---|
+| Fit: band, code, error at the code | 12, 81, +90.2 ppm | 12, 85, -87.9 ppm | 24, 102, +16.7 ppm | 24, 106, -61.2 ppm | 7, 128, -51.6 ppm | 6, 18, +141.1 ppm |
+| TDC fit step | 61.62 ps | 60.32 ps | 84.62 ps | 83.63 ps | 47.59 ps | 45.93 ps |
+| In-lock start, ppm (less the fit) | -382.3 (-472.5) | -165.5 (-77.6) | -84.0 (-100.7) | -116.5 (-55.4) | +20.4 (+71.9) | +51.4 (-89.7) |
+| Step run start, ppm | -335.0 | -162.6 | -98.9 | -115.4 | +8.1 | +49.7 |
+| Count errors, correction sign | 0, +1 | 0, +1 | 0, +1 | 0, +1 | 0, +1 | 0, +1 |
+| Spur | -81.9 dBc | -75.4 dBc | -62.6 dBc | -65.6 dBc | -60.3 dBc | -77.4 dBc |
+| Transistor lock frequency, phase | 189 ppm, 1.06 steps | 138 ppm, 0.86 steps | 170 ppm, 0.72 steps | 283 ppm, 0.71 steps | 169 ppm, 1.07 steps | 35 ppm, 0.74 steps |
+| model_error_pct | 15.07 % | 7.93 % | 11.91 % | 20.24 % | 8.50 % | 5.46 % |
+| In-lock run CPU | 1024 s, 2.88 s/ns | 1837 s, 5.17 s/ns | 1031 s, 2.89 s/ns | 1859 s, 5.22 s/ns | 1161 s, 3.28 s/ns | 1946 s, 5.50 s/ns |
+| Step run CPU | 523 s | 882 s | 520 s | 855 s | 569 s | 927 s |
+| Bench CPU | 1817 s | 3161 s | 1813 s | 3125 s | 2015 s | 3306 s |
+
+At 20 ps the tt bench failed its start check (-382 ppm), the ff spur moved by 17 dB and the ff transistor lock
+frequency by 134 ppm, and the model agreement at tt doubled. The count and the sign held. So the coarser step
+changes the figures that the transistor runs exist for, and the runs stay at 10 ps. The model agreement at ss
+read 20.24 % at 10 ps in this run: the transistor TDC read one stage lower than the model at cycles 1 and 2, so
+the loop corrected less and undershot 0.07 UI less. Giving the model the fitted offset and dither delays of
+this TDC left the figure unchanged (20.21 %, recomputed from the run's own waveforms). The fit went back to
+edges 20 to 40, its window before these runs, and a loop bench at tt, ss and ff on commit 6ca573a read 11.77,
+18.47 and 8.22 % (model step recomputed from its step runs' waveforms after its in-lock runs were stopped).
+
+With the step at 10 ps the budget does not close. The transistor runs take 3.4 to 4.0 CPU s/ns on an idle
+machine and 5.2 to 5.5 under load, so three corners' 530 ns cost 90 to 146 CPU minutes against the plan's 60,
+and the in-lock run alone 22 to 32 CPU minutes against 25. The rest of the sign-off run took 68 CPU minutes in
+the run of commit f5c8999. The measured sum is under Wall time and stands on the pending list as cpu_budget.
+
 ## CPU
 
 The whole deck ran at 3.3 to 3.8 CPU s per simulated ns in three loop benches side by side, and at 3.7 to 4.3
