@@ -64,12 +64,10 @@ The datasheet gives the bits, reset values and timing.
 ## Results
 
 The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
-clean-clone `bash .ci/run` of commit 4fa2df7 with an empty HOME (51 minutes on 8 cores, 250.8 CPU minutes in the
-sign-off run). That run ended SIGNOFF FAIL on model_agreement at ss (20.79 %), because the transistor step run
-read its true phase at the dithered fs edges while the model reads it at the undithered instant. Commit 5fee617
-reads both at the undithered instants, and the model agreement row below is that function on the same run's
-waveforms. The whole CI was not run again, but the loop bench at ss was (`signoff sim signoff/pegspread.toml loop
---corner ss` on commit ca5bff8), and its row read 18.44 % with every other figure of that bench unchanged.
+clean-clone `bash .ci/run` of commit 0923a0b with an empty HOME, held to six of the eight cores (`taskset -c
+2-7`) while a second clean clone ran on the other two. It took 58 minutes and ended SIGNOFF OPEN with exit 0, and
+its sign-off run took 259.5 CPU minutes on that loaded machine, against the budget of 130 ('Loop run plan', Wall
+time).
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -80,41 +78,43 @@ waveforms. The whole CI was not run again, but the loop bench at ss was (`signof
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
 | TDC step | none | 45.9 to 83.6 ps | | tdc bench, schematic | stretch |
 | Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 19.9 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
+| Lock frequency error | at most 200 ppm | 23.4 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
 | Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -65.3 dBc | ss | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 18.44 % | ss | loop bench, step run on transistors against the model, rerun at ss as above | met |
+| Reference spur | at most -32 dBc | -63.6 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
+| Model against transistors | at most 20 % | 18.46 % | ss | loop bench, step run on transistors against the model | met |
 | Power | at most 22 mW | | | not built | pending |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
-| Loop bandwidth | 1.5 to 2.5 MHz | 1.83 to 2.13 MHz | ff, ss | model bench, gain forced 4 % high and low included | met |
-| Peaking | at most 1.5 dB | 1.14 dB | tt | model bench | met |
-| Spread phase error | at most 4 ps | 19.73 ps | tt | model bench, worst fine-bench sample at every hand-over; 1.89 to 4.08 ps without it | pending |
-| Spread error, direct point off | at least 15 ps | 102.3 ps | ff | model bench | met |
-| Calibrated gain error | none | -0.17 to +0.04 % | tt, ff | model bench, the larger of the two halves | stretch |
+| Loop bandwidth | 1.5 to 2.5 MHz | 1.83 to 2.09 MHz | tt, ss | model bench, gain forced 4 % high and low included | met |
+| Peaking | at most 1.5 dB | 1.10 dB | tt | model bench | met |
+| Spread phase error | at most 4 ps | 19.62 ps | tt | model bench, worst fine-bench sample at every hand-over; 1.95 to 3.88 ps without it | pending |
+| Spread error, direct point off | at least 15 ps | 102.5 ps | ff | model bench | met |
+| Calibrated gain error | none | -0.21 to +0.09 % | ss, ff | model bench, the larger of the two halves | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
-| Unreachable word flagged | at least 1 | 7 | | logic bench, Icarus | met |
+| Unreachable word flagged | at least 1 | 8 | | logic bench, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, Icarus | met |
 | Flow rows | | | | flow script not built | pending |
 
 Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
+The DCO, fine, TDC, bias and cold-start rows read as in the run of commit 4fa2df7, whose blocks they share.
 Every in-lock run counted right and corrected with the right sign, and both transistor runs started within
-200 ppm of 1 GHz at every corner (-166.9 to +46.0 ppm) with no code correction. The model agreement read 6.69
-and 8.92 % at tt and ff on the CI run's waveforms and 18.44 % at ss in the rerun; at ss the transistor run's phase crossed a TDC stage between its first two
-cycles, where the model's did not. The band step of the DCO and the release of the bias filter move its
-frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`, tt, ss and ff;
-'DCO', Band DAC), a bench that `signoff run` skips because no row uses it.
+200 ppm of 1 GHz at every corner (-115.6 to +162.5 ppm) with no code correction. The model agreement read 11.76,
+18.46 and 8.21 % at tt, ss and ff. At ss the transistor TDC reads one stage below the model in the first two
+cycles after the step, which leaves 1.5 % of margin. The band step of the DCO and the release of the bias filter
+move its frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`, tt, ss
+and ff; 'DCO', Band DAC), a bench that `signoff run` skips because no row uses it.
 
-The spread error stands at 3.01, 1.97 and 1.89 ps at tt, ss and ff with the gains calibrated, against 5.44, 7.97
-and 4.19 ps with the newest TDC edge alone ('Real-number model', Spread error by source). The row misses through
+The spread error stands at 2.60, 2.33 and 1.95 ps at tt, ss and ff with the gains calibrated, against 4.94, 8.35
+and 5.06 ps with the newest TDC edge alone ('Real-number model', Spread error by source). The row misses through
 the worst fine-bench sample's hand-over error, which the fine bank's partial filling is to remove.
 
-The sign-off run's 250.8 CPU minutes are over the 200 of the budget and the 180 of the run before. The benches
-that did not change (fine and dco) took 46 to 55 % longer than in that run, so the machine ran slower, but the
-figure stands as measured and on the pending list ('Loop run plan', Wall time).
+The transistor runs stay at a 10 ps maximum step, because a 20 ps step, which halved their CPU, moved the whole
+deck up to 282 ppm from its fit and changed the start, the spur and the model agreement ('Loop run plan', Slices
+and the maximum step). So the CPU budget of 130 minutes is not met, and each in-lock run took 32 to 35 CPU
+minutes against 25 in this loaded run. Both stand on the pending list.
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
-(scripts/plots.py) from the CI run of commit 4fa2df7.
+(scripts/plots.py) from the CI run of commit 0923a0b above.
 
 Every row of the specification and its limit are in signoff/pegspread.limits.toml. What is not met or not built
 yet is listed in signoff/pending with its reason, and CI prints that list with the CPU minutes of every bench.

@@ -53,44 +53,43 @@ cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 4fa2df7. The settling run
-uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and step runs have
-every block on transistors ('Loop run plan'). The step response against the model is that run's waveforms read
-at the undithered sampling instants, as the loop bench does from commit 5fee617 on (README, Results).
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 0923a0b (README, Results).
+The settling run uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and
+step runs have every block on transistors, the output buffer enabled ('Loop run plan').
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 6.73 | 19.93 | 3.38 | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.84 | 0.90 | 1.06 | settling run, model |
-| Start frequency of the in-lock run (ppm) | -166.9 | -115.1 | +45.5 | in-lock run, schematic |
-| Reference spur over 16 cycles (dBc) | -74.8 | -65.3 | -81.4 | in-lock run, schematic |
+| Frequency error, 0.8 to 1.12 us (ppm) | 23.37 | 22.39 | 8.61 | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.71 | 0.90 | 1.06 | settling run, model |
+| Start frequency of the in-lock run (ppm) | +161.0 | -115.6 | +44.4 | in-lock run, schematic |
+| Reference spur over 16 cycles (dBc) | -63.6 | -65.3 | -79.7 | in-lock run, schematic |
 | Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
 | Sign of the correction | right | right | right | in-lock run, schematic |
 | Supply power without the logic (mW) | 4.43 | 4.12 | 4.96 | in-lock run, schematic |
-| Step response, model against transistors (%) | 6.69 | 18.44 | 8.92 | step run, schematic, and model (ss from the loop bench rerun on commit ca5bff8) |
+| Step response, model against transistors (%) | 11.76 | 18.46 | 8.21 | step run, schematic, and model |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
-| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.863 | 1.861 | 1.833 | model bench |
-| Peaking, worst of the same (dB) | 1.138 | 1.047 | 1.091 | model bench |
-| Calibrated gains against the fitted gains of their halves (%) | -0.13, -0.17 | -0.03, -0.12 | -0.02, +0.04 | model bench, upper and lower half |
-| Spread phase error, 16 periods averaged, gains calibrated (ps) | 3.01 | 1.97 | 1.89 | model bench |
-| The same, gains 1 % high and low (ps) | 4.08, 3.61 | 3.26, 3.40 | 3.15, 2.71 | model bench |
-| The same, worst fine-bench sample at every hand-over (ps) | 19.73 | 17.77 | 18.52 | model bench, the row's figure, limit 4 (not met) |
-| The same with the direct point off (ps) | 102.9 | 102.6 | 102.3 | model bench |
+| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.829 | 1.862 | 1.869 | model bench |
+| Peaking, worst of the same (dB) | 1.096 | 1.042 | 1.077 | model bench |
+| Calibrated gains against the fitted gains of their halves (%) | +0.03, -0.10 | -0.21, +0.07 | +0.09, -0.04 | model bench, upper and lower half |
+| Spread phase error, 16 periods averaged, gains calibrated (ps) | 2.60 | 2.33 | 1.95 | model bench |
+| The same, gains 1 % high and low (ps) | 3.88, 2.99 | 3.08, 2.65 | 3.06, 2.42 | model bench |
+| The same, worst fine-bench sample at every hand-over (ps) | 19.62 | 17.88 | 18.22 | model bench, the row's figure, limit 4 (not met) |
+| The same with the direct point off (ps) | 102.6 | 102.8 | 102.5 | model bench |
 
-The calibrated gains are within 0.2 % of the local gain in the middle of each half of the spread at every
-corner. The spread phase error meets 4 ps with the gains calibrated and with them 1 % low at every corner, and
-with them 1 % high at ss and ff, but the row takes the worst fine-bench sample's hand-over error at every
+The calibrated gains are within 0.22 % of the local gain in the middle of each half of the spread at every
+corner. The spread phase error meets 4 ps with the gains calibrated and with them 1 % high or low at every
+corner, but the row takes the worst fine-bench sample's hand-over error at every
 hand-over, and misses there by about five times. That error is the fine bank's ('Design failures', Spread error by
 source).
 
 | Spread phase error by source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Every edge, gains calibrated (the design) | 3.01 | 1.97 | 1.89 |
-| Newest TDC edge alone | 5.44 | 7.97 | 4.19 |
-| Exact fraction in place of the TDC | 2.11 | 2.45 | 1.54 |
-| Exact fraction, fine-bank bow off | 1.51 | 1.48 | 1.36 |
-| Uniform quantiser of one stage, no dither | 11.63 | 14.81 | 7.67 |
-| The same with the sampling dither | 5.46 | 7.27 | 3.44 |
+| Every edge, gains calibrated (the design) | 2.60 | 2.33 | 1.95 |
+| Newest TDC edge alone | 4.94 | 8.35 | 5.06 |
+| Exact fraction in place of the TDC | 1.72 | 1.58 | 1.91 |
+| Exact fraction, fine-bank bow off | 1.70 | 1.32 | 1.54 |
+| Uniform quantiser of one stage, no dither | 11.32 | 19.55 | 8.47 |
+| The same with the sampling dither | 4.09 | 6.74 | 3.72 |
 
 ## Spread
 

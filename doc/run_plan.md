@@ -261,6 +261,37 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
+Two clean clones of commit 0923a0b ran `bash .ci/run` with an empty HOME at the same time on the 8-core machine,
+one held to two cores (`taskset -c 0,1`, so signoff took two jobs) and the other to the remaining six (`taskset
+-c 2-7`). The six-core run took 58 minutes 6 seconds and ended SIGNOFF OPEN with exit 0, both planted faults
+caught. The two-core run is reported below the table. No run had all eight cores to itself this time; the last
+8-core run, of commit 4fa2df7, took 51 minutes.
+
+Its CPU summary, printed by .ci/run, against the plan's budget (architecture, Verification) and the runs before:
+
+| Bench | Runs | Commit 0923a0b | Commit 4fa2df7 | Commit f5c8999 | Plan, every bench in |
+|---|---|---|---|---|---|
+| loop | 3 | 174.3 | 158.8 | 112.8 | 60 transistor runs, fits in the 25 below |
+| model | 3 | 21.8 | 19.1 | 14.8 | 15 |
+| fine | 8 | 20.0 | 23.1 | 14.9 | 25 with the dco and tdc benches and the fits |
+| tdc | 3 | 19.2 | 23.5 | 15.8 | |
+| dco | 3 | 16.6 | 19.5 | 13.4 | |
+| fault integrator_wrap | 3 | 3.8 | 2.9 | 4.2 | 20, four faults |
+| logic | 1 | 3.2 | 3.0 | 3.9 | 5 |
+| fault bias_startup_rail | 5 | 0.5 | 0.3 | 0.3 | |
+| bias | 3 | 0.3 | 0.4 | 0.3 | |
+| power, jitter, flow, drawn DCO | | not built | | | 35 |
+| Total | 32 | 259.5 | 250.8 | 180.4 | 160 |
+
+The in-lock runs took 34.1, 32.1 and 34.9 CPU minutes at tt, ss and ff (5.4 to 5.9 CPU s/ns) and the step runs
+16.2 to 17.5, so every in-lock run is over the 25 of the plan. The two clones together asked for about ten
+threads on eight cores for most of the hour, and the fine and dco benches, which did not change since commit
+f5c8999, took 34 and 24 % longer than in that run, so part of the rise is the load. The budget of 130 CPU
+minutes is not met, and a 2-core machine cannot hold 120 minutes with the transistor runs at 10 ps ('Slices and
+the maximum step').
+
+### Earlier runs
+
 The clean-clone `bash .ci/run` of commit 4fa2df7, with an empty HOME, took 51 minutes 3 seconds of wall time on
 8 cores and ended SIGNOFF FAIL on model_agreement at ss (20.79 %), before .ci/run printed its CPU summary.
 `python3 scripts/cpu_minutes.py build/signoff` on that run's folder gave 250.8 CPU minutes:
