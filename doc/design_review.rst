@@ -349,7 +349,8 @@ to the schematic, unless a row says otherwise.
      - minor
      - Commands name their output folders relative to the project. The block fits live in scripts/fit.py,
        which both benches import.
-     - pytest imports each module alone (tests/test_corner.py, tests/test_model_bench.py).
+     - tests/test_model_bench.py imports the model bench in a fresh interpreter and checks that the loop bench
+       is not loaded with it.
    * - 34
      - A fraction on integer 20 passes an integer check and locks at 1025 MHz with no flag.
      - serious

@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -275,7 +278,6 @@ def test_slips_counts_whole_ui_errors_after_the_settling():
 
 
 def test_read_probes_known_answer_and_late_or_garbled_ckr():
-    from pathlib import Path
     log = (Path(__file__).parent / "cases/counter_probes.txt").read_text()
     probes = model_bench.read_probes(log)
     assert probes[3] == (1.5e-10, 13)
@@ -289,3 +291,10 @@ def test_read_probes_known_answer_and_late_or_garbled_ckr():
         model_bench.read_probes(log.replace("probe_4 = 7.5e-11 13", "probe_4 = 7.5e-11 x"))
     with pytest.raises(model_bench.BenchError):
         model_bench.read_probes("\n".join(log.splitlines()[:-1]))
+
+
+def test_model_bench_does_not_import_the_loop_bench():
+    scripts = Path(__file__).resolve().parent.parent / "scripts"
+    probe = f"import sys; sys.path.insert(0, {str(scripts)!r}); import model_bench; print('corner' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "False"
