@@ -88,7 +88,7 @@ ckv drives only the NAND's ckv pair (0.68 and 0.42 µm) and one minimum inverter
 
 The block has 46 MOSFETs.
 
-The latches have no reset, and the DCO parks ckv low while it is disabled. Until two ckv periods have passed with clk_en low, the latches can still hold a one, from power-up or from a DCO that was stopped within that time, and up to two pulses then leave when the DCO starts again. The sequencer must therefore keep the DCO running for at least two ckv periods after clk_en falls.
+The latches have no reset, and the DCO parks ckv low while it is disabled. Until two ckv periods have passed with clk_en low, the latches can still hold a one, from power-up or from a DCO that was stopped within that time, and up to two pulses then leave when the DCO starts again. The sequencer therefore stops the DCO one reference cycle (about 20 ckv periods) after clk_en falls. At power-up the latches start in any state, so up to two pulses can leave when the DCO first starts, before the first lock; a reset of the latches would need a port that the buffer does not have yet.
 
 ### Bench
 
