@@ -195,6 +195,11 @@ this TDC left the figure unchanged (20.21 %, recomputed from the run's own wavef
 edges 20 to 40, its window before these runs, and a loop bench at tt, ss and ff on commit 6ca573a read 11.77,
 18.47 and 8.22 % (model step recomputed from its step runs' waveforms after its in-lock runs were stopped).
 
+The points are set by the maximum step alone (10,099 for the 100 ns slice at 10 ps), so only the cost of a point
+can move at that step. The tt slice deck of the first table rerun in plain ngspice with `method=gear`, and with
+gear and `trtol=20`, took 576 and 564 CPU s against 557 with the trapezoidal rule, for the same points, one run
+a core beside the two-core CI run below.
+
 With the step at 10 ps the budget does not close. The transistor runs take 3.4 to 4.0 CPU s/ns on an idle
 machine and 5.2 to 5.5 under load, so three corners' 530 ns cost 90 to 146 CPU minutes against the plan's 60,
 and the in-lock run alone 22 to 32 CPU minutes against 25. The rest of the sign-off run took 68 CPU minutes in
