@@ -295,6 +295,12 @@ f5c8999, took 34 and 24 % longer than in that run, so part of the rise is the lo
 minutes is not met, and a 2-core machine cannot hold 120 minutes with the transistor runs at 10 ps ('Slices and
 the maximum step').
 
+The two-core run had not finished at 120 minutes, the limit of CI. By then it had run the setup, pytest, the
+dco, fine, tdc and bias benches, the loop benches at tt and ss (3443 and 3374 CPU s) and the model benches at tt
+and ss, and the ff loop bench's in-lock run, the ff model bench, the logic bench and both planted faults were
+still to come. The other clone shared the machine for its first 58 minutes. So CI on a 2-core machine does not
+fit with this sum.
+
 ### Earlier runs
 
 The clean-clone `bash .ci/run` of commit 4fa2df7, with an empty HOME, took 51 minutes 3 seconds of wall time on
