@@ -298,8 +298,9 @@ the maximum step').
 The two-core run had not finished at 120 minutes, the limit of CI. By then it had run the setup, pytest, the
 dco, fine, tdc and bias benches, the loop benches at tt and ss (3443 and 3374 CPU s) and the model benches at tt
 and ss, and the ff loop bench's in-lock run, the ff model bench, the logic bench and both planted faults were
-still to come. The other clone shared the machine for its first 58 minutes. So CI on a 2-core machine does not
-fit with this sum.
+still to come. It ended after 140 minutes 22 seconds with SIGNOFF OPEN, both planted faults caught and 260.2 CPU
+minutes (in-lock runs 31.8 to 34.5). The other clone shared the machine for its first 58 minutes. So CI on a
+2-core machine does not fit 120 minutes with this sum.
 
 ### Earlier runs
 
