@@ -241,8 +241,9 @@ def tdc_fit(corner, step=MAX_STEP):
     """Stage delay, and the timing that places the loop's first sample: the TDC bench with the reference buffer in front.
 
     The chain's delay moves with the maximum step (60.3, 62.6 and 69.7 ps a stage at 10, 25 and 50 ps, tt),
-    so the fit takes the step of the run that it places. fs_delay runs from the start of a reference ramp to fs, input_delay from a ckv edge to the chain input,
-    and offset_stages is how many stages more the samplers hold than that time gives.
+    so the fit takes the step of the run that it places. fs_delay runs from the start of a reference ramp to
+    fs, input_delay from a ckv edge to the chain input, and offset_stages is how many stages more the samplers
+    hold than that time gives.
     """
     deck = (ROOT / "benches/tdc.sp").read_text().split("\n", 1)[1]
     source, buffered = "rfref fref_src fref 50\n", "rfref fref_src ref_in 50\nxrefbuf vdd vss ref_in fref refbuf\n"
@@ -262,7 +263,7 @@ def tdc_fit(corner, step=MAX_STEP):
     body = f"* pegspread TDC fit at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n.include {corner.kit}\n{deck}"
     log, _ = ngspice(corner, "tdc_step", body)
     found = values(log, ["step_ps", "fit_fs_delay", "fit_input_delay", "ka2_error"])
-    return {"step": found["step_ps"] * 1e-12, "max_step": step, "fs_delay": found["fit_fs_delay"], "input_delay": found["fit_input_delay"],
+    return {"step": found["step_ps"] * 1e-12, "fs_delay": found["fit_fs_delay"], "input_delay": found["fit_input_delay"],
             "offset_stages": found["ka2_error"]}
 
 
