@@ -10,16 +10,20 @@ ROOT = Path(__file__).resolve().parent.parent
 SCALED = ["f_center", "fine_lsb"] + [f"f_band_{band}" for band in range(32)]
 
 
+def band_frequency(table, band, code):
+    """A band at a fine code, on the model's straight fine bank through code 128."""
+    relative_lsb = float(table["fine_lsb"]) / float(table["f_center"])
+    return float(table[f"f_band_{band}"]) * (1.0 + (128.0 - code) * relative_lsb)
+
+
 def top_frequency(table):
     """Band 31 at fine code 0, where the model runs fastest."""
-    relative_lsb = float(table["fine_lsb"]) / float(table["f_center"])
-    return float(table["f_band_31"]) * (1.0 + 128.0 * relative_lsb)
+    return band_frequency(table, 31, 0)
 
 
 def bottom_frequency(table):
     """Band 0 at fine code 256, where the model runs slowest."""
-    relative_lsb = float(table["fine_lsb"]) / float(table["f_center"])
-    return float(table["f_band_0"]) * (1.0 - 128.0 * relative_lsb)
+    return band_frequency(table, 0, 256)
 
 
 # corner and frequency of each end
