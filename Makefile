@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all build rtl synth test pytest logic signoff behav crossings plots clean
+.PHONY: all build rtl synth layout test pytest logic signoff behav crossings plots clean
 
 all: build
 
@@ -25,6 +25,28 @@ synth: $(BUILD)/rtl/synth.log
 $(BUILD)/rtl/synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $@ -p "read_slang $(RTL) --top pll_top; synth -top pll_top; stat" > /dev/null
+
+# DRAWN DCO
+# Not part of build yet: the drawing holds the partial-filling bank, which the schematic does not carry.
+# Magic's log is searched as well as its status, because some of its errors leave the status at zero.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout: $(BUILD)/layout/dco.gds doc/plots/dco_layout.png
+
+$(BUILD)/layout/dco.gds: layout/dco.tcl $(wildcard layout/fine_bank.tcl)
+	rm -f $@
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	  || { cat $(BUILD)/layout/magic.log; exit 1; }
+	! grep -E "^(error|Error|Magic error)" $(BUILD)/layout/magic.log
+	test -s $@
+
+doc/plots/dco_layout.png: $(BUILD)/layout/dco.gds
+	$(PYTHON_EXE) -c "import sys, klayout.lay as lay; \
+	view = lay.LayoutView(); view.set_config('background-color', '#ffffff'); \
+	view.load_layout(sys.argv[1], True); view.max_hier(); view.zoom_fit(); \
+	view.save_image(sys.argv[2], 1600, 400)" $< $@
 
 # TESTS AND SIGN-OFF
 # The sign-off run includes the logic bench, so `make test` runs it once.

@@ -202,14 +202,18 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
        fingers for 16 others.
      - serious
      - Partial filling of the next unit (DCO drawing work).
-     - Not built yet. The fine bench measures one hand-over per unit today, and fine_matching stands on the
-       pending list with its figure.
+     - Designed with lvt fingers and an AOI21 and two inverters a group, and taken out again, because its 752
+       decode devices made every DCO deck about seven times slower ('DCO', Partial filling). The fine bench
+       measures one hand-over per unit, and fine_matching stands on the pending list with its figure.
    * - 18
      - The ring nodes, finger nets and mirror gates carry no wire estimate, and the extracted ring may run at
        0.45 to 0.8 of the bare schematic.
      - serious
      - A floorplan's estimate on every such net before the drawing, with the range rows held.
-     - Not built yet (DCO drawing work, on the pending list as dco_layout).
+     - The schematic carries the floorplan's estimate on the ring nodes, the finger-group nets, the mirror
+       gates, nbias, dsum and ckv, and the dco bench meets the range rows with them at tt, ss and ff ('DCO',
+       Floorplan). The drawing of the core with the partial-filling bank passed drc in one scratch sign-off
+       run and read 0.84 to 0.85 of its schematic on dco_reach. It is not checked in CI (dco_layout).
    * - 19
      - The record of the crossings was cited but did not exist, and the passives were crossed against the transistors
        for the bias alone.
@@ -240,7 +244,9 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
      - serious
      - Every crossed step within 0.05 LSB with mismatch, by the choice of finger and a finer coding of the
        filling unit.
-     - Not built yet (DCO drawing work).
+     - Not built. The partial filling was taken out for its simulation cost, and one finger of the chosen lvt
+       kind carries 0.015 LSB, so the carry of 15 fingers would reach 0.057 LSB (1 sigma) ('DCO', Partial
+       filling).
    * - 23
      - The spread budget used the planned LSB in place of the measured 300 to 357 kHz.
      - minor

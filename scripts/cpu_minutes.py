@@ -9,6 +9,7 @@ from pathlib import Path
 BUDGET_MINUTES = 130
 RUN_LIMIT_MINUTES = 25                                                 # one transistor run of the loop bench
 TRANSISTOR_RUNS = ("in_lock", "step")
+MAIN_CONFIG = "pegspread"                                              # other configurations name their benches
 DECK_CPU = re.compile(r"(?m)^# (\w+): ([0-9.]+) s CPU, [0-9.]+ s wall$")  # printed by corner.py for each deck
 BENCH_CPU = re.compile(r"(?m)^# bench CPU: ([0-9.]+) s$")
 COMMAND_BENCH = re.compile(r"\bbash -e -o pipefail -c ")  # how signoff starts a command bench
@@ -25,7 +26,8 @@ def bench_of(relative):
     if "faults" in parts:
         return "fault " + parts[parts.index("faults") + 1]
     if "spec" in parts and len(parts) > parts.index("spec") + 1:
-        return parts[parts.index("spec") + 1]
+        bench = parts[parts.index("spec") + 1]
+        return bench if parts[0] == MAIN_CONFIG else f"{parts[0]}:{bench}"
     if len(parts) >= 2:
         return "/".join(parts[1:2]) + " (tool)"
     return "/".join(parts) or "(top)"

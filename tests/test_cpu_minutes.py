@@ -30,6 +30,14 @@ def test_minutes_by_bench(tmp_path):
     assert runs == {"dco": 2, "loop": 1, "fault bias_startup_rail": 1}
 
 
+def test_bench_of_another_configuration_keeps_its_name(tmp_path):
+    run(tmp_path, "pegspread/spec/dco/tt/run.log", "", 0, 60)
+    run(tmp_path, "dco/spec/dco/tt/run.log", "", 0, 180)
+    minutes, runs = cpu_minutes.bench_minutes(tmp_path)
+    assert minutes == pytest.approx({"dco": 1.0, "dco:dco": 3.0})
+    assert runs == {"dco": 1, "dco:dco": 1}
+
+
 def test_main_prints_the_sum(tmp_path, capsys):
     run(tmp_path, "pegspread/spec/tdc/tt/run.log", "", 0, 120)
     run(tmp_path, "pegspread/spec/model/tt/command.log", "# bench CPU: 60.0 s\n", 0, 10)

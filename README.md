@@ -35,8 +35,9 @@ or one that no band reaches. The SoC sees a register port on the reference clock
      └── ckv ─┴──────────► outbuf ──► clk_out
 ```
 
-Every block is a schematic for now. The DCO core is the block to be drawn, extracted and put back into the loop
-next, so no figure below comes from a layout.
+Every block is simulated from its schematic. The DCO schematic carries a floorplan's wire estimates. Its core
+has been drawn once (layout/, `make layout`) with a fine bank that the schematic does not carry yet, so the
+drawing is not checked in CI and no figure below comes from a layout.
 
 ## Ports and registers
 
@@ -116,13 +117,15 @@ minutes against 25 in this loaded run. Both stand on the pending list.
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
 (scripts/plots.py) from the CI run of commit 0923a0b above.
 
-Every row of the specification and its limit are in signoff/pegspread.limits.toml. What is not met or not built
+Every row of the specification and its limit are in signoff/pegspread.limits.toml, and the DCO core's own row, on
+the drawn block alone, is in signoff/dco.limits.toml. What is not met or not built
 yet is listed in signoff/pending with its reason, and CI prints that list with the CPU minutes of every bench.
 
 ## Running it
 
 The project needs the sign-off command `signoff`, installed on the machine, and ngspice 45 (with d_cosim and
-its vlnggen script), Verilator, Icarus Verilog, Yosys (with read_slang) and Python 3 with numpy and pytest. Only a run whose last line is SIGNOFF PASS is signed
+its vlnggen script), Verilator, Icarus Verilog, Yosys (with read_slang) and Python 3 with numpy and pytest; `make layout` also needs
+Magic with the sky130A kit under $PDK_ROOT and the klayout Python module ($PYTHON_EXE). Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure stands on the pending list.
 
 Set up and run the tests and the sign-off on a fresh machine:
@@ -146,6 +149,7 @@ configuration in signoff/, which runs the logic bench once among its benches. Si
 | `make build` | compiles the logic in Icarus and synthesises it in Yosys |
 | `make test` | pytest, then `signoff run` on every configuration (the logic bench runs inside it) |
 | `make logic` | the logic bench alone |
+| `make layout` | draws the DCO core in Magic into build/layout/dco.gds and its picture doc/plots/dco_layout.png |
 | `make behav` | the closed loop on the real-number models in Icarus, lock and spread with the direct point on and off |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make crossings` | every block bench at four crossings of process, supply, temperature and passives ('Crossings') |
@@ -159,6 +163,7 @@ configuration in signoff/, which runs the logic bench once among its benches. Si
 | model/ | real-number models, the closed-loop model testbench and the d_cosim wrapper |
 | benches/ | ngspice decks |
 | scripts/ | corner.py (loop bench), cosim.py, measure.py, loop_calc.py, model_loop.py, logic_bench.py, crossings.py, plots.py |
-| signoff/ | configuration, locked limits, pending list |
+| layout/ | the DCO core's layout script (Magic) and its fine bank's |
+| signoff/ | configurations, locked limits, pending list |
 | tests/ | tests of the measurement code, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review, failure notes, plots |

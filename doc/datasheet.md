@@ -6,8 +6,9 @@ down-spread by two-point modulation. From reset the logic starts the bias, searc
 normalisation gain, locks and turns the spread on. clk_out stays low until the first lock. A command word
 outside 16.0 to 20.0, or one that no band reaches, raises cal_fail and stops the DCO.
 
-Every figure below names its run and says whether it comes from the schematic or the real-number model. No block
-is drawn yet. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
+Every figure below names its run and says whether it comes from the schematic or the real-number model. No
+figure comes from a layout: the DCO core has been drawn once, with a fine bank that its schematic does not carry,
+and the schematic carries the floorplan's wire estimates in its place. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
 the README (`bash .ci/run`, which runs `signoff run signoff/pegspread.toml`), and the crossings (ss at -40 C, ff
 at 125 C and 1.71 V) from `make crossings` ('Crossings', Results).
 
@@ -180,5 +181,5 @@ corner; the counter bench has no row, so `signoff run` does not run it.
 ## Not yet characterised
 
 Power with spread on and the logic, the random jitter estimate and the logic's timing after the flow are not
-measured yet. The DCO is not drawn, so no figure comes from an extracted layout. Their rows stand on the pending
-list.
+measured yet. The DCO's drawing is not checked or extracted in CI, so no figure comes from an extracted layout.
+Their rows stand on the pending list.

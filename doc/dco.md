@@ -93,6 +93,183 @@ benches/fine.sp runs band 12 at tt from the operating point, with the ring parke
 
 The fine bank does not meet the 0.1 LSB hand-over limit with mismatch. The step errors of one sample often share a sign across the three hand-overs, because every hand-over swaps the same sub-unit bank for a unit. The kit's threshold mismatch for one finger (W = 0.42, L = 0.2) works out at about 12 mV. We have not isolated the mechanism, but the errors fit a finger whose charge moves with its threshold over only part of the x0 swing. Growing the finger cannot close a gap of two to seven times within the power budget, because the fixed load on x0 must grow with it to hold the LSB. The ways out are a finger whose charge does not depend on a threshold (a MIM capacitor behind a switch, coupled to x0 through a series capacitor so that the LSB stays small) or the per-unit correction in the logic.
 
+We also tried the lvt finger chosen below (nfet_01v8_lvt, W = 0.55, L = 0.15, in place of every finger) in this bank,
+with the wire estimates of the floorplan, `signoff sim signoff/pegspread.toml fine --corner tt --samples 8 -j 5`
+on a scratch copy of the tree. Seven samples read 0.095, 0.339, 0.196, 0.129, 0.156, 0.043 and 0.047 LSB, against
+0.11 to 0.47 with the nfet finger, and sample 8 gave no figure, because its band 12 ran too slow at code 127 for
+the bench's 30-period windows. The lvt finger narrows the spread a finger but leaves the swap of 15 fingers for 16
+at every hand-over, so it alone does not meet the row, and the bank keeps the nfet finger.
+
+### Partial filling (not adopted)
+
+We designed the partial filling of the frequency plan and took it out again, because its decode made every
+simulation of the DCO about seven times slower. Its schematic and the bench written for it are not committed.
+The design and its figures follow, for the next attempt, which needs a decode with far fewer devices or benches
+that simulate far fewer nanoseconds of the DCO alone.
+
+In that design the fine bank is 16 units, and each unit is five finger groups of 8, 4, 2, 1 and 1 fingers (a subcircuit fine_unit). Group g of unit k is on while therm[k] is high, or while therm[k-1] is high and sub[g] is set, with therm[-1] tied to vdd. The fifth finger follows therm[k] alone. Code 16k + s therefore has units 0 to k - 1 full and s fingers of unit k on, and the hand-over from 16k + 15 to 16(k + 1) turns on exactly one more finger, the fifth of unit k. The code lines already follow this split (code_levels() in scripts/fit.py and `unit(c,i)` in benches/dco.sp give therm[j] high for j < c/16 and the sub lines c mod 16).
+
+Each group is decoded beside its fingers by an AOI21 and a minimum inverter, and its net is driven by a last inverter with one device pair per finger. The fifth finger's inverter takes therm[k] directly. A finger is an nfet_01v8_lvt (W = 0.55, L = 0.15) with its gate on x0 and its source and drain on the group net, which is low while the group is on. Every group net thus sees the same single device in either state. The group nets carry a first wire estimate of 0.2 fF plus 0.05 fF a finger (0.25 to 0.6 fF, 2.5 to 6 um of met1 at about 0.1 fF/um), to be replaced by the floorplan's.
+
+| Port of fine_unit | Connection in the DCO |
+|---|---|
+| vdd, vss | supplies |
+| x0 | ring node x0 |
+| on | therm[k] |
+| prev | therm[k-1], vdd for unit 0 |
+| sub3 to sub0 | sub3 to sub0 |
+
+The DCO holds 118 devices, 60 of them in the bank (16 × 3 + 4 × 3). With the partial filling it held 810, with 16 × 47 in the bank. The decode is static, but ngspice evaluates every device at every time point, so every DCO simulation slows down. 30 ns of the fine bench at tt took 80.5 s against 11.9 s with the first cut's bank (one thread, 10 ps, measured with the finger turned round and one decode inverter less, 41 devices a unit).
+
+#### Finger choice
+
+The decks use the kit's combined continuous models. There an nfet_01v8 draws its threshold mismatch as 3.356 mV/sqrt(W·L·mult) times a small-device factor, which is 3.38 for W = 0.42, L = 0.2, so one finger of the first cut carries 39 mV (1 sigma) and no oxide term. The nfet_01v8_lvt draws 5.456 mV/sqrt(W·L·mult) with no such factor, 19.0 mV for W = 0.55, L = 0.15.
+
+We compared the fingers by their sensitivity to a finger's threshold. Each deck holds band 12 at code 88 (so the group of 8 of unit 5 is on), times 12 periods on x0 from 20 ns after the operating point, alters delvto of that group by 20 mV and runs again, and then clears sub3 (code 80) to get the LSB. The decks are copies of the fine bench's run folder with the candidate's fine_unit, nominal tt, 10 ps.
+
+| Finger | f at code 88 | LSB | Shift a finger | Threshold sigma | Sigma of one finger's step |
+|---|---|---|---|---|---|
+| nfet 0.42/0.2, gate on x0 (first cut) | 943.16 MHz | 287.3 kHz | 0.00106 LSB/mV | 39.2 mV | 0.042 LSB |
+| nfet 0.42/0.2, turned round | 877.79 MHz | 285.4 kHz | 0.00131 LSB/mV | 39.2 mV | 0.051 LSB |
+| nfet_01v8_lvt 0.42/0.18, gate on x0 | 966.69 MHz | 274.2 kHz | 0.00082 LSB/mV | 19.8 mV | 0.016 LSB |
+| nfet_01v8_lvt 0.55/0.15, gate on x0 (chosen) | 945.75 MHz | 278.6 kHz | 0.00077 LSB/mV | 19.0 mV | 0.015 LSB |
+
+The finger turned round was meant to keep its capacitance flat while x0 < vdd - Vth. It is flat there, but x0 crosses vdd - Vth on every falling edge, and the finger moved more than the first cut's. Its junctions on x0 also slowed the ring by 7 %. An accumulation varactor (cap_var_lvt) was not simulated. Its model in libs.ref gives the area term of its maximum capacitance a relative spread of 0.18/sqrt(2·W·L) (W and L in um), 30 % for W = 1, L = 0.18, and the combined models that the decks take hold no cap_var. A larger finger was not tried, because the LSB grows with the finger's area and 240 to 300 kHz leaves only a few percent of room. The lvt finger halves the threshold spread for the same area and keeps the fixed load unchanged.
+
+A first comparison with short mismatch runs (codes 80, 87, 88, 95, 96 and 111 up and back down, 4 periods of ckv at 10 ps, seeds 1 to 3) read 0.03 to 0.37 LSB on every candidate, but the same deck without mismatch read up to 0.94 LSB at 20 ps, so those runs are left out (doc/failures.md).
+
+#### Bench
+
+The bench written for it held band 12 at tt, from the operating point with the ring parked by .ic. The codes run up through both sides of every hand-over (15 and 16, 31 and 32, up to 239 and 240), codes 0 and 255, and every code of unit 5 (80 to 96), then back down the same way, 92 segments in all. A code reached by one step waits 2 ns, a code reached by a jump waits 10 ns, and the first waits 20 ns. Then 8 rising and 8 falling edges of x0 are timed and their frequencies averaged. Each code's frequency is the mean of its two readings, which lie symmetric about the middle of the run, so a linear drift cancels. A step from c to c + 1 is compared with the mean of the other 30 steps from 16k to 16k + 31, k = floor(c/16). The bench prints boundary_dnl_lsb (the worst of the 15 hand-overs), crossed_step_lsb (the worst of the 16 steps of unit 5), drift_lsb and lsb_khz, and every step as an echo line. It fails when a step differs between the two passes by more than 0.1 LSB or the turning code by more than 0.05 LSB, and when any edge is missing. A script wrote the code sources and windows into the deck.
+
+The settings come from nominal runs at tt that timed one period at a time (decode and finger of an earlier step, with the finger turned round). At 10 ps the period-to-period scatter was 0.010 to 0.014 MHz (1 sigma, about 0.04 LSB) on x0 and 0.015 to 0.021 MHz on ckv, and at 20 ps 0.04 to 0.06 MHz on x0 and 0.13 to 0.17 MHz on ckv. After a jump of 16 codes the ring read 0.11 MHz low after 1.7 ns and was within 0.01 MHz after about 7 ns, while a single step settled within two periods. Code 111 held for 30 ns moved by 0.015 MHz between its halves, which the mirrored passes cancel. Timed over 9 or 10 rising edges of x0 a code, the hand-overs 95 to 96 and 111 to 112 read +0.017 and -0.018 LSB, and code 111 read on either side of code 112 agreed within 0.003 MHz.
+
+A reduced copy of the bench (hand-overs 79 to 80, 95 to 96 and 111 to 112 and the 16 steps of unit 5, up and back down, 44 segments and 616 ns, the chosen finger, no mismatch, 30 CPU minutes) read -0.081 to +0.062 LSB on its 18 steps, and its passes differed by up to 0.062 LSB, so it failed its own repeat check. Its differences came in multiples of 0.0104 LSB, because meas had kept each edge time to 7 digits, which is 0.1 ps near 0.5 us and 0.04 LSB on 8 periods. The bench was then changed to take each span of 8 periods with trig and targ, a difference of about 8.6 ns kept to 1 fs. On four windows between 20 and 55 ns of the same deck the two ways differed by 0.11 to 0.90 kHz, the size of the rounding at that time (10 fs). The whole bench has not been run in that form.
+
+#### Range
+
+`signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 3` (schematic, the partial filling with the chosen finger, the wire estimates of the floorplan) did not finish. Each corner passed signoff's 30-minute limit, at tt after band 18, at ss after band 17 and at ff after band 16, so range_low, range_high and band_overlap have no figure. The bands that finished give the following (from the run logs, f_high and the upper bands missing).
+
+| Corner | f_low_mhz (band 0, code 256) | Smallest overlap, bands run | Fine range, bands run | Bands run |
+|---|---|---|---|---|
+| tt | 584.97 | 1.93 % (bands 0 and 1) | 7.1 to 7.2 % | 0 to 18 |
+| ss | 513.43 | 2.41 % (bands 0 and 1) | 7.0 to 7.2 % | 0 to 17 |
+| ff | 663.32 | 1.64 % (bands 0 and 1) | 7.2 to 7.3 % | 0 to 16 |
+
+The fine range fell from 7.7 to 8.0 % to about 7.2 %, and band 12 at tt now runs from 973.5 to 906.6 MHz.
+
+#### Expected errors
+
+The 8 mismatch samples have not been run. The bench runs 1408 ns, which at 2.7 CPU s/ns without mismatch and about 3.5 with it is 60 to 80 CPU minutes a sample, against the 2.5 of the first cut's bench, and past signoff's 30-minute limit for a run. The fine_matching row cannot be measured until that is resolved.
+
+From the sensitivities above, one finger of the chosen kind carries 0.015 LSB (1 sigma). A hand-over switches one finger, so the worst of 15 hand-overs on 8 samples is expected near three sigma, 0.044 LSB against the 0.1 LSB limit. The carry from 16k + 7 to 16k + 8 switches 15 fingers, 0.057 LSB (1 sigma), which misses the 0.05 LSB aim for every crossed step. A filling unit coded as 4, 4, 4, 2, 1 and 1 would switch at most 7 fingers, 0.039 LSB (1 sigma), and its worst step on 8 samples would still pass 0.05 LSB. Every crossed step within 0.05 LSB needs the largest step near 0.02 LSB (1 sigma), which is a third of the present spread a finger with this coding and a half with the finer one. This finger area cannot give that with the kit's mismatch, so what is left is a larger LSB, a per-step correction in the logic, or a thermometer-coded filling unit at about four times the decode.
+
+## Floorplan
+
+The core is one row of devices with a routing channel above it and the fine bank above the channel. Every device is drawn by the kit's generator inside its own guard ring, and the guard rings sit on a met1 supply rail along the bottom of the row, vss under the n devices and vdd under the n-well. The DAC with its switches fills the west end, the p devices share one n-well in the middle, and the ring's n devices, the fixed load and the n side of the mirror fill the east end. The ring's inverter devices face each other across the east edge of the n-well, and the bank hangs over that edge, so that x0, x1 and x2 stay short. Coordinates below are from the log of `make layout` (build/layout/magic.log), with the origin at the west end of the supply rail.
+
+| Part | x (um) | y (um) | Contents, west to east |
+|---|---|---|---|
+| West row, on vss | 0 to 216.9 | -0.3 to 10.5 | xdbase, xsbase, then for bits 4 to 0 the leg, its switch and its dump switch, xsen, xspark, xdsen, xbin4 to xbin0 |
+| Middle row, on vdd | 218.5 to 307.3 | -0.3 to 10.5 | xbip4 to xbip0, xddiode, xpdiode, xpoff, xpcopy, xenp, xps2 to xps0, xbuf2p, xbuf1p, xhold1, xpi2 to xpi0 |
+| East row, on vss | 308.9 to 371.5 | -0.3 to 10.5 | xni0 to xni2, xhold0, xhold2, xload0, xbuf1n, xbuf2n, xns0 to xns2, xndiode, xnoff, xenn |
+| Channel | 0 to 371.5 | 11.3 to 21.8 | 18 met2 tracks at a pitch of 0.6 um |
+| Fine bank | 230.6 to 327.8 | 23.3 to 74.6 | two rows of 8 units (layout/fine_bank.tcl), mirrored so that its pins face east |
+
+Wide devices are drawn as fingers of equal width. The starving PMOS has 10 fingers of 9 um, the starving NMOS 5 of 9 um, the inverter PMOS and NMOS 4 of 8 um and 4 of 6 um, the 8 um mirror and enable devices 2 of 4 um (xbuf2p one finger of 8 um), every device with m = N in the schematic N fingers, and the fixed load 5 fingers of 2 um. The schematic is unchanged, because LVS merges parallel fingers and the total W and L are the same. The extracted netlist carries the drawn junctions, where neighbouring fingers share a diffusion.
+
+Every net leaves its device on a met3 riser and runs along a met2 track of the channel. The ring nodes, sq and ckv take the lowest tracks, which keeps their risers short, and the other nets are packed by the left-edge rule. The lengths below are those of the drawn wiring (the wire lines of the log) and include the device's own straps and gate bars. The fine bank's x0 strap is 97.2 um of met1, 0.5 um wide, as the bank's script reports it in the same log.
+
+Each wire estimate is its length times the nominal capacitance of the kit's extraction rules in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (extract style ngspice), area plus fringe on both edges over substrate. The rules give 25.78 aF/um2 and 40.57 aF/um for met1, 17.5 aF/um2 and 37.76 aF/um for met2 and 12.37 aF/um2 and 40.99 aF/um for met3. That is 87.1 aF/um for a 0.23 um met1 gate bar, 94.0 aF/um for the bank's 0.5 um met1 strap, 80.8 aF/um for a 0.3 um met2 track and 86.3 aF/um for a 0.35 um met3 riser. The estimates are capacitors to vss in the WIRE ESTIMATES section of spice/dco.sp.
+
+| Net | met1 (um) | met2 (um) | met3 (um) | Estimate (fF) |
+|---|---|---|---|---|
+| x0 | 15, and 97 of strap in the bank | 40 | 75 | 20.2 |
+| x1 | 5 | 33 | 31 | 5.8 |
+| x2 | 9 | 59 | 55 | 10.3 |
+| pgate | 28 | 95 | 52 | 14.6 |
+| ngate | 14 | 125 | 72 | 17.5 |
+| nbias | 109 | 172 | 63 | 28.8 |
+| dsum | | 190 | 93 | 23.4 |
+| ckv | | 63 | 22 | 7.0 |
+
+The finger-group nets of one unit, from the same rules and the drawn unit's lengths (0.32 um met1 bar, 0.3 um met2 jog, 0.4 um met3 drop), come to 0.84 fF for the group of 8, 0.68 fF for the group of 4, and 1.43, 1.47 and 1.38 fF for the groups of 2 and 1 and the fifth finger, whose drops come from the upper decode tier. The partial filling's schematic carried 0.6 to 0.25 fF when these runs were made. The first cut's bank, which the schematic carries, has one net a unit over all 16 fingers and one a sub-unit group, and we scaled their estimates from the drawn unit: 1.2 fF for each unit's net (about 14 um of met1 bar and met3 drop) and 0.55, 0.6, 0.7 and 0.9 fF for the sub-unit groups of 1, 2, 4 and 8 fingers.
+
+### Range with the estimates
+
+The schematic now carries the estimates above with the first cut's bank. `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 3` on a copy of the tree with that schematic met the three rows at every corner:
+
+| Corner | f_low_mhz | f_high_mhz | overlap_min_pct | Band 11, code 96 | DCO power |
+|---|---|---|---|---|---|
+| tt | 579.9 | 1322.5 | 2.06 | 914.5 MHz | 2.86 mW |
+| ss | 508.3 | 1048.6 | 2.68 | 766.6 MHz | 2.22 mW |
+| ff | 657.8 | 1644.4 | 1.72 | 1084.1 MHz | 3.81 mW |
+
+Against the bare schematic (1401.6, 1108.9 and 1744.5 MHz at band 31) the estimates cost 5.4 to 5.7 % at the top band, and the highest band keeps 4.9 % of margin at ss. dco_reach on the same schematic (`signoff run signoff/dco.toml`) read 1329.0, 1069.9 and 1577.4 MHz at tt, ss and ff. With xpdiode and xddiode at W = 6.4 um in place of 8, which raises the ring current by a quarter, it read 1485.1, 1159.4 and 1808.3 MHz, only 8.4 % more at ss. That change is not made.
+
+The runs below are of the partial filling.
+
+The first run carried the estimates of a first sketch of this floorplan (17.8, 7.6 and 10.1 fF on x0, x1 and x2) and the fine bank before the partial filling. `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 2` (schematic with the real bias block, 13 minutes) met the three rows at every corner, with f_low_mhz of 578.3, 506.9 and 656.1, f_high_mhz of 1320.9, 1047.6 and 1642.2 and overlap_min_pct of 2.13, 2.74 and 1.79 at tt, ss and ff.
+
+The same command with the estimates above and the partial filling with the turned-round nfet finger (the first drawn version of that design) ran past signoff's 30-minute time-out at ss and ff, on a machine shared with six other ngspice runs, and we stopped tt. Its logs give what the rows need except band 31 at ss. Band 31 at code 0 at ss was then run alone, in a copy of the ss deck whose band loop starts at band 31 (same netlist, header and step rule).
+
+| Figure | Corner | With the estimates | Without the core's estimates |
+|---|---|---|---|
+| f_low_mhz (band 0, code 256) | ff | 621.1 | not run |
+| f_high_mhz (band 31, code 0) | ss | 969.3 | 1019.6 |
+| overlap_min_pct | ff, bands 0 to 21 | 2.98 (band 0) | not run |
+| overlap_min_pct | ss, bands 0 to 20 | 2.14 (band 0) | not run |
+
+range_high misses by 30.7 MHz (3.1 %) with the estimates. The wiring costs 4.9 % at the top band, and the partial filling with that finger costs about 7.5 % against the first run (ss, band 20 at code 0, 857.4 against 926.6 MHz). The extracted layout loses more (see Layout), so the top band needs more current rather than less wire. We propose, and have not made, a starving mirror ratio raised from 11.25 to about 13.5 (xps0 to xps2 at W = 108 um, xns0 to xns2 at 54 um), 20 % more ring current. f_low at ff (621.1 MHz) would rise by less than that, to below about 745 MHz, and the dco bench and the power rows must confirm it.
+
+## Layout
+
+layout/dco.tcl draws the core in Magic, in batch, and `make layout` runs it (about 10 s) and then draws doc/plots/dco_layout.png from the GDS with KLayout. Each device comes from the kit's generator (magic::gencell), which draws it into a scratch cell, and the script reads the device's stripes, gate contacts and guard ring back from the written .mag file before it places the device in the row. Every wire is painted by the script. Sources and drains tied to the body reach the guard ring's bottom side in local interconnect, and the guard ring sits on its supply rail through a row of mcon, so every body is tied inside the block and vss is the only ground. The other stripes are joined by met2 straps, the gates by met1 bars over their contacts, and each of these nets rises on met3 to its channel track. The script sources layout/fine_bank.tcl, which draws the bank, places the bank mirrored above the channel, and carries its x0, vdd and vss pins off its edge in met1 down to the channel. Every port is labelled in the top cell dco: vdd and vss on the met1 rails, en, nbias, band4 to band0 and ckv on their met2 tracks, therm15 to therm0 and sub3 to sub0 on the bank's pins. The array pin in the script keeps the box of each thermometer and sub label, so a patch that shorts two neighbouring thermometer lines is one paint command. The script writes build/layout/dco.gds with the .mag files beside it, and the make target fails when the script stops on an error, when Magic's log holds an error line, or when the GDS is missing.
+
+The core with its bank measures 371.6 x 74.8 um (27,831 um2, the sign-off figure dco.area_um2). The west row takes 217 um of the length, because the 47 DAC legs of L = 2 um lie in one line. A second row for the DAC under its own channel would bring the length to about 200 um.
+
+### Checks
+
+`signoff run signoff/dco.toml` was run in full once, on a configuration with the layout key set to build/layout/dco.gds, with the drawing as committed and the schematic of the partial filling with the turned-round nfet finger (before the change to lvt fingers). The committed configuration has no layout key, because the schematic keeps the first cut's bank.
+
+| Check | Result | Time |
+|---|---|---|
+| drc | pass, no violation in the kit's KLayout deck and in Magic's full rules | 245 s (24 s on a quieter machine) |
+| lvs | fail: the schematic holds ideal elements, the wire estimates of the WIRE ESTIMATES section and of fine_unit | 0.2 s |
+| pex | pass, 1966 fF of wiring | 6 s |
+| spec, dco_reach | error: no value at ss, where the ring is too slow for the deck's 20 ns window | 750 s |
+
+With a copy of spice/dco.sp without its 13 wire estimates (`signoff run` on a scratch configuration that differs only in its schematic), lvs passed with 714 devices and 30 ports matched (15 s, and 15 s for pex). The wire estimates must therefore leave the schematic before the lvs row can pass, which the architecture intends for a drawn block, and the benches of signoff/pegspread.toml then need the layout key.
+
+### Extracted against estimated wiring
+
+The extracted figures are from the pex netlist of that run (build/signoff/dco/netlists/dco.spice, the same as build/extracted/dco.spice from `signoff extract`). The estimate stands for the capacitance to vss, and the extracted total adds the coupling to every other net.
+
+| Net | Estimate (fF) | Extracted to vss (fF) | Extracted total (fF) | Largest couplings (fF) |
+|---|---|---|---|---|
+| x0 | 20.2 | 21.2 | 69.0 | x1 5.0, vp0 4.5, vn0 4.1 |
+| x1 | 5.8 | 2.7 | 29.0 | x2 5.6, x0 5.0, vp1 4.5 |
+| x2 | 10.3 | 5.4 | 39.3 | sq 6.6, vn2 5.7, x1 5.6 |
+| pgate | 14.6 | 6.3 | 56.6 | vdd 21.2, vp2 6.2, vp1 4.4 |
+| ngate | 17.5 | 15.7 | 45.6 | vdd 9.1, vn0 5.8, vn1 3.2 |
+| nbias | 28.8 | 52.1 | 82.1 | dac4 7.8, dbase 6.9, dac3 4.9 |
+| dsum | 23.4 | 8.3 | 64.8 | band4 11.2, dac4 8.9, dac3 5.2 |
+| ckv | 7.0 | 6.4 | 17.4 | sq 6.5, vdd 2.5, ngate 0.7 |
+
+The estimates come close to the capacitance to vss on x0 and ckv and are above it on x1 and x2. nbias reads about twice its estimate. We have not taken it apart, and the poly of its 47 DAC gates outside the channel, which the estimate leaves out, is the likely share. The couplings, which the estimates leave out, make the ring nodes' totals three to five times their estimates. They sit mostly inside the folded inverter devices, where the drain and source stripes run side by side over 6 to 8 um and the met1 gate bar runs 0.16 um beside the met2 drain strap, which puts Miller capacitance between neighbouring ring nodes. The rest lies between the ring nodes' neighbouring tracks and risers. The finger-group nets of unit 0 read 4.4, 3.3, 3.7, 3.3 and 2.9 fF in total (2.2, 1.3, 1.1, 0.8 and 1.0 fF to vss) against 0.84 to 1.47 fF estimated.
+
+### Range of the drawn core
+
+dco_reach is band 31 at code 0 of the DCO alone (benches/dco_reach.sp). The extracted figures at tt and ff are from the sign-off run above, and the one at ss from a copy of its ss deck that runs 40 ns instead of 20 ns, so that a ring below 900 MHz still shows twelve periods. The schematic figures are from copies of the same decks, also of 40 ns, with that schematic in place of the extracted netlist, with and without the 13 wire estimates.
+
+| Corner | Schematic | Schematic with the estimates | Extracted | Extracted against schematic |
+|---|---|---|---|---|
+| tt | 1314.7 | 1246.3 | 1111.5 | 0.845 |
+| ss | 1039.1 | 989.0 | 874.1 | 0.841 |
+| ff | 1593.6 | 1506.6 | 1355.7 | 0.851 |
+
+The drawn core misses dco_reach at ss by 125.9 MHz (12.6 %), and the deck as it stands gives no figure there, since its window holds twelve periods only above about 900 MHz. The estimates account for about a third of the loss from schematic to layout (4.8 % of 15.9 % at ss). That schematic already reads 8 % below the 1130.9 MHz recorded for the deck before the partial filling. Every figure in this section is from the partial filling with the turned-round finger, as drawn.
+
 ## Testbenches
 
 | Bench | Figures |
@@ -100,3 +277,4 @@ The fine bank does not meet the 0.1 LSB hand-over limit with mismatch. The step 
 | benches/dco.sp | f_low_mhz, f_high_mhz, overlap_min_pct, with startup_ns, f_fixed_mhz and dco_mw at band 11, code 96, and every band at codes 0 and 256 (and 128 with mid=1) as echo lines |
 | benches/fine.sp | boundary_dnl_lsb, drift_lsb |
 | benches/band_step.sp | band_step_error_pct, enable_step_error_pct, nbias_kick_mv |
+| benches/dco_reach.sp | f_high_mhz of the DCO alone at band 31, code 0, from 15 uA into a diode of the bias block's reference size, ckv loaded by 40 fF (signoff/dco.toml, row dco_reach) |

@@ -420,3 +420,95 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   error adds about 1 ps on top. At tt the 1 GHz half period is 8.08 stages, close to a whole number, so the
   edges' quantisation errors are nearly alike and the mean gains least there. A finer TDC (a vernier) is the way
   past that noise, and it is later work.
+
+## DCO fine bank layout
+
+- **Single-finger pitch assumed.** The first drawing of layout/fine_bank.tcl placed the decode's single-finger
+  devices on a 0.48 um contact pitch, which the kit's generator uses only for several fingers of L = 0.15.
+  One finger is drawn at L + 0.29 = 0.44 um, so the first-stage output lines came too close to the driver's
+  contacts (44 Magic errors, li.3, li.c2 and li.1). The pitch now depends on the finger count.
+- **N-tap at the cell's ends.** The n-tap strip ran to the unit's edge, where the n-well did not enclose it by
+  0.18 um (12 diff/tap.10 errors, then 8 licon.7 errors once the strip was cut back). The strip and its first
+  contact now keep clear of both ends.
+- **Group-net jogs overlapped.** With the finger groups in the fixed order 8, 4, 2, 1, 1 the metal2 jogs from
+  the second decode tier to the groups of 2 and 1 fingers crossed, and the script stopped. The finger groups are
+  now placed in the order of their decode outputs, and the tier offsets are searched until no jogs overlap.
+- **Lower row missing.** In the first two-row bank Magic refused to place each flipped unit on top of the upper
+  row's copy ("Can't place a cell on an exact copy of itself"), so the bank held 8 units and netgen failed on
+  its pins. The lower row is now placed at its own position before it is flipped.
+
+## DCO layout
+
+- **Via enclosure on the generator's stripes.** The first run of layout/dco.tcl had 4272 errors in Magic's full
+  rules, nearly all met1 and met2 enclosure of via1 (via.5a, met2.5), because the generator's source and drain
+  stripes and gate pads are 0.23 um wide against 0.26 um for a via1 with its enclosure. Each via1 now gets met1
+  and met2 of 0.32 um on every side, the two straps of a stripe are kept 0.38 um from its ends, and a gate
+  contact's via sits above the bar, which left 40 met2 and 112 met1 spacing errors between the gate vias and the
+  drain straps until those were moved apart by 0.03 um more. The same runs showed straps and gate bars that
+  stopped short of a riser placed over the device's west end, which LVS would have found as opens.
+- **Stale timestamps.** Magic reported "writing out-of-date timestamp" for every generated device, because the
+  script wrote each device's .mag to read it back while the row already held it. The generator now draws into a
+  scratch cell, each device is written once, and the row takes it with getcell.
+- **Bank supplies routed into the bank.** The first search for a free riser column moved east past taken
+  columns, so the bank's vdd and vss risers landed inside the bank (8 via2 spacing errors, and met3 spacing
+  errors once the bank had two rows with x0 between them). The search now steps away from the bank, and x0 is
+  taken off the bank's pin edge like the supplies.
+
+## DCO fine bank partial filling
+
+- **Finger mismatch larger than the pm3 files give.** The decks take the kit's combined continuous models, in
+  which an nfet_01v8 of W = 0.42, L = 0.2 draws a threshold shift of 39 mV (1 sigma): the 11.6 mV of
+  3.356 mV/sqrt(W·L) times a small-device factor of 3.38 in the delvto expression. The oxide term is commented
+  out there. The finger's frequency moves by 0.00106 LSB/mV at band 12 (tt, code 88, threshold of the
+  group of 8 in unit 5 altered by 20 mV, 12 periods timed on x0), so one finger carries 0.041 LSB, the 4 %
+  that the first cut's hand-overs pointed to.
+- **Finger turned round.** With its gate on the group net and its channel on x0, the finger moved by
+  0.00131 LSB/mV (0.051 LSB a finger), more than the finger it was to replace, because x0 swings through
+  vdd - Vth on every falling edge. Its source and drain junctions on x0 also slowed band 12, code 88 from
+  943.2 to 877.8 MHz. Dropped.
+- **Short mismatch runs too coarse.** The first comparison timed 4 periods of ckv at a 10 ps step with 1 ns of
+  settling, codes 80, 87, 88, 95, 96 and 111 up and back down, three seeds each. The same deck without mismatch
+  and at 20 ps read -0.94 LSB on the 7-to-8 carry and -0.33 LSB on the hand-over, and its passes differed by
+  up to 1.6 LSB, so the seeds' 0.07 to 0.37 LSB said nothing about the fingers. The comparison was redone with
+  a threshold alter (first item), and the bench now times x0 over 8 periods.
+- **Settling after a jump of the code.** After a jump of 16 codes the ring read 0.11 MHz (0.4 LSB) low 1.7 ns
+  later and was within 0.01 MHz after about 7 ns, while a single step settled within two periods (nominal,
+  10 ps, one period at a time on x0). The bench waits 10 ns after a jump and 2 ns after a step.
+- **Decode cost in every DCO run.** The 16 decoded units hold 752 devices against 60 in the first cut's bank,
+  and 30 ns of the fine bench took 80.5 s against 11.9 s with the first cut (same deck, tt, 10 ps, one thread,
+  with the finger turned round and two decode stages). The whole fine bench runs 1408 ns, about 60 to 80 CPU
+  minutes a sample, against an aim of 4. Not solved: the decode's devices are static, but ngspice evaluates them
+  at every time point.
+- **Wire estimates refused by LVS.** `signoff run signoff/dco.toml` failed lvs because the schematic holds
+  ideal elements, the 8 wire estimates of the core and the 5 of each fine unit. With a copy of spice/dco.sp
+  without them, lvs matched 714 devices and 30 ports. The estimates have to leave the schematic once the
+  benches simulate the extracted layout.
+- **Range with the estimates.** With the floorplan's estimates and the partial filling (turned-round nfet
+  finger), band 31 at code 0 at ss read 969.3 MHz against 1000 (1019.6 without the estimates of the core; a copy of
+  the ss dco deck cut to band 31). The full dco bench ran past signoff's 30-minute time-out at ss and ff on a
+  shared machine. Next step: more starving current, as proposed in doc/dco.md (Floorplan).
+- **Extracted ring slower than its estimates.** dco_reach on the extracted layout read 1111.5, 874.1 and
+  1355.7 MHz at tt, ss and ff (ss from a copy of the deck with a 40 ns window, since the 20 ns deck found no
+  twelfth period). The estimates cover the capacitance to vss and came close to it (x0 21.2 fF extracted against
+  20.2), but the coupling to the other nets, mostly inside the folded devices and between neighbouring tracks,
+  brings x0, x1 and x2 to 69.0, 29.0 and 39.3 fF in total. Next step: more starving current, and a ring drawn
+  with its three stages side by side and the nodes on shorter, wider-spaced tracks.
+- **Edge times rounded by meas.** A reduced copy of the bench without mismatch (hand-overs 79 to 80, 95 to 96 and
+  111 to 112 and the steps of unit 5, 616 ns) read -0.081 to +0.062 LSB and failed its repeat check at
+  0.062 LSB. Its differences came in multiples of 0.0104 LSB, because meas keeps an edge time to 7 digits, 0.1 ps
+  near 0.5 us, which is 0.04 LSB over 8 periods. The bench now takes each span with trig and targ.
+- **Range run past the time-out.** `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 3` with the
+  chosen bank passed signoff's 30-minute limit at every corner (tt after band 18, ss after band 17, ff after
+  band 16), so the range rows have no figure. The bands that ran gave f_low of 584.97, 513.43 and 663.32 MHz and
+  overlaps of at least 1.93, 2.41 and 1.64 %. Next step: a bench time limit that fits the decoded bank, or fewer
+  devices in the decode.
+- **Partial filling taken out.** With every DCO deck about seven times slower, the dco bench would take about
+  40 CPU minutes a corner, the 8-sample fine bench over 8 CPU hours, and each fit of the loop and model benches
+  seven times its present CPU, against a sign-off run already twice its budget. The schematic keeps the first
+  cut's bank with the wire estimates of the floorplan, and fine_matching stays on the pending list. Next step:
+  a decode of a few devices a group, or benches that run far fewer nanoseconds of the DCO alone.
+- **Lvt fingers in the first cut's bank.** With every finger an nfet_01v8_lvt of W = 0.55, L = 0.15 and the wire
+  estimates, the 8-sample fine bench (`--samples 8`, tt, scratch copy of the tree) read 0.095, 0.339, 0.196,
+  0.129, 0.156, 0.043 and 0.047 LSB on samples 1 to 7, and sample 8 stopped because band 12 ran slower at
+  code 127 than the 30-period windows allow. The lvt finger narrows each finger's spread, but 15 fingers are
+  still swapped for 16 at every hand-over, so the row is not met. Not taken.
