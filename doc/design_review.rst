@@ -210,9 +210,9 @@ sign-off configuration) with short runs at tt, and from one more reading of the 
        0.45 to 0.8 of the bare schematic.
      - serious
      - A floorplan's estimate on every such net before the drawing, with the range rows held.
-     - The schematic carries the floorplan's estimate on the ring nodes, the finger-group nets, the mirror
-       gates, nbias, dsum and ckv, and the dco bench meets the range rows with them at tt, ss and ff ('DCO',
-       Floorplan). The drawing of the core with the partial-filling bank passed drc in one scratch sign-off
+     - A floorplan's estimate on the ring nodes, the finger-group nets, the mirror gates, nbias, dsum and ckv
+       met the range rows at tt, ss and ff in a copy of the schematic, but the loop bench missed model_agreement
+       at ss with it (22.42 %), so the schematic does not carry it yet ('DCO', Floorplan). The drawing of the core with the partial-filling bank passed drc in one scratch sign-off
        run and read 0.84 to 0.85 of its schematic on dco_reach. It is not checked in CI (dco_layout).
    * - 19
      - The record of the crossings was cited but did not exist, and the passives were crossed against the transistors

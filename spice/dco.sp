@@ -147,35 +147,5 @@ xbuf1n sq x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=
 xbuf2p ckv sq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ drives about 45 fF
 xbuf2n ckv sq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives about 45 fF
 
-* WIRE ESTIMATES
-* Lengths from the floorplan in doc/dco.md, at 87.1 aF/um for a 0.23 um met1 gate bar, 94.0 aF/um for the 0.5 um met1
-* strap in the fine bank, 80.8 aF/um for a 0.3 um met2 track and 86.3 aF/um for a 0.35 um met3 riser.
-cw_x0 x0 vss 20.2f $ wire estimate: 15 um of met1, 40 um of met2, 75 um of met3, and 97 um of met1 strap in the fine bank
-cw_x1 x1 vss 5.8f $ wire estimate: 5 um of met1, 33 um of met2, 31 um of met3
-cw_x2 x2 vss 10.3f $ wire estimate: 9 um of met1, 59 um of met2, 55 um of met3
-cw_pgate pgate vss 14.6f $ wire estimate: 28 um of met1, 95 um of met2, 52 um of met3
-cw_ngate ngate vss 17.5f $ wire estimate: 14 um of met1, 125 um of met2, 72 um of met3
-cw_nbias nbias vss 28.8f $ wire estimate: 109 um of met1, 172 um of met2, 63 um of met3
-cw_dsum dsum vss 23.4f $ wire estimate: 190 um of met2, 93 um of met3
-cw_ckv ckv vss 7.0f $ wire estimate: 63 um of met2, 22 um of met3 to the port
-cw_cb_therm0 cb_therm0 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm1 cb_therm1 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm2 cb_therm2 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm3 cb_therm3 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm4 cb_therm4 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm5 cb_therm5 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm6 cb_therm6 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm7 cb_therm7 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm8 cb_therm8 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm9 cb_therm9 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm10 cb_therm10 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm11 cb_therm11 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm12 cb_therm12 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm13 cb_therm13 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm14 cb_therm14 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_therm15 cb_therm15 vss 1.2f $ wire estimate: about 14 um of met1 and met3 over the unit
-cw_cb_sub0 cb_sub0 vss 0.55f $ wire estimate: about 6 um of met1 and met3
-cw_cb_sub1 cb_sub1 vss 0.60f $ wire estimate: about 7 um of met1 and met3
-cw_cb_sub2 cb_sub2 vss 0.70f $ wire estimate: about 8 um of met1 and met3
-cw_cb_sub3 cb_sub3 vss 0.90f $ wire estimate: about 10 um of met1 and met3
+cw_ckv ckv vss 5f $ wire estimate
 .ends

@@ -35,9 +35,9 @@ or one that no band reaches. The SoC sees a register port on the reference clock
      └── ckv ─┴──────────► outbuf ──► clk_out
 ```
 
-Every block is simulated from its schematic. The DCO schematic carries a floorplan's wire estimates. Its core
-has been drawn once (layout/, `make layout`) with a fine bank that the schematic does not carry yet, so the
-drawing is not checked in CI and no figure below comes from a layout.
+Every block is simulated from its schematic. The DCO core has been drawn once (layout/, `make layout`) with a
+fine bank that the schematic does not carry yet, so the drawing is not checked in CI and no figure below comes
+from a layout.
 
 ## Ports and registers
 

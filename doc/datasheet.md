@@ -8,7 +8,7 @@ outside 16.0 to 20.0, or one that no band reaches, raises cal_fail and stops the
 
 Every figure below names its run and says whether it comes from the schematic or the real-number model. No
 figure comes from a layout: the DCO core has been drawn once, with a fine bank that its schematic does not carry,
-and the schematic carries the floorplan's wire estimates in its place. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
+and its floorplan's wire estimates are not in the schematic yet. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
 the README (`bash .ci/run`, which runs `signoff run signoff/pegspread.toml`), and the crossings (ss at -40 C, ff
 at 125 C and 1.71 V) from `make crossings` ('Crossings', Results).
 

@@ -180,7 +180,7 @@ Wide devices are drawn as fingers of equal width. The starving PMOS has 10 finge
 
 Every net leaves its device on a met3 riser and runs along a met2 track of the channel. The ring nodes, sq and ckv take the lowest tracks, which keeps their risers short, and the other nets are packed by the left-edge rule. The lengths below are those of the drawn wiring (the wire lines of the log) and include the device's own straps and gate bars. The fine bank's x0 strap is 97.2 um of met1, 0.5 um wide, as the bank's script reports it in the same log.
 
-Each wire estimate is its length times the nominal capacitance of the kit's extraction rules in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (extract style ngspice), area plus fringe on both edges over substrate. The rules give 25.78 aF/um2 and 40.57 aF/um for met1, 17.5 aF/um2 and 37.76 aF/um for met2 and 12.37 aF/um2 and 40.99 aF/um for met3. That is 87.1 aF/um for a 0.23 um met1 gate bar, 94.0 aF/um for the bank's 0.5 um met1 strap, 80.8 aF/um for a 0.3 um met2 track and 86.3 aF/um for a 0.35 um met3 riser. The estimates are capacitors to vss in the WIRE ESTIMATES section of spice/dco.sp.
+Each wire estimate is its length times the nominal capacitance of the kit's extraction rules in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (extract style ngspice), area plus fringe on both edges over substrate. The rules give 25.78 aF/um2 and 40.57 aF/um for met1, 17.5 aF/um2 and 37.76 aF/um for met2 and 12.37 aF/um2 and 40.99 aF/um for met3. That is 87.1 aF/um for a 0.23 um met1 gate bar, 94.0 aF/um for the bank's 0.5 um met1 strap, 80.8 aF/um for a 0.3 um met2 track and 86.3 aF/um for a 0.35 um met3 riser. The estimates were tried as capacitors to vss in a copy of spice/dco.sp (Range with the estimates below).
 
 | Net | met1 (um) | met2 (um) | met3 (um) | Estimate (fF) |
 |---|---|---|---|---|
@@ -193,11 +193,11 @@ Each wire estimate is its length times the nominal capacitance of the kit's extr
 | dsum | | 190 | 93 | 23.4 |
 | ckv | | 63 | 22 | 7.0 |
 
-The finger-group nets of one unit, from the same rules and the drawn unit's lengths (0.32 um met1 bar, 0.3 um met2 jog, 0.4 um met3 drop), come to 0.84 fF for the group of 8, 0.68 fF for the group of 4, and 1.43, 1.47 and 1.38 fF for the groups of 2 and 1 and the fifth finger, whose drops come from the upper decode tier. The partial filling's schematic carried 0.6 to 0.25 fF when these runs were made. The first cut's bank, which the schematic carries, has one net a unit over all 16 fingers and one a sub-unit group, and we scaled their estimates from the drawn unit: 1.2 fF for each unit's net (about 14 um of met1 bar and met3 drop) and 0.55, 0.6, 0.7 and 0.9 fF for the sub-unit groups of 1, 2, 4 and 8 fingers.
+The finger-group nets of one unit, from the same rules and the drawn unit's lengths (0.32 um met1 bar, 0.3 um met2 jog, 0.4 um met3 drop), come to 0.84 fF for the group of 8, 0.68 fF for the group of 4, and 1.43, 1.47 and 1.38 fF for the groups of 2 and 1 and the fifth finger, whose drops come from the upper decode tier. The partial filling's schematic carried 0.6 to 0.25 fF when these runs were made. The first cut's bank, which the schematic keeps, has one net a unit over all 16 fingers and one a sub-unit group, and we scaled their estimates from the drawn unit: 1.2 fF for each unit's net (about 14 um of met1 bar and met3 drop) and 0.55, 0.6, 0.7 and 0.9 fF for the sub-unit groups of 1, 2, 4 and 8 fingers.
 
 ### Range with the estimates
 
-The schematic now carries the estimates above with the first cut's bank. `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 3` on a copy of the tree with that schematic met the three rows at every corner:
+We put the estimates above into a copy of the schematic with the first cut's bank. `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 3` on that copy met the three rows at every corner:
 
 | Corner | f_low_mhz | f_high_mhz | overlap_min_pct | Band 11, code 96 | DCO power |
 |---|---|---|---|---|---|
@@ -205,7 +205,9 @@ The schematic now carries the estimates above with the first cut's bank. `signof
 | ss | 508.3 | 1048.6 | 2.68 | 766.6 MHz | 2.22 mW |
 | ff | 657.8 | 1644.4 | 1.72 | 1084.1 MHz | 3.81 mW |
 
-Against the bare schematic (1401.6, 1108.9 and 1744.5 MHz at band 31) the estimates cost 5.4 to 5.7 % at the top band, and the highest band keeps 4.9 % of margin at ss. dco_reach on the same schematic (`signoff run signoff/dco.toml`) read 1329.0, 1069.9 and 1577.4 MHz at tt, ss and ff. With xpdiode and xddiode at W = 6.4 um in place of 8, which raises the ring current by a quarter, it read 1485.1, 1159.4 and 1808.3 MHz, only 8.4 % more at ss. That change is not made.
+Against the bare schematic (1401.6, 1108.9 and 1744.5 MHz at band 31) the estimates cost 5.4 to 5.7 % at the top band, and the highest band keeps 4.9 % of margin at ss. dco_reach on the same schematic (`signoff run signoff/dco.toml`) read 1329.0, 1069.9 and 1577.4 MHz at tt, ss and ff. With xpdiode and xddiode at W = 6.4 um in place of 8, which raises the ring current by a quarter, it read 1485.1, 1159.4 and 1808.3 MHz, only 8.4 % more at ss. That change is not made, because the lowest band, which is starved harder, would rise by nearly the whole quarter, to about 820 MHz at ff.
+
+The loop bench on the same copy (`signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 3`) met the lock rows and the spur, with the fits at band 15, code 110 (tt), band 29, code 99 (ss) and band 8, code 46 (ff), but missed model_agreement at ss with 22.42 % against 20 (3.50 and 14.44 % at tt and ff; 18.46 % at ss in the CI of commit 0923a0b). The schematic therefore does not carry the estimates yet. At ss 1 GHz now lies in band 29 of 31, and the model bench on the copy calibrated its gain 3.0 % off the fit there, because the band search chose band 29 and the fit band 30 ('Design failures', DCO layout).
 
 The runs below are of the partial filling.
 

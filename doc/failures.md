@@ -454,6 +454,14 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   errors once the bank had two rows with x0 between them). The search now steps away from the bank, and x0 is
   taken off the bank's pin edge like the supplies.
 
+- **Wire estimates and the model agreement.** With the floorplan's estimates in a copy of the schematic (first
+  cut's bank), the range rows held (f_high 1048.6 MHz at ss), but the loop bench missed model_agreement at ss with
+  22.42 % against 20, where the CI of commit 0923a0b read 18.46 %; tt and ff read 3.50 and 14.44 %. The estimates
+  slow the ring by 5.4 to 5.7 % at the top band, so at ss 1 GHz moves to band 29 of 31, and the margin that the ss
+  step run had (its TDC reads one stage below the model in the first cycles) is gone. The estimates stay out of the
+  schematic until the ss agreement is mended and the bands are recentred with more starving current and a smaller
+  base leg, which the drawn core needs too.
+
 ## DCO fine bank partial filling
 
 - **Finger mismatch larger than the pm3 files give.** The decks take the kit's combined continuous models, in
