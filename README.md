@@ -65,15 +65,16 @@ The datasheet gives the bits, reset values and timing.
 ## Results
 
 The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
-clean-clone `bash .ci/run` of commit 0923a0b with an empty HOME, held to six of the eight cores (`taskset -c
-2-7`) while a second clean clone ran on the other two. It took 58 minutes and ended SIGNOFF OPEN with exit 0, and
-its sign-off run took 259.5 CPU minutes on that loaded machine, against the budget of 130 ('Loop run plan', Wall
-time).
+clean-clone `bash .ci/run` of commit e1ed2bf with an empty HOME on the whole 8-core machine. It took 56 minutes
+and ended SIGNOFF OPEN with exit 0 for both configurations, and its sign-off runs took 267.9 CPU minutes,
+against the budget of 130 ('Loop run plan', Wall time). Every figure of signoff/pegspread.toml read as in the
+run of commit 0923a0b, whose circuits are the same.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
 | DCO lowest frequency | at most 796 MHz | 698.2 MHz | ff | dco bench, schematic | met |
 | DCO highest frequency | at least 1000 MHz | 1108.9 MHz | ss | dco bench, schematic | met |
+| DCO core alone, band 31 | at least 1000 MHz | 1130.9 MHz | ss | dco_reach bench, schematic (signoff/dco.toml) | pending, not drawn as simulated |
 | Band overlap | at least 1 % | 2.35 % | ff | dco bench, schematic | met |
 | Fine hand-over with mismatch | at most 0.1 LSB | 0.57 LSB | tt, 8 samples | fine bench, schematic | pending |
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
@@ -107,15 +108,18 @@ and ff; 'DCO', Band DAC), a bench that `signoff run` skips because no row uses i
 
 The spread error stands at 2.60, 2.33 and 1.95 ps at tt, ss and ff with the gains calibrated, against 4.94, 8.35
 and 5.06 ps with the newest TDC edge alone ('Real-number model', Spread error by source). The row misses through
-the worst fine-bench sample's hand-over error, which the fine bank's partial filling is to remove.
+the worst fine-bench sample's hand-over error, which the fine bank's partial filling is to remove. The partial
+filling was designed and taken out again, because its decode made every DCO deck about seven times slower ('DCO',
+Partial filling).
 
 The transistor runs stay at a 10 ps maximum step, because a 20 ps step, which halved their CPU, moved the whole
 deck up to 282 ppm from its fit and changed the start, the spur and the model agreement ('Loop run plan', Slices
-and the maximum step). So the CPU budget of 130 minutes is not met, and each in-lock run took 32 to 35 CPU
-minutes against 25 in this loaded run. Both stand on the pending list.
+and the maximum step). So the CPU budget of 130 minutes is not met, and each in-lock run took 33 to 36 CPU
+minutes against 25. Both stand on the pending list.
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
-(scripts/plots.py) from the CI run of commit 0923a0b above.
+(scripts/plots.py) from the CI run of commit 0923a0b, whose figures the run above repeats, and
+doc/plots/dco_layout.png the drawn DCO core (`make layout`).
 
 Every row of the specification and its limit are in signoff/pegspread.limits.toml, and the DCO core's own row, on
 the drawn block alone, is in signoff/dco.limits.toml. What is not met or not built

@@ -205,11 +205,11 @@ We put the estimates above into a copy of the schematic with the first cut's ban
 | ss | 508.3 | 1048.6 | 2.68 | 766.6 MHz | 2.22 mW |
 | ff | 657.8 | 1644.4 | 1.72 | 1084.1 MHz | 3.81 mW |
 
-Against the bare schematic (1401.6, 1108.9 and 1744.5 MHz at band 31) the estimates cost 5.4 to 5.7 % at the top band, and the highest band keeps 4.9 % of margin at ss. dco_reach on the same schematic (`signoff run signoff/dco.toml`) read 1329.0, 1069.9 and 1577.4 MHz at tt, ss and ff. With xpdiode and xddiode at W = 6.4 um in place of 8, which raises the ring current by a quarter, it read 1485.1, 1159.4 and 1808.3 MHz, only 8.4 % more at ss. That change is not made, because the lowest band, which is starved harder, would rise by nearly the whole quarter, to about 820 MHz at ff.
+Against the bare schematic (1401.6, 1108.9 and 1744.5 MHz at band 31) the estimates cost 5.4 to 5.7 % at the top band, and the highest band keeps 4.9 % of margin at ss. dco_reach on the same copy (`signoff sim signoff/dco.toml dco --corner tt,ss,ff`) read 1329.0, 1069.9 and 1577.4 MHz at tt, ss and ff. With xpdiode and xddiode at W = 6.4 um in place of 8, which raises the ring current by a quarter, it read 1485.1, 1159.4 and 1808.3 MHz, only 8.4 % more at ss. That change is not made, because the lowest band, which is starved harder, would rise by nearly the whole quarter, to about 820 MHz at ff.
 
-The loop bench on the same copy (`signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 3`) met the lock rows and the spur, with the fits at band 15, code 110 (tt), band 29, code 99 (ss) and band 8, code 46 (ff), but missed model_agreement at ss with 22.42 % against 20 (3.50 and 14.44 % at tt and ff; 18.46 % at ss in the CI of commit 0923a0b). The schematic therefore does not carry the estimates yet. At ss 1 GHz now lies in band 29 of 31, and the model bench on the copy calibrated its gain 3.0 % off the fit there, because the band search chose band 29 and the fit band 30 ('Design failures', DCO layout).
+The loop bench on the same copy (`signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 3`) met the lock rows and the spur, with the fits at band 15, code 110 (tt), band 29, code 99 (ss) and band 8, code 46 (ff), but missed model_agreement at ss with 22.42 % against 20 (3.50 and 14.44 % at tt and ff; 18.46 % at ss in the CI of commit 0923a0b). The schematic therefore does not carry the estimates yet. At ss 1 GHz now lies in band 29 of 31, and the model bench on the copy (`signoff sim signoff/pegspread.toml model --corner tt,ss,ff -j 3`) calibrated its gain 3.0 % off the fit there, because the band search chose band 29 and the fit band 30 ('Design failures', DCO layout).
 
-The runs below are of the partial filling.
+The runs below were made while the partial filling was being designed.
 
 The first run carried the estimates of a first sketch of this floorplan (17.8, 7.6 and 10.1 fF on x0, x1 and x2) and the fine bank before the partial filling. `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 2` (schematic with the real bias block, 13 minutes) met the three rows at every corner, with f_low_mhz of 578.3, 506.9 and 656.1, f_high_mhz of 1320.9, 1047.6 and 1642.2 and overlap_min_pct of 2.13, 2.74 and 1.79 at tt, ss and ff.
 
@@ -222,7 +222,7 @@ The same command with the estimates above and the partial filling with the turne
 | overlap_min_pct | ff, bands 0 to 21 | 2.98 (band 0) | not run |
 | overlap_min_pct | ss, bands 0 to 20 | 2.14 (band 0) | not run |
 
-range_high misses by 30.7 MHz (3.1 %) with the estimates. The wiring costs 4.9 % at the top band, and the partial filling with that finger costs about 7.5 % against the first run (ss, band 20 at code 0, 857.4 against 926.6 MHz). The extracted layout loses more (see Layout), so the top band needs more current rather than less wire. We propose, and have not made, a starving mirror ratio raised from 11.25 to about 13.5 (xps0 to xps2 at W = 108 um, xns0 to xns2 at 54 um), 20 % more ring current. f_low at ff (621.1 MHz) would rise by less than that, to below about 745 MHz, and the dco bench and the power rows must confirm it.
+range_high misses by 30.7 MHz (3.1 %) with the estimates. The wiring costs 4.9 % at the top band, and the partial filling with that finger costs about 7.5 % against the first run (ss, band 20 at code 0, 857.4 against 926.6 MHz). The extracted layout loses more (see Layout), so the top band needs more current rather than less wire. We propose, and have not made, a starving mirror ratio raised from 11.25 to about 13.5 (xps0 to xps2 at W = 108 um, xns0 to xns2 at 54 um), 20 % more ring current. f_low at ff (621.1 MHz) would rise by less than that, to below about 745 MHz, and the dco bench and the power rows must confirm it. With the first cut's bank f_low at ff is 657.8 MHz with the estimates, so a fifth more current there leaves it close to the 796 MHz limit, and the base leg of the band DAC would have to shrink with it.
 
 ## Layout
 

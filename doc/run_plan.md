@@ -266,6 +266,8 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
+A clean clone of commit e1ed2bf ran `bash .ci/run` with an empty HOME on the whole 8-core machine, alone. It took 55 minutes 39 seconds (3339 s by its own count) and ended SIGNOFF OPEN with exit 0 for both configurations, both planted faults caught. Its sign-off runs took 267.9 CPU minutes: loop 178.4, tdc 21.9, fine 21.6, model 19.7, dco 18.3, fault integrator_wrap 3.5, logic 3.0, the DCO core alone (dco:dco) 0.7, fault bias_startup_rail 0.4 and bias 0.4. The in-lock runs took 32.9 to 36.3 CPU minutes and the step runs 16.3 to 17.9. Its circuits are those of commit 0923a0b, whose runs follow.
+
 Two clean clones of commit 0923a0b ran `bash .ci/run` with an empty HOME at the same time on the 8-core machine,
 one held to two cores (`taskset -c 0,1`, so signoff took two jobs) and the other to the remaining six (`taskset
 -c 2-7`). The six-core run took 58 minutes 6 seconds and ended SIGNOFF OPEN with exit 0, both planted faults
