@@ -34,7 +34,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 layout: $(BUILD)/layout/dco.gds doc/plots/dco_layout.png
 
-$(BUILD)/layout/dco.gds: layout/dco.tcl $(wildcard layout/fine_bank.tcl)
+$(BUILD)/layout/dco.gds: layout/dco.tcl layout/fine_bank.tcl
 	rm -f $@
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
