@@ -59,13 +59,14 @@ module cosim_top #(
     // One line per fs edge from the first loop cycle on, on standard output, because file output
     // crashes the Verilator shim of d_cosim and its $time stays at zero. A line names its fs edge
     // by the index of that edge from time zero. The values are read ahead of the edge's register
-    // updates, so a line holds the samples of the previous fs edge and the code this edge registers.
+    // updates, so a line holds the samples of the previous fs edge, the dither code that delayed that
+    // edge and the code this edge registers.
     always @(posedge fs) begin
         edge_index <= edge_index + 1'b1;
         if (running || core.start)
-            $display("LOOP %0d %.6f %.6f %0d %.4f %.4f", edge_index,
+            $display("LOOP %0d %.6f %.6f %0d %.4f %.4f %0d %012h", edge_index,
                      $itor(phase_error) / 1024.0, $itor(eps) / 1024.0, count,
-                     $itor(core.code_next) / 256.0, $itor(period) / 64.0);
+                     $itor(core.code_next) / 256.0, $itor(period) / 64.0, core.dither_current, q);
     end
 
 endmodule

@@ -3,13 +3,15 @@
 
 module loop_tb #(
     parameter int SPREAD_DELAY = 1,
-    parameter bit PHASE_SAMPLED = 0     // TDC and counter read the DCO phase, no ckv edges
+    parameter bit PHASE_SAMPLED = 0,    // TDC and counter read the DCO phase, no ckv edges
+    parameter int ACQUISITION_CYCLES = 32   // 0 starts in the tracking gear
 );
     import model_parameters::*;
     import loop_figures::*;
 
     // SETTINGS
     real fcw_value, f_ref, preset_code_value, preset_integrator_value, gain_error, gain_lower_error, start_error;
+    real start_offset;      // stages, where the first phase lies from the middle of its TDC step
     real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui;
     int  preset_band_value, spread_on, direct_on, cycles, settle_periods, measure_periods;
     int  offset_steps, ideal_fraction, offset_step_cycle, offset_step_spacing, dither_on, one_edge;
@@ -58,7 +60,7 @@ module loop_tb #(
         for (int k = 0; k < 16; k++)
             preset_therm[k] = (preset_code[16:12] > 5'(k));
 
-    pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) core (
+    pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY), .ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
         .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain, .gain_lower,
         .preset_period, .preset_reciprocal, .spread_en, .direct_en,
         .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
@@ -100,6 +102,9 @@ module loop_tb #(
         gain_error              = parameter_value("gain_error", 0.0);
         gain_lower_error        = parameter_value("gain_lower_error", gain_error);
         start_error             = parameter_value("start_error", 0.4);
+        start_offset            = parameter_value("start_offset_stages", 0.0);
+        if (start_offset <= -0.5 || start_offset >= 0.5)
+            $fatal(1, "loop_tb: start_offset_stages %f lies outside the TDC step", start_offset);
         spread_on               = int'(parameter_value("spread_en", 0));
         direct_on               = int'(parameter_value("direct_en", 1));
         cycles                  = int'(parameter_value("cycles", 60));
@@ -163,13 +168,14 @@ module loop_tb #(
         t_period = 1.0 / f_ref;
 
         // Start phase: a rising edge 2.5 stages or more before the first sample of the start cycle,
-        // so the first error is start_error or a little above.
+        // so the first error is start_error or a little above. The edge lies start_offset from the
+        // middle of its step, which the logic reads, so a run can start where another run's phase sat.
         begin
             real t_sample, tau, phase;
             int  stages;
             t_sample = 10.0e-9 + 2.0 * t_period;
             stages = int'($floor((0.5 - start_error) / step_ui));
-            tau = (stages + 0.5) * tdc_step;
+            tau = (stages + 0.5 + start_offset) * tdc_step;
             phase = 100.0 - (t_sample - tdc_offset - tau) * dco.frequency_of(preset_band, preset_therm, preset_code[11:8]);
             dco.start(phase);
         end

@@ -136,11 +136,11 @@ abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 * A loose chgtol leaves the step to the maximum step alone. With the default, the truncation check cut and
 * rejected steps around the chain's edges and took 18 % more CPU for a ring 2 ppm slower (ff, first 22 ns).
 .option method=trap klu chgtol=1e-12
-.save v(ckv) v(fs) v(xpll.xtdc.c0) i(vsupply)
+.save v(ckv) v(fs) v(xpll.xtdc.c0) v(fref) i(vsupply)
 .tran 5p {stop:.6g} 0 {max_step:.3g}
 .control
 run
-wrdata {name}_wave.txt v(ckv) v(fs) v(xpll.xtdc.c0)
+wrdata {name}_wave.txt v(ckv) v(fs) v(xpll.xtdc.c0) v(fref)
 meas tran supply_avg avg i(vsupply) from={max(stop - 0.3e-6, 0):.6g} to={stop:.6g}
 let points = length(time)
 print points
@@ -157,16 +157,24 @@ def run_stop(tdc, ref_delay, cycles):
 
 
 def transistor_run(corner, preset, ref_delay, stop, name, max_step):
-    """The whole deck on transistors; returns the log text, CPU seconds, cycle log, and the ckv, fs and chain input edges."""
+    """The whole deck on transistors; returns the log text, CPU seconds, cycle log, and the run's edges.
+
+    The edges are a dict of the ckv rising and falling edges, fs and fref rising edges, the chain input's
+    rising edges, and the samples of every logged cycle (fs edge index, dither code, TDC samples).
+    """
     mask = inverted_lines(preset)
     library = cosim.build(corner.dir / f"{name}_logic", preset | {"INVERTED_LINES": mask})
     log, cpu = ngspice(corner, name, loop_deck(corner, library, mask, ref_delay, stop, name, max_step), minutes=75)
     time_axis, wave = measure.read_wrdata(corner.dir / f"{name}_wave.txt")
-    fs_edges = cosim.fs_edge_times(time_axis, wave[:, 1], corner.vdd / 2)
-    ckv_edges = measure.crossings(time_axis, wave[:, 0], corner.vdd / 2, "rise")
-    chain_edges = measure.crossings(time_axis, wave[:, 2], corner.vdd / 2, "rise")
-    rows = cosim.loop_log(log, fs_edges, corner.dir / f"{name}_log.txt")
-    return log, cpu, rows, ckv_edges, (fs_edges, chain_edges)
+    half = corner.vdd / 2
+    fs_edges = cosim.fs_edge_times(time_axis, wave[:, 1], half)
+    ckv_edges = measure.crossings(time_axis, wave[:, 0], half, "rise")
+    rows, samples = cosim.loop_log(log, fs_edges, corner.dir / f"{name}_log.txt")
+    edges = {"fs": fs_edges, "ckv_fall": measure.crossings(time_axis, wave[:, 0], half, "fall"),
+             "chain": measure.crossings(time_axis, wave[:, 2], half, "rise"),
+             "chain_fall": measure.crossings(time_axis, wave[:, 2], half, "fall"),
+             "fref": measure.crossings(time_axis, wave[:, 3], half, "rise"), "samples": samples}
+    return log, cpu, rows, ckv_edges, edges
 
 
 def preset_for(dco, step, code, **extra):
@@ -177,20 +185,24 @@ def preset_for(dco, step, code, **extra):
 
 # SETTLING RUN
 
-def model_parameters(dco, step, start_error):
+def model_parameters(dco, tdc, start_error, offset=0.0):
     # The model's fine bank is linear, so it is laid through the measured frequency at the preset code with the
-    # local slope there. The logic's gain keeps the mean LSB, as on transistors.
+    # local slope there. The logic's gain keeps the mean LSB, as on transistors. The dither delays, where given,
+    # are the dither stage's own, which the logic takes as a sixteenth of a stage a code.
     centre = dco["f_code"] + (dco["code"] - 128) * dco["local_lsb_hz"]
-    return {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
+    step = tdc["step"]
+    delays = {f"tdc_dither_{code}": f"{delay:.6g}" for code, delay in enumerate(tdc.get("dither", ()))}
+    return delays | {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
             "fine_lsb": f"{dco['local_lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
-            "preset_code": str(dco["code"]), "start_error": f"{start_error:.6g}", "fcw": f"{FCW}"}
+            "preset_code": str(dco["code"]), "start_error": f"{start_error:.6g}",
+            "start_offset_stages": f"{offset:.4f}", "fcw": f"{FCW}"}
 
 
-def settling_run(corner, dco, step):
+def settling_run(corner, dco, tdc):
     """The 1.12 us lock run on the real-number DCO, counter and TDC fitted at this corner, real logic."""
     (corner.dir / "settling").mkdir(exist_ok=True)
     try:
-        return model_loop.lock_case(corner.dir / "settling", model_parameters(dco, step, START_ERROR_UI))
+        return model_loop.lock_case(corner.dir / "settling", model_parameters(dco, tdc, START_ERROR_UI))
     except model_loop.ModelError as error:
         raise BenchError(f"settling run: {error}") from None
 
@@ -256,13 +268,16 @@ def in_lock_run(corner, dco, tdc):
     preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0)
     delay = reference_delay(dco, tdc, 0.5)
     stop = run_stop(tdc, delay, IN_LOCK_CYCLES + 1)
-    log, cpu, rows, ckv_edges, (fs_edges, chain_edges) = transistor_run(corner, preset, delay, stop, "in_lock", dco["max_step"])
+    log, cpu, rows, ckv_edges, edges = transistor_run(corner, preset, delay, stop, "in_lock", dco["max_step"])
+    fs_edges, chain_edges = edges["fs"], edges["chain"]
     if len(rows.time_s) < IN_LOCK_CYCLES + 1:
         raise BenchError(f"the in-lock run logged {len(rows.time_s)} loop cycles, fewer than {IN_LOCK_CYCLES + 1}")
     # exactly 16 reference cycles from the first sample of the last 17, so that fs jitter drops none
     window = (rows.time_s[-IN_LOCK_CYCLES - 1], rows.time_s[-IN_LOCK_CYCLES - 1] + IN_LOCK_CYCLES / F_REF)
     samples = (window[0] - 1e-9, window[1] + 1e-9)
-    return {
+    nominal = measure.reference_grid(fs_edges, 1 / F_REF, FIRST_LOOP_EDGE)
+    detail = {"rows": rows, "edges": edges, "true_error_ui": measure.true_phase_error_ui(rows, ckv_edges, fs_edges, nominal)}
+    return detail, {
         "start_freq_ppm": start_frequency_ppm(rows, ckv_edges, target),
         "start_error_ui": rows.phase_error_ui[0],
         "count_errors": count_errors(rows),
@@ -277,6 +292,108 @@ def in_lock_run(corner, dco, tdc):
     }
 
 
+# SAMPLING TRACE
+
+def sampling_trace(rows, edges, step, offset=None, dither=None):
+    """Every logged cycle's sampling: the fs delay that its dither code gave in the whole deck, and where the
+    transistor TDC and the model TDC put the newest rising edge of the chain input.
+
+    The transistor TDC reads its samples. The model TDC samples the same chain input edges at the
+    undithered instant (the reference edge plus the delay of the code-0 edges) plus the model's delay of the
+    code (dither, s, for codes 0 to 15; by default a sixteenth of a stage a code, as the logic takes it), less
+    the sampling offset that the transistor TDC shows.
+    The offset is given, or else the run's mean of the edge's age at fs less the transistor's reading,
+    which the dither spreads over the stage. Ages are in stages, from the chain input.
+    """
+    samples = edges["samples"]
+    if len(samples) != len(rows.time_s):
+        raise BenchError(f"{len(samples)} sample words for {len(rows.time_s)} logged cycles")
+    sampled = [index - 1 for index, _, _ in samples]
+    codes = np.array([code for _, code, _ in samples])
+    fs, chain_rise, chain_fall = edges["fs"], edges["chain"], edges["chain_fall"]
+    delays = measure.sampled_delays(fs, edges["fref"], sampled)
+    undithered = delays[codes == 0]
+    if undithered.size == 0:
+        raise BenchError("no logged cycle was sampled undithered, so the dither's delay has no origin")
+    base = float(np.mean(undithered))
+    instants = fs[sampled] - (delays - base)
+
+    # A rise that reaches the chain input just before fs is not yet in the first sample, so each cycle takes
+    # the one of its last three rises whose age lies nearest the reading plus the run's median offset.
+    transistor, ages = [], []
+    for (_, _, word), at in zip(samples, fs[sampled]):
+        reading = measure.newest_rise_stage(measure.sample_bits(word))
+        before = chain_rise[chain_rise < at][-3:]
+        if reading is None or before.size == 0:
+            raise BenchError(f"the TDC samples of the fs edge at {at:.6g} s hold no rising edge")
+        transistor.append(reading)
+        ages.append((at - before[::-1]) / step)
+    transistor = np.array(transistor)
+    median = float(np.median([candidates[0] - reading for candidates, reading in zip(ages, transistor)]))
+    age = np.array([candidates[np.argmin(np.abs(candidates - reading - median))]
+                    for candidates, reading in zip(ages, transistor)])
+    if offset is None:
+        offset = float(np.mean(age - transistor))
+
+    model_delay = codes / 16 if dither is None else np.asarray(dither)[codes] / step
+    model = []
+    for instant, delay in zip(instants, model_delay):
+        at = instant + (delay - offset) * step
+        levels = measure.chain_levels(chain_rise, chain_fall, at - (np.arange(48) + 1) * step)
+        reading = measure.newest_rise_stage(levels)
+        if reading is None:
+            raise BenchError(f"the model TDC at {at:.6g} s holds no rising edge")
+        model.append(reading)
+    # readings one period apart are the same phase
+    period = float(np.median(np.diff(chain_rise))) / step
+    difference = transistor - np.array(model)
+    difference -= period * np.round(difference / period)
+    return {"code": codes, "delay_stages": (delays - base) / step, "model_delay_stages": model_delay,
+            "transistor_stage": transistor, "model_stage": np.array(model), "difference_stages": difference,
+            "offset_stages": offset, "age_stages": age, "residual_stages": age - offset - transistor}
+
+
+def pooled_offset(traces):
+    """The sampling offset over every cycle of several runs of the same deck (stages)."""
+    ages = np.concatenate([trace["age_stages"] - trace["transistor_stage"] for trace in traces])
+    if ages.size == 0:
+        raise BenchError("no sampled cycle to take the offset from")
+    return float(np.mean(ages))
+
+
+def start_offset(trace):
+    """Where the run's first phase lay from the middle of the TDC step that the logic read (stages).
+
+    The phase lies within the step that was read, so an offset found beyond it, by the noise of the
+    offset's mean, is held just inside.
+    """
+    return float(np.clip(trace["residual_stages"][0], -0.49, 0.49))
+
+
+def dither_slope(trace):
+    """Least-squares fs delay a code in the whole deck (stages), through the code-0 origin."""
+    codes = trace["code"].astype(float)
+    if not np.any(codes):
+        raise BenchError("no logged cycle was dithered")
+    return float(np.sum(codes * trace["delay_stages"]) / np.sum(codes * codes))
+
+
+def print_trace(label, trace, true_error, logic_error):
+    print(f"# {label}: cycle, dither code, fs delay in stages in the deck and in the model, true phase error and "
+          "the logic's reading in UI, newest rise in stages on the transistor TDC and on the model TDC")
+    for cycle, values in enumerate(zip(trace["code"], trace["delay_stages"], trace["model_delay_stages"], true_error,
+                                       logic_error, trace["transistor_stage"], trace["model_stage"])):
+        code, delay, model_delay, true, logic, transistor, model = values
+        print(f"#   {cycle:2d} {code:2d} {delay:7.3f} {model_delay:7.3f} {true:8.4f} {logic:8.4f} {transistor:5.1f} {model:5.1f}")
+    dithered = trace["code"] != 0
+    difference = trace["difference_stages"]
+    print(f"{label}_dither_stages_per_code = {dither_slope(trace):.4g}")
+    print(f"{label}_sampling_offset_stages = {trace['offset_stages']:.4g}")
+    print(f"{label}_tdc_difference_stages = {np.mean(difference):.4g}")
+    if np.any(dithered):
+        print(f"{label}_tdc_difference_dithered_stages = {np.mean(difference[dithered]):.4g}")
+
+
 # STEP RUN
 
 def step_run(corner, dco, tdc):
@@ -285,21 +402,46 @@ def step_run(corner, dco, tdc):
     preset = preset_for(dco, tdc["step"], dco["code"])
     delay = reference_delay(dco, tdc, 0.5 - START_ERROR_UI)
     stop = run_stop(tdc, delay, STEP_CYCLES)
-    _, cpu, rows, ckv_edges, (fs_edges, _) = transistor_run(corner, preset, delay, stop, "step", dco["max_step"])
+    _, cpu, rows, ckv_edges, edges = transistor_run(corner, preset, delay, stop, "step", dco["max_step"])
+    fs_edges = edges["fs"]
     if len(rows.time_s) < STEP_CYCLES:
         raise BenchError(f"the step run logged {len(rows.time_s)} loop cycles, fewer than {STEP_CYCLES}")
     # the model reads its phase at the undithered sampling instant, so the transistor run does too
     nominal = measure.reference_grid(fs_edges, 1 / F_REF, FIRST_LOOP_EDGE)
     return {"rows": rows, "true_error_ui": measure.true_phase_error_ui(rows, ckv_edges, fs_edges, nominal),
-            "start_freq_ppm": start_frequency_ppm(rows, ckv_edges, target),
+            "edges": edges, "start_freq_ppm": start_frequency_ppm(rows, ckv_edges, target),
             "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop)}
 
 
-def model_step(corner, dco, step, start_error):
-    """The model fitted at this corner on the transistor run's own first phase error; its logic's and its true phase errors."""
+def model_in_lock(corner, dco, tdc, start_error, offset):
+    """The fitted model from the in-lock run's codes and first phase, in the tracking gear; its true phase errors.
+
+    Both sides start their dither from reset with the same seed, so the model's first loop cycle takes the same code.
+    """
+    (corner.dir / "in_lock_model").mkdir(exist_ok=True)
+    try:
+        model_loop.lock_case(corner.dir / "in_lock_model", model_parameters(dco, tdc, start_error, offset), "in_lock", 0)
+    except model_loop.ModelError as error:
+        raise BenchError(f"in-lock run on the model: {error}") from None
+    return measure.read_model_log(corner.dir / "in_lock_model" / "in_lock.log", "true_error_ui")
+
+
+def print_wander(transistor, model, step_ui):
+    """The phase error's wander in lock on both sides, over the same loop cycles from the in-lock run's start."""
+    for label, error in (("transistor", transistor), ("model", model)):
+        wander = measure.lock_wander(error, FCW, step_ui)
+        print(f"in_lock_{label}_rms_steps = {wander.rms_steps:.4g}")
+        print(f"in_lock_{label}_peak_steps = {wander.peak_steps:.4g}")
+        print(f"in_lock_{label}_drift_ppm = {wander.drift_ppm:.4g}")
+    print("# cycle, true phase error in UI in lock on transistors and model: " +
+          ", ".join(f"{n} {a:.3f} {b:.3f}" for n, (a, b) in enumerate(zip(transistor, model))))
+
+
+def model_step(corner, dco, tdc, start_error, offset):
+    """The model fitted at this corner from the transistor run's own first phase; its logic's and its true phase errors."""
     (corner.dir / "step_model").mkdir(exist_ok=True)
     try:
-        model_loop.lock_case(corner.dir / "step_model", model_parameters(dco, step, start_error), "step")
+        model_loop.lock_case(corner.dir / "step_model", model_parameters(dco, tdc, start_error, offset), "step")
     except model_loop.ModelError as error:
         raise BenchError(f"step run on the model: {error}") from None
     path = corner.dir / "step_model" / "step.log"
@@ -312,7 +454,7 @@ def loop(corner):
 
     # block fits at this corner, on transistors
     dco = fit.fit_dco(corner, target, loop_step())
-    tdc = fit.tdc_fit(corner, dco["max_step"])
+    tdc = fit.tdc_fit(corner, dco["max_step"]) | {"dither": fit.dither_delays(corner)}
     step = tdc["step"]
     print(f"loop_max_step_ps = {dco['max_step'] * 1e12:.4g}")
     print(f"fit_band = {dco['band']}")
@@ -323,9 +465,10 @@ def loop(corner):
     print(f"fit_step_ps = {step * 1e12:.4g}")
     print(f"fit_fs_delay_ps = {tdc['fs_delay'] * 1e12:.4g}")
     print(f"fit_input_delay_ps = {tdc['input_delay'] * 1e12:.4g}")
+    print(f"fit_dither_stages_per_code = {tdc['dither'][-1] / 15 / step:.4g}")
 
     # settling run: real-number DCO, counter and TDC fitted above, the real logic
-    settled = settling_run(corner, dco, step)
+    settled = settling_run(corner, dco, tdc)
     print(f"# settling run on the real-number blocks fitted at {corner.name}: lock figures below")
     print(f"start_error_ui = {settled['start_error_ui']:.4g}")
     print(f"freq_error_ppm = {abs(settled['freq_error_ppm']):.4g}")
@@ -335,16 +478,33 @@ def loop(corner):
     with ThreadPoolExecutor(2) as pool:
         lock_future = pool.submit(in_lock_run, corner, dco, tdc)
         step_future = pool.submit(step_run, corner, dco, tdc)
-        lock, stepped = lock_future.result(), step_future.result()
+        (held, lock), stepped = lock_future.result(), step_future.result()
     print(f"# in-lock run on transistors alone, {IN_LOCK_CYCLES} reference cycles")
     for name, value in lock.items():
         print(f"{'' if name == 'spur_dbc' else 'transistor_'}{name} = {value:.4g}")
+
+    # where each run's first phase lay within the TDC step that the logic read, from the sampling offset of both
+    traces = [sampling_trace(run["rows"], run["edges"], step, dither=tdc["dither"]) for run in (held, stepped)]
+    offset = pooled_offset(traces)
+    lock_trace, step_trace = (sampling_trace(run["rows"], run["edges"], step, offset, tdc["dither"])
+                              for run in (held, stepped))
+    print(f"sampling_offset_stages = {offset:.4g}")
+    print(f"in_lock_start_offset_stages = {start_offset(lock_trace):.4g}")
+    print(f"step_start_offset_stages = {start_offset(step_trace):.4g}")
+
+    # in lock, transistors against the model from the same start
+    cycles = IN_LOCK_CYCLES + 1
+    in_lock_model = model_in_lock(corner, dco, tdc, held["rows"].phase_error_ui[0], start_offset(lock_trace))
+    print(f"# in-lock run on transistors against the model from its codes, first phase and dither seed, "
+          f"{cycles} loop cycles")
+    print_wander(held["true_error_ui"][:cycles], in_lock_model[:cycles], step * target)
+    print_trace("in_lock", lock_trace, held["true_error_ui"], held["rows"].phase_error_ui)
 
     # step response, transistors against the model
     # The logic's errors are whole TDC steps on both sides, so the row compares the true phase errors.
     logic = stepped["rows"].phase_error_ui[:STEP_CYCLES]
     transistor = stepped["true_error_ui"][:STEP_CYCLES]
-    model_logic, model = model_step(corner, dco, step, logic[0])
+    model_logic, model = model_step(corner, dco, tdc, logic[0], start_offset(step_trace))
     print(f"# step run on transistors, {STEP_CYCLES} loop cycles in the acquisition gear, against the model")
     print(f"transistor_step_start_freq_ppm = {stepped['start_freq_ppm']:.4g}")
     print(f"transistor_step_start_error_ui = {logic[0]:.4g}")
@@ -353,6 +513,7 @@ def loop(corner):
           ", ".join(f"{n} {a:.3f} {b:.3f}" for n, (a, b) in enumerate(zip(logic, model_logic))))
     print("# cycle, true phase error in UI on transistors and model: " +
           ", ".join(f"{n} {a:.3f} {b:.3f}" for n, (a, b) in enumerate(zip(transistor, model))))
+    print_trace("step", step_trace, stepped["true_error_ui"], stepped["rows"].phase_error_ui)
     print(f"model_logic_error_pct = {measure.model_error_pct(model_logic, logic):.4g}")
     print(f"model_error_pct = {measure.model_error_pct(model, transistor):.4g}")
     check_start({"in-lock": lock["start_freq_ppm"], "step": stepped["start_freq_ppm"]})

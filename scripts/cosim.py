@@ -41,21 +41,29 @@ def build(folder, preset):
 
 
 def loop_log(text, fs_edges, path):
-    """Write the LOOP lines of an ngspice log as a cycle log with times from the fs edges, and parse it."""
+    """Write the LOOP lines of an ngspice log as a cycle log with times from the fs edges, and parse it.
+
+    Returns the parsed log and, for each logged cycle, the fs edge index, the dither code of the sampled
+    edge and the 48 TDC samples as an integer (bit i is q[i]).
+    """
     rows = LOOP_LINE.findall(text)
     if not rows:
         raise CosimError("the logic printed no LOOP line")
-    lines = []
+    lines, samples = [], []
     for number, row in enumerate(rows, start=1):
         fields = row.split()
-        if len(fields) != 6:
+        if len(fields) != 8:
             raise CosimError(f"LOOP line {number} has {len(fields)} fields: {row!r}")
         index = int(fields[0])
         if index >= len(fs_edges):
             raise CosimError(f"LOOP line {number} names fs edge {index}, but the run has {len(fs_edges)}")
-        lines.append(f"{fs_edges[index] * 1e12:.3f} " + " ".join(fields[1:]))
+        dither, q = int(fields[6]), int(fields[7], 16)
+        if not 0 <= dither < 16 or len(fields[7]) != 12:
+            raise CosimError(f"LOOP line {number} has dither {fields[6]} and samples {fields[7]!r}")
+        lines.append(f"{fs_edges[index] * 1e12:.3f} " + " ".join(fields[1:6]))
+        samples.append((index, dither, q))
     Path(path).write_text("\n".join(lines) + "\n")
-    return measure.parse_loop_log(path)
+    return measure.parse_loop_log(path), samples
 
 
 def fs_edge_times(time, fs, level):

@@ -99,15 +99,15 @@ def run_bench(work, name, sources):
 
 
 def check_loop_lines(output):
-    """The wrapper's LOOP lines: edge index, error, eps, count, code, period, one per loop cycle."""
+    """The wrapper's LOOP lines: edge index, error, eps, count, code, period, dither and samples, one per loop cycle."""
     rows = [line.split()[1:] for line in output.splitlines() if line.startswith("LOOP ")]
     if len(rows) < 90:
         return "FAIL", f"{len(rows)} LOOP lines, expected at least 90"
     for row in rows:
-        if len(row) != 6:
+        if len(row) != 8:
             return "FAIL", f"LOOP line with {len(row)} fields"
         try:
-            values = [float(field) for field in row]
+            values = [float(field) for field in row[:7]] + [int(row[7], 16)]
         except ValueError:
             return "FAIL", f"LOOP line that is not numbers: {' '.join(row)}"
     indices = [int(row[0]) for row in rows]

@@ -424,3 +424,78 @@ def profile_average(values, period, skip_periods, periods):
     stacked = values[start:start + periods * period].reshape(periods, period)
     averaged = stacked.mean(axis=0)
     return averaged - averaged.mean()
+
+
+# TDC SAMPLES
+
+def sampled_delays(fs_rise_times, fref_rise_times, sampled_edges):
+    """fs delay after its reference edge (s) for each fs edge index in sampled_edges.
+
+    Each fs edge is paired with the last reference edge before it, which must lie within 10 ns.
+    """
+    fs = _as_vector(fs_rise_times, "fs_rise_times", 1)
+    fref = _as_vector(fref_rise_times, "fref_rise_times", 1)
+    _check_increasing(fs, "fs_rise_times")
+    _check_increasing(fref, "fref_rise_times")
+    delays = []
+    for index in sampled_edges:
+        if not 0 <= index < fs.size:
+            raise MeasureError(f"fs edge {index} is outside the run's {fs.size} edges")
+        before = np.searchsorted(fref, fs[index]) - 1
+        if before < 0 or fs[index] - fref[before] > 10e-9:
+            raise MeasureError(f"fs edge {index} at {fs[index]:.6g} s has no reference edge within 10 ns before it")
+        delays.append(fs[index] - fref[before])
+    return np.array(delays)
+
+
+def chain_levels(rise_times, fall_times, sample_times):
+    """Level of a clock, 1 or 0, at each sample time, from its rising and falling edges."""
+    rise = _as_vector(rise_times, "rise_times", 1)
+    fall = _as_vector(fall_times, "fall_times", 1)
+    _check_increasing(rise, "rise_times")
+    _check_increasing(fall, "fall_times")
+    times = np.asarray(sample_times, dtype=float)
+    last_rise = np.searchsorted(rise, times, side="right") - 1
+    last_fall = np.searchsorted(fall, times, side="right") - 1
+    if np.any((last_rise < 0) & (last_fall < 0)):
+        raise MeasureError("a sample lies before the clock's first edge")
+    rise_at = np.where(last_rise >= 0, rise[np.maximum(last_rise, 0)], -np.inf)
+    fall_at = np.where(last_fall >= 0, fall[np.maximum(last_fall, 0)], -np.inf)
+    return (rise_at > fall_at).astype(int)
+
+
+def newest_rise_stage(levels):
+    """Age in stages of the newest rising edge in a chain's samples (bit i holds stage i + 1), or None.
+
+    A rising edge between samples i and i + 1 reads i + 1.5 stages old, as the logic takes it.
+    """
+    bits = np.asarray(levels)
+    if bits.ndim != 1 or bits.size < 2 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("samples must be a row of 0 and 1")
+    rises = np.nonzero((bits[:-1] == 1) & (bits[1:] == 0))[0]
+    return float(rises[0] + 1.5) if rises.size else None
+
+
+def sample_bits(word, stages=48):
+    """Samples of a chain from the logic's word, bit i first."""
+    if not isinstance(word, (int, np.integer)) or word < 0 or word >> stages:
+        raise MeasureError(f"{word!r} is not a word of {stages} samples")
+    return np.array([(int(word) >> i) & 1 for i in range(stages)])
+
+
+# WANDER IN LOCK
+
+Wander = namedtuple("Wander", ["rms_steps", "peak_steps", "drift_ppm"])
+
+
+def lock_wander(error_ui, fcw, step_ui):
+    """rms and peak of a phase error about its mean, in TDC steps, and its drift over the run in ppm.
+
+    A phase error that rises by fcw * n * 1e-6 UI over n reference cycles is a DCO 1 ppm slow.
+    """
+    error = _as_vector(error_ui, "error_ui", 2)
+    fcw = _as_number(fcw, "fcw", positive=True)
+    step_ui = _as_number(step_ui, "step_ui", positive=True)
+    centred = error - np.mean(error)
+    return Wander(float(np.sqrt(np.mean(centred ** 2)) / step_ui), float(np.max(np.abs(centred)) / step_ui),
+                  float((error[-1] - error[0]) / (fcw * (error.size - 1)) * 1e6))

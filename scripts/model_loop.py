@@ -53,12 +53,13 @@ def parse_figures(text, required):
     return figures
 
 
-def compile_model(work, delay, phase_sampled=False):
-    vvp = work / f"loop_tb_delay{delay}{'_phase' if phase_sampled else ''}.vvp"
+def compile_model(work, delay, phase_sampled=False, acquisition_cycles=32):
+    vvp = work / f"loop_tb_delay{delay}{'_phase' if phase_sampled else ''}_acquire{acquisition_cycles}.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources += [str(ROOT / name) for name in MODEL_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-s", "loop_tb", f"-Ploop_tb.SPREAD_DELAY={delay}",
-                           f"-Ploop_tb.PHASE_SAMPLED={int(phase_sampled)}", "-o", str(vvp), *sources],
+                           f"-Ploop_tb.PHASE_SAMPLED={int(phase_sampled)}",
+                           f"-Ploop_tb.ACQUISITION_CYCLES={acquisition_cycles}", "-o", str(vvp), *sources],
                           capture_output=True, text=True)
     if done.returncode:
         raise ModelError(f"iverilog failed: {done.stderr.strip()[:600]}")
@@ -75,8 +76,8 @@ def run_model(work, vvp, parameters, name, required):
     return parse_figures(done.stdout, required)
 
 
-def lock_case(work, base, label="lock"):
-    vvp = compile_model(work, 1)
+def lock_case(work, base, label="lock", acquisition_cycles=32):
+    vvp = compile_model(work, 1, acquisition_cycles=acquisition_cycles)
     parameters = dict(base, spread_en="0")
     figures = run_model(work, vvp, parameters, label,
                         ["start_error_ui", "freq_error_ppm", "phase_error_steps"])

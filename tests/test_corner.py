@@ -88,23 +88,34 @@ def test_correction_sign_without_a_moving_error_is_zero():
 
 def test_loop_log_maps_edges(tmp_path):
     edges = np.array([5e-9, 25e-9, 45e-9, 65e-9])
-    text = "noise\nLOOP 2 0.400000 0.100000 7 128.0000 25.0000\nLOOP 3 0.200000 0.300000 27 120.5000 25.0000\n"
-    rows = cosim.loop_log(text, edges, tmp_path / "log.txt")
+    text = ("noise\nLOOP 2 0.400000 0.100000 7 128.0000 25.0000 0 000000ffff00\n"
+            "LOOP 3 0.200000 0.300000 27 120.5000 25.0000 13 fff000000fff\n")
+    rows, samples = cosim.loop_log(text, edges, tmp_path / "log.txt")
     assert list(rows.time_s) == pytest.approx([45e-9, 65e-9])
     assert list(rows.phase_error_ui) == pytest.approx([0.4, 0.2])
     assert list(rows.count) == [7, 27]
+    assert samples == [(2, 0, 0xffff00), (3, 13, 0xfff000000fff)]
+
+
+@pytest.mark.parametrize("line", [
+    "LOOP 1 0.4 0.1 7 128.0 25.0",                      # no dither or samples
+    "LOOP 1 0.4 0.1 7 128.0 25.0 16 000000ffff00",      # dither code out of range
+    "LOOP 1 0.4 0.1 7 128.0 25.0 3 00ffff00",           # samples cut short
+    "LOOP 5 0.4 0.1 7 128.0 25.0 3 000000ffff00",       # edge past the run
+])
+def test_loop_log_rejects_bad_lines(tmp_path, line):
+    with pytest.raises(cosim.CosimError):
+        cosim.loop_log(line + "\n", np.array([5e-9, 25e-9]), tmp_path / "log.txt")
 
 
 def test_loop_log_rejects_bad_input(tmp_path):
     edges = np.array([5e-9, 25e-9])
     with pytest.raises(cosim.CosimError):
         cosim.loop_log("no lines here\n", edges, tmp_path / "a.txt")
-    with pytest.raises(cosim.CosimError):
-        cosim.loop_log("LOOP 1 0.4 0.1 7 128.0\n", edges, tmp_path / "b.txt")
-    with pytest.raises(cosim.CosimError):
-        cosim.loop_log("LOOP 5 0.4 0.1 7 128.0 25.0\n", edges, tmp_path / "c.txt")
     with pytest.raises(ValueError):
-        cosim.loop_log("LOOP x 0.4 0.1 7 128.0 25.0\n", edges, tmp_path / "d.txt")
+        cosim.loop_log("LOOP x 0.4 0.1 7 128.0 25.0 3 000000ffff00\n", edges, tmp_path / "d.txt")
+    with pytest.raises(ValueError):
+        cosim.loop_log("LOOP 1 0.4 0.1 7 128.0 25.0 3 00000zffff00\n", edges, tmp_path / "e.txt")
 
 
 # START IN PLACE
@@ -254,3 +265,76 @@ def test_dither_profile_rejects_a_falling_step():
     delays[8] = delays[7]
     with pytest.raises(fit.BenchError, match="code 7 to 8"):
         fit.dither_profile(dither_log(delays))
+
+
+# SAMPLING TRACE
+
+def synthetic_edges(actual_step, codes, offset_stages=0.7, step=60e-12):
+    """A run whose chain input rises every 1.003 ns, sampled by a TDC whose fs moves actual_step stages a code."""
+    chain = np.arange(2000) * 1.003e-9 + 0.13e-9
+    fref = 5e-9 + np.arange(len(codes) + 1) * 20e-9
+    fs = fref + 2e-9
+    fs[1:] += np.array(codes) * actual_step * step
+    samples = []
+    for index, code in enumerate(codes, start=1):
+        clock = fs[index] - offset_stages * step
+        levels = measure.chain_levels(chain, chain + 0.5e-9, clock - (np.arange(48) + 1) * step)
+        word = sum(int(bit) << i for i, bit in enumerate(levels))
+        samples.append((index + 1, code, word))
+    fs = np.append(fs, fs[-1] + 20e-9)
+    return {"fs": fs, "fref": fref, "chain": chain, "chain_fall": chain + 0.5e-9, "samples": samples}
+
+
+def synthetic_trace(actual_step, codes, step=60e-12):
+    rows = SimpleNamespace(time_s=np.zeros(len(codes)))
+    return corner.sampling_trace(rows, synthetic_edges(actual_step, codes, step=step), step)
+
+
+CODES = [0, 7, 15, 3, 12, 0, 9, 5, 14, 1, 10, 6, 2, 13, 8, 11, 4, 15, 0, 7]
+
+
+def test_trace_agrees_where_the_dither_is_as_the_model_takes_it():
+    trace = synthetic_trace(1 / 16, CODES)
+    assert corner.dither_slope(trace) == pytest.approx(1 / 16, rel=1e-6)
+    assert np.max(np.abs(trace["difference_stages"])) <= 1.0
+    assert abs(np.mean(trace["difference_stages"])) < 0.2
+    assert trace["offset_stages"] == pytest.approx(0.7, abs=0.15)
+
+
+def test_trace_shows_a_dither_twice_as_long_as_the_model_takes_it():
+    trace = synthetic_trace(2 / 16, CODES)
+    assert corner.dither_slope(trace) == pytest.approx(2 / 16, rel=1e-6)
+    late = np.array(CODES) >= 12
+    # the deck samples a code/16 stage later than the model, so its edges read older on the long codes
+    assert np.mean(trace["difference_stages"][late]) > 0.3
+    assert abs(np.mean(trace["difference_stages"][np.array(CODES) == 0])) < 0.6
+
+
+def test_trace_needs_an_undithered_cycle_and_one_word_a_cycle():
+    with pytest.raises(fit.BenchError):
+        synthetic_trace(1 / 16, [c or 1 for c in CODES])
+    with pytest.raises(fit.BenchError):
+        corner.sampling_trace(SimpleNamespace(time_s=np.zeros(3)), {"samples": [(1, 0, 1)]}, 60e-12)
+
+
+def test_trace_with_the_model_given_the_deck_own_dither_delays():
+    step = 60e-12
+    trace = synthetic_trace(2 / 16, CODES)
+    rows = SimpleNamespace(time_s=np.zeros(len(CODES)))
+    edges = synthetic_edges(2 / 16, CODES)
+    matched = corner.sampling_trace(rows, edges, step, dither=[code * 2 / 16 * step for code in range(16)])
+    assert np.max(np.abs(matched["difference_stages"])) <= 1.0
+    assert abs(np.mean(matched["difference_stages"])) < abs(np.mean(trace["difference_stages"]))
+
+
+def test_pooled_offset_and_start_offset():
+    first = {"age_stages": np.array([2.3, 4.1]), "transistor_stage": np.array([1.5, 3.5])}
+    second = {"age_stages": np.array([6.0]), "transistor_stage": np.array([5.5])}
+    assert corner.pooled_offset([first, second]) == pytest.approx((0.8 + 0.6 + 0.5) / 3)
+    assert corner.pooled_offset([second, first]) == pytest.approx((0.8 + 0.6 + 0.5) / 3)
+    with pytest.raises(fit.BenchError):
+        corner.pooled_offset([{"age_stages": np.array([]), "transistor_stage": np.array([])}])
+    assert corner.start_offset({"residual_stages": np.array([0.3, -0.2])}) == pytest.approx(0.3)
+    assert corner.start_offset({"residual_stages": np.array([-0.3, 0.2])}) == pytest.approx(-0.3)
+    assert corner.start_offset({"residual_stages": np.array([0.7])}) == pytest.approx(0.49)
+    assert corner.start_offset({"residual_stages": np.array([-0.7])}) == pytest.approx(-0.49)

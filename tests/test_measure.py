@@ -495,3 +495,77 @@ def test_profile_average_needs_every_period():
         measure.profile_average(["a"] * (18 * 512), 512, 2, 16)
     with pytest.raises(measure.MeasureError):
         measure.profile_average(None, 512, 2, 16)
+
+
+# TDC SAMPLES
+
+def test_sampled_delays_pairs_each_fs_edge_with_its_reference():
+    fref = np.array([1e-9, 21e-9, 41e-9])
+    fs = np.array([3.5e-9, 23.6e-9, 43.2e-9])
+    assert measure.sampled_delays(fs, fref, [2, 0]) == pytest.approx([2.2e-9, 2.5e-9])
+
+
+@pytest.mark.parametrize("fs, fref, edges", [
+    ([3.5e-9, 23.6e-9], [1e-9, 21e-9], [2]),       # no such fs edge
+    ([3.5e-9, 23.6e-9], [5e-9, 21e-9], [0]),       # no reference edge before it
+    ([3.5e-9, 33.6e-9], [1e-9, 21e-9], [1]),       # reference edge too far back
+    ([3.5e-9, 2.6e-9], [1e-9, 21e-9], [0]),        # fs edges out of order
+])
+def test_sampled_delays_rejects_bad_input(fs, fref, edges):
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_delays(fs, fref, edges)
+
+
+def test_chain_levels_known_answer():
+    rise, fall = [1.0, 3.0], [2.0, 4.0]
+    assert list(measure.chain_levels(rise, fall, [1.5, 2.5, 3.2, 4.5])) == [1, 0, 1, 0]
+
+
+def test_chain_levels_rejects_a_sample_before_the_first_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.chain_levels([1.0], [2.0], [0.5])
+
+
+def test_newest_rise_reads_the_first_high_to_low_step():
+    # samples 0 to 4 high: a rise between samples 4 and 5, 5.5 stages old, and an older one at 12.5
+    bits = [1] * 5 + [0] * 6 + [1] * 2 + [0] * 35
+    assert measure.newest_rise_stage(bits) == 5.5
+    assert measure.newest_rise_stage([0] * 3 + [1] * 4 + [0] * 41) == 7.5
+    assert measure.newest_rise_stage([0] * 48) is None
+
+
+@pytest.mark.parametrize("bits", [[1], [[1, 0], [0, 1]], [1, 2, 0]])
+def test_newest_rise_rejects_garbled_samples(bits):
+    with pytest.raises(measure.MeasureError):
+        measure.newest_rise_stage(bits)
+
+
+def test_sample_bits_puts_bit_zero_first():
+    bits = measure.sample_bits(0b1011)
+    assert list(bits[:5]) == [1, 1, 0, 1, 0] and bits.size == 48
+    for bad in (-1, 1 << 48, "0xff", 1.5):
+        with pytest.raises(measure.MeasureError):
+            measure.sample_bits(bad)
+
+
+# WANDER IN LOCK
+
+def test_lock_wander_known_answer():
+    # a square wave of 0.01 UI about 0.2 UI, steps of 0.05 UI: rms and peak 0.2 steps, no drift
+    wander = measure.lock_wander([0.21, 0.19, 0.21, 0.19, 0.21, 0.19, 0.21, 0.19, 0.20, 0.20], 20.0, 0.05)
+    assert wander.rms_steps == pytest.approx(0.2 * np.sqrt(0.8), rel=1e-9)
+    assert wander.peak_steps == pytest.approx(0.2, rel=1e-9)
+    assert wander.drift_ppm == pytest.approx(-0.01 / (20 * 9) * 1e6, rel=1e-9)
+
+
+def test_lock_wander_drift_sign_follows_the_error():
+    rising = measure.lock_wander(np.linspace(0, 0.032, 17), 20.0, 0.06)
+    assert rising.drift_ppm == pytest.approx(100.0, rel=1e-9)
+    assert measure.lock_wander(np.linspace(0.032, 0, 17), 20.0, 0.06).drift_ppm == pytest.approx(-100.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("error, fcw, step", [([0.1], 20.0, 0.05), ([0.1, float("nan")], 20.0, 0.05),
+                                              ([0.1, 0.2], 0.0, 0.05), ([0.1, 0.2], 20.0, -0.05)])
+def test_lock_wander_rejects_bad_input(error, fcw, step):
+    with pytest.raises(measure.MeasureError):
+        measure.lock_wander(error, fcw, step)

@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 import loop_calc
+import measure
 import model_bench
+import model_loop
 
 
 # BAND TABLE AND SEARCH
@@ -298,3 +300,23 @@ def test_model_bench_does_not_import_the_loop_bench():
     probe = f"import sys; sys.path.insert(0, {str(scripts)!r}); import model_bench; print('corner' in sys.modules)"
     done = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True)
     assert done.stdout.strip() == "False"
+
+
+def test_start_offset_moves_the_first_phase_within_its_step(tmp_path):
+    # the same first reading, with the phase 0.4 stage either side of the middle of its step: the later phase
+    # crosses into the next step first, so the next reading after the first correction differs by one step
+    parameters = {"fcw": "20.0", "f_center": "1e9", "fine_lsb": "240000", "preset_band": "16",
+                  "preset_code": "128", "tdc_step": "2e-11", "tdc_offset": "2e-11", "counter_skew": "-3e-11",
+                  "start_error": "0.3", "cycles": "60"}
+    vvp = model_loop.compile_model(tmp_path, 1)
+    logic = {}
+    for offset in ("-0.4", "0.4"):
+        model_loop.run_model(tmp_path, vvp, dict(parameters, start_offset_stages=offset), f"start{offset}",
+                             ["start_error_ui"])
+        logic[offset] = measure.read_model_log(tmp_path / f"start{offset}.log")
+    step_ui = 2e-11 * 1e9
+    assert logic["-0.4"][0] == logic["0.4"][0]
+    # the edge of the later phase is older, so the DCO reads further on and the error lower
+    assert logic["-0.4"][2] - logic["0.4"][2] == pytest.approx(step_ui, abs=0.1 * step_ui)
+    with pytest.raises(model_loop.ModelError):
+        model_loop.run_model(tmp_path, vvp, dict(parameters, start_offset_stages="0.5"), "start_outside", ["start_error_ui"])
