@@ -23,28 +23,28 @@ rb0 0 band0 1k
 .ic v(xdut.x0)=0 v(xdut.x1)={vdd} v(xdut.x2)=0
 
 * FINE CODE SEQUENCE
-* Codes 8 15 16 15 23, 24 31 32 31 39, 120 127 128 127 135, 36 ns each, switching at 18 ns + 36 ns * k.
+* Codes 8 15 16 15 23, 24 31 32 31 39, 120 127 128 127 135, 40 ns each, switching at 18 ns + 40 ns * k.
 * The code before each hand-over is run twice around it, so a slow linear drift cancels in the step.
-vt15 t15 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt14 t14 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt13 t13 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt12 t12 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt11 t11 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt10 t10 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt9 t9 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt8 t8 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n 0 486n 0 486.1n 0 522n 0 522.1n 0)
-vt7 t7 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n 0 414n 0 414.1n 0 450n 0 450.1n {vdd} 486n {vdd} 486.1n 0 522n 0 522.1n {vdd})
-vt6 t6 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n {vdd} 486n {vdd} 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vt5 t5 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n {vdd} 486n {vdd} 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vt4 t4 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n {vdd} 486n {vdd} 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vt3 t3 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n {vdd} 486n {vdd} 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vt2 t2 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n 0 306n 0 306.1n 0 342n 0 342.1n 0 378n 0 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n {vdd} 486n {vdd} 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vt1 t1 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n 0 126n 0 126.1n 0 162n 0 162.1n 0 198n 0 198.1n 0 234n 0 234.1n 0 270n 0 270.1n {vdd} 306n {vdd} 306.1n 0 342n 0 342.1n {vdd} 378n {vdd} 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n {vdd} 486n {vdd} 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vt0 t0 0 pwl(0 0 54n 0 54.1n 0 90n 0 90.1n {vdd} 126n {vdd} 126.1n 0 162n 0 162.1n {vdd} 198n {vdd} 198.1n {vdd} 234n {vdd} 234.1n {vdd} 270n {vdd} 270.1n {vdd} 306n {vdd} 306.1n {vdd} 342n {vdd} 342.1n {vdd} 378n {vdd} 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n {vdd} 486n {vdd} 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vs3 s3 0 pwl(0 {vdd} 54n {vdd} 54.1n {vdd} 90n {vdd} 90.1n 0 126n 0 126.1n {vdd} 162n {vdd} 162.1n 0 198n 0 198.1n {vdd} 234n {vdd} 234.1n {vdd} 270n {vdd} 270.1n 0 306n 0 306.1n {vdd} 342n {vdd} 342.1n 0 378n 0 378.1n {vdd} 414n {vdd} 414.1n {vdd} 450n {vdd} 450.1n 0 486n 0 486.1n {vdd} 522n {vdd} 522.1n 0)
-vs2 s2 0 pwl(0 0 54n 0 54.1n {vdd} 90n {vdd} 90.1n 0 126n 0 126.1n {vdd} 162n {vdd} 162.1n {vdd} 198n {vdd} 198.1n 0 234n 0 234.1n {vdd} 270n {vdd} 270.1n 0 306n 0 306.1n {vdd} 342n {vdd} 342.1n {vdd} 378n {vdd} 378.1n 0 414n 0 414.1n {vdd} 450n {vdd} 450.1n 0 486n 0 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vs1 s1 0 pwl(0 0 54n 0 54.1n {vdd} 90n {vdd} 90.1n 0 126n 0 126.1n {vdd} 162n {vdd} 162.1n {vdd} 198n {vdd} 198.1n 0 234n 0 234.1n {vdd} 270n {vdd} 270.1n 0 306n 0 306.1n {vdd} 342n {vdd} 342.1n {vdd} 378n {vdd} 378.1n 0 414n 0 414.1n {vdd} 450n {vdd} 450.1n 0 486n 0 486.1n {vdd} 522n {vdd} 522.1n {vdd})
-vs0 s0 0 pwl(0 0 54n 0 54.1n {vdd} 90n {vdd} 90.1n 0 126n 0 126.1n {vdd} 162n {vdd} 162.1n {vdd} 198n {vdd} 198.1n 0 234n 0 234.1n {vdd} 270n {vdd} 270.1n 0 306n 0 306.1n {vdd} 342n {vdd} 342.1n {vdd} 378n {vdd} 378.1n 0 414n 0 414.1n {vdd} 450n {vdd} 450.1n 0 486n 0 486.1n {vdd} 522n {vdd} 522.1n {vdd})
+vt15 t15 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt14 t14 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt13 t13 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt12 t12 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt11 t11 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt10 t10 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt9 t9 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt8 t8 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n 0 538n 0 538.1n 0 578n 0 578.1n 0)
+vt7 t7 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n 0 458n 0 458.1n 0 498n 0 498.1n {vdd} 538n {vdd} 538.1n 0 578n 0 578.1n {vdd})
+vt6 t6 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n {vdd} 538n {vdd} 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vt5 t5 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n {vdd} 538n {vdd} 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vt4 t4 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n {vdd} 538n {vdd} 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vt3 t3 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n {vdd} 538n {vdd} 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vt2 t2 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n 0 338n 0 338.1n 0 378n 0 378.1n 0 418n 0 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n {vdd} 538n {vdd} 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vt1 t1 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n 0 138n 0 138.1n 0 178n 0 178.1n 0 218n 0 218.1n 0 258n 0 258.1n 0 298n 0 298.1n {vdd} 338n {vdd} 338.1n 0 378n 0 378.1n {vdd} 418n {vdd} 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n {vdd} 538n {vdd} 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vt0 t0 0 pwl(0 0 58n 0 58.1n 0 98n 0 98.1n {vdd} 138n {vdd} 138.1n 0 178n 0 178.1n {vdd} 218n {vdd} 218.1n {vdd} 258n {vdd} 258.1n {vdd} 298n {vdd} 298.1n {vdd} 338n {vdd} 338.1n {vdd} 378n {vdd} 378.1n {vdd} 418n {vdd} 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n {vdd} 538n {vdd} 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vs3 s3 0 pwl(0 {vdd} 58n {vdd} 58.1n {vdd} 98n {vdd} 98.1n 0 138n 0 138.1n {vdd} 178n {vdd} 178.1n 0 218n 0 218.1n {vdd} 258n {vdd} 258.1n {vdd} 298n {vdd} 298.1n 0 338n 0 338.1n {vdd} 378n {vdd} 378.1n 0 418n 0 418.1n {vdd} 458n {vdd} 458.1n {vdd} 498n {vdd} 498.1n 0 538n 0 538.1n {vdd} 578n {vdd} 578.1n 0)
+vs2 s2 0 pwl(0 0 58n 0 58.1n {vdd} 98n {vdd} 98.1n 0 138n 0 138.1n {vdd} 178n {vdd} 178.1n {vdd} 218n {vdd} 218.1n 0 258n 0 258.1n {vdd} 298n {vdd} 298.1n 0 338n 0 338.1n {vdd} 378n {vdd} 378.1n {vdd} 418n {vdd} 418.1n 0 458n 0 458.1n {vdd} 498n {vdd} 498.1n 0 538n 0 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vs1 s1 0 pwl(0 0 58n 0 58.1n {vdd} 98n {vdd} 98.1n 0 138n 0 138.1n {vdd} 178n {vdd} 178.1n {vdd} 218n {vdd} 218.1n 0 258n 0 258.1n {vdd} 298n {vdd} 298.1n 0 338n 0 338.1n {vdd} 378n {vdd} 378.1n {vdd} 418n {vdd} 418.1n 0 458n 0 458.1n {vdd} 498n {vdd} 498.1n 0 538n 0 538.1n {vdd} 578n {vdd} 578.1n {vdd})
+vs0 s0 0 pwl(0 0 58n 0 58.1n {vdd} 98n {vdd} 98.1n 0 138n 0 138.1n {vdd} 178n {vdd} 178.1n {vdd} 218n {vdd} 218.1n 0 258n 0 258.1n {vdd} 298n {vdd} 298.1n 0 338n 0 338.1n {vdd} 378n {vdd} 378.1n {vdd} 418n {vdd} 418.1n 0 458n 0 458.1n {vdd} 498n {vdd} 498.1n 0 538n 0 538.1n {vdd} 578n {vdd} 578.1n {vdd})
 rt15 t15 therm15 1k
 rt14 t14 therm14 1k
 rt13 t13 therm13 1k
@@ -76,15 +76,17 @@ cload ckv 0 40f $ estimate: TDC input buffer, seven TSPC clock inputs, output bu
 .control
 set num_threads=1
 let half = supply/2
-tran 10p 560n
+* At a 10 ps maximum step the repeated code of the lvt bank moved by up to 0.094 LSB over 8 samples at tt,
+* past the 0.05 check, and by 0.034 at most at 5 ps, so the bench takes 5 ps.
+tran 5p 620n
 
 * FREQUENCY OF EACH CODE
-* 30 periods from 2 ns after each code change.
+* 30 periods from 2 ns after each code change. They fit the 38 ns window down to 790 MHz.
 let freq = vector(15)
 let k = 0
 while k < 15
-  let tstart = 20n + 36n*k
-  let tstop = tstart + 34n
+  let tstart = 20n + 40n*k
+  let tstop = tstart + 38n
   let ta = -1
   let tb = -1
   meas tran ta when v(ckv)=half rise=1 td=$&tstart

@@ -40,10 +40,10 @@ IMPULSE_CYCLES = 256
 PROFILE_CYCLES = 512
 SETTLE_PERIODS = 1            # profile periods before the 16 measured, ample for a 2 MHz loop
 
-# Worst hand-over step error of the fine bench's eight mismatch samples (sample 8 at tt, hand-over
-# 31 to 32). The bench measures the hand-overs at 16, 32 and 128 only, not the steps that the
-# profile crosses, so this error is put at every hand-over as a stand-in for that sample's weights.
-WORST_SAMPLE_STEP_LSB = -0.554
+# Worst hand-over step error of the fine bench's eight mismatch samples with the lvt finger (sample 2 at
+# tt, hand-over 127 to 128). The bench measures the hand-overs at 16, 32 and 128 only, not the steps that
+# the profile crosses, so this error is put at every hand-over as a stand-in for that sample's weights.
+WORST_SAMPLE_STEP_LSB = 0.313
 
 # Spread error by source, from the gains exact at the middle of each half of the profile. The detector
 # cases run on the calibrated gains, with the newest edge alone or every edge, and the chain's step moved.

@@ -79,64 +79,64 @@ xhold2 x2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps
 * source resistance in every unit and sub-unit. A finger is a gate on x0 over a channel tied to the inverted line.
 xcp_therm15 cb_therm15 therm15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm15 cb_therm15 therm15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm15 cb_therm15 x0 cb_therm15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm15 cb_therm15 x0 cb_therm15 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm14 cb_therm14 therm14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm14 cb_therm14 therm14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm14 cb_therm14 x0 cb_therm14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm14 cb_therm14 x0 cb_therm14 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm13 cb_therm13 therm13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm13 cb_therm13 therm13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm13 cb_therm13 x0 cb_therm13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm13 cb_therm13 x0 cb_therm13 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm12 cb_therm12 therm12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm12 cb_therm12 therm12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm12 cb_therm12 x0 cb_therm12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm12 cb_therm12 x0 cb_therm12 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm11 cb_therm11 therm11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm11 cb_therm11 therm11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm11 cb_therm11 x0 cb_therm11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm11 cb_therm11 x0 cb_therm11 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm10 cb_therm10 therm10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm10 cb_therm10 therm10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm10 cb_therm10 x0 cb_therm10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm10 cb_therm10 x0 cb_therm10 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm9 cb_therm9 therm9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm9 cb_therm9 therm9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm9 cb_therm9 x0 cb_therm9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm9 cb_therm9 x0 cb_therm9 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm8 cb_therm8 therm8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm8 cb_therm8 therm8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm8 cb_therm8 x0 cb_therm8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm8 cb_therm8 x0 cb_therm8 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm7 cb_therm7 therm7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm7 cb_therm7 therm7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm7 cb_therm7 x0 cb_therm7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm7 cb_therm7 x0 cb_therm7 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm6 cb_therm6 therm6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm6 cb_therm6 therm6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm6 cb_therm6 x0 cb_therm6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm6 cb_therm6 x0 cb_therm6 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm5 cb_therm5 therm5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm5 cb_therm5 therm5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm5 cb_therm5 x0 cb_therm5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm5 cb_therm5 x0 cb_therm5 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm4 cb_therm4 therm4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm4 cb_therm4 therm4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm4 cb_therm4 x0 cb_therm4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm4 cb_therm4 x0 cb_therm4 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm3 cb_therm3 therm3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm3 cb_therm3 therm3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm3 cb_therm3 x0 cb_therm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm3 cb_therm3 x0 cb_therm3 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm2 cb_therm2 therm2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm2 cb_therm2 therm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm2 cb_therm2 x0 cb_therm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm2 cb_therm2 x0 cb_therm2 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm1 cb_therm1 therm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm1 cb_therm1 therm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm1 cb_therm1 x0 cb_therm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm1 cb_therm1 x0 cb_therm1 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_therm0 cb_therm0 therm0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
 xcn_therm0 cb_therm0 therm0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ one per finger
-xf_therm0 cb_therm0 x0 cb_therm0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16 mult=16 $ finger area sets LSB and matching
+xf_therm0 cb_therm0 x0 cb_therm0 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=16 mult=16 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_sub3 cb_sub3 sub3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=8 mult=8 $ one per finger
 xcn_sub3 cb_sub3 sub3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=8 mult=8 $ one per finger
-xf_sub3 cb_sub3 x0 cb_sub3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=8 mult=8 $ finger area sets LSB and matching
+xf_sub3 cb_sub3 x0 cb_sub3 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=8 mult=8 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_sub2 cb_sub2 sub2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=4 mult=4 $ one per finger
 xcn_sub2 cb_sub2 sub2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=4 mult=4 $ one per finger
-xf_sub2 cb_sub2 x0 cb_sub2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=4 mult=4 $ finger area sets LSB and matching
+xf_sub2 cb_sub2 x0 cb_sub2 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=4 mult=4 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_sub1 cb_sub1 sub1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=2 mult=2 $ one per finger
 xcn_sub1 cb_sub1 sub1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=2 mult=2 $ one per finger
-xf_sub1 cb_sub1 x0 cb_sub1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=2 mult=2 $ finger area sets LSB and matching
+xf_sub1 cb_sub1 x0 cb_sub1 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 m=2 mult=2 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 xcp_sub0 cb_sub0 sub0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one per finger
 xcn_sub0 cb_sub0 sub0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one per finger
-xf_sub0 cb_sub0 x0 cb_sub0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ finger area sets LSB and matching
+xf_sub0 cb_sub0 x0 cb_sub0 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
 
 * FIXED LOAD
 xload0 vss x0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5 mult=5 $ sets the fine range
