@@ -427,3 +427,46 @@ to the schematic, unless a row says otherwise.
        starts a new block.
      - tdc_tb's band-change case. The lock rows from preset codes at every corner, whose window ends before the
        first K. The logic bench's relock after a band-changing write (drift_ramp_tt_band_change).
+
+Review of the finer TDC, the output enable and the first drawing
+----------------------------------------------------------------
+
+These findings came from reading the landings of the finer TDC, the output enable, the word check and the first
+DCO drawing, with the model bench at tt, ss and ff and the loop bench at ss rerun in a clean clone. The findings
+on the fine bank's steps, the drawing, the CPU limit and the planted faults are kept with the parts that answer
+them, and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 44
+     - model_agreement read 18.46 to 20.79 % at ss against 20 %. Over cycles 1 to 7 of the ss step run the
+       transistor TDC read 0.68 stage below the true phase, the model 0.18, while the undithered cycle 0 agreed.
+     - serious
+     - The loop bench prints each cycle's dither code, the fs delay that it gave in the whole deck and the
+       newest rising edge on the transistor TDC and on the model TDC at the same instant. They read the same
+       stage on every dithered cycle at tt, ss and ff, so the chain and the dither were not the cause. The
+       transistor run's first phase lay 0.49 stage from the middle of the step that its logic read, where the
+       model was placed, so its readings crossed into the next step sooner. The model now starts where the
+       transistor run's first phase lay within its step (sampling offset over both transistor runs), and takes
+       the dither stage's fitted delay a code.
+     - The loop bench at tt, ss and ff (model_error_pct, and the sampling trace of each run). On the same
+       waveforms the ss figure fell from 18.47 to 10.57 % with the first cut's finger. 'Design failures', Loop
+       and simulation, and 'Loop run plan', Model agreement.
+   * - 48
+     - The ss in-lock run read 282.7 ppm over its 16 cycles against 22.4 ppm in the model's settling run, so
+       the transistor loop seemed to wander about one TDC step where the model wandered a tenth of that.
+     - minor
+     - The two figures came from different runs. The in-lock run starts at the fitted integer code, within
+       200 ppm of 1 GHz, with the integrator at zero, and the tracking gear pulls that error in over its 16
+       cycles. The settling run is read 0.8 us after its step. The loop bench now runs the model from the
+       in-lock run's codes, first phase and dither seed for the same cycles, and prints the phase error's rms,
+       peak and drift on both.
+     - The loop bench's in-lock comparison at tt, ss and ff (in_lock_transistor_* and in_lock_model_*).
+       'Real-number model', In lock.

@@ -32,9 +32,9 @@ All figures are from the schematics. The bias, TDC, reference buffer, output buf
 | band_overlap, at least 1.0 % | 1.59 | 3.85 | not measured (2.18 in a scratch run) | 4.11 |
 | tdc_span, at least 1257 ps | 3993 | 2588 | 2204 | 4015 |
 | bias_start, at most 2 us | 0.84 | 0.64 | 0.65 | 0.82 |
-| fine_matching (nominal), at most 0.1 LSB | not measured | 0.010 | not measured | 0.007 |
+| fine_matching (nominal), at most 0.1 LSB | 0.018 | 0.012 | 0.019 | 0.011 |
 
-Every row that was measured is met at every crossing. The fine bench at ss_cold and ff_rc_high was not measured, because it stopped on a DCO slower than its timing windows allow. The DCO bench stopped at ff_rc_high in the first run for the same reason, and met the range rows there after its windows were sized from the band below (DCO, below). The counter, the buffers and the band step have no row of their own, and their bench checks (count errors, known answers, the 0.1 % band-step bound) passed at every crossing.
+Every row that was measured is met at every crossing. The fine bench at ss_cold and ff_rc_high first stopped on a DCO slower than its timing windows allowed, and its row there is from the rerun with wider windows and the lvt finger (Fine bank, below). The DCO bench stopped at ff_rc_high in the first run for the same reason, and met the range rows there after its windows were sized from the band below (DCO, below). The counter, the buffers and the band step have no row of their own, and their bench checks (count errors, known answers, the 0.1 % band-step bound) passed at every crossing.
 
 ### Bias
 
@@ -99,12 +99,12 @@ A band change moved the frequency read from 0.1 us after the step by 0.005 % at 
 
 | Crossing | boundary_dnl_lsb | drift_lsb | mean LSB at hand-overs 0, 1, 2 (kHz) |
 |---|---|---|---|
-| ss_cold | not measured | | |
-| ff_hot_low | 0.0104 | 0.0067 | 415, 405, 356 |
-| ff_rc_high | not measured | | |
-| ss_rc_low | 0.0067 | 0.0110 | 348, 340, 300 |
+| ss_cold | 0.0180 | 0.0181 | 224, 219, 194 |
+| ff_hot_low | 0.0119 | 0.0094 | 397, 389, 343 |
+| ff_rc_high | 0.0194 | 0.0400 | 316, 307, 254 |
+| ss_rc_low | 0.0112 | 0.0124 | 332, 325, 287 |
 
-These are nominal devices (`--samples 0`), so they show the systematic hand-over error alone and say nothing about the fine_matching row, which is held with mismatch. The fine bench failed at ss_cold and ff_rc_high. It runs band 12 throughout and times 30 periods of each code within 34 ns, which holds nothing slower than about 900 MHz. Band 12 ran at 869 MHz at ss_cold (first code segment) and at 903 MHz at ff_rc_high, where the 30th period of the second segment ended 0.12 ns past its window. The bench stopped with "ckv missing or too slow in code segment" and printed no figure.
+These are nominal devices (`--samples 0`), so they show the systematic hand-over error alone and say nothing about the fine_matching row, which is held with mismatch. They are from `make crossings CROSSINGS_BENCHES=fine` on commit 7730772, with the lvt finger, 40 ns code segments and a 5 ps maximum step. With 36 ns segments and 34 ns windows the bench had failed at ss_cold and ff_rc_high, where band 12 ran at 869 and 903 MHz and 30 periods did not fit ("ckv missing or too slow in code segment"). The 38 ns windows fit down to 790 MHz. At ss_cold the LSB is 194 to 224 kHz, about two thirds of tt's.
 
 ### Reference and output buffers
 

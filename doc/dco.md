@@ -2,7 +2,7 @@
 
 The DCO is a three-stage ring of current-starved inverters. Every stage has an lvt PMOS and an lvt NMOS inverter device (L = 0.35 and 0.3) between a starving PMOS and a starving NMOS (L = 0.5). The starving devices mirror the band current, which the 5-bit DAC makes from nbias. The DAC has a base leg of 16 units and binary legs of 1 to 16 units, each unit a W = 0.5, L = 2 nfet, so a unit carries about a quarter of the bias reference. The binary legs are steered rather than switched (see Band DAC below). The DAC current flows into the lvt PMOS diode xpdiode and, through the 1:1 copy xpcopy, into the NMOS diode xndiode. The ring's starving devices are 11.25 times these diodes.
 
-The fine bank hangs on ring node x0 alone. A finger is an nfet (W = 0.42, L = 0.2) whose gate is x0 and whose source and drain are tied to the inverted control line, so a high control line grounds the channel and adds the finger's gate capacitance. Each control line has its own inverter, one per finger, so every finger sees the same driver. The 16 thermometer lines carry 16 fingers each, and sub3 to sub0 carry 8, 4, 2 and 1. A fixed MOS load of 10 um2 on x0 sets the fine range near 8 %. The squaring buffer takes x2 and drives ckv through two inverters.
+The fine bank hangs on ring node x0 alone. A finger is an nfet_01v8_lvt (W = 0.55, L = 0.15, the first cut's gate area) whose gate is x0 and whose source and drain are tied to the inverted control line, so a high control line grounds the channel and adds the finger's gate capacitance. Each control line has its own inverter, one per finger, so every finger sees the same driver. The 16 thermometer lines carry 16 fingers each, and sub3 to sub0 carry 8, 4, 2 and 1. A fixed MOS load of 10 um2 on x0 sets the fine range near 8 %. The squaring buffer takes x2 and drives ckv through two inverters.
 
 While en is low, the starving gates are pulled off and small devices park the ring at x0 low, x1 high and x2 low. That state has one edge in flight, so the ring starts at once when en rises, and ckv stays low while stopped.
 
@@ -26,17 +26,19 @@ The fine code is 16 × units + sub, from 0 (highest frequency of a band) to 256 
 
 All figures are from the schematic with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and codes 0 and 256 of each band run one at a time, each timed over 8 periods from 8 ns; code 128 of each band is added with `--at mid=1`, which only the tables need. Each run's length and maximum step follow from the same code of the band below, so a band slower than expected down to about 470 MHz still fits its window. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs build/runs/dco/tables --jobs 2`, which passes `--at mid=1` and also writes the logic bench's tables in tests/cases. The tables were last made with `--jobs 3` and a run folder of their own; against the tables before, ss and 125 C ff moved by +10 to +16 ppm, because the ss and ff_hot tables before had been made while the dummy switches of the bias filter were still 4.5 um and driven from the fast line (as the run folder of those tables shows), and the others moved by less than 1 ppm.
 
+The table is from `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs build/runs/dco/tables --jobs 4` on commit 7730772, with the lvt finger in the fine bank.
+
 | Corner | f_low_mhz (band 0, code 256) | f_high_mhz (band 31, code 0) | overlap_min_pct | Fine range | 1.000 GHz in |
 |---|---|---|---|---|---|
-| tt | 616.9 | 1401.6 | 2.73 | 7.7 to 8.0 % | band 12 |
-| ss | 540.2 | 1108.9 | 3.25 | 7.5 to 8.1 % | band 24 |
-| ff | 698.2 | 1744.5 | 2.35 | 7.8 to 8.1 % | band 7 |
-| ss, -40 C | 565.0 | 1173.0 | 1.63 | 5.9 to 6.1 % | band 21 |
-| ff, 125 C, 1.71 V | 774.6 | 1442.7 | 3.70 | 7.7 to 8.2 % | band 6 |
+| tt | 619.8 | 1404.5 | 2.45 | 7.5 to 7.7 % | bands 11 to 13 |
+| ss | 543.6 | 1111.3 | 2.83 | 7.2 to 7.6 % | bands 22 to 27 |
+| ff | 701.1 | 1748.4 | 2.10 | 7.7 to 7.8 % | bands 6 and 7 |
+| ss, -40 C | 567.0 | 1176.8 | 1.57 | 5.9 to 6.1 % | bands 20 to 23 |
+| ff, 125 C, 1.71 V | 778.5 | 1444.4 | 3.29 | 7.4 to 7.8 % | bands 5 to 7 |
 
-The bands rise monotonically at every corner. The fine range is (code 0 - code 256) / code 128 of each band. Note that at ff, 125 C and 1.71 V band 0 with the fine bank full is only 2.7 % below 796 MHz, and that at ss the highest band has 10.9 % of margin over 1000 MHz.
+The bands rise monotonically at every corner. The fine range is (code 0 - code 256) / code 128 of each band, and the last column lists the bands whose fine range holds 1.000 GHz. Note that at ff, 125 C and 1.71 V band 0 with the fine bank full is only 2.2 % below 796 MHz, and that at ss the highest band has 11.1 % of margin over 1000 MHz.
 
-At tt, band 11 with fine code 96 runs at 972.2 MHz, and the DCO draws 1.598 mA (2.88 mW) from its own supply there. At the same code it runs at 967.5 MHz at 57 C (`--corner tt --at temp=57`), a drift of -161 ppm/K. Band 12 with fine code 79 runs at 1002.08 MHz (band-step bench, held run). The mean fine LSB at band 13 is 308 kHz between codes 0 and 256. The ring starts 6.85 ns after en rises at tt (first ckv edge above 90 % of vdd).
+At tt, band 11 with fine code 96 runs at 975.2 MHz, and at 970.5 MHz at 57 C (`--corner tt --at temp=57`), a drift of -161 ppm/K (the tables above). The rest of this paragraph is from the first cut's nfet finger, with which the same code ran at 972.2 MHz and the DCO drew 1.598 mA (2.88 mW) from its own supply. Band 12 with fine code 79 runs at 1002.08 MHz (band-step bench, held run). The mean fine LSB at band 13 is 308 kHz between codes 0 and 256. The ring starts 6.85 ns after en rises at tt (first ckv edge above 90 % of vdd).
 
 The band tables above were made with every code run from the operating point. Earlier tables switched codes 0, 256 and 128 within one run of each band, and codes 256 and 128 read up to 0.13 % lower there, because the ring settles for some nanoseconds after a large step of its load. The time-step runs and the dump node's operating point were made before xspark was added, when en still cut the DAC. With en high the circuit is the same.
 
@@ -77,28 +79,26 @@ Steps of 10 ps and below are within 0.05 % of 2 ps at 1 GHz. The error grows wit
 
 ## Fine bank matching
 
-benches/fine.sp runs band 12 at tt from the operating point, with the ring parked by .ic and en already high. With en raised during the run instead, the frequency drifted by 1.6 LSB over 72 ns, which we put down to the slow bias filter recovering from the start. Each hand-over (codes 15 to 16, 31 to 32 and 127 to 128) is measured as the code sequence c - 8, c - 1, c, c - 1, c + 7, with 30 periods timed in each. The step uses the mean of the two c - 1 runs, so a linear drift cancels, and it is divided by the mean LSB of the 14 codes on either side. The bench fails when the repeated code moved by more than 0.05 LSB.
+benches/fine.sp runs band 12 at tt from the operating point, with the ring parked by .ic and en already high. With en raised during the run instead, the frequency drifted by 1.6 LSB over 72 ns, which we put down to the slow bias filter recovering from the start. Each hand-over (codes 15 to 16, 31 to 32 and 127 to 128) is measured as the code sequence c - 8, c - 1, c, c - 1, c + 7, 40 ns a code with 30 periods timed from 2 ns after each change, which fits down to 790 MHz. The step uses the mean of the two c - 1 runs, so a linear drift cancels, and it is divided by the mean LSB of the 14 codes on either side. The bench fails when the repeated code moved by more than 0.05 LSB, and it runs at a 5 ps maximum step, because at 10 ps the repeated code of the lvt bank moved by up to 0.094 LSB from the step alone (0.002 LSB at 5 ps on the nominal devices).
 
-| Run (`signoff sim ... fine --corner tt --samples 8`) | boundary_dnl_lsb | Largest repeat of c - 1 |
-|---|---|---|
-| no mismatch (`--samples 0`) | 0.017 | 0.020 LSB |
-| sample 1 | 0.386 | 0.009 LSB |
-| sample 2 | 0.111 | 0.018 LSB |
-| sample 3 | 0.368 | 0.011 LSB |
-| sample 4 | no figure (0.705 before the repeat check failed) | 0.155 LSB |
-| sample 5 | 0.347 | 0.035 LSB |
-| sample 6 | 0.377 | 0.022 LSB |
-| sample 7 | 0.234 | 0.010 LSB |
-| sample 8 | 0.473 | 0.022 LSB |
+The bank carries the lvt finger, which the 8-sample bench showed best. Each row below is the worst of the three hand-overs of one sample.
 
-The fine bank does not meet the 0.1 LSB hand-over limit with mismatch. The step errors of one sample often share a sign across the three hand-overs, because every hand-over swaps the same sub-unit bank for a unit. The kit's threshold mismatch for one finger (W = 0.42, L = 0.2) works out at about 12 mV. We have not isolated the mechanism, but the errors fit a finger whose charge moves with its threshold over only part of the x0 swing. Growing the finger cannot close a gap of two to seven times within the power budget, because the fixed load on x0 must grow with it to hold the LSB. The ways out are a finger whose charge does not depend on a threshold (a MIM capacitor behind a switch, coupled to x0 through a series capacitor so that the LSB stays small) or the per-unit correction in the logic.
+| Sample, tt | lvt 0.55/0.15, 5 ps (the bank) | nfet 0.42/0.2, 5 ps | nfet 0.42/0.2, 10 ps |
+|---|---|---|---|
+| nominal (`--samples 0`) | 0.024 | 0.012 | 0.015 |
+| 1 | 0.086 | 0.170 | 0.181 |
+| 2 | 0.313 | 0.538 | 0.564 |
+| 3 | 0.172 | 0.446 | 0.455 |
+| 4 | 0.143 | 0.333 | 0.321 |
+| 5 | 0.137 | 0.458 | 0.451 |
+| 6 | 0.042 | 0.318 | 0.281 |
+| 7 | 0.048 | 0.222 | 0.233 |
+| 8 | 0.116 | 0.393 | 0.408 |
+| Mean LSB at the three hand-overs, nominal | 343, 334, 292 kHz | 358, 347, 298 kHz | |
 
-We also tried the lvt finger chosen below (nfet_01v8_lvt, W = 0.55, L = 0.15, in place of every finger) in this bank,
-with the wire estimates of the floorplan, `signoff sim signoff/pegspread.toml fine --corner tt --samples 8 -j 5`
-on a scratch copy of the tree. Seven samples read 0.095, 0.339, 0.196, 0.129, 0.156, 0.043 and 0.047 LSB, against
-0.11 to 0.47 with the nfet finger, and sample 8 gave no figure, because its band 12 ran too slow at code 127 for
-the bench's 30-period windows. The lvt finger narrows the spread a finger but leaves the swap of 15 fingers for 16
-at every hand-over, so it alone does not meet the row, and the bank keeps the nfet finger.
+The lvt samples are `signoff sim signoff/pegspread.toml fine --corner tt --samples 8` on commit 7730772. The nfet columns come from the same bench and seed on the same schematic with the first cut's finger, at 10 ps as the sign-off bench then ran and at 5 ps in copies of its decks, and the nominal lvt figure from a copy at 5 ps. Sample 2's worst lvt step is +0.313 LSB at hand-over 127 to 128. The lvt finger's threshold spread is half the nfet's for the same gate area (19.0 against 39.2 mV), and its worst sample came down from 0.538 to 0.313 LSB, with five samples under 0.15. The row still misses, because a hand-over swaps 15 fingers for 16 others. The dco bench held its rows with the lvt finger: f_low 701.2 MHz at ff, f_high 1111.3 MHz at ss, overlap 2.10 % at ff (2.35 % with the nfet finger), commit 7730772.
+
+The step errors of one sample often share a sign across the three hand-overs, because every hand-over swaps the same sub-unit bank for a unit. Growing the finger cannot close the gap within the power budget, because the fixed load on x0 must grow with it to hold the LSB. The logic's learned map of the bank's weights is the way the spread row is to be met with it (architecture, Frequency plan).
 
 ### Partial filling (not adopted)
 

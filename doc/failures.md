@@ -101,6 +101,32 @@ at tt unless a corner is named.
   fitted offset and dither delays read 20.21 % on the same waveforms. The fit window went back to edges 20 to 40,
   and a loop bench at ss on commit 6ca573a gave the same transistor readings and 18.47 % (the model step recomputed
   from that run's step waveforms, the in-lock run stopped early). The margin at ss stays one TDC stage.
+- **Model agreement at ss: the model started in the middle of the transistor run's first TDC step (design
+  review 44).** The loop bench now prints, for every cycle of the step run, the fs delay that the dither code
+  gave in the whole deck, and the newest rising edge that the transistor TDC read and that the model TDC reads at
+  the same undithered instant with the same code. On the ss step run of commit d527a17's circuits the two TDCs
+  read the same stage on every dithered cycle, and the deck's dither gave 0.0687 stage a code against 0.0625 in
+  the logic and 0.0675 in the dither deck. So neither the chain, the dither's delay, its settling nor its
+  subtraction made the difference. The transistor's first phase sat 0.49 stage from the middle of the step that
+  the logic read (its continuous age, from the chain input's edges and the sampling offset over both runs,
+  against its reading), while the model is placed in the middle. Both true errors are aligned to the same first
+  reading, but the transistor's readings crossed into the neighbouring step sooner than the model's: its logic
+  read one step less error at cycles 1 and 2 and one step more at cycle 4, and the responses parted. The model now starts where the transistor run's
+  first phase lay within its step (start_offset_stages, held inside the step) and takes the dither stage's
+  fitted delay a code. On the same waveforms model_error_pct read 10.57 % at ss against 18.47 % (tt 11.76 and ff
+  8.21 % unchanged, loop bench of commit 9367324).
+  With the lvt finger (commit 7730772) the fits moved to codes 94, 119 and 24, and the bench read 14.08, 17.09
+  and 17.52 %. The two TDCs still read the same stage on every dithered cycle. What is left are readings near a
+  step boundary: at ff the true phases of cycle 2 were 0.222 and 0.216 UI, on either side of a boundary, and
+  one step more of correction on the transistors parted the responses from there ('Real-number model', Model
+  against the transistors).
+- **The in-lock wander compared with another run (design review 48).** The ss in-lock run drifted 282.7 ppm
+  over its 16 cycles against 22.4 ppm in the model's settling run, read to mean that the transistor loop
+  wanders ten times more. The in-lock run starts at the fitted integer code (-115.5 ppm at ss) with the
+  integrator at zero, and the tracking gear pulls that in during the run, while the settling run is read 0.8 us
+  after its step. Run from the in-lock run's own codes, first phase and dither seed, the model drifted 245.9 ppm
+  with 0.37 step rms against 0.42 on transistors (commit 9367324), and 222.3 against 306.3 ppm with the lvt
+  finger. The loop bench prints both at every corner.
 
 ## Bias
 
@@ -520,3 +546,15 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   0.129, 0.156, 0.043 and 0.047 LSB on samples 1 to 7, and sample 8 stopped because band 12 ran slower at
   code 127 than the 30-period windows allow. The lvt finger narrows each finger's spread, but 15 fingers are
   still swapped for 16 at every hand-over, so the row is not met. Not taken.
+- **Fine bank finger, the third attempt of fine_matching.** The fine bench's 36 ns code segments held 30
+  periods only above about 900 MHz, so a slow sample or crossing gave no figure. With 40 ns segments and 38 ns
+  windows (790 MHz) every sample of both fingers fitted, but with the lvt finger two samples then failed the
+  bench's repeat check (0.063 and 0.094 LSB against 0.05) at its 10 ps maximum step, from the step alone: the
+  nominal bank repeated within 0.050 LSB at 10 ps and 0.002 at 5 ps. At 5 ps every sample of both fingers
+  passed it. On the 8 samples at tt the nfet finger's worst hand-over read 0.538 LSB and the lvt finger's 0.313
+  (sample 2, 127 to 128), with five lvt samples under 0.15. The bank now carries the lvt finger and the bench
+  runs at 5 ps (19.5 CPU minutes for 8 samples against 9.6). fine_matching still misses, because a hand-over
+  swaps 15 fingers for 16, and stays on the pending list with 0.313 LSB after three recorded attempts (the
+  partial filling, the lvt finger on seven samples, and this choice on eight). The logic's map of the bank's weights carries the
+  spread row from here ('DCO', Fine bank matching).
+

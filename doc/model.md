@@ -93,9 +93,65 @@ The same CI run. Each case turns one source off from the gains exact in the midd
 
 The dither removes the lag of a uniform quantiser, which sees a slowly moving phase late in the direction of its motion, and halves its error. Every edge then halves what the newest edge leaves, and comes within about 1 ps of an exact fraction. What the two gains leave of the bow is within the noise. At ss a chain 2 % faster puts the 1 GHz half period on 6.02 stages, where the edges' errors are alike and every edge gains little ('TDC', Phase detector: every edge).
 
-## Step run for the loop bench
+## Model against the transistors
 
-The loop bench compares the transistor step run with the model fitted at the same corner. It calls two functions of scripts/model_bench.py:
+The loop bench (`scripts/corner.py loop`) runs the model from the start of each of its two transistor runs, at
+the same corner and for the same cycles. The model's DCO is laid through the fitted code's frequency with the
+local slope there, its TDC takes the fitted stage delay and the dither stage's fitted delay of each code, and the
+logic is the same RTL with the same preset (`model_parameters` in scripts/corner.py).
 
-- `fit(corner)` runs the fit decks and returns the model's parameters (a dict of name and value strings) and the fit figures (band, code, lsb_hz, slope, bow, f_128, step, offset, skew).
-- `step_run(work, parameters, fitted, start_error, cycles=60)` runs the edge form from the preset codes with the first phase error start_error (UI), the gain exact at the preset code and the acquisition gear first, and returns the logic's phase error of every loop cycle in UI.
+A run starts where the transistor run started: the same codes, the same first reading of the logic, the same
+dither seed from reset, and the phase where the transistor run's phase lay within the TDC step that the logic
+read (`start_offset_stages`, in stages from the middle of the step). The logic prints its 48 TDC samples and the
+dither code of each sampled edge on every LOOP line, and the deck saves the chain input. For each cycle the
+bench takes the age of the chain input's newest rising edge at the fs edge, less the stage that the samples
+show. Its mean over every cycle of both runs is the sampling offset, which the dither spreads evenly over the
+step, and the first cycle's remainder is where the run's phase lay. A remainder beyond the step, from the noise
+of the mean, is held 0.49 stage from the middle. Before this, the model started in the middle of the step, and
+at ss the transistor run's phase lay 0.49 stage from it ('Design failures', Loop and simulation).
+
+The bench also prints a sampling trace of each run: the dither code of every cycle, the fs delay that it gave
+in the whole deck against the model's, the true phase error, the logic's reading, and the newest rising edge as
+the transistor TDC read it and as the model TDC reads the same chain input at the undithered instant plus the
+model's delay of the code. In the bench run below the two TDCs read the same stage on every dithered cycle of
+the step runs at tt, ss and ff, and on all but at most two cycles of the in-lock runs. The fs delay in the trace
+is taken at the fs node, which the counter's clocked input loads, so it moves by up to 15 ps with the DCO phase
+where the samplers' own clocks do not. A scratch deck of the TDC alone with an ideal ckv at ten phases against
+the reference read the fs delay within 0.4 ps.
+
+| Loop bench, commit 7730772, schematic | tt | ss | ff |
+|---|---|---|---|
+| Fit: band, code | 12, 94 | 24, 119 | 6, 24 |
+| Dither stage's fit, stage a code (logic: 0.0625) | 0.0644 | 0.0669 | 0.0620 |
+| Sampling offset, stages | -1.787 | -1.748 | -1.809 |
+| Step run's first phase from the middle of its step, stages | +0.433 | +0.49 (held) | +0.031 |
+| In-lock run's first phase from the middle of its step, stages | -0.014 | +0.279 | -0.375 |
+| TDC readings apart, step run's dithered cycles, stages | 0 | 0 | 0 |
+| model_error_pct | 14.08 % | 17.09 % | 17.52 % |
+
+What is left of model_error_pct comes from readings near a step boundary. At ff the true phases of cycle 2 were
+0.222 and 0.216 UI, 0.13 stage apart, on either side of the boundary between readings 0.195 and 0.241, so the
+transistor loop took one step more correction and the two responses parted from there. One reading a step apart
+moves the figure by about 5 to 10 %.
+
+### In lock
+
+The in-lock run starts at the fitted integer code, whose frequency lies up to 200 ppm from 1 GHz, with the
+integrator at zero and no phase error, and holds the tracking gear for 16 cycles. The model runs from the same
+codes, first phase and dither seed, with the tracking gear from the first cycle. The figures are those of the
+true phase error over the 17 logged cycles, about its mean, in TDC steps, and its drift over the run.
+
+| Loop bench, commit 7730772, schematic | tt | ss | ff |
+|---|---|---|---|
+| Start frequency of the transistor run | +38.5 ppm | -93.8 ppm | +86.0 ppm |
+| rms, transistors and model, steps | 0.168, 0.074 | 0.461, 0.348 | 0.131, 0.072 |
+| Peak, transistors and model, steps | 0.252, 0.126 | 0.759, 0.597 | 0.267, 0.137 |
+| Drift, transistors and model, ppm | +92.3, +32.3 | +306.3, +222.3 | +50.5, +1.6 |
+
+Started from the same state, the model wanders as the transistors do where the wander is largest (ss, where
+the start is 94 ppm slow and the phase drifts by three quarters of a step while the integrator pulls the
+frequency in), and within a quarter of a step elsewhere. The 282.7 ppm of the ss in-lock run, set against 22.4
+ppm in the model's settling run (design review 48), compared two different runs: the settling run is read 0.8 us
+after its step, when the integrator has long settled. The transistor runs drift 20 to 80 ppm more than the model
+in 320 ns, which is 0.1 to 0.5 step of phase. We have not found where that comes from, and the settling run's
+figures rest on the model.

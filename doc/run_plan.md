@@ -60,6 +60,27 @@ is read on an exact grid of the reference period through the fs edges of the ref
 the model reads its own. Read at the dithered edges it differed from the model by up to 0.09 UI a cycle. `model_error_pct` is the rms difference over the rms transistor response. The bench
 also prints the same figure on the logic's errors as `model_logic_error_pct`.
 
+The model starts where the transistor run started: its codes, its first reading, its dither seed, and where
+its phase lay within the TDC step that the logic read ('Real-number model', Model against the transistors). The
+model takes the dither stage's fitted delay of each code. The in-lock run is compared in the same way, with the
+model from the in-lock run's own start, and the bench prints the phase error's rms, peak and drift on both.
+
+| model_error_pct | tt | ss | ff |
+|---|---|---|---|
+| CI of commit e1ed2bf, model started in the middle of its step | 11.76 % | 18.46 % | 8.21 % |
+| Loop bench of commit 9367324, nfet finger, model started where the transistor phase lay | 11.76 % | 10.57 % | 8.21 % |
+| Loop bench of commit 7730772, lvt finger | 14.08 % | 17.09 % | 17.52 % |
+| CI of commit CICOMMIT, lvt finger | CITT | CISS | CIFF |
+
+The loop bench runs are `signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 6` on the whole 8-core
+machine beside other benches, schematic netlists. The ss difference was the start. The transistor and model TDCs
+read the same stage on every dithered cycle, and the transistor run's first phase lay 0.49 stage from the middle
+of the step that its logic read, where the model had been placed, so its readings crossed into the next step
+sooner and the loop's corrections parted ('Design failures', Loop and simulation). The lvt finger moved the fits
+to other codes (94, 119 and 24 in place of 84, 106 and 18), where readings near a step boundary part, at
+cycle 1 at ss, whose first phase lay at the edge of its step, and at cycle 2 at ff. One such reading moves the
+figure by 5 to 10 %.
+
 ## Measured at tt
 
 Both runs used the schematic netlists with the band DAC that keeps nbias still through a band change, and the
