@@ -12,6 +12,7 @@ module loop_tb #(
     // SETTINGS
     real fcw_value, f_ref, preset_code_value, preset_integrator_value, gain_error, gain_lower_error, start_error;
     real start_offset;      // stages, where the first phase lies from the middle of its TDC step
+    real first_delay;       // s, the start cycle's sample taken this much later than the others
     real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui;
     int  preset_band_value, spread_on, direct_on, cycles, settle_periods, measure_periods;
     int  offset_steps, ideal_fraction, offset_step_cycle, offset_step_spacing, dither_on, one_edge;
@@ -103,6 +104,7 @@ module loop_tb #(
         gain_lower_error        = parameter_value("gain_lower_error", gain_error);
         start_error             = parameter_value("start_error", 0.4);
         start_offset            = parameter_value("start_offset_stages", 0.0);
+        first_delay             = parameter_value("first_sample_delay", 0.0);
         if (start_offset <= -0.5 || start_offset >= 0.5)
             $fatal(1, "loop_tb: start_offset_stages %f lies outside the TDC step", start_offset);
         spread_on               = int'(parameter_value("spread_en", 0));
@@ -176,7 +178,7 @@ module loop_tb #(
             t_sample = 10.0e-9 + 2.0 * t_period;
             stages = int'($floor((0.5 - start_error) / step_ui));
             tau = (stages + 0.5 + start_offset) * tdc_step;
-            phase = 100.0 - (t_sample - tdc_offset - tau) * dco.frequency_of(preset_band, preset_therm, preset_code[11:8]);
+            phase = 100.0 - (t_sample + first_delay - tdc_offset - tau) * dco.frequency_of(preset_band, preset_therm, preset_code[11:8]);
             dco.start(phase);
         end
 
@@ -197,11 +199,16 @@ module loop_tb #(
         join_none
     end
 
-    // Hold released just after the edge that loads the preset into the code registers.
+    // Hold released just after the edge that loads the preset into the code registers, which also
+    // takes the start cycle's sample, with its own delay where a run's first sample came early or late.
     always @(posedge fs) begin
         edge_index++;
-        if (edge_index == 3)
+        if (edge_index == 2)
+            #1 tdc.extra_delay = -first_delay;
+        if (edge_index == 3) begin
             #1 hold = 1'b0;
+            tdc.extra_delay = 0.0;
+        end
     end
 
     // IDEAL FRACTION

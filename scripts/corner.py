@@ -136,11 +136,11 @@ abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 * A loose chgtol leaves the step to the maximum step alone. With the default, the truncation check cut and
 * rejected steps around the chain's edges and took 18 % more CPU for a ring 2 ppm slower (ff, first 22 ns).
 .option method=trap klu chgtol=1e-12
-.save v(ckv) v(fs) v(xpll.xtdc.c0) v(fref) i(vsupply)
+.save v(ckv) v(fs) v(xpll.xtdc.c0) v(fref) v(xpll.xtdc.clk_a) i(vsupply)
 .tran 5p {stop:.6g} 0 {max_step:.3g}
 .control
 run
-wrdata {name}_wave.txt v(ckv) v(fs) v(xpll.xtdc.c0) v(fref)
+wrdata {name}_wave.txt v(ckv) v(fs) v(xpll.xtdc.c0) v(fref) v(xpll.xtdc.clk_a)
 meas tran supply_avg avg i(vsupply) from={max(stop - 0.3e-6, 0):.6g} to={stop:.6g}
 let points = length(time)
 print points
@@ -159,8 +159,9 @@ def run_stop(tdc, ref_delay, cycles):
 def transistor_run(corner, preset, ref_delay, stop, name, max_step):
     """The whole deck on transistors; returns the log text, CPU seconds, cycle log, and the run's edges.
 
-    The edges are a dict of the ckv rising and falling edges, fs and fref rising edges, the chain input's
-    rising edges, and the samples of every logged cycle (fs edge index, dither code, TDC samples).
+    The edges are a dict of the ckv rising and falling edges, the rising edges of fs, fref and one branch of
+    the samplers' clock, the chain input's edges, and the samples of every logged cycle (fs edge index, dither
+    code, TDC samples).
     """
     mask = inverted_lines(preset)
     library = cosim.build(corner.dir / f"{name}_logic", preset | {"INVERTED_LINES": mask})
@@ -173,7 +174,8 @@ def transistor_run(corner, preset, ref_delay, stop, name, max_step):
     edges = {"fs": fs_edges, "ckv_fall": measure.crossings(time_axis, wave[:, 0], half, "fall"),
              "chain": measure.crossings(time_axis, wave[:, 2], half, "rise"),
              "chain_fall": measure.crossings(time_axis, wave[:, 2], half, "fall"),
-             "fref": measure.crossings(time_axis, wave[:, 3], half, "rise"), "samples": samples}
+             "fref": measure.crossings(time_axis, wave[:, 3], half, "rise"),
+             "clock": measure.crossings(time_axis, wave[:, 4], half, "rise"), "samples": samples}
     return log, cpu, rows, ckv_edges, edges
 
 
@@ -185,7 +187,7 @@ def preset_for(dco, step, code, **extra):
 
 # SETTLING RUN
 
-def model_parameters(dco, tdc, start_error, offset=0.0):
+def model_parameters(dco, tdc, start_error, offset=0.0, first_delay=0.0):
     # The model's fine bank is linear, so it is laid through the measured frequency at the preset code with the
     # local slope there. The logic's gain keeps the mean LSB, as on transistors. The dither delays, where given,
     # are the dither stage's own, which the logic takes as a sixteenth of a stage a code.
@@ -195,7 +197,7 @@ def model_parameters(dco, tdc, start_error, offset=0.0):
     return delays | {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
             "fine_lsb": f"{dco['local_lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
             "preset_code": str(dco["code"]), "start_error": f"{start_error:.6g}",
-            "start_offset_stages": f"{offset:.4f}", "fcw": f"{FCW}"}
+            "start_offset_stages": f"{offset:.4f}", "first_sample_delay": f"{first_delay:.4g}", "fcw": f"{FCW}"}
 
 
 def settling_run(corner, dco, tdc):
@@ -295,37 +297,46 @@ def in_lock_run(corner, dco, tdc):
 # SAMPLING TRACE
 
 def sampling_trace(rows, edges, step, offset=None, dither=None):
-    """Every logged cycle's sampling: the fs delay that its dither code gave in the whole deck, and where the
-    transistor TDC and the model TDC put the newest rising edge of the chain input.
+    """Every logged cycle's sampling: the delay that its dither code gave the samplers' clock in the whole deck,
+    and where the transistor TDC and the model TDC put the newest rising edge of the chain input.
 
-    The transistor TDC reads its samples. The model TDC samples the same chain input edges at the
-    undithered instant (the reference edge plus the delay of the code-0 edges) plus the model's delay of the
-    code (dither, s, for codes 0 to 15; by default a sixteenth of a stage a code, as the logic takes it), less
-    the sampling offset that the transistor TDC shows.
-    The offset is given, or else the run's mean of the edge's age at fs less the transistor's reading,
-    which the dither spreads over the stage. Ages are in stages, from the chain input.
+    The samplers' clock stands for the sampling instant, because the fs node itself moves by up to 15 ps with
+    the DCO phase under the counter's clocked input, where the samplers' branches do not. The transistor TDC
+    reads its samples. The model TDC samples the same chain input edges at the undithered instant (the
+    reference edge plus the clock delay of the code-0 edges) plus the model's delay of the code (dither, s,
+    for codes 0 to 15; by default a sixteenth of a stage a code, as the logic takes it), less the sampling
+    offset that the transistor TDC shows. The offset is given, or else the run's mean of the edge's age at the
+    clock less the transistor's reading, which the dither spreads over the stage. Ages are in stages, from the
+    chain input.
     """
     samples = edges["samples"]
     if len(samples) != len(rows.time_s):
         raise BenchError(f"{len(samples)} sample words for {len(rows.time_s)} logged cycles")
     sampled = [index - 1 for index, _, _ in samples]
     codes = np.array([code for _, code, _ in samples])
-    fs, chain_rise, chain_fall = edges["fs"], edges["chain"], edges["chain_fall"]
-    delays = measure.sampled_delays(fs, edges["fref"], sampled)
+    clock = measure.nearest_edges(edges["fs"][sampled], edges["clock"], 1e-9)
+    chain_rise, chain_fall = edges["chain"], edges["chain_fall"]
+    delays = measure.sampled_delays(clock, edges["fref"], range(clock.size))
     undithered = delays[codes == 0]
     if undithered.size == 0:
         raise BenchError("no logged cycle was sampled undithered, so the dither's delay has no origin")
-    base = float(np.mean(undithered))
-    instants = fs[sampled] - (delays - base)
 
-    # A rise that reaches the chain input just before fs is not yet in the first sample, so each cycle takes
-    # the one of its last three rises whose age lies nearest the reading plus the run's median offset.
+    # The first cycle's sample came about 4 ps early in every run, a start-up of the deck, so the origin is
+    # taken from the later undithered cycles where there are any, and the first cycle keeps its own delay.
+    later = delays[1:][codes[1:] == 0]
+    base = float(np.mean(later if later.size else undithered))
+    first_delay = float(delays[0] - base) if codes[0] == 0 else 0.0
+    instants = clock - (delays - base)
+    instants[0] += first_delay
+
+    # A rise that reaches the chain input just before the clock is not yet in the first sample, so each cycle
+    # takes the one of its last three rises whose age lies nearest the reading plus the run's median offset.
     transistor, ages = [], []
-    for (_, _, word), at in zip(samples, fs[sampled]):
+    for (_, _, word), at in zip(samples, clock):
         reading = measure.newest_rise_stage(measure.sample_bits(word))
         before = chain_rise[chain_rise < at][-3:]
         if reading is None or before.size == 0:
-            raise BenchError(f"the TDC samples of the fs edge at {at:.6g} s hold no rising edge")
+            raise BenchError(f"the TDC samples of the clock edge at {at:.6g} s hold no rising edge")
         transistor.append(reading)
         ages.append((at - before[::-1]) / step)
     transistor = np.array(transistor)
@@ -350,7 +361,8 @@ def sampling_trace(rows, edges, step, offset=None, dither=None):
     difference -= period * np.round(difference / period)
     return {"code": codes, "delay_stages": (delays - base) / step, "model_delay_stages": model_delay,
             "transistor_stage": transistor, "model_stage": np.array(model), "difference_stages": difference,
-            "offset_stages": offset, "age_stages": age, "residual_stages": age - offset - transistor}
+            "offset_stages": offset, "age_stages": age, "residual_stages": age - offset - transistor,
+            "first_delay_s": first_delay}
 
 
 def pooled_offset(traces):
@@ -379,7 +391,7 @@ def dither_slope(trace):
 
 
 def print_trace(label, trace, true_error, logic_error):
-    print(f"# {label}: cycle, dither code, fs delay in stages in the deck and in the model, true phase error and "
+    print(f"# {label}: cycle, dither code, sampling delay in stages in the deck and in the model, true phase error and "
           "the logic's reading in UI, newest rise in stages on the transistor TDC and on the model TDC")
     for cycle, values in enumerate(zip(trace["code"], trace["delay_stages"], trace["model_delay_stages"], true_error,
                                        logic_error, trace["transistor_stage"], trace["model_stage"])):
@@ -413,14 +425,14 @@ def step_run(corner, dco, tdc):
             "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop)}
 
 
-def model_in_lock(corner, dco, tdc, start_error, offset):
+def model_in_lock(corner, dco, tdc, start_error, offset, first_delay):
     """The fitted model from the in-lock run's codes and first phase, in the tracking gear; its true phase errors.
 
     Both sides start their dither from reset with the same seed, so the model's first loop cycle takes the same code.
     """
     (corner.dir / "in_lock_model").mkdir(exist_ok=True)
     try:
-        model_loop.lock_case(corner.dir / "in_lock_model", model_parameters(dco, tdc, start_error, offset), "in_lock", 0)
+        model_loop.lock_case(corner.dir / "in_lock_model", model_parameters(dco, tdc, start_error, offset, first_delay), "in_lock", 0)
     except model_loop.ModelError as error:
         raise BenchError(f"in-lock run on the model: {error}") from None
     return measure.read_model_log(corner.dir / "in_lock_model" / "in_lock.log", "true_error_ui")
@@ -437,11 +449,11 @@ def print_wander(transistor, model, step_ui):
           ", ".join(f"{n} {a:.3f} {b:.3f}" for n, (a, b) in enumerate(zip(transistor, model))))
 
 
-def model_step(corner, dco, tdc, start_error, offset):
+def model_step(corner, dco, tdc, start_error, offset, first_delay):
     """The model fitted at this corner from the transistor run's own first phase; its logic's and its true phase errors."""
     (corner.dir / "step_model").mkdir(exist_ok=True)
     try:
-        model_loop.lock_case(corner.dir / "step_model", model_parameters(dco, tdc, start_error, offset), "step")
+        model_loop.lock_case(corner.dir / "step_model", model_parameters(dco, tdc, start_error, offset, first_delay), "step")
     except model_loop.ModelError as error:
         raise BenchError(f"step run on the model: {error}") from None
     path = corner.dir / "step_model" / "step.log"
@@ -491,10 +503,13 @@ def loop(corner):
     print(f"sampling_offset_stages = {offset:.4g}")
     print(f"in_lock_start_offset_stages = {start_offset(lock_trace):.4g}")
     print(f"step_start_offset_stages = {start_offset(step_trace):.4g}")
+    print(f"in_lock_first_sample_delay_ps = {lock_trace['first_delay_s'] * 1e12:.4g}")
+    print(f"step_first_sample_delay_ps = {step_trace['first_delay_s'] * 1e12:.4g}")
 
     # in lock, transistors against the model from the same start
     cycles = IN_LOCK_CYCLES + 1
-    in_lock_model = model_in_lock(corner, dco, tdc, held["rows"].phase_error_ui[0], start_offset(lock_trace))
+    in_lock_model = model_in_lock(corner, dco, tdc, held["rows"].phase_error_ui[0], start_offset(lock_trace),
+                                  lock_trace["first_delay_s"])
     print(f"# in-lock run on transistors against the model from its codes, first phase and dither seed, "
           f"{cycles} loop cycles")
     print_wander(held["true_error_ui"][:cycles], in_lock_model[:cycles], step * target)
@@ -504,7 +519,7 @@ def loop(corner):
     # The logic's errors are whole TDC steps on both sides, so the row compares the true phase errors.
     logic = stepped["rows"].phase_error_ui[:STEP_CYCLES]
     transistor = stepped["true_error_ui"][:STEP_CYCLES]
-    model_logic, model = model_step(corner, dco, tdc, logic[0], start_offset(step_trace))
+    model_logic, model = model_step(corner, dco, tdc, logic[0], start_offset(step_trace), step_trace["first_delay_s"])
     print(f"# step run on transistors, {STEP_CYCLES} loop cycles in the acquisition gear, against the model")
     print(f"transistor_step_start_freq_ppm = {stepped['start_freq_ppm']:.4g}")
     print(f"transistor_step_start_error_ui = {logic[0]:.4g}")

@@ -499,3 +499,19 @@ def lock_wander(error_ui, fcw, step_ui):
     centred = error - np.mean(error)
     return Wander(float(np.sqrt(np.mean(centred ** 2)) / step_ui), float(np.max(np.abs(centred)) / step_ui),
                   float((error[-1] - error[0]) / (fcw * (error.size - 1)) * 1e6))
+
+
+def nearest_edges(times, edges, limit):
+    """For each time, the edge nearest it, which must lie within limit (s)."""
+    times = _as_vector(times, "times", 1)
+    edges = _as_vector(edges, "edges", 1)
+    _check_increasing(edges, "edges")
+    limit = _as_number(limit, "limit", positive=True)
+    index = np.clip(np.searchsorted(edges, times), 1, max(edges.size - 1, 1))
+    before = edges[index - 1]
+    after = edges[np.minimum(index, edges.size - 1)]
+    nearest = np.where(np.abs(times - before) <= np.abs(after - times), before, after)
+    far = np.abs(nearest - times) > limit
+    if np.any(far):
+        raise MeasureError(f"no edge within {limit:.3g} s of {times[far][0]:.6g} s")
+    return nearest

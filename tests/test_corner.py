@@ -277,12 +277,15 @@ def synthetic_edges(actual_step, codes, offset_stages=0.7, step=60e-12):
     fs[1:] += np.array(codes) * actual_step * step
     samples = []
     for index, code in enumerate(codes, start=1):
-        clock = fs[index] - offset_stages * step
+        clock = fs[index] + 30e-12 - offset_stages * step
         levels = measure.chain_levels(chain, chain + 0.5e-9, clock - (np.arange(48) + 1) * step)
         word = sum(int(bit) << i for i, bit in enumerate(levels))
         samples.append((index + 1, code, word))
     fs = np.append(fs, fs[-1] + 20e-9)
-    return {"fs": fs, "fref": fref, "chain": chain, "chain_fall": chain + 0.5e-9, "samples": samples}
+    # the samplers' clock 30 ps after fs, where the deck's fs node runs 15 ps late on some edges
+    late = np.where(np.arange(fs.size) % 3 == 0, 15e-12, 0.0)
+    return {"fs": fs + late, "clock": fs + 30e-12, "fref": fref, "chain": chain, "chain_fall": chain + 0.5e-9,
+            "samples": samples}
 
 
 def synthetic_trace(actual_step, codes, step=60e-12):

@@ -569,3 +569,13 @@ def test_lock_wander_drift_sign_follows_the_error():
 def test_lock_wander_rejects_bad_input(error, fcw, step):
     with pytest.raises(measure.MeasureError):
         measure.lock_wander(error, fcw, step)
+
+
+def test_nearest_edges_picks_the_closer_side():
+    edges = [1.0, 2.0, 3.0]
+    assert list(measure.nearest_edges([1.9, 2.15, 0.95, 3.04], edges, 0.2)) == [2.0, 2.0, 1.0, 3.0]
+    assert list(measure.nearest_edges([2.6, 2.4], edges, 0.5)) == [3.0, 2.0]
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_edges([2.5], edges, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_edges([2.0], [3.0, 1.0], 0.2)

@@ -320,3 +320,22 @@ def test_start_offset_moves_the_first_phase_within_its_step(tmp_path):
     assert logic["-0.4"][2] - logic["0.4"][2] == pytest.approx(step_ui, abs=0.1 * step_ui)
     with pytest.raises(model_loop.ModelError):
         model_loop.run_model(tmp_path, vvp, dict(parameters, start_offset_stages="0.5"), "start_outside", ["start_error_ui"])
+
+
+def test_first_sample_delay_moves_the_start_cycle_alone(tmp_path):
+    # the phase lies 0.4 stage past the middle of the step at the start sample; where that sample came 0.2 stage
+    # early, the next cycle samples 0.2 stage later against it and reads the next step, and where it came late
+    # the next cycle stays in the same step
+    parameters = {"fcw": "20.0", "f_center": "1e9", "fine_lsb": "240000", "preset_band": "16",
+                  "preset_code": "128", "tdc_step": "2e-11", "tdc_offset": "2e-11", "counter_skew": "-3e-11",
+                  "start_error": "0.3", "cycles": "60", "start_offset_stages": "0.4"}
+    vvp = model_loop.compile_model(tmp_path, 1)
+    logic = {}
+    for delay in ("-4e-12", "0", "4e-12"):
+        model_loop.run_model(tmp_path, vvp, dict(parameters, first_sample_delay=delay), f"first{delay}",
+                             ["start_error_ui"])
+        logic[delay] = measure.read_model_log(tmp_path / f"first{delay}.log")
+    step_ui = 2e-11 * 1e9
+    assert logic["-4e-12"][0] == logic["0"][0] == logic["4e-12"][0]
+    assert logic["0"][1] - logic["-4e-12"][1] == pytest.approx(step_ui, abs=0.1 * step_ui)
+    assert logic["4e-12"][1] == logic["0"][1]
