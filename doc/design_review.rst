@@ -454,11 +454,13 @@ them, and stand on the pending list until then.
        stage on every dithered cycle at tt, ss and ff, so the chain and the dither were not the cause. The
        transistor run's first phase lay 0.49 stage from the middle of the step that its logic read, where the
        model was placed, so its readings crossed into the next step sooner. The model now starts where the
-       transistor run's first phase lay within its step (sampling offset over both transistor runs), and takes
-       the dither stage's fitted delay a code.
-     - The loop bench at tt, ss and ff (model_error_pct, and the sampling trace of each run). On the same
-       waveforms the ss figure fell from 18.47 to 10.57 % with the first cut's finger. 'Design failures', Loop
-       and simulation, and 'Loop run plan', Model agreement.
+       transistor run's first phase lay within its step (sampling offset over both transistor runs), takes the
+       start cycle's sample 4.3 ps early as the whole deck does from its operating point, and takes the dither
+       stage's fitted delay a code.
+     - The loop bench at tt, ss and ff (model_error_pct, and the sampling trace of each run): 14.08, 8.23 and
+       9.76 % with the lvt finger (commit 4583c57), and at ss 18.47 to 10.57 % on the same waveforms with the
+       first cut's finger and the start offset alone. 'Design failures', Loop and simulation, and 'Loop run
+       plan', Model agreement.
    * - 48
      - The ss in-lock run read 282.7 ppm over its 16 cycles against 22.4 ppm in the model's settling run, so
        the transistor loop seemed to wander about one TDC step where the model wandered a tenth of that.

@@ -65,32 +65,31 @@ The datasheet gives the bits, reset values and timing.
 ## Results
 
 The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
-clean-clone `bash .ci/run` of commit e1ed2bf with an empty HOME on the whole 8-core machine. It took 56 minutes
-and ended SIGNOFF OPEN with exit 0 for both configurations, and its sign-off runs took 267.9 CPU minutes,
-against the budget of 130 ('Loop run plan', Wall time). Every figure of signoff/pegspread.toml read as in the
-run of commit 0923a0b, whose circuits are the same.
+clean-clone `bash .ci/run` of commit CICOMMIT with an empty HOME on the whole 8-core machine. It took CIWALL
+minutes and ended SIGNOFF OPEN with exit 0 for both configurations, and its sign-off runs took CICPU CPU minutes,
+against the budget of 130 ('Loop run plan', Wall time).
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 796 MHz | 698.2 MHz | ff | dco bench, schematic | met |
-| DCO highest frequency | at least 1000 MHz | 1108.9 MHz | ss | dco bench, schematic | met |
-| DCO core alone, band 31 | at least 1000 MHz | 1130.9 MHz | ss | dco_reach bench, schematic (signoff/dco.toml) | pending, not drawn as simulated |
-| Band overlap | at least 1 % | 2.35 % | ff | dco bench, schematic | met |
-| Fine hand-over with mismatch | at most 0.1 LSB | 0.57 LSB | tt, 8 samples | fine bench, schematic | pending |
+| DCO lowest frequency | at most 796 MHz | 701.2 MHz | ff | dco bench, schematic | met |
+| DCO highest frequency | at least 1000 MHz | 1111.3 MHz | ss | dco bench, schematic | met |
+| DCO core alone, band 31 | at least 1000 MHz | 1133.4 MHz | ss | dco_reach bench, schematic (signoff/dco.toml) | pending, not drawn as simulated |
+| Band overlap | at least 1 % | 2.10 % | ff | dco bench, schematic | met |
+| Fine hand-over with mismatch | at most 0.1 LSB | 0.313 LSB | tt, 8 samples | fine bench, schematic | pending, three attempts |
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
 | TDC step | none | 45.9 to 83.6 ps | | tdc bench, schematic | stretch |
 | Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 23.4 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
-| Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -63.6 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 18.46 % | ss | loop bench, step run on transistors against the model | met |
+| Lock frequency error | at most 200 ppm | 24.2 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
+| Lock phase error | at most 2 steps | 1.11 steps | ff | loop bench, settling run on the model fitted at the corner | met |
+| Reference spur | at most -32 dBc | -63.4 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
+| Model against transistors | at most 20 % | MAWORST % | MAWHERE | loop bench, step run on transistors against the model | met |
 | Power | at most 22 mW | | | not built | pending |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
-| Loop bandwidth | 1.5 to 2.5 MHz | 1.83 to 2.09 MHz | tt, ss | model bench, gain forced 4 % high and low included | met |
-| Peaking | at most 1.5 dB | 1.10 dB | tt | model bench | met |
-| Spread phase error | at most 4 ps | 19.62 ps | tt | model bench, worst fine-bench sample at every hand-over; 1.95 to 3.88 ps without it | pending |
-| Spread error, direct point off | at least 15 ps | 102.5 ps | ff | model bench | met |
-| Calibrated gain error | none | -0.21 to +0.09 % | ss, ff | model bench, the larger of the two halves | stretch |
+| Loop bandwidth | 1.5 to 2.5 MHz | 1.88 to 2.12 MHz | ss, tt | model bench, gain forced 4 % high and low included | met |
+| Peaking | at most 1.5 dB | 1.05 dB | tt | model bench | met |
+| Spread phase error | at most 4 ps | 11.73 ps | tt | model bench, worst fine-bench sample at every hand-over; 2.07 to 3.50 ps without it | pending |
+| Spread error, direct point off | at least 15 ps | 102.3 ps | ff | model bench | met |
+| Calibrated gain error | none | -0.26 to +0.10 % | tt | model bench, the larger of the two halves | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
 | Unreachable word flagged | at least 1 | 8 | | logic bench, Icarus | met |
@@ -98,28 +97,30 @@ run of commit 0923a0b, whose circuits are the same.
 | Flow rows | | | | flow script not built | pending |
 
 Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
-The DCO, fine, TDC, bias and cold-start rows read as in the run of commit 4fa2df7, whose blocks they share.
-Every in-lock run counted right and corrected with the right sign, and both transistor runs started within
-200 ppm of 1 GHz at every corner (-115.6 to +162.5 ppm) with no code correction. The model agreement read 11.76,
-18.46 and 8.21 % at tt, ss and ff. At ss the transistor TDC reads one stage below the model in the first two
-cycles after the step, which leaves 1.5 % of margin. The band step of the DCO and the release of the bias filter
-move its frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim ... band_step`, tt, ss
-and ff; 'DCO', Band DAC), a bench that `signoff run` skips because no row uses it.
+The fine bank carries lvt fingers, which brought the worst hand-over of the eight samples from 0.538 to 0.313 LSB
+('DCO', Fine bank matching). Every in-lock run counted right and corrected with the right sign, and both
+transistor runs started within 200 ppm of 1 GHz at every corner (-96.9 to +86.0 ppm) with no code correction.
+The model agreement read MATT, MASS and MAFF % at tt, ss and ff. The model now starts where the transistor run's
+first phase lay within its TDC step, and the transistor and model TDCs read the same stage on every dithered
+cycle of the step runs ('Real-number model', Model against the transistors). Started from the in-lock run's own
+state, the model wanders in lock as the transistors do where the wander is largest (ss, 0.46 and 0.39 step rms
+on transistors and model) and within a quarter of a step elsewhere. The band step of the DCO and the release of
+the bias filter move its frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim
+signoff/pegspread.toml band_step --corner tt,ss,ff` on commit 7730772; 'DCO', Band DAC), a bench that `signoff
+run` skips because no row uses it.
 
-The spread error stands at 2.60, 2.33 and 1.95 ps at tt, ss and ff with the gains calibrated, against 4.94, 8.35
-and 5.06 ps with the newest TDC edge alone ('Real-number model', Spread error by source). The row misses through
-the worst fine-bench sample's hand-over error, which the fine bank's partial filling is to remove. The partial
-filling was designed and taken out again, because its decode made every DCO deck about seven times slower ('DCO',
-Partial filling).
+The spread error stands at 2.92, 2.07 and 2.46 ps at tt, ss and ff with the gains calibrated, against 5.70, 9.68
+and 5.07 ps with the newest TDC edge alone ('Real-number model', Spread error by source). The row misses through
+the worst fine-bench sample's hand-over error, which the logic's learned map of the fine bank's weights is to
+remove.
 
-The transistor runs stay at a 10 ps maximum step, because a 20 ps step, which halved their CPU, moved the whole
-deck up to 282 ppm from its fit and changed the start, the spur and the model agreement ('Loop run plan', Slices
-and the maximum step). So the CPU budget of 130 minutes is not met, and each in-lock run took 33 to 36 CPU
-minutes against 25. Both stand on the pending list.
+The transistor runs stay at a 10 ps maximum step. In this run they took 2.4 to 2.8 CPU s per simulated ns, and
+the in-lock runs 14.3 to 16.7 CPU minutes, against 5.4 to 5.9 and 32 to 36 in the CI runs on the shared machine
+before ('Loop run plan', Wall time).
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
-(scripts/plots.py) from the CI run of commit 0923a0b, whose figures the run above repeats, and
-doc/plots/dco_layout.png the drawn DCO core (`make layout`).
+(scripts/plots.py) from the CI run of commit CICOMMIT, and doc/plots/dco_layout.png the drawn DCO core (`make
+layout`).
 
 Every row of the specification and its limit are in signoff/pegspread.limits.toml, and the DCO core's own row, on
 the drawn block alone, is in signoff/dco.limits.toml. What is not met or not built

@@ -69,28 +69,28 @@ step runs have every block on transistors, the output buffer enabled ('Loop run 
 | Supply power without the logic (mW) | 4.43 | 4.12 | 4.96 | in-lock run, schematic |
 | Step response, model against transistors (%) | 11.76 | 18.46 | 8.21 | step run, schematic, and model |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
-| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 1.829 | 1.862 | 1.869 | model bench |
-| Peaking, worst of the same (dB) | 1.096 | 1.042 | 1.077 | model bench |
-| Calibrated gains against the fitted gains of their halves (%) | +0.03, -0.10 | -0.21, +0.07 | +0.09, -0.04 | model bench, upper and lower half |
-| Spread phase error, 16 periods averaged, gains calibrated (ps) | 2.60 | 2.33 | 1.95 | model bench |
-| The same, gains 1 % high and low (ps) | 3.88, 2.99 | 3.08, 2.65 | 3.06, 2.42 | model bench |
-| The same, worst fine-bench sample at every hand-over (ps) | 19.62 | 17.88 | 18.22 | model bench, the row's figure, limit 4 (not met) |
-| The same with the direct point off (ps) | 102.6 | 102.8 | 102.5 | model bench |
+| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 2.118 | 1.878 | 1.928 | model bench |
+| Peaking, worst of the same (dB) | 1.047 | 1.041 | 1.043 | model bench |
+| Calibrated gains against the fitted gains of their halves (%) | -0.26, +0.10 | -0.16, -0.01 | +0.09, -0.18 | model bench, upper and lower half |
+| Spread phase error, 16 periods averaged, gains calibrated (ps) | 2.92 | 2.07 | 2.46 | model bench |
+| The same, gains 1 % high and low (ps) | 3.50, 3.24 | 2.53, 3.22 | 3.40, 2.88 | model bench |
+| The same, worst fine-bench sample at every hand-over (ps) | 11.73 | 9.65 | 9.42 | model bench, the row's figure, limit 4 (not met) |
+| The same with the direct point off (ps) | 102.9 | 102.5 | 102.3 | model bench |
 
-The calibrated gains are within 0.22 % of the local gain in the middle of each half of the spread at every
+The calibrated gains are within 0.27 % of the local gain in the middle of each half of the spread at every
 corner. The spread phase error meets 4 ps with the gains calibrated and with them 1 % high or low at every
-corner, but the row takes the worst fine-bench sample's hand-over error at every
-hand-over, and misses there by about five times. That error is the fine bank's ('Design failures', Spread error by
+corner, but the row takes the worst fine-bench sample's hand-over error (+0.313 LSB) at every
+hand-over, and misses there by about three times. That error is the fine bank's ('Design failures', Spread error by
 source).
 
 | Spread phase error by source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Every edge, gains calibrated (the design) | 2.60 | 2.33 | 1.95 |
-| Newest TDC edge alone | 4.94 | 8.35 | 5.06 |
-| Exact fraction in place of the TDC | 1.72 | 1.58 | 1.91 |
-| Exact fraction, fine-bank bow off | 1.70 | 1.32 | 1.54 |
-| Uniform quantiser of one stage, no dither | 11.32 | 19.55 | 8.47 |
-| The same with the sampling dither | 4.09 | 6.74 | 3.72 |
+| Every edge, gains calibrated (the design) | 2.92 | 2.07 | 2.46 |
+| Newest TDC edge alone | 5.70 | 9.68 | 5.07 |
+| Exact fraction in place of the TDC | 1.67 | 1.55 | 1.69 |
+| Exact fraction, fine-bank bow off | 1.34 | 1.47 | 1.76 |
+| Uniform quantiser of one stage, no dither | 11.71 | 14.64 | 8.53 |
+| The same with the sampling dither | 5.54 | 7.06 | 3.40 |
 
 ## Spread
 
@@ -112,11 +112,11 @@ mirror and a dump node, so a band change or the enable leaves the bias undisturb
 
 | Corner | Band 0, code 256 (MHz) | Band 31, code 0 (MHz) | Smallest band overlap (%) | Run |
 |---|---|---|---|---|
-| tt | 616.9 | 1401.6 | 2.73 | CI, dco bench, schematic |
-| ss | 540.2 | 1108.9 | 3.25 | CI, dco bench, schematic |
-| ff | 698.2 | 1744.5 | 2.35 | CI, dco bench, schematic |
-| ss, -40 C | 565 | 1173 | 1.63 | `make crossings`, schematic |
-| ff, 125 C, 1.71 V | 775 | 1443 | 3.70 | `make crossings`, schematic |
+| tt | 619.8 | 1404.5 | 2.45 | CI, dco bench, schematic |
+| ss | 543.6 | 1111.3 | 2.83 | CI, dco bench, schematic |
+| ff | 701.1 | 1748.4 | 2.10 | CI, dco bench, schematic |
+| ss, -40 C | 567 | 1177 | 1.57 | `scripts/dco_table.py`, schematic |
+| ff, 125 C, 1.71 V | 778 | 1444 | 3.29 | `scripts/dco_table.py`, schematic |
 
 | Band change, frequency from 0.1 µs against the held codes | tt | ss | ff |
 |---|---|---|---|
@@ -125,14 +125,18 @@ mirror and a dump node, so a band change or the enable leaves the bias undisturb
 | Enable raised at band 12, code 79 | +0.048 % | +0.038 % | +0.060 % |
 | Bias filter released (fast falls) at band 12, code 79 | +0.0073 % | +0.052 % | -0.048 % |
 
-The band-change figures are from `signoff sim signoff/pegspread.toml band_step --corner C` (schematic). The
-bench has no row of its own, so `signoff run` does not run it; it fails itself beyond 0.1 %.
+The band-change figures are from `signoff sim signoff/pegspread.toml band_step --corner C` (schematic) with
+the first cut's nfet finger. Rerun on commit 7730772 with the lvt finger, the bench's largest band step read
+0.0043, 0.0038 and 0.0057 %, the enable 0.048, 0.038 and 0.060 % and the release 0.0073, 0.052 and 0.048 %
+(magnitudes, tt, ss, ff). The bench has no row of its own, so `signoff run` does not run it; it fails itself
+beyond 0.1 %.
 
-- The fine LSB is about 300 kHz at 1 GHz (308 kHz at band 13, tt), and the fine range about 8 % of f.
-- The DCO draws 2.88 mW at 972 MHz (band 11, code 96, tt).
-- With mismatch the hand-over from 15 sub-units to one unit steps by 0.17 to 0.57 LSB in the eight samples at
-  tt (CI, fine bench). This misses the fine_matching row (0.1 LSB), and the partial filling that mends it is
-  the next DCO work.
+- The fine LSB is about 290 kHz at 1 GHz (292.6 kHz at band 12, tt), and the fine range 7.2 to 7.8 % of f
+  (DCO tables of commit 7730772, schematic).
+- Every finger of the fine bank is an lvt nfet of W = 0.55, L = 0.15.
+- With mismatch the worst hand-over of each of the eight samples at tt steps by 0.04 to 0.31 LSB (CI, fine
+  bench). This misses the fine_matching row (0.1 LSB), and the logic's learned map of the bank's weights is to
+  carry the spread row.
 
 ## TDC
 

@@ -102,31 +102,38 @@ at tt unless a corner is named.
   and a loop bench at ss on commit 6ca573a gave the same transistor readings and 18.47 % (the model step recomputed
   from that run's step waveforms, the in-lock run stopped early). The margin at ss stays one TDC stage.
 - **Model agreement at ss: the model started in the middle of the transistor run's first TDC step (design
-  review 44).** The loop bench now prints, for every cycle of the step run, the fs delay that the dither code
-  gave in the whole deck, and the newest rising edge that the transistor TDC read and that the model TDC reads at
-  the same undithered instant with the same code. On the ss step run of commit d527a17's circuits the two TDCs
-  read the same stage on every dithered cycle, and the deck's dither gave 0.0687 stage a code against 0.0625 in
-  the logic and 0.0675 in the dither deck. So neither the chain, the dither's delay, its settling nor its
-  subtraction made the difference. The transistor's first phase sat 0.49 stage from the middle of the step that
-  the logic read (its continuous age, from the chain input's edges and the sampling offset over both runs,
-  against its reading), while the model is placed in the middle. Both true errors are aligned to the same first
-  reading, but the transistor's readings crossed into the neighbouring step sooner than the model's: its logic
-  read one step less error at cycles 1 and 2 and one step more at cycle 4, and the responses parted. The model now starts where the transistor run's
-  first phase lay within its step (start_offset_stages, held inside the step) and takes the dither stage's
-  fitted delay a code. On the same waveforms model_error_pct read 10.57 % at ss against 18.47 % (tt 11.76 and ff
-  8.21 % unchanged, loop bench of commit 9367324).
+  review 44).** The loop bench now prints, for every cycle of the step run, the delay that the dither code gave
+  the sampling in the whole deck, and the newest rising edge that the transistor TDC read and that the model TDC
+  reads at the same undithered instant with the same code. On the ss step run of commit d527a17's circuits the
+  two TDCs read the same stage on every dithered cycle, and the deck's dither gave 0.069 to 0.071 stage a code
+  against 0.0625 in the logic and 0.0675 in the dither deck. So neither the chain, the dither's delay, its
+  settling nor its subtraction made the difference. The transistor's first phase sat 0.49 stage from the middle
+  of the step that the logic read (its continuous age, from the chain input's edges and the sampling offset over
+  both runs, against its reading), while the model is placed in the middle. Both true errors are aligned to the
+  same first reading, but the transistor's readings crossed into the neighbouring step sooner than the model's:
+  its logic read one step less error at cycles 1 and 2 and one step more at cycle 4, and the responses parted.
+  The model now starts where the transistor run's first phase lay within its step (start_offset_stages, held
+  inside the step) and takes the dither stage's fitted delay a code. On the same waveforms model_error_pct read
+  10.57 % at ss against 18.47 % (tt 11.76 and ff 8.21 % unchanged, loop bench of commit 9367324).
   With the lvt finger (commit 7730772) the fits moved to codes 94, 119 and 24, and the bench read 14.08, 17.09
-  and 17.52 %. The two TDCs still read the same stage on every dithered cycle. What is left are readings near a
-  step boundary: at ff the true phases of cycle 2 were 0.222 and 0.216 UI, on either side of a boundary, and
-  one step more of correction on the transistors parted the responses from there ('Real-number model', Model
-  against the transistors).
+  and 17.52 %. At ss the first phase again lay at the edge of its step, and the transistor read the next step
+  at cycle 1 where the model did not. Timed at the samplers' clock, the start cycle's sample came 4.3 ps (0.05
+  stage) earlier than the later undithered samples in the step runs at tt and ss, a start-up of the deck. The model
+  now takes that early sample too (first_sample_delay), and the bench read 14.08, 8.23 and 9.76 % (commit
+  4583c57), with the model's readings the transistors' own on cycles 0 to 4 at ss.
+- **The sampling trace first timed the fs node.** Its code-0 edges moved by up to 13 ps from edge to edge in
+  the ss step run, which read as a sampling jitter that the model lacks. A scratch deck of the TDC with the
+  reference buffer, ckv ideal at ten phases against the reference, tt, gave the fs node within 0.4 ps with the
+  bench's static loads and over 15 ps (6223.8 to 6238.9 ps) with the counter on fs, while the samplers' clock
+  (clk_a) stayed within 0.7 ps. The counter's clocked input loads fs differently with the DCO's phase, and the
+  samplers' branches do not see it. The loop deck now saves clk_a, and the trace times the sampling there.
 - **The in-lock wander compared with another run (design review 48).** The ss in-lock run drifted 282.7 ppm
   over its 16 cycles against 22.4 ppm in the model's settling run, read to mean that the transistor loop
   wanders ten times more. The in-lock run starts at the fitted integer code (-115.5 ppm at ss) with the
   integrator at zero, and the tracking gear pulls that in during the run, while the settling run is read 0.8 us
   after its step. Run from the in-lock run's own codes, first phase and dither seed, the model drifted 245.9 ppm
-  with 0.37 step rms against 0.42 on transistors (commit 9367324), and 222.3 against 306.3 ppm with the lvt
-  finger. The loop bench prints both at every corner.
+  with 0.37 step rms against 0.42 on transistors (commit 9367324), and 275.1 against 306.3 ppm with the lvt
+  finger and the start cycle's early sample (commit 4583c57). The loop bench prints both at every corner.
 
 ## Bias
 

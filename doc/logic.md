@@ -261,7 +261,7 @@ rst_n clears every register at once. While the code registers are in reset, band
 
 model/cosim_top.sv wraps pll_core for ngspice d_cosim, built with Icarus (simulation="ivlng") or with Verilator through vlnggen. The presets are module parameters (FCW, PRESET_BAND, PRESET_CODE, PRESET_INTEGRATOR, GAIN, PERIOD, SPREAD_EN, DIRECT_EN) in the fixed-point formats above, and the wrapper computes the preset reciprocal from PERIOD. The input is two ports, din_high[22:0] = {fs, rst_n, count[4:0], q[47:32]} and din_low[31:0] = q[31:0], and the output is dout[28:0] = {band[4:0], therm[15:0], sub[3:0], dither[3:0]}. The wrapper gives both gain ports the GAIN parameter. The input is split because d_cosim passes at most 32 bits through one port (with Icarus the bits above 31 were folded onto the low word). In port order the XSPICE node list is fs, rst_n, count4 to count0, q47 to q0.
 
-From the first loop cycle on, the wrapper prints one line per fs edge on standard output: LOOP, the index of the fs edge from time zero, the phase error in UI, eps, count, the fine code in LSB and the period in stages. Each line holds the samples of the previous fs edge and the code registered at that edge. Standard output is used because file output crashed the Verilator shim of d_cosim.
+From the first loop cycle on, the wrapper prints one line per fs edge on standard output: LOOP, the index of the fs edge from time zero, the phase error in UI, eps, count, the fine code in LSB, the period in stages, the dither code that delayed the previous fs edge, and that edge's 48 TDC samples in hexadecimal (q47 first). Each line holds the samples of the previous fs edge and the code registered at that edge. Standard output is used because file output crashed the Verilator shim of d_cosim.
 
 ## Model
 

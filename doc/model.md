@@ -101,38 +101,45 @@ local slope there, its TDC takes the fitted stage delay and the dither stage's f
 logic is the same RTL with the same preset (`model_parameters` in scripts/corner.py).
 
 A run starts where the transistor run started: the same codes, the same first reading of the logic, the same
-dither seed from reset, and the phase where the transistor run's phase lay within the TDC step that the logic
-read (`start_offset_stages`, in stages from the middle of the step). The logic prints its 48 TDC samples and the
-dither code of each sampled edge on every LOOP line, and the deck saves the chain input. For each cycle the
-bench takes the age of the chain input's newest rising edge at the fs edge, less the stage that the samples
-show. Its mean over every cycle of both runs is the sampling offset, which the dither spreads evenly over the
-step, and the first cycle's remainder is where the run's phase lay. A remainder beyond the step, from the noise
-of the mean, is held 0.49 stage from the middle. Before this, the model started in the middle of the step, and
-at ss the transistor run's phase lay 0.49 stage from it ('Design failures', Loop and simulation).
+dither seed from reset, the phase where the transistor run's phase lay within the TDC step that the logic read
+(`start_offset_stages`, in stages from the middle of the step), and the start cycle's own sampling instant
+(`first_sample_delay`). The logic prints its 48 TDC samples and the dither code of each sampled edge on every
+LOOP line, and the deck saves the chain input and one branch of the samplers' clock (clk_a). For each cycle the
+bench takes the age of the chain input's newest rising edge at the samplers' clock, less the stage that the
+samples show. Its mean over every cycle of both runs is the sampling offset, which the dither spreads evenly
+over the step, and the first cycle's remainder is where the run's phase lay. A remainder beyond the step, from
+the noise of the mean, is held 0.49 stage from the middle.
 
-The bench also prints a sampling trace of each run: the dither code of every cycle, the fs delay that it gave
-in the whole deck against the model's, the true phase error, the logic's reading, and the newest rising edge as
-the transistor TDC read it and as the model TDC reads the same chain input at the undithered instant plus the
-model's delay of the code. In the bench run below the two TDCs read the same stage on every dithered cycle of
-the step runs at tt, ss and ff, and on all but at most two cycles of the in-lock runs. The fs delay in the trace
-is taken at the fs node, which the counter's clocked input loads, so it moves by up to 15 ps with the DCO phase
-where the samplers' own clocks do not. A scratch deck of the TDC alone with an ideal ckv at ten phases against
-the reference read the fs delay within 0.4 ps.
+The start cycle's sample came 4.3 ps earlier than the later undithered ones in the step runs at tt and ss and
+in the in-lock run at ss, and 0.1 ps or less in the other runs, a start-up of the whole deck from its operating
+point. The model takes that
+sample as early and places its phase against it, and samples the later cycles as usual. Before these two
+changes the model started in the middle of the step with no early sample, and at ss the transistor run's phase
+lay 0.49 stage from the middle, so the transistor's readings crossed into the next step at cycle 1 and the
+model's did not ('Design failures', Loop and simulation).
 
-| Loop bench, commit 7730772, schematic | tt | ss | ff |
+The bench also prints a sampling trace of each run: the dither code of every cycle, the delay that it gave the
+samplers' clock in the whole deck against the model's, the true phase error, the logic's reading, and the newest
+rising edge as the transistor TDC read it and as the model TDC reads the same chain input at the undithered
+instant plus the model's delay of the code. The trace times the samplers' clock and not fs, because the fs node
+moves by up to 15 ps with the DCO's phase under the counter's clocked input, where the samplers' branches stay
+within 0.7 ps (scratch deck of the TDC with the counter on fs, ideal ckv at ten phases, tt).
+
+| Loop bench, commit 4583c57, schematic | tt | ss | ff |
 |---|---|---|---|
 | Fit: band, code | 12, 94 | 24, 119 | 6, 24 |
 | Dither stage's fit, stage a code (logic: 0.0625) | 0.0644 | 0.0669 | 0.0620 |
-| Sampling offset, stages | -1.787 | -1.748 | -1.809 |
-| Step run's first phase from the middle of its step, stages | +0.433 | +0.49 (held) | +0.031 |
-| In-lock run's first phase from the middle of its step, stages | -0.014 | +0.279 | -0.375 |
+| Sampling offset, stages | -1.356 | -1.379 | -1.335 |
+| Step run's first phase from the middle of its step, stages | +0.326 | +0.49 (held) | -0.021 |
+| Step run's start sample against the later ones, ps | -4.25 | -4.29 | -0.09 |
+| In-lock run's first phase from the middle of its step, stages | +0.025 | +0.308 | -0.316 |
 | TDC readings apart, step run's dithered cycles, stages | 0 | 0 | 0 |
-| model_error_pct | 14.08 % | 17.09 % | 17.52 % |
+| model_error_pct | 14.08 % | 8.23 % | 9.76 % |
 
-What is left of model_error_pct comes from readings near a step boundary. At ff the true phases of cycle 2 were
-0.222 and 0.216 UI, 0.13 stage apart, on either side of the boundary between readings 0.195 and 0.241, so the
-transistor loop took one step more correction and the two responses parted from there. One reading a step apart
-moves the figure by about 5 to 10 %.
+What is left of model_error_pct comes from the true phases themselves. At tt they part by 0.02 UI between cycles
+2 and 3, while the acquisition gear moves the code by tens of LSB, where the model's linear bank through the
+preset code's local slope leaves out the bow, and one reading a step apart at cycle 4 follows. One reading a
+step apart moves the figure by about 5 to 10 %.
 
 ### In lock
 
@@ -141,17 +148,17 @@ integrator at zero and no phase error, and holds the tracking gear for 16 cycles
 codes, first phase and dither seed, with the tracking gear from the first cycle. The figures are those of the
 true phase error over the 17 logged cycles, about its mean, in TDC steps, and its drift over the run.
 
-| Loop bench, commit 7730772, schematic | tt | ss | ff |
+| Loop bench, commit 4583c57, schematic | tt | ss | ff |
 |---|---|---|---|
 | Start frequency of the transistor run | +38.5 ppm | -93.8 ppm | +86.0 ppm |
-| rms, transistors and model, steps | 0.168, 0.074 | 0.461, 0.348 | 0.131, 0.072 |
-| Peak, transistors and model, steps | 0.252, 0.126 | 0.759, 0.597 | 0.267, 0.137 |
-| Drift, transistors and model, ppm | +92.3, +32.3 | +306.3, +222.3 | +50.5, +1.6 |
+| rms, transistors and model, steps | 0.168, 0.097 | 0.461, 0.394 | 0.131, 0.072 |
+| Peak, transistors and model, steps | 0.252, 0.190 | 0.759, 0.645 | 0.267, 0.137 |
+| Drift, transistors and model, ppm | +92.3, +51.2 | +306.3, +275.1 | +50.5, +1.6 |
 
 Started from the same state, the model wanders as the transistors do where the wander is largest (ss, where
 the start is 94 ppm slow and the phase drifts by three quarters of a step while the integrator pulls the
 frequency in), and within a quarter of a step elsewhere. The 282.7 ppm of the ss in-lock run, set against 22.4
 ppm in the model's settling run (design review 48), compared two different runs: the settling run is read 0.8 us
-after its step, when the integrator has long settled. The transistor runs drift 20 to 80 ppm more than the model
-in 320 ns, which is 0.1 to 0.5 step of phase. We have not found where that comes from, and the settling run's
+after its step, when the integrator has long settled. The transistor runs drift 30 to 50 ppm more than the model
+in 320 ns, which is 0.1 to 0.3 step of phase. We have not found where that comes from, and the settling run's
 figures rest on the model.

@@ -70,7 +70,8 @@ model from the in-lock run's own start, and the bench prints the phase error's r
 | CI of commit e1ed2bf, model started in the middle of its step | 11.76 % | 18.46 % | 8.21 % |
 | Loop bench of commit 9367324, nfet finger, model started where the transistor phase lay | 11.76 % | 10.57 % | 8.21 % |
 | Loop bench of commit 7730772, lvt finger | 14.08 % | 17.09 % | 17.52 % |
-| CI of commit CICOMMIT, lvt finger | CITT | CISS | CIFF |
+| Loop bench of commit 4583c57, the start cycle's early sample in the model | 14.08 % | 8.23 % | 9.76 % |
+| CI of commit CICOMMIT | CITT % | CISS % | CIFF % |
 
 The loop bench runs are `signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 6` on the whole 8-core
 machine beside other benches, schematic netlists. The ss difference was the start. The transistor and model TDCs
@@ -79,7 +80,9 @@ of the step that its logic read, where the model had been placed, so its reading
 sooner and the loop's corrections parted ('Design failures', Loop and simulation). The lvt finger moved the fits
 to other codes (94, 119 and 24 in place of 84, 106 and 18), where readings near a step boundary part, at
 cycle 1 at ss, whose first phase lay at the edge of its step, and at cycle 2 at ff. One such reading moves the
-figure by 5 to 10 %.
+figure by 5 to 10 %. Timed at the samplers' clock, the start cycle's sample came 4.3 ps early in the step runs at tt
+and ss, a start-up of the deck from its operating point, and with the model taking that sample early as well its readings
+at ss are the transistors' own on cycles 0 to 4.
 
 ## Measured at tt
 
