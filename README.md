@@ -65,8 +65,8 @@ The datasheet gives the bits, reset values and timing.
 ## Results
 
 The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
-clean-clone `bash .ci/run` of commit CICOMMIT with an empty HOME on the whole 8-core machine. It took CIWALL
-minutes and ended SIGNOFF OPEN with exit 0 for both configurations, and its sign-off runs took CICPU CPU minutes,
+clean-clone `bash .ci/run` of commit 6e99e95 with an empty HOME on the whole 8-core machine. It took 28
+minutes and ended SIGNOFF OPEN with exit 0 for both configurations, and its sign-off runs took 139.3 CPU minutes,
 against the budget of 130 ('Loop run plan', Wall time).
 
 | Row | Limit | Worst | Where | Run | Status |
@@ -82,7 +82,7 @@ against the budget of 130 ('Loop run plan', Wall time).
 | Lock frequency error | at most 200 ppm | 24.2 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
 | Lock phase error | at most 2 steps | 1.11 steps | ff | loop bench, settling run on the model fitted at the corner | met |
 | Reference spur | at most -32 dBc | -63.4 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | MAWORST % | MAWHERE | loop bench, step run on transistors against the model | met |
+| Model against transistors | at most 20 % | 14.08 % | tt | loop bench, step run on transistors against the model | met |
 | Power | at most 22 mW | | | not built | pending |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
 | Loop bandwidth | 1.5 to 2.5 MHz | 1.88 to 2.12 MHz | ss, tt | model bench, gain forced 4 % high and low included | met |
@@ -100,7 +100,7 @@ Both planted faults of that run were caught: bias_startup_rail by bias_start, in
 The fine bank carries lvt fingers, which brought the worst hand-over of the eight samples from 0.538 to 0.313 LSB
 ('DCO', Fine bank matching). Every in-lock run counted right and corrected with the right sign, and both
 transistor runs started within 200 ppm of 1 GHz at every corner (-96.9 to +86.0 ppm) with no code correction.
-The model agreement read MATT, MASS and MAFF % at tt, ss and ff. The model now starts where the transistor run's
+The model agreement read 14.08, 8.23 and 9.76 % at tt, ss and ff. The model now starts where the transistor run's
 first phase lay within its TDC step, and the transistor and model TDCs read the same stage on every dithered
 cycle of the step runs ('Real-number model', Model against the transistors). Started from the in-lock run's own
 state, the model wanders in lock as the transistors do where the wander is largest (ss, 0.46 and 0.39 step rms
@@ -114,12 +114,14 @@ and 5.07 ps with the newest TDC edge alone ('Real-number model', Spread error by
 the worst fine-bench sample's hand-over error, which the logic's learned map of the fine bank's weights is to
 remove.
 
-The transistor runs stay at a 10 ps maximum step. In this run they took 2.4 to 2.8 CPU s per simulated ns, and
-the in-lock runs 14.3 to 16.7 CPU minutes, against 5.4 to 5.9 and 32 to 36 in the CI runs on the shared machine
-before ('Loop run plan', Wall time).
+The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 2.7 to 2.8 CPU s per
+simulated ns and 15.8 to 16.5 CPU minutes, against 5.4 to 5.9 and 32 to 36 in the CI runs on the shared machine
+before. The sum of 139.3 CPU minutes is over the budget of 130, and the CI of commit 1d620e5, with the same
+circuits on the same machine, took 121.4, so the sum sits at the budget and stays on the pending list ('Loop run
+plan', Wall time).
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
-(scripts/plots.py) from the CI run of commit CICOMMIT, and doc/plots/dco_layout.png the drawn DCO core (`make
+(scripts/plots.py) from the CI run of commit 6e99e95, and doc/plots/dco_layout.png the drawn DCO core (`make
 layout`).
 
 Every row of the specification and its limit are in signoff/pegspread.limits.toml, and the DCO core's own row, on

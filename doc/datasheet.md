@@ -54,20 +54,21 @@ cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 0923a0b (README, Results).
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 6e99e95 (README, Results).
 The settling run uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and
 step runs have every block on transistors, the output buffer enabled ('Loop run plan').
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 23.37 | 22.39 | 8.61 | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.71 | 0.90 | 1.06 | settling run, model |
-| Start frequency of the in-lock run (ppm) | +161.0 | -115.6 | +44.4 | in-lock run, schematic |
-| Reference spur over 16 cycles (dBc) | -63.6 | -65.3 | -79.7 | in-lock run, schematic |
+| Frequency error, 0.8 to 1.12 us (ppm) | 13.40 | 24.19 | 23.08 | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.78 | 0.60 | 1.11 | settling run, model |
+| Start frequency of the in-lock run (ppm) | +38.5 | -93.8 | +86.0 | in-lock run, schematic |
+| Reference spur over 16 cycles (dBc) | -63.4 | -66.4 | -67.3 | in-lock run, schematic |
 | Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
 | Sign of the correction | right | right | right | in-lock run, schematic |
 | Supply power without the logic (mW) | 4.43 | 4.12 | 4.96 | in-lock run, schematic |
-| Step response, model against transistors (%) | 11.76 | 18.46 | 8.21 | step run, schematic, and model |
+| Phase error's rms in lock, transistors and model (TDC steps) | 0.17, 0.10 | 0.46, 0.39 | 0.13, 0.07 | in-lock run, schematic, and the model from its start |
+| Step response, model against transistors (%) | 14.08 | 8.23 | 9.76 | step run, schematic, and model |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
 | Loop bandwidth, worst of calibrated and ±4 % (MHz) | 2.118 | 1.878 | 1.928 | model bench |
 | Peaking, worst of the same (dB) | 1.047 | 1.041 | 1.043 | model bench |

@@ -45,36 +45,36 @@ The fine bench measures the hand-overs at codes 16, 32 and 128 only, not the ste
 
 ## Rows
 
-From the model bench in the clean-clone CI run of commit 4fa2df7, model fitted to the schematic at each corner. The bench took 6.8 (tt), 5.8 (ss) and 6.5 (ff) CPU minutes beside the other benches, 19.1 in all.
+From the model bench in the clean-clone CI run of commit 6e99e95, model fitted to the schematic at each corner, with the lvt finger in the fine bank. The bench printed cpu_s of 196, 168 and 188 s at tt, ss and ff, and took 9.2 CPU minutes in all with its fits. The CI run of commit 1d620e5 gave the same figures.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | cold_start_us | ≤ 50 | 31.38 | 31.38 | 31.38 |
-| bandwidth_mhz | 1.5 to 2.5 | 1.863 | 1.861 | 1.833 |
-| peaking_db | ≤ 1.5 | 1.138 | 1.047 | 1.091 |
-| spread_error_ps | ≤ 4 | 19.73 | 17.77 | 18.52 |
-| spread_open_ps | ≥ 15 | 102.9 | 102.6 | 102.3 |
-| kdco_error_pct | datasheet | −0.17 | −0.12 | +0.04 |
+| bandwidth_mhz | 1.5 to 2.5 | 2.118 | 1.878 | 1.928 |
+| peaking_db | ≤ 1.5 | 1.047 | 1.041 | 1.043 |
+| spread_error_ps | ≤ 4 | 11.73 | 9.65 | 9.42 |
+| spread_open_ps | ≥ 15 | 102.9 | 102.5 | 102.3 |
+| kdco_error_pct | datasheet | −0.26 | −0.16 | −0.18 |
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth, gains calibrated, MHz | 1.972 | 1.937 | 1.983 |
-| Bandwidth, gain 4 % high, MHz | 2.068 | 2.126 | 2.124 |
-| Bandwidth, gain 4 % low, MHz | 1.863 | 1.861 | 1.833 |
-| Spread error, gains calibrated, ps | 3.01 | 1.97 | 1.89 |
-| Spread error, gains 1 % high, ps | 4.08 | 3.26 | 3.15 |
-| Spread error, gains 1 % low, ps | 3.61 | 3.40 | 2.71 |
-| Spread error, worst fine sample, ps | 19.73 | 17.77 | 18.52 |
-| Calibrated gain against the fitted gain, upper half, % | −0.13 | −0.03 | −0.02 |
-| Calibrated gain against the fitted gain, lower half, % | −0.17 | −0.12 | +0.04 |
+| Bandwidth, gains calibrated, MHz | 1.983 | 2.099 | 1.978 |
+| Bandwidth, gain 4 % high, MHz | 2.118 | 2.084 | 2.027 |
+| Bandwidth, gain 4 % low, MHz | 1.903 | 1.878 | 1.928 |
+| Spread error, gains calibrated, ps | 2.92 | 2.07 | 2.46 |
+| Spread error, gains 1 % high, ps | 3.50 | 2.53 | 3.40 |
+| Spread error, gains 1 % low, ps | 3.24 | 3.22 | 2.88 |
+| Spread error, worst fine sample, ps | 11.73 | 9.65 | 9.42 |
+| Calibrated gain against the fitted gain, upper half, % | −0.26 | −0.16 | +0.09 |
+| Calibrated gain against the fitted gain, lower half, % | +0.10 | −0.01 | −0.18 |
 
 | Fit | tt | ss | ff |
 |---|---|---|---|
-| Band, preset code | 12, 85.88 | 24, 106.3 | 7, 133.3 |
+| Band, preset code | 12, 95.37 | 24, 119.3 | 7, 144.2 |
 | TDC step, ps | 61.77 | 84.63 | 47.87 |
 | Dither step on the stage, mean (smallest, largest), stage | 0.0628 (0.0623, 0.0633) | 0.0661 (0.0647, 0.0671) | 0.0595 (0.0591, 0.0599) |
 
-The spread error misses its row at every corner through the worst-sample case alone. Without it the worst is 4.08 ps, at tt with the gains 1 % high ('Design failures', Spread error by source).
+The spread error misses its row at every corner through the worst-sample case alone (+0.313 LSB at every hand-over, the lvt bank's worst sample). Without it the worst is 3.50 ps, at tt with the gains 1 % high ('Design failures', Spread error by source).
 
 ## Spread error by source
 
@@ -82,14 +82,14 @@ The same CI run. Each case turns one source off from the gains exact in the midd
 
 | Case, spread error in ps | tt | ss | ff |
 |---|---|---|---|
-| Every edge, gains calibrated (the design) | 3.01 | 1.97 | 1.89 |
-| Newest edge alone | 5.44 | 7.97 | 4.19 |
-| Every edge, chain step 2 % longer / shorter | 3.67 / 1.89 | 1.92 / 4.55 | 1.69 / 2.07 |
-| Newest edge, chain step 2 % longer / shorter | 4.84 / 7.54 | 7.89 / 7.44 | 4.96 / 4.25 |
-| Exact fraction in place of the TDC | 2.11 | 2.45 | 1.54 |
-| Exact fraction, bow off | 1.51 | 1.48 | 1.36 |
-| Uniform quantiser of one stage, no dither | 11.63 | 14.81 | 7.67 |
-| The same with the sampling dither | 5.46 | 7.27 | 3.44 |
+| Every edge, gains calibrated (the design) | 2.92 | 2.07 | 2.46 |
+| Newest edge alone | 5.70 | 9.68 | 5.07 |
+| Every edge, chain step 2 % longer / shorter | 3.94 / 2.25 | 2.02 / 5.21 | 2.06 / 2.28 |
+| Newest edge, chain step 2 % longer / shorter | 6.83 / 8.67 | 8.49 / 8.00 | 5.37 / 3.96 |
+| Exact fraction in place of the TDC | 1.67 | 1.55 | 1.69 |
+| Exact fraction, bow off | 1.34 | 1.47 | 1.76 |
+| Uniform quantiser of one stage, no dither | 11.71 | 14.64 | 8.53 |
+| The same with the sampling dither | 5.54 | 7.06 | 3.40 |
 
 The dither removes the lag of a uniform quantiser, which sees a slowly moving phase late in the direction of its motion, and halves its error. Every edge then halves what the newest edge leaves, and comes within about 1 ps of an exact fraction. What the two gains leave of the bow is within the noise. At ss a chain 2 % faster puts the 1 GHz half period on 6.02 stages, where the edges' errors are alike and every edge gains little ('TDC', Phase detector: every edge).
 
