@@ -321,8 +321,8 @@ def sampling_trace(rows, edges, step, offset=None, dither=None):
     if undithered.size == 0:
         raise BenchError("no logged cycle was sampled undithered, so the dither's delay has no origin")
 
-    # The first cycle's sample came about 4 ps early in every run, a start-up of the deck, so the origin is
-    # taken from the later undithered cycles where there are any, and the first cycle keeps its own delay.
+    # The first cycle's sample came up to 4.4 ps early, a start-up of the deck, so the origin is taken from
+    # the later undithered cycles where there are any, and the first cycle keeps its own delay.
     later = delays[1:][codes[1:] == 0]
     base = float(np.mean(later if later.size else undithered))
     first_delay = float(delays[0] - base) if codes[0] == 0 else 0.0
@@ -383,7 +383,7 @@ def start_offset(trace):
 
 
 def dither_slope(trace):
-    """Least-squares fs delay a code in the whole deck (stages), through the code-0 origin."""
+    """Least-squares sampling delay a code in the whole deck (stages), through the code-0 origin."""
     codes = trace["code"].astype(float)
     if not np.any(codes):
         raise BenchError("no logged cycle was dithered")

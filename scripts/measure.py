@@ -429,9 +429,9 @@ def profile_average(values, period, skip_periods, periods):
 # TDC SAMPLES
 
 def sampled_delays(fs_rise_times, fref_rise_times, sampled_edges):
-    """fs delay after its reference edge (s) for each fs edge index in sampled_edges.
+    """Delay of a clock edge (fs or a sampler clock) after its reference edge (s), for each index in sampled_edges.
 
-    Each fs edge is paired with the last reference edge before it, which must lie within 10 ns.
+    Each clock edge is paired with the last reference edge before it, which must lie within 10 ns.
     """
     fs = _as_vector(fs_rise_times, "fs_rise_times", 1)
     fref = _as_vector(fref_rise_times, "fref_rise_times", 1)
