@@ -89,7 +89,7 @@ against the budget of 130 ('Loop run plan', Wall time).
 | Peaking | at most 1.5 dB | 1.05 dB | tt | model bench | met |
 | Spread phase error | at most 4 ps | 11.73 ps | tt | model bench, worst fine-bench sample at every hand-over; 2.07 to 3.50 ps without it | pending |
 | Spread error, direct point off | at least 15 ps | 102.3 ps | ff | model bench | met |
-| Calibrated gain error | none | -0.26 to +0.10 % | tt | model bench, the larger of the two halves | stretch |
+| Calibrated gain error | none | -0.26 to -0.16 % | tt, ss | model bench, the larger of the two halves | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
 | Unreachable word flagged | at least 1 | 8 | | logic bench, Icarus | met |
