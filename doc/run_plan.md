@@ -294,7 +294,8 @@ A clean clone of commit 6e99e95 ran `bash .ci/run` with an empty HOME on the who
 took 27 minutes 45 seconds (1665 s by its own count) and ended SIGNOFF OPEN with exit 0 for both configurations,
 both planted faults caught. Its sign-off runs took 139.3 CPU minutes. A clean clone of commit 1d620e5, with the
 same circuits and the sampling trace timed at the fs node, took 26 minutes 22 seconds and 121.4 CPU minutes
-on the same machine an hour before.
+on the same machine an hour before, and the final clean clone of commit 7b686de, whose code differs from 6e99e95 in
+comments alone, 25 minutes 5 seconds and 124.0 CPU minutes, with the same figures.
 
 | Bench | Runs | Commit 6e99e95 | Commit 1d620e5 | Commit e1ed2bf |
 |---|---|---|---|---|
