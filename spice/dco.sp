@@ -146,6 +146,4 @@ xbuf1p sq x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=
 xbuf1n sq x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ light load on x2
 xbuf2p ckv sq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ drives about 45 fF
 xbuf2n ckv sq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives about 45 fF
-
-cw_ckv ckv vss 5f $ wire estimate
 .ends
