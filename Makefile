@@ -7,12 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all build rtl synth layout test pytest logic signoff behav crossings plots clean
+.PHONY: all build rtl synth gds layout test pytest logic signoff behav crossings plots clean
 
 all: build
 
 # BUILD FROM SOURCE
-build: rtl synth
+build: rtl synth gds
 
 rtl: $(BUILD)/rtl/cosim_top.vvp
 
@@ -27,14 +27,16 @@ $(BUILD)/rtl/synth.log: $(RTL)
 	yosys -q -l $@ -p "read_slang $(RTL) --top pll_top; synth -top pll_top; stat" > /dev/null
 
 # DRAWN DCO
-# Not part of build yet: the drawing holds the partial-filling bank, which the schematic does not carry.
+# gds builds the core alone, for the build and CI; layout also redraws the committed picture.
 # Magic's log is searched as well as its status, because some of its errors leave the status at zero.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
+gds: $(BUILD)/layout/dco.gds
+
 layout: $(BUILD)/layout/dco.gds doc/plots/dco_layout.png
 
-$(BUILD)/layout/dco.gds: layout/dco.tcl layout/fine_bank.tcl
+$(BUILD)/layout/dco.gds: layout/dco.tcl
 	rm -f $@
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
