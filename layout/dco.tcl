@@ -45,9 +45,9 @@ set sizes {
     xndiode       nfet_01v8     4    0.5  1
     xnoff         nfet_01v8     1    0.15 1
     xps*          pfet_01v8_lvt 9    0.5  10
-    xpi*          pfet_01v8_lvt 4    0.35 8
-    xni*          nfet_01v8_lvt 4    0.3  6
-    xns*          nfet_01v8     4.5  0.5  10
+    xpi*          pfet_01v8_lvt 8    0.35 4
+    xni*          nfet_01v8_lvt 6    0.3  4
+    xns*          nfet_01v8     9    0.5  5
     xhold1        pfet_01v8     1    0.15 1
     xhold*        nfet_01v8     1    0.15 1
     xcp_therm*    pfet_01v8     0.42 0.15 16
@@ -784,7 +784,7 @@ set bank_x1 [expr {$ring_x2 + 600}]
 set finger_w [widest [lmap line $bank_lines {set line xf_$line}]]
 set n_w [widest [lmap line $bank_lines {set line xcn_$line}]]
 set p_w [widest [lmap line $bank_lines {set line xcp_$line}]]
-set f_y1 115
+set f_y1 55
 set f_y2 [expr {$f_y1 + $finger_w}]
 set cb_bar [list [expr {$f_y2 + 35}] [expr {$f_y2 + 81}]]
 set bank_vss [expr {$f_y2 + 89}]
@@ -810,11 +810,11 @@ proc slice {line row x} {
     set n_w [finger_width xcn_$line]
     set p_w [finger_width xcp_$line]
     if {$row eq "A"} {
-        set f [mos xf_$line $x [by A $f_y1] bottom $pitch]
+        set f [mos xf_$line $x [by A $f_y1] poly $pitch]
         set n [mos xcn_$line $x [by A $n_y1] top $pitch]
         set p [mos xcp_$line $x [by A $p_y1] poly $pitch]
     } else {
-        set f [mos xf_$line $x [expr {[by B $f_y1] - $f_w}] top $pitch]
+        set f [mos xf_$line $x [expr {[by B $f_y1] - $f_w}] poly_top $pitch]
         set n [mos xcn_$line $x [expr {[by B $n_y1] - $n_w}] bottom $pitch]
         set p [mos xcp_$line $x [expr {[by B $p_y1] - $p_w}] poly_top $pitch]
     }
@@ -837,7 +837,7 @@ proc slice {line row x} {
     mcon $pin_x $y
     via12 $pin_x $y
     wire $line metal3 [expr {$pin_x - 30}] $y [expr {$pin_x + 30}] $pin_y
-    return [dict create x2 $x2 pin_x $pin_x finger $f]
+    return [dict create x2 $x2 pin_x $pin_x finger [dict replace $f row $row]]
 }
 
 # place the slices in pin order, each row from west to east
@@ -862,20 +862,29 @@ foreach line $bank_lines {
 
 # load at the east end of row B, its stripes on a met1 bar below it
 set load_x [expr {[dict get $row_ends B] + 200}]
-set load [mos xload0 $load_x [expr {[by B $f_y1] - [finger_width xload0]}] top]
+set load [mos xload0 $load_x [expr {[by B $f_y1] - [finger_width xload0]}] poly_top]
 set load_bar [expr {[dict get $load y1] - 63}]
 foreach i [stripe_indices $load all] {stripe_m1 $load $i [expr {$load_bar - 23}]}
-lappend gate_rows $load
+lappend gate_rows [dict replace $load row B]
 
-# x0 strap over the gate rows, with an mcon on every gate
-set strap_x2 [expr {[dict get $load bar_x2] + 40}]
-wire x0 metal1 [expr {$bank_x1 - 200}] [expr {$strap_y - 83}] $strap_x2 [expr {$strap_y + 83}]
+# x0: one poly bar under the strap takes the gates of both rows, with a contact on every other gate of row A
+set bar_x1 [tcl::mathfunc::min {*}[lmap device $gate_rows {dict get $device bar_x1}]]
+set bar_x2 [tcl::mathfunc::max {*}[lmap device $gate_rows {dict get $device bar_x2}]]
+paint_box poly $bar_x1 [expr {$strap_y - 33}] $bar_x2 [expr {$strap_y + 33}]
 foreach device $gate_rows {
+    if {[dict get $device row] ne "A"} continue
+    set index 0
     foreach centre [dict get $device gates] {
-        set row [dict get $device row]
-        paint_box viali [expr {$centre - 17}] [expr {$row - 17}] [expr {$centre + 17}] [expr {$row + 17}]
+        if {$index % 2 == 0} {
+            paint_box locali [expr {$centre - 33}] [expr {$strap_y - 17}] [expr {$centre + 33}] [expr {$strap_y + 17}]
+            paint_box polycont [expr {$centre - 17}] [expr {$strap_y - 17}] [expr {$centre + 17}] [expr {$strap_y + 17}]
+            paint_box viali [expr {$centre - 17}] [expr {$strap_y - 17}] [expr {$centre + 17}] [expr {$strap_y + 17}]
+        }
+        incr index
     }
 }
+set strap_x2 [expr {$bar_x2 + 40}]
+wire x0 metal1 [expr {$bank_x1 - 200}] [expr {$strap_y - 26}] $strap_x2 [expr {$strap_y + 26}]
 lane x0 $lane_u [dict get $stage1 x_in] [expr {$bank_x1 - 160}]
 via1 [expr {$bank_x1 - 160}] $lane_u
 
