@@ -1023,8 +1023,8 @@ foreach c $columns {
         [dict get $c input] [dict get $c output] [um [dict get $c x1]] [um [dict get $c x2]] \
         [um [dict get $c x_out]] [um [dict get $c x_in]]]
 }
-puts [format "ring: lanes U and L at y = %.2f and %.2f um, gate rows at %.2f and %.2f um" \
-    [um $lane_u] [um $lane_l] [um $p_row] [um $n_row]]
+puts [format "ring: y from %.2f to %.2f um, lanes U and L at %.2f and %.2f um, gate rows at %.2f and %.2f um" \
+    [um [expr {$enb_y - 30}]] [um [expr {$en_y + 100}]] [um $lane_u] [um $lane_l] [um $p_row] [um $n_row]]
 puts [format "bank: x from %.2f to %.2f um, strap at y = %.2f um, %.2f um long, pins at y = %.2f um" \
     [um $bank_x1] [um $bank_x2] [um $strap_y] [um [expr {$strap_x2 - $bank_x1 + 200}]] [um $pin_y]]
 foreach key [lsort [dict keys $lengths]] {
