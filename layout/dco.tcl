@@ -1018,6 +1018,12 @@ puts [format "dco: %.2f x %.2f um, %.0f um2" [um [expr {$x2 - $x1}]] [um [expr {
     [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]]
 puts [format "main row: x from %.2f to %.2f um, %d devices, %d channel tracks up to %.2f um" \
     [um 0] [um $row_x2] [llength $device_list] [llength $track_spans] [um $channel_top]]
+foreach rail $rails {
+    lassign $rail net x1 x2
+    puts [format "main row: %s region from %.2f to %.2f um" $net [um $x1] [um $x2]]
+}
+puts [format "main row: top at %.2f um, channel from %.2f to %.2f um" [um $row_top] [um [expr {$track_y0 - $track_half}]] \
+    [um $channel_top]]
 foreach c $columns {
     puts [format "ring column %s -> %s: x from %.2f to %.2f um, output at %.2f, input at %.2f" \
         [dict get $c input] [dict get $c output] [um [dict get $c x1]] [um [dict get $c x2]] \
