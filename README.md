@@ -153,10 +153,11 @@ configuration in signoff/, which runs the logic bench once among its benches. Si
 
 | Target | What it runs |
 |---|---|
-| `make build` | compiles the logic in Icarus and synthesises it in Yosys |
+| `make build` | compiles the logic in Icarus, synthesises it in Yosys and draws the DCO core (`make gds`) |
 | `make test` | pytest, then `signoff run` on every configuration (the logic bench runs inside it) |
 | `make logic` | the logic bench alone |
-| `make layout` | draws the DCO core in Magic into build/layout/dco.gds and its picture doc/plots/dco_layout.png |
+| `make gds` | draws the DCO core in Magic into build/layout/dco.gds |
+| `make layout` | draws the DCO core and its picture doc/plots/dco_layout.png |
 | `make behav` | the closed loop on the real-number models in Icarus, lock and spread with the direct point on and off |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
 | `make crossings` | every block bench at four crossings of process, supply, temperature and passives ('Crossings') |

@@ -166,111 +166,101 @@ From the sensitivities above, one finger of the chosen kind carries 0.015 LSB (1
 
 ## Floorplan
 
-The core is one row of devices with a routing channel above it and the fine bank above the channel. Every device is drawn by the kit's generator inside its own guard ring, and the guard rings sit on a met1 supply rail along the bottom of the row, vss under the n devices and vdd under the n-well. The DAC with its switches fills the west end, the p devices share one n-well in the middle, and the ring's n devices, the fixed load and the n side of the mirror fill the east end. The ring's inverter devices face each other across the east edge of the n-well, and the bank hangs over that edge, so that x0, x1 and x2 stay short. Coordinates below are from the log of `make layout` (build/layout/magic.log), with the origin at the west end of the supply rail.
+The core lies in one line, west to east: the main row with the band DAC, the mirrors and the enable under its routing channel, the ring with the squaring buffer, and the fine bank hanging on x0. The figures below are from the log of `make gds` (build/layout/magic.log), with the origin at the west end of the main row's supply rail.
 
 | Part | x (um) | y (um) | Contents, west to east |
 |---|---|---|---|
-| West row, on vss | 0 to 216.9 | -0.3 to 10.5 | xdbase, xsbase, then for bits 4 to 0 the leg, its switch and its dump switch, xsen, xspark, xdsen, xbin4 to xbin0 |
-| Middle row, on vdd | 218.5 to 307.3 | -0.3 to 10.5 | xbip4 to xbip0, xddiode, xpdiode, xpoff, xpcopy, xenp, xps2 to xps0, xbuf2p, xbuf1p, xhold1, xpi2 to xpi0 |
-| East row, on vss | 308.9 to 371.5 | -0.3 to 10.5 | xni0 to xni2, xhold0, xhold2, xload0, xbuf1n, xbuf2n, xns0 to xns2, xndiode, xnoff, xenn |
-| Channel | 0 to 371.5 | 11.3 to 21.8 | 18 met2 tracks at a pitch of 0.6 um |
-| Fine bank | 230.6 to 327.8 | 23.3 to 74.6 | two rows of 8 units (layout/fine_bank.tcl), mirrored so that its pins face east |
+| Main row, on vss | 0 to 216.9 | -0.3 to 5.7 | xdbase, xsbase, then for bits 4 to 0 the leg, its switch and its dump switch, xsen, xspark, xdsen, xbin4 to xbin0 |
+| Main row, on vdd | 218.5 to 254.1 | -0.3 to 5.7 | xbip4 to xbip0, xddiode, xpdiode, xpoff, xpcopy, xenp |
+| Main row, on vss | 255.7 to 265.7 | -0.3 to 5.7 | xndiode, xnoff, xenn |
+| Channel | 0 to 270.6 | 6.6 to 17.1 | 18 met2 tracks at a pitch of 0.6 um, and six risers that carry pgate, en, vdd, vss, ngate and enb to the ring |
+| Ring | 271.9 to 308.1 | -6.0 to 38.2 | five columns: xbuf2p and xbuf2n, xbuf1p and xbuf1n, stage 2, stage 1, stage 0 |
+| Fine bank | 311.1 to 388.2 | 12.1 to 20.3 | the x0 strap at y = 16.0 with 10 line slices above it and 10 below, xload0 at the east end of the lower row |
 
-Wide devices are drawn as fingers of equal width. The starving PMOS has 10 fingers of 9 um, the starving NMOS 5 of 9 um, the inverter PMOS and NMOS 4 of 8 um and 4 of 6 um, the 8 um mirror and enable devices 2 of 4 um (xbuf2p one finger of 8 um), every device with m = N in the schematic N fingers, and the fixed load 5 fingers of 2 um. The schematic is unchanged, because LVS merges parallel fingers and the total W and L are the same. The extracted netlist carries the drawn junctions, where neighbouring fingers share a diffusion.
+The core measures 387.9 x 44.3 um (17,174 um2, the sign-off figure dco.area_um2). The west region takes 217 um, because the 47 DAC legs of L = 2 um lie in one line.
 
-Every net leaves its device on a met3 riser and runs along a met2 track of the channel. The ring nodes, sq and ckv take the lowest tracks, which keeps their risers short, and the other nets are packed by the left-edge rule. The lengths below are those of the drawn wiring (the wire lines of the log) and include the device's own straps and gate bars. The fine bank's x0 strap is 97.2 um of met1, 0.5 um wide, as the bank's script reports it in the same log.
+### Ring
 
-Each wire estimate is its length times the nominal capacitance of the kit's extraction rules in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (extract style ngspice), area plus fringe on both edges over substrate. The rules give 25.78 aF/um2 and 40.57 aF/um for met1, 17.5 aF/um2 and 37.76 aF/um for met2 and 12.37 aF/um2 and 40.99 aF/um for met3. That is 87.1 aF/um for a 0.23 um met1 gate bar, 94.0 aF/um for the bank's 0.5 um met1 strap, 80.8 aF/um for a 0.3 um met2 track and 86.3 aF/um for a 0.35 um met3 riser. The estimates were tried as capacitors to vss in a copy of spice/dco.sp (Range with the estimates below).
+Each column is one inverter, with its p device above and its n device below a gap of 7.5 um. From the top, a stage column holds the en and pgate lines, xps with its gate row on top, the vdd tap, the vp bar, xpi with its gate row at the bottom, the gap, xni with its gate row on top, the vn bar, the vss tap, xns with its gate row at the bottom, and the ngate and enb lines. The gate rows face the gap, and the met2 drain straps of xpi and xni lie at the far side of each device, 8.1 and 6.0 um from its gate row, so no gate row runs beside the drain strap of another ring node. The output is a met3 line at the column's west end that joins the two drain straps, and the input is a met1 riser at the east end that joins the two gate rows.
 
-| Net | met1 (um) | met2 (um) | met3 (um) | Estimate (fF) |
-|---|---|---|---|---|
-| x0 | 15, and 97 of strap in the bank | 40 | 75 | 20.2 |
-| x1 | 5 | 33 | 31 | 5.8 |
-| x2 | 9 | 59 | 55 | 10.3 |
-| pgate | 28 | 95 | 52 | 14.6 |
-| ngate | 14 | 125 | 72 | 17.5 |
-| nbias | 109 | 172 | 63 | 28.8 |
-| dsum | | 190 | 93 | 23.4 |
-| ckv | | 63 | 22 | 7.0 |
+The columns run west to east as buffer stage 2, buffer stage 1, stage 2, stage 1 and stage 0, so that x0, x1, x2 and sq each drive the next column west, and x2 also runs back east to stage 0. The gap holds two met2 lanes, lane U at y = 16.0 um and lane L at 13.7 um, 2 um apart and 2 um from the gate rows. Lane U carries sq, x1 and x0 between neighbouring columns and x0 on to the bank, and lane L carries x2 from stage 2 to the buffer and across stages 1 and 0 to stage 0's input. x2 is the only ring node that passes a column, and where two ring nodes meet they cross at right angles on different metals. The hold devices sit at the west end of their stage, under its output line, xhold1 beside xps1 and xhold0 and xhold2 beside xns0 and xns2.
 
-The finger-group nets of one unit, from the same rules and the drawn unit's lengths (0.32 um met1 bar, 0.3 um met2 jog, 0.4 um met3 drop), come to 0.84 fF for the group of 8, 0.68 fF for the group of 4, and 1.43, 1.47 and 1.38 fF for the groups of 2 and 1 and the fifth finger, whose drops come from the upper decode tier. The partial filling's schematic carried 0.6 to 0.25 fF when these runs were made. The first cut's bank, which the schematic keeps, has one net a unit over all 16 fingers and one a sub-unit group, and we scaled their estimates from the drawn unit: 1.2 fF for each unit's net (about 14 um of met1 bar and met3 drop) and 0.55, 0.6, 0.7 and 0.9 fF for the sub-unit groups of 1, 2, 4 and 8 fingers.
+The devices are folded to the finger widths of the table in layout/dco.tcl. xps has 10 fingers of 9 um, xpi 4 of 8 um, xni 4 of 6 um and xns 5 of 9 um. A first folding with fingers of 4 um in xpi and xni and 4.5 um in xns read 1082.6 MHz on dco_reach at ss in a copy of the schematic with the devices split into their fingers, against 1133.4 MHz unfolded. With these widths the copy read 1129.0 to 1130.8 MHz, one device at a time (`signoff sim` on a scratch configuration with that schematic, `--schematic`).
 
-### Range with the estimates
+### Fine bank
 
-We put the estimates above into a copy of the schematic with the first cut's bank. `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 3` on that copy met the three rows at every corner:
+The bank hangs on x0 in two rows that face each other across the x0 strap, which starts 2 um east of stage 0. A slice is one line: its fingers next to the strap, a vss tap, its n and p inverter devices with one gate row between them, and a vdd tap, with the lower row mirrored. The three devices of a slice share one stripe pitch, so each inverter drain drops in met1 straight onto the fingers' cb bar. One poly bar under the strap takes the gates of both rows and has a contact on every other gate of the upper row. The lines alternate between the rows in the order therm15, therm14, ..., therm0, sub3, ..., sub0, and each line's input rises in met3 from its gate row to a pin 4.3 um above the strap. The pins therefore lie in that order at a pitch of at least 0.8 um, and the lower row's inputs cross the strap in met3. xload0 sits at the east end of the lower row on the same poly bar, and a vss and a vdd line at the east end join the rows' taps to the ring's supply straps, so no supply crosses x0.
 
-| Corner | f_low_mhz | f_high_mhz | overlap_min_pct | Band 11, code 96 | DCO power |
-|---|---|---|---|---|---|
-| tt | 579.9 | 1322.5 | 2.06 | 914.5 MHz | 2.86 mW |
-| ss | 508.3 | 1048.6 | 2.68 | 766.6 MHz | 2.22 mW |
-| ff | 657.8 | 1644.4 | 1.72 | 1084.1 MHz | 3.81 mW |
+### Wire lengths
 
-Against the bare schematic (1401.6, 1108.9 and 1744.5 MHz at band 31) the estimates cost 5.4 to 5.7 % at the top band, and the highest band keeps 4.9 % of margin at ss. dco_reach on the same copy (`signoff sim signoff/dco.toml dco --corner tt,ss,ff`) read 1329.0, 1069.9 and 1577.4 MHz at tt, ss and ff. With xpdiode and xddiode at W = 6.4 um in place of 8, which raises the ring current by a quarter, it read 1485.1, 1159.4 and 1808.3 MHz, only 8.4 % more at ss. That change is not made, because the lowest band, which is starved harder, would rise by nearly the whole quarter, to about 820 MHz at ff.
+The lengths are those of the drawn wiring (the wire lines of the log) and include the device straps, gate rows and risers. The fine bank's x0 strap is 75.9 um long.
 
-The loop bench on the same copy (`signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 3`) met the lock rows and the spur, with the fits at band 15, code 110 (tt), band 29, code 99 (ss) and band 8, code 46 (ff), but missed model_agreement at ss with 22.42 % against 20 (3.50 and 14.44 % at tt and ff; 18.46 % at ss in the CI of commit 0923a0b). The schematic therefore does not carry the estimates yet. At ss 1 GHz now lies in band 29 of 31, and the model bench on the copy (`signoff sim signoff/pegspread.toml model --corner tt,ss,ff -j 3`) calibrated its gain 3.0 % off the fit there, because the band search chose band 29 and the fit band 30 ('Design failures', DCO layout).
-
-The runs below were made while the partial filling was being designed.
-
-The first run carried the estimates of a first sketch of this floorplan (17.8, 7.6 and 10.1 fF on x0, x1 and x2) and the fine bank before the partial filling. `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff -j 2` (schematic with the real bias block, 13 minutes) met the three rows at every corner, with f_low_mhz of 578.3, 506.9 and 656.1, f_high_mhz of 1320.9, 1047.6 and 1642.2 and overlap_min_pct of 2.13, 2.74 and 1.79 at tt, ss and ff.
-
-The same command with the estimates above and the partial filling with the turned-round nfet finger (the first drawn version of that design) ran past signoff's 30-minute time-out at ss and ff, on a machine shared with six other ngspice runs, and we stopped tt. Its logs give what the rows need except band 31 at ss. Band 31 at code 0 at ss was then run alone, in a copy of the ss deck whose band loop starts at band 31 (same netlist, header and step rule).
-
-| Figure | Corner | With the estimates | Without the core's estimates |
+| Net | met1 (um) | met2 (um) | met3 (um) |
 |---|---|---|---|
-| f_low_mhz (band 0, code 256) | ff | 621.1 | not run |
-| f_high_mhz (band 31, code 0) | ss | 969.3 | 1019.6 |
-| overlap_min_pct | ff, bands 0 to 21 | 2.98 (band 0) | not run |
-| overlap_min_pct | ss, bands 0 to 20 | 2.14 (band 0) | not run |
-
-range_high misses by 30.7 MHz (3.1 %) with the estimates. The wiring costs 4.9 % at the top band, and the partial filling with that finger costs about 7.5 % against the first run (ss, band 20 at code 0, 857.4 against 926.6 MHz). The extracted layout loses more (see Layout), so the top band needs more current rather than less wire. We propose, and have not made, a starving mirror ratio raised from 11.25 to about 13.5 (xps0 to xps2 at W = 108 um, xns0 to xns2 at 54 um), 20 % more ring current. f_low at ff (621.1 MHz) would rise by less than that, to below about 745 MHz, and the dco bench and the power rows must confirm it. With the first cut's bank f_low at ff is 657.8 MHz with the estimates, so a fifth more current there leaves it close to the 796 MHz limit, and the base leg of the band DAC would have to shrink with it.
+| x0 | 82.8 | 25.4 | 22.7 |
+| x1 | 6.9 | 14.0 | 22.7 |
+| x2 | 13.8 | 33.5 | 22.7 |
+| sq | 6.9 | 4.5 | 10.0 |
+| ckv | | 3.8 | 15.0 |
+| pgate | 7.1 | 128.5 | 84.4 |
+| ngate | 3.1 | 65.7 | 32.8 |
+| nbias | 109.1 | 171.9 | 38.3 |
+| dsum | | 189.8 | 64.7 |
 
 ## Layout
 
-layout/dco.tcl draws the core in Magic, in batch, and `make layout` runs it (about 10 s) and then draws doc/plots/dco_layout.png from the GDS with KLayout. Each device comes from the kit's generator (magic::gencell), which draws it into a scratch cell, and the script reads the device's stripes, gate contacts and guard ring back from the written .mag file before it places the device in the row. Every wire is painted by the script. Sources and drains tied to the body reach the guard ring's bottom side in local interconnect, and the guard ring sits on its supply rail through a row of mcon, so every body is tied inside the block and vss is the only ground. The other stripes are joined by met2 straps, the gates by met1 bars over their contacts, and each of these nets rises on met3 to its channel track. The script sources layout/fine_bank.tcl, which draws the bank, places the bank mirrored above the channel, and carries its x0, vdd and vss pins off its edge in met1 down to the channel. Every port is labelled in the top cell dco: vdd and vss on the met1 rails, en, nbias, band4 to band0 and ckv on their met2 tracks, therm15 to therm0 and sub3 to sub0 on the bank's pins. The array pin in the script keeps the box of each thermometer and sub label, so a patch that shorts two neighbouring thermometer lines is one paint command. The script writes build/layout/dco.gds with the .mag files beside it, and the make target fails when the script stops on an error, when Magic's log holds an error line, or when the GDS is missing.
+layout/dco.tcl draws the core in Magic, in batch. `make gds` runs it (2 s) and writes build/layout/dco.gds with the .mag files beside it, and `make layout` then draws doc/plots/dco_layout.png from the GDS with KLayout. `make build` includes `make gds` but not the picture. The make target fails when the script stops on an error, when Magic's log holds an error line, or when the GDS is missing.
 
-The core with its bank measures 371.6 x 74.8 um (27,831 um2, the sign-off figure dco.area_um2). The west row takes 217 um of the length, because the 47 DAC legs of L = 2 um lie in one line. A second row for the DAC under its own channel would bring the length to about 200 um.
+The sizes come from the table at the top of the script, one row a device or a family (xps*, xcp_therm*): model, finger width, length and number of fingers. A size change in spice/dco.sp is therefore a one-line edit there, and the placement follows the widths. The main row's devices come from the kit's generator (magic::gencell) inside their own guard rings, and the script reads their stripes, gate contacts and guard rings back from the written .mag files, as the first drawing did. The ring and the bank are painted by the script: each device is a row of fingers on one diffusion with a li stripe on every contact, a poly gate row with a contact on every gate, and a gate row 0.275 um from n diffusion and 0.32 um from p diffusion. Every wire is painted by the script, and each supply and control reaches the ring on a met3 riser from its channel track.
+
+Every port is labelled on metal in the top cell dco: vdd and vss on the main row's met1 rails, en, nbias and band4 to band0 on their met2 tracks, ckv on the output line of the last buffer column, and therm15 to therm0 and sub3 to sub0 on the met3 pins above the bank, in that order. The array pin in the script keeps the box of each of these pins, so a short between two neighbouring lines is one paint command. tests/faults/dco_therm_short.patch is such a deliberate test bug: it shorts therm7 to therm6 at their pins, and signoff/dco.toml plants it (fault therm_short, built with `make -B gds`) and expects lvs to fail.
 
 ### Checks
 
-`signoff run signoff/dco.toml` was run in full once, on a configuration with the layout key set to build/layout/dco.gds, with the drawing as committed and the schematic of the partial filling with the turned-round nfet finger (before the change to lvt fingers). The committed configuration has no layout key, because the schematic keeps the first cut's bank.
+`signoff run signoff/dco.toml -j 2` ran in 2 min 33 s with the results below.
 
 | Check | Result | Time |
 |---|---|---|
-| drc | pass, no violation in the kit's KLayout deck and in Magic's full rules | 245 s (24 s on a quieter machine) |
-| lvs | fail: the schematic holds ideal elements, the wire estimates of the WIRE ESTIMATES section and of fine_unit | 0.2 s |
-| pex | pass, 1966 fF of wiring | 6 s |
-| spec, dco_reach | error: no value at ss, where the ring is too slow for the deck's 20 ns window | 750 s |
+| drc | pass, no violation in the kit's KLayout deck and in Magic's full rules | 8.5 s |
+| lvs | pass, 118 devices and 30 ports match | 2.8 s |
+| pex | pass, 927.3 fF of wiring | 2.8 s |
+| spec, dco_reach | misses at ss (see below) | 148.4 s |
+| faults | therm_short caught by lvs, "the ports therm7 and therm6 are shorted" | 3.9 s |
 
-With a copy of spice/dco.sp without its 13 wire estimates (`signoff run` on a scratch configuration that differs only in its schematic), lvs passed with 714 devices and 30 ports matched (15 s, and 15 s for pex). The wire estimates must therefore leave the schematic before the lvs row can pass, which the architecture intends for a drawn block, and the benches of signoff/pegspread.toml then need the layout key.
+The extracted netlist lists every finger as a device of its own: 1047 transistors and 586 capacitors, against 118 devices with m in the schematic. One dco_reach run at tt took 60.8 s of ngspice against 5.9 s for the schematic (same deck, one thread). Merging the parallel fingers back into devices with m brought the same run to 5.7 s in a scratch copy, but that copy split each node's junction area evenly between the merged devices and read 1.2 % high, so a merged netlist must keep each node's junction area.
 
-### Extracted against estimated wiring
+### Extracted wiring
 
-The extracted figures are from the pex netlist of that run (build/signoff/dco/netlists/dco.spice, the same as build/extracted/dco.spice from `signoff extract`). The estimate stands for the capacitance to vss, and the extracted total adds the coupling to every other net.
+The figures are from the pex netlist of that run (build/signoff/dco/netlists/dco.spice, the same as build/extracted/dco.spice from `signoff extract signoff/dco.toml dco`). The total adds every capacitor on the net, to vss and to the other nets.
 
-| Net | Estimate (fF) | Extracted to vss (fF) | Extracted total (fF) | Largest couplings (fF) |
-|---|---|---|---|---|
-| x0 | 20.2 | 21.2 | 69.0 | x1 5.0, vp0 4.5, vn0 4.1 |
-| x1 | 5.8 | 2.7 | 29.0 | x2 5.6, x0 5.0, vp1 4.5 |
-| x2 | 10.3 | 5.4 | 39.3 | sq 6.6, vn2 5.7, x1 5.6 |
-| pgate | 14.6 | 6.3 | 56.6 | vdd 21.2, vp2 6.2, vp1 4.4 |
-| ngate | 17.5 | 15.7 | 45.6 | vdd 9.1, vn0 5.8, vn1 3.2 |
-| nbias | 28.8 | 52.1 | 82.1 | dac4 7.8, dbase 6.9, dac3 4.9 |
-| dsum | 23.4 | 8.3 | 64.8 | band4 11.2, dac4 8.9, dac3 5.2 |
-| ckv | 7.0 | 6.4 | 17.4 | sq 6.5, vdd 2.5, ngate 0.7 |
+| Net | Total (fF) | To vss (fF) | Largest couplings (fF) |
+|---|---|---|---|
+| x0 | 60.8 | 23.3 | the 16 cb_therm nets 1.10 each (18.6 with the sub-units), vp0 3.95, vn0 3.31, vdd 2.72, x2 2.37, x1 2.04 |
+| x1 | 20.2 | 3.95 | vp1 4.01, vn1 3.25, vdd 2.51, x2 2.41, x0 2.04 |
+| x2 | 22.9 | 6.07 | vp2 3.95, vn2 3.32, x1 2.41, x0 2.37, vdd 2.34 |
+| ckv | 4.05 | 1.50 | vdd 1.49, sq 0.57, enb 0.38 |
+| pgate | 61.9 | 7.48 | vdd 22.2, enb 6.84, en 6.02, bandb0 4.20 |
+| ngate | 31.9 | 16.5 | enb 4.98, en 2.00, vdd 1.93 |
+| nbias | 86.6 | 59.8 | dac4 7.30, dbase 6.46, dac3 4.35 |
+| dsum | 60.5 | 8.03 | vdd 15.2, band4 10.9, dac4 4.44 |
 
-The estimates come close to the capacitance to vss on x0 and ckv and are above it on x1 and x2. nbias reads about twice its estimate. We have not taken it apart, and the poly of its 47 DAC gates outside the channel, which the estimate leaves out, is the likely share. The couplings, which the estimates leave out, make the ring nodes' totals three to five times their estimates. They sit mostly inside the folded inverter devices, where the drain and source stripes run side by side over 6 to 8 um and the met1 gate bar runs 0.16 um beside the met2 drain strap, which puts Miller capacitance between neighbouring ring nodes. The rest lies between the ring nodes' neighbouring tracks and risers. The finger-group nets of unit 0 read 4.4, 3.3, 3.7, 3.3 and 2.9 fF in total (2.2, 1.3, 1.1, 0.8 and 1.0 fF to vss) against 0.84 to 1.47 fF estimated.
+The couplings between ring nodes are 2.0 to 2.4 fF. Each of these pairs is the input and the output of one stage (x0 and x1 in stage 1, for example), which points to the gates beside the drain stripes inside the folded inverter devices rather than to the lanes. x0's share to the cb nets, 0.07 fF a finger, lies between the fingers' x0 gates and their own contact stripes. We have not taken x0's 23.3 fF to vss apart. By the kit's extraction rules (106.13 aF/um2 and 55.27 aF/um for poly), the 75 um poly bar under the strap accounts for about 11 fF of it. A first version with a gate row for each bank row read 70.1 fF on x0.
 
 ### Range of the drawn core
 
-dco_reach is band 31 at code 0 of the DCO alone (benches/dco_reach.sp). The extracted figures at tt and ff are from the sign-off run above, and the one at ss from a copy of its ss deck that runs 40 ns instead of 20 ns, so that a ring below 900 MHz still shows twelve periods. The schematic figures are from copies of the same decks, also of 40 ns, with that schematic in place of the extracted netlist, with and without the 13 wire estimates.
+dco_reach is band 31 at code 0 of the DCO alone (benches/dco_reach.sp). The extracted figures are from `signoff sim signoff/dco.toml dco --corner tt,ss,ff -j 2` and the schematic ones from the same command with `--schematic`.
 
-| Corner | Schematic | Schematic with the estimates | Extracted | Extracted against schematic |
-|---|---|---|---|---|
-| tt | 1314.7 | 1246.3 | 1111.5 | 0.845 |
-| ss | 1039.1 | 989.0 | 874.1 | 0.841 |
-| ff | 1593.6 | 1506.6 | 1355.7 | 0.851 |
+| Corner | Schematic (MHz) | Extracted (MHz) | Extracted against schematic |
+|---|---|---|---|
+| tt | 1411.3 | 1230.7 | 0.872 |
+| ss | 1133.4 | 983.9 | 0.868 |
+| ff | 1678.1 | 1473.2 | 0.878 |
 
-The drawn core misses dco_reach at ss by 125.9 MHz (12.6 %), and the deck as it stands gives no figure there, since its window holds twelve periods only above about 900 MHz. The estimates account for about a third of the loss from schematic to layout (4.8 % of 15.9 % at ss). That schematic already reads 8 % below the 1130.9 MHz recorded for the deck before the partial filling. Every figure in this section is from the partial filling with the turned-round finger, as drawn.
+The drawn core misses dco_reach at ss by 16.1 MHz (1.6 %). The loss is on the ring nodes. The extracted netlist without the capacitors on x0, x1 and x2 read 1147.8 MHz at ss, above the schematic, because the drawn junctions are smaller than the schematic's (12.5 against 16.5 um2 of drain on each ring node), and without those on x0 alone it read 1060.3 MHz (scratch netlists with `extracted =` in a scratch configuration). The row needs 1.6 % more at ss, which by the second run is about 13 fF less on x0, or more ring current.
+
+### First drawing
+
+The first drawing (one row of generator devices under one channel, with the bank of layout/fine_bank.tcl above it) drew the partial-filling bank, five finger groups and a decode per unit, which the schematic no longer carries. Its ring read 0.84 of its schematic on dco_reach (874.1 MHz at ss), because the folded ring devices ran a met1 gate bar 0.16 um beside the met2 drain strap of another ring node and the ring nodes shared a channel at a 0.6 um pitch, which put 69.0, 29.0 and 39.3 fF on x0, x1 and x2. Its floorplan's wire estimates and the loop bench with them in the schematic (model_agreement 22.42 % at ss) are recorded in 'Design failures', DCO layout. For the range, its notes proposed a starving mirror ratio of 13.5 in place of 11.25 (xps at W = 108 um, xns at 54 um), which is not made.
 
 ## Testbenches
 

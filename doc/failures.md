@@ -494,6 +494,27 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   step run had (its TDC reads one stage below the model in the first cycles) is gone. The estimates stay out of the
   schematic until the ss agreement is mended and the bands are recentred with more starving current and a smaller
   base leg, which the drawn core needs too.
+- **Poly contacts too close to p diffusion.** The second drawing's painted devices put the gate row's contacts
+  0.19 um from the diffusion, as the generator does for an nfet, and Magic's full rules found 1282 errors
+  (licon.9 with psdm.5a, 0.235 um from p diffusion). A p device's gate row now sits 0.32 um from its diffusion.
+- **Load beside the bank's n-well.** xload0 at the east end of the lower bank row lay 0.25 um from that row's
+  n-well (diff/tap.9, 0.34 um). It is now 1 um from the last slice.
+- **Ring devices folded too narrow.** With xpi and xni in fingers of 4 um and xns in 4.5 um, dco_reach on a
+  copy of the schematic with the devices split into their fingers read 1082.6 MHz at ss against 1133.4 unsplit,
+  most of it from xpi (1104.7 with xpi alone split). Fingers of 8, 6 and 9 um read 1129.0 to 1130.8 MHz, and
+  the drawing uses them.
+- **Two gate rows on the x0 strap.** With a poly bar and a li bar for each bank row the extracted x0 carried
+  70.1 fF. One poly bar for both rows, with a contact on every other gate of the upper row, brought it to
+  60.8 fF.
+- **Drawn core short of dco_reach.** The second drawing reads 1230.7, 983.9 and 1473.2 MHz at tt, ss and ff
+  on its extracted netlist, 0.87 of the schematic, with x0, x1 and x2 at 60.8, 20.2 and 22.9 fF of wiring.
+  Without the capacitors on the ring nodes the extracted core reads 1147.8 MHz at ss, so the loss is theirs.
+  The row stays open. Next step: more ring current, or less capacitance on x0 ('DCO', Range of the drawn core).
+- **Extracted netlist ten times slower.** Magic lists every finger as a device, 1047 transistors against the
+  schematic's 118 devices with m, and a dco_reach run at tt took 60.8 s of ngspice against 5.9 s. The same
+  netlist with its parallel fingers merged ran in 5.7 s in a scratch copy, which read 1.2 % high because it
+  split each node's junction area evenly between the merged devices. Not solved: sign-off simulates Magic's
+  netlist as it is.
 
 ## DCO fine bank partial filling
 
