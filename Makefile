@@ -7,12 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all build rtl synth gds layout test pytest logic signoff behav crossings plots clean
+.PHONY: all build rtl synth gds extracted layout test pytest logic signoff behav crossings plots clean
 
 all: build
 
 # BUILD FROM SOURCE
-build: rtl synth gds
+build: rtl synth extracted
 
 rtl: $(BUILD)/rtl/cosim_top.vvp
 
@@ -29,10 +29,14 @@ $(BUILD)/rtl/synth.log: $(RTL)
 # DRAWN DCO
 # gds builds the core alone, for the build and CI; layout also redraws the committed picture.
 # Magic's log is searched as well as its status, because some of its errors leave the status at zero.
+# The benches simulate the extraction with its parallel transistors merged, which runs about ten times faster
+# than Magic's netlist of single fingers and reads the same frequency.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
 gds: $(BUILD)/layout/dco.gds
+
+extracted: $(BUILD)/layout/dco.spice
 
 layout: $(BUILD)/layout/dco.gds doc/plots/dco_layout.png
 
@@ -43,6 +47,11 @@ $(BUILD)/layout/dco.gds: layout/dco.tcl
 	  || { cat $(BUILD)/layout/magic.log; exit 1; }
 	! grep -E "^(error|Error|Magic error)" $(BUILD)/layout/magic.log
 	test -s $@
+
+$(BUILD)/layout/dco.spice: $(BUILD)/layout/dco.gds spice/dco.sp scripts/merge_parallel.py
+	rm -f $@ $(BUILD)/extracted/dco.spice
+	$(SIGNOFF) extract layout/extract.toml dco
+	$(PYTHON) scripts/merge_parallel.py $(BUILD)/extracted/dco.spice $@
 
 doc/plots/dco_layout.png: $(BUILD)/layout/dco.gds
 	$(PYTHON_EXE) -c "import sys, klayout.lay as lay; \

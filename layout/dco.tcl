@@ -44,10 +44,10 @@ set sizes {
     xpcopy        pfet_01v8_lvt 4    0.5  2
     xndiode       nfet_01v8     4    0.5  1
     xnoff         nfet_01v8     1    0.15 1
-    xps*          pfet_01v8_lvt 9    0.5  10
+    xps*          pfet_01v8_lvt 10   0.5  10
     xpi*          pfet_01v8_lvt 8    0.35 4
     xni*          nfet_01v8_lvt 6    0.3  4
-    xns*          nfet_01v8     9    0.5  5
+    xns*          nfet_01v8     10   0.5  5
     xhold1        pfet_01v8     1    0.15 1
     xhold*        nfet_01v8     1    0.15 1
     xcp_therm*    pfet_01v8     0.42 0.15 16
@@ -65,7 +65,7 @@ set sizes {
     xcp_sub0      pfet_01v8     0.42 0.15 1
     xcn_sub0      nfet_01v8     0.42 0.15 1
     xf_sub0       nfet_01v8_lvt 0.55 0.15 1
-    xload0        nfet_01v8     2    1    5
+    xload0        nfet_01v8     2    1    3
     xbuf1p        pfet_01v8     2    0.15 1
     xbuf1n        nfet_01v8     1    0.15 1
     xbuf2p        pfet_01v8     4    0.15 2

@@ -114,6 +114,32 @@ def test_table_text_reads_as_model_parameters():
     assert values["fine_lsb"] == pytest.approx(300e3)
 
 
+def cells_file(tmp_path, header):
+    folder = tmp_path / "spec" / "dco" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"* The cells of bench dco\n{header}.subckt dco vdd vss en\n.ends dco\n")
+
+
+def test_netlist_kind_reads_the_cells_header(tmp_path):
+    cells_file(tmp_path / "layout", "* dco, extracted by the project\n* dco\n")
+    cells_file(tmp_path / "schematic", "* dco\n")
+    assert dco_table.netlist_kind(tmp_path / "layout") == "extracted layout"
+    assert dco_table.netlist_kind(tmp_path / "schematic") == "schematic"
+    bands, fixed = dco_table.parse_log(round_log())
+    text = dco_table.table_text("tt", "command", ["--corner", "tt"], bands, fixed, 997e6, "extracted layout")
+    assert ", extracted layout, f_band_<b>" in text.splitlines()[1]
+
+
+def test_netlist_kind_without_cells_fails(tmp_path):
+    with pytest.raises(dco_table.TableError):
+        dco_table.netlist_kind(tmp_path)
+    folder = tmp_path / "spec" / "dco" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench dco\n.subckt bias vdd vss\n.ends bias\n")
+    with pytest.raises(dco_table.TableError):
+        dco_table.netlist_kind(tmp_path)
+
+
 def test_run_folder_without_log_fails(tmp_path):
     with pytest.raises(dco_table.TableError):
         dco_table.run_log(tmp_path)
