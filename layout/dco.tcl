@@ -44,10 +44,10 @@ set sizes {
     xpcopy        pfet_01v8_lvt 4    0.5  2
     xndiode       nfet_01v8     4    0.5  1
     xnoff         nfet_01v8     1    0.15 1
-    xps*          pfet_01v8_lvt 10   0.5  10
+    xps*          pfet_01v8_lvt 9.6  0.5  10
     xpi*          pfet_01v8_lvt 8    0.35 4
     xni*          nfet_01v8_lvt 6    0.3  4
-    xns*          nfet_01v8     10   0.5  5
+    xns*          nfet_01v8     9.6  0.5  5
     xhold1        pfet_01v8     1    0.15 1
     xhold*        nfet_01v8     1    0.15 1
     xcp_therm*    pfet_01v8     0.42 0.15 16
@@ -65,7 +65,6 @@ set sizes {
     xcp_sub0      pfet_01v8     0.42 0.15 1
     xcn_sub0      nfet_01v8     0.42 0.15 1
     xf_sub0       nfet_01v8_lvt 0.55 0.15 1
-    xload0        nfet_01v8     2    1    3
     xbuf1p        pfet_01v8     2    0.15 1
     xbuf1n        nfet_01v8     1    0.15 1
     xbuf2p        pfet_01v8     4    0.15 2
@@ -860,13 +859,6 @@ foreach line $bank_lines {
     incr index
 }
 
-# load at the east end of row B, its stripes on a met1 bar below it
-set load_x [expr {[dict get $row_ends B] + 200}]
-set load [mos xload0 $load_x [expr {[by B $f_y1] - [finger_width xload0]}] poly_top]
-set load_bar [expr {[dict get $load y1] - 63}]
-foreach i [stripe_indices $load all] {stripe_m1 $load $i [expr {$load_bar - 23}]}
-lappend gate_rows [dict replace $load row B]
-
 # x0: one poly bar under the strap takes the gates of both rows, with a contact on every other gate of row A
 set bar_x1 [tcl::mathfunc::min {*}[lmap device $gate_rows {dict get $device bar_x1}]]
 set bar_x2 [tcl::mathfunc::max {*}[lmap device $gate_rows {dict get $device bar_x2}]]
@@ -889,11 +881,11 @@ lane x0 $lane_u [dict get $stage1 x_in] [expr {$bank_x1 - 160}]
 via1 [expr {$bank_x1 - 160}] $lane_u
 
 # supplies: taps and rails of each row, joined at the east end by a vss and a vdd met2 line
-set east_vss [expr {[dict get $load x2] + 100}]
+set east_vss [expr {max([dict get $row_ends A], [dict get $row_ends B]) + 300}]
 set east_vdd [expr {$east_vss + 140}]
 foreach row {A B} {
     set x2 [dict get $row_ends $row]
-    set tap_x2 [expr {$row eq "A" ? $east_vss + 40 : $x2 + 40}]
+    set tap_x2 [expr {$east_vss + 40}]
     tap_strip p [expr {$bank_x1 - 40}] [expr {$x2 + 40}] [by $row $bank_vss]
     paint_box locali [expr {$x2 + 40}] [expr {[by $row $bank_vss] - 17}] $tap_x2 [expr {[by $row $bank_vss] + 17}]
     tap_strip n [expr {$bank_x1 - 40}] [expr {$x2 + 40}] [by $row $bank_vdd]
@@ -902,16 +894,10 @@ foreach row {A B} {
     via1 $east_vdd [by $row $bank_vdd]
     paint_box nwell [expr {$bank_x1 - 100}] [by $row [lindex $bank_well 0]] [expr {$x2 + 100}] [by $row [lindex $bank_well 1]]
 }
-mcon $east_vss [by A $bank_vss]
-via1 $east_vss [by A $bank_vss]
-
-# row B's tap joins the load bar beside the load
-set joint [expr {[dict get $row_ends B] + 70}]
-paint_box locali [expr {[dict get $row_ends B] + 40}] [expr {[by B $bank_vss] - 17}] [expr {$joint + 17}] [expr {[by B $bank_vss] + 17}]
-mcon $joint [by B $bank_vss]
-wire vss metal1 [expr {$joint - 23}] [expr {$load_bar - 23}] [expr {$joint + 23}] [by B $bank_vss]
-wire vss metal1 [expr {$joint - 23}] [expr {$load_bar - 23}] [expr {$east_vss + 32}] [expr {$load_bar + 23}]
-via1 $east_vss $load_bar
+foreach row {A B} {
+    mcon $east_vss [by $row $bank_vss]
+    via1 $east_vss [by $row $bank_vss]
+}
 
 # supply lines from the ring's straps
 wire vdd metal2 [expr {$east_vdd - 30}] [by B $bank_vdd] [expr {$east_vdd + 30}] $vdd_y

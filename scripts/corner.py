@@ -41,6 +41,9 @@ FIRST_LOOP_EDGE = 1       # the wake pulse and the train's first edge clock the 
 END_MARGIN = 3e-9         # ckv edges after the last logged fs edge
 START_ERROR_UI = 0.4      # phase error of the first loop cycle
 IN_LOCK_CYCLES = 16       # transistor run, one spur window
+# The drawn ring runs fast for about 20 ns after its .ic (ff: 350 ppm over 10 to 20 ns, 119 ppm over 20 to 40
+# against 138 in the fit), so the start is read from where the fit reads its edges.
+START_SETTLED = 20e-9
 STEP_CYCLES = 8           # transistor step run, through the undershoot
 START_PPM = 200           # largest start error of a transistor run at the fitted code
 FIRST_EDGE = 7e-9         # earliest start of the train's first reference ramp
@@ -257,8 +260,8 @@ def input_delay(ckv_edges, chain_edges, fs_edges):
 
 
 def start_frequency_ppm(rows, ckv_edges, target):
-    """Signed frequency error of the DCO from 10 ns to the first loop cycle, before the loop has acted."""
-    return measure.frequency_error_ppm(ckv_edges, 10e-9, rows.time_s[0] - 1e-9, target).signed_ppm
+    """Signed frequency error of the DCO from START_SETTLED to the first loop cycle, before the loop has acted."""
+    return measure.frequency_error_ppm(ckv_edges, START_SETTLED, rows.time_s[0] - 1e-9, target).signed_ppm
 
 
 def in_lock_run(corner, dco, tdc):

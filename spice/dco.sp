@@ -55,18 +55,18 @@ xndiode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.
 xnoff ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds starving off while en low
 
 * RING
-xps0 vp0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=1 as=29 ad=29 ps=200.58 pd=200.58 $ 12.5x xpdiode, so the drawn core reaches 1 GHz at ss
+xps0 vp0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=1 as=27.84 ad=27.84 ps=192.58 pd=192.58 $ 12x xpdiode, so the drawn core reaches 1 GHz at ss
 xpi0 x0 x2 vp0 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ lvt keeps the stage starved, not slewing
 xni0 x0 x2 vn0 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=1 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ twice minimum length for flicker noise
-xns0 vn0 ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 as=14.5 ad=14.5 ps=100.58 pd=100.58 $ 12.5x xndiode
-xps1 vp1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=1 as=29 ad=29 ps=200.58 pd=200.58 $ 12.5x xpdiode, so the drawn core reaches 1 GHz at ss
+xns0 vn0 ngate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 12x xndiode
+xps1 vp1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=1 as=27.84 ad=27.84 ps=192.58 pd=192.58 $ 12x xpdiode, so the drawn core reaches 1 GHz at ss
 xpi1 x1 x0 vp1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ lvt keeps the stage starved, not slewing
 xni1 x1 x0 vn1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=1 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ twice minimum length for flicker noise
-xns1 vn1 ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 as=14.5 ad=14.5 ps=100.58 pd=100.58 $ 12.5x xndiode
-xps2 vp2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=1 as=29 ad=29 ps=200.58 pd=200.58 $ 12.5x xpdiode, so the drawn core reaches 1 GHz at ss
+xns1 vn1 ngate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 12x xndiode
+xps2 vp2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=1 as=27.84 ad=27.84 ps=192.58 pd=192.58 $ 12x xpdiode, so the drawn core reaches 1 GHz at ss
 xpi2 x2 x1 vp2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ lvt keeps the stage starved, not slewing
 xni2 x2 x1 vn2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=1 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ twice minimum length for flicker noise
-xns2 vn2 ngate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=1 as=14.5 ad=14.5 ps=100.58 pd=100.58 $ 12.5x xndiode
+xns2 vn2 ngate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 12x xndiode
 
 * STOP STATE
 * The ring is parked at x0 low, x1 high, x2 low, so it starts with one edge in flight when en rises.
@@ -137,9 +137,6 @@ xf_sub1 cb_sub1 x0 cb_sub1 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as
 xcp_sub0 cb_sub0 sub0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one per finger
 xcn_sub0 cb_sub0 sub0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one per finger
 xf_sub0 cb_sub0 x0 cb_sub0 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ lvt halves the threshold spread, gate area as 0.42 x 0.2 holds the LSB
-
-* FIXED LOAD
-xload0 vss x0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3 mult=3 $ sets the fine range with the drawn wiring on x0
 
 * SQUARING BUFFER
 xbuf1p sq x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ light load on x2

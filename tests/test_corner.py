@@ -341,3 +341,16 @@ def test_pooled_offset_and_start_offset():
     assert corner.start_offset({"residual_stages": np.array([-0.3, 0.2])}) == pytest.approx(-0.3)
     assert corner.start_offset({"residual_stages": np.array([0.7])}) == pytest.approx(0.49)
     assert corner.start_offset({"residual_stages": np.array([-0.7])}) == pytest.approx(-0.49)
+
+
+def test_start_frequency_skips_the_ring_start():
+    # 350 ppm fast for the first 20 periods, then 100 ppm fast, up to the first loop cycle at 31 ns
+    edges = [0.0]
+    while edges[-1] < 40e-9:
+        edges.append(edges[-1] + 1e-9 / (1 + (350e-6 if edges[-1] < 19.5e-9 else 100e-6)))
+    rows = SimpleNamespace(time_s=np.array([31e-9, 51e-9]))
+    assert corner.start_frequency_ppm(rows, np.array(edges), 1e9) == pytest.approx(100, abs=5)
+    slow = [t * (1 + 300e-6) for t in edges]
+    assert corner.start_frequency_ppm(rows, np.array(slow), 1e9) == pytest.approx(-200, abs=5)
+    with pytest.raises(measure.MeasureError):
+        corner.start_frequency_ppm(SimpleNamespace(time_s=np.array([20.5e-9])), np.array(edges), 1e9)

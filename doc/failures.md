@@ -506,15 +506,20 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
 - **Two gate rows on the x0 strap.** With a poly bar and a li bar for each bank row the extracted x0 carried
   70.1 fF. One poly bar for both rows, with a contact on every other gate of the upper row, brought it to
   60.8 fF.
-- **Drawn core short of dco_reach.** The second drawing reads 1230.7, 983.9 and 1473.2 MHz at tt, ss and ff
+- **Drawn core short of dco_reach.** The second drawing read 1230.7, 983.9 and 1473.2 MHz at tt, ss and ff
   on its extracted netlist, 0.87 of the schematic, with x0, x1 and x2 at 60.8, 20.2 and 22.9 fF of wiring.
-  Without the capacitors on the ring nodes the extracted core reads 1147.8 MHz at ss, so the loss is theirs.
-  The row stays open. Next step: more ring current, or less capacitance on x0 ('DCO', Range of the drawn core).
+  Without the capacitors on the ring nodes the extracted core read 1147.8 MHz at ss, so the loss is theirs. The
+  wiring on x0 also cut the fine range, and band_overlap read 0.96 % at tt on that netlist with the ring current
+  raised to 12.5 times the mirror diode. Fix: the starving mirrors at 12.5 times the diode (xps at W = 100 um,
+  xns at 50 um) and the fixed load on x0 cut from five fingers to three, chosen from a sweep on the extracted
+  netlist ('DCO', Bands for the drawn core). dco_reach reads 1082.2 MHz at ss.
 - **Extracted netlist ten times slower.** Magic lists every finger as a device, 1047 transistors against the
-  schematic's 118 devices with m, and a dco_reach run at tt took 60.8 s of ngspice against 5.9 s. The same
-  netlist with its parallel fingers merged ran in 5.7 s in a scratch copy, which read 1.2 % high because it
-  split each node's junction area evenly between the merged devices. Not solved: sign-off simulates Magic's
-  netlist as it is.
+  schematic's 118 devices with m, and a dco_reach run at tt took 60.8 s of ngspice against 5.9 s on the
+  schematic. A first merge in a scratch copy read 1.2 % high, because it kept each finger's drain and source
+  areas in the order Magic wrote them, so a finger turned the other way gave its areas to the wrong nets. Fix:
+  scripts/merge_parallel.py turns every finger so that its drain lies on the same net before it sums the areas,
+  and the configurations simulate that netlist (`extracted =`). The merged run read 1230.686 MHz against
+  1230.703 on Magic's netlist and took 6.1 s.
 
 ## DCO fine bank partial filling
 
