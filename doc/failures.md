@@ -510,9 +510,11 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   on its extracted netlist, 0.87 of the schematic, with x0, x1 and x2 at 60.8, 20.2 and 22.9 fF of wiring.
   Without the capacitors on the ring nodes the extracted core read 1147.8 MHz at ss, so the loss is theirs. The
   wiring on x0 also cut the fine range, and band_overlap read 0.96 % at tt on that netlist with the ring current
-  raised to 12.5 times the mirror diode. Fix: the starving mirrors at 12.5 times the diode (xps at W = 100 um,
-  xns at 50 um) and the fixed load on x0 cut from five fingers to three, chosen from a sweep on the extracted
-  netlist ('DCO', Bands for the drawn core). dco_reach reads 1082.2 MHz at ss.
+  raised to 12.5 times the mirror diode. A first fix, 12.5 times the diode and three load fingers in place of
+  five, met the rows at tt, ss and ff (dco_reach 1082.2 MHz at ss) but missed band_overlap at ss and -40 C
+  (0.69 % between bands 0 and 1) and left f_low at ff, 125 C and 1.71 V at 780.8 MHz. Fix: the starving mirrors
+  at 12 times the diode and no fixed load on x0, chosen from a sweep on the extracted netlist at the crossings
+  ('DCO', Bands for the drawn core).
 - **Extracted netlist ten times slower.** Magic lists every finger as a device, 1047 transistors against the
   schematic's 118 devices with m, and a dco_reach run at tt took 60.8 s of ngspice against 5.9 s on the
   schematic. A first merge in a scratch copy read 1.2 % high, because it kept each finger's drain and source

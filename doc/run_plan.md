@@ -40,7 +40,12 @@ reference ramp by the TDC fit's delay. The ramp is placed so that the logic read
 between samples i and i + 1 as i + 1.5 stages old, which the placement includes.
 
 A transistor run that starts more than 200 ppm from 1 GHz fails the bench, because it shows neither lock nor the
-model's step. The start frequency is read from the ckv edges from 10 ns to the first loop cycle.
+model's step. The start frequency is read from the ckv edges from 20 ns to the first loop cycle, where the fit
+reads its edges. The drawn core runs fast for about 20 ns after the .ic that starts it: in the first loop bench on
+the extracted core (ff, band 6, code 22) the in-lock deck read +350 ppm over 10 to 20 ns and +119 ppm over 20 to
+40 ns, against +138.5 ppm in the fit and +137 to +141 ppm in every 40-edge window of a 300 ns copy of the fit
+deck, so the window from 10 ns read +244 ppm and failed the bench, where the schematic had started within 62 ppm
+of its fit.
 
 Both decks depend on the maximum step, and by about the same amount. At tt, band 12, code 85 the fit deck read
 999.8745 MHz with a 10 ps maximum step and 1000.1905 MHz with 2 ps (+316 ppm), and the in-lock deck of the run
