@@ -461,6 +461,32 @@ them, and stand on the pending list until then.
        9.76 % with the lvt finger (commit 4583c57), and at ss 18.47 to 10.57 % on the same waveforms with the
        first cut's finger and the start offset alone. 'Design failures', Loop and simulation, and 'Loop run
        plan', Model agreement.
+   * - 45
+     - The first drawing held the partial-filling bank, which the schematic did not carry, so LVS could not
+       compare what the loop simulated, and its extraction ran at 0.84 to 0.85 of its schematic (dco_reach
+       874.1 MHz at ss), with 69.0, 29.0 and 39.3 fF on x0, x1 and x2 from the coupling inside the folded ring
+       devices and between neighbouring channel tracks.
+     - serious
+     - layout/dco.tcl draws the schematic's bank and the three stages side by side, one column each, with the
+       gate rows facing a gap that holds two met2 lanes 2 um apart, which brought x0, x1 and x2 to 57.4, 20.2
+       and 22.9 fF. The drawn core still read 0.87 of its schematic (983.9 MHz at ss), and the wiring on x0 cut
+       the fine range, so the bands were recentred on the extracted netlist at tt, ss, ff and the two
+       crossings: starving mirrors at 12 times the diode in place of 11.25 and no fixed load on x0. The benches
+       and the loop simulate the extraction with its parallel fingers merged (scripts/merge_parallel.py), and
+       the loop's gains come from the fits of that netlist ('DCO', Bands for the drawn core, Layout).
+     - dco_reach 1103.1 MHz at ss with drc, lvs, pex and the therm_short fault in signoff/dco.toml (SIGNOFF PASS,
+       commit 9437d55). The dco bench on the extracted core: f_low 698.9 MHz at ff, f_high 1082.2 MHz at ss,
+       overlap 2.76 % at ff, and 1.44 % and 777.0 MHz at the crossings ('DCO', Results). The loop bench on it
+       at tt, ss and ff ('Loop run plan', Model agreement).
+   * - 46
+     - The sign-off run of the finer TDC took 267.9 CPU minutes, 56 minutes on 8 cores and 140 on 2, against
+       CI's 120 minutes on its 8-core machines, so a budget for 2 cores cannot be met at the 10 ps step that the
+       transistor runs need, and it is not the limit that binds.
+     - minor
+     - cpu_budget stays on the pending list with its best figure, and the whole run, with the drawn core in the
+       loop, is held within 80 minutes of wall time on 8 cores, every new bench running beside the in-lock runs.
+       CI prints the CPU of each bench and of each transistor run, and its wall time.
+     - CI46_TEXT
    * - 48
      - The ss in-lock run read 282.7 ppm over its 16 cycles against 22.4 ppm in the model's settling run, so
        the transistor loop seemed to wander about one TDC step where the model wandered a tenth of that.

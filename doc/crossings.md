@@ -71,6 +71,15 @@ count_errors_1300 and count_errors_1600 were 0 and sync_bad_levels was 0 at ever
 
 ### DCO
 
+The drawn core, extracted, was run at ss_cold and ff_hot_low by `scripts/dco_table.py` on commit 9437d55 (`signoff sim signoff/pegspread.toml dco --corner ss --at temp=-40 --at mid=1` and `--corner ff --at temp=125 --at vdd=1.71 --at mid=1`, the same supply, temperature and passives as the crossings of scripts/crossings.toml). It meets the range rows at both.
+
+| Crossing, extracted core | f_low_mhz | f_high_mhz | overlap_min_pct | band 16, code 128 (MHz) | f_fixed_mhz | startup_ns | dco_mw |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 524.8 | 1133.6 | 1.44 | 871.1 | 787.4 | 11.3 | 1.87 |
+| ff_hot_low | 777.0 | 1420.0 | 3.75 | 1201.0 | 1124.1 | 5.8 | 3.69 |
+
+The first recentring of the drawn core (starving mirrors at 12.5 times the diode, three load fingers) read 0.69 % of overlap between bands 0 and 1 at ss_cold, which led to the core as it stands ('DCO', Bands for the drawn core). ff_rc_high and ss_rc_low have not been run on the extracted core. The table below is from the schematic before the drawing.
+
 | Crossing | f_low_mhz | f_high_mhz | overlap_min_pct | band 16, code 128 (MHz) | f_fixed_mhz | startup_ns | dco_mw |
 |---|---|---|---|---|---|---|---|
 | ss_cold | 565 | 1173 | 1.63 | 915 | 832 | 9.4 | 1.81 |

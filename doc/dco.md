@@ -1,8 +1,8 @@
 # DCO
 
-The DCO is a three-stage ring of current-starved inverters. Every stage has an lvt PMOS and an lvt NMOS inverter device (L = 0.35 and 0.3) between a starving PMOS and a starving NMOS (L = 0.5). The starving devices mirror the band current, which the 5-bit DAC makes from nbias. The DAC has a base leg of 16 units and binary legs of 1 to 16 units, each unit a W = 0.5, L = 2 nfet, so a unit carries about a quarter of the bias reference. The binary legs are steered rather than switched (see Band DAC below). The DAC current flows into the lvt PMOS diode xpdiode and, through the 1:1 copy xpcopy, into the NMOS diode xndiode. The ring's starving devices are 11.25 times these diodes.
+The DCO is a three-stage ring of current-starved inverters. Every stage has an lvt PMOS and an lvt NMOS inverter device (L = 0.35 and 0.3) between a starving PMOS and a starving NMOS (L = 0.5). The starving devices mirror the band current, which the 5-bit DAC makes from nbias. The DAC has a base leg of 16 units and binary legs of 1 to 16 units, each unit a W = 0.5, L = 2 nfet, so a unit carries about a quarter of the bias reference. The binary legs are steered rather than switched (see Band DAC below). The DAC current flows into the lvt PMOS diode xpdiode and, through the 1:1 copy xpcopy, into the NMOS diode xndiode. The ring's starving devices are 12 times these diodes.
 
-The fine bank hangs on ring node x0 alone. A finger is an nfet_01v8_lvt (W = 0.55, L = 0.15, the first cut's gate area) whose gate is x0 and whose source and drain are tied to the inverted control line, so a high control line grounds the channel and adds the finger's gate capacitance. Each control line has its own inverter, one per finger, so every finger sees the same driver. The 16 thermometer lines carry 16 fingers each, and sub3 to sub0 carry 8, 4, 2 and 1. A fixed MOS load of 10 um2 on x0 sets the fine range near 8 %. The squaring buffer takes x2 and drives ckv through two inverters.
+The fine bank hangs on ring node x0 alone. A finger is an nfet_01v8_lvt (W = 0.55, L = 0.15, the first cut's gate area) whose gate is x0 and whose source and drain are tied to the inverted control line, so a high control line grounds the channel and adds the finger's gate capacitance. Each control line has its own inverter, one per finger, so every finger sees the same driver. The 16 thermometer lines carry 16 fingers each, and sub3 to sub0 carry 8, 4, 2 and 1. The bank alone sets the fine range, 7.4 to 8.5 % at tt, ss and ff, against the ring's own capacitance and the drawn wiring on x0. The squaring buffer takes x2 and drives ckv through two inverters.
 
 While en is low, the starving gates are pulled off and small devices park the ring at x0 low, x1 high and x2 low. That state has one edge in flight, so the ring starts at once when en rises, and ckv stays low while stopped.
 
@@ -24,21 +24,21 @@ The fine code is 16 × units + sub, from 0 (highest frequency of a band) to 256 
 
 ## Results
 
-All figures are from the schematic with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and codes 0 and 256 of each band run one at a time, each timed over 8 periods from 8 ns; code 128 of each band is added with `--at mid=1`, which only the tables need. Each run's length and maximum step follow from the same code of the band below, so a band slower than expected down to about 470 MHz still fits its window. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs build/runs/dco/tables --jobs 2`, which passes `--at mid=1` and also writes the logic bench's tables in tests/cases. The tables were last made with `--jobs 3` and a run folder of their own; against the tables before, ss and 125 C ff moved by +10 to +16 ppm, because the ss and ff_hot tables before had been made while the dummy switches of the bias filter were still 4.5 um and driven from the fast line (as the run folder of those tables shows), and the others moved by less than 1 ppm.
-
-The table is from `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs build/runs/dco/tables --jobs 4` on commit 7730772, with the lvt finger in the fine bank.
+Every figure in this section is from the extracted layout (the merged netlist of `make extracted`, see Layout) with the real bias block and the steering DAC, with ckv loaded by a 40 fF estimate of the TDC input buffer, the counter clock inputs and the output buffer, and every control driven through 1 kOhm. Every run starts from the operating point with en high and the ring parked by .ic, and codes 0 and 256 of each band run one at a time, each timed over 8 periods from 8 ns; code 128 of each band is added with `--at mid=1`, which only the tables need. Each run's length and maximum step follow from the same code of the band below, so a band slower than expected down to about 470 MHz still fits its window. The band table comes from `signoff sim signoff/pegspread.toml dco` at each corner or crossing, run by `scripts/dco_table.py tt ss ff ss_cold ff_hot --runs build/runs/dco/tables_ext2 --jobs 2`, which passes `--at mid=1` and also writes the logic bench's tables in tests/cases, on commit 9437d55.
 
 | Corner | f_low_mhz (band 0, code 256) | f_high_mhz (band 31, code 0) | overlap_min_pct | Fine range | 1.000 GHz in |
 |---|---|---|---|---|---|
-| tt | 619.8 | 1404.5 | 2.45 | 7.5 to 7.7 % | bands 11 to 13 |
-| ss | 543.6 | 1111.3 | 2.83 | 7.2 to 7.6 % | bands 22 to 27 |
-| ff | 701.1 | 1748.4 | 2.10 | 7.7 to 7.8 % | bands 6 and 7 |
-| ss, -40 C | 567.0 | 1176.8 | 1.57 | 5.9 to 6.1 % | bands 20 to 23 |
-| ff, 125 C, 1.71 V | 778.5 | 1444.4 | 3.29 | 7.4 to 7.8 % | bands 5 to 7 |
+| tt | 605.0 | 1384.0 | 2.91 | 7.9 to 8.3 % | bands 12 to 14 |
+| ss | 523.3 | 1082.2 | 3.18 | 7.4 to 8.1 % | bands 24 to 30 |
+| ff | 698.9 | 1744.2 | 2.76 | 8.2 to 8.5 % | bands 6 and 7 |
+| ss, -40 C | 524.8 | 1133.6 | 1.44 | 6.1 to 6.5 % | bands 22 to 26 |
+| ff, 125 C, 1.71 V | 777.0 | 1420.0 | 3.75 | 7.7 to 8.3 % | bands 5 to 7 |
 
-The bands rise monotonically at every corner. The fine range is (code 0 - code 256) / code 128 of each band, and the last column lists the bands whose fine range holds 1.000 GHz. Note that at ff, 125 C and 1.71 V band 0 with the fine bank full is only 2.2 % below 796 MHz, and that at ss the highest band has 11.1 % of margin over 1000 MHz.
+The bands rise monotonically at every corner. The fine range is (code 0 - code 256) / code 128 of each band, and the last column lists the bands whose fine range holds 1.000 GHz. The smallest overlap lies between bands 0 and 1 at every corner, where one unit of the DAC is a sixteenth of the current. At ff, 125 C and 1.71 V band 0 with the fine bank full is 2.4 % below 796 MHz, and at ss the highest band has 8.2 % of margin over 1000 MHz.
 
-At tt, band 11 with fine code 96 runs at 975.2 MHz, and at 970.5 MHz at 57 C (`--corner tt --at temp=57`), a drift of -161 ppm/K (the tables above). The rest of this paragraph is from the first cut's nfet finger, with which the same code ran at 972.2 MHz and the DCO drew 1.598 mA (2.88 mW) from its own supply. Band 12 with fine code 79 runs at 1002.08 MHz (band-step bench, held run). The mean fine LSB at band 13 is 308 kHz between codes 0 and 256. The ring starts 6.85 ns after en rises at tt (first ckv edge above 90 % of vdd).
+At tt, band 11 with fine code 96 runs at 958.42 MHz, and at 956.53 MHz at 57 C (`--corner tt --at temp=57`), a drift of -66 ppm/K, and the DCO draws 2.98 mW from its own supply there (2.29 mW at ss, 4.02 mW at ff). The mean fine LSB at band 13 is 313 kHz between codes 0 and 256 (294 kHz at band 27 at ss, 330 kHz at band 7 at ff). The ring starts 8.10 ns after en rises at tt (first ckv edge above 90 % of vdd).
+
+The schematic's tables before the drawing (commit 7730772, starving mirrors at 11.25 times the diode, five load fingers on x0) read f_low 619.8, 543.6 and 701.1 MHz, f_high 1404.5, 1111.3 and 1748.4 MHz and overlap 2.45, 2.83 and 2.10 % at tt, ss and ff, and 1.57 % at ss and -40 C. The rest of this paragraph is from the schematic with the first cut's nfet finger, with which band 11 at fine code 96 ran at 972.2 MHz and the DCO drew 1.598 mA (2.88 mW). Band 12 with fine code 79 ran at 1002.08 MHz (band-step bench, held run).
 
 The band tables above were made with every code run from the operating point. Earlier tables switched codes 0, 256 and 128 within one run of each band, and codes 256 and 128 read up to 0.13 % lower there, because the ring settles for some nanoseconds after a large step of its load. The time-step runs and the dump node's operating point were made before xspark was added, when en still cut the DAC. With en high the circuit is the same.
 
@@ -164,6 +164,29 @@ The 8 mismatch samples have not been run. The bench runs 1408 ns, which at 2.7 C
 
 From the sensitivities above, one finger of the chosen kind carries 0.015 LSB (1 sigma). A hand-over switches one finger, so the worst of 15 hand-overs on 8 samples is expected near three sigma, 0.044 LSB against the 0.1 LSB limit. The carry from 16k + 7 to 16k + 8 switches 15 fingers, 0.057 LSB (1 sigma), which misses the 0.05 LSB aim for every crossed step. A filling unit coded as 4, 4, 4, 2, 1 and 1 would switch at most 7 fingers, 0.039 LSB (1 sigma), and its worst step on 8 samples would still pass 0.05 LSB. Every crossed step within 0.05 LSB needs the largest step near 0.02 LSB (1 sigma), which is a third of the present spread a finger with this coding and a half with the finer one. This finger area cannot give that with the kit's mismatch, so what is left is a larger LSB, a per-step correction in the logic, or a thermometer-coded filling unit at about four times the decode.
 
+## Bands for the drawn core
+
+The first cut's ring, with starving mirrors at 11.25 times the diode and five load fingers on x0, read 983.9 MHz on dco_reach at ss once drawn, and the wiring on x0 also cut the fine range. The bands were recentred on the extracted netlist. Each variant below is a scratch copy of the project with the starving devices and the load changed alike in spice/dco.sp and in the merged extracted netlist of the drawing, so that the check of the netlist against the schematic still held. The first columns are `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff` and dco_reach is `signoff sim signoff/dco.toml dco --corner ss`.
+
+| Mirror ratio, load fingers | f_low_mhz, ff | f_high_mhz, ss | overlap_min_pct, tt / ss / ff | dco_reach, ss |
+|---|---|---|---|---|
+| 11.25, 4 | 618.7 | 976.0 | 0.97 / 1.40 / 0.88 | 996.3 |
+| 12.5, 4 | 692.6 | 1043.9 | 1.27 / 1.68 / 1.05 | 1063.7 |
+| 13.75, 4 | 766.9 | 1105.4 | 1.41 / 1.93 / 1.18 | 1124.6 |
+| 12.5, 3 | 699.6 | 1057.5 | 1.61 / 2.00 / 1.40 | 1077.5 |
+
+More current raises the lowest band faster than the highest. At ss the top band is short of headroom, so a tenth more current bought 5.7 % on dco_reach and 10.7 % on f_low at ff. A load finger less adds about 1.3 % at the top and 0.35 points of overlap. The first choice, 12.5 and three fingers, met every row at tt, ss and ff in the project's own tree (dco_reach 1082.2 MHz at ss, f_low 707.4 MHz at ff, overlap 1.54 % at ff), but its tables at the crossings missed band_overlap at ss and -40 C with 0.69 % between bands 0 and 1, where the fine range falls to 5.0 %, and left f_low at ff, 125 C and 1.71 V at 780.8 MHz. Both ends bind at the crossings, so the next sweep read them there (`--corner ss --at temp=-40`, `--corner ff --at temp=125 --at vdd=1.71` and `--corner ss`).
+
+| Mirror ratio, load fingers | overlap_min_pct, ss at -40 C | f_low_mhz, ff at 125 C and 1.71 V | f_high_mhz, ss |
+|---|---|---|---|
+| 12.5, 3 | 0.69 | 780.8 | 1062.3 |
+| 12.5, 1 | 1.21 | 798.2 | 1092.3 |
+| 12, 1 | 1.13 | 768.5 | 1065.1 |
+| 12, 0 | 1.45 | 777.5 | 1081.0 |
+| 11.5, 0 | 1.37 | 747.1 | 1052.3 |
+
+The core now has starving mirrors at 12 times the diode (xps at W = 96 um, xns at 48 um, drawn as 10 and 5 fingers of 9.6 um) and no fixed load, so the bank alone sets the fine range against the ring and its wiring. The base leg stays at 16 units. A smaller one would lower the lowest band, which has room at every corner, but it would also raise the lowest band's step from a sixteenth of the current to a twelfth or a fourteenth, and that step sets the smallest overlap.
+
 ## Floorplan
 
 The core lies in one line, west to east: the main row with the band DAC, the mirrors and the enable under its routing channel, the ring with the squaring buffer, and the fine bank hanging on x0. The figures below are from the log of `make gds` (build/layout/magic.log), with the origin at the west end of the main row's supply rail.
@@ -174,10 +197,10 @@ The core lies in one line, west to east: the main row with the band DAC, the mir
 | Main row, on vdd | 218.5 to 254.1 | -0.3 to 5.7 | xbip4 to xbip0, xddiode, xpdiode, xpoff, xpcopy, xenp |
 | Main row, on vss | 255.7 to 265.7 | -0.3 to 5.7 | xndiode, xnoff, xenn |
 | Channel | 0 to 270.6 | 6.6 to 17.1 | 18 met2 tracks at a pitch of 0.6 um, and six risers that carry pgate, en, vdd, vss, ngate and enb to the ring |
-| Ring | 271.9 to 308.1 | -6.0 to 38.2 | five columns: xbuf2p and xbuf2n, xbuf1p and xbuf1n, stage 2, stage 1, stage 0 |
-| Fine bank | 311.1 to 388.2 | 12.1 to 20.3 | the x0 strap at y = 16.0 with 10 line slices above it and 10 below, xload0 at the east end of the lower row |
+| Ring | 271.9 to 308.1 | -6.6 to 38.8 | five columns: xbuf2p and xbuf2n, xbuf1p and xbuf1n, stage 2, stage 1, stage 0 |
+| Fine bank | 311.1 to 381.4 | 12.1 to 20.3 | the x0 strap at y = 16.0 with 10 line slices above it and 10 below |
 
-The core measures 387.9 x 44.3 um (17,174 um2, the sign-off figure dco.area_um2). The west region takes 217 um, because the 47 DAC legs of L = 2 um lie in one line.
+The core measures 381.1 x 45.5 um (17,333 um2, the sign-off figure dco.area_um2). The west region takes 217 um, because the 47 DAC legs of L = 2 um lie in one line.
 
 ### Ring
 
@@ -185,31 +208,33 @@ Each column is one inverter, with its p device above and its n device below a ga
 
 The columns run west to east as buffer stage 2, buffer stage 1, stage 2, stage 1 and stage 0, so that x0, x1, x2 and sq each drive the next column west, and x2 also runs back east to stage 0. The gap holds two met2 lanes, lane U at y = 16.0 um and lane L at 13.7 um, 2 um apart and 2 um from the gate rows. Lane U carries sq, x1 and x0 between neighbouring columns and x0 on to the bank, and lane L carries x2 from stage 2 to the buffer and across stages 1 and 0 to stage 0's input. x2 is the only ring node that passes a column, and where two ring nodes meet they cross at right angles on different metals. The hold devices sit at the west end of their stage, under its output line, xhold1 beside xps1 and xhold0 and xhold2 beside xns0 and xns2.
 
-The devices are folded to the finger widths of the table in layout/dco.tcl. xps has 10 fingers of 9 um, xpi 4 of 8 um, xni 4 of 6 um and xns 5 of 9 um. A first folding with fingers of 4 um in xpi and xni and 4.5 um in xns read 1082.6 MHz on dco_reach at ss in a copy of the schematic with the devices split into their fingers, against 1133.4 MHz unfolded. With these widths the copy read 1129.0 to 1130.8 MHz, one device at a time (`signoff sim` on a scratch configuration with that schematic, `--schematic`).
+The devices are folded to the finger widths of the table in layout/dco.tcl. xps has 10 fingers of 9.6 um, xpi 4 of 8 um, xni 4 of 6 um and xns 5 of 9.6 um. A first folding with fingers of 4 um in xpi and xni and 4.5 um in xns read 1082.6 MHz on dco_reach at ss in a copy of the schematic with the devices split into their fingers, against 1133.4 MHz unfolded. With fingers of 8, 6 and 9 um the copy read 1129.0 to 1130.8 MHz, one device at a time (`signoff sim` on a scratch configuration with that schematic, `--schematic`, starving mirrors at 11.25 times the diode).
 
 ### Fine bank
 
-The bank hangs on x0 in two rows that face each other across the x0 strap, which starts 2 um east of stage 0. A slice is one line: its fingers next to the strap, a vss tap, its n and p inverter devices with one gate row between them, and a vdd tap, with the lower row mirrored. The three devices of a slice share one stripe pitch, so each inverter drain drops in met1 straight onto the fingers' cb bar. One poly bar under the strap takes the gates of both rows and has a contact on every other gate of the upper row. The lines alternate between the rows in the order therm15, therm14, ..., therm0, sub3, ..., sub0, and each line's input rises in met3 from its gate row to a pin 4.3 um above the strap. The pins therefore lie in that order at a pitch of at least 0.8 um, and the lower row's inputs cross the strap in met3. xload0 sits at the east end of the lower row on the same poly bar, and a vss and a vdd line at the east end join the rows' taps to the ring's supply straps, so no supply crosses x0.
+The bank hangs on x0 in two rows that face each other across the x0 strap, which starts 2 um east of stage 0. A slice is one line: its fingers next to the strap, a vss tap, its n and p inverter devices with one gate row between them, and a vdd tap, with the lower row mirrored. The three devices of a slice share one stripe pitch, so each inverter drain drops in met1 straight onto the fingers' cb bar. One poly bar under the strap takes the gates of both rows and has a contact on every other gate of the upper row. The lines alternate between the rows in the order therm15, therm14, ..., therm0, sub3, ..., sub0, and each line's input rises in met3 from its gate row to a pin 4.3 um above the strap. The pins therefore lie in that order at a pitch of at least 0.8 um, and the lower row's inputs cross the strap in met3. A vss and a vdd line at the east end join the rows' taps to the ring's supply straps, so no supply crosses x0.
 
 ### Wire lengths
 
-The lengths are those of the drawn wiring (the wire lines of the log) and include the device straps, gate rows and risers. The fine bank's x0 strap is 75.9 um long.
+The lengths are those of the drawn wiring (the wire lines of the log) and include the device straps, gate rows and risers. The fine bank's x0 strap is 68.6 um long. The lengths are from the drawing of commit 9437d55.
 
 | Net | met1 (um) | met2 (um) | met3 (um) |
 |---|---|---|---|
-| x0 | 82.8 | 25.4 | 22.7 |
+| x0 | 75.5 | 25.4 | 22.7 |
 | x1 | 6.9 | 14.0 | 22.7 |
 | x2 | 13.8 | 33.5 | 22.7 |
 | sq | 6.9 | 4.5 | 10.0 |
 | ckv | | 3.8 | 15.0 |
-| pgate | 7.1 | 128.5 | 84.4 |
-| ngate | 3.1 | 65.7 | 32.8 |
+| pgate | 7.1 | 128.5 | 85.0 |
+| ngate | 3.1 | 65.7 | 33.4 |
 | nbias | 109.1 | 171.9 | 38.3 |
 | dsum | | 189.8 | 64.7 |
 
 ## Layout
 
-layout/dco.tcl draws the core in Magic, in batch. `make gds` runs it (2 s) and writes build/layout/dco.gds with the .mag files beside it, and `make layout` then draws doc/plots/dco_layout.png from the GDS with KLayout. `make build` includes `make gds` but not the picture. The make target fails when the script stops on an error, when Magic's log holds an error line, or when the GDS is missing.
+layout/dco.tcl draws the core in Magic, in batch. `make gds` runs it (2 s) and writes build/layout/dco.gds with the .mag files beside it, and `make layout` then draws doc/plots/dco_layout.png from the GDS with KLayout. The make target fails when the script stops on an error, when Magic's log holds an error line, or when the GDS is missing.
+
+`make extracted`, which `make build` runs, extracts the drawing with `signoff extract layout/extract.toml dco` and merges its parallel transistors with scripts/merge_parallel.py into build/layout/dco.spice. Both sign-off configurations name that netlist as the core's extraction (`extracted =`), so every bench and the loop simulate it, and signoff checks it against the schematic and against its own extraction's capacitance. Magic lists every finger as a transistor of its own, 1042 against the schematic's 117 devices with m, and that netlist made a dco_reach run at tt take 60.8 s of ngspice against 5.9 s on the schematic. The merge joins the fingers with the same model, gate, body, W and L between the same two nets into one device with m = mult = N, as the schematic writes them, so the kit scales their mismatch as it does there. It turns each finger so that its drain lies on the same net before it sums the junction areas. On the second drawing the merged netlist read 1230.686 MHz on dco_reach at tt against 1230.703 MHz on Magic's own, in 6.1 s. layout/extract.toml names the layout alone, because a configuration that names the merged netlist cannot be read before it exists.
 
 The sizes come from the table at the top of the script, one row a device or a family (xps*, xcp_therm*): model, finger width, length and number of fingers. A size change in spice/dco.sp is therefore a one-line edit there, and the placement follows the widths. The main row's devices come from the kit's generator (magic::gencell) inside their own guard rings, and the script reads their stripes, gate contacts and guard rings back from the written .mag files, as the first drawing did. The ring and the bank are painted by the script: each device is a row of fingers on one diffusion with a li stripe on every contact, a poly gate row with a contact on every gate, and a gate row 0.275 um from n diffusion and 0.32 um from p diffusion. Every wire is painted by the script, and each supply and control reaches the ring on a met3 riser from its channel track.
 
@@ -217,50 +242,57 @@ Every port is labelled on metal in the top cell dco: vdd and vss on the main row
 
 ### Checks
 
-`signoff run signoff/dco.toml -j 2` ran in 2 min 33 s with the results below.
+`signoff run signoff/dco.toml -j 3` on commit 9437d55 ended SIGNOFF PASS in 15 s.
 
 | Check | Result | Time |
 |---|---|---|
-| drc | pass, no violation in the kit's KLayout deck and in Magic's full rules | 8.5 s |
-| lvs | pass, 118 devices and 30 ports match | 2.8 s |
-| pex | pass, 927.3 fF of wiring | 2.8 s |
-| spec, dco_reach | misses at ss (see below) | 148.4 s |
-| faults | therm_short caught by lvs, "the ports therm7 and therm6 are shorted" | 3.9 s |
-
-The extracted netlist lists every finger as a device of its own: 1047 transistors and 586 capacitors, against 118 devices with m in the schematic. One dco_reach run at tt took 60.8 s of ngspice against 5.9 s for the schematic (same deck, one thread). Merging the parallel fingers back into devices with m brought the same run to 5.7 s in a scratch copy, but that copy split each node's junction area evenly between the merged devices and read 1.2 % high, so a merged netlist must keep each node's junction area.
+| drc | pass, no violation in the kit's KLayout deck and in Magic's full rules | 5 s |
+| lvs | pass, the layout and the merged netlist against the schematic | 2 s |
+| pex | pass, 930.1 fF of wiring | 2 s |
+| spec, dco_reach | 1103.1 MHz at ss (1390.7 at tt, 1675.3 at ff), against at least 1000 | 11 s |
+| faults | therm_short caught by lvs | 4 s |
 
 ### Extracted wiring
 
-The figures are from the pex netlist of that run (build/signoff/dco/netlists/dco.spice, the same as build/extracted/dco.spice from `signoff extract signoff/dco.toml dco`). The total adds every capacitor on the net, to vss and to the other nets.
+The figures are from build/extracted/dco.spice of the same commit, Magic's netlist before the merge. The total adds every capacitor on the net, to vss and to the other nets.
 
-| Net | Total (fF) | To vss (fF) | Largest couplings (fF) |
-|---|---|---|---|
-| x0 | 60.8 | 23.3 | the 16 cb_therm nets 1.10 each (18.6 with the sub-units), vp0 3.95, vn0 3.31, vdd 2.72, x2 2.37, x1 2.04 |
-| x1 | 20.2 | 3.95 | vp1 4.01, vn1 3.25, vdd 2.51, x2 2.41, x0 2.04 |
-| x2 | 22.9 | 6.07 | vp2 3.95, vn2 3.32, x1 2.41, x0 2.37, vdd 2.34 |
-| ckv | 4.05 | 1.50 | vdd 1.49, sq 0.57, enb 0.38 |
-| pgate | 61.9 | 7.48 | vdd 22.2, enb 6.84, en 6.02, bandb0 4.20 |
-| ngate | 31.9 | 16.5 | enb 4.98, en 2.00, vdd 1.93 |
-| nbias | 86.6 | 59.8 | dac4 7.30, dbase 6.46, dac3 4.35 |
-| dsum | 60.5 | 8.03 | vdd 15.2, band4 10.9, dac4 4.44 |
+| Net | Floorplan estimate of the first drawing (fF) | Total (fF) | To vss (fF) | Largest couplings (fF) |
+|---|---|---|---|---|
+| x0 | 20.2 | 57.4 | 20.1 | the 20 cb nets 18.6 in all (1.10 for each unit), vp0 3.95, vn0 3.31, vdd 2.61, x2 2.37, x1 2.04 |
+| x1 | 5.8 | 20.2 | 3.9 | vp1 4.01, vn1 3.25, vdd 2.51, x2 2.41, x0 2.04 |
+| x2 | 10.3 | 22.9 | 6.1 | vp2 3.95, vn2 3.32, x1 2.41, x0 2.37, vdd 2.34 |
+| ckv | 7.0 | 4.1 | 1.5 | vdd 1.49, sq 0.57, enb 0.38 |
+| pgate | 14.6 | 63.3 | 7.5 | vdd 22.87, enb 6.84, en 6.08, bandb0 4.20 |
+| ngate | 17.5 | 32.6 | 16.9 | enb 5.04, en 2.00, vdd 1.93 |
+| nbias | 28.8 | 86.5 | 59.8 | dac4 7.30, dbase 6.46, dac3 4.35 |
+| dsum | 23.4 | 60.5 | 8.0 | vdd 15.24, band4 10.89, dac4 4.44 |
 
-The couplings between ring nodes are 2.0 to 2.4 fF. Each of these pairs is the input and the output of one stage (x0 and x1 in stage 1, for example), which points to the gates beside the drain stripes inside the folded inverter devices rather than to the lanes. x0's share to the cb nets, 0.07 fF a finger, lies between the fingers' x0 gates and their own contact stripes. We have not taken x0's 23.3 fF to vss apart. By the kit's extraction rules (106.13 aF/um2 and 55.27 aF/um for poly), the 75 um poly bar under the strap accounts for about 11 fF of it. A first version with a gate row for each bank row read 70.1 fF on x0.
+The floorplan's estimates stood for the capacitance to vss of a drawing that was later replaced, and they left the couplings out. The drawn x0 carries about as much to vss as its estimate, and its cb share (0.07 fF a finger, between the fingers' x0 gates and their own contact stripes) acts as a fixed load, since the bank lines are static. x1 and x2 carry less to vss than estimated but three to four times their estimates in all. Their couplings of 2.0 to 2.4 fF to another ring node join the input and the output of one stage (x0 and x1 in stage 1, for example), which points to the gates beside the drain stripes inside the folded inverter devices rather than to the lanes, and vp and vn, the stage's own starving nodes, take 3.3 to 4.0 fF each. By the kit's extraction rules (106.13 aF/um2 and 55.27 aF/um for poly), the 68.6 um poly bar under the strap accounts for about 10 fF of x0's capacitance to vss. The first drawing put 69.0, 29.0 and 39.3 fF on x0, x1 and x2.
 
 ### Range of the drawn core
 
-dco_reach is band 31 at code 0 of the DCO alone (benches/dco_reach.sp). The extracted figures are from `signoff sim signoff/dco.toml dco --corner tt,ss,ff -j 2` and the schematic ones from the same command with `--schematic`.
+The extracted and the schematic core at three codes a corner, from `signoff sim signoff/pegspread.toml dco --corner tt,ss,ff --at mid=1` on commit 9437d55 (the tables under Results) and the same command with `--schematic`, and dco_reach from `signoff run signoff/dco.toml` and `signoff sim signoff/dco.toml dco --corner tt,ss,ff --schematic`.
 
-| Corner | Schematic (MHz) | Extracted (MHz) | Extracted against schematic |
-|---|---|---|---|
-| tt | 1411.3 | 1230.7 | 0.872 |
-| ss | 1133.4 | 983.9 | 0.868 |
-| ff | 1678.1 | 1473.2 | 0.878 |
+| Corner | Point | Schematic (MHz) | Extracted (MHz) | Extracted against schematic |
+|---|---|---|---|---|
+| tt | band 0, code 256 | 715.5 | 605.0 | 0.846 |
+| tt | band 16, code 128 | 1237.6 | 1063.6 | 0.859 |
+| tt | band 31, code 0 | 1607.7 | 1384.0 | 0.861 |
+| tt | dco_reach | 1615.1 | 1390.7 | 0.861 |
+| ss | band 0, code 256 | 626.4 | 523.3 | 0.835 |
+| ss | band 16, code 128 | 1014.6 | 867.8 | 0.855 |
+| ss | band 31, code 0 | 1261.9 | 1082.2 | 0.858 |
+| ss | dco_reach | 1284.8 | 1103.1 | 0.859 |
+| ff | band 0, code 256 | 809.9 | 698.9 | 0.863 |
+| ff | band 16, code 128 | 1495.8 | 1298.1 | 0.868 |
+| ff | band 31, code 0 | 2013.0 | 1744.2 | 0.866 |
+| ff | dco_reach | 1936.5 | 1675.3 | 0.865 |
 
-The drawn core misses dco_reach at ss by 16.1 MHz (1.6 %). The loss is on the ring nodes. The extracted netlist without the capacitors on x0, x1 and x2 read 1147.8 MHz at ss, above the schematic, because the drawn junctions are smaller than the schematic's (12.5 against 16.5 um2 of drain on each ring node), and without those on x0 alone it read 1060.3 MHz (scratch netlists with `extracted =` in a scratch configuration). The row needs 1.6 % more at ss, which by the second run is about 13 fF less on x0, or more ring current.
+The drawn core runs at 0.84 to 0.87 of its schematic, a little less in the lowest band, where the fine bank is full and x0 is heaviest. The schematic no longer carries a fixed load or wire estimates, so it reads 809.9 MHz in the lowest band at ff, above the 796 MHz of range_low, while the drawn core, which every bench simulates, reads 698.9 MHz there. The second drawing with the first cut's ring, before the bands were recentred, read 1230.7, 983.9 and 1473.2 MHz on dco_reach at tt, ss and ff against 1411.3, 1133.4 and 1678.1 MHz on its schematic (0.87), and 1147.8 MHz at ss with the capacitors of x0, x1 and x2 taken out of its netlist.
 
 ### First drawing
 
-The first drawing (one row of generator devices under one channel, with the bank of layout/fine_bank.tcl above it) drew the partial-filling bank, five finger groups and a decode per unit, which the schematic no longer carries. Its ring read 0.84 of its schematic on dco_reach (874.1 MHz at ss), because the folded ring devices ran a met1 gate bar 0.16 um beside the met2 drain strap of another ring node and the ring nodes shared a channel at a 0.6 um pitch, which put 69.0, 29.0 and 39.3 fF on x0, x1 and x2. Its floorplan's wire estimates and the loop bench with them in the schematic (model_agreement 22.42 % at ss) are recorded in 'Design failures', DCO layout. For the range, its notes proposed a starving mirror ratio of 13.5 in place of 11.25 (xps at W = 108 um, xns at 54 um), which is not made.
+The first drawing (one row of generator devices under one channel, with the bank of layout/fine_bank.tcl above it) drew the partial-filling bank, five finger groups and a decode per unit, which the schematic no longer carries. Its ring read 0.84 of its schematic on dco_reach (874.1 MHz at ss), because the folded ring devices ran a met1 gate bar 0.16 um beside the met2 drain strap of another ring node and the ring nodes shared a channel at a 0.6 um pitch, which put 69.0, 29.0 and 39.3 fF on x0, x1 and x2. Its floorplan's wire estimates and the loop bench with them in the schematic (model_agreement 22.42 % at ss) are recorded in 'Design failures', DCO layout. For the range, its notes proposed a starving mirror ratio of 13.5 in place of 11.25, which the sweep under Bands for the drawn core replaced.
 
 ## Testbenches
 

@@ -155,6 +155,18 @@ true phase error over the 17 logged cycles, about its mean, in TDC steps, and it
 | Peak, transistors and model, steps | 0.252, 0.190 | 0.759, 0.645 | 0.267, 0.137 |
 | Drift, transistors and model, ppm | +92.3, +51.2 | +306.3, +275.1 | +50.5, +1.6 |
 
+| Loop bench, commit 9437d55, extracted DCO core | tt | ss | ff |
+|---|---|---|---|
+| Fit: band, code | 13, 116 | 26, 103 | 6, 30 |
+| Start frequency of the transistor run | -141.5 ppm | -145.0 ppm | -130.8 ppm |
+| rms, transistors and model, steps | 0.249, 0.203 | 0.474, 0.413 | 0.227, 0.198 |
+| Peak, transistors and model, steps | 0.405, 0.346 | 0.785, 0.678 | 0.446, 0.424 |
+| Drift, transistors and model, ppm | +145.5, +117.9 | +314.9, +287.7 | +65.1, +64.9 |
+
+With the extracted core in the loop every in-lock run starts 131 to 145 ppm slow, at the integer code that the
+fit put 98 to 121 ppm below 1 GHz, and the model follows the transistors within 0.07 step rms and 28 ppm of
+drift at every corner (`signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 6`).
+
 Started from the same state, the model wanders as the transistors do where the wander is largest (ss, where
 the start is 94 ppm slow and the phase drifts by three quarters of a step while the integrator pulls the
 frequency in), and within a quarter of a step elsewhere. The 282.7 ppm of the ss in-lock run, set against 22.4

@@ -77,9 +77,15 @@ model from the in-lock run's own start, and the bench prints the phase error's r
 | Loop bench of commit 7730772, lvt finger | 14.08 % | 17.09 % | 17.52 % |
 | Loop bench of commit 4583c57, the start cycle's early sample in the model | 14.08 % | 8.23 % | 9.76 % |
 | CI of commit 6e99e95 | 14.08 % | 8.23 % | 9.76 % |
+| Loop bench of commit fd5c672, extracted core, mirrors at 12.5x and three load fingers | 14.41 % | 10.78 % | 5.78 %, start window failed |
+| Loop bench of commit 9437d55, extracted core, mirrors at 12x and no fixed load | 14.02 % | 13.21 % | 16.10 % |
 
 The loop bench runs are `signoff sim signoff/pegspread.toml loop --corner tt,ss,ff -j 6` on the whole 8-core
-machine beside other benches, schematic netlists. The ss difference was the start. The transistor and model TDCs
+machine beside other benches, schematic netlists up to commit 6e99e95 and the extracted DCO core after it. On the
+extracted core the fits moved to band 13, code 116 (tt), band 26, code 103 (ss) and band 6, code 30 (ff), with a
+local LSB of 297 to 369 kHz, and the lock, spur and model rows hold at every corner, with 3.9 points of margin at
+ff against the 5 that the row aims for. The ff run of commit fd5c672 failed its start check ('Start in
+place'). The ss difference was the start. The transistor and model TDCs
 read the same stage on every dithered cycle, and the transistor run's first phase lay 0.49 stage from the middle
 of the step that its logic read, where the model had been placed, so its readings crossed into the next step
 sooner and the loop's corrections parted ('Design failures', Loop and simulation). The lvt finger moved the fits
