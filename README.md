@@ -30,14 +30,15 @@ or one that no band reaches. The SoC sees a register port on the reference clock
  │ dco   │◄───┼──────┘ dco_en       │ band[4:0]    │ therm[15:0], sub[3:0]
  │ ring  │◄───┼─────────────────────┘              │
  │ banks │◄───┼────────────────────────────────────┘
+ │ drawn │    │
  └───┬───┘    │         clk_en (from the sequencer)
      │        │                ▼
      └── ckv ─┴──────────► outbuf ──► clk_out
 ```
 
-Every block is simulated from its schematic. The DCO core has been drawn once (layout/, `make layout`) with a
-fine bank that the schematic does not carry yet, so the drawing is not checked in CI and no figure below comes
-from a layout.
+The DCO core (ring, band DAC and fine bank) is drawn by layout/dco.tcl and checked in CI (drc, lvs, pex), and
+every bench and the loop simulate its extracted netlist. The other blocks are simulated from their schematics.
+The results table says which figures come from the extracted layout.
 
 ## Ports and registers
 
@@ -131,8 +132,8 @@ yet is listed in signoff/pending with its reason, and CI prints that list with t
 ## Running it
 
 The project needs the sign-off command `signoff`, installed on the machine, and ngspice 45 (with d_cosim and
-its vlnggen script), Verilator, Icarus Verilog, Yosys (with read_slang) and Python 3 with numpy and pytest; `make layout` also needs
-Magic with the sky130A kit under $PDK_ROOT and the klayout Python module ($PYTHON_EXE). Only a run whose last line is SIGNOFF PASS is signed
+its vlnggen script), Verilator, Icarus Verilog, Yosys (with read_slang), Magic with the sky130A kit under $PDK_ROOT
+and Python 3 with numpy and pytest; `make layout` also needs the klayout Python module ($PYTHON_EXE). Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure stands on the pending list.
 
 Set up and run the tests and the sign-off on a fresh machine:
@@ -153,10 +154,11 @@ configuration in signoff/, which runs the logic bench once among its benches. Si
 
 | Target | What it runs |
 |---|---|
-| `make build` | compiles the logic in Icarus, synthesises it in Yosys and draws the DCO core (`make gds`) |
+| `make build` | compiles the logic in Icarus, synthesises it in Yosys, draws the DCO core and extracts it (`make extracted`) |
 | `make test` | pytest, then `signoff run` on every configuration (the logic bench runs inside it) |
 | `make logic` | the logic bench alone |
 | `make gds` | draws the DCO core in Magic into build/layout/dco.gds |
+| `make extracted` | extracts the drawn core (`signoff extract`) and merges its parallel transistors into build/layout/dco.spice, the netlist that every bench simulates |
 | `make layout` | draws the DCO core and its picture doc/plots/dco_layout.png |
 | `make behav` | the closed loop on the real-number models in Icarus, lock and spread with the direct point on and off |
 | `make plots` | the datasheet plots from the last sign-off run (needs matplotlib) |
@@ -170,8 +172,8 @@ configuration in signoff/, which runs the logic bench once among its benches. Si
 | rtl/ | synthesisable logic |
 | model/ | real-number models, the closed-loop model testbench and the d_cosim wrapper |
 | benches/ | ngspice decks |
-| scripts/ | corner.py (loop bench), cosim.py, measure.py, loop_calc.py, model_loop.py, logic_bench.py, crossings.py, plots.py |
-| layout/ | the DCO core's layout script (Magic) and its fine bank's |
+| scripts/ | corner.py (loop bench), cosim.py, measure.py, loop_calc.py, model_loop.py, logic_bench.py, crossings.py, plots.py, merge_parallel.py |
+| layout/ | the DCO core's layout script (Magic) and the configuration that extracts it |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tests of the measurement code, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review, failure notes, plots |
