@@ -486,7 +486,9 @@ them, and stand on the pending list until then.
      - cpu_budget stays on the pending list with its best figure, and the whole run, with the drawn core in the
        loop, is held within 80 minutes of wall time on 8 cores, every new bench running beside the in-lock runs.
        CI prints the CPU of each bench and of each transistor run, and its wall time.
-     - CI46_TEXT
+     - The clean-clone CI of commit 26896e1 on 8 cores, with the extracted core in every bench and the loop: 29
+       minutes 27 seconds and 147.0 CPU minutes, the in-lock runs 15.9 to 16.9 CPU minutes ('Loop run plan',
+       Wall time). cpu_budget stays on the pending list.
    * - 48
      - The ss in-lock run read 282.7 ppm over its 16 cycles against 22.4 ppm in the model's settling run, so
        the transistor loop seemed to wander about one TDC step where the model wandered a tenth of that.

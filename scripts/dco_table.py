@@ -141,15 +141,19 @@ def run_log(folder):
     return logs[0].read_text()
 
 
+def cells_netlist_kind(cells):
+    """'extracted layout' or 'schematic', from the header that signoff writes above a run's dco subcircuit."""
+    lines = Path(cells).read_text().splitlines()
+    if not any(line.startswith(".subckt dco ") for line in lines):
+        raise TableError(f"{cells} holds no dco subcircuit")
+    return "extracted layout" if "* dco, extracted by the project" in lines else "schematic"
+
+
 def netlist_kind(folder):
-    """'extracted layout' or 'schematic', from the header that signoff writes above the run's dco subcircuit."""
     cells = sorted(Path(folder).glob("spec/dco/*/cells.spice"))
     if len(cells) != 1:
         raise TableError(f"expected one dco cells.spice under {folder}, found {len(cells)}")
-    lines = cells[0].read_text().splitlines()
-    if not any(line.startswith(".subckt dco ") for line in lines):
-        raise TableError(f"{cells[0]} holds no dco subcircuit")
-    return "extracted layout" if "* dco, extracted by the project" in lines else "schematic"
+    return cells_netlist_kind(cells[0])
 
 
 def finished(folder):

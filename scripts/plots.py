@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from dco_table import cells_netlist_kind  # noqa: E402
 
 BAND_LINE = re.compile(r"^band (\d+): (\S+) MHz at fine code 0, (\S+) MHz at fine code 256", re.M)
 
@@ -33,7 +34,8 @@ def tuning(log, corner, out):
     axes.axhspan(796, 1000, color="tab:green", alpha=0.12, label="796 to 1000 MHz")
     axes.set_xlabel("fine code (LSB)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"DCO bands 0 to 31, schematic, {corner}")
+    netlist = cells_netlist_kind(Path(log).parent / "cells.spice")
+    axes.set_title(f"DCO bands 0 to 31, {netlist}, {corner}")
     axes.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(out, dpi=90)

@@ -65,64 +65,56 @@ The datasheet gives the bits, reset values and timing.
 
 ## Results
 
-The table gives the worst case over tt, ss and ff from the schematic netlists. The figures are from the
-clean-clone `bash .ci/run` of commit 6e99e95 with an empty HOME on the whole 8-core machine. It took 28
-minutes and ended SIGNOFF OPEN with exit 0 for both configurations, and its sign-off runs took 139.3 CPU minutes,
-against the budget of 130 ('Loop run plan', Wall time).
+The table gives the worst case over tt, ss and ff. The figures are from the clean-clone `bash .ci/run` of commit
+26896e1 with an empty HOME on the whole 8-core machine. It took 29 minutes 27 seconds and ended SIGNOFF PASS for
+signoff/dco.toml and SIGNOFF OPEN with exit 0 for signoff/pegspread.toml, and its sign-off runs took 147.0 CPU
+minutes, against the budget of 130 ('Loop run plan', Wall time). Every bench and every transistor run in it
+simulates the extracted layout of the DCO core; the other blocks are schematics.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 796 MHz | 701.2 MHz | ff | dco bench, schematic | met |
-| DCO highest frequency | at least 1000 MHz | 1111.3 MHz | ss | dco bench, schematic | met |
-| DCO core alone, band 31 | at least 1000 MHz | 1133.4 MHz | ss | dco_reach bench, schematic (signoff/dco.toml) | pending, not drawn as simulated |
-| Band overlap | at least 1 % | 2.10 % | ff | dco bench, schematic | met |
-| Fine hand-over with mismatch | at most 0.1 LSB | 0.313 LSB | tt, 8 samples | fine bench, schematic | pending, three attempts |
+| DCO lowest frequency | at most 796 MHz | 698.9 MHz | ff | dco bench, extracted DCO | met |
+| DCO highest frequency | at least 1000 MHz | 1082.2 MHz | ss | dco bench, extracted DCO | met |
+| DCO core alone, band 31 | at least 1000 MHz | 1103.1 MHz | ss | dco_reach bench, extracted DCO, with drc, lvs and pex (signoff/dco.toml) | met |
+| Band overlap | at least 1 % | 2.80 % | ff | dco bench, extracted DCO | met |
+| Fine hand-over with mismatch | at most 0.1 LSB | 0.184 LSB | tt, 8 samples | fine bench, extracted DCO | pending, three attempts |
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
 | TDC step | none | 45.9 to 83.6 ps | | tdc bench, schematic | stretch |
 | Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 24.2 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
-| Lock phase error | at most 2 steps | 1.11 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -63.4 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 14.08 % | tt | loop bench, step run on transistors against the model | met |
+| Lock frequency error | at most 200 ppm | 9.08 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
+| Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
+| Reference spur | at most -32 dBc | -62.9 dBc | ss | loop bench, in-lock run on transistors, extracted DCO | met (stretch -35 met) |
+| Model against transistors | at most 20 % | 16.10 % | ff | loop bench, step run on transistors, extracted DCO, against the model | met |
 | Power | at most 22 mW | | | not built | pending |
-| Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
-| Loop bandwidth | 1.5 to 2.5 MHz | 1.88 to 2.12 MHz | ss, tt | model bench, gain forced 4 % high and low included | met |
-| Peaking | at most 1.5 dB | 1.05 dB | tt | model bench | met |
-| Spread phase error | at most 4 ps | 11.73 ps | tt | model bench, worst fine-bench sample at every hand-over; 2.07 to 3.50 ps without it | pending |
-| Spread error, direct point off | at least 15 ps | 102.3 ps | ff | model bench | met |
-| Calibrated gain error | none | -0.26 to -0.16 % | tt, ss | model bench, the larger of the two halves | stretch |
+| Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the extracted DCO | met |
+| Loop bandwidth | 1.5 to 2.5 MHz | 1.81 to 2.09 MHz | ff, tt | model bench | met |
+| Peaking | at most 1.5 dB | 1.12 dB | ff | model bench | met |
+| Spread phase error | at most 4 ps | 11.46 ps | tt | model bench, the schematic's worst fine-bench sample (+0.313 LSB) at every hand-over | pending |
+| Spread error, direct point off | at least 15 ps | 102.5 ps | ff | model bench | met |
+| Calibrated gain error | none | -0.19 to +0.13 % | ss, ff | model bench | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
 | Unreachable word flagged | at least 1 | 8 | | logic bench, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, Icarus | met |
 | Flow rows | | | | flow script not built | pending |
 
-Both planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench.
-The fine bank carries lvt fingers, which brought the worst hand-over of the eight samples from 0.538 to 0.313 LSB
-('DCO', Fine bank matching). Every in-lock run counted right and corrected with the right sign, and both
-transistor runs started within 200 ppm of 1 GHz at every corner (-96.9 to +86.0 ppm) with no code correction.
-The model agreement read 14.08, 8.23 and 9.76 % at tt, ss and ff. The model now starts where the transistor run's
-first phase lay within its TDC step, and the transistor and model TDCs read the same stage on every dithered
-cycle of the step runs ('Real-number model', Model against the transistors). Started from the in-lock run's own
-state, the model wanders in lock as the transistors do where the wander is largest (ss, 0.46 and 0.39 step rms
-on transistors and model) and within a quarter of a step elsewhere. The band step of the DCO and the release of
-the bias filter move its frequency by at most 0.006 and 0.052 % from 0.1 us after the event (`signoff sim
-signoff/pegspread.toml band_step --corner tt,ss,ff` on commit 7730772; 'DCO', Band DAC), a bench that `signoff
-run` skips because no row uses it.
+The three planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic
+bench, and therm_short, two thermometer lines shorted in the drawn core, by lvs. The drawn core runs at 0.84 to
+0.87 of its schematic, and its starving mirrors (12 times the diode) and the fine bank without a fixed load were
+chosen on the extracted netlist at the corners and the crossings ('DCO', Bands for the drawn core). Every in-lock
+run counted right and corrected with the right sign, and both transistor runs started 131 to 147 ppm slow at
+every corner, at the integer codes that the fits put 98 to 121 ppm below 1 GHz. The model agreement read 14.02,
+13.21 and 16.10 % at tt, ss and ff, and the model wanders in lock within 0.07 step rms of the transistors at
+every corner ('Real-number model', In lock). The spread row still takes the schematic's worst fine-bench sample
+as its stand-in, while the fine bench on the extracted core reads 0.184 LSB on its worst sample. The logic's
+learned map of the fine bank's weights is to carry that row.
 
-The spread error stands at 2.92, 2.07 and 2.46 ps at tt, ss and ff with the gains calibrated, against 5.70, 9.68
-and 5.07 ps with the newest TDC edge alone ('Real-number model', Spread error by source). The row misses through
-the worst fine-bench sample's hand-over error, which the logic's learned map of the fine bank's weights is to
-remove.
-
-The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 2.7 to 2.8 CPU s per
-simulated ns and 15.8 to 16.5 CPU minutes, against 5.4 to 5.9 and 32 to 36 in the CI runs on the shared machine
-before. The sum of 139.3 CPU minutes is over the budget of 130, and the CI of commit 1d620e5, with the same
-circuits on the same machine, took 121.4, so the sum sits at the budget and stays on the pending list ('Loop run
-plan', Wall time).
+The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 2.7 to 2.9 CPU s per
+simulated ns and 15.9 to 16.9 CPU minutes, and the step runs 8.6 to 9.1. The sum of 147.0 CPU minutes is over
+the budget of 130 and stays on the pending list ('Loop run plan', Wall time).
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
-(scripts/plots.py) from the CI run of commit 6e99e95, and doc/plots/dco_layout.png the drawn DCO core (`make
+(scripts/plots.py) from the CI run of commit 26896e1, and doc/plots/dco_layout.png the drawn DCO core (`make
 layout`).
 
 Every row of the specification and its limit are in signoff/pegspread.limits.toml, and the DCO core's own row, on

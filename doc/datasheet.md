@@ -6,9 +6,9 @@ down-spread by two-point modulation. From reset the logic starts the bias, searc
 normalisation gain, locks and turns the spread on. clk_out stays low until the first lock. A command word
 outside 16.0 to 20.0, or one that no band reaches, raises cal_fail and stops the DCO.
 
-Every figure below names its run and says whether it comes from the schematic or the real-number model. No
-figure comes from a layout: the DCO core has been drawn once, with a fine bank that its schematic does not carry,
-and its floorplan's wire estimates are not in the schematic yet. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
+Every figure below names its run and says whether it comes from the schematic, the extracted layout or the
+real-number model. The DCO core is drawn, and every bench and transistor run simulates its extracted netlist; the
+other blocks are schematics. Unless a table says otherwise, figures at tt, ss and ff are from the clean-clone CI run named in
 the README (`bash .ci/run`, which runs `signoff run signoff/pegspread.toml`), and the crossings (ss at -40 C, ff
 at 125 C and 1.71 V) from `make crossings` ('Crossings', Results).
 
@@ -54,51 +54,52 @@ cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 6e99e95 (README, Results).
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 26896e1 (README, Results).
 The settling run uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and
-step runs have every block on transistors, the output buffer enabled ('Loop run plan').
+step runs have every block on transistors, the DCO core from its extracted layout, the output buffer enabled
+('Loop run plan').
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 13.40 | 24.19 | 23.08 | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.78 | 0.60 | 1.11 | settling run, model |
-| Start frequency of the in-lock run (ppm) | +38.5 | -93.8 | +86.0 | in-lock run, schematic |
-| Reference spur over 16 cycles (dBc) | -63.4 | -66.4 | -67.3 | in-lock run, schematic |
-| Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, schematic |
-| Sign of the correction | right | right | right | in-lock run, schematic |
-| Supply power without the logic (mW) | 4.43 | 4.12 | 4.96 | in-lock run, schematic |
-| Phase error's rms in lock, transistors and model (TDC steps) | 0.17, 0.10 | 0.46, 0.39 | 0.13, 0.07 | in-lock run, schematic, and the model from its start |
-| Step response, model against transistors (%) | 14.08 | 8.23 | 9.76 | step run, schematic, and model |
+| Frequency error, 0.8 to 1.12 us (ppm) | 0.84 | 9.08 | 4.27 | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.84 | 0.90 | 1.06 | settling run, model |
+| Start frequency of the in-lock run (ppm) | -141.5 | -145.0 | -130.8 | in-lock run, transistors |
+| Reference spur over 16 cycles (dBc) | -66.5 | -62.9 | -74.6 | in-lock run, transistors |
+| Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, transistors |
+| Sign of the correction | right | right | right | in-lock run, transistors |
+| Supply power without the logic (mW) | 4.60 | 4.25 | 5.12 | in-lock run, transistors, spread off |
+| Phase error's rms in lock, transistors and model (TDC steps) | 0.25, 0.20 | 0.47, 0.41 | 0.23, 0.20 | in-lock run, transistors, and the model from its start |
+| Step response, model against transistors (%) | 14.02 | 13.21 | 16.10 | step run, transistors, and model |
 | Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
-| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 2.118 | 1.878 | 1.928 | model bench |
-| Peaking, worst of the same (dB) | 1.047 | 1.041 | 1.043 | model bench |
-| Calibrated gains against the fitted gains of their halves (%) | -0.26, +0.10 | -0.16, -0.01 | +0.09, -0.18 | model bench, upper and lower half |
-| Spread phase error, 16 periods averaged, gains calibrated (ps) | 2.92 | 2.07 | 2.46 | model bench |
-| The same, gains 1 % high and low (ps) | 3.50, 3.24 | 2.53, 3.22 | 3.40, 2.88 | model bench |
-| The same, worst fine-bench sample at every hand-over (ps) | 11.73 | 9.65 | 9.42 | model bench, the row's figure, limit 4 (not met) |
-| The same with the direct point off (ps) | 102.9 | 102.5 | 102.3 | model bench |
+| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 2.091 | 1.884 | 1.808 | model bench |
+| Peaking, worst of the same (dB) | 1.038 | 1.053 | 1.122 | model bench |
+| Calibrated gains against the fitted gains of their halves (%) | -0.13, -0.03 | -0.19, +0.07 | +0.13, +0.04 | model bench, upper and lower half |
+| Spread phase error, 16 periods averaged, gains calibrated (ps) | 3.44 | 2.78 | 2.05 | model bench |
+| The same, gains 1 % high and low (ps) | 3.39, 3.32 | 3.18, 2.76 | 3.12, 3.05 | model bench |
+| The same, worst fine-bench sample at every hand-over (ps) | 11.46 | 10.05 | 10.36 | model bench, the row's figure, limit 4 (not met) |
+| The same with the direct point off (ps) | 102.9 | 102.6 | 102.5 | model bench |
 
-The calibrated gains are within 0.27 % of the local gain in the middle of each half of the spread at every
-corner. The spread phase error meets 4 ps with the gains calibrated and with them 1 % high or low at every
-corner, but the row takes the worst fine-bench sample's hand-over error (+0.313 LSB) at every
-hand-over, and misses there by about three times. That error is the fine bank's ('Design failures', Spread error by
-source).
+The model is fitted to the extracted DCO core. The calibrated gains are within 0.19 % of the local gain in the
+middle of each half of the spread at every corner. The spread phase error meets 4 ps with the gains calibrated and
+with them 1 % high or low at every corner, but the row takes the schematic's worst fine-bench sample's hand-over
+error (+0.313 LSB) at every hand-over, and misses there by about three times. The fine bench on the extracted core
+reads 0.184 LSB on its worst sample. That error is the fine bank's ('Design failures', Spread error by source).
 
 | Spread phase error by source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Every edge, gains calibrated (the design) | 2.92 | 2.07 | 2.46 |
-| Newest TDC edge alone | 5.70 | 9.68 | 5.07 |
-| Exact fraction in place of the TDC | 1.67 | 1.55 | 1.69 |
-| Exact fraction, fine-bank bow off | 1.34 | 1.47 | 1.76 |
-| Uniform quantiser of one stage, no dither | 11.71 | 14.64 | 8.53 |
-| The same with the sampling dither | 5.54 | 7.06 | 3.40 |
+| Every edge, gains calibrated (the design) | 3.44 | 2.78 | 2.05 |
+| Newest TDC edge alone | 5.48 | 8.21 | 4.45 |
+| Exact fraction in place of the TDC | 1.62 | 1.62 | 1.88 |
+| Exact fraction, fine-bank bow off | 1.84 | 1.46 | 1.59 |
+| Uniform quantiser of one stage, no dither | 10.51 | 16.19 | 8.85 |
+| The same with the sampling dither | 5.15 | 6.27 | 3.56 |
 
 ## Spread
 
 The profile is a triangle of 256 steps down and 256 up, FCW × 0.5 % deep, at 97.7 kHz with a 50 MHz reference.
 The plot shows the DCO's frequency and the true phase error over one period, averaged over 16 periods, with the
 direct point on (calibrated gains) and off, from the model bench at tt in the same CI run (model fitted to the
-schematic).
+extracted DCO core).
 
 ![Spread profile](plots/spread_tt.png)
 
@@ -113,11 +114,14 @@ mirror and a dump node, so a band change or the enable leaves the bias undisturb
 
 | Corner | Band 0, code 256 (MHz) | Band 31, code 0 (MHz) | Smallest band overlap (%) | Run |
 |---|---|---|---|---|
-| tt | 619.8 | 1404.5 | 2.45 | CI, dco bench, schematic |
-| ss | 543.6 | 1111.3 | 2.83 | CI, dco bench, schematic |
-| ff | 701.1 | 1748.4 | 2.10 | CI, dco bench, schematic |
-| ss, -40 C | 567 | 1177 | 1.57 | `scripts/dco_table.py`, schematic |
-| ff, 125 C, 1.71 V | 778 | 1444 | 3.29 | `scripts/dco_table.py`, schematic |
+| tt | 605.0 | 1384.0 | 2.96 | CI, dco bench, extracted layout |
+| ss | 523.3 | 1082.2 | 3.24 | CI, dco bench, extracted layout |
+| ff | 698.9 | 1744.2 | 2.80 | CI, dco bench, extracted layout |
+| ss, -40 C | 524.8 | 1133.6 | 1.44 | `scripts/dco_table.py` on commit 9437d55, extracted layout |
+| ff, 125 C, 1.71 V | 777.0 | 1420.0 | 3.75 | `scripts/dco_table.py` on commit 9437d55, extracted layout |
+
+The DCO core alone reaches 1103.1 MHz at band 31, code 0 at ss from its extracted layout (CI, signoff/dco.toml,
+with drc, lvs and pex), and runs at 0.84 to 0.87 of its schematic ('DCO', Range of the drawn core).
 
 | Band change, frequency from 0.1 µs against the held codes | tt | ss | ff |
 |---|---|---|---|
@@ -126,17 +130,17 @@ mirror and a dump node, so a band change or the enable leaves the bias undisturb
 | Enable raised at band 12, code 79 | +0.048 % | +0.038 % | +0.060 % |
 | Bias filter released (fast falls) at band 12, code 79 | +0.0073 % | +0.052 % | -0.048 % |
 
-The band-change figures are from `signoff sim signoff/pegspread.toml band_step --corner C` (schematic) with
-the first cut's nfet finger. Rerun on commit 7730772 with the lvt finger, the bench's largest band step read
+The band-change figures are from `signoff sim signoff/pegspread.toml band_step --corner C` on the schematic
+before the drawing, with the first cut's nfet finger and ring; they have not been rerun on the extracted core. Rerun on commit 7730772 with the lvt finger, the bench's largest band step read
 0.0043, 0.0038 and 0.0057 %, the enable 0.048, 0.038 and 0.060 % and the release 0.0073, 0.052 and 0.048 %
 (magnitudes, tt, ss, ff). The bench has no row of its own, so `signoff run` does not run it; it fails itself
 beyond 0.1 %.
 
-- The fine LSB is about 290 kHz at 1 GHz (292.6 kHz at band 12, tt), and the fine range 7.2 to 7.8 % of f
-  (DCO tables of commit 7730772, schematic).
+- The fine LSB is about 300 kHz at 1 GHz (313.3 kHz at band 13, tt, 294.2 kHz at band 27, ss, 329.8 kHz at
+  band 7, ff), and the fine range 7.4 to 8.5 % of f (DCO tables of commit 9437d55, extracted layout).
 - Every finger of the fine bank is an lvt nfet of W = 0.55, L = 0.15.
-- With mismatch the worst hand-over of each of the eight samples at tt steps by 0.04 to 0.31 LSB (CI, fine
-  bench). This misses the fine_matching row (0.1 LSB), and the logic's learned map of the bank's weights is to
+- With mismatch the worst hand-over of each of the eight samples at tt steps by 0.05 to 0.18 LSB (CI, fine
+  bench, extracted layout). This misses the fine_matching row (0.1 LSB), and the logic's learned map of the bank's weights is to
   carry the spread row.
 
 ## TDC

@@ -301,32 +301,33 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
-A clean clone of commit 6e99e95 ran `bash .ci/run` with an empty HOME on the whole 8-core machine, alone. It
-took 27 minutes 45 seconds (1665 s by its own count) and ended SIGNOFF OPEN with exit 0 for both configurations,
-both planted faults caught. Its sign-off runs took 139.3 CPU minutes. A clean clone of commit 1d620e5, with the
-same circuits and the sampling trace timed at the fs node, took 26 minutes 22 seconds and 121.4 CPU minutes
-on the same machine an hour before, and the final clean clone of commit 7b686de, whose code differs from 6e99e95 in
-comments alone, 25 minutes 5 seconds and 124.0 CPU minutes, with the same figures.
+A clean clone of commit 26896e1, the first with the extracted DCO core in both configurations, ran `bash .ci/run`
+with an empty HOME on the whole 8-core machine, alone. It took 29 minutes 27 seconds (1767 s by its own count)
+and ended SIGNOFF PASS for signoff/dco.toml (drc, lvs, pex, dco_reach and the therm_short fault) and SIGNOFF OPEN
+with exit 0 for signoff/pegspread.toml, all three planted faults caught. Its sign-off runs took 147.0 CPU
+minutes. The runs before it are those of commit 6e99e95 (27 minutes 45 seconds), 1d620e5 (26 minutes 22
+seconds) and e1ed2bf (55 minutes 39 seconds), all on schematics.
 
-| Bench | Runs | Commit 6e99e95 | Commit 1d620e5 | Commit e1ed2bf |
-|---|---|---|---|---|
-| loop | 3 | 86.7 | 77.0 | 178.4 |
-| fine | 8 | 20.1 | 17.9 | 21.6 |
-| tdc | 3 | 11.1 | 7.8 | 21.9 |
-| model | 3 | 9.2 | 7.5 | 19.7 |
-| dco | 3 | 8.7 | 7.9 | 18.3 |
-| logic | 1 | 1.4 | 1.2 | 3.0 |
-| fault integrator_wrap | 3 | 1.4 | 1.4 | 3.5 |
-| dco:dco | 3 | 0.4 | 0.3 | 0.7 |
-| bias | 3 | 0.2 | 0.2 | 0.4 |
-| fault bias_startup_rail | 5 | 0.2 | 0.2 | 0.4 |
-| Total | 35 | 139.3 | 121.4 | 267.9 |
+| Bench | Runs | Commit 26896e1, extracted DCO | Commit 6e99e95 | Commit 1d620e5 | Commit e1ed2bf |
+|---|---|---|---|---|---|
+| loop | 3 | 89.2 | 86.7 | 77.0 | 178.4 |
+| fine | 8 | 23.4 | 20.1 | 17.9 | 21.6 |
+| tdc | 3 | 11.0 | 11.1 | 7.8 | 21.9 |
+| model | 3 | 9.9 | 9.2 | 7.5 | 19.7 |
+| dco | 3 | 9.5 | 8.7 | 7.9 | 18.3 |
+| logic | 1 | 1.7 | 1.4 | 1.2 | 3.0 |
+| fault integrator_wrap | 3 | 1.3 | 1.4 | 1.4 | 3.5 |
+| dco:dco | 3 | 0.4 | 0.4 | 0.3 | 0.7 |
+| bias | 3 | 0.2 | 0.2 | 0.2 | 0.4 |
+| fault bias_startup_rail | 5 | 0.2 | 0.2 | 0.2 | 0.4 |
+| fault therm_short, drc and cells (signoff's own tools) | 14 | 0.3 | | | |
+| Total | | 147.0 | 139.3 | 121.4 | 267.9 |
 
-The in-lock runs took 15.8 to 16.5 CPU minutes (2.7 to 2.8 CPU s/ns) and the step runs 8.4 to 9.1, against 32.9
-to 36.3 and 16.3 to 17.9 in the run of commit e1ed2bf, whose decks were the same but for the fine bank's
-finger. The fine bench runs at a 5 ps step now, twice its CPU. The same benches took 15 % more CPU in the later
-of the two runs of this machine, so the sum sits at the budget of 130 and stays on the pending list, while every
-in-lock run is within its 25. The whole run leaves about 52 minutes of the 80 for what is still to come.
+The in-lock runs took 15.9 to 16.9 CPU minutes (2.7 to 2.9 CPU s/ns) and the step runs 8.6 to 9.1. The extracted
+core, with its parallel transistors merged, costs the DCO decks little: the dco bench took 9.5 CPU minutes
+against 8.7, and the in-lock runs are as before. Without the merge a DCO deck ran about ten times slower ('DCO',
+Layout). The sum stays over the budget of 130 and on the pending list, while every in-lock run is within its
+25. The whole run leaves about 50 minutes of the 80 for the power, jitter and flow benches and the fourth fault.
 
 A clean clone of commit e1ed2bf ran `bash .ci/run` with an empty HOME on the whole 8-core machine, alone. It took 55 minutes 39 seconds (3339 s by its own count) and ended SIGNOFF OPEN with exit 0 for both configurations, both planted faults caught. Its sign-off runs took 267.9 CPU minutes: loop 178.4, tdc 21.9, fine 21.6, model 19.7, dco 18.3, fault integrator_wrap 3.5, logic 3.0, the DCO core alone (dco:dco) 0.7, fault bias_startup_rail 0.4 and bias 0.4. The in-lock runs took 32.9 to 36.3 CPU minutes and the step runs 16.3 to 17.9. Its circuits are those of commit 0923a0b, whose runs follow.
 
