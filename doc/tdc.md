@@ -22,6 +22,21 @@ Each control is driven by an inverter from its dither input, with 0.42 um of nfe
 
 The code changes about 1 ns after fs, while fref is high and the loaded node is low, where no unit has a channel. In a scratch deck of the stage at tt, ss and ff, a change of all four bits at once moved the node by 0.36 V at most and the stage's output by less than 20 mV. The code moves fs, the clock tree and the gate release together, so the release after fs is the same at codes 0 and 15 (close_after_fs_ps and dither_close_after_fs_ps in the table below), and the window margin grows with the code.
 
+### Planted fault
+
+The patch tests/faults/tdc_dither_msb_width.patch is a deliberate test bug that draws the eight units of dither3 at 3.36 um, the width of that bit's driver devices, in place of 0.84 um. The model bench's dither fit then measures the step from code 7 to 8 as 1.276, 1.161 and 1.315 stages at tt, ss and ff, against about 1/16 stage with the right units, while the phase detector still takes out half a stage for bit 3. The rest reaches the loop as a random sampling error of about one stage on every cycle whose code has bit 3 set. The bandwidth runs read the closed-loop response from four 0.2 UI offset steps, and that response carries the error, so the magnitude falls through 3 dB early. The fault is planted as tdc_dither_msb_width in signoff/pegspread.toml against the bandwidth row, and reruns only the model bench.
+
+| Model bench, extracted DCO core, schematic TDC and counter | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_mhz, clean | 2.091 | 1.884 | 1.808 |
+| bandwidth_mhz, with the patch | 1.151 | 1.129 | 1.869 |
+| peaking_db, clean | 1.038 | 1.053 | 1.122 |
+| peaking_db, with the patch | 1.250 | 1.281 | 1.183 |
+
+Both rows of figures come from `signoff sim signoff/pegspread.toml model --corner tt,ss,ff -j 2`, the clean one in the worktree of branch fault21 and the other in a scratch copy with the patch applied. The bandwidth row (1.5 to 2.5 MHz) is missed at tt and ss, and the cold start still locked in 31.38 us at every corner. The faulted run took 9.3 CPU minutes and 6.3 minutes of wall time on two cores.
+
+Units of 2.5 um on every bit did not catch it. The stage's delay saturates near twice its nominal code-15 delay whatever the unit width (107 ps at tt with units of 1.68 and 3.36 um, and codes that no longer rise at 4.2 and 8.4 um in scratch runs of the dither deck), so a uniform error stays below about 1/16 stage a code, and the model bench read 1.55 to 1.59 MHz with it.
+
 ## Phase detector: every edge
 
 The logic averages every edge in the chain. The chain holds 4.4 (ff), 5.8 (tt) and 8.0 (ss) DCO edges at 1 GHz,
