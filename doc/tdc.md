@@ -35,7 +35,7 @@ The patch tests/faults/tdc_dither_msb_width.patch is a deliberate test bug that 
 
 Both rows of figures come from `signoff sim signoff/pegspread.toml model --corner tt,ss,ff -j 2`, the clean one in the worktree of branch fault21 and the other in a scratch copy with the patch applied. The bandwidth row (1.5 to 2.5 MHz) is missed at tt and ss, and the cold start still locked in 31.38 us at every corner. The faulted run took 9.3 CPU minutes and 6.3 minutes of wall time on two cores.
 
-Units of 2.5 um on every bit did not catch it. The stage's delay saturates near twice its nominal code-15 delay whatever the unit width (107 ps at tt with units of 1.68 and 3.36 um, and codes that no longer rise at 4.2 and 8.4 um in scratch runs of the dither deck), so a uniform error stays below about 1/16 stage a code, and the model bench read 1.55 to 1.59 MHz with it.
+Units of 2.5 um on every bit did not catch it, because the stage's delay saturates near twice its nominal code-15 delay however wide the units are. In scratch runs of the dither deck, units of 1.68 and 3.36 um on every bit both gave 107 ps at code 15 at tt, and at 4.2 and 8.4 um the delay no longer rose with the code at ss. An error spread over every bit therefore stays below about 1/16 stage a code, and with 2.5 um units the model bench read bandwidth_mhz of 1.550 at tt and 1.571 at ss, within the row.
 
 ## Phase detector: every edge
 
