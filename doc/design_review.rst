@@ -489,6 +489,18 @@ them, and stand on the pending list until then.
      - The clean-clone CI of commit 26896e1 on 8 cores, with the extracted core in every bench and the loop: 29
        minutes 27 seconds and 147.0 CPU minutes, the in-lock runs 15.9 to 16.9 CPU minutes ('Loop run plan',
        Wall time). cpu_budget stays on the pending list.
+   * - 47
+     - The sub-unit MSB fault was to move spread_error, which misses at every corner without it, so its catch
+       could not be told from the design.
+     - minor
+     - The circuit fault that must move a model row aims at a met row through a slip in a block that the model
+       bench fits, and reruns only the model bench: tdc_dither_msb_width draws the eight units of dither bit 3
+       at the width of that bit's driver (3.36 um) in place of the 0.84 um unit, so the fitted step from code 7
+       to 8 reads 1.16 to 1.32 stages, and the part that the detector does not take out reaches the loop as a
+       sampling error of about one stage on every cycle with bit 3 set. The sub-unit MSB fault waits for
+       spread_error to be met ('TDC', Planted fault).
+     - The fault in CI's signoff run (fails = spec:bandwidth): bandwidth 1.151, 1.129 and 1.869 MHz at tt, ss
+       and ff with the patch against 2.091, 1.884 and 1.808 without it (model bench in a patched copy).
    * - 48
      - The ss in-lock run read 282.7 ppm over its 16 cycles against 22.4 ppm in the model's settling run, so
        the transistor loop seemed to wander about one TDC step where the model wandered a tenth of that.
