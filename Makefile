@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all build rtl synth gds extracted layout test pytest logic signoff behav crossings plots clean
+.PHONY: all build rtl synth standin gds extracted layout test pytest logic signoff behav crossings plots clean
 
 all: build
 
@@ -25,6 +25,20 @@ synth: $(BUILD)/rtl/synth.log
 $(BUILD)/rtl/synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $@ -p "read_slang $(RTL) --top pll_top; synth -top pll_top; stat" > /dev/null
+
+# STAND-IN NETLIST
+# A gate-level pll_top without parasitics, to try the power bench's OpenSTA step by hand before the flow's
+# routed netlist exists. The bench itself never reads it.
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+standin: $(BUILD)/logic/pll_top_standin.v
+
+$(BUILD)/logic/pll_top_standin.v: $(RTL)
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/standin.log -p "read_slang $(RTL) --top pll_top; synth -flatten -top pll_top; \
+	  dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean -purge; \
+	  stat -liberty $(HD_LIB); write_verilog -noattr -noexpr $@" > /dev/null
 
 # DRAWN DCO
 # gds builds the core alone, for the build and CI; layout also redraws the committed picture.

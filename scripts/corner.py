@@ -25,6 +25,7 @@ import fit  # noqa: E402
 from fit import BenchError, Corner, ngspice, spiceinit, values  # noqa: E402
 import measure  # noqa: E402
 import model_loop  # noqa: E402
+import power  # noqa: E402
 
 F_REF = 50e6
 FCW = 20.0
@@ -49,6 +50,7 @@ START_PPM = 200           # largest start error of a transistor run at the fitte
 FIRST_EDGE = 7e-9         # earliest start of the train's first reference ramp
 LOOP_STEP = fit.MAX_STEP  # maximum step of the transistor runs and of the DCO fit that places them
 SLICE_STOP = 100e-9      # the slice bench's part of the in-lock deck
+POWER_CYCLES = 5         # reference cycles of the power window, 100 ns from the first loop cycle
 
 
 def reference_delay(dco, tdc, eps):
@@ -75,15 +77,18 @@ def inverted_lines(preset):
     return sum(1 << (len(OUTPUT_LINES) - 1 - index) for index, level in enumerate(levels) if level)
 
 
-def output_cells(mask):
+def output_cells(mask, supply="vdd"):
     cells = []
     for index, name in enumerate(OUTPUT_LINES):
         cell = "inv_2" if mask >> (len(OUTPUT_LINES) - 1 - index) & 1 else "buf_2"
-        cells.append(f"xcell_{name} o_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__{cell}")
+        cells.append(f"xcell_{name} o_{name} 0 0 {supply} {supply} {name} sky130_fd_sc_hd__{cell}")
     return "\n".join(cells)
 
 
-def loop_deck(corner, library, mask, ref_delay, stop, name, max_step):
+def loop_deck(corner, library, mask, ref_delay, stop, name, max_step, window=None):
+    """The whole deck. With a power window (start, stop), each block, the output cells and the SoC's buffer
+    take their own supply net, tied to vdd by a 0 V source, and the log holds their mean currents over it.
+    """
     vdd = corner.vdd
     inputs = ["fs", "rst_n"] + COUNT + Q
     digital_in = [f"d_{name}" for name in inputs]
@@ -91,15 +96,27 @@ def loop_deck(corner, library, mask, ref_delay, stop, name, max_step):
     bridged = [f"o_{name}" for name in OUTPUT_LINES]
     buffers = output_cells(mask)
     loads = "\n".join(f"cin_{name} {name} 0 2.5f" for name in Q + COUNT)
+    pll, pll_supply, soc_supply, saved, measures = ROOT / "spice/pll.sp", "vdd", "vdd", "", ""
+    ties = ""
+    if window:
+        pll = corner.dir / "pll_split.sp"
+        pll.write_text(power.split_supplies((ROOT / "spice/pll.sp").read_text()))
+        pll_supply = " ".join(f"vdd_{block}" for block in power.BLOCKS)
+        soc_supply = "vdd_soc"
+        buffers = output_cells(mask, "vdd_codeline")
+        sources, lines = power.supply_lines(window, vdd)
+        ties = "* parts of the supply\n" + "\n".join(sources) + "\n"
+        saved = " " + " ".join(f"i(vpart_{part})" for part in power.PARTS)
+        measures = "\n".join(lines) + "\n"
     return f"""* pegspread closed loop at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 .include {corner.kit}
-.include {ROOT / 'spice/pll.sp'}
+.include {pll}
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
-* The logic's first loop cycle takes its reference from the samples of the fs edge before it, so the train
+{ties}* The logic's first loop cycle takes its reference from the samples of the fs edge before it, so the train
 * starts one period before it, and a single wake pulse ahead of the train gives the reset synchroniser its
 * first edge. The loop starts about 13 ns sooner than with three edges of a train from 0.3 ns.
 vwake ref_wake 0 pulse(0 {vdd} {WAKE_EDGE:.4g} 1n 1n {WAKE_HIGH:.4g} 1)
@@ -112,13 +129,13 @@ vclk_en clk_en 0 {vdd}
 vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 0.2e-9:.4g} {vdd})
 rreset reset_source rst_n 1k
 
-xpll vdd 0 ref_in en fast clk_en {' '.join(fit.CODE_LINES)}
+xpll {pll_supply} 0 ref_in en fast clk_en {' '.join(fit.CODE_LINES)}
 + {' '.join(DITHER)}
 + {' '.join(Q)}
-+ {' '.join(COUNT)} fref fs ckr ckv clk_out nbias pbias pll
++ {' '.join(COUNT)} fref fs ckr ckv clk_out nbias pbias {'pll_split' if window else 'pll'}
 
 * LOADS
-xsoc clk_out 0 0 vdd vdd soc_clock sky130_fd_sc_hd__clkbuf_16
+xsoc clk_out 0 0 {soc_supply} {soc_supply} soc_clock sky130_fd_sc_hd__clkbuf_16
 cwire clk_out 0 100f
 * logic inputs, one cell input and wire each
 {loads}
@@ -139,13 +156,13 @@ abridge_out [{' '.join(digital_out)}] [{' '.join(bridged)}] bridge_out
 * A loose chgtol leaves the step to the maximum step alone. With the default, the truncation check cut and
 * rejected steps around the chain's edges and took 18 % more CPU for a ring 2 ppm slower (ff, first 22 ns).
 .option method=trap klu chgtol=1e-12
-.save v(ckv) v(fs) v(xpll.xtdc.c0) v(fref) v(xpll.xtdc.clk_a) i(vsupply)
+.save v(ckv) v(fs) v(xpll.xtdc.c0) v(fref) v(xpll.xtdc.clk_a) i(vsupply){saved}
 .tran 5p {stop:.6g} 0 {max_step:.3g}
 .control
 run
 wrdata {name}_wave.txt v(ckv) v(fs) v(xpll.xtdc.c0) v(fref) v(xpll.xtdc.clk_a)
 meas tran supply_avg avg i(vsupply) from={max(stop - 0.3e-6, 0):.6g} to={stop:.6g}
-let points = length(time)
+{measures}let points = length(time)
 print points
 quit
 .endc
@@ -159,7 +176,7 @@ def run_stop(tdc, ref_delay, cycles):
     return last_edge + END_MARGIN
 
 
-def transistor_run(corner, preset, ref_delay, stop, name, max_step):
+def transistor_run(corner, preset, ref_delay, stop, name, max_step, window=None):
     """The whole deck on transistors; returns the log text, CPU seconds, cycle log, and the run's edges.
 
     The edges are a dict of the ckv rising and falling edges, the rising edges of fs, fref and one branch of
@@ -168,7 +185,7 @@ def transistor_run(corner, preset, ref_delay, stop, name, max_step):
     """
     mask = inverted_lines(preset)
     library = cosim.build(corner.dir / f"{name}_logic", preset | {"INVERTED_LINES": mask})
-    log, cpu = ngspice(corner, name, loop_deck(corner, library, mask, ref_delay, stop, name, max_step), minutes=75)
+    log, cpu = ngspice(corner, name, loop_deck(corner, library, mask, ref_delay, stop, name, max_step, window), minutes=75)
     time_axis, wave = measure.read_wrdata(corner.dir / f"{name}_wave.txt")
     half = corner.vdd / 2
     fs_edges = cosim.fs_edge_times(time_axis, wave[:, 1], half)
@@ -576,6 +593,77 @@ def slice_run(corner):
     print(f"slice_start_error_ui = {rows.phase_error_ui[0]:.4g}")
 
 
+# POWER
+
+def logic_netlist(standin):
+    """The routed netlist and its parasitics, or a stand-in netlist named by hand, which has no parasitics."""
+    if standin:
+        return Path(standin), None, True
+    missing = [str(path) for path in (power.ROUTED_NETLIST, power.ROUTED_SPEF) if not path.is_file()]
+    if missing:
+        raise BenchError(f"no routed logic for the power bench: {', '.join(missing)} (run the flow first)")
+    return power.ROUTED_NETLIST, power.ROUTED_SPEF, False
+
+
+def power_transistors(corner):
+    """The fits, then the whole deck at the fitted codes with the spread on, the supply split by part."""
+    target = FCW * F_REF
+    dco = fit.fit_dco(corner, target, loop_step())
+    tdc = fit.tdc_fit(corner, dco["max_step"])
+    preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0, SPREAD_EN=1)
+    delay = reference_delay(dco, tdc, 0.5)
+    start = delay + FIRST_LOOP_EDGE / F_REF
+    window = (start, start + POWER_CYCLES / F_REF)
+    log, cpu, rows, ckv_edges, _ = transistor_run(corner, preset, delay, window[1] + 1e-9, "power", dco["max_step"], window)
+    return dco, log, cpu, rows, ckv_edges, window
+
+
+def power_logic(corner, standin):
+    """The logic's power from OpenSTA, with the activity of its own netlist in lock with the spread on."""
+    netlist, spef, _ = logic_netlist(standin)
+    work = corner.dir / "logic_power"
+    vcd = power.logic_activity(work, netlist)
+    return power.logic_power(work, netlist, spef, vcd)
+
+
+def power_run(corner, standin=None):
+    """Supply power at 1 GHz with the spread on: the transistor deck by part, and the logic from OpenSTA.
+
+    The window is 100 ns of lock, so it sees the sigma-delta and the spread's code steps, but not the
+    97.7 kHz triangle's whole sweep. The SoC's clock buffer is printed apart and left out of the total.
+    A stand-in netlist, named by hand, prints its total under another name, which no row reads.
+    """
+    spiceinit(corner)
+    logic_netlist(standin)
+    with ThreadPoolExecutor(2) as pool:
+        deck_future = pool.submit(power_transistors, corner)
+        logic_future = pool.submit(power_logic, corner, standin)
+        dco, log, cpu, rows, ckv_edges, window = deck_future.result()
+        logic, annotated = logic_future.result()
+    parts, supply = power.supply_parts(log, corner.vdd)
+    transistors = supply - parts["soc"]
+    print(f"fit_band = {dco['band']}")
+    print(f"fit_code = {dco['code']}")
+    print(f"# whole deck from {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns, spread on, {len(rows.time_s)} loop cycles")
+    print(f"start_freq_ppm = {start_frequency_ppm(rows, ckv_edges, FCW * F_REF):.4g}")
+    print(f"count_errors = {count_errors(rows)}")
+    print(f"code_span = {np.ptp(rows.code):.4g}")
+    for part in power.PARTS:
+        print(f"{part}_mw = {parts[part]:.4g}")
+    print(f"supply_mw = {supply:.4g}")
+    print(f"transistor_mw = {transistors:.4g}")
+    print(f"transistor_cpu_s = {cpu:.4g}")
+    for name, value in logic.items():
+        print(f"logic_{name}_mw = {value:.4g}")
+    print(f"logic_annotated_pins = {annotated}")
+    if standin:
+        print(f"# logic from the stand-in netlist {standin}, without parasitics")
+        print(f"standin_total_mw = {transistors + logic['total']:.4g}")
+    else:
+        print(f"total_mw = {transistors + logic['total']:.4g}")
+    check_start({"power": start_frequency_ppm(rows, ckv_edges, FCW * F_REF)})
+
+
 def check_start(start_ppm):
     """A run that does not start at the fitted frequency shows neither lock nor the model's step."""
     late = [name for name, ppm in start_ppm.items() if not abs(ppm) <= START_PPM]
@@ -592,12 +680,13 @@ def print_bench_cpu():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop", "model", "slice"])
+    parser.add_argument("bench", choices=["loop", "model", "slice", "power"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
+    parser.add_argument("--logic-netlist", help="power bench by hand: a stand-in netlist of pll_top, no parasitics")
     args = parser.parse_args()
     try:
         if args.bench == "model":
@@ -605,9 +694,11 @@ def main():
             model_bench.run(Corner(args))
         elif args.bench == "slice":
             slice_run(Corner(args))
+        elif args.bench == "power":
+            power_run(Corner(args), args.logic_netlist)
         else:
             loop(Corner(args))
-    except (BenchError, cosim.CosimError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (BenchError, cosim.CosimError, power.PowerError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"corner.py: {error}", file=sys.stderr)
         return 1
     finally:
