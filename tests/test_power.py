@@ -83,7 +83,7 @@ def test_supply_parts_known_answer():
 
 
 def test_supply_parts_reads_the_case_log():
-    parts, supply = power.supply_parts((CASES / "power_meas.log").read_text(), 1.8)
+    parts, supply = power.supply_parts((CASES / "power_meas.txt").read_text(), 1.8)
     assert set(parts) == set(power.PARTS)
     assert sum(parts.values()) == pytest.approx(supply, rel=0.01)
     assert 1 < parts["dco"] < 10 and parts["bias"] < parts["dco"]

@@ -135,6 +135,13 @@ at tt unless a corner is named.
   with 0.37 step rms against 0.42 on transistors (commit 9367324), and 275.1 against 306.3 ppm with the lvt
   finger and the start cycle's early sample (commit 4583c57). The loop bench prints both at every corner.
 
+- **0 V supply ties stopped the power deck.** The first power deck tied each block's supply net to vdd
+  through a 0 V source. Its operating point matched the in-lock deck's to five digits, but the transient
+  stopped at its first time step with "Timestep too small" on the counter's node ckq (tt, KLU). Without KLU
+  the same deck ran, and so did one with a 1.8 V source of its own on every part's net. The deck now gives each
+  part its own source and keeps vsupply on the bare vdd net, whose current must stay within 1 % of the total,
+  so that no device is left out of the parts.
+
 ## Bias
 
 - **CTAT resistor across the beta multiplier's diode.** Most DC sweeps had no self-held operating point,
