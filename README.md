@@ -84,7 +84,7 @@ against the budget of 130 ('Loop run plan', Wall time).
 | Lock phase error | at most 2 steps | 1.11 steps | ff | loop bench, settling run on the model fitted at the corner | met |
 | Reference spur | at most -32 dBc | -63.4 dBc | tt | loop bench, in-lock run on transistors | met (stretch -35 met) |
 | Model against transistors | at most 20 % | 14.08 % | tt | loop bench, step run on transistors against the model | met |
-| Power | at most 22 mW | | | not built | pending |
+| Power | at most 22 mW | 12.32 mW | tt | power bench by hand: whole deck with the extracted DCO core, logic from OpenSTA on a Yosys netlist without parasitics | pending, routed netlist not in |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the schematic | met |
 | Loop bandwidth | 1.5 to 2.5 MHz | 1.88 to 2.12 MHz | ss, tt | model bench, gain forced 4 % high and low included | met |
 | Peaking | at most 1.5 dB | 1.05 dB | tt | model bench | met |

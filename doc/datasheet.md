@@ -183,8 +183,28 @@ With fs on a ckv edge at ss and -40 C the first flop settles 628 ps after it, wi
 left, and the count is right (counter bench, schematic). 'Counter, reference buffer and output buffer' gives the retiming margins at every
 corner; the counter bench has no row, so `signoff run` does not run it.
 
+## Power
+
+Supply power at tt and 1 GHz with the spread on, from a run by hand of the power bench ('Loop run plan', Power).
+The blocks are transistors in the whole deck (schematics, extracted DCO core), averaged over 100 ns in lock. The
+logic's figure is OpenSTA's, on a Yosys netlist of pll_top without parasitics in place of the routed netlist,
+which was not in yet, with that netlist's own activity over one spread period.
+
+| Part | Power (mW) |
+|---|---|
+| DCO | 2.99 |
+| Output buffer, with the SoC's input and 100 fF of wire | 0.71 |
+| TDC | 0.34 |
+| Counter | 0.27 |
+| Bias | 0.14 |
+| Reference buffer | 0.01 |
+| Logic's code-line output cells | 0.002 |
+| Transistors | 4.46 |
+| Logic, estimated, netlist without parasitics | 7.86 |
+| Total | 12.32 (limit 22) |
+
 ## Not yet characterised
 
-Power with spread on and the logic, the random jitter estimate and the logic's timing after the flow are not
-measured yet. The DCO's drawing is not checked or extracted in CI, so no figure comes from an extracted layout.
+The power with the routed logic and its parasitics, the random jitter estimate and the logic's timing after the
+flow are not measured yet. The DCO's drawing is not checked or extracted in CI, so no figure comes from an extracted layout.
 Their rows stand on the pending list.

@@ -164,6 +164,67 @@ The ff run stopped before its step comparison. Its last fs edge came 20 ps befor
 no ckv edge followed it and the clearance measure failed, as it must. The figures in the ff column above were
 read afterwards from the same waveforms with the window one cycle earlier. The in-lock deck now runs 5 ns longer.
 
+## Power
+
+The power row is read at tt alone, so signoff runs the power bench (`scripts/corner.py power`) at tt only.
+It fits the DCO and the TDC as the loop bench does, then runs the in-lock deck once more with the spread on
+(`SPREAD_EN` = 1, the direct point on, the tracking gear and the gains of the in-lock run). In this deck every
+block of the PLL, the logic's output cells and the SoC's clock buffer sit on a supply net of their own, each
+driven by its own source, and ngspice averages each source's current over the 5 reference cycles (100 ns) from
+the first loop cycle. vsupply keeps the bare vdd net, and its current must stay within 1 % of the total, which
+shows that no device was left out of the parts. 0 V ties from vdd to each net were tried first and stopped the
+deck at its first step ('Design failures', Loop and simulation). The spread's triangle runs at 97.7 kHz, so the
+100 ns window sees the sigma-delta and the spread's code steps, and not the sweep itself.
+
+The logic's power comes from OpenSTA (`report_power`) on the routed netlist of pll_top with its SPEF, at the
+tt_025C_1v80 Liberty. Its activity comes from a simulation of that netlist itself in Icarus, with the kit's
+functional cell models around the real-number DCO, TDC and counter of the tt DCO table (model/activity_tb.sv).
+The logic locks from reset at FCW 20, the spread is switched on, and the VCD covers the next 512 reference
+cycles, one whole period of the triangle. The d_cosim run can't give the VCD, because Verilator there can't
+write files and its `$time` stays at zero. The functional models switch their flops 1 ns after the clock and
+their gates in zero time, so glitches are not counted. The paths of the routed netlist and SPEF are set once at
+the top of scripts/power.py. Where either is missing the bench fails before it simulates anything.
+
+The bench prints each part, `supply_mw` (every source), `transistor_mw` (every source but the SoC's),
+the logic's internal, switching and leakage power, and `total_mw`, which is `transistor_mw` plus the logic. The
+clkbuf_16 that stands for the SoC's clock input is printed as `soc_mw` and left out of the total, while the
+charge that the output buffer delivers into its input and the 100 fF wire is in `outbuf_mw`. The buf_2 and
+inv_2 cells that drive the code lines in the deck are the logic's output cells, and `codeline_mw` stays in the
+total even though the routed netlist may hold output buffers of its own.
+
+The routed netlist was not in when the bench was built. The figures below come from a run by hand that named
+a Yosys netlist of pll_top in its place (`make standin`, no parasitics, so the logic's switching power holds pin
+and wire-load capacitance only). With such a netlist the bench prints its sum as `standin_total_mw`, which no
+row reads. The command was `python3 scripts/corner.py power --corner tt --header H --netlist N --dir D
+--logic-netlist build/logic/pll_top_standin.v`, with the header and cell netlist that `signoff sim
+signoff/pegspread.toml power` had left at tt (schematic blocks, extracted DCO core), on the 8-core machine
+beside other simulations.
+
+| Part | mW |
+|---|---|
+| Bias | 0.142 |
+| DCO | 2.992 |
+| Reference buffer | 0.011 |
+| TDC | 0.338 |
+| Counter | 0.273 |
+| Output buffer, with its load | 0.706 |
+| Code-line cells (buf_2, inv_2) | 0.002 |
+| Transistors, `transistor_mw` | 4.464 |
+| SoC's clkbuf_16, not in the total | 0.129 |
+| Logic, stand-in netlist: internal, switching, leakage | 4.980, 2.875, 0.00008 |
+| Logic, stand-in netlist | 7.855 |
+| Sum, `standin_total_mw` | 12.32 of 22 |
+
+The fit put 1 GHz at band 13, code 116, and the deck started at -142.8 ppm with no count error over its 5 loop
+cycles, while the code moved over 0.52 LSB. The stand-in holds 31618 cells (228537 um2), and read_vcd annotated
+109145 pins. The logic is more than twice the 3 mW of the power plan (architecture, Power and noise), and the
+DCO half of its 6 mW.
+
+The bench took 732 CPU s and 9 minutes 32 seconds of wall time with two threads. The DCO and TDC fits took
+195 s and the whole deck 366 s (2.8 CPU s/ns over its 129 ns), within the 12 CPU minutes that the transistor part
+may take beside the in-lock runs. The remaining 171 s went to the Verilator build, the activity run and OpenSTA.
+An earlier run of the activity alone took 155 s, and OpenSTA 8 s.
+
 ## Slices and the maximum step
 
 The transistor runs, the DCO fit that places them and the TDC fit share one maximum step (`LOOP_STEP` in
