@@ -598,11 +598,11 @@ def slice_run(corner):
 def logic_netlist(standin):
     """The routed netlist and its parasitics, or a stand-in netlist named by hand, which has no parasitics."""
     if standin:
-        return Path(standin), None, True
+        return Path(standin), None
     missing = [str(path) for path in (power.ROUTED_NETLIST, power.ROUTED_SPEF) if not path.is_file()]
     if missing:
         raise BenchError(f"no routed logic for the power bench: {', '.join(missing)} (run the flow first)")
-    return power.ROUTED_NETLIST, power.ROUTED_SPEF, False
+    return power.ROUTED_NETLIST, power.ROUTED_SPEF
 
 
 def power_transistors(corner):
@@ -620,7 +620,7 @@ def power_transistors(corner):
 
 def power_logic(corner, standin):
     """The logic's power from OpenSTA, with the activity of its own netlist in lock with the spread on."""
-    netlist, spef, _ = logic_netlist(standin)
+    netlist, spef = logic_netlist(standin)
     work = corner.dir / "logic_power"
     vcd = power.logic_activity(work, netlist)
     return power.logic_power(work, netlist, spef, vcd)
