@@ -85,7 +85,7 @@ simulates the extracted layout of the DCO core; the other blocks are schematics.
 | Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
 | Reference spur | at most -32 dBc | -62.9 dBc | ss | loop bench, in-lock run on transistors, extracted DCO | met (stretch -35 met) |
 | Model against transistors | at most 20 % | 16.10 % | ff | loop bench, step run on transistors, extracted DCO, against the model | met |
-| Power | at most 22 mW | | | not built | pending |
+| Power | at most 22 mW | 12.32 mW | tt | power bench by hand: whole deck with the extracted DCO core, logic from OpenSTA on a Yosys netlist without parasitics | pending, routed netlist not in |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the extracted DCO | met |
 | Loop bandwidth | 1.5 to 2.5 MHz | 1.81 to 2.09 MHz | ff, tt | model bench | met |
 | Peaking | at most 1.5 dB | 1.12 dB | ff | model bench | met |
