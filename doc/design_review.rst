@@ -410,8 +410,11 @@ to the schematic, unless a row says otherwise.
      - serious
      - The sum of positions is one adder tree over the six position bits, the counts are popcounts, and a table
        of 1/N is multiplied by 1/P beside the tree, so one multiply follows it.
-     - Synthesis in Yosys (``make build``). The flow's setup slack at the slow corner is not built yet, so the
-       path's timing is not known.
+     - Synthesis in Yosys (``make build``). The first runs of the stock OpenROAD flow (kept on branch flow21,
+       not in CI) read -190.50 ns of setup slack at the slow corner after global route, from q[7] to the
+       sigma-delta's therm registers, with the samples reaching the integrator 118 ns after fref on the
+       unwired netlist, so the whole path from the samples to the code, and not only the edge search, is about
+       ten periods long. It is not restructured yet ('Design failures', Logic and model).
    * - 41
      - The gain of every edge depends on the half period's fraction of a stage.
      - serious

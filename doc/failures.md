@@ -460,6 +460,18 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   error adds about 1 ps on top. At tt the 1 GHz half period is 8.08 stages, close to a whole number, so the
   edges' quantisation errors are nearly alike and the mean gains least there. A finer TDC (a vernier) is the way
   past that noise, and it is later work.
+- **Sample-to-code path about ten reference periods long at ss.** The plan gave the path from q to the code
+  registers about 16 ns at ss. In the first run of the stock OpenROAD flow (kept on branch flow21, not in CI),
+  on the synthesised netlist with the ss Liberty at 1.60 V and 100 C, the 5 % derate and no wires, the samples
+  reached the phase detector's register 81.6 ns after the fref edge, the integrator 118.0 ns and the sigma-delta
+  registers 203.6 ns, against a capture at 22.3 ns. A full adder of the kit takes about 1 ns there, and the path
+  chains the popcounts, two multiplies for the mean of every edge, the dither multiply, the filter, the gain
+  multiply and the code sum. Sizing and buffering can't recover a factor of ten. Not fixed yet: the path must
+  be restructured within its one cycle of latency, and the setup row stays on the pending list.
+- **Detailed route of the logic does not converge.** At 50 % of the core the router left 16103, 11090 and
+  10314 violations after its first three iterations, and at 35 % with a placement density of 0.45 still 12572
+  after its first, 7225 of them shorts on met1. Both runs were stopped. Lower density did not help, so the
+  cause is sought in the use of met1 by the global route. Not fixed yet.
 
 ## DCO fine bank layout
 
