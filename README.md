@@ -99,7 +99,10 @@ simulates the extracted layout of the DCO core; the other blocks are schematics.
 | Flow rows | | | | flow script not built | pending |
 
 The three planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic
-bench, and therm_short, two thermometer lines shorted in the drawn core, by lvs. The drawn core runs at 0.84 to
+bench, and therm_short, two thermometer lines shorted in the drawn core, by lvs. The clean-clone CI of commit
+8b3e7d7 added the power bench, which fails until the routed netlist of the logic exists, and a fourth fault,
+tdc_dither_msb_width, caught by the bandwidth row; it ended the same way with the same figures in 44 minutes 36
+seconds on a machine shared with a flow run ('Loop run plan', Wall time). The drawn core runs at 0.84 to
 0.87 of its schematic, and its starving mirrors (12 times the diode) and the fine bank without a fixed load were
 chosen on the extracted netlist at the corners and the crossings ('DCO', Bands for the drawn core). Every in-lock
 run counted right and corrected with the right sign, and both transistor runs started 131 to 147 ppm slow at

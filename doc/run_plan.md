@@ -362,6 +362,16 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
+A clean clone of commit 8b3e7d7, which adds the power bench and the planted fault tdc_dither_msb_width, ran
+`bash .ci/run` with an empty HOME on the 8-core machine while a flow run of the logic held four of its cores for
+most of the time. It took 44 minutes 36 seconds (2676 s) and ended SIGNOFF PASS for signoff/dco.toml and SIGNOFF
+OPEN with exit 0 for signoff/pegspread.toml, all four planted faults caught. Its sign-off runs took 186.8 CPU
+minutes: loop 97.3, fine 33.9, tdc 16.4, dco 14.5, model 10.9, fault tdc_dither_msb_width 9.8 (eight runs),
+logic 1.4, fault integrator_wrap 1.4, and the rest 1.0; the power bench stopped at once, as it must while the
+routed netlist of the logic is missing. The in-lock runs took 18.1 to 19.0 CPU minutes and the step runs 9.0 to
+9.8. The benches that did not change took 10 to 45 % more CPU than in the run below, which had the machine to
+itself, so the load accounts for most of the rise, and the new fault for about 10 minutes.
+
 A clean clone of commit 26896e1, the first with the extracted DCO core in both configurations, ran `bash .ci/run`
 with an empty HOME on the whole 8-core machine, alone. It took 29 minutes 27 seconds (1767 s by its own count)
 and ended SIGNOFF PASS for signoff/dco.toml (drc, lvs, pex, dco_reach and the therm_short fault) and SIGNOFF OPEN
