@@ -87,7 +87,7 @@ def output_cells(mask, supply="vdd"):
 
 def loop_deck(corner, library, mask, ref_delay, stop, name, max_step, window=None):
     """The whole deck. With a power window (start, stop), each block, the output cells and the SoC's buffer
-    take their own supply net, tied to vdd by a 0 V source, and the log holds their mean currents over it.
+    take their own supply net and source at vdd, and the log holds their mean currents over it.
     """
     vdd = corner.vdd
     inputs = ["fs", "rst_n"] + COUNT + Q
