@@ -141,6 +141,12 @@ at tt unless a corner is named.
   the same deck ran, and so did one with a 1.8 V source of its own on every part's net. The deck now gives each
   part its own source and keeps vsupply on the bare vdd net, whose current must stay within 1 % of the total,
   so that no device is left out of the parts.
+- **Start check failed at ff on the drawn core.** The first loop bench on the extracted core (commit fd5c672)
+  stopped at ff with its in-lock run 243.9 ppm from 1 GHz, where the fit put the code at 138.5 ppm. The start
+  was read from 10 ns, and the drawn ring runs fast for about 20 ns after its .ic (+350 ppm over 10 to 20 ns,
+  +119 ppm over 20 to 40, against +137 to +141 ppm in every window of a 300 ns copy of the fit deck). Fix: the
+  start is read from 20 ns, where the fit reads its edges ('Loop run plan', Start in place); the fit and the
+  deck agree within 43 ppm at every corner since (loop bench of commit 9437d55).
 
 ## Bias
 
