@@ -1,0 +1,29 @@
+# pll_top through the stock OpenROAD flow on sky130hd. scripts/flow.sh sets FLOW_ROOT, the repository's root.
+export DESIGN_NAME = pll_top
+export DESIGN_NICKNAME = pll_top
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
+# ABC's delay target is in picoseconds; the flow would read the SDC's 20 (ns) as 20 ps.
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
+# The slow and fast corners of the closing notes; the flow repairs both, and the hold margin keeps the fast
+# corner's hold above zero after the route's wires.
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.15
+
+# Area: about 35 % of the core in cells, and two sites of padding each side of every cell, which keeps the
+# small multi-input cells' met1 pins apart ('Design failures', Logic flow).
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl
+export DETAILED_ROUTE_END_ITERATION = 20
+export OR_SEED = 1

@@ -1,0 +1,31 @@
+# Timing constraints of pll_top for the stock OpenROAD flow and for the slack report.
+# fref is the 50 MHz reference from the reference buffer; fs is fref through the TDC's window delay,
+# 3.7 to 4.3 ns later over the corners in the TDC bench's fits, so the two are related clocks of
+# one period. The datapath runs on fs; the register block and sequencer on fref.
+create_clock -name fref -period 20.0 [get_ports fref]
+create_clock -name fs -period 20.0 -waveform {4.0 14.0} [get_ports fs]
+
+# the window delay's spread over the corners, 0.3 ns each side of 4.0 ns
+set_clock_uncertainty -setup 0.3 -from [get_clocks fref] -to [get_clocks fs]
+set_clock_uncertainty -setup 0.3 -from [get_clocks fs] -to [get_clocks fref]
+set_clock_uncertainty -hold 0.3 -from [get_clocks fref] -to [get_clocks fs]
+set_clock_uncertainty -hold 0.3 -from [get_clocks fs] -to [get_clocks fref]
+
+# the specification's 5 % derate on every delay
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# TDC samples and the count come from the sense-amplifier and retiming flops on fs: 1 ns of clock to output.
+set_input_delay 1.0 -clock fs [get_ports {q[*] count[*]}]
+# The register port and reset are synchronous to fref, driven by the SoC's flops: 2 ns into the cycle.
+set_input_delay 2.0 -clock fref [get_ports {reg_addr[*] reg_wdata[*] reg_we rst_n}]
+
+# Codes into the DCO banks and the dither into the TDC's fs delay must settle 2 ns before the next fs edge,
+# the bank switches' and the dither loads' settling before that edge's sample.
+set_output_delay 2.0 -clock fs [get_ports {band[*] therm[*] sub[*] dither[*]}]
+# The sequencer's bias and enable outputs, status and read data leave fref flops with 2 ns to spare.
+set_output_delay 2.0 -clock fref [get_ports {reg_rdata[*] lock cal_fail clk_en bias_fast dco_en}]
+
+# the drive of a kit buf_2 on every input, and the load of four cell inputs on every output
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
+set_load 0.01 [all_outputs]
