@@ -7,12 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all build rtl synth standin gds extracted layout test pytest logic signoff behav crossings plots clean
+.PHONY: all build rtl synth flow early-timing standin gds extracted layout test pytest logic signoff behav crossings plots clean
 
 all: build
 
 # BUILD FROM SOURCE
-build: rtl synth extracted
+build: rtl synth flow extracted
 
 rtl: $(BUILD)/rtl/cosim_top.vvp
 
@@ -25,6 +25,19 @@ synth: $(BUILD)/rtl/synth.log
 $(BUILD)/rtl/synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $@ -p "read_slang $(RTL) --top pll_top; synth -top pll_top; stat" > /dev/null
+
+# LOGIC FLOW
+# pll_top through the stock OpenROAD flow (flow/), then its slack at each corner; the flow bench reads it.
+# early-timing is the flow's synthesis alone at the slow corner, ideal clocks and no wires.
+FLOW_CORES ?= $(shell nproc)
+
+flow: $(BUILD)/flow/slack_fast.txt
+
+$(BUILD)/flow/slack_fast.txt: $(RTL) flow/config.mk flow/constraint.sdc flow/fastroute.tcl flow/slack.tcl scripts/flow.sh
+	FLOW_CORES=$(FLOW_CORES) bash scripts/flow.sh
+
+early-timing:
+	bash scripts/early_timing.sh
 
 # STAND-IN NETLIST
 # A gate-level pll_top without parasitics, to try the power bench's OpenSTA step by hand before the flow's

@@ -11,7 +11,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 # Yosys's abc hangs where TMPDIR is long, so the flow gets /tmp.
-if ! TMPDIR=/tmp FLOW_ROOT=$root make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! TMPDIR=/tmp FLOW_ROOT=$root /usr/bin/time -o "$work/time.txt" -f "%e %U %S" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     FLOW_VARIANT=base NUM_CORES="${FLOW_CORES:-4}" finish > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
   echo "flow.sh: the OpenROAD flow failed (build/flow/flow.log)" >&2
@@ -27,4 +27,8 @@ for corner in slow fast; do
     OUT=$work/slack_$corner.txt sta -no_init -no_splash -exit "$root/flow/slack.tcl" > "$work/slack_$corner.log" 2>&1 \
     || { cat "$work/slack_$corner.log"; echo "flow.sh: OpenSTA failed at the $corner corner" >&2; exit 1; }
 done
-echo "flow.sh: done in $SECONDS s"
+# wall seconds and CPU minutes of the flow, which CI prints beside the sign-off run's benches
+read -r wall user system < "$work/time.txt"
+awk -v w="$wall" -v u="$user" -v s="$system" 'BEGIN { printf "flow %.0f s wall, %.1f CPU minutes\n", w, (u + s) / 60 }' \
+  > "$work/cpu.txt"
+cat "$work/cpu.txt"

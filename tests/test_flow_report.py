@@ -1,0 +1,75 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+import flow_report
+
+CASES = Path(__file__).parent / "cases/flow"
+
+
+def test_drc_counts_each_violation_entry():
+    assert flow_report.drc_violations((CASES / "route_drc_two.rpt").read_text()) == 2
+    assert flow_report.drc_violations("") == 0
+
+
+def test_drc_report_without_entries_fails():
+    with pytest.raises(flow_report.ReportError):
+        flow_report.drc_violations((CASES / "route_drc_garbled.rpt").read_text())
+
+
+def test_antenna_takes_the_last_check():
+    assert flow_report.antenna_violations((CASES / "route_log.txt").read_text()) == 0
+    assert flow_report.antenna_violations("[INFO ANT-0002] Found 0 net violations.\n"
+                                          "[INFO ANT-0002] Found 5 net violations.\n") == 5
+
+
+def test_antenna_missing_check_fails():
+    with pytest.raises(flow_report.ReportError):
+        flow_report.antenna_violations("[INFO DRT-0199]   Number of violations = 0.\n")
+
+
+def test_slacks_read_both_lines():
+    assert flow_report.slacks((CASES / "slack_slow.txt").read_text()) == {
+        "setup_slack_ns": -2.5, "hold_slack_ns": 0.31}
+
+
+@pytest.mark.parametrize("text", [(CASES / "slack_garbled.txt").read_text(), "setup_slack_ns -2.5\n",
+                                  "setup_slack_ns x\nhold_slack_ns 0.1\n"])
+def test_slacks_garbled_or_short_fail(text):
+    with pytest.raises(flow_report.ReportError):
+        flow_report.slacks(text)
+
+
+def test_worst_picks_the_smallest_in_both_orders():
+    slow = {"setup_slack_ns": -2.5, "hold_slack_ns": 0.31}
+    fast = {"setup_slack_ns": 7.1, "hold_slack_ns": 0.12}
+    for per_corner in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        assert flow_report.worst(per_corner) == {"setup_slack_ns": (-2.5, "slow"), "hold_slack_ns": (0.12, "fast")}
+
+
+def flow_tree(tmp_path):
+    reports = tmp_path / "reports/sky130hd/pll_top/base"
+    logs = tmp_path / "logs/sky130hd/pll_top/base"
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    shutil.copy(CASES / "route_drc_two.rpt", reports / "5_route_drc.rpt")
+    shutil.copy(CASES / "route_log.txt", logs / "5_2_route.log")
+    shutil.copy(CASES / "slack_slow.txt", tmp_path / "slack_slow.txt")
+    shutil.copy(CASES / "slack_fast.txt", tmp_path / "slack_fast.txt")
+    return tmp_path
+
+
+def test_figures_of_a_whole_flow(tmp_path):
+    found = flow_report.figures(flow_tree(tmp_path))
+    assert found == {"drc_violations": (2, None), "antenna_violations": (0, None),
+                     "setup_slack_ns": (-2.5, "slow"), "hold_slack_ns": (0.12, "fast")}
+
+
+@pytest.mark.parametrize("missing", ["slack_fast.txt", "reports/sky130hd/pll_top/base/5_route_drc.rpt",
+                                     "logs/sky130hd/pll_top/base/5_2_route.log"])
+def test_figures_fail_on_a_missing_report(tmp_path, missing):
+    work = flow_tree(tmp_path)
+    (work / missing).unlink()
+    with pytest.raises(flow_report.ReportError):
+        flow_report.figures(work)
