@@ -410,11 +410,11 @@ to the schematic, unless a row says otherwise.
      - serious
      - The sum of positions is one adder tree over the six position bits, the counts are popcounts, and a table
        of 1/N is multiplied by 1/P beside the tree, so one multiply follows it.
-     - Synthesis in Yosys (``make build``). The first runs of the stock OpenROAD flow (kept on branch flow21,
-       not in CI) read -190.50 ns of setup slack at the slow corner after global route, from q[7] to the
-       sigma-delta's therm registers, with the samples reaching the integrator 118 ns after fref on the
-       unwired netlist, so the whole path from the samples to the code, and not only the edge search, is about
-       ten periods long. It is not restructured yet ('Design failures', Logic and model).
+     - The flow bench on the routed layout (flow run of commit 97972e2, SPEF from the flow's extraction): setup
+       slack -88.79 ns at the slow corner and -15.60 ns at the fast one, from q[23] to the sigma-delta's
+       therm registers, so the whole path from the samples to the code, and not only the edge search, is more
+       than five periods long at ss. The row stands on the
+       pending list with its attempts ('Loop logic', Place and route; 'Design failures', Logic and model).
    * - 41
      - The gain of every edge depends on the half period's fraction of a stage.
      - serious

@@ -127,8 +127,9 @@ yet is listed in signoff/pending with its reason, and CI prints that list with t
 ## Running it
 
 The project needs the sign-off command `signoff`, installed on the machine, and ngspice 45 (with d_cosim and
-its vlnggen script), Verilator, Icarus Verilog, Yosys (with read_slang), Magic with the sky130A kit under $PDK_ROOT
-and Python 3 with numpy and pytest; `make layout` also needs the klayout Python module ($PYTHON_EXE). Only a run whose last line is SIGNOFF PASS is signed
+its vlnggen script), Verilator, Icarus Verilog, Yosys (with read_slang), Magic with the sky130A kit under $PDK_ROOT,
+OpenROAD-flow-scripts under $FLOW_HOME with openroad, OpenSTA (sta) and KLayout for the logic's flow, and Python 3
+with numpy and pytest; `make layout` also needs the klayout Python module ($PYTHON_EXE). Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure stands on the pending list.
 
 Set up and run the tests and the sign-off on a fresh machine:
@@ -143,13 +144,15 @@ or, with the tools and Python packages in place:
 make test
 ```
 
-`make test` builds the logic, runs the tests of the measurement code, and then `signoff run` on each
+`make test` builds the logic (and takes it through the OpenROAD flow), runs the tests of the measurement code, and then `signoff run` on each
 configuration in signoff/, which runs the logic bench once among its benches. Single benches run while designing with
 `signoff sim signoff/pegspread.toml BENCH --corner tt`.
 
 | Target | What it runs |
 |---|---|
-| `make build` | compiles the logic in Icarus, synthesises it in Yosys, draws the DCO core and extracts it (`make extracted`) |
+| `make build` | compiles the logic in Icarus, synthesises it in Yosys, takes it through the OpenROAD flow (`make flow`), draws the DCO core and extracts it (`make extracted`) |
+| `make flow` | pll_top through the stock OpenROAD flow for sky130hd (scripts/flow.sh, flow/) and its slack at the slow and fast corners, in build/flow; FLOW_CORES sets its threads (all cores by default) |
+| `make early-timing` | the flow's synthesis alone, timed at the slow corner with ideal clocks and no wires |
 | `make test` | pytest, then `signoff run` on every configuration (the logic bench runs inside it) |
 | `make logic` | the logic bench alone |
 | `make gds` | draws the DCO core in Magic into build/layout/dco.gds |
@@ -167,7 +170,8 @@ configuration in signoff/, which runs the logic bench once among its benches. Si
 | rtl/ | synthesisable logic |
 | model/ | real-number models, the closed-loop model testbench and the d_cosim wrapper |
 | benches/ | ngspice decks |
-| scripts/ | corner.py (loop bench), cosim.py, measure.py, loop_calc.py, model_loop.py, logic_bench.py, crossings.py, plots.py, merge_parallel.py |
+| scripts/ | corner.py (loop, model, slice and power benches), cosim.py, measure.py, loop_calc.py, model_loop.py, logic_bench.py, power.py, flow.sh, flow_report.py, early_timing.sh, crossings.py, plots.py, merge_parallel.py |
+| flow/ | the OpenROAD flow's configuration, SDC, global route layers and slack script for pll_top |
 | layout/ | the DCO core's layout script (Magic) and the configuration that extracts it |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tests of the measurement code, cases/, fixtures/, faults/ |

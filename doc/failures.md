@@ -467,17 +467,31 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   edges' quantisation errors are nearly alike and the mean gains least there. A finer TDC (a vernier) is the way
   past that noise, and it is later work.
 - **Sample-to-code path about ten reference periods long at ss.** The plan gave the path from q to the code
-  registers about 16 ns at ss. In the first run of the stock OpenROAD flow (kept on branch flow21, not in CI),
-  on the synthesised netlist with the ss Liberty at 1.60 V and 100 C, the 5 % derate and no wires, the samples
-  reached the phase detector's register 81.6 ns after the fref edge, the integrator 118.0 ns and the sigma-delta
-  registers 203.6 ns, against a capture at 22.3 ns. A full adder of the kit takes about 1 ns there, and the path
-  chains the popcounts, two multiplies for the mean of every edge, the dither multiply, the filter, the gain
-  multiply and the code sum. Sizing and buffering can't recover a factor of ten. Not fixed yet: the path must
-  be restructured within its one cycle of latency, and the setup row stays on the pending list.
-- **Detailed route of the logic does not converge.** At 50 % of the core the router left 16103, 11090 and
+  registers about 16 ns at ss. In the first run of the stock OpenROAD flow (an earlier session's branch, flow21), on the synthesised netlist with the
+  ss Liberty at 1.60 V and 100 C, the 5 % derate and no wires, the samples reached the phase detector's register
+  81.6 ns after the fref edge, the integrator 118.0 ns and the sigma-delta registers 203.6 ns, against a capture
+  at 22.3 ns. A full adder of the kit takes about 1 ns there, and the path chains the popcounts, two multiplies
+  for the mean of every edge, the dither multiply, the filter, the gain multiply and the code sum. Sizing and
+  buffering can't recover a factor of ten, so the path must be restructured within its one cycle of latency.
+  The attempts are in the table 'Timing restructuring' of 'Loop logic'; the first three ran on branches of an
+  earlier session that did not land and whose code was lost, so only their figures remain.
+- **The flow's synthesis stalled in Yosys's generic ABC pass.** With the stock synthesis arguments, Yosys's
+  `synth` ran its own `abc -fast` over the flattened logic before the flow's ABC, and on the RTL of commit
+  49f1947 it had not finished after 11 minutes (the whole synthesis had taken 143 s in an earlier run whose
+  settings were lost with its branch). Fix: SYNTH_ARGS = -noabc in flow/config.mk, as the machine's notes advise
+  for adders on sky130hd; synthesis then took 90 s, 26742 cells.
+- **ABC's delay target in the wrong unit.** The flow reads ABC's target from the SDC's period and passes it as
+  picoseconds, so the SDC's 20 (ns) would ask ABC for 20 ps, and an SDC that gave the period through a Tcl
+  variable gave it no target at all. Fix: ABC_CLOCK_PERIOD_IN_PS = 20000 in flow/config.mk.
+
+- **Detailed route of the logic did not converge.** At 50 % of the core the router left 16103, 11090 and
   10314 violations after its first three iterations, and at 35 % with a placement density of 0.45 still 12572
-  after its first, 7225 of them shorts on met1. Both runs were stopped. Lower density did not help, so the
-  cause is sought in the use of met1 by the global route. Not fixed yet.
+  after its first, 7225 of them shorts on met1, on the small multi-input cells (a222oi_1 worst), where the
+  global route had put long horizontal runs on met1. Lower density did not help. Fix: two sites of padding each
+  side of every cell in global and detail placement, and met1 cut to 40 % of its tracks in the global route
+  (flow/fastroute.tcl). On an earlier session's branch the route then ended with 0 violations in its ninth
+  iteration; in the flow run of commit 97972e2 it ended with 0 after its third pass (Loop logic, Place and
+  route).
 
 ## DCO fine bank layout
 

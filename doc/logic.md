@@ -402,9 +402,54 @@ In the same runs a write from 17.99 to 18.01 (fraction, then integer) kept lock,
 
 With the exact fraction the sweep has a clear minimum at a delay of 1, and the one-cycle error on either side (4.5 to 4.9 ps) agrees with the 2.9 to 4.2 ps that the plan estimated. The remaining 1.18 ps at a delay of 1 scales with the fine LSB (0.40 ps at 60 kHz), so it comes from the first-order sigma-delta, whose quantisation follows the profile too.
 
+## Place and route
+
+`make flow` (scripts/flow.sh) takes pll_top through the kit's stock OpenROAD flow for sky130hd with the
+configuration and SDC in flow/, and then times the routed netlist with its SPEF at the slow corner
+(ss_100C_1v60) and the fast corner (ff_n40C_1v95), each alone, with the SDC's 5 % derate and the clock tree's
+own delays (flow/slack.tcl). The flow bench (scripts/flow_report.py) prints the routing and antenna
+violations after the route and the worst setup and hold slack over the two corners. The flow's `make lvs` is
+not used, as it fails as installed. `make early-timing` runs the flow's synthesis alone and times it at the
+slow corner with ideal clocks and no wires.
+
+fs and fref are one 20 ns clock each, fs 4.0 ns late with 0.3 ns of uncertainty either way, which covers the
+window delay of 3.7 to 4.3 ns over the corners. The samples arrive 1 ns after fs; the codes and the dither must
+settle 2 ns before the next fs edge; the register port and status have 2 ns at the SoC's side.
+
+| Setting | Value | Why |
+|---|---|---|
+| CORNERS | slow fast | the flow repairs both corners, as sign-off times both |
+| HOLD_SLACK_MARGIN | 0.15 ns | keeps hold at the fast corner above zero after the route's wires |
+| SYNTH_ARGS | -noabc | Yosys's generic ABC pass inside synth did not finish in 11 minutes on this logic |
+| ABC_CLOCK_PERIOD_IN_PS | 20000 | the flow would read the SDC's 20 (ns) as 20 ps |
+| CORE_UTILIZATION | 35 % | with the padding below, 44 % of the core ends up in cells |
+| PLACE_DENSITY | 0.65 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2 | keeps the small multi-input cells' met1 pins apart |
+| FASTROUTE_TCL | flow/fastroute.tcl | met1 keeps 40 % of its tracks for the global route, the other layers 80 % |
+| DETAILED_ROUTE_END_ITERATION | 20 | |
+| OR_SEED | 1 | the flow's only seed, fixed |
+
+Flow run of commit 97972e2 on the RTL of commit 49f1947, 4 cores (routed layout, with the SPEF from the flow's
+extraction):
+
+| Figure | Value |
+|---|---|
+| Cells, without fill and taps | 33383 (1129 flops, 22797 multi-input cells, 7507 repair buffers, 297 clock cells) |
+| Cell area | 318683 um^2, 44 % of a 716765 um^2 core |
+| Routing violations | 0, after the third pass of the detailed route |
+| Antenna violations | 0 nets |
+| Setup slack, slow / fast | -88.79 / -15.60 ns, both from q[23] to the sigma-delta's therm[14] register |
+| Setup slack of the fs to fref crossing, slow | -10.26 ns, from the calibrator's gain[4] to the sequencer's dco_en register |
+| Hold slack, fast / slow | 0.143 / 0.318 ns, from the reset synchroniser of fref to the sequencer's cycle count |
+| Wall time, CPU | 2120 s, 106.4 CPU minutes (floorplan 227 s, clock tree 448 s and global route 547 s, most of each in repair_timing; detailed route 552 s) |
+
+The sample-to-code path is more than five reference periods long at the slow corner, and the routed setup row
+fails on it. The flow's own repair took it from -103.09 ns after synthesis (ideal clocks, no wires) to -88.79
+ns. The restructuring attempts are in the table below.
+
 ## Open issues
 
-- The every-edge mean lengthens the sample-to-code path by a multiply after an adder tree, and the logic has nearly twice the generic cells it had. Its timing is not known until the flow runs.
+- The sample-to-code path fails setup at both corners of the routed design (Place and route above).
 - The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
 - The training centre does not follow FCW or the spread depth (Gain calibration above).
 - The seed uses counts only, so it can be 5 % off at 39 UI, against the 12.7 % that the training covers.
