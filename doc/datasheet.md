@@ -189,10 +189,10 @@ corner; the counter bench has no row, so `signoff run` does not run it.
 
 ## Power
 
-Supply power at tt and 1 GHz with the spread on, from a run by hand of the power bench ('Loop run plan', Power).
-The blocks are transistors in the whole deck (schematics, extracted DCO core), averaged over 100 ns in lock. The
-logic's figure is OpenSTA's, on a Yosys netlist of pll_top without parasitics in place of the routed netlist,
-which was not in yet, with that netlist's own activity over one spread period.
+Supply power at tt and 1 GHz with the spread on, from the power bench run alone (`signoff sim`) on the routed
+logic of the flow run of commit 97972e2 ('Loop run plan', Power). The blocks are transistors in the whole deck
+(schematics, extracted DCO core), averaged over 100 ns in lock. The logic's figure is OpenSTA's, on the routed
+netlist with its SPEF, with that netlist's own activity over one spread period in Icarus.
 
 | Part | Power (mW) |
 |---|---|
@@ -204,11 +204,10 @@ which was not in yet, with that netlist's own activity over one spread period.
 | Reference buffer | 0.01 |
 | Logic's code-line output cells | 0.002 |
 | Transistors | 4.46 |
-| Logic, estimated, netlist without parasitics | 7.86 |
-| Total | 12.32 (limit 22) |
+| Logic, estimated, routed netlist with parasitics | 16.20 |
+| Total | 20.67 (limit 22) |
 
 ## Not yet characterised
 
-The power with the routed logic and its parasitics, the random jitter estimate and the logic's timing after the
-flow are not measured yet. The DCO's drawing is not checked or extracted in CI, so no figure comes from an extracted layout.
-Their rows stand on the pending list.
+The random jitter estimate is not built yet. The logic's setup slack after the flow is negative at both corners
+('Loop logic', Place and route). Both rows stand on the pending list.

@@ -192,13 +192,9 @@ charge that the output buffer delivers into its input and the 100 fF wire is in 
 inv_2 cells that drive the code lines in the deck are the logic's output cells, and `codeline_mw` stays in the
 total even though the routed netlist may hold output buffers of its own.
 
-The routed netlist was not in when the bench was built. The figures below come from a run by hand that named
-a Yosys netlist of pll_top in its place (`make standin`, no parasitics, so the logic's switching power holds pin
-and wire-load capacitance only). With such a netlist the bench prints its sum as `standin_total_mw`, which no
-row reads. The command was `python3 scripts/corner.py power --corner tt --header H --netlist N --dir D
---logic-netlist build/logic/pll_top_standin.v`, with the header and cell netlist that `signoff sim
-signoff/pegspread.toml power` had left at tt (schematic blocks, extracted DCO core), on the 8-core machine
-beside other simulations.
+The figures below come from `signoff sim signoff/pegspread.toml power --corner tt` on the routed netlist and
+SPEF of the flow run of commit 97972e2 (RTL of commit 49f1947), with schematic blocks and the extracted DCO core,
+on the machine beside a flow run and a helper's synthesis.
 
 | Part | mW |
 |---|---|
@@ -210,19 +206,18 @@ beside other simulations.
 | Output buffer, with its load | 0.706 |
 | Code-line cells (buf_2, inv_2) | 0.002 |
 | Transistors, `transistor_mw` | 4.464 |
-| SoC's clkbuf_16, not in the total | 0.129 |
-| Logic, stand-in netlist: internal, switching, leakage | 4.980, 2.875, 0.00008 |
-| Logic, stand-in netlist | 7.855 |
-| Sum, `standin_total_mw` | 12.32 of 22 |
+| SoC's clkbuf_16, not in the total | 0.130 |
+| Logic, routed netlist with SPEF: internal, switching, leakage | 8.93, 7.27, 0.0002 |
+| Logic, routed netlist | 16.20 |
+| Sum, `total_mw` | 20.67 of 22 |
 
 The fit put 1 GHz at band 13, code 116, and the deck started at -142.8 ppm with no count error over its 5 loop
-cycles, while the code moved over 0.52 LSB. The stand-in holds 31618 cells (228537 um2), and read_vcd annotated
-109145 pins. The logic is more than twice the 3 mW of the power plan (architecture, Power and noise), and the
-DCO half of its 6 mW.
-
-The bench took 732 CPU s and 9 minutes 32 seconds of wall time with two threads. The DCO and TDC fits took
-195 s and the whole deck 366 s (2.8 CPU s/ns over its 129 ns), within the 12 CPU minutes that the transistor part
-may take beside the in-lock runs. The remaining 171 s went to the Verilator build, the activity run and OpenSTA.
+cycles, while the code moved over 0.52 LSB. read_vcd annotated 110950 pins. The routed logic (33383 cells
+without fill and taps, 7507 of them buffers that the flow's timing repair added, 'Loop logic', Place and route)
+takes 16.2 mW against 7.86 mW for a Yosys netlist of the same RTL without parasitics and without those buffers,
+in an earlier run by hand. The logic is five times the 3 mW of the power plan (architecture, Power and noise),
+and it leaves 1.33 mW of margin to the row. The transistor deck took 295.7 CPU s and the whole bench 970.2 CPU s,
+within the 12 CPU minutes that the transistor part may take beside the in-lock runs.
 An earlier run of the activity alone took 155 s, and OpenSTA 8 s.
 
 ## Slices and the maximum step
