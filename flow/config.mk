@@ -27,6 +27,12 @@ export PLACE_DENSITY = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
+# Timing repair works on the worst 5 % of the failing endpoints and skips its last gasp, as the flow's notes
+# advise for run time: on the whole set it took 20 of the flow's 39 minutes in CI while the sample-to-code
+# path stayed far out of reach ('Loop logic', Place and route).
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+
 export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 20
 export OR_SEED = 1

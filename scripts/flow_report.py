@@ -4,6 +4,7 @@ violations, and the worst setup and hold slack over the slow and fast corners.
 The flow runs in `make build`; this bench reads its reports and fails when one is missing or can't be read."""
 
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -92,6 +93,9 @@ def main():
         if corner:
             print(f"# {name} worst at the {corner} corner")
         print(f"{name} = {value:g}")
+    # the bench's own CPU; the flow's, in make build, is printed by CI from build/flow/cpu.txt
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"# bench CPU: {own.ru_utime + own.ru_stime:.1f} s")
     return 0
 
 
