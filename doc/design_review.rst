@@ -410,11 +410,13 @@ to the schematic, unless a row says otherwise.
      - serious
      - The sum of positions is one adder tree over the six position bits, the counts are popcounts, and a table
        of 1/N is multiplied by 1/P beside the tree, so one multiply follows it.
-     - The flow bench on the routed layout (flow run of commit 97972e2, SPEF from the flow's extraction): setup
-       slack -88.79 ns at the slow corner and -15.60 ns at the fast one, from q[23] to the sigma-delta's
-       therm registers, so the whole path from the samples to the code, and not only the edge search, is more
-       than five periods long at ss. The row stands on the
-       pending list with its attempts ('Loop logic', Place and route; 'Design failures', Logic and model).
+     - The flow bench on the routed layout (clean-clone CI of commit 6998219, SPEF from the flow's extraction):
+       setup slack -88.66 ns at the slow corner and -15.47 ns at the fast one, from the samples to the
+       sigma-delta's therm registers, so the whole path from the samples to the code, and not only the edge
+       search, is more than five periods long at ss. A restructure of the path as one sum of products reached
+       -48.79 ns before wires and did not land, because it slowed the logic and model benches in Icarus past
+       their limits. The row stands on the pending list with its attempts ('Loop logic', Place and route and
+       Timing restructuring; 'Design failures', Logic and model and Logic flow).
    * - 41
      - The gain of every edge depends on the half period's fraction of a stage.
      - serious

@@ -21,15 +21,16 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 
 # Area: about 35 % of the core in cells, and two sites of padding each side of every cell, which keeps the
-# small multi-input cells' met1 pins apart ('Design failures', Logic flow).
+# small multi-input cells' met1 pins apart ('Design failures', Logic and model).
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
-# Timing repair works on the worst 5 % of the failing endpoints and skips its last gasp, as the flow's notes
-# advise for run time: on the whole set it took 20 of the flow's 39 minutes in CI while the sample-to-code
-# path stayed far out of reach ('Loop logic', Place and route).
+# Timing repair works on the worst 5 % of the failing endpoints and skips its last gasp, which the flow's notes
+# give for run time. On every endpoint repair took 20 of the flow's 39 minutes in a CI while the sample-to-code
+# path stayed far out of reach; this setting did not shorten it, since each move on the long path costs as
+# much, and it left the slack within 0.2 ns ('Loop logic', Place and route).
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
 

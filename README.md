@@ -66,10 +66,11 @@ The datasheet gives the bits, reset values and timing.
 ## Results
 
 The table gives the worst case over tt, ss and ff. The figures are from the clean-clone `bash .ci/run` of commit
-26896e1 with an empty HOME on the whole 8-core machine. It took 29 minutes 27 seconds and ended SIGNOFF PASS for
-signoff/dco.toml and SIGNOFF OPEN with exit 0 for signoff/pegspread.toml, and its sign-off runs took 147.0 CPU
-minutes, against the budget of 130 ('Loop run plan', Wall time). Every bench and every transistor run in it
-simulates the extracted layout of the DCO core; the other blocks are schematics.
+6998219 with an empty HOME on the whole 8-core machine. It took 68 minutes 19 seconds and ended SIGNOFF PASS for
+signoff/dco.toml and SIGNOFF OPEN with exit 0 for signoff/pegspread.toml. Its sign-off runs took 167.7 CPU
+minutes, against the budget of 130, and the logic's flow before them 131.2 ('Loop run plan', Wall time). Every
+bench and every transistor run in it simulates the extracted layout of the DCO core; the other blocks are
+schematics. The rows that did not change read the same as in the CI of commit 26896e1.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -85,7 +86,7 @@ simulates the extracted layout of the DCO core; the other blocks are schematics.
 | Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
 | Reference spur | at most -32 dBc | -62.9 dBc | ss | loop bench, in-lock run on transistors, extracted DCO | met (stretch -35 met) |
 | Model against transistors | at most 20 % | 16.10 % | ff | loop bench, step run on transistors, extracted DCO, against the model | met |
-| Power | at most 22 mW | 12.32 mW | tt | power bench by hand: whole deck with the extracted DCO core, logic from OpenSTA on a Yosys netlist without parasitics | pending, routed netlist not in |
+| Power | at most 22 mW | 20.75 mW | tt | power bench: whole deck with the extracted DCO core, 4.46 mW, and the routed logic from OpenSTA with its SPEF, 16.29 mW | met |
 | Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the extracted DCO | met |
 | Loop bandwidth | 1.5 to 2.5 MHz | 1.81 to 2.09 MHz | ff, tt | model bench | met |
 | Peaking | at most 1.5 dB | 1.12 dB | ff | model bench | met |
@@ -96,13 +97,17 @@ simulates the extracted layout of the DCO core; the other blocks are schematics.
 | Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
 | Unreachable word flagged | at least 1 | 8 | | logic bench, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, Icarus | met |
-| Flow rows | | | | flow script not built | pending |
+| Routing violations | 0 | 0 | | flow bench, stock OpenROAD flow of the logic | met |
+| Antenna violations | 0 | 0 | | flow bench | met |
+| Setup slack, 5 % derate | at least 0 ns | -88.66 ns | slow corner | flow bench, routed layout with SPEF | pending, five recorded attempts |
+| Hold slack, 5 % derate | at least 0 ns | 0.143 ns | fast corner | flow bench, routed layout with SPEF | met |
 
-The three planted faults of that run were caught: bias_startup_rail by bias_start, integrator_wrap by the logic
-bench, and therm_short, two thermometer lines shorted in the drawn core, by lvs. The clean-clone CI of commit
-8b3e7d7 added the power bench, which fails until the routed netlist of the logic exists, and a fourth fault,
-tdc_dither_msb_width, caught by the bandwidth row; it ended the same way with the same figures in 44 minutes 36
-seconds on a machine shared with a flow run ('Loop run plan', Wall time). The drawn core runs at 0.84 to
+The four planted faults were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench,
+tdc_dither_msb_width by the bandwidth row, and therm_short, two thermometer lines shorted in the drawn core, by
+lvs. The logic goes through the kit's stock OpenROAD flow by `make flow` and routes with no violation, and hold
+is met; setup misses by 88.66 ns at the slow corner, because the path from the samples to the code, which has
+exactly one reference cycle, is more than five cycles long there ('Loop logic', Place and route and Timing
+restructuring). The drawn core runs at 0.84 to
 0.87 of its schematic, and its starving mirrors (12 times the diode) and the fine bank without a fixed load were
 chosen on the extracted netlist at the corners and the crossings ('DCO', Bands for the drawn core). Every in-lock
 run counted right and corrected with the right sign, and both transistor runs started 131 to 147 ppm slow at
@@ -112,9 +117,9 @@ every corner ('Real-number model', In lock). The spread row still takes the sche
 as its stand-in, while the fine bench on the extracted core reads 0.184 LSB on its worst sample. The logic's
 learned map of the fine bank's weights is to carry that row.
 
-The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 2.7 to 2.9 CPU s per
-simulated ns and 15.9 to 16.9 CPU minutes, and the step runs 8.6 to 9.1. The sum of 147.0 CPU minutes is over
-the budget of 130 and stays on the pending list ('Loop run plan', Wall time).
+The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 15.4 to 15.9 CPU minutes and
+the step runs 8.0 to 8.6. The sum of 167.7 CPU minutes is over the budget of 130 and stays on the pending list
+('Loop run plan', Wall time).
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
 (scripts/plots.py) from the CI run of commit 26896e1, and doc/plots/dco_layout.png the drawn DCO core (`make

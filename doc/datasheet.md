@@ -189,8 +189,8 @@ corner; the counter bench has no row, so `signoff run` does not run it.
 
 ## Power
 
-Supply power at tt and 1 GHz with the spread on, from the power bench run alone (`signoff sim`) on the routed
-logic of the flow run of commit 97972e2 ('Loop run plan', Power). The blocks are transistors in the whole deck
+Supply power at tt and 1 GHz with the spread on, from the power bench in the clean-clone CI of commit 6998219,
+on the routed logic of that run's flow ('Loop run plan', Power). The blocks are transistors in the whole deck
 (schematics, extracted DCO core), averaged over 100 ns in lock. The logic's figure is OpenSTA's, on the routed
 netlist with its SPEF, with that netlist's own activity over one spread period in Icarus.
 
@@ -204,8 +204,8 @@ netlist with its SPEF, with that netlist's own activity over one spread period i
 | Reference buffer | 0.01 |
 | Logic's code-line output cells | 0.002 |
 | Transistors | 4.46 |
-| Logic, estimated, routed netlist with parasitics | 16.20 |
-| Total | 20.67 (limit 22) |
+| Logic, estimated, routed netlist with parasitics | 16.29 |
+| Total | 20.75 (limit 22) |
 
 ## Not yet characterised
 

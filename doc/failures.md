@@ -484,6 +484,10 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   picoseconds, so the SDC's 20 (ns) would ask ABC for 20 ps, and an SDC that gave the period through a Tcl
   variable gave it no target at all. Fix: ABC_CLOCK_PERIOD_IN_PS = 20000 in flow/config.mk.
 
+- **CI's CPU line failed on the flow bench.** The first clean clone with the flow (commit 1d26a04) passed every
+  row and fault but ended with exit 1, because the flow bench, a command bench, printed no '# bench CPU' line and
+  the CPU summary refuses a command bench without one. Fix: scripts/flow_report.py prints its own CPU, and CI
+  prints the flow's CPU, which `make build` spends, from build/flow/cpu.txt (clean clone of commit 6998219).
 - **Detailed route of the logic did not converge.** At 50 % of the core the router left 16103, 11090 and
   10314 violations after its first three iterations, and at 35 % with a placement density of 0.45 still 12572
   after its first, 7225 of them shorts on met1, on the small multi-input cells (a222oi_1 worst), where the
@@ -632,3 +636,42 @@ TDC quantisation is the largest term (about 7.8 ps of 9.6), the gain residual af
   partial filling, the lvt finger on seven samples, and this choice on eight). The logic's map of the bank's weights carries the
   spread row from here ('DCO', Fine bank matching).
 
+## Logic flow
+
+Figures here are from `scripts/early_timing.sh` (synthesis without wires, ideal clocks, ss_100C_1v60) on the
+named commit of branch timing22, a restructure of the sample-to-code path that did not land, not from the routed
+design. The flow's own failures (the generic ABC pass, ABC's target unit, the detailed route) are under 'Logic
+and model' above.
+
+- **Restructured path still three periods long.** The RTL as it stood missed setup by 122.93 ns (early timing of
+  b0a3b4e, 24 minutes of synthesis). Every + and * on the path became a ripple of the kit's full-adder cells,
+  about 1.2 ns each at ss, and five products ran in series. The code is now one sum of Booth rows in which the
+  error meets the register product K G once, and the register rows are summed beside the path (ee3f393,
+  -68.07 ns), then the every-edge mean, the detector and the decoder were reshaped likewise (67bf3f4,
+  -48.79 ns). The path still missed ('Loop logic', Timing restructuring).
+- **Prefix adders mapped back to ripple chains.** The flow extracts full and half adders into the kit's cells
+  before ABC, and ABC then maps each stretch of logic between those cells against its 20 ns target with the tt
+  library. Every stretch looks short to it, so it trades the Kogge-Stone networks for area: the 52-bit sum ahead
+  of the code limit came out as a chain of o21a cells, 11 ns at ss (early timing of 0ec0fb5). Only fewer and
+  narrower sums in series help from the RTL. The whole periods of the unwrap went from a 4-bit square to a table
+  for that reason.
+- **Compressor tree slow in Icarus.** With all levels of the 3:2 tree in one packed array, every change woke every
+  level, and 20 cycles of pll_core took 2.8 s. Each level now has its own rows (0.3 s). The logic bench still took
+  1065 CPU seconds on ee3f393 and 2219 on 67bf3f4, against 81 on b0a3b4e.
+- **Dither product short of a row.** The dither's Booth rows were declared three wide for a 5-bit multiplier,
+  which gives four, so the row of negation bits was lost. The phase detector's benches still passed, because the
+  product is rounded by 12 bits. Icarus warned of the port width. The rows are now sized from the multiplier.
+- **Band check still short.** The FCW step times the gain, less the fine code, compared with the rails, reaches
+  the sequencer on fref in one cycle. As Booth rows it still missed by 6.02 ns (early timing of 67bf3f4, -11.10 ns
+  at b0a3b4e). Closing it needs the check spread over more fref cycles, which moves the sequencer's answer to an
+  FCW write, so it was left.
+- **1/(N P) table one cycle late.** The first registered table was formed from the reciprocal of the current
+  cycle, so it lagged by one cycle. The logic bench then failed spread_off_on_tt (no gain update in the 1024
+  cycles after the spread came back on, against one before), and a cold start at ss_cold reached code 131
+  against 130 (logic bench of b3bffe6). The table is now formed from the filtered reciprocal's next value, which
+  is the only reciprocal that the mean uses, so the loop is bit for bit as before (67bf3f4).
+- **Model bench past its time limit.** The model bench at tt of 67bf3f4 stopped at signoff's 20-minute limit
+  (1182 CPU seconds), against 162 CPU seconds for b0a3b4e, because Icarus evaluates the many small operations
+  of the written-out adders and Booth rows where it ran each operator as one. The logs that it finished match
+  b0a3b4e's byte for byte. With the logic bench 27 times slower, this is why the restructure did not land; the
+  benches would need a faster simulation of the same structure.

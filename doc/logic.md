@@ -429,27 +429,82 @@ settle 2 ns before the next fs edge; the register port and status have 2 ns at t
 | DETAILED_ROUTE_END_ITERATION | 20 | |
 | OR_SEED | 1 | the flow's only seed, fixed |
 
-Flow run of commit 97972e2 on the RTL of commit 49f1947, 4 cores (routed layout, with the SPEF from the flow's
-extraction):
+Flow run in the clean-clone CI of commit 6998219 (`make build` of `bash .ci/run`, all 8 cores, routed layout with
+the SPEF from the flow's extraction), RTL as on main since commit 49f1947:
 
 | Figure | Value |
 |---|---|
-| Cells, without fill and taps | 33383 (1129 flops, 22797 multi-input cells, 7507 repair buffers, 297 clock cells) |
-| Cell area | 318683 um^2, 44 % of a 716765 um^2 core |
+| Cells, without fill and taps | 33384 (1129 flops, 22796 multi-input cells, 7524 repair buffers, 297 clock cells, 15 antenna diodes) |
+| Cell area | 318786 um^2, 44 % of a 716765 um^2 core |
 | Routing violations | 0, after the third pass of the detailed route |
 | Antenna violations | 0 nets |
-| Setup slack, slow / fast | -88.79 / -15.60 ns, both from q[23] to the sigma-delta's therm[14] register |
-| Setup slack of the fs to fref crossing, slow | -10.26 ns, from the calibrator's gain[4] to the sequencer's dco_en register |
+| Setup slack, slow / fast | -88.66 / -15.47 ns, from q[5] (slow) and q[1] (fast) to the sigma-delta's therm registers |
+| Setup slack of the fs to fref crossing, slow | -10.27 ns, from the calibrator's gain[4] to the sequencer's dco_en register |
 | Hold slack, fast / slow | 0.143 / 0.318 ns, from the reset synchroniser of fref to the sequencer's cycle count |
-| Wall time, CPU | 2120 s, 106.4 CPU minutes (floorplan 227 s, clock tree 448 s and global route 547 s, most of each in repair_timing; detailed route 552 s) |
+| Wall time, CPU | 2101 s, 131.2 CPU minutes: synthesis 108 s, floorplan 310 s, placement 189 s, clock tree 508 s, global route 571 s, detailed route 307 s, report 63 s; most of the floorplan, clock tree and global route went to repair_timing |
+
+An earlier run on 4 cores (flow run of commit 97972e2, with timing repair on every failing endpoint and its last
+gasp) read the same routing and antenna counts, -88.79 / -15.60 ns of setup and the same hold, in 2120 s.
+Repair on the worst 5 % of endpoints without the last gasp did not shorten the clock tree's repair (470 s
+against 445 s), because each of its moves on the long path costs as much.
 
 The sample-to-code path is more than five reference periods long at the slow corner, and the routed setup row
-fails on it. The flow's own repair took it from -103.09 ns after synthesis (ideal clocks, no wires) to -88.79
-ns. The restructuring attempts are in the table below.
+fails on it. The flow's own repair took it from -103.09 ns after synthesis (ideal clocks, no wires, OpenSTA on
+the synthesised netlist of the flow run of commit 97972e2) to -88.66 ns. The restructuring attempts are in 'Timing restructuring' below.
+
+## Timing restructuring
+
+The sample-to-code path has exactly one cycle, and the loop gains need it, so it can be shortened by structure
+alone. This section records a restructure that was built and measured on branch timing22 (commits ee3f393 to
+67bf3f4) and did not land: it took the path from -122.93 to -48.79 ns before wires, still far from met, while
+its written-out adders and Booth rows made the logic bench 27 times slower in Icarus and pushed the model bench
+past signoff's 20-minute limit. Its 35367 synthesised cells, against 26742, were not put through the flow or
+the power bench, whose row had 1.33 mW of margin on the routed logic as it stands. The RTL on main is the one
+before it. Below the saturations the code is linear in the phase error e:
+
+    code = preset - ((floor((I + e K) / 4) - D) G - E + 8192) >> 14
+
+with I the integrator, K = α + ρ, D the direct point and FCW change, G the gain and E the lower half's term. The restructured pll_core formed it as one sum of Booth rows, in which e meets only the register product K G, and (I + e K) mod 4 from the low bits puts the floor back. The rows of I G, D G and E were summed beside the path while the error was formed. The command limit of 8 UI per cycle was decided in parallel from I + e K - 4 D, and the two limited codes came from registers. Where the integrator sum saturates, the command was limited on the side of the saturation, which is exact for α up to 1.25. The spread profile, the scaled profile and the knot were registered from their next values, so the code path started from registers.
+
+The detector formed every candidate of the error, and its change from the previous error, as one subtraction from count + eps. The choice between the candidates compared the count candidate's change with constants, and a slip was the overflow of the chosen change, read from the signs. The decoder found the newest edges in groups of six stages, and the newest edge fell when stage 0 was low. Adders and products on the path were written as Booth rows, 3:2 compressor trees and Kogge-Stone adders. Those commits' code was not brought to main.
+
+Every figure below is from `scripts/early_timing.sh` on the named commit: the flow's synthesis of pll_top alone, timed at ss_100C_1v60 with the 5 % derate, ideal clocks and no wires. They are not the routed design's figures. The loop path is the worst path from q or count, and the band check is the worst path from the gain to the sequencer on fref.
+
+| Commit | Change | Loop path (ns) | Worst setup (ns) | Band check (ns) | Hold (ns) | Cells | Area (µm²) | Synthesis |
+|---|---|---|---|---|---|---|---|---|
+| b0a3b4e | RTL as it stood, flow before SYNTH_ARGS = -noabc | -122.93 | -122.93 | -11.10 | 0.28 | 27250 | 244804 | 24 min |
+| ee3f393 | code as one sum of products, fast adders, spread products registered | -68.07 | -68.07 | -7.80 | 0.37 | 31716 | 296155 | 2.2 min |
+| 0ec0fb5 | every-edge mean as one sum of Booth rows | -66.10 | -67.04 | -7.28 | 0.32 | 35767 | 322683 | 2.8 min |
+| 240912f | detector candidates in parallel, 1/(N P) table registered, band check product as Booth rows | -59.51 | -59.51 | -8.71 | 0.26 | 35723 | 327445 | 2.6 min |
+| b3bffe6 | grouped edge search, candidate choice against constants | -51.43 | -52.34 | -7.05 | 0.32 | 35277 | 322951 | 2.8 min |
+| e521a1a | whole periods of the unwrap from a table | -51.17 | -53.92 | -9.19 | 0.32 | 35107 | 321935 | 2.7 min |
+| 67bf3f4 | slips of each candidate before the choice, 1/(N P) table exact | -48.79 | -50.51 | -6.02 | 0.30 | 35367 | 323284 | 2.9 min |
+
+The synthesis time is the script's whole run, OpenSTA included. From b3bffe6 on, the worst setup path starts at the core's reset synchroniser, whose output drives about 500 loads unbuffered before placement, and the flow's buffering removes that part. The earlier session's branch, whose code was lost, read -185.43 ns on the loop path and -15.27 ns on the band check with the RTL as it stood, -134.09 and -15.09 ns with the platform's Kogge-Stone adders (24 minutes of synthesis), and its restructure did not finish ABC within 40 minutes at a 20 ps target. With the generic ABC pass inside Yosys turned off (SYNTH_ARGS = -noabc), the RTL as it stands read -103.09 ns (OpenSTA on the synthesised netlist of the flow run of commit 97972e2, same conditions), and the routed layout -88.66 ns ('Place and route' above).
+
+The path is still about 3.4 periods long at 67bf3f4. ABC maps each stretch of logic between the kit's adder cells against the 20 ns target with the tt library, so it does not see the path as a whole. It turns the Kogge-Stone adders back into ripple chains (the 52-bit sum before the code limit came out as 11 ns of o21a cells at 0ec0fb5), and every 3:2 level costs a full-adder cell of about 1.2 ns. At 67bf3f4 the worst loop path takes 10.6 ns to the falling-edge count (input delay included), 6.7 ns through the stage sum, 19.3 ns through the every-edge sum and its adder, 8.2 ns through the detector, 16.9 ns through the code sum, its adder and the limits, and 5.7 ns through the sigma-delta.
+
+The restructured logic computes the same loop, bit for bit, for gain shifts up to 8 and α up to 1.25, which covers both gears at the reset value of LOOP. Larger shifts keep the code within 1/256 LSB. A scratch testbench outside the repository ran pll_core of b0a3b4e and of 67bf3f4 side by side for 15000 cycles of varied samples, gains, spread, FCW and resets, and found no difference on any output. The logic bench of 67bf3f4 printed the same result lines as that of b0a3b4e for every system, unit and model case, spread_off_on_tt and the cold-start code ranges included (failures 0, unreachable_flagged 8, reset_unknown_outputs 0, `python3 scripts/logic_bench.py --jobs 2`). It took 2219 CPU seconds against 81.
+
+The model bench at tt of 67bf3f4 (`signoff sim signoff/pegspread.toml model --corner tt`) stopped at signoff's 20-minute limit, because Icarus runs the written-out adders and Booth rows about ten times slower than the operators. The runs that finished before the limit wrote logs identical byte for byte to those of b0a3b4e's run, so their figures are the same.
+
+| Figure, model bench at tt | b0a3b4e | 67bf3f4 |
+|---|---|---|
+| bandwidth, calibrated gain (MHz) | 1.948 | 1.948 (same log) |
+| peaking, calibrated gain (dB) | 1.038 | 1.038 (same log) |
+| bandwidth and peaking, gain high | 2.091 MHz, 0.9942 dB | same log |
+| bandwidth and peaking, gain low | 1.933 MHz, 1.037 dB | same log |
+| spread error, calibrated, gain high, gain low (ps) | 3.444, 3.39, 3.318 | same logs |
+| spread error, worst sample (ps) | 11.46 | same log |
+| spread error with the direct point off (ps) | 102.9 | not run, time limit |
+| ideal TDC, quantiser, one-edge and step cases | see run | not run, time limit |
+| cold start (µs), gain accuracy (%) | 31.38, -0.1321 | not run, time limit |
+| fits (band, code, LSB, bow, TDC step and offset) | 13, 116.9, 318 kHz, 3803 ppm, 61.77 ps, 73.21 ps | the same |
 
 ## Open issues
 
-- The sample-to-code path fails setup at both corners of the routed design (Place and route above).
+- The sample-to-code path fails setup at both corners of the routed design (Place and route above). The restructure of 'Timing restructuring' reached -48.79 ns before wires and did not land.
+- The band check from the gain to the sequencer on fref misses setup at ss (-10.27 ns routed); closing it means spreading the check over more fref cycles, which moves the sequencer's answer to an FCW write.
 - The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
 - The training centre does not follow FCW or the spread depth (Gain calibration above).
 - The seed uses counts only, so it can be 5 % off at 39 UI, against the 12.7 % that the training covers.

@@ -192,9 +192,8 @@ charge that the output buffer delivers into its input and the 100 fF wire is in 
 inv_2 cells that drive the code lines in the deck are the logic's output cells, and `codeline_mw` stays in the
 total even though the routed netlist may hold output buffers of its own.
 
-The figures below come from `signoff sim signoff/pegspread.toml power --corner tt` on the routed netlist and
-SPEF of the flow run of commit 97972e2 (RTL of commit 49f1947), with schematic blocks and the extracted DCO core,
-on the machine beside a flow run and a helper's synthesis.
+The figures below come from the power bench in the clean-clone CI of commit 6998219, on the routed netlist and
+SPEF of that run's flow, with schematic blocks and the extracted DCO core.
 
 | Part | mW |
 |---|---|
@@ -207,17 +206,18 @@ on the machine beside a flow run and a helper's synthesis.
 | Code-line cells (buf_2, inv_2) | 0.002 |
 | Transistors, `transistor_mw` | 4.464 |
 | SoC's clkbuf_16, not in the total | 0.130 |
-| Logic, routed netlist with SPEF: internal, switching, leakage | 8.93, 7.27, 0.0002 |
-| Logic, routed netlist | 16.20 |
-| Sum, `total_mw` | 20.67 of 22 |
+| Logic, routed netlist with SPEF: internal, switching, leakage | 8.968, 7.321, 0.0002 |
+| Logic, routed netlist | 16.29 |
+| Sum, `total_mw` | 20.75 of 22 |
 
 The fit put 1 GHz at band 13, code 116, and the deck started at -142.8 ppm with no count error over its 5 loop
-cycles, while the code moved over 0.52 LSB. read_vcd annotated 110950 pins. The routed logic (33383 cells
-without fill and taps, 7507 of them buffers that the flow's timing repair added, 'Loop logic', Place and route)
-takes 16.2 mW against 7.86 mW for a Yosys netlist of the same RTL without parasitics and without those buffers,
+cycles, while the code moved over 0.52 LSB. read_vcd annotated 110982 pins. The routed logic (33384 cells
+without fill and taps, 7524 of them buffers that the flow's timing repair added, 'Loop logic', Place and route)
+takes 16.3 mW against 7.86 mW for a Yosys netlist of the same RTL without parasitics and without those buffers,
 in an earlier run by hand. The logic is five times the 3 mW of the power plan (architecture, Power and noise),
-and it leaves 1.33 mW of margin to the row. The transistor deck took 295.7 CPU s and the whole bench 970.2 CPU s,
-within the 12 CPU minutes that the transistor part may take beside the in-lock runs.
+and it leaves 1.25 mW of margin to the row. A run of the bench alone (`signoff sim`, flow run of commit 97972e2)
+read 20.67 mW. In CI the transistor deck took 375.2 CPU s and the whole bench 1338.7 CPU s (22.3 minutes), of
+which the transistor part is within the 12 CPU minutes that it may take beside the in-lock runs.
 An earlier run of the activity alone took 155 s, and OpenSTA 8 s.
 
 ## Slices and the maximum step
@@ -356,6 +356,34 @@ The loop bench's time-out (`minutes` in signoff/pegspread.toml) is 90, for a 2-c
 transistor runs may share their cores with another bench.
 
 ## Wall time
+
+A clean clone of commit 6998219, the first with the logic's flow and the power bench on its routed netlist, ran
+`bash .ci/run` with an empty HOME on the whole 8-core machine, alone. It took 68 minutes 19 seconds (4099 s by its
+own count) and ended SIGNOFF PASS for signoff/dco.toml and SIGNOFF OPEN with exit 0 for signoff/pegspread.toml,
+all four planted faults caught. `make build` ran the flow first, alone: 2101 s and 131.2 CPU minutes, most of them
+in the flow's timing repair on the sample-to-code path ('Loop logic', Place and route). The sign-off run of
+pegspread then took 1572 s for its rows and 326 s for its faults.
+
+| Bench | Runs | CPU minutes, commit 6998219 |
+|---|---|---|
+| loop | 3 | 83.2 |
+| power | 1 | 22.3 |
+| fine | 8 | 21.4 |
+| tdc | 3 | 10.7 |
+| model | 3 | 9.4 |
+| dco | 3 | 8.9 |
+| fault tdc_dither_msb_width | 8 | 8.1 |
+| logic | 1 | 1.5 |
+| fault integrator_wrap | 3 | 1.3 |
+| dco:dco, bias, fault bias_startup_rail, fault therm_short, signoff's drc and cells, flow | 26 | 0.9 |
+| Sign-off total | 59 | 167.7 |
+| Logic flow in `make build` | 1 | 131.2 |
+
+The in-lock runs took 15.4 to 15.9 CPU minutes and the step runs 8.0 to 8.6. The sum of the sign-off runs is
+over the budget of 130 and stays on the pending list. The flow runs before the sign-off run, because the power
+bench reads its routed netlist, so the two wall times add; a clean clone of commit 1d26a04 on the same machine,
+shared for most of its run with another synthesis and a second flow, took 90 minutes 2 seconds, and its CPU
+line failed because the flow bench printed no CPU of its own (fixed in 6998219).
 
 A clean clone of commit 8b3e7d7, which adds the power bench and the planted fault tdc_dither_msb_width, ran
 `bash .ci/run` with an empty HOME on the 8-core machine while a flow run of the logic held four of its cores for
