@@ -37,3 +37,6 @@ export SKIP_LAST_GASP = 1
 export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 20
 export OR_SEED = 1
+# No adder map: ABC then maps whole adder cones for delay instead of the logic between the kit's full-adder
+# cells, which it turned back into ripple chains.
+export ADDER_MAP_FILE =

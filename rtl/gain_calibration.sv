@@ -4,7 +4,8 @@ module gain_calibration #(
     parameter int SEED_CYCLES    = 64,     // the seed numerator assumes 64
     parameter int TRAIN_HALF     = 32,     // cycles of each level of the training step
     parameter int TRAIN_UPDATES  = 15,
-    parameter int SPREAD_PERIOD  = 512
+    parameter int SPREAD_PERIOD  = 512,
+    parameter int PHASE_DELAY    = 0       // cycles by which the phase error lags a loop of one cycle's latency
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -57,7 +58,8 @@ module gain_calibration #(
     logic               update;
     logic [15:0]        step, step_lower;
     logic signed [23:0] weighted;
-    logic               rising;
+    logic               rising, rising_now;
+    logic               lower_now;
     logic               direction_held;
     logic               seed_finish;
     logic [20:0]        seeded;
@@ -162,8 +164,33 @@ module gain_calibration #(
     // The bow of the fine bank makes the LMS settle on the mean slope between the two codes that it
     // works at, so the training levels straddle the codes that the spread will cross.
     assign learning = (train && !train_done && direct_en) || (background && spread_en && direct_en);
-    assign rising   = train ? (training == TRAINING_HIGH)
-                    : (spread > previous_spread) || (spread == previous_spread && direction_held);
+    assign rising_now = train ? (training == TRAINING_HIGH)
+                      : (spread > previous_spread) || (spread == previous_spread && direction_held);
+    assign lower_now  = !train && spread > spread_knot;
+
+    // The phase error that a training level or a spread sample moves reaches this block PHASE_DELAY
+    // cycles later than in a loop of one cycle's latency, so the direction and the half of the depth
+    // that weight it are delayed as much.
+    generate
+        if (PHASE_DELAY == 0) begin : g_now
+            assign rising     = rising_now;
+            assign lower_half = lower_now;
+        end else begin : g_delayed
+            logic [PHASE_DELAY-1:0] rising_line, lower_line;
+
+            always_ff @(posedge clk or negedge rst_n)
+                if (!rst_n) begin
+                    rising_line <= '0;
+                    lower_line  <= '0;
+                end else begin
+                    rising_line <= (rising_line << 1) | PHASE_DELAY'(rising_now);
+                    lower_line  <= (lower_line << 1) | PHASE_DELAY'(lower_now);
+                end
+
+            assign rising     = rising_line[PHASE_DELAY-1];
+            assign lower_half = lower_line[PHASE_DELAY-1];
+        end
+    endgenerate
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -176,7 +203,6 @@ module gain_calibration #(
         end
 
     assign weighted   = rising ? 24'(phase_error) : -24'(phase_error);
-    assign lower_half = !train && spread > spread_knot;
     assign update   = learning && (train ? (period_cycles == 10'(2 * TRAIN_HALF - 1))
                                          : (period_cycles == 10'(SPREAD_PERIOD - 1)));
     assign step       = gain >> step_shift;

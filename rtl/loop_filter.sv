@@ -1,4 +1,5 @@
-// Proportional-integral loop filter with two gears and a saturating integrator.
+// Proportional-integral loop filter with two gears and a saturating integrator, in the code stage of the
+// loop pipeline.
 module loop_filter #(
     parameter int ACQUIRE_CYCLES = 32       // 0 starts in the tracking gear
 ) (
@@ -8,32 +9,34 @@ module loop_filter #(
     input  logic               running,
     input  logic signed [14:0] error,                 // UI, 10 fraction bits
     input  logic signed [23:0] preset_integrator,     // UI per cycle, 18 fraction bits
-    input  logic [2:0]         alpha_acquire_mantissa,
+    input  logic [3:0]         alpha_acquire_mantissa,
     input  logic [3:0]         alpha_acquire_shift,
-    input  logic [2:0]         rho_acquire_mantissa,
+    input  logic [3:0]         rho_acquire_mantissa,
     input  logic [3:0]         rho_acquire_shift,
-    input  logic [2:0]         alpha_track_mantissa,
+    input  logic [3:0]         alpha_track_mantissa,
     input  logic [3:0]         alpha_track_shift,
-    input  logic [2:0]         rho_track_mantissa,
+    input  logic [3:0]         rho_track_mantissa,
     input  logic [3:0]         rho_track_shift,
     output logic signed [23:0] correction,            // UI per cycle, 18 fraction bits
     output logic signed [23:0] integrator,
-    output logic               tracking
+    output logic               tracking,
+    output logic               tracking_next,         // the gear of the next loop cycle
+    output logic               handover_now           // this cycle moves the proportional change into the integrator
 );
 
-    localparam logic signed [25:0] LIMIT = 26'sd8388607;
+    localparam logic signed [27:0] LIMIT = 28'sd8388607;
 
     logic [5:0]         cycles;
     logic               last_acquire;
     logic               settled;
-    logic [2:0]         alpha_mantissa, rho_mantissa;
+    logic [3:0]         alpha_mantissa, rho_mantissa;
     logic [3:0]         alpha_shift, rho_shift;
-    logic signed [25:0] error_wide;
-    logic signed [25:0] proportional, integral_step, handover, integrator_sum, output_sum;
+    logic signed [27:0] error_wide;
+    logic signed [27:0] proportional, integral_step, handover, integrator_sum, output_sum;
     logic signed [23:0] integrator_next;
     logic signed [23:0] integrator_now;
 
-    function automatic logic signed [23:0] saturate(input logic signed [25:0] value);
+    function automatic logic signed [23:0] saturate(input logic signed [27:0] value);
         if (value > LIMIT)
             saturate = 24'(LIMIT);
         else if (value < -LIMIT)
@@ -45,6 +48,7 @@ module loop_filter #(
     // GEAR
     assign tracking       = (cycles == 6'(ACQUIRE_CYCLES));
     assign last_acquire   = running && (ACQUIRE_CYCLES > 0) && (cycles == 6'(ACQUIRE_CYCLES - 1));
+    assign tracking_next  = tracking || last_acquire;
     assign alpha_mantissa = tracking ? alpha_track_mantissa : alpha_acquire_mantissa;
     assign alpha_shift    = tracking ? alpha_track_shift : alpha_acquire_shift;
     assign rho_mantissa   = tracking ? rho_track_mantissa : rho_acquire_mantissa;
@@ -52,7 +56,7 @@ module loop_filter #(
 
     // TERMS
     // Error widened to 18 fraction bits, so shifts up to 8 are exact.
-    assign error_wide    = 26'(error) <<< 8;
+    assign error_wide    = 28'(error) <<< 8;
     assign proportional  = (error_wide * $signed({1'b0, alpha_mantissa})) >>> alpha_shift;
     assign integral_step = (error_wide * $signed({1'b0, rho_mantissa})) >>> rho_shift;
 
@@ -61,16 +65,17 @@ module loop_filter #(
     // the loop still has to pull in, and moving it would leave a frequency offset that the slow
     // tracking gear takes microseconds to remove, so it is not moved.
     assign settled  = (error < 15'sd128) && (error > -15'sd128);
-    assign handover = (last_acquire && !settled)
+    assign handover_now = last_acquire && !settled;
+    assign handover = handover_now
         ? ((error_wide * $signed({1'b0, alpha_acquire_mantissa})) >>> alpha_acquire_shift)
           - ((error_wide * $signed({1'b0, alpha_track_mantissa})) >>> alpha_track_shift)
-        : 26'sd0;
+        : 28'sd0;
 
     // OUTPUT
     // The preset stands for the integrator until the loop runs.
     assign integrator_now  = running ? integrator : preset_integrator;
-    assign integrator_sum  = 26'(integrator_now) + integral_step;
-    assign output_sum      = proportional + 26'(saturate(integrator_sum));
+    assign integrator_sum  = 28'(integrator_now) + integral_step;
+    assign output_sum      = proportional + 28'(saturate(integrator_sum));
     assign correction      = (start || running) ? saturate(output_sum) : preset_integrator;
     assign integrator_next = saturate(integrator_sum + handover);
 

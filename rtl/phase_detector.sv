@@ -1,17 +1,15 @@
-// Reference phase accumulator and phase error against the counter and TDC phase.
+// Phase error of one sampled edge against its reference phase, unwrapped by continuity near a wrap; the
+// detector stage of the loop pipeline.
 module phase_detector (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic               start,      // first loop cycle, loads the reference phase
-    input  logic               running,    // loop cycles after the first
-    input  logic [20:0]        fcw,        // 5 integer, 16 fraction bits
-    input  logic [15:0]        spread,     // subtracted from the FCW, 16 fraction bits
+    input  logic               start,      // this edge is the loop's first
+    input  logic               running,    // this edge is one of the loop's later ones
+    input  logic [14:0]        reference,  // reference phase of this edge, UI modulo 32, 10 fraction bits
     input  logic [4:0]         count,
     input  logic [9:0]         eps,        // 10 fraction bits
-    input  logic [3:0]         dither,     // sampling delay of this edge, sixteenths of a stage
-    input  logic [15:0]        reciprocal, // 1/stages, 18 fraction bits
-    output logic signed [14:0] error,      // UI, 10 fraction bits, saturating at -16 and 16
-    output logic [20:0]        reference
+    input  logic [14:0]        dither,     // this edge's sampling delay in UI, 10 fraction bits
+    output logic signed [14:0] error       // UI, 10 fraction bits, saturating at -16 and 16
 );
 
     // The counter and the TDC disagree up to 0.18 UI from a wrap at ss (input delay and one stage).
@@ -20,10 +18,7 @@ module phase_detector (
     localparam logic signed [16:0] HALF_RANGE = 17'sd16384;   // 16 UI
 
     logic signed [14:0] previous;
-    logic [14:0]        reference_now;
     logic [14:0]        phase;
-    logic [19:0]        dither_product;
-    logic [14:0]        dither_ui;
     logic signed [14:0] error_count, error_minus, error_plus, chosen;
     logic [15:0]        distance_count, distance_minus, distance_plus;
     logic               near_wrap;
@@ -39,17 +34,14 @@ module phase_detector (
         distance = difference[14] ? 16'(-17'(difference)) : 16'(difference);
     endfunction
 
-    // PHASES
-    assign reference_now = start ? {count, 10'd512} : 15'((reference + 21'd32) >> 6);
-    // The dithered edge was sampled late by dither/16 of a stage, so that much of the period is taken
-    // back out of the phase, borrowing from the count where the fraction is smaller.
-    assign dither_product = 20'(dither) * 20'(reciprocal) + 20'd2048;
-    assign dither_ui      = 15'(dither_product >> 12);
-    assign phase          = {count, eps} - dither_ui;
+    // PHASE
+    // The dithered edge was sampled late by its dither delay, so that much of the period is taken back
+    // out of the phase, borrowing from the count where the fraction is smaller.
+    assign phase = {count, eps} - dither;
 
     // ERROR CANDIDATES
     // count - 1 raises the error by one UI and count + 1 lowers it, wrapping modulo 32
-    assign error_count = reference_now - phase;
+    assign error_count = reference - phase;
     assign error_minus = error_count + 15'sd1024;
     assign error_plus  = error_count - 15'sd1024;
 
@@ -101,17 +93,12 @@ module phase_detector (
             error = 15'(unwrapped);
     end
 
-    // REFERENCE ACCUMULATOR
+    // HISTORY
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            reference <= '0;
-            previous  <= '0;
-            slips     <= '0;
+            previous <= '0;
+            slips    <= '0;
         end else begin
-            if (start)
-                reference <= {count, 16'h8000} + fcw - 21'(spread);
-            else if (running)
-                reference <= reference + fcw - 21'(spread);
             previous <= (start || running) ? chosen : 15'sd0;
             slips    <= slips_next;
         end

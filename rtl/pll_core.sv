@@ -1,6 +1,18 @@
-// Loop datapath of the PLL on the sampling clock, from TDC and counter samples to DCO controls.
+// Loop datapath of the PLL on the sampling clock: a pipeline of four fs cycles from the TDC and counter
+// samples to the DCO's code registers, and the direct point beside it.
+//
+// Stage 1  edge search on the samples; beside it the edge's reference phase, count, dither and 1/P, and
+//          the 1/(N P) table
+// Stage 2  fraction of the DCO phase: every-edge mean or newest edge; the dither delay in UI
+// Stage 3  phase detector
+// Stage 4  loop filter and code: one product of the phase error, sigma-delta, code registers
+//
+// The code formed from the samples of fs edge n is registered at edge n + 4 (LATENCY). The direct point
+// goes through DIRECT_REGISTERS registers from its sum to the code registers, so the reference
+// accumulator takes each spread sample that many cycles after the direct point, and the phase it
+// forms travels down the pipeline with its edge.
 module pll_core #(
-    parameter int SPREAD_REFERENCE_DELAY = 1,
+    parameter int SPREAD_REFERENCE_DELAY = 4,   // cycles from the direct point to the reference accumulator, 1 to 8
     parameter int ACQUISITION_CYCLES     = 32
 ) (
     input  logic               fs,
@@ -19,12 +31,12 @@ module pll_core #(
     input  logic               direct_en,
     input  logic [16:0]        spread_scale,        // profile scale, 65536 = generator depth
     input  logic signed [15:0] training,            // UI per cycle, 16 fraction bits, added to the spread
-    input  logic [13:0]        track_gains,         // rho shift, rho mantissa, alpha shift, alpha mantissa
+    input  logic [15:0]        track_gains,         // rho shift, rho mantissa, alpha shift, alpha mantissa
     output logic [4:0]         band,
     output logic [15:0]        therm,
     output logic [3:0]         sub,
-    output logic signed [14:0] phase_error,
-    output logic [9:0]         eps,
+    output logic signed [14:0] phase_error,         // registered at the end of stage 3
+    output logic [9:0]         eps,                 // registered at the end of stage 2
     output logic [11:0]        period,
     output logic signed [23:0] integrator,
     output logic [16:0]        fine_code,
@@ -36,48 +48,106 @@ module pll_core #(
     output logic               tracking
 );
 
+    localparam int LATENCY          = 4;   // fs edges from the samples to the code registers
+    localparam int DIRECT_REGISTERS = 4;   // direct point, its products, the code base, the code
+    localparam int HISTORY          = 8;
+
     // LOOP GAINS
-    localparam logic [2:0] ALPHA_ACQUIRE_M = 3'd1, RHO_ACQUIRE_M = 3'd1;
-    localparam logic [3:0] ALPHA_ACQUIRE_S = 4'd1, RHO_ACQUIRE_S = 4'd5;
+    // Acquisition gear for four cycles of latency, from the discrete loop (architecture, Loop).
+    localparam logic [3:0] ALPHA_ACQUIRE_M = 4'd9, ALPHA_ACQUIRE_S = 4'd6;   // 9/64
+    localparam logic [3:0] RHO_ACQUIRE_M   = 4'd1, RHO_ACQUIRE_S   = 4'd7;   // 1/128
 
     logic [1:0]         reset_sync;
     logic               rst_early_n;
     logic               rst_int_n;
     logic               start;
 
+    // stage 1
     logic [5:0]         rise, fall, high_width, low_width;
     logic               rise_valid, fall_valid, high_valid, low_valid;
     logic [5:0]         edge_count, falling_count;
     logic [10:0]        position_sum;
-    logic               newest_falling, every_edge;
-    logic [15:0]        profile_direct, depth;
+    logic               newest_falling;
     logic [3:0]         dither_current;
+    logic [20:0]        reference;           // reference phase of the edge sampled at this fs edge, 16 fraction bits
+    logic [14:0]        reference_now;
+    logic [20:0]        fcw_edge;            // FCW less the spread of the edge sampled at this fs edge
+    logic [11:0]        one_period;
+    logic [15:0]        one_reciprocal;
+    logic               every_ready;
+    logic signed [15:0] duty;
+
+    logic [5:0]         s1_rise, s1_fall, s1_high_width, s1_low_width;
+    logic               s1_rise_valid, s1_fall_valid, s1_high_valid, s1_low_valid;
+    logic [5:0]         s1_edge_count, s1_falling_count;
+    logic [10:0]        s1_position_sum;
+    logic               s1_newest_falling;
+    logic [4:0]         s1_count;
+    logic [14:0]        s1_reference;
+    logic [3:0]         s1_dither;
+    logic [15:0]        s1_reciprocal;
+    logic [20:0]        s1_fcw;
+    logic               s1_start, s1_running;
+
+    // stage 2
+    logic [4:0]         s2_count;
+    logic [14:0]        s2_reference;
+    logic [14:0]        s2_dither;
+    logic               s2_start, s2_running;
+
+    // stage 3
+    logic signed [14:0] detector_error;
+    logic               s3_start, s3_running;
+
+    // direct point
+    logic [15:0]        profile_direct, depth;
+    logic [16:0]        scale;
+    logic [32:0]        scaled_direct;
+    logic [15:0]        spread_direct;
+    logic signed [17:0] modulation;
+    logic [20:0]        fcw_anchor, fcw_base;
+    logic signed [21:0] fcw_offset;
+    logic signed [21:0] point_direct;
+    logic signed [21:0] point_history [0:HISTORY-1];
+    logic signed [21:0] point_delayed [0:HISTORY];
+    logic [20:0]        fcw_reference, fcw_ahead;
     logic [32:0]        scaled_depth;
     logic [15:0]        excess;
     logic signed [16:0] gain_step;
-    logic signed [33:0] excess_scaled;
-    logic [32:0]        scaled_direct;
-    logic [16:0]        scale;
-    logic [15:0]        spread_direct;
-    logic signed [17:0] modulation;
-    logic [20:0]        fcw_anchor;
-    logic signed [21:0] fcw_offset;
-    logic signed [21:0] point_direct, point_reference;
-    logic signed [21:0] point_history [0:1];
-    logic [20:0]        fcw_reference;
-    logic [20:0]        reference;
-    logic signed [23:0] correction;
 
-    logic signed [24:0] command;
-    logic signed [19:0] command_clamped;
-    logic signed [36:0] scaled;
-    logic signed [22:0] delta;
-    logic signed [23:0] code_wide;
+    // code
+    logic signed [21:0] p1_direct;           // UI per cycle, 16 fraction bits, into the code
+    logic [15:0]        p1_excess;
+    logic signed [38:0] p2_direct;           // times the gain, 22 fraction bits of an LSB
+    logic signed [33:0] p2_excess;
+    logic signed [23:0] integrator_now;
+    logic [27:0]        gi_low;
+    logic signed [28:0] gi_high;
+    logic signed [32:0] gi;                  // gain times integrator, 16 fraction bits of an LSB
+    logic signed [35:0] base;                // code less the terms of the current error, 16 fraction bits
+    logic               tracking_next, handover_now;
+    logic [3:0]         alpha_m, alpha_s, rho_m, rho_s;
+    logic [17:0]        k_loop;              // gain times (alpha + rho), LSB per UI, 10 fraction bits
+    logic [23:0]        k_integral;          // gain times rho, LSB per UI, 22 fraction bits
+    logic [25:0]        k_handover;          // the same plus the gain times the change of alpha
+    logic signed [26:0] k_step;
+    logic signed [24:0] r_now, r_before;     // the integrator's last increments times the gain, 16 fraction bits
+    logic signed [42:0] r_product;
+    logic signed [41:0] code_sum;            // 20 fraction bits of an LSB
+    logic signed [29:0] code_wide;
     logic [16:0]        code_next;
     logic [8:0]         applied;
     logic [4:0]         band_registered;
     logic [15:0]        therm_registered, preset_therm;
     logic [3:0]         sub_registered;
+
+    // A product of the gain with a gain mantissa and shift, with the given fraction bits.
+    function automatic logic [35:0] gain_product(input logic [15:0] g, input logic [3:0] mantissa,
+                                                 input logic [3:0] shift, input int fraction);
+        logic [55:0] wide;
+        wide = (56'(g) * 56'(mantissa)) << (fraction - 6);
+        return 36'(wide >> shift);
+    endfunction
 
     // RESET SYNCHRONIZER
     always_ff @(posedge fs or negedge rst_n)
@@ -91,7 +161,13 @@ module pll_core #(
     assign rst_early_n = reset_sync[0];
     assign rst_int_n   = reset_sync[1];
 
-    // LOOP START
+    // ===== STAGE 1: EDGE SEARCH, AND THE EDGE'S OWN VALUES BESIDE IT =====
+    tdc_decoder decoder (
+        .q, .rise, .rise_valid, .fall, .fall_valid,
+        .high_width, .high_valid, .low_width, .low_valid,
+        .edge_count, .falling_count, .position_sum, .newest_falling
+    );
+
     assign start = rst_int_n && !running && (rise_valid || fall_valid);
 
     always_ff @(posedge fs or negedge rst_int_n)
@@ -100,27 +176,121 @@ module pll_core #(
         else if (start)
             running <= 1'b1;
 
-    // DCO PHASE
-    tdc_decoder decoder (
-        .q, .rise, .rise_valid, .fall, .fall_valid,
-        .high_width, .high_valid, .low_width, .low_valid,
-        .edge_count, .falling_count, .position_sum, .newest_falling
-    );
-
     dither sampling_dither (.clk(fs), .rst_n(rst_int_n), .code(dither), .current(dither_current));
 
+    // REFERENCE ACCUMULATOR
+    // The register holds the reference phase of the edge sampled at this fs edge. The first loop edge
+    // starts it half a UI beyond its count, and each later edge adds its FCW less its spread sample.
+    assign reference_now = start ? {count, 10'd512} : 15'((reference + 21'd32) >> 6);
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n) begin
+            reference <= '0;
+            fcw_edge  <= '0;
+        end else begin
+            if (start)
+                reference <= {count, 16'h8000} + fcw_reference;
+            else if (running)
+                reference <= reference + fcw_reference;
+            fcw_edge <= fcw_reference;
+        end
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n) begin
+            s1_rise           <= '0;
+            s1_rise_valid     <= 1'b0;
+            s1_fall           <= '0;
+            s1_fall_valid     <= 1'b0;
+            s1_high_width     <= '0;
+            s1_high_valid     <= 1'b0;
+            s1_low_width      <= '0;
+            s1_low_valid      <= 1'b0;
+            s1_edge_count     <= '0;
+            s1_falling_count  <= '0;
+            s1_position_sum   <= '0;
+            s1_newest_falling <= 1'b0;
+            s1_count          <= '0;
+            s1_reference      <= '0;
+            s1_dither         <= '0;
+            s1_reciprocal     <= '0;
+            s1_fcw            <= '0;
+            s1_start          <= 1'b0;
+            s1_running        <= 1'b0;
+        end else begin
+            s1_rise           <= rise;
+            s1_rise_valid     <= rise_valid;
+            s1_fall           <= fall;
+            s1_fall_valid     <= fall_valid;
+            s1_high_width     <= high_width;
+            s1_high_valid     <= high_valid;
+            s1_low_width      <= low_width;
+            s1_low_valid      <= low_valid;
+            s1_edge_count     <= edge_count;
+            s1_falling_count  <= falling_count;
+            s1_position_sum   <= position_sum;
+            s1_newest_falling <= newest_falling;
+            s1_count          <= count;
+            s1_reference      <= reference_now;
+            s1_dither         <= dither_current;
+            s1_reciprocal     <= reciprocal;
+            s1_fcw            <= fcw_edge;
+            s1_start          <= start;
+            s1_running        <= running;
+        end
+
+    // ===== STAGES 1 AND 2: PERIOD AND FRACTION =====
     tdc_normalizer normalizer (
         .clk(fs), .rst_n(rst_int_n), .preset_period, .preset_reciprocal,
-        .rise, .rise_valid, .fall, .fall_valid,
-        .high_width, .high_valid, .low_width, .low_valid,
-        .edge_count, .falling_count, .position_sum, .newest_falling, .fcw(fcw_reference), .band,
-        .eps, .period, .reciprocal, .every_edge
+        .high_width(s1_high_width), .high_valid(s1_high_valid), .low_width(s1_low_width), .low_valid(s1_low_valid),
+        .fcw(s1_fcw), .fcw_ahead, .band, .period(one_period), .one_reciprocal, .reciprocal, .every_ready, .duty
     );
 
-    // SPREAD
-    spread_generator #(.REFERENCE_DELAY(SPREAD_REFERENCE_DELAY)) spreader (
+    assign period = one_period;
+
+    tdc_fraction fraction (
+        .clk(fs), .rst_n(rst_int_n), .reciprocal, .every_ready,
+        .rise(s1_rise), .rise_valid(s1_rise_valid), .fall(s1_fall), .fall_valid(s1_fall_valid),
+        .edge_count(s1_edge_count), .falling_count(s1_falling_count), .position_sum(s1_position_sum),
+        .newest_falling(s1_newest_falling), .one_reciprocal, .duty, .eps, .every_edge()
+    );
+
+    // The dithered edge was sampled late by dither/16 of a stage, which this edge's 1/P turns into UI.
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n) begin
+            s2_count     <= '0;
+            s2_reference <= '0;
+            s2_dither    <= '0;
+            s2_start     <= 1'b0;
+            s2_running   <= 1'b0;
+        end else begin
+            s2_count     <= s1_count;
+            s2_reference <= s1_reference;
+            s2_dither    <= 15'((20'(s1_dither) * 20'(s1_reciprocal) + 20'd2048) >> 12);
+            s2_start     <= s1_start;
+            s2_running   <= s1_running;
+        end
+
+    // ===== STAGE 3: PHASE DETECTOR =====
+    phase_detector detector (
+        .clk(fs), .rst_n(rst_int_n), .start(s2_start), .running(s2_running), .reference(s2_reference),
+        .count(s2_count), .eps, .dither(s2_dither), .error(detector_error)
+    );
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n) begin
+            phase_error <= '0;
+            s3_start    <= 1'b0;
+            s3_running  <= 1'b0;
+        end else begin
+            phase_error <= detector_error;
+            s3_start    <= s2_start;
+            s3_running  <= s2_running;
+        end
+
+    // ===== DIRECT POINT =====
+    spread_generator spreader (
         .clk(fs), .rst_n(rst_int_n), .enable(spread_en && (start || running)), .fcw,
-        .direct(profile_direct), .reference(), .depth
+        .direct(profile_direct), .depth
     );
 
     // The scale waits for a zero sample, so a new depth starts at the top of the profile.
@@ -130,17 +300,17 @@ module pll_core #(
         else if (profile_direct == 16'd0)
             scale <= spread_scale;
 
-    // BOTH POINTS
     // The scaled profile, the signed training step and any FCW change since the loop started go
-    // into the direct point, and the reference path takes their sum one cycle later. The reference
-    // accumulator then adds the FCW of the loop start less that sum, so the detector's own spread
-    // input stays at zero and an FCW write reaches both points like a spread sample.
+    // into the direct point, and the reference accumulator takes their sum SPREAD_REFERENCE_DELAY
+    // cycles later, when the DCO runs the code that carries it. The reference accumulator adds the
+    // FCW of the loop start less that sum, so an FCW write reaches both points like a spread sample.
     assign scaled_direct = profile_direct * scale + 33'd32768;
     assign spread_direct = (scaled_direct[32:16] > 17'd65535) ? 16'hffff : scaled_direct[31:16];
     assign spread        = spread_direct;
     assign modulation    = $signed({2'b0, spread_direct}) + 18'(training);
     assign fcw_offset    = running ? $signed({1'b0, fcw_anchor}) - $signed({1'b0, fcw}) : 22'sd0;
     assign point_direct  = 22'(modulation) + fcw_offset;
+    assign fcw_base      = running ? fcw_anchor : fcw;
 
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n)
@@ -150,68 +320,100 @@ module pll_core #(
 
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n) begin
-            point_history[0] <= '0;
-            point_history[1] <= '0;
+            for (int k = 0; k < HISTORY; k++)
+                point_history[k] <= '0;
         end else begin
             point_history[0] <= point_direct;
-            point_history[1] <= point_history[0];
+            for (int k = 1; k < HISTORY; k++)
+                point_history[k] <= point_history[k - 1];
         end
-
-    generate
-        if (SPREAD_REFERENCE_DELAY == 0) begin : g_delay0
-            assign point_reference = point_direct;
-        end else if (SPREAD_REFERENCE_DELAY == 1) begin : g_delay1
-            assign point_reference = point_history[0];
-        end else begin : g_delay2
-            assign point_reference = point_history[1];
-        end
-    endgenerate
-
-    assign fcw_reference = 21'($signed({1'b0, running ? fcw_anchor : fcw}) - point_reference);
-
-    // PHASE ERROR AND FILTER
-    phase_detector detector (
-        .clk(fs), .rst_n(rst_int_n), .start, .running, .fcw(fcw_reference), .spread(16'd0),
-        .count, .eps, .dither(dither_current), .reciprocal, .error(phase_error), .reference
-    );
-
-    loop_filter #(.ACQUIRE_CYCLES(ACQUISITION_CYCLES)) filter (
-        .clk(fs), .rst_n(rst_int_n), .start, .running, .error(phase_error), .preset_integrator,
-        .alpha_acquire_mantissa(ALPHA_ACQUIRE_M), .alpha_acquire_shift(ALPHA_ACQUIRE_S),
-        .rho_acquire_mantissa(RHO_ACQUIRE_M), .rho_acquire_shift(RHO_ACQUIRE_S),
-        .alpha_track_mantissa(track_gains[2:0]), .alpha_track_shift(track_gains[6:3]),
-        .rho_track_mantissa(track_gains[9:7]), .rho_track_shift(track_gains[13:10]),
-        .correction, .integrator, .tracking
-    );
-
-    // NORMALISATION AND DIRECT POINT
-    // A larger code means a lower frequency, so the correction is subtracted and the spread added.
-    assign command = 25'(correction) - ((direct_en ? 25'(modulation) : 25'sd0) + 25'(fcw_offset)) * 25'sd4;
 
     always_comb begin
-        if (command > 25'sd2097151)
-            command_clamped = 20'sd524287;
-        else if (command < -25'sd2097152)
-            command_clamped = -20'sd524288;
-        else
-            command_clamped = 20'(command >>> 2);
+        point_delayed[0] = point_direct;
+        for (int k = 1; k <= HISTORY; k++)
+            point_delayed[k] = point_history[k - 1];
     end
+
+    // The per-cycle 1/P of an edge takes two cycles, so it starts from the same sample a cycle earlier.
+    assign fcw_reference = 21'($signed({1'b0, fcw_base}) - point_delayed[SPREAD_REFERENCE_DELAY]);
+    assign fcw_ahead     = 21'($signed({1'b0, fcw_base}) - point_delayed[SPREAD_REFERENCE_DELAY - 1]);
 
     // TWO GAINS
     // Beyond half the depth the direct code continues from the knot with the lower half's gain, so the
-    // code is piecewise linear and continuous. The loop's correction and the other direct terms keep the
-    // upper half's gain.
-    assign scaled_depth  = depth * scale;
-    assign spread_knot   = scaled_depth[32:17];
-    assign excess        = (direct_en && spread_direct > spread_knot) ? spread_direct - spread_knot : 16'd0;
-    assign gain_step     = $signed({1'b0, gain_lower}) - $signed({1'b0, gain});
-    assign excess_scaled = $signed({1'b0, excess}) * gain_step;
+    // code is piecewise linear and continuous. The loop's terms and the other direct terms keep the
+    // upper half's gain. The knot moves only with the depth and the scale, so it is registered.
+    assign scaled_depth = depth * scale;
+    assign excess       = (direct_en && spread_direct > spread_knot) ? spread_direct - spread_knot : 16'd0;
+    assign gain_step    = $signed({1'b0, gain_lower}) - $signed({1'b0, gain});
 
-    assign scaled    = command_clamped * $signed({1'b0, gain}) - 37'(excess_scaled);
-    assign delta     = 23'((scaled + 37'sd8192) >>> 14);
-    assign code_wide = $signed({7'd0, preset_code}) - 24'(delta);
+    // CODE BASE
+    // The code is linear in the phase error e below its limits:
+    //     code = preset + G D + E - G I - G (alpha + rho) e
+    // with G the gain, D the direct point, E the lower half's term and I the integrator before e. Only
+    // the last term waits for e. The rest is formed over three registers: the direct point, its
+    // products with the gains, and the base. G I is formed from the integrator two cycles old, so the
+    // base takes off the integrator's increments since then, which are G rho e (and the gear change's
+    // hand-over) of the last two errors.
+    assign integrator_now = s3_running ? integrator : preset_integrator;
+
+    always_ff @(posedge fs) begin
+        spread_knot <= scaled_depth[32:17];
+        p1_direct   <= (direct_en ? 22'(modulation) : 22'sd0) + fcw_offset;
+        p1_excess   <= excess;
+        p2_direct   <= 39'(p1_direct) * 39'($signed({1'b0, gain}));
+        p2_excess   <= 34'($signed({1'b0, p1_excess})) * 34'(gain_step);
+        gi_low      <= 28'(gain) * 28'(integrator_now[11:0]);
+        gi_high     <= 29'($signed({1'b0, gain})) * 29'($signed(integrator_now[23:12]));
+        gi          <= 33'(((41'(gi_high) <<< 12) + 41'($signed({1'b0, gi_low}))) >>> 8);
+        base        <= $signed({11'd0, preset_code, 8'd0}) + 36'((p2_direct + 39'(p2_excess)) >>> 6)
+                     - 36'(gi) - 36'(r_now) - 36'(r_before);
+    end
+
+    // GAINS TIMES THE NORMALISATION GAIN
+    // Registered for the gear of the next cycle, so they change with the loop filter's gear.
+    assign alpha_m = tracking_next ? track_gains[3:0]   : ALPHA_ACQUIRE_M;
+    assign alpha_s = tracking_next ? track_gains[7:4]   : ALPHA_ACQUIRE_S;
+    assign rho_m   = tracking_next ? track_gains[11:8]  : RHO_ACQUIRE_M;
+    assign rho_s   = tracking_next ? track_gains[15:12] : RHO_ACQUIRE_S;
+    assign k_step  = 27'(gain_product(gain, ALPHA_ACQUIRE_M, ALPHA_ACQUIRE_S, 22))
+                   - 27'(gain_product(gain, track_gains[3:0], track_gains[7:4], 22));
+
+    always_ff @(posedge fs) begin
+        k_loop     <= 18'(gain_product(gain, alpha_m, alpha_s, 10) + gain_product(gain, rho_m, rho_s, 10));
+        k_integral <= 24'(gain_product(gain, rho_m, rho_s, 22));
+        k_handover <= 26'($signed({3'b0, 24'(gain_product(gain, rho_m, rho_s, 22))}) + k_step);
+    end
+
+    // INTEGRATOR INCREMENT
+    assign r_product = (handover_now ? 43'($signed(k_handover)) : 43'($signed({1'b0, k_integral})))
+                     * 43'(phase_error);
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n) begin
+            r_now    <= '0;
+            r_before <= '0;
+        end else begin
+            r_now    <= 25'(r_product >>> 16);
+            r_before <= r_now;
+        end
+
+    // ===== STAGE 4: LOOP FILTER AND CODE =====
+    loop_filter #(.ACQUIRE_CYCLES(ACQUISITION_CYCLES)) filter (
+        .clk(fs), .rst_n(rst_int_n), .start(s3_start), .running(s3_running), .error(phase_error),
+        .preset_integrator,
+        .alpha_acquire_mantissa(ALPHA_ACQUIRE_M), .alpha_acquire_shift(ALPHA_ACQUIRE_S),
+        .rho_acquire_mantissa(RHO_ACQUIRE_M), .rho_acquire_shift(RHO_ACQUIRE_S),
+        .alpha_track_mantissa(track_gains[3:0]), .alpha_track_shift(track_gains[7:4]),
+        .rho_track_mantissa(track_gains[11:8]), .rho_track_shift(track_gains[15:12]),
+        .correction(), .integrator, .tracking, .tracking_next, .handover_now
+    );
+
+    // A larger code means a lower frequency, so the loop's terms are subtracted.
+    assign code_sum  = (42'(base) <<< 4) - (42'(r_now) <<< 4) - 42'(phase_error) * 42'($signed({1'b0, k_loop}))
+                     + 42'sd2048;
+    assign code_wide = 30'(code_sum >>> 12);
     assign code_next = (code_wide < 0) ? 17'd0
-                     : (code_wide > 24'sd65536) ? 17'd65536 : 17'(code_wide);
+                     : (code_wide > 30'sd65536) ? 17'd65536 : 17'(code_wide);
 
     // CODE REGISTERS
     sigma_delta modulator (

@@ -33,7 +33,7 @@ module pll_top (
     logic signed [21:0] fcw_step;
     logic               fcw_refused;
     logic [15:0]        spread_depth;
-    logic [13:0]        track_gains;
+    logic [15:0]        track_gains;
     logic               band_override;
     logic [4:0]         override_band;
     logic [3:0]         state;
@@ -50,7 +50,7 @@ module pll_top (
     logic [4:0]         override_band_fs;
     logic [20:0]        fcw_fs;
     logic [15:0]        depth_fs;
-    logic [13:0]        gains_fs;
+    logic [15:0]        gains_fs;
     logic [16:0]        spread_scale;
     logic               core_rst_n;
     logic [4:0]         search_band;
@@ -128,7 +128,7 @@ module pll_top (
             override_band_fs <= 5'd16;
             fcw_fs           <= 21'd20 << 16;
             depth_fs         <= 16'd50;
-            gains_fs         <= {4'd8, 3'd1, 4'd5, 3'd5};
+            gains_fs         <= {4'd13, 4'd13, 4'd7, 4'd15};
         end else begin
             search_fs        <= search;
             seed_fs          <= seed;
@@ -154,7 +154,9 @@ module pll_top (
         .band(search_band), .code(search_code), .done(search_done), .fail(search_fail)
     );
 
-    gain_calibration calibrator (
+    // The phase error follows a training level or a spread sample by 8 cycles (the direct point's four
+    // registers and the loop's four stages), against 2 in a loop of one cycle.
+    gain_calibration #(.PHASE_DELAY(6)) calibrator (
         .clk(fs), .rst_n(rst_sample_n), .seed(seed_fs), .train(train_fs),
         .background(spread_run_fs && calibrate_fs), .spread_en(spread_fs), .direct_en(direct_fs),
         .count, .phase_error, .spread, .spread_knot, .code(seed_code), .seed_done, .train_done, .gain, .gain_lower,

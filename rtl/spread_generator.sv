@@ -1,13 +1,10 @@
 // Triangle down-spread profile for the direct point and the reference accumulator.
-module spread_generator #(
-    parameter int REFERENCE_DELAY = 1   // cycles from the direct point to the reference path
-) (
+module spread_generator (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
     input  logic [20:0] fcw,              // 5 integer, 16 fraction bits
     output logic [15:0] direct,           // UI per cycle, 16 fraction bits
-    output logic [15:0] reference,
     output logic [15:0] depth
 );
 
@@ -20,7 +17,6 @@ module spread_generator #(
     logic [37:0] depth_product;
     logic [20:0] headroom;
     logic [24:0] profile;
-    logic [15:0] history [0:1];
 
     // DEPTH
     assign depth_product = fcw * DEPTH_FACTOR + 38'd8388608;
@@ -58,26 +54,5 @@ module spread_generator #(
             step <= falling ? step - 9'd1 : step + 9'd1;
         end
     end
-
-    // REFERENCE PATH DELAY
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            history[0] <= '0;
-            history[1] <= '0;
-        end else begin
-            history[0] <= direct;
-            history[1] <= history[0];
-        end
-    end
-
-    generate
-        if (REFERENCE_DELAY == 0) begin : g_delay0
-            assign reference = direct;
-        end else if (REFERENCE_DELAY == 1) begin : g_delay1
-            assign reference = history[0];
-        end else begin : g_delay2
-            assign reference = history[1];
-        end
-    endgenerate
 
 endmodule

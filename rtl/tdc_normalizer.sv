@@ -1,32 +1,26 @@
-// TDC period tracking and the normalised fraction of the DCO phase, from the newest edge or every edge.
+// TDC period tracking: the period and its reciprocal from the half periods, K = P (FCW - s) filtered, and
+// this cycle's 1/P = (FCW - s) / K for the every-edge mean.
 module tdc_normalizer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [11:0] preset_period,       // stages, 6 fraction bits
     input  logic [15:0] preset_reciprocal,   // 1/stages, 18 fraction bits
-    input  logic [5:0]  rise,
-    input  logic        rise_valid,
-    input  logic [5:0]  fall,
-    input  logic        fall_valid,
-    input  logic [5:0]  high_width,
+    input  logic [5:0]  high_width,          // the edge search's half periods, registered at the end of stage 1
     input  logic        high_valid,
     input  logic [5:0]  low_width,
     input  logic        low_valid,
-    input  logic [5:0]  edge_count,
-    input  logic [5:0]  falling_count,
-    input  logic [10:0] position_sum,
-    input  logic        newest_falling,
-    input  logic [20:0] fcw,                 // reference path's FCW less the spread, 16 fraction bits
+    input  logic [20:0] fcw,                 // FCW less the spread of the same edge, 16 fraction bits
+    input  logic [20:0] fcw_ahead,           // the same for the edge two cycles after the one that stage 1 decodes
     input  logic [4:0]  band,
-    output logic [9:0]  eps,                 // UI, 10 fraction bits
     output logic [11:0] period,
-    output logic [15:0] reciprocal,
-    output logic        every_edge           // eps averages every edge in the chain
+    output logic [15:0] one_reciprocal,      // measured or preset 1/P, for the newest edge
+    output logic [15:0] reciprocal,          // 1/P of the edge whose samples stage 1 decodes
+    output logic        every_ready,         // reciprocal follows the spread on a K measured on this band
+    output logic signed [15:0] duty          // high time less half the period, stages, 10 fraction bits
 );
 
     localparam int STEPS     = 2;    // quotient bits per cycle
     localparam int FILTER    = 4;    // K and the duty offset move 1/16 of the way each block
-    localparam int MAX_EDGES = 15;
 
     typedef enum logic [2:0] {IDLE, DIVIDE_PERIOD, DIVIDE_RECIPROCAL, DIVIDE_HIGH, UPDATE, DIVIDE_K} phase_t;
 
@@ -66,9 +60,7 @@ module tdc_normalizer (
 
     logic        seeded;            // K has a value measured on this band
     logic        k_ready;           // and its reciprocal
-    logic        every_ready;       // and the reciprocal of this cycle's period
     logic [21:0] k_period;           // reference period in stages, 10 fraction bits
-    logic signed [15:0] duty;        // high time less half the period, stages, 10 fraction bits
     logic [24:0] k_reciprocal;       // 1/K, 30 fraction bits, for K down to 64 stages
     logic [15:0] every_reciprocal;
     logic [40:0] k_product;
@@ -78,20 +70,9 @@ module tdc_normalizer (
     logic signed [17:0] duty_step;
     logic [21:0] k_next;             // K after this block's update, seeded by the first block
     logic signed [15:0] duty_next;
-    logic [45:0] reciprocal_product;
 
-    logic [15:0] one_reciprocal;
-    logic [23:0] one_product;
-    logic [14:0] one_rounded;
-    logic [9:0]  one_eps;
-    logic signed [23:0] every_stages;
-    logic [20:0] per_edge;           // 1/(N P), 24 fraction bits
-    logic signed [8:0]  half_periods;   // F - 2 sum m
-    logic [7:0]  whole_periods;      // sum of m_j
-    logic [20:0] inverse_count;
-    logic signed [46:0] every_mean;     // 34 fraction bits
-    logic [9:0]  every_eps;
-    logic        every_usable;
+    logic [35:0] reciprocal_low, reciprocal_high;   // partial products of (FCW - s) and 1/K
+    logic [45:0] reciprocal_product;
 
     // RESTORING DIVIDER
     always_comb begin
@@ -293,14 +274,20 @@ module tdc_normalizer (
         end
     end
 
-    // This cycle's 1/P = (FCW - s) / K, registered, since the spread moves it by little in a cycle.
-    assign reciprocal_product = 46'(fcw) * 46'(k_reciprocal);
+    // 1/P = (FCW - s) / K moves every cycle with the spread, so it is formed for every edge, as two
+    // half products registered before their sum. fcw_ahead is the FCW less the spread of the edge that
+    // the sum's register serves.
+    assign reciprocal_product = (46'(reciprocal_high) << 11) + 46'(reciprocal_low);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
+            reciprocal_low   <= '0;
+            reciprocal_high  <= '0;
             every_reciprocal <= '0;
             every_ready      <= 1'b0;
         end else begin
+            reciprocal_low   <= 36'(fcw_ahead[10:0]) * 36'(k_reciprocal);
+            reciprocal_high  <= 36'(fcw_ahead[20:11]) * 36'(k_reciprocal);
             every_reciprocal <= (reciprocal_product >> 28) > 46'hffff ? 16'hffff : 16'(reciprocal_product >> 28);
             every_ready      <= k_ready && !band_changed;
         end
@@ -308,65 +295,5 @@ module tdc_normalizer (
     assign period         = measured ? measured_period : preset_period;
     assign one_reciprocal = measured ? measured_reciprocal : preset_reciprocal;
     assign reciprocal     = every_ready ? every_reciprocal : one_reciprocal;
-
-    // NEWEST EDGE
-    // The edge lies between samples rise and rise + 1, so the time since it is taken as
-    // rise + 1.5 stages. With no rising edge in the window the falling edge and half a period serve.
-    always_comb begin
-        if (rise_valid) begin
-            one_product = (24'(rise) * 24'd2 + 24'd3) * 24'(one_reciprocal);
-            one_rounded = 15'((one_product + 24'd256) >> 9);
-            one_eps = (one_rounded > 15'd1023) ? 10'd1023 : one_rounded[9:0];
-        end else if (fall_valid) begin
-            one_product = (24'(fall) * 24'd2 + 24'd3) * 24'(one_reciprocal);
-            one_rounded = 15'((one_product + 24'd256) >> 9);
-            one_eps = one_rounded[9:0] + 10'd512;
-        end else begin
-            one_product = '0;
-            one_rounded = '0;
-            one_eps = '0;
-        end
-    end
-
-    // EVERY EDGE
-    // Edge j from the newest, at p_j + 1.5 stages, is unwrapped by its m_j whole periods and, when
-    // falling, by the high time P/2 + duty. The mean over the N edges, in UI, is
-    //     ((sum p + 1.5 N + F duty) / P + F/2 - sum m) / N
-    // where F edges fall and sum m is floor(N^2 / 4) from a rising newest edge, floor((N-1)^2 / 4)
-    // from a falling one. 1/(N P) is formed beside the sum of positions, so that a single multiply
-    // follows the adder tree.
-    assign every_stages  = $signed({3'b0, position_sum, 10'd0}) + $signed(24'(edge_count) * 24'd1536)
-                         + 24'($signed({1'b0, falling_count}) * duty);
-    assign whole_periods = newest_falling ? (8'(edge_count - 6'd1) * 8'(edge_count - 6'd1)) >> 2
-                                          : (8'(edge_count) * 8'(edge_count)) >> 2;
-    assign half_periods  = $signed({3'b0, falling_count}) - $signed({whole_periods, 1'b0});
-    assign per_edge      = 21'((37'(inverse_count) * 37'(reciprocal)) >> 14);
-    assign every_mean    = 47'(every_stages * $signed({1'b0, per_edge}))
-                         + 47'($signed(half_periods) * $signed({1'b0, inverse_count, 13'd0}));
-    assign every_eps     = every_mean[33:24];
-    assign every_usable  = every_ready && edge_count != 0 && edge_count <= 6'(MAX_EDGES);
-
-    always_comb
-        case (edge_count)
-            6'd1:    inverse_count = 21'd1048576;
-            6'd2:    inverse_count = 21'd524288;
-            6'd3:    inverse_count = 21'd349525;
-            6'd4:    inverse_count = 21'd262144;
-            6'd5:    inverse_count = 21'd209715;
-            6'd6:    inverse_count = 21'd174763;
-            6'd7:    inverse_count = 21'd149797;
-            6'd8:    inverse_count = 21'd131072;
-            6'd9:    inverse_count = 21'd116508;
-            6'd10:   inverse_count = 21'd104858;
-            6'd11:   inverse_count = 21'd95325;
-            6'd12:   inverse_count = 21'd87381;
-            6'd13:   inverse_count = 21'd80660;
-            6'd14:   inverse_count = 21'd74898;
-            6'd15:   inverse_count = 21'd69905;
-            default: inverse_count = 21'd0;
-        endcase
-
-    assign eps        = every_usable ? every_eps : one_eps;
-    assign every_edge = every_usable;
 
 endmodule

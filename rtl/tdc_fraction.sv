@@ -1,0 +1,149 @@
+// Fraction of the DCO phase at the sampling edge, from the newest edge or the mean of every edge, as
+// stages 1 and 2 of the loop pipeline.
+module tdc_fraction (
+    input  logic               clk,
+    input  logic               rst_n,
+    // stage 1: the edge's 1/P and the newest edges' count, beside the edge search
+    input  logic [15:0]        reciprocal,        // 1/stages of this edge, 18 fraction bits
+    input  logic               every_ready,       // reciprocal is this cycle's 1/P on a measured K
+    // stage 2: the edge search's results, registered at the end of stage 1
+    input  logic [5:0]         rise,
+    input  logic               rise_valid,
+    input  logic [5:0]         fall,
+    input  logic               fall_valid,
+    input  logic [5:0]         edge_count,
+    input  logic [5:0]         falling_count,
+    input  logic [10:0]        position_sum,
+    input  logic               newest_falling,
+    input  logic [15:0]        one_reciprocal,    // measured or preset 1/P for the newest edge
+    input  logic signed [15:0] duty,              // high time less half the period, 10 fraction bits
+    output logic [9:0]         eps,               // UI, 10 fraction bits, registered at the end of stage 2
+    output logic               every_edge         // eps is the mean of every edge
+);
+
+    localparam int MAX_EDGES = 15;
+    localparam int ROWS      = 3;   // edge counts held in the 1/(N P) table, N0 to N0 + 2
+
+    // The table holds 1/(N P) for the three edge counts next to the last one seen. A chain of 48 stages
+    // holds the same number of half periods give or take one, so the count moves by one at most between
+    // edges, and the table follows it, one cycle late.
+    logic [3:0]         table_base, table_base_next;
+    logic [3:0]         entry_base;       // the base that the registered entries were formed with
+    logic [20:0]        table_entry [0:ROWS-1];
+    logic               table_ready;
+    logic [20:0]        inverse_entry [0:ROWS-1];
+    logic [2:0]         table_row;
+    logic               in_table;
+    logic [20:0]        per_edge;
+
+    logic signed [18:0] every_stages;     // stages, 6 fraction bits
+    logic [7:0]         whole_periods;
+    logic signed [8:0]  half_periods;
+    logic [20:0]        inverse_count;
+    logic signed [41:0] every_mean;       // UI, 28 fraction bits
+    logic [9:0]         every_eps;
+    logic               every_usable;
+
+    logic [23:0]        one_product;
+    logic [14:0]        one_rounded;
+    logic [9:0]         one_eps;
+
+    function automatic logic [20:0] inverse(input logic [5:0] count);
+        case (count)
+            6'd1:    inverse = 21'd1048576;
+            6'd2:    inverse = 21'd524288;
+            6'd3:    inverse = 21'd349525;
+            6'd4:    inverse = 21'd262144;
+            6'd5:    inverse = 21'd209715;
+            6'd6:    inverse = 21'd174763;
+            6'd7:    inverse = 21'd149797;
+            6'd8:    inverse = 21'd131072;
+            6'd9:    inverse = 21'd116508;
+            6'd10:   inverse = 21'd104858;
+            6'd11:   inverse = 21'd95325;
+            6'd12:   inverse = 21'd87381;
+            6'd13:   inverse = 21'd80660;
+            6'd14:   inverse = 21'd74898;
+            6'd15:   inverse = 21'd69905;
+            default: inverse = 21'd0;
+        endcase
+    endfunction
+
+    // STAGE 1: 1/(N P) TABLE
+    // Each entry is 1/N (20 fraction bits) times this edge's 1/P, 24 fraction bits, formed from registers
+    // while the edge search runs on the samples.
+    always_comb
+        for (int k = 0; k < ROWS; k++)
+            inverse_entry[k] = inverse(6'(table_base) + 6'(k));
+
+    // The base follows the edge count one below it, so the count sits in the table's middle row.
+    assign table_base_next = (edge_count < 6'd2) ? 4'd1
+                           : (edge_count > 6'(MAX_EDGES)) ? 4'(MAX_EDGES - ROWS + 1)
+                           : 4'(edge_count - 6'd1);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            table_base  <= 4'd3;
+            entry_base  <= 4'd3;
+            table_ready <= 1'b0;
+            for (int k = 0; k < ROWS; k++)
+                table_entry[k] <= '0;
+        end else begin
+            if (!in_table)
+                table_base <= table_base_next;
+            entry_base  <= table_base;
+            table_ready <= every_ready;
+            for (int k = 0; k < ROWS; k++)
+                table_entry[k] <= 21'((37'(inverse_entry[k]) * 37'(reciprocal)) >> 14);
+        end
+
+    // STAGE 2: NEWEST EDGE
+    // The edge lies between samples rise and rise + 1, so the time since it is taken as
+    // rise + 1.5 stages. With no rising edge in the window the falling edge and half a period serve.
+    always_comb begin
+        if (rise_valid) begin
+            one_product = (24'(rise) * 24'd2 + 24'd3) * 24'(one_reciprocal);
+            one_rounded = 15'((one_product + 24'd256) >> 9);
+            one_eps = (one_rounded > 15'd1023) ? 10'd1023 : one_rounded[9:0];
+        end else if (fall_valid) begin
+            one_product = (24'(fall) * 24'd2 + 24'd3) * 24'(one_reciprocal);
+            one_rounded = 15'((one_product + 24'd256) >> 9);
+            one_eps = one_rounded[9:0] + 10'd512;
+        end else begin
+            one_product = '0;
+            one_rounded = '0;
+            one_eps = '0;
+        end
+    end
+
+    // STAGE 2: EVERY EDGE
+    // Edge j from the newest, at p_j + 1.5 stages, is unwrapped by its m_j whole periods and, when
+    // falling, by the high time P/2 + duty. The mean over the N edges, in UI, is
+    //     ((sum p + 1.5 N + F duty) / P + F/2 - sum m) / N
+    // where F edges fall and sum m is floor(N^2 / 4) from a rising newest edge, floor((N-1)^2 / 4)
+    // from a falling one. The stage sum keeps 6 fraction bits of a stage, 0.3 LSB of eps at most.
+    assign table_row     = 3'(edge_count - 6'(entry_base));
+    assign in_table      = edge_count >= 6'(entry_base) && edge_count < 6'(entry_base) + 6'(ROWS);
+    assign per_edge      = in_table ? table_entry[table_row[1:0]] : 21'd0;
+    assign inverse_count = inverse(edge_count);
+
+    assign every_stages  = $signed({2'b0, position_sum, 6'd0}) + $signed(19'(edge_count) * 19'd96)
+                         + 19'(($signed({1'b0, falling_count}) * duty) >>> 4);
+    assign whole_periods = newest_falling ? (8'(edge_count - 6'd1) * 8'(edge_count - 6'd1)) >> 2
+                                          : (8'(edge_count) * 8'(edge_count)) >> 2;
+    assign half_periods  = $signed({3'b0, falling_count}) - $signed({whole_periods, 1'b0});
+    assign every_mean    = 42'(every_stages * $signed({1'b0, per_edge}))
+                         + 42'($signed(half_periods) * $signed({1'b0, inverse_count, 7'd0}));
+    assign every_eps     = every_mean[27:18];
+    assign every_usable  = table_ready && in_table && edge_count != 0 && edge_count <= 6'(MAX_EDGES);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            eps        <= '0;
+            every_edge <= 1'b0;
+        end else begin
+            eps        <= every_usable ? every_eps : one_eps;
+            every_edge <= every_usable;
+        end
+
+endmodule
