@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 
 module loop_tb #(
-    parameter int SPREAD_DELAY = 1,
+    parameter int SPREAD_DELAY = 4,
     parameter bit PHASE_SAMPLED = 0,    // TDC and counter read the DCO phase, no ckv edges
     parameter int ACQUISITION_CYCLES = 32   // 0 starts in the tracking gear
 );
@@ -64,7 +64,7 @@ module loop_tb #(
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY), .ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
         .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain, .gain_lower,
         .preset_period, .preset_reciprocal, .spread_en, .direct_en,
-        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hDD7F),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running,
         .spread_knot(), .dither(dither_code)
     );
@@ -74,8 +74,15 @@ module loop_tb #(
     counter_model #(.PHASE_SAMPLED(PHASE_SAMPLED)) counter (.ckv, .fs, .count, .ckr);
 
     // RESULTS
+    // The phase error register holds the error of the edge sampled PHASE_LAG records before the current
+    // one, and the fraction register that of the edge EPS_LAG fs edges before the current one.
+    localparam int PHASE_LAG = 3;
+    localparam int EPS_LAG   = 2;
+
     real    true_error [0:32767];
+    real    raw_error [0:32767];
     real    logic_error [0:32767];
+    real    exact_fraction [0:EPS_LAG];
     real    edge_phase [0:32767];
     real    edge_time [0:32767];
     int     cycle;
@@ -126,7 +133,7 @@ module loop_tb #(
 
         // cases with the newest edge alone keep the detector off its every-edge mean
         if (one_edge != 0)
-            force core.normalizer.every_usable = 1'b0;
+            force core.fraction.every_usable = 1'b0;
 
         // cases without the dither hold the logic's code at zero
         if (dither_on == 0) begin
@@ -225,8 +232,12 @@ module loop_tb #(
                 since = (exact - $floor(exact)) / dco.frequency;
                 exact = ($floor(since / tdc_step) + 0.5) * tdc_step * dco.frequency;
             end
+            for (int k = EPS_LAG; k > 0; k--)
+                exact_fraction[k] = exact_fraction[k - 1];
+            exact_fraction[0] = exact;
+            // the fraction register then holds the edge EPS_LAG edges back, which the detector reads
             #5000;
-            force core.eps = 10'($rtoi((exact - $floor(exact)) * 1024.0));
+            force core.eps = 10'($rtoi((exact_fraction[EPS_LAG] - $floor(exact_fraction[EPS_LAG])) * 1024.0));
         end
     end
 
@@ -237,18 +248,26 @@ module loop_tb #(
         real now_s, sample_phase;
         now_s = $realtime * 1e-12;
         if (running || core.start) begin
-            reference_phase = core.start ? real'(count) + 0.5 : real'(core.detector.reference) / 65536.0;
+            reference_phase = core.start ? real'(count) + 0.5 : real'(core.reference) / 65536.0;
             sample_phase = dco.phase_at(last_sample_time - tdc_offset - tdc.offset_shift) + 1.0;
-            logic_error[cycle] = real'(phase_error) / 1024.0;
+            raw_error[cycle] = reference_phase - sample_phase;
+            // the logic's error of this record's edge arrives PHASE_LAG records later
+            if (cycle >= PHASE_LAG)
+                logic_error[cycle - PHASE_LAG] = real'(phase_error) / 1024.0;
             // true error aligned to the logic's first error, so it stays clear of the wrap
-            if (cycle == 0)
-                phase_offset = wrap(reference_phase - sample_phase) - logic_error[0];
-            true_error[cycle]  = wrap(reference_phase - sample_phase - phase_offset);
+            if (cycle == PHASE_LAG) begin
+                phase_offset = wrap(raw_error[0]) - logic_error[0];
+                for (int n = 0; n < PHASE_LAG; n++)
+                    true_error[n] = wrap(raw_error[n] - phase_offset);
+            end
+            if (cycle >= PHASE_LAG)
+                true_error[cycle] = wrap(raw_error[cycle] - phase_offset);
             edge_phase[cycle]  = dco.phase_at(now_s);
             edge_time[cycle]   = now_s;
-            $fdisplay(log_file, "%.12e %.6f %.6f %.4f %.1f %.6f %0d %.4f", now_s, logic_error[cycle],
-                      true_error[cycle], real'(core.code_next) / 256.0, dco.frequency, real'(eps) / 1024.0,
-                      count, real'(period) / 64.0);
+            if (cycle >= PHASE_LAG)
+                $fdisplay(log_file, "%.12e %.6f %.6f %.4f %.1f %.6f %0d %.4f", edge_time[cycle - PHASE_LAG],
+                          logic_error[cycle - PHASE_LAG], true_error[cycle - PHASE_LAG], real'(core.code_next) / 256.0,
+                          dco.frequency, real'(eps) / 1024.0, count, real'(period) / 64.0);
             cycle++;
 
             // TDC offset steps, up and down in turn, whose responses give the closed-loop transfer function
@@ -269,7 +288,7 @@ module loop_tb #(
                 tdc.offset_shift = ((ramp > 1.0) ? 1.5 - ramp : ramp - 0.5) * tdc_step;
             end
 
-            if (cycle >= cycles) begin
+            if (cycle >= cycles + PHASE_LAG) begin
                 report();
                 $fclose(log_file);
                 $finish;

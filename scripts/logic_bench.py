@@ -315,11 +315,17 @@ def model_cases(work, base):
                   f"spread_open_ps {spread['spread_open_ps']:.2f}"))
 
     sweep = model_loop.delay_sweep(work, base)
-    cases.append((judge(sweep["sweep_ideal_best_delay"] == 1), "model_spread_delay_sweep_exact_fraction",
+    nominal = model_loop.NOMINAL_DELAY
+    cases.append((judge(sweep["sweep_ideal_best_delay"] == nominal), "model_spread_delay_sweep_exact_fraction",
                   ", ".join(f"delay {delay} rms {sweep[f'sweep_ideal_delay{delay}_rms_ps']:.2f} ps"
                             for delay in model_loop.SWEEP_DELAYS)))
-    cases.append((judge(sweep["sweep_best_delay"] == 1), "model_spread_delay_sweep",
+    cases.append((judge(sweep["sweep_best_delay"] == nominal), "model_spread_delay_sweep",
                   ", ".join(f"delay {delay} rms {sweep[f'sweep_delay{delay}_rms_ps']:.2f} ps"
+                            for delay in model_loop.SWEEP_DELAYS)))
+    # one cycle off either way must show in the spread error (design review 58)
+    off = [sweep[f"sweep_ideal_delay{delay}_error_ps"] for delay in (nominal - 1, nominal + 1)]
+    cases.append((judge(min(off) > model_loop.ONE_OFF_PS), "model_spread_delay_one_cycle_off",
+                  ", ".join(f"delay {delay} {sweep[f'sweep_ideal_delay{delay}_error_ps']:.2f} ps"
                             for delay in model_loop.SWEEP_DELAYS)))
     return cases
 

@@ -530,7 +530,7 @@ def step_run(work, parameters, fitted, start_error, cycles=60, label="step"):
     run_parameters = dict(parameters, start_error=f"{start_error:.6g}", cycles=str(cycles),
                           gain_error=f"{exact_gain_error(fitted, fitted['code']):.6g}")
     try:
-        vvp = model_loop.compile_model(work, 1)
+        vvp = model_loop.compile_model(work, model_loop.NOMINAL_DELAY)
         model_loop.run_model(work, vvp, run_parameters, label, ["start_error_ui"])
         return measure.read_model_log(work / f"{label}.log")
     except (model_loop.ModelError, measure.MeasureError) as error:
@@ -606,7 +606,7 @@ def run(corner):
         calibrated = {"gain_error": started["background_gain"] / line_gain - 1,
                       "gain_lower_error": started["background_gain_lower"] / line_gain - 1}
 
-        vvp = model_loop.compile_model(work, 1, phase_sampled=True)
+        vvp = model_loop.compile_model(work, model_loop.NOMINAL_DELAY, phase_sampled=True)
 
         # bandwidth and peaking, gain calibrated and forced 4 % off the fitted gain
         loop = {"calibrated": bandwidth_run(work, vvp, parameters, calibrated, "bandwidth")}

@@ -11,7 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_parameters.sv", "model/loop_figures.sv", "model/dco_model.sv", "model/tdc_model.sv",
                  "model/counter_model.sv", "model/loop_tb.sv"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
-SWEEP_DELAYS = (0, 1, 2)
+# The direct point goes through four registers to the code registers (rtl/pll_core.sv), so the reference
+# accumulator takes each spread sample four cycles after the direct point.
+NOMINAL_DELAY = 4
+SWEEP_DELAYS = (NOMINAL_DELAY - 1, NOMINAL_DELAY, NOMINAL_DELAY + 1)
+ONE_OFF_PS = 4.0     # the spread error that one cycle of misalignment must reach
 
 
 class ModelError(Exception):
@@ -77,7 +81,7 @@ def run_model(work, vvp, parameters, name, required):
 
 
 def lock_case(work, base, label="lock", acquisition_cycles=32):
-    vvp = compile_model(work, 1, acquisition_cycles=acquisition_cycles)
+    vvp = compile_model(work, NOMINAL_DELAY, acquisition_cycles=acquisition_cycles)
     parameters = dict(base, spread_en="0")
     figures = run_model(work, vvp, parameters, label,
                         ["start_error_ui", "freq_error_ppm", "phase_error_steps"])
@@ -87,7 +91,7 @@ def lock_case(work, base, label="lock", acquisition_cycles=32):
 
 def spread_case(work, base):
     # The phase form runs the same model without events at the DCO rate, in half the time.
-    vvp = compile_model(work, 1, phase_sampled=True)
+    vvp = compile_model(work, NOMINAL_DELAY, phase_sampled=True)
     required = ["spread_error_ps", "spread_rms_ps", "spread_periods"]
     closed = run_model(work, vvp, dict(base, spread_en="1", direct_en="1"), "spread", required)
     opened = run_model(work, vvp, dict(base, spread_en="1", direct_en="0"), "spread_open", required)
