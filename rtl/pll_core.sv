@@ -100,7 +100,7 @@ module pll_core #(
     logic               s3_start, s3_running;
 
     // direct point
-    logic [15:0]        profile_direct, depth;
+    logic [15:0]        profile_direct, profile, depth;
     logic [16:0]        scale;
     logic [32:0]        scaled_direct;
     logic [15:0]        spread_direct;
@@ -293,18 +293,23 @@ module pll_core #(
         .direct(profile_direct), .depth
     );
 
-    // The scale waits for a zero sample, so a new depth starts at the top of the profile.
+    // The generator's product is registered before its scale. The scale waits for a zero sample, so a
+    // new depth starts at the top of the profile.
     always_ff @(posedge fs or negedge rst_int_n)
-        if (!rst_int_n)
-            scale <= 17'd65536;
-        else if (profile_direct == 16'd0)
-            scale <= spread_scale;
+        if (!rst_int_n) begin
+            profile <= '0;
+            scale   <= 17'd65536;
+        end else begin
+            profile <= profile_direct;
+            if (profile == 16'd0)
+                scale <= spread_scale;
+        end
 
     // The scaled profile, the signed training step and any FCW change since the loop started go
     // into the direct point, and the reference accumulator takes their sum SPREAD_REFERENCE_DELAY
     // cycles later, when the DCO runs the code that carries it. The reference accumulator adds the
     // FCW of the loop start less that sum, so an FCW write reaches both points like a spread sample.
-    assign scaled_direct = profile_direct * scale + 33'd32768;
+    assign scaled_direct = profile * scale + 33'd32768;
     assign spread_direct = (scaled_direct[32:16] > 17'd65535) ? 16'hffff : scaled_direct[31:16];
     assign spread        = spread_direct;
     assign modulation    = $signed({2'b0, spread_direct}) + 18'(training);

@@ -28,6 +28,7 @@ module tdc_fraction (
     // holds the same number of half periods give or take one, so the count moves by one at most between
     // edges, and the table follows it, one cycle late.
     logic [3:0]         table_base, table_base_next;
+    logic [3:0]         inverse_base;     // the base that the registered inverses belong to
     logic [3:0]         entry_base;       // the base that the registered entries were formed with
     logic [20:0]        table_entry [0:ROWS-1];
     logic               table_ready;
@@ -71,10 +72,8 @@ module tdc_fraction (
 
     // STAGE 1: 1/(N P) TABLE
     // Each entry is 1/N (20 fraction bits) times this edge's 1/P, 24 fraction bits, formed from registers
-    // while the edge search runs on the samples.
-    always_comb
-        for (int k = 0; k < ROWS; k++)
-            inverse_entry[k] = inverse(6'(table_base) + 6'(k));
+    // while the edge search runs on the samples. The 1/N of each row is registered from the base, which
+    // moves rarely, and the entries carry the base that their 1/N belong to.
 
     // The base follows the edge count one below it, so the count sits in the table's middle row.
     assign table_base_next = (edge_count < 6'd2) ? 4'd1
@@ -83,15 +82,21 @@ module tdc_fraction (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            table_base  <= 4'd3;
-            entry_base  <= 4'd3;
-            table_ready <= 1'b0;
-            for (int k = 0; k < ROWS; k++)
-                table_entry[k] <= '0;
+            table_base   <= 4'd3;
+            inverse_base <= 4'd3;
+            entry_base   <= 4'd3;
+            table_ready  <= 1'b0;
+            for (int k = 0; k < ROWS; k++) begin
+                inverse_entry[k] <= '0;
+                table_entry[k]   <= '0;
+            end
         end else begin
             if (!in_table)
                 table_base <= table_base_next;
-            entry_base  <= table_base;
+            inverse_base <= table_base;
+            for (int k = 0; k < ROWS; k++)
+                inverse_entry[k] <= inverse(6'(table_base) + 6'(k));
+            entry_base  <= inverse_base;
             table_ready <= every_ready;
             for (int k = 0; k < ROWS; k++)
                 table_entry[k] <= 21'((37'(inverse_entry[k]) * 37'(reciprocal)) >> 14);

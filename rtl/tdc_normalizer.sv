@@ -19,7 +19,7 @@ module tdc_normalizer (
     output logic signed [15:0] duty          // high time less half the period, stages, 10 fraction bits
 );
 
-    localparam int STEPS     = 2;    // quotient bits per cycle
+    localparam int STEPS     = 1;    // quotient bits per cycle, one for the slow corner's period
     localparam int FILTER    = 4;    // K and the duty offset move 1/16 of the way each block
 
     typedef enum logic [2:0] {IDLE, DIVIDE_PERIOD, DIVIDE_RECIPROCAL, DIVIDE_HIGH, UPDATE, DIVIDE_K} phase_t;
