@@ -26,6 +26,7 @@ BENCHES = [
     ("band_search_tb", ["rtl/band_search.sv"]),
     ("gain_calibration_tb", ["rtl/gain_calibration.sv"]),
     ("lock_detector_tb", ["rtl/lock_detector.sv"]),
+    ("serial_multiplier_tb", ["rtl/serial_multiplier.sv"]),
     ("sequencer_tb", ["rtl/sequencer.sv"]),
     ("registers_tb", ["rtl/registers.sv"]),
     ("latency_tb", ["rtl/*.sv"]),
