@@ -64,7 +64,7 @@ module loop_tb #(
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY), .ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
         .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain, .gain_lower,
         .preset_period, .preset_reciprocal, .spread_en, .direct_en,
-        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(16'h8155),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running,
         .spread_knot(), .dither(dither_code)
     );

@@ -8,13 +8,13 @@ module loop_filter #(
     input  logic               running,
     input  logic signed [14:0] error,                 // UI, 10 fraction bits
     input  logic signed [23:0] preset_integrator,     // UI per cycle, 18 fraction bits
-    input  logic [2:0]         alpha_acquire_mantissa,
+    input  logic [3:0]         alpha_acquire_mantissa,
     input  logic [3:0]         alpha_acquire_shift,
-    input  logic [2:0]         rho_acquire_mantissa,
+    input  logic [3:0]         rho_acquire_mantissa,
     input  logic [3:0]         rho_acquire_shift,
-    input  logic [2:0]         alpha_track_mantissa,
+    input  logic [3:0]         alpha_track_mantissa,
     input  logic [3:0]         alpha_track_shift,
-    input  logic [2:0]         rho_track_mantissa,
+    input  logic [3:0]         rho_track_mantissa,
     input  logic [3:0]         rho_track_shift,
     output logic signed [23:0] correction,            // UI per cycle, 18 fraction bits
     output logic signed [23:0] integrator,
@@ -26,7 +26,7 @@ module loop_filter #(
     logic [5:0]         cycles;
     logic               last_acquire;
     logic               settled;
-    logic [2:0]         alpha_mantissa, rho_mantissa;
+    logic [3:0]         alpha_mantissa, rho_mantissa;
     logic [3:0]         alpha_shift, rho_shift;
     logic signed [25:0] error_wide;
     logic signed [25:0] proportional, integral_step, handover, integrator_sum, output_sum;

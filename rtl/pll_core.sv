@@ -19,7 +19,7 @@ module pll_core #(
     input  logic               direct_en,
     input  logic [16:0]        spread_scale,        // profile scale, 65536 = generator depth
     input  logic signed [15:0] training,            // UI per cycle, 16 fraction bits, added to the spread
-    input  logic [13:0]        track_gains,         // rho shift, rho mantissa, alpha shift, alpha mantissa
+    input  logic [15:0]        track_gains,         // rho shift, rho mantissa, alpha shift, alpha mantissa
     output logic [4:0]         band,
     output logic [15:0]        therm,
     output logic [3:0]         sub,
@@ -37,7 +37,7 @@ module pll_core #(
 );
 
     // LOOP GAINS
-    localparam logic [2:0] ALPHA_ACQUIRE_M = 3'd1, RHO_ACQUIRE_M = 3'd1;
+    localparam logic [3:0] ALPHA_ACQUIRE_M = 4'd1, RHO_ACQUIRE_M = 4'd1;
     localparam logic [3:0] ALPHA_ACQUIRE_S = 4'd1, RHO_ACQUIRE_S = 4'd5;
 
     logic [1:0]         reset_sync;
@@ -179,8 +179,8 @@ module pll_core #(
         .clk(fs), .rst_n(rst_int_n), .start, .running, .error(phase_error), .preset_integrator,
         .alpha_acquire_mantissa(ALPHA_ACQUIRE_M), .alpha_acquire_shift(ALPHA_ACQUIRE_S),
         .rho_acquire_mantissa(RHO_ACQUIRE_M), .rho_acquire_shift(RHO_ACQUIRE_S),
-        .alpha_track_mantissa(track_gains[2:0]), .alpha_track_shift(track_gains[6:3]),
-        .rho_track_mantissa(track_gains[9:7]), .rho_track_shift(track_gains[13:10]),
+        .alpha_track_mantissa(track_gains[3:0]), .alpha_track_shift(track_gains[7:4]),
+        .rho_track_mantissa(track_gains[11:8]), .rho_track_shift(track_gains[15:12]),
         .correction, .integrator, .tracking
     );
 

@@ -23,6 +23,7 @@ module pll_top (
     localparam logic [16:0] MID_CODE          = 17'd128 << 8;
     localparam logic [11:0] PRESET_PERIOD     = 12'd1600;    // 25 stages
     localparam logic [15:0] PRESET_RECIPROCAL = 16'd10486;
+    localparam logic [15:0] TRACK_GAINS       = 16'hD953;    // the LOOP register's reset value
 
     // fref domain
     logic [1:0]         reference_sync;
@@ -33,7 +34,7 @@ module pll_top (
     logic signed [21:0] fcw_step;
     logic               fcw_refused;
     logic [15:0]        spread_depth;
-    logic [13:0]        track_gains;
+    logic [15:0]        track_gains;
     logic               band_override;
     logic [4:0]         override_band;
     logic [3:0]         state;
@@ -50,7 +51,7 @@ module pll_top (
     logic [4:0]         override_band_fs;
     logic [20:0]        fcw_fs;
     logic [15:0]        depth_fs;
-    logic [13:0]        gains_fs;
+    logic [15:0]        gains_fs;
     logic [16:0]        spread_scale;
     logic               core_rst_n;
     logic [4:0]         search_band;
@@ -128,7 +129,7 @@ module pll_top (
             override_band_fs <= 5'd16;
             fcw_fs           <= 21'd20 << 16;
             depth_fs         <= 16'd50;
-            gains_fs         <= {4'd8, 3'd1, 4'd5, 3'd5};
+            gains_fs         <= TRACK_GAINS;
         end else begin
             search_fs        <= search;
             seed_fs          <= seed;

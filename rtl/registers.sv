@@ -15,7 +15,7 @@ module registers (
     output logic signed [21:0] fcw_step,        // the change of that commit, 0 when refused
     output logic               fcw_refused,     // the committed word lies outside 16.0 to 20.0
     output logic [15:0]        spread_depth,    // 0.01 % of the FCW
-    output logic [13:0]        track_gains,
+    output logic [15:0]        track_gains,     // rho shift, rho mantissa, alpha shift, alpha mantissa
     output logic               band_override,
     output logic [4:0]         override_band,
     input  logic               lock,
@@ -34,7 +34,7 @@ module registers (
     localparam logic [3:0] BAND         = 4'd6;
     localparam logic [3:0] GAIN         = 4'd7;
 
-    localparam logic [13:0] TRACK_GAINS = {4'd8, 3'd1, 4'd5, 3'd5};   // rho 2^-8, alpha 5/32
+    localparam logic [15:0] TRACK_GAINS = 16'hD953;   // rho 9/8192, alpha 3/32
     localparam logic [23:0] WORD_LOW    = 24'd16 << 16;
     localparam logic [23:0] WORD_HIGH   = 24'd20 << 16;
 
@@ -81,7 +81,7 @@ module registers (
                         end
                     end
                     SPREAD:       spread_depth <= wdata;
-                    LOOP:         track_gains <= wdata[13:0];
+                    LOOP:         track_gains <= wdata;
                     BAND:         {band_override, override_band} <= {wdata[8], wdata[4:0]};
                     default:      ;
                 endcase
@@ -96,7 +96,7 @@ module registers (
             FCW_FRACTION: rdata = word[15:0];
             FCW_INTEGER:  rdata = {8'd0, word[23:16]};
             SPREAD:       rdata = spread_depth;
-            LOOP:         rdata = {2'd0, track_gains};
+            LOOP:         rdata = track_gains;
             STATUS:       rdata = {8'd0, state, 2'd0, cal_fail, lock};
             BAND:         rdata = {7'd0, band_override, 3'd0, band};
             GAIN:         rdata = gain;

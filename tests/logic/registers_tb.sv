@@ -14,7 +14,7 @@ module registers_tb;
     logic signed [21:0] fcw_step;
     logic               fcw_refused;
     logic [15:0]        spread_depth;
-    logic [13:0]        track_gains;
+    logic [15:0]        track_gains;
     logic               band_override;
     logic [4:0]         override_band;
     logic               lock = 1'b1, cal_fail = 1'b0;
@@ -24,7 +24,7 @@ module registers_tb;
 
     logic [15:0]        image [0:15];
     logic [15:0]        image_before [0:15];
-    logic [67:0]        fields, fields_before;
+    logic [68:0]        fields, fields_before;
     bit                 same, zero;
     int                 commits;
 
@@ -94,7 +94,7 @@ module registers_tb;
         snapshot();
         report("registers_reset",
                read(0) == 16'h000d && read(1) == 16'd0 && read(2) == 16'd20 && read(3) == 16'd50
-               && read(4) == 16'h20ad && fcw == 21'd20 << 16 && enable && !spread_en && direct_en && calibrate_en,
+               && read(4) == 16'hd953 && track_gains == 16'hd953 && fcw == 21'd20 << 16 && enable && !spread_en && direct_en && calibrate_en,
                $sformatf("control %h fraction %0d integer %0d spread %0d loop %h", read(0), read(1), read(2), read(3), read(4)));
 
         // SPLIT FCW WRITE
@@ -152,9 +152,14 @@ module registers_tb;
         write(3, 16'd25);
         write(4, 16'hffff);
         snapshot();
-        report("registers_spread_loop", spread_depth == 16'd25 && read(4) == 16'h3fff && track_gains == 14'h3fff,
+        report("registers_spread_loop", spread_depth == 16'd25 && read(4) == 16'hffff && track_gains == 16'hffff,
                $sformatf("spread %0d loop %h", spread_depth, read(4)));
-        write(4, 16'h20ad);
+        // rho 2^-8 and alpha 5/32 in their four fields
+        write(4, 16'h8155);
+        snapshot();
+        report("registers_loop_fields", read(4) == 16'h8155 && track_gains == {4'd8, 4'd1, 4'd5, 4'd5},
+               $sformatf("loop %h, gains %h", read(4), track_gains));
+        write(4, 16'hd953);
 
         // BAND
         snapshot();

@@ -10,12 +10,14 @@ module system_tb #(
     localparam logic [3:0]  CONTROL      = 4'd0;
     localparam logic [3:0]  FCW_FRACTION = 4'd1;
     localparam logic [3:0]  FCW_INTEGER  = 4'd2;
+    localparam logic [3:0]  LOOP         = 4'd4;
     localparam logic [3:0]  STATUS       = 4'd5;
     localparam logic [3:0]  BAND         = 4'd6;
     localparam logic [3:0]  GAIN         = 4'd7;
     localparam logic [15:0] SPREAD_ON    = 16'b1111;
     localparam logic [15:0] SPREAD_OFF   = 16'b1101;
     localparam logic [15:0] OVERRIDE     = 16'h0100;
+    localparam logic [15:0] TRACK_GAINS  = 16'hd953;   // rho 9/8192, alpha 3/32
 
     // SEQUENCER STATES
     localparam int STATE_START     = 2;
@@ -338,22 +340,26 @@ module system_tb #(
     endfunction
 
     task automatic cold_start();
-        real locked_at;
-        bit  ok;
+        real         locked_at;
+        logic [15:0] gains;
+        bit          ok;
 
         first_lock(locked_at);
         if (locked_at < 0.0) begin
             report({case_name, "_clk_en"}, 0, $sformatf("no lock, clk_en high for %0d cycles", enable_high));
             return;
         end
+        read_register(LOOP, gains);
         open_window();
         wait_cycles(SPREAD_PERIOD);
         ok = lock_low == 0 && fail_high == 0 && clear_of_rails() && visits[STATE_SPREAD] == SPREAD_PERIOD
-             && dco_drops == 0 && unknown_outputs == 0;
+             && dco_drops == 0 && unknown_outputs == 0 && gains == TRACK_GAINS && top.core.track_gains === TRACK_GAINS;
         report(case_name, ok, $sformatf({"lock at %.2f us, band %0d, %s over %0d cycles with %0d in spread, ",
-                                         "lock low %0d, cal_fail high %0d, DCO disabled %0d times"},
+                                         "lock low %0d, cal_fail high %0d, DCO disabled %0d times, ",
+                                         "LOOP reads %h and the loop runs %h"},
                                         locked_at * 1e6, band, code_range(), SPREAD_PERIOD,
-                                        visits[STATE_SPREAD], lock_low, fail_high, dco_drops));
+                                        visits[STATE_SPREAD], lock_low, fail_high, dco_drops, gains,
+                                        top.core.track_gains));
         ok = first_enable_cycle > first_lock_cycle && first_enable_cycle <= first_lock_cycle + ENABLE_CYCLES
              && enable_faults == 0 && enable_low == 0;
         report({case_name, "_clk_en"}, ok,
