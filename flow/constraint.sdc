@@ -1,7 +1,7 @@
 # Timing constraints of pll_top for the stock OpenROAD flow and for the slack report.
 # fref is the 50 MHz reference from the reference buffer; fs is fref through the TDC's window delay,
 # 3.7 to 4.3 ns later over the corners in the TDC bench's fits, so the two are related clocks of
-# one period. The datapath runs on fs; the register block and sequencer on fref.
+# one period. The register block runs on fref, and the sequencer and the datapath on fs.
 create_clock -name fref -period 20.0 [get_ports fref]
 create_clock -name fs -period 20.0 -waveform {4.0 14.0} [get_ports fs]
 
@@ -23,8 +23,9 @@ set_input_delay 2.0 -clock fref [get_ports {reg_addr[*] reg_wdata[*] reg_we rst_
 # Codes into the DCO banks and the dither into the TDC's fs delay must settle 2 ns before the next fs edge,
 # the bank switches' and the dither loads' settling before that edge's sample.
 set_output_delay 2.0 -clock fs [get_ports {band[*] therm[*] sub[*] dither[*]}]
-# The sequencer's bias and enable outputs, status and read data leave fref flops with 2 ns to spare.
-set_output_delay 2.0 -clock fref [get_ports {reg_rdata[*] lock cal_fail clk_en bias_fast dco_en}]
+# Status and read data leave fref flops, and the sequencer's bias and enable outputs fs flops, with 2 ns to spare.
+set_output_delay 2.0 -clock fref [get_ports {reg_rdata[*] lock cal_fail}]
+set_output_delay 2.0 -clock fs [get_ports {clk_en bias_fast dco_en}]
 
 # the drive of a kit buf_2 on every input, and the load of four cell inputs on every output
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]

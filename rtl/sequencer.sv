@@ -1,4 +1,4 @@
-// Start-up and mode sequence of the PLL, timed on the reference clock.
+// Start-up and mode sequence of the PLL, counted in reference cycles on the sampling clock.
 module sequencer #(
     parameter int BIAS_CYCLES        = 100,    // 2 us at 50 MHz
     parameter int ENABLE_CYCLE       = 50,     // DCO enable 1 us into the bias wait
@@ -17,7 +17,8 @@ module sequencer #(
     input  logic       train_done,
     input  logic       near_rail,
     input  logic       fcw_write,          // committed FCW write
-    input  logic       band_needed,        // with fcw_write: the new FCW is out of fine reach
+    input  logic       check_done,         // band check of the latest write answered
+    input  logic       band_needed,        // with check_done: the new FCW is out of fine reach
     input  logic       fcw_refused,        // the committed FCW lies outside 16.0 to 20.0
     input  logic       lock,
     output logic [3:0] state,
@@ -47,6 +48,7 @@ module sequencer #(
     logic [7:0] cycles;
     logic [3:0] next;
     logic       closed, closed_next;
+    logic       check_pending;
 
     // NEXT STATE
     assign closed      = (state == ACQUIRE) || (state == CALIBRATE) || (state == TRACK) || (state == SPREAD);
@@ -69,9 +71,12 @@ module sequencer #(
         endcase
 
         // A new FCW restarts a search that is under way, and reopens the search from the loop only
-        // when the fine code could not follow it. FAIL is left through the bias wait, because the
+        // when the band check finds that the fine code could not follow it. The loop stays closed
+        // on the new word while the check runs. FAIL is left through the bias wait, because the
         // DCO is off there and switching it on must again be settled with the bias filter bypassed.
-        if (fcw_write && (state == SEARCH || state == SEED || (closed && band_needed)))
+        if (fcw_write && (state == SEARCH || state == SEED))
+            next = START;
+        if (check_pending && check_done && closed && band_needed)
             next = START;
         if (fcw_write && state == FAIL)
             next = BIAS;
@@ -92,6 +97,17 @@ module sequencer #(
             cycles <= (next != state) ? 8'd0 : cycles + 8'd1;
         end
     end
+
+    // BAND CHECK WAIT
+    // Only a write made in the loop waits for its answer. A later write restarts the check, and its
+    // answer then stands for both.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            check_pending <= 1'b0;
+        else if (fcw_write)
+            check_pending <= closed;
+        else if (check_done || !closed)
+            check_pending <= 1'b0;
 
     // OUTPUTS
     // The DCO is enabled while the bias filter is still bypassed, because switching its DAC on moves the

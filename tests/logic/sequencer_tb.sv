@@ -5,11 +5,13 @@ module sequencer_tb;
 
     localparam int RESET = 0, BIAS = 1, START = 2, SEARCH = 3, SEED = 4, ACQUIRE = 5, CALIBRATE = 6,
                    TRACK = 7, SPREAD = 8, FAIL = 9;
+    localparam int CHECK_CYCLES = 14;    // write to band check answer, as in pll_top
 
     logic       clk = 1'b0, rst_n = 1'b0;
     logic       enable = 1'b1, spread_en = 1'b0, direct_en = 1'b1, calibrate_en = 1'b1;
     logic       search_done = 1'b0, search_fail = 1'b0, seed_done = 1'b0, train_done = 1'b0;
-    logic       near_rail = 1'b0, fcw_write = 1'b0, band_needed = 1'b0, fcw_refused = 1'b0, lock = 1'b0;
+    logic       near_rail = 1'b0, fcw_write = 1'b0, check_done = 1'b0, band_needed = 1'b0, fcw_refused = 1'b0;
+    logic       lock = 1'b0;
     logic [3:0] state;
     logic       bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail, clk_en;
     int         cycles, bias_cycles, overlap_cycles, acquire_cycles;
@@ -19,12 +21,14 @@ module sequencer_tb;
     bit         lock_before = 1'b0, enable_before = 1'b0;
     int         lock_rise = 0, enable_rise = 0;    // cycle of the latest rise
     int         edge_count = 0;
+    int         wait_changes;            // cycles between a write and its answer with state or outputs moved
     bit         was_enabled;
     string      path;
 
     sequencer dut (
         .clk, .rst_n, .enable, .spread_en, .direct_en, .calibrate_en, .search_done, .search_fail,
-        .seed_done, .train_done, .near_rail, .fcw_write, .band_needed, .fcw_refused, .lock, .state, .bias_fast,
+        .seed_done, .train_done, .near_rail, .fcw_write, .check_done, .band_needed, .fcw_refused, .lock, .state,
+        .bias_fast,
         .dco_en, .search, .seed, .loop_run, .train, .detect, .spread_run, .cal_fail, .clk_en
     );
 
@@ -85,18 +89,36 @@ module sequencer_tb;
     endtask
 
     // fcw_refused is a level that holds until the next commit, as in the register block.
-    task automatic commit(input bit needed, input bit refused);
+    task automatic commit(input bit refused);
         @(negedge clk);
         fcw_write = 1'b1;
-        band_needed = needed;
         fcw_refused = refused;
         @(negedge clk);
         fcw_write = 1'b0;
+    endtask
+
+    task automatic answer(input bit needed);
+        @(negedge clk);
+        check_done = 1'b1;
+        band_needed = needed;
+        @(negedge clk);
+        check_done = 1'b0;
         band_needed = 1'b0;
     endtask
 
+    // a good word and the band check's answer to it, with the state and outputs watched in between
     task automatic pulse_write(input bit needed);
-        commit(needed, 1'b0);
+        logic [3:0] held_state;
+        logic [9:0] held_outputs;
+        commit(1'b0);
+        held_state = state;
+        held_outputs = outputs();
+        wait_changes = 0;
+        repeat (CHECK_CYCLES - 2) begin
+            @(negedge clk);
+            wait_changes += (state != held_state || outputs() != held_outputs);
+        end
+        answer(needed);
     endtask
 
     task automatic wait_lock(input int limit);
@@ -143,10 +165,17 @@ module sequencer_tb;
         pulse_write(1'b0);
         repeat (20) @(negedge clk);
         report("sequencer_write_in_band", state == TRACK && clk_en, $sformatf("state %0d clk_en %b after a write in fine reach", state, clk_en));
+        answer(1'b1);
+        repeat (20) @(negedge clk);
+        report("sequencer_answer_without_write", state == TRACK && clk_en,
+               $sformatf("state %0d clk_en %b after a band check answer with no write waiting", state, clk_en));
         was_enabled = clk_en;
         pulse_write(1'b1);
+        report("sequencer_holds_for_check", was_enabled && wait_changes == 0,
+               $sformatf("%0d of %0d cycles with the state or outputs moved before the answer", wait_changes,
+                         CHECK_CYCLES - 2));
         report("sequencer_clk_en_leaves_loop", was_enabled && state == START && !clk_en,
-               $sformatf("clk_en %b, then state %0d clk_en %b one cycle after a write out of fine reach",
+               $sformatf("clk_en %b, then state %0d clk_en %b one cycle after the answer to a write out of fine reach",
                          was_enabled, state, clk_en));
         reach(SEARCH, 40);
         report("sequencer_write_new_band", state == SEARCH && path == " 2 3", $sformatf("states%s", path));
@@ -205,26 +234,26 @@ module sequencer_tb;
         // REFUSED WORDS
         wait_lock(40);
         was_enabled = clk_en;
-        commit(1'b0, 1'b1);
+        commit(1'b1);
         report("sequencer_refused_in_loop", was_enabled && state == FAIL && !clk_en && dco_en,
                $sformatf("clk_en %b, then state %0d clk_en %b dco_en %b one cycle after a refused word in tracking",
                          was_enabled, state, clk_en, dco_en));
         @(negedge clk);
         report("sequencer_refused_in_loop_dco_off", state == FAIL && outputs() == 10'b0000000010,
                $sformatf("state %0d outputs %b two cycles after a refused word in tracking", state, outputs()));
-        commit(1'b0, 1'b1);
+        commit(1'b1);
         repeat (20) @(negedge clk);
         report("sequencer_refused_twice", state == FAIL && outputs() == 10'b0000000010,
                $sformatf("state %0d outputs %b after a second refused word", state, outputs()));
         pulse_write(1'b0);
         repeat (60) @(negedge clk);
-        commit(1'b0, 1'b1);
+        commit(1'b1);
         @(negedge clk);
         report("sequencer_refused_in_bias_wait", state == FAIL && !dco_en && !bias_fast && cal_fail,
                $sformatf("state %0d dco_en %b bias_fast %b cal_fail %b", state, dco_en, bias_fast, cal_fail));
         pulse_write(1'b0);
         reach(SEARCH, 200);
-        commit(1'b0, 1'b1);
+        commit(1'b1);
         @(negedge clk);
         report("sequencer_refused_in_search", state == FAIL && !dco_en && cal_fail,
                $sformatf("state %0d dco_en %b cal_fail %b one cycle after a refused word in the search", state, dco_en, cal_fail));

@@ -37,6 +37,7 @@ module system_tb #(
     localparam int  RAIL_MARGIN      = 8;         // LSB, the logic's own near-rail zone
     localparam int  RAIL_CYCLES      = 64;
     localparam int  CROSSING_CYCLES  = 6;         // fs to fref and back, register and flag latency
+    localparam int  CHECK_CYCLES     = 14;        // a write in the loop to the band check's answer
     localparam int  LOSS_CYCLES      = 16;
     localparam real RAMP_KELVIN      = 30.0;
     localparam int  RAMP_CYCLES      = 1500;      // 1 K per us
@@ -45,7 +46,7 @@ module system_tb #(
     localparam real INTEGRATOR_LIMIT = 31.99;     // UI per cycle, the filter's saturation less a step
     localparam real INTEGRATOR_JUMP  = 8.0;       // UI per cycle in one cycle
     localparam int  OVERRIDE_CYCLES  = 3000;      // two returns to the search with the calibration between
-    localparam int  ENABLE_CYCLES    = 2;         // lock to clk_en, registered on fref
+    localparam int  ENABLE_CYCLES    = 2;         // lock on fref to clk_en a cycle later on fs
     localparam int  DISABLE_CYCLES   = 2;         // cal_fail to dco_en low
     localparam int  REFUSED_CYCLES   = 250;       // held in FAIL before the good word
     localparam real GOOD_FCW         = 18.5;      // locks on every table
@@ -242,6 +243,27 @@ module system_tb #(
             dco_late++;
         -> sampled;
     end
+
+    // BAND CHECK
+    // Every answer of the serial band check is compared with the single-cycle form of the check, taken
+    // from the code, gain and step at the write.
+    longint check_expected;
+    int     check_answers = 0, check_mismatches = 0;
+
+    always @(posedge fs) begin
+        if (top.write_fs === 1'b1)
+            check_expected = longint'(top.fine_code) - ((longint'(top.step_fs) * longint'(top.gain)) >>> 14);
+        if (top.check_done === 1'b1) begin
+            check_answers++;
+            if (top.band_needed !== (check_expected < 2048 || check_expected > 63488))
+                check_mismatches++;
+        end
+    end
+
+    function automatic string check_text();
+        return $sformatf("%0d of %0d band check answers differ from the single-cycle check",
+                         check_mismatches, check_answers);
+    endfunction
 
     // REGISTER PORT
     task automatic write_register(input logic [3:0] address, input logic [15:0] data);
@@ -542,14 +564,15 @@ module system_tb #(
         wait_for_lock(now() + LOCK_LIMIT, relocked_at);
         if (relocked_at >= 0.0)
             wait_cycles(ENABLE_CYCLES);
-        ok = enabled && left_cycle >= 0 && low_on_leaving && relocked_at >= 0.0 && band != band_before
-             && enable_faults == 0 && enable_rise > lock_rise && enable_rise <= lock_rise + ENABLE_CYCLES;
+        ok = enabled && left_cycle >= 0 && left_cycle <= changed_cycle + CROSSING_CYCLES + CHECK_CYCLES
+             && low_on_leaving && relocked_at >= 0.0 && band != band_before && enable_faults == 0
+             && check_answers > 0 && check_mismatches == 0 && enable_rise > lock_rise && enable_rise <= lock_rise + ENABLE_CYCLES;
         report(case_name, ok,
                $sformatf({"FCW %.2f to %.2f, band %0d to %0d, clk_en %b before, %s, %s, %s, ",
-                          "%0d cycles of clk_en before a lock or outside the loop"},
+                          "%0d cycles of clk_en before a lock or outside the loop, %s"},
                          fcw_value, BAND_CHANGE_FCW, band_before, band, enabled, leaving,
                          lock_text(relocked_at, written_at),
-                         enable_rise_text(enable_rise, lock_rise), enable_faults));
+                         enable_rise_text(enable_rise, lock_rise), enable_faults, check_text()));
     endtask
 
     task automatic split_write();
@@ -570,9 +593,10 @@ module system_tb #(
         read_register(FCW_FRACTION, fraction);
         read_register(FCW_INTEGER, whole);
         ok = lock_low == 0 && visits[STATE_SEARCH] == 0 && fraction == fraction_bits(target)
-             && whole == 16'($rtoi($floor(target))) && fail_high == 0;
-        report(case_name, ok, $sformatf("%.2f to %.2f while locked, lock low %0d cycles, %0d cycles in search, FCW read %0d + %0d/65536",
-                                        fcw_value, target, lock_low, visits[STATE_SEARCH], whole, fraction));
+             && whole == 16'($rtoi($floor(target))) && fail_high == 0 && check_answers > 0 && check_mismatches == 0;
+        report(case_name, ok, $sformatf("%.2f to %.2f while locked, lock low %0d cycles, %0d cycles in search, FCW read %0d + %0d/65536, %s",
+                                        fcw_value, target, lock_low, visits[STATE_SEARCH], whole, fraction,
+                                        check_text()));
     endtask
 
     task automatic spread_toggle();
