@@ -22,8 +22,8 @@ or one that no band reaches. The SoC sees a register port on the reference clock
               │         │       [3:0] │     q[47:0]         count[4:0]
               │         ▼             │          ▼               ▼
               │  ┌────────────────────┴─────────────────────────────────┐
- bias ◄───────┼──┤ pll_top: registers, sequencer (fref)                 │◄── reg port, rst_n
- (fast)       │  │ band search, gain calibration, lock detector (fs)    │──► lock, cal_fail
+ bias ◄───────┼──┤ pll_top: registers (fref), sequencer, band search,   │◄── reg port, rst_n
+ (fast)       │  │ gain calibration, lock detector (fs)                 │──► lock, cal_fail
    │ nbias    │  │ pll_core: phase detector, every-edge TDC normaliser, │
    ▼          │  │ sampling dither, PI filter, spread, sigma-delta (fs) │
  ┌───────┐    │  └───┬──────────────┬──────────────┬───────────────────┘

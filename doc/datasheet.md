@@ -38,7 +38,7 @@ All registers are 16 bits, written on the rising reference edge while reg_we is 
 | 1 | FCW_FRACTION | [15:0] fraction, held until the integer write | 0 |
 | 2 | FCW_INTEGER | [7:0] integer; the write commits both parts at one edge, and a word outside 16.0 to 20.0 is refused (the loop keeps the last good word) | 20 |
 | 3 | SPREAD | depth in 0.01 % of the FCW, taken at the top of the profile | 50 |
-| 4 | LOOP | tracking α and ρ as mantissa and shift | 16'h20ad (α = 5/32, ρ = 2^-8) |
+| 4 | LOOP | tracking α and ρ as 4-bit mantissa and shift | 16'hd953 (α = 3/32, ρ = 9/8192) |
 | 5 | STATUS | read only: [0] lock, [1] cal_fail, [7:4] sequencer state | |
 | 6 | BAND | read [4:0] band in use; write [4:0] band and [8] override | override 0, band 16 |
 | 7 | GAIN | read only: normalisation gain, 10 integer and 6 fraction bits | 13312 |

@@ -2,7 +2,7 @@
 
 The loop datapath runs on fs, the sampling clock. The TDC and counter samples of one fs edge reach the code registers at the next fs edge through combinational logic, so the loop has exactly one reference cycle of latency and its open-loop gain is H(z) z^-1 / (z - 1), with H the PI filter. The PI output is a frequency correction in UI per reference cycle. It is scaled by the normalisation gain G = f_ref / K_DCO into fine-code LSBs, so the loop gain depends only on the digital coefficients.
 
-pll_top is the module that the SoC instantiates. It wraps pll_core with the register block and the sequencer, which run on fref, and with the band search, the gain calibration and the lock detector, which run on fs beside the datapath. Outside the closed-loop states pll_core is held in reset, and its preset band and code then drive the DCO, which is how the search and the gain seed steer it.
+pll_top is the module that the SoC instantiates. It wraps pll_core with the register block, which runs on fref, and with the sequencer, the band search, the gain calibration and the lock detector, which run on fs beside the datapath. Outside the closed-loop states pll_core is held in reset, and its preset band and code then drive the DCO, which is how the search and the gain seed steer it.
 
 ## Modules
 
@@ -16,9 +16,10 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 | loop_filter | PI with acquisition and tracking gears and a saturating integrator |
 | spread_generator | triangle profile, its depth, and the delay of the reference path |
 | sigma_delta | first-order modulator on the code fraction, thermometer and sub-unit split |
-| pll_top | top of the logic, reset synchronisers, fref to fs crossing, preset multiplexer, band check on FCW writes |
+| pll_top | top of the logic, reset synchronisers, crossings between fref and fs, preset multiplexer, band check on FCW writes |
 | registers | register port on fref, shadowed FCW fraction, range check of the committed FCW |
-| sequencer | start-up and mode states on fref, output buffer enable |
+| sequencer | start-up and mode states on fs, output buffer enable |
+| serial_multiplier | signed shift-and-add product, a few multiplier bits a cycle, for the band check |
 | band_search | coarse band from counts over 32 cycles, rail check |
 | gain_calibration | gain seed by counting, sign-sign LMS on a training step, and on the spread with one gain for each half of its depth |
 | lock_detector | lock, loss of lock, and the fine-code rail watch |
@@ -27,23 +28,30 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 
 | Port | Direction | Description |
 |---|---|---|
-| fref | input | reference from refbuf, clock of the registers and the sequencer |
-| fs | input | sampling clock, fref through the window delay, clock of the datapath |
+| fref | input | reference from refbuf, clock of the registers |
+| fs | input | sampling clock, fref through the window delay, clock of the sequencer and the datapath |
 | rst_n | input | asynchronous reset, released through a two-flop synchroniser in each domain |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | input | register write on the rising fref edge |
 | reg_rdata[15:0] | output | combinational read of reg_addr |
 | q[47:0] | input | TDC samples |
 | count[4:0] | input | retimed counter |
-| bias_fast | output | bias filter switch closed |
-| dco_en | output | DCO enabled |
+| bias_fast | output | bias filter switch closed, registered on fs |
+| dco_en | output | DCO enabled, registered on fs |
 | band[4:0], therm[15:0], sub[3:0] | output | DCO controls |
 | dither[3:0] | output | TDC sampling dither of the next fs edge, registered on fs, 0 through reset |
-| lock, cal_fail | output | status, registered on fref |
-| clk_en | output | enable of the output buffer, registered on fref, low from reset until the first lock |
+| lock, cal_fail | output | status, registered on fref from fs flops |
+| clk_en | output | enable of the output buffer, registered on fs, low from reset until the first lock |
 
 ## Clock domains
 
-fs is fref delayed by a few nanoseconds, and static timing treats the two as related clocks. Every signal that goes from fref to fs is taken by an fs flop straight from an fref flop, with no logic between, because that path has only the window delay to settle. Signals from fs to fref have the rest of the cycle. The handshakes between the sequencer and the fs blocks are levels that are held until answered, so they work whichever edge takes them first.
+fs is fref delayed by a few nanoseconds, and static timing treats the two as related clocks. Only the register block runs on fref. Every signal that crosses between the domains goes from a flop of one straight into a flop of the other, with no logic between. The fref to fs path has only the window delay to settle, and the other direction is kept bare as well, so that every decision is timed within one domain.
+
+The crossings are:
+
+- from fref to fs, the committed FCW, its write strobe and step, the refusal, the CONTROL bits, SPREAD, LOOP and BAND
+- from fs to fref, lock and cal_fail for the pins, and the sequencer state, the band and the gain for the reads
+
+The one-cycle write strobe crosses as a plain flop, because both clocks run at one rate and each fref pulse is caught by exactly one fs edge. The band pins come through pll_core's reset multiplexer, so they are registered on fs before they cross. The sequencer takes lock one cycle after the fref lock output, so clk_en never rises ahead of lock on the pins.
 
 The spread scale, the training step and the loop gains enter the sample-to-code path of pll_core from registers. The every-edge mean lengthens that path by a table lookup, a multiply and an adder tree, and its timing is left to the flow's slack rows.
 
@@ -57,7 +65,7 @@ All registers are 16 bits, written on the rising fref edge while reg_we is high.
 | 1 | FCW_FRACTION | [15:0] fraction of the FCW, held in a shadow until the integer write | 0 |
 | 2 | FCW_INTEGER | [7:0] integer of the FCW. A write commits it and the shadowed fraction at one edge | 20 |
 | 3 | SPREAD | [15:0] depth in 0.01 % of the FCW | 50 |
-| 4 | LOOP | tracking gains, see below | 16'h20ad |
+| 4 | LOOP | tracking gains, see below | 16'hd953 |
 | 5 | STATUS | read only: [0] lock, [1] cal_fail, [7:4] sequencer state | |
 | 6 | BAND | read: [4:0] band in use, [8] override. Write: [4:0] band, [8] override | override 0, band 16 |
 | 7 | GAIN | read only: normalisation gain, 10 integer and 6 fraction bits | 13312 (208) |
@@ -69,12 +77,12 @@ The committed word of 24 bits is checked against 16.0 to 20.0 inclusive, fractio
 
 | LOOP bits | Field | Reset |
 |---|---|---|
-| [2:0] | α mantissa, tracking | 5 |
-| [6:3] | α shift, tracking | 5 |
-| [9:7] | ρ mantissa, tracking | 1 |
-| [13:10] | ρ shift, tracking | 8 |
+| [3:0] | α mantissa, tracking | 3 |
+| [7:4] | α shift, tracking | 5 |
+| [11:8] | ρ mantissa, tracking | 9 |
+| [15:12] | ρ shift, tracking | 13 |
 
-The gain is mantissa / 2^shift, so the reset value gives α = 5/32 and ρ = 2^-8. The acquisition gains (α = 1/2, ρ = 2^-5) are fixed in pll_core, because both pairs do not fit one register.
+The gain is mantissa / 2^shift, so the reset value gives α = 3/32 and ρ = 9/8192, the pair for five cycles of loop latency. The loop of this RTL has one cycle, for which α = 5/32 and ρ = 2^-8 (16'h8155) were chosen, and the testbenches of pll_core alone still run that value. The acquisition gains (α = 1/2, ρ = 2^-5) are fixed in pll_core, because both pairs do not fit one register.
 
 The spread depth acts as a scale on the generator's profile, which is already FCW × 0.5 % limited to keep FCW - depth at or above 15.92. A depth of 50 or more gives that profile unchanged, and a lower depth scales it by depth × 1311 / 2^16. Depths above 0.5 % are not possible, since they would take FCW 16 below 15.92. The new scale is taken only where the profile sample is zero, at the top of the frequency profile.
 
@@ -85,7 +93,7 @@ A BAND write with the override bit set puts the written band on the DCO at once 
 | Code | State | Leaves when | dco_en | Other outputs |
 |---|---|---|---|---|
 | 0 | RESET | at once, unless CONTROL.enable is 0 | 0 | |
-| 1 | BIAS | after 100 fref cycles (2 µs) | 1 from cycle 50 | bias_fast |
+| 1 | BIAS | after 100 reference cycles (2 µs) | 1 from cycle 50 | bias_fast |
 | 2 | START | after 8 cycles | 1 | |
 | 3 | SEARCH | the band search is done | 1 | band search runs |
 | 4 | SEED | the gain seed is done | 1 | gain seed runs |
@@ -97,7 +105,7 @@ A BAND write with the override bit set puts the written band on the DCO at once 
 
 The seed counts with the loop open, so it runs before acquisition, and acquisition then uses the seeded gain. With the calibration disabled SEED and CALIBRATE are skipped, and CALIBRATE is also skipped while the direct point is off. The paths back to the search all go through START, where the search request falls and the band search clears:
 
-- a committed FCW write in ACQUIRE, CALIBRATE, TRACK or SPREAD whose predicted fine code lies within 8 LSB of a rail. The prediction is the present fine code minus the FCW step times the gain. A write that stays in fine reach leaves the loop running. Its step enters both points like a spread sample, so the code moves by G times the step at once and the reference accumulator takes the new word one cycle later.
+- a committed FCW write in ACQUIRE, CALIBRATE, TRACK or SPREAD whose predicted fine code lies within 8 LSB of a rail. The prediction is the fine code at the write minus the FCW step times the gain. The product takes 11 cycles on the serial multiplier and the subtraction and the rail compare one each, so the answer arrives 14 cycles after the write reaches fs. The sequencer holds its decision until then, while the loop already runs on the new word. A later write restarts the check. A write that stays in fine reach leaves the loop running. Its step enters both points like a spread sample, so the code moves by G times the step at once and the reference accumulator takes the new word one cycle later.
 - the fine code within 8 LSB of a rail for 64 cycles in TRACK or SPREAD.
 - any FCW write during SEARCH or SEED.
 - an accepted FCW write in FAIL, which goes through BIAS first (see below).
@@ -298,9 +306,9 @@ Every case starts from reset, writes CONTROL with the spread on and then the FCW
 
 | Case | Tables and FCW | Passes when |
 |---|---|---|
-| cold_start | every table, 16.25, 18.5 and 20.0, and 16.0 on ff_hot | lock within 50 µs, then 512 cycles in SPREAD with lock held, cal_fail low, the code within 8 to 248, dco_en never falling and no unknown output |
+| cold_start | every table, 16.25, 18.5 and 20.0, and 16.0 on ff_hot | lock within 50 µs, then 512 cycles in SPREAD with lock held, cal_fail low, the code within 8 to 248, dco_en never falling and no unknown output, LOOP reading its reset value and pll_core running it |
 | unreachable | ss and ff at 0, 2 and 23, top990 at 20.0, bottom810 at 16.0 | cal_fail raised and high at 50 µs, lock never asserted. The count of raised flags is printed as unreachable_flagged |
-| fcw_split_write | tt, 17.99 to 18.01 | lock held over the fraction write, the integer write 20 cycles later and 256 cycles after, no search, both halves read back |
+| fcw_split_write | tt, 17.99 to 18.01 | lock held over the fraction write, the integer write 20 cycles later and 256 cycles after, no search, both halves read back, every band check answer equal to the single-cycle check |
 | spread_off_on | tt, 18.5 | spread off for 1024 cycles then on for 1024, lock held, GAIN frozen while off and moving again while on |
 | phase_hit | tt, 18.5 | after 1 UI taken from the DCO phase, lock falls and returns within 50 µs |
 | drift_ramp | tt, 18.5 | lock held or regained over a 30 K ramp in 30 µs at the table's drift |
@@ -309,7 +317,7 @@ Every case starts from reset, writes CONTROL with the spread on and then the FCW
 | band_override_integrator_limit | same run | the integrator at 31.99 UI per cycle or more, and never moving by more than 8 UI per cycle between two running cycles |
 | cold_start_clk_en | the cold_start runs | clk_en low from reset, rising 1 or 2 cycles after the first lock, never high before a lock or outside ACQUIRE to SPREAD, and high over the 512 cycles |
 | unreachable_disabled | the unreachable runs | dco_en low from 2 cycles after cal_fail up to 50 µs, clk_en never high |
-| band_change | tt, 18.5 to 16.25 | clk_en high before the write and low on the first sample outside ACQUIRE to SPREAD, lock regained on another band, clk_en rising 1 or 2 cycles after it and never high before it |
+| band_change | tt, 18.5 to 16.25 | clk_en high before the write and low on the first sample outside ACQUIRE to SPREAD, the loop left within 20 cycles of the write, lock regained on another band, clk_en rising 1 or 2 cycles after it and never high before it, every band check answer equal to the single-cycle check |
 | refused_word | tt, 48, and 20.5 written as fraction 0x8000 then integer 20 | the word reads back as written, cal_fail within 6 cycles of the write, FAIL, dco_en low from 2 cycles after cal_fail, clk_en and lock never high over 250 cycles |
 | refused_word_recovery | same runs, then 18.5 | lock within 50 µs of the write, cal_fail low, clk_en rising 1 or 2 cycles after the lock |
 | refused_in_lock | tt, 48 and 20.5 written while locked at 18.5 | clk_en and lock low and cal_fail high within 6 cycles of the write, dco_en low from 2 cycles after cal_fail, FAIL, and the FCW on fs never changing over 250 cycles |
@@ -382,6 +390,8 @@ The low-end case unreachable_bottom810_fcw16 was added later and run with `pytho
 | unreachable_top990_fcw20 | cal_fail at 6.77 µs as before, dco_en high for 284 cycles and low from the cycle after cal_fail |
 
 The low end fails 0.74 µs (one count) later than the top, because the binary steps end on band 1 and band 0 then needs its own count before the rail count. At the top the last probe is band 31, which has no neighbour above.
+
+With the sequencer on fs, the serial band check and LOOP at 16'hd953 (commit 59bd53c), `python3 scripts/logic_bench.py --jobs 2` printed failures 1, unreachable_flagged 8 and reset_unknown_outputs 0 in 80 CPU seconds. The failure is band_override_tt_integrator_limit, whose integrator peaks at 10.98 UI per cycle against its limit of 32. It comes from the reset gains alone, because with LOOP at 16'h8155 the same RTL reaches the limit 627 cycles after the write, as before. ρ = 9/8192 winds the integrator up about 3.6 times slower than 2^-8, so the rail rule returns the loop to the search first. band_change_tt now leaves the loop 17 cycles after the write (3 before), the 14 cycles of the check included, and refused_in_lock lowers lock 5 cycles after the commit (4 before), because lock now crosses from an fs flop.
 
 With the integrator made to wrap (saturate() returning its input, a patch kept outside the repository) band_override_tt still passed and band_override_tt_integrator_limit failed with a 31.98 UI per cycle peak and one jump. With the phase detector of the previous revision, whose error wrapped at 16 UI, the integrator peaked at 12.45 UI per cycle and the limit line failed. Both runs are single system_tb runs of band_override_tt on the tt table at FCW 16.3.
 
@@ -468,7 +478,7 @@ with I the integrator, K = α + ρ, D the direct point and FCW change, G the gai
 
 The detector formed every candidate of the error, and its change from the previous error, as one subtraction from count + eps. The choice between the candidates compared the count candidate's change with constants, and a slip was the overflow of the chosen change, read from the signs. The decoder found the newest edges in groups of six stages, and the newest edge fell when stage 0 was low. Adders and products on the path were written as Booth rows, 3:2 compressor trees and Kogge-Stone adders. Those commits' code was not brought to main.
 
-Every figure below is from `scripts/early_timing.sh` on the named commit: the flow's synthesis of pll_top alone, timed at ss_100C_1v60 with the 5 % derate, ideal clocks and no wires. They are not the routed design's figures. The loop path is the worst path from q or count, and the band check is the worst path from the gain to the sequencer on fref.
+Every figure below is from `scripts/early_timing.sh` on the named commit: the flow's synthesis of pll_top alone, timed at ss_100C_1v60 with the 5 % derate, ideal clocks and no wires. They are not the routed design's figures. The loop path is the worst path from q or count, and the band check is the worst path from the gain to the sequencer on fref, or from 59bd53c on the worst path into the serial multiplier.
 
 | Commit | Change | Loop path (ns) | Worst setup (ns) | Band check (ns) | Hold (ns) | Cells | Area (µm²) | Synthesis |
 |---|---|---|---|---|---|---|---|---|
@@ -479,6 +489,9 @@ Every figure below is from `scripts/early_timing.sh` on the named commit: the fl
 | b3bffe6 | grouped edge search, candidate choice against constants | -51.43 | -52.34 | -7.05 | 0.32 | 35277 | 322951 | 2.8 min |
 | e521a1a | whole periods of the unwrap from a table | -51.17 | -53.92 | -9.19 | 0.32 | 35107 | 321935 | 2.7 min |
 | 67bf3f4 | slips of each candidate before the choice, 1/(N P) table exact | -48.79 | -50.51 | -6.02 | 0.30 | 35367 | 323284 | 2.9 min |
+| 59bd53c | RTL as it stands, sequencer on fs, band check on the serial multiplier | -101.06 | -101.06 | +8.53 | 0.34 | 26602 | 250814 | 1.6 min |
+
+At 59bd53c none of the 87 fref to fs endpoints and none of the 27 fs to fref endpoints has a cell between its two flops. The worst fref to fs setup slack is +2.42 ns (fcw into fcw_fs, the clock-to-output of a set flop against the window delay), and the worst fs to fref slack +14.25 ns. The RTL before it read -103.09 ns, with 23 fs to fref endpoints behind logic and the worst at -6.28 ns into the sequencer's dco_en. The multiplier's digit step takes about 11.2 ns from its step count to the upper product bits.
 
 The synthesis time is the script's whole run, OpenSTA included. From b3bffe6 on, the worst setup path starts at the core's reset synchroniser, whose output drives about 500 loads unbuffered before placement, and the flow's buffering removes that part. The earlier session's branch, whose code was lost, read -185.43 ns on the loop path and -15.27 ns on the band check with the RTL as it stood, -134.09 and -15.09 ns with the platform's Kogge-Stone adders (24 minutes of synthesis), and its restructure did not finish ABC within 40 minutes at a 20 ps target. With the generic ABC pass inside Yosys turned off (SYNTH_ARGS = -noabc), the RTL as it stands read -103.09 ns (OpenSTA on the synthesised netlist of the flow run of commit 97972e2, same conditions), and the routed layout -88.66 ns ('Place and route' above).
 
@@ -504,7 +517,7 @@ The model bench at tt of 67bf3f4 (`signoff sim signoff/pegspread.toml model --co
 ## Open issues
 
 - The sample-to-code path fails setup at both corners of the routed design (Place and route above). The restructure of 'Timing restructuring' reached -48.79 ns before wires and did not land.
-- The band check from the gain to the sequencer on fref misses setup at ss (-10.27 ns routed); closing it means spreading the check over more fref cycles, which moves the sequencer's answer to an FCW write.
+- An FCW write out of fine reach leaves the loop running on the railed code for the 14 cycles of the band check, with clk_en still high, before the sequencer returns to the search.
 - The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
 - The training centre does not follow FCW or the spread depth (Gain calibration above).
 - The seed uses counts only, so it can be 5 % off at 39 UI, against the 12.7 % that the training covers.
