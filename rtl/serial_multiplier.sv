@@ -4,14 +4,14 @@ module serial_multiplier #(
     parameter int MULTIPLIER_WIDTH   = 16,
     parameter int DIGIT              = 2       // multiplier bits a cycle
 ) (
-    input  logic                                                 clk,
-    input  logic                                                 rst_n,
-    input  logic                                                 start,        // restarts a product under way
-    input  logic signed [MULTIPLICAND_WIDTH-1:0]                 multiplicand,
-    input  logic signed [MULTIPLIER_WIDTH-1:0]                   multiplier,
-    output logic                                                 busy,
-    output logic                                                 done,         // one cycle, product valid
-    output logic signed [MULTIPLICAND_WIDTH+MULTIPLIER_WIDTH-1:0] product       // held until the next start
+    input  logic                                                  clk,
+    input  logic                                                  rst_n,
+    input  logic                                                  start,     // restarts a product under way
+    input  logic signed [MULTIPLICAND_WIDTH-1:0]                  multiplicand,
+    input  logic signed [MULTIPLIER_WIDTH-1:0]                    multiplier,
+    output logic                                                  busy,
+    output logic                                                  done,      // one cycle, product valid
+    output logic signed [MULTIPLICAND_WIDTH+MULTIPLIER_WIDTH-1:0] product    // held until the next start
 );
 
     localparam int STEPS         = (MULTIPLIER_WIDTH + DIGIT - 1) / DIGIT;

@@ -4,26 +4,23 @@
 module serial_multiplier_tb;
 
     // the band check's sizes, and a narrow one whose multiplier is not a whole number of digits
-    localparam int WIDE_A = 17, WIDE_B = 22, WIDE_DIGIT = 2;
-    localparam int WIDE_STEPS = 11;
+    localparam int WIDE_A = 17, WIDE_B = 22, WIDE_DIGIT = 2, WIDE_STEPS = 11;
     localparam int NARROW_A = 6, NARROW_B = 7, NARROW_DIGIT = 3;
-    localparam int NARROW_STEPS = 3;
 
-    logic clk = 1'b0, rst_n = 1'b0;
+    logic                                clk = 1'b0, rst_n = 1'b0;
 
-    logic                           wide_start = 1'b0, wide_busy, wide_done;
-    logic signed [WIDE_A-1:0]       wide_a = '0;
-    logic signed [WIDE_B-1:0]       wide_b = '0;
-    logic signed [WIDE_A+WIDE_B-1:0] wide_product;
+    logic                                wide_start = 1'b0, wide_busy, wide_done;
+    logic signed [WIDE_A-1:0]            wide_a = '0;
+    logic signed [WIDE_B-1:0]            wide_b = '0;
+    logic signed [WIDE_A+WIDE_B-1:0]     wide_product;
 
-    logic                               narrow_start = 1'b0, narrow_busy, narrow_done;
-    logic signed [NARROW_A-1:0]         narrow_a = '0;
-    logic signed [NARROW_B-1:0]         narrow_b = '0;
-    logic signed [NARROW_A+NARROW_B-1:0] narrow_product;
+    logic                                narrow_start = 1'b0, narrow_busy, narrow_done;
+    logic signed [NARROW_A-1:0]          narrow_a = '0;
+    logic signed [NARROW_B-1:0]          narrow_b = '0;
+    logic signed [NARROW_A+NARROW_B-1:0] narrow_product, narrow_result;
 
-    logic signed [NARROW_A+NARROW_B-1:0] narrow_result;
-    longint first;
-    int     errors, cycles, done_count, busy_faults;
+    longint                              first;
+    int                                  errors, cycles, done_count, busy_faults;
 
     serial_multiplier #(.MULTIPLICAND_WIDTH(WIDE_A), .MULTIPLIER_WIDTH(WIDE_B), .DIGIT(WIDE_DIGIT)) wide (
         .clk, .rst_n, .start(wide_start), .multiplicand(wide_a), .multiplier(wide_b), .busy(wide_busy),
