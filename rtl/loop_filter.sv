@@ -24,7 +24,8 @@ module loop_filter #(
     output logic               handover_now           // this cycle moves the proportional change into the integrator
 );
 
-    localparam logic signed [27:0] LIMIT = 28'sd8388607;
+    // The integrator holds 8 UI per cycle either way, beyond any code of the fine bank at any gain.
+    localparam logic signed [27:0] LIMIT = 28'sd2097151;
 
     logic [5:0]         cycles;
     logic               last_acquire;
@@ -33,7 +34,8 @@ module loop_filter #(
     logic [3:0]         alpha_shift, rho_shift;
     logic signed [27:0] error_wide;
     logic signed [27:0] proportional, integral_step, handover, integrator_sum, output_sum;
-    logic signed [23:0] integrator_next;
+    logic signed [21:0] integrator_next;
+    logic signed [21:0] integrator_state;
     logic signed [23:0] integrator_now;
 
     function automatic logic signed [23:0] saturate(input logic signed [27:0] value);
@@ -43,6 +45,16 @@ module loop_filter #(
             saturate = 24'(-LIMIT);
         else
             saturate = 24'(value);
+    endfunction
+
+    // the integrator's 22 bits, held at its limit
+    function automatic logic signed [21:0] hold(input logic signed [27:0] value);
+        if (value > LIMIT)
+            hold = 22'(LIMIT);
+        else if (value < -LIMIT)
+            hold = 22'(-LIMIT);
+        else
+            hold = 22'(value);
     endfunction
 
     // GEAR
@@ -77,14 +89,15 @@ module loop_filter #(
     assign integrator_sum  = 28'(integrator_now) + integral_step;
     assign output_sum      = proportional + 28'(saturate(integrator_sum));
     assign correction      = (start || running) ? saturate(output_sum) : preset_integrator;
-    assign integrator_next = saturate(integrator_sum + handover);
+    assign integrator_next = hold(integrator_sum + handover);
+    assign integrator      = 24'(integrator_state);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integrator <= '0;
-            cycles     <= '0;
+            integrator_state <= '0;
+            cycles           <= '0;
         end else if (start || running) begin
-            integrator <= integrator_next;
+            integrator_state <= integrator_next;
             if (!tracking)
                 cycles <= cycles + 6'd1;
         end

@@ -15,7 +15,7 @@ module registers (
     output logic signed [21:0] fcw_step,        // the change of that commit, 0 when refused
     output logic               fcw_refused,     // the committed word lies outside 16.0 to 20.0
     output logic [15:0]        spread_depth,    // 0.01 % of the FCW
-    output logic [15:0]        track_gains,
+    output logic [15:0]        track_gains,     // rho shift, rho mantissa, alpha shift, alpha mantissa
     output logic               band_override,
     output logic [4:0]         override_band,
     input  logic               lock,
@@ -34,7 +34,7 @@ module registers (
     localparam logic [3:0] BAND         = 4'd6;
     localparam logic [3:0] GAIN         = 4'd7;
 
-    localparam logic [15:0] TRACK_GAINS = {4'd13, 4'd13, 4'd7, 4'd15};   // rho 13/8192, alpha 15/128, for four cycles of latency
+    localparam logic [15:0] TRACK_GAINS = 16'hDD7F;   // rho 13/8192, alpha 15/128, for four cycles of latency
     localparam logic [23:0] WORD_LOW    = 24'd16 << 16;
     localparam logic [23:0] WORD_HIGH   = 24'd20 << 16;
 
