@@ -6,21 +6,32 @@ module phase_detector_tb;
     logic               clk = 1'b0, rst_n = 1'b0;
     logic               start = 1'b0, running = 1'b0;
     logic [20:0]        fcw;
-    logic [15:0]        spread;
     logic [4:0]         count;
     logic [9:0]         eps;
     logic signed [14:0] error;
-    logic [20:0]        reference;
+    logic [20:0]        accumulator;   // reference phase, 16 fraction bits
+    logic [14:0]        reference;
 
     real phase, expected, step_phase;
     int  jumps, misses, forced;
     int  reversals, held, wrong_end;
     logic signed [14:0] last;
 
-    phase_detector dut (.clk, .rst_n, .start, .running, .fcw, .spread, .count, .eps, .dither(4'd0),
-                        .reciprocal(16'd0), .error, .reference);
+    phase_detector dut (.clk, .rst_n, .start, .running, .reference, .count, .eps, .dither(15'd0), .error);
 
     always #10 clk = !clk;
+
+    // REFERENCE PHASE
+    // Formed as pll_core's first stage forms it: count + 0.5 at the start, then the FCW every edge.
+    assign reference = start ? {count, 10'd512} : 15'((accumulator + 21'd32) >> 6);
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            accumulator <= '0;
+        else if (start)
+            accumulator <= {count, 16'h8000} + fcw;
+        else if (running)
+            accumulator <= accumulator + fcw;
 
     // Present the DCO phase. With skew set, the counter is one ahead where the sampled fraction
     // is above 0.8 and one behind where it is below 0.2, as at ss.
@@ -44,7 +55,6 @@ module phase_detector_tb;
         misses = 0;
         forced = 0;
         fcw = 21'(20 * 65536 + 16384);       // 20.25
-        spread = 16'd0;
         count = '0;
         eps = '0;
         #25 rst_n = 1'b1;
