@@ -7,17 +7,29 @@ module loop_filter_tb;
     logic               start = 1'b0, running = 1'b0;
     logic signed [14:0] error;
     logic signed [23:0] correction, integrator;
-    logic               tracking;
+    logic               tracking, tracking_next, handover_now;
+    logic signed [23:0] wide_correction;
+    logic               wide_tracking;
     int                 misses;
     real                value_before, value_after, previous;
 
     loop_filter dut (
         .clk, .rst_n, .start, .running, .error, .preset_integrator(24'sd0),
-        .alpha_acquire_mantissa(3'd1), .alpha_acquire_shift(4'd1),
-        .rho_acquire_mantissa(3'd1), .rho_acquire_shift(4'd5),
-        .alpha_track_mantissa(3'd5), .alpha_track_shift(4'd5),
-        .rho_track_mantissa(3'd1), .rho_track_shift(4'd8),
-        .correction, .integrator, .tracking
+        .alpha_acquire_mantissa(4'd1), .alpha_acquire_shift(4'd1),
+        .rho_acquire_mantissa(4'd1), .rho_acquire_shift(4'd5),
+        .alpha_track_mantissa(4'd5), .alpha_track_shift(4'd5),
+        .rho_track_mantissa(4'd1), .rho_track_shift(4'd8),
+        .correction, .integrator, .tracking, .tracking_next, .handover_now
+    );
+
+    // the reset tracking gains, alpha 15/128 and rho 13/8192, whose mantissas need the fourth bit
+    loop_filter #(.ACQUIRE_CYCLES(0)) wide (
+        .clk, .rst_n, .start, .running, .error, .preset_integrator(24'sd0),
+        .alpha_acquire_mantissa(4'd1), .alpha_acquire_shift(4'd1),
+        .rho_acquire_mantissa(4'd1), .rho_acquire_shift(4'd5),
+        .alpha_track_mantissa(4'd15), .alpha_track_shift(4'd7),
+        .rho_track_mantissa(4'd13), .rho_track_shift(4'd13),
+        .correction(wide_correction), .integrator(), .tracking(wide_tracking), .tracking_next(), .handover_now()
     );
 
     always #10 clk = !clk;
@@ -41,6 +53,8 @@ module loop_filter_tb;
         // acquisition gear, first cycle
         @(negedge clk) start = 1'b1;
         #1 expect_real("filter_acquire_first", ui(correction), 0.25 / 2 + 0.25 / 32, 1e-6);
+        expect_real("filter_wide_mantissas", ui(wide_correction), 0.25 * 15.0 / 128 + 0.25 * 13.0 / 8192, 1e-6);
+        expect_real("filter_wide_tracking", wide_tracking, 1.0, 0.0);
         @(negedge clk) begin start = 1'b0; running = 1'b1; end
         #1 expect_real("filter_acquire_second", ui(correction), 0.25 / 2 + 2 * 0.25 / 32, 1e-6);
 
@@ -49,6 +63,8 @@ module loop_filter_tb;
             @(negedge clk);
             #1 value_before = ui(correction);
             if (!tracking && dut.cycles == 6'd31) begin
+                expect_real("filter_tracking_next", tracking_next, 1.0, 0.0);
+                expect_real("filter_handover_now", handover_now, 1.0, 0.0);
                 @(negedge clk);
                 #1 value_after = ui(correction);
                 expect_real("filter_gear_step", value_after - value_before, 0.25 / 256, 1e-6);
@@ -87,8 +103,12 @@ module loop_filter_tb;
         #25 rst_n = 1'b1;
         @(negedge clk) start = 1'b1;
         @(negedge clk) begin start = 1'b0; running = 1'b1; end
-        while (dut.cycles != 6'd31) @(negedge clk);
+        while (dut.cycles != 6'd31) begin
+            #1 expect_real("filter_tracking_next_early", tracking_next, 0.0, 0.0);
+            @(negedge clk);
+        end
         #1 value_before = ui(correction);
+        expect_real("filter_settled_no_handover", handover_now, 0.0, 0.0);
         previous = ui(integrator);
         @(negedge clk);
         #1 value_after = ui(correction);
