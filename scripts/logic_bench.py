@@ -21,7 +21,7 @@ BENCHES = [
     ("sigma_delta_tb", ["rtl/sigma_delta.sv"]),
     ("phase_detector_tb", ["rtl/phase_detector.sv"]),
     ("dither_tb", ["rtl/dither.sv", "rtl/phase_detector.sv"]),
-    ("tdc_tb", ["rtl/tdc_decoder.sv", "rtl/tdc_normalizer.sv"]),
+    ("tdc_tb", ["rtl/tdc_decoder.sv", "rtl/tdc_normalizer.sv", "rtl/tdc_fraction.sv"]),
     ("loop_filter_tb", ["rtl/loop_filter.sv"]),
     ("band_search_tb", ["rtl/band_search.sv"]),
     ("gain_calibration_tb", ["rtl/gain_calibration.sv"]),

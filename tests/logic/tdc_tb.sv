@@ -1,4 +1,4 @@
-// TDC decoder edges with bubbles, and the normaliser's period, reciprocal and fraction.
+// TDC decoder edges with bubbles, the normaliser's period and reciprocal, and the fraction two edges later.
 `timescale 1ns/1ps
 
 module tdc_tb;
@@ -9,20 +9,42 @@ module tdc_tb;
     logic        rise_valid, fall_valid, high_valid, low_valid;
     logic [9:0]  eps;
     logic [11:0] period;
-    logic [15:0] reciprocal;
+    logic [15:0] reciprocal, one_reciprocal;
     logic [5:0]  edge_count, falling_count;
     logic [10:0] position_sum;
-    logic        newest_falling, every_edge;
+    logic        newest_falling, every_edge, every_ready;
+    logic signed [15:0] duty;
     int          misses, bubble_cases;
     logic [20:0] fcw = 21'(20 * 65536);
     logic [4:0]  band = 5'd12;
 
+    // edge search registered at the end of stage 1, as in pll_core
+    logic [5:0]  s1_rise, s1_fall, s1_high_width, s1_low_width, s1_edge_count, s1_falling_count;
+    logic        s1_rise_valid, s1_fall_valid, s1_high_valid, s1_low_valid, s1_newest_falling;
+    logic [10:0] s1_position_sum;
+
     tdc_decoder decoder (.q, .rise, .rise_valid, .fall, .fall_valid, .high_width, .high_valid,
                          .low_width, .low_valid, .edge_count, .falling_count, .position_sum, .newest_falling);
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            {s1_rise, s1_fall, s1_high_width, s1_low_width, s1_edge_count, s1_falling_count, s1_rise_valid,
+             s1_fall_valid, s1_high_valid, s1_low_valid, s1_newest_falling, s1_position_sum} <= '0;
+        else
+            {s1_rise, s1_fall, s1_high_width, s1_low_width, s1_edge_count, s1_falling_count, s1_rise_valid,
+             s1_fall_valid, s1_high_valid, s1_low_valid, s1_newest_falling, s1_position_sum}
+                <= {rise, fall, high_width, low_width, edge_count, falling_count, rise_valid,
+                    fall_valid, high_valid, low_valid, newest_falling, position_sum};
+
     tdc_normalizer normalizer (.clk, .rst_n, .preset_period(12'd1920), .preset_reciprocal(16'd8738),
-                               .rise, .rise_valid, .fall, .fall_valid, .high_width, .high_valid,
-                               .low_width, .low_valid, .edge_count, .falling_count, .position_sum,
-                               .newest_falling, .fcw(fcw), .band(band), .eps, .period, .reciprocal, .every_edge);
+                               .high_width(s1_high_width), .high_valid(s1_high_valid),
+                               .low_width(s1_low_width), .low_valid(s1_low_valid), .fcw(fcw), .fcw_ahead(fcw),
+                               .band(band), .period, .one_reciprocal, .reciprocal, .every_ready, .duty);
+
+    tdc_fraction fraction (.clk, .rst_n, .reciprocal, .every_ready, .rise(s1_rise), .rise_valid(s1_rise_valid),
+                           .fall(s1_fall), .fall_valid(s1_fall_valid), .edge_count(s1_edge_count),
+                           .falling_count(s1_falling_count), .position_sum(s1_position_sum),
+                           .newest_falling(s1_newest_falling), .one_reciprocal, .duty, .eps, .every_edge);
 
     always #10 clk = !clk;
 
@@ -52,25 +74,33 @@ module tdc_tb;
 
     task automatic every_edge_case(input real period_stages);
         real since, one_error, every_error, one_square, every_square, every_sum, high;
+        real since_before [0:1];   // the samples that eps belongs to, two edges back
         int  cycles, every_cycles;
         high = 0.5 * period_stages + 0.25;
-        rst_n = 1'b0;
-        #1 rst_n = 1'b1;
+        // The samples of the case stand at the chain before reset ends, because the registered edge search
+        // would otherwise hand the previous case's last samples to the first block.
         since = 3.0;
+        rst_n = 1'b0;
+        q = sampled_at(since, period_stages, high);
+        #1 rst_n = 1'b1;
         one_square = 0.0;
         every_square = 0.0;
         every_sum = 0.0;
         cycles = 0;
         every_cycles = 0;
+        since_before[0] = since;
+        since_before[1] = since;
         for (int n = 0; n < 1200; n++) begin
             @(negedge clk);
+            since_before[1] = since_before[0];
+            since_before[0] = since;
             since = since + 0.37;
             if (since >= period_stages) since -= period_stages;
             q = sampled_at(since, period_stages, high);
             #1;
             if (n >= 1000) begin
                 one_error = wrapped(((rise * 2 + 3) / 2.0) / period_stages - since / period_stages) * period_stages;
-                every_error = wrapped(eps / 1024.0 - since / period_stages) * period_stages;
+                every_error = wrapped(eps / 1024.0 - since_before[1] / period_stages) * period_stages;
                 one_square += one_error ** 2;
                 every_square += every_error ** 2;
                 every_sum += every_error;
@@ -83,6 +113,26 @@ module tdc_tb;
                   && $sqrt(every_square / cycles) < 0.75 * $sqrt(one_square / cycles)
                   && $abs(every_sum / cycles) < 0.05) ? "PASS" : "FAIL", $rtoi(period_stages * 10.0),
                  $sqrt(every_square / cycles), $sqrt(one_square / cycles), every_sum / cycles, every_cycles, cycles);
+    endtask
+
+    // The fraction of new samples must reach eps at the second fs edge after them, and not at the first.
+    task automatic fraction_latency(input string label, input logic [47:0] next);
+        logic [9:0] held;
+        @(negedge clk);
+        held = eps;
+        q = next;
+        @(posedge clk);
+        #1;
+        if (eps != held) begin
+            misses++;
+            $display("MISS %s: eps moved from %0d to %0d one edge after the samples", label, held, eps);
+        end
+        @(posedge clk);
+        #1;
+        if (eps == held) begin
+            misses++;
+            $display("MISS %s: eps still %0d two edges after the samples", label, eps);
+        end
     endtask
 
     task automatic expect_value(input string label, input int got, input int want, input int tolerance);
@@ -128,7 +178,10 @@ module tdc_tb;
         #1;
         expect_value("normalizer_preset_period", period, 1920, 0);
         rst_n = 1'b1;
-        repeat (64 + 32) @(posedge clk);
+        repeat (8) @(posedge clk);
+        fraction_latency("fraction_latency_newest", pattern(14, 12, 13));
+        fraction_latency("fraction_latency_newest_back", pattern(9, 12, 13));
+        repeat (64 + 32 - 12) @(posedge clk);
         #1;
         expect_value("normalizer_period", period, 25 * 64, 0);
         expect_value("normalizer_reciprocal", reciprocal, (1 << 24) / (25 * 64), 1);
@@ -138,6 +191,8 @@ module tdc_tb;
         expect_value("normalizer_every_edge", every_edge, 1, 0);
         // every edge of an exact pattern gives the newest edge's own answer
         expect_value("normalizer_eps", eps, ((9 * 2 + 3) * 1024 + 25) / 50, 1);
+        fraction_latency("fraction_latency_every", pattern(14, 12, 13));
+        expect_value("fraction_every_edge_kept", every_edge, 1, 0);
 
         // one polarity only: a window that holds a single low half-period of 20 stages
         q = '1;
@@ -167,9 +222,10 @@ module tdc_tb;
             sweep_misses = 0;
             sweep_cases = 0;
             for (real period_stages = 11.0; period_stages <= 26.0; period_stages += 0.25) begin
-                rst_n = 1'b0;
-                #1 rst_n = 1'b1;
                 since = 3.0;
+                rst_n = 1'b0;
+                q = sampled_at(since, period_stages, 0.5 * period_stages + 0.25);
+                #1 rst_n = 1'b1;
                 repeat (112) begin
                     @(negedge clk);
                     since = since + 0.37;
@@ -191,13 +247,14 @@ module tdc_tb;
         end
         begin
             int every_cycles;
-            // a band change falls back to the newest edge until a block on the new band is measured
+            // A band change falls back to the newest edge until a block on the new band is measured. The
+            // fall-back takes the normaliser's register, the table's and the fraction's.
             @(negedge clk);
             band = 5'd13;
-            @(negedge clk);
+            repeat (3) @(negedge clk);
             #1;
             every_cycles = every_edge;
-            repeat (64 + 56) @(negedge clk);
+            repeat (64 + 54) @(negedge clk);
             #1;
             $display("%s normalizer_band_change (every edge %0d after the change, %0d a block later)",
                      (every_cycles == 0 && every_edge == 1) ? "PASS" : "FAIL", every_cycles, every_edge);
