@@ -50,7 +50,7 @@ module cosim_top #(
         .preset_integrator(24'(PRESET_INTEGRATOR)), .gain(16'(GAIN)), .gain_lower(16'(GAIN)),
         .preset_period(12'(PERIOD)), .preset_reciprocal(16'(RECIPROCAL)),
         .spread_en(SPREAD_EN != 0), .direct_en(DIRECT_EN != 0),
-        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running,
         .spread_knot(), .dither
     );

@@ -39,7 +39,7 @@ module reset_tb;
         .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13000),
         .preset_period(12'd1600), .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
-        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .reciprocal,
         .spread_knot, .dither, .running, .tracking
     );
