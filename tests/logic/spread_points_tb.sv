@@ -3,6 +3,8 @@
 
 module spread_points_tb;
 
+    localparam int DELAY = 4;   // edges from the direct point to the reference accumulator's input
+
     logic               fs = 1'b0, rst_n = 1'b0;
     logic [47:0]        q;
     logic [4:0]         count = '0;
@@ -20,18 +22,18 @@ module spread_points_tb;
     logic [15:0]        spread, reciprocal;
     logic               running, tracking;
 
-    int                 misses, late_changes, edges;
-    logic signed [21:0] direct_before;
-    logic [20:0]        fcw_before;
-    logic signed [17:0] modulation_before;
+    int                 misses, late_changes, edges, filled;
+    logic signed [21:0] direct_before [0:DELAY-1];     // newest first
+    logic [20:0]        fcw_before [0:DELAY-1];
+    logic signed [17:0] modulation_before [0:DELAY-1];
     logic [15:0]        profile_before;
     logic [16:0]        scale_before;
 
-    pll_core dut (
+    pll_core #(.SPREAD_REFERENCE_DELAY(DELAY)) dut (
         .fs, .rst_n, .q, .count, .fcw, .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'd1600),
         .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
-        .spread_scale, .training, .track_gains(14'h20ad),
+        .spread_scale, .training, .track_gains(16'hdd7f),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .reciprocal,
         .running, .tracking,
         .spread_knot(), .dither()
@@ -47,27 +49,36 @@ module spread_points_tb;
             q[i] <= ((i + 13) % 25) < 12;
     end
 
-    // Each direct sample reaches the reference path one edge later, the reference accumulator adds
-    // the FCW and the modulation of the previous edge, and the scale of the profile changes only
-    // where the direct sample is zero.
+    // Each direct sample reaches the reference accumulator's input DELAY edges later, and the
+    // accumulator adds the FCW less the modulation of that same edge. The per-cycle 1/P starts from
+    // the same sample one edge earlier. The scale of the profile changes only where the direct
+    // sample is zero.
     always @(posedge fs) begin
-        direct_before    = dut.point_direct;
-        fcw_before       = fcw;
-        modulation_before = dut.modulation;
-        profile_before   = dut.profile_direct;
-        scale_before     = dut.scale;
+        for (int k = DELAY - 1; k > 0; k--) begin
+            direct_before[k]     = direct_before[k - 1];
+            fcw_before[k]        = fcw_before[k - 1];
+            modulation_before[k] = modulation_before[k - 1];
+        end
+        direct_before[0]     = dut.point_direct;
+        fcw_before[0]        = fcw;
+        modulation_before[0] = dut.modulation;
+        profile_before       = dut.profile_direct;
+        scale_before         = dut.scale;
         #1;
-        if (running) begin
+        filled = running ? filled + 1 : 0;
+        if (filled > DELAY) begin
             edges++;
-            if (dut.point_reference != direct_before
-                || dut.fcw_reference != 21'($signed({1'b0, fcw_before}) - 22'(modulation_before))) begin
+            if (dut.point_delayed[DELAY] != direct_before[DELAY - 1]
+                || dut.fcw_reference != 21'($signed({1'b0, fcw_before[DELAY - 1]}) - 22'(modulation_before[DELAY - 1]))
+                || dut.fcw_ahead != 21'($signed({1'b0, fcw_before[DELAY - 2]}) - 22'(modulation_before[DELAY - 2]))) begin
                 misses++;
                 if (misses <= 5)
-                    $display("MISS spread_points: reference %0d, direct one edge before %0d", dut.point_reference, direct_before);
+                    $display("MISS spread_points: reference %0d, direct %0d edges before %0d", dut.point_delayed[DELAY],
+                             DELAY, direct_before[DELAY - 1]);
             end
-            if (dut.scale != scale_before && profile_before != 16'd0)
-                late_changes++;
         end
+        if (running && dut.scale != scale_before && profile_before != 16'd0)
+            late_changes++;
     end
 
     task automatic report(input string name, input bit ok, input string detail);
@@ -78,6 +89,7 @@ module spread_points_tb;
         misses = 0;
         late_changes = 0;
         edges = 0;
+        filled = 0;
         #25 rst_n = 1'b1;
 
         // half scale: the profile's bottom is half of 0.5 % of 20
@@ -107,7 +119,7 @@ module spread_points_tb;
         training = 16'sd0;
         repeat (40) @(negedge fs);
 
-        // an FCW step reaches the code at once and the reference one edge later
+        // an FCW step reaches the direct point at once and the reference DELAY edges later
         fcw = 21'd1310720 + 21'd6554;
         #1 report("fcw_step_direct", dut.fcw_offset == -22'sd6554 && dut.point_direct == 22'(spread) - 22'sd6554,
                   $sformatf("offset %0d, direct point %0d, spread %0d", dut.fcw_offset, dut.point_direct, spread));
