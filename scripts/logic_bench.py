@@ -20,7 +20,7 @@ BENCHES = [
     ("figures_tb", ["model/loop_figures.sv"]),
     ("sigma_delta_tb", ["rtl/sigma_delta.sv"]),
     ("phase_detector_tb", ["rtl/phase_detector.sv"]),
-    ("dither_tb", ["rtl/dither.sv", "rtl/phase_detector.sv"]),
+    ("dither_tb", ["rtl/*.sv"]),
     ("tdc_tb", ["rtl/tdc_decoder.sv", "rtl/tdc_normalizer.sv", "rtl/tdc_fraction.sv"]),
     ("loop_filter_tb", ["rtl/loop_filter.sv"]),
     ("band_search_tb", ["rtl/band_search.sv"]),
