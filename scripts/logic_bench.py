@@ -21,6 +21,7 @@ BENCHES = [
     ("sigma_delta_tb", ["rtl/sigma_delta.sv"]),
     ("phase_detector_tb", ["rtl/phase_detector.sv"]),
     ("dither_tb", ["rtl/*.sv"]),
+    ("dither_alignment_tb", ["rtl/*.sv"]),
     ("tdc_tb", ["rtl/tdc_decoder.sv", "rtl/tdc_normalizer.sv", "rtl/tdc_fraction.sv"]),
     ("loop_filter_tb", ["rtl/loop_filter.sv"]),
     ("band_search_tb", ["rtl/band_search.sv"]),
@@ -34,6 +35,15 @@ BENCHES = [
     ("cosim_tb", ["model/model_parameters.sv", "rtl/*.sv", "model/cosim_top.sv", "model/dco_model.sv",
                   "model/tdc_model.sv", "model/counter_model.sv"]),
 ]
+
+# testbenches run again on a copy of the RTL with a deliberate bug, which their case must catch:
+# testbench, sources, the file patched, the text replaced, its replacement, the testbench's plusarg
+PATCHED_BENCHES = [
+    ("dither_alignment_tb", ["rtl/*.sv"], "rtl/pll_core.sv",
+     "s1_dither         <= dither_current;", "s1_dither         <= dither;", "+neighbour"),
+]
+PATCH_HEADER = ("// Deliberate test bug, written by logic_bench.py into a temporary copy: this pll_core takes\n"
+                "// out the dither of the neighbouring edge, and its testbench must see it.\n")
 
 # testbenches that must stop with a fatal error
 STOPPING_BENCHES = [
@@ -75,20 +85,39 @@ def expand(patterns):
     return files
 
 
-def simulate(work, name, sources):
-    """Compile one testbench with its sources and run it; returns the finished process."""
+def simulate(work, name, sources, files=None, plusargs=()):
+    """Compile one testbench with its sources, or with the given files, and run it; returns the finished process."""
     vvp = work / f"{name}.vvp"
     bench = ROOT / "tests/logic" / f"{name}.sv"
-    done = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(vvp), *expand(sources), str(bench)],
+    files = expand(sources) if files is None else files
+    done = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(vvp), *files, str(bench)],
                           capture_output=True, text=True)
     if done.returncode:
         raise BenchError(f"{name}: iverilog failed: {done.stderr.strip()[:400]}")
-    return subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=work, timeout=600)
+    return subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True, cwd=work,
+                          timeout=600)
 
 
-def run_bench(work, name, sources):
+def patched_files(work, name, sources, target, old, new):
+    """Copies of the sources in a folder of their own, the target with its deliberate bug."""
+    folder = work / f"{name}_patched"
+    folder.mkdir(exist_ok=True)
+    files = []
+    for source in expand(sources):
+        text = Path(source).read_text()
+        if Path(source) == ROOT / target:
+            if text.count(old) != 1:
+                raise BenchError(f"{name}: the deliberate bug no longer applies to {target}")
+            text = PATCH_HEADER + text.replace(old, new)
+        copy = folder / Path(source).name
+        copy.write_text(text)
+        files.append(str(copy))
+    return files
+
+
+def run_bench(work, name, sources, files=None, plusargs=()):
     """Compile and run one testbench; returns its PASS and FAIL lines and its output."""
-    done = simulate(work, name, sources)
+    done = simulate(work, name, sources, files, plusargs)
     if done.returncode:
         raise BenchError(f"{name}: vvp failed: {(done.stdout + done.stderr).strip()[-400:]}")
     results = [RESULT.match(line) for line in done.stdout.splitlines()]
@@ -353,6 +382,12 @@ def main(argv=None):
                 if name == "reset_tb":
                     figures = model_loop.parse_figures(output, ["reset_unknown_outputs"])
                     unknown_outputs = int(figures["reset_unknown_outputs"])
+            for name, sources, target, old, new, plusarg in PATCHED_BENCHES:
+                files = patched_files(work, name, sources, target, old, new)
+                results, _ = run_bench(work, name, sources, files, [plusarg])
+                for verdict, case, line in results:
+                    print(line if verdict != "MISS" else f"  {line}")
+                    failures += verdict == "FAIL"
             for name, sources in STOPPING_BENCHES:
                 verdict, case = run_stopping_bench(work, name, sources)
                 print(f"{verdict} {case} (stops on a bad input)")
