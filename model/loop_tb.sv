@@ -64,7 +64,7 @@ module loop_tb #(
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY), .ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
         .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain, .gain_lower,
         .preset_period, .preset_reciprocal, .spread_en, .direct_en,
-        .spread_scale(17'd65536), .training(16'd0), .track_gains(14'h20ad),
+        .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running,
         .spread_knot(), .dither(dither_code)
     );
@@ -126,7 +126,7 @@ module loop_tb #(
 
         // cases with the newest edge alone keep the detector off its every-edge mean
         if (one_edge != 0)
-            force core.normalizer.every_usable = 1'b0;
+            force core.fraction.every_usable = 1'b0;
 
         // cases without the dither hold the logic's code at zero
         if (dither_on == 0) begin
