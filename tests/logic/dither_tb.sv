@@ -13,7 +13,6 @@ module dither_tb;
     logic [47:0]        q = 48'h0000_0000_ffff;
     logic [9:0]         eps_now = '0, eps_stage1 = '0, eps_stage2 = '0;
     logic signed [14:0] error;
-    logic               running;
 
     logic [15:0]        model_lfsr;
     logic [3:0]         model_code, model_previous;
@@ -29,7 +28,7 @@ module dither_tb;
         .preset_reciprocal(RECIPROCAL), .spread_en(1'b0), .direct_en(1'b0),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
         .band(), .therm(), .sub(), .phase_error(error), .eps(), .period(), .integrator(), .fine_code(),
-        .spread(), .reciprocal(), .spread_knot(), .dither(lines), .running, .tracking()
+        .spread(), .reciprocal(), .spread_knot(), .dither(lines), .running(), .tracking()
     );
 
     // The TDC's own fraction is exact here. The chain holds one rising edge and no half period, so
