@@ -88,6 +88,7 @@ module pll_core #(
     logic [15:0]        s1_reciprocal;
     logic [20:0]        s1_fcw;
     logic               s1_start, s1_running;
+    logic [1:0]         s1_filled;           // the stage 1 registers and the FCW beside them hold an edge
 
     // stage 2
     logic [4:0]         s2_count;
@@ -216,6 +217,7 @@ module pll_core #(
             s1_fcw            <= '0;
             s1_start          <= 1'b0;
             s1_running        <= 1'b0;
+            s1_filled         <= '0;
         end else begin
             s1_rise           <= rise;
             s1_rise_valid     <= rise_valid;
@@ -236,13 +238,14 @@ module pll_core #(
             s1_fcw            <= fcw_edge;
             s1_start          <= start;
             s1_running        <= running;
+            s1_filled         <= {s1_filled[0], 1'b1};
         end
 
     // ===== STAGES 1 AND 2: PERIOD AND FRACTION =====
     tdc_normalizer normalizer (
         .clk(fs), .rst_n(rst_int_n), .preset_period, .preset_reciprocal,
         .high_width(s1_high_width), .high_valid(s1_high_valid), .low_width(s1_low_width), .low_valid(s1_low_valid),
-        .fcw(s1_fcw), .fcw_ahead, .band, .period(one_period), .one_reciprocal, .reciprocal, .every_ready, .duty
+        .fcw(s1_fcw), .fcw_ahead, .band, .sample_valid(s1_filled[1]), .period(one_period), .one_reciprocal, .reciprocal, .every_ready, .duty
     );
 
     assign period = one_period;
@@ -361,18 +364,31 @@ module pll_core #(
     // hand-over) of the last two errors.
     assign integrator_now = s3_running ? integrator : preset_integrator;
 
-    always_ff @(posedge fs) begin
-        spread_knot <= scaled_depth[32:17];
-        p1_direct   <= (direct_en ? 22'(modulation) : 22'sd0) + fcw_offset;
-        p1_excess   <= excess;
-        p2_direct   <= 39'(p1_direct) * 39'($signed({1'b0, gain}));
-        p2_excess   <= 34'($signed({1'b0, p1_excess})) * 34'(gain_step);
-        gi_low      <= 28'(gain) * 28'(integrator_now[11:0]);
-        gi_high     <= 29'($signed({1'b0, gain})) * 29'($signed(integrator_now[23:12]));
-        gi          <= 33'(((41'(gi_high) <<< 12) + 41'($signed({1'b0, gi_low}))) >>> 8);
-        base        <= $signed({11'd0, preset_code, 8'd0}) + 36'((p2_direct + 39'(p2_excess)) >>> 6)
-                     - 36'(gi) - 36'(r_now) - 36'(r_before);
-    end
+    // These registers leave reset with the module's reset, one fs edge before the code registers, and hold
+    // no term but the preset until then, so the code registers take the preset base at their first edge.
+    always_ff @(posedge fs or negedge rst_n)
+        if (!rst_n) begin
+            spread_knot <= '0;
+            p1_direct   <= '0;
+            p1_excess   <= '0;
+            p2_direct   <= '0;
+            p2_excess   <= '0;
+            gi_low      <= '0;
+            gi_high     <= '0;
+            gi          <= '0;
+            base        <= '0;
+        end else begin
+            spread_knot <= scaled_depth[32:17];
+            p1_direct   <= (direct_en ? 22'(modulation) : 22'sd0) + fcw_offset;
+            p1_excess   <= excess;
+            p2_direct   <= 39'(p1_direct) * 39'($signed({1'b0, gain}));
+            p2_excess   <= 34'($signed({1'b0, p1_excess})) * 34'(gain_step);
+            gi_low      <= 28'(gain) * 28'(integrator_now[11:0]);
+            gi_high     <= 29'($signed({1'b0, gain})) * 29'($signed(integrator_now[23:12]));
+            gi          <= 33'(((41'(gi_high) <<< 12) + 41'($signed({1'b0, gi_low}))) >>> 8);
+            base        <= $signed({11'd0, preset_code, 8'd0}) + 36'((p2_direct + 39'(p2_excess)) >>> 6)
+                         - 36'(gi) - 36'(r_now) - 36'(r_before);
+        end
 
     // GAINS TIMES THE NORMALISATION GAIN
     // Registered for the gear of the next cycle, so they change with the loop filter's gear.
@@ -383,11 +399,16 @@ module pll_core #(
     assign k_step  = 27'(gain_product(gain, ALPHA_ACQUIRE_M, ALPHA_ACQUIRE_S, 22))
                    - 27'(gain_product(gain, track_gains[3:0], track_gains[7:4], 22));
 
-    always_ff @(posedge fs) begin
-        k_loop     <= 18'(gain_product(gain, alpha_m, alpha_s, 10) + gain_product(gain, rho_m, rho_s, 10));
-        k_integral <= 24'(gain_product(gain, rho_m, rho_s, 22));
-        k_handover <= 26'($signed({3'b0, 24'(gain_product(gain, rho_m, rho_s, 22))}) + k_step);
-    end
+    always_ff @(posedge fs or negedge rst_n)
+        if (!rst_n) begin
+            k_loop     <= '0;
+            k_integral <= '0;
+            k_handover <= '0;
+        end else begin
+            k_loop     <= 18'(gain_product(gain, alpha_m, alpha_s, 10) + gain_product(gain, rho_m, rho_s, 10));
+            k_integral <= 24'(gain_product(gain, rho_m, rho_s, 22));
+            k_handover <= 26'($signed({3'b0, 24'(gain_product(gain, rho_m, rho_s, 22))}) + k_step);
+        end
 
     // INTEGRATOR INCREMENT
     assign r_product = (handover_now ? 43'($signed(k_handover)) : 43'($signed({1'b0, k_integral})))

@@ -41,7 +41,7 @@ module tdc_fraction (
     logic [7:0]         whole_periods;
     logic signed [8:0]  half_periods;
     logic [20:0]        inverse_count;
-    logic signed [41:0] every_mean;       // UI, 28 fraction bits
+    logic signed [41:0] every_mean;       // UI, 30 fraction bits
     logic [9:0]         every_eps;
     logic               every_usable;
 
@@ -138,8 +138,8 @@ module tdc_fraction (
                                           : (8'(edge_count) * 8'(edge_count)) >> 2;
     assign half_periods  = $signed({3'b0, falling_count}) - $signed({whole_periods, 1'b0});
     assign every_mean    = 42'(every_stages * $signed({1'b0, per_edge}))
-                         + 42'($signed(half_periods) * $signed({1'b0, inverse_count, 7'd0}));
-    assign every_eps     = every_mean[27:18];
+                         + 42'($signed(half_periods) * $signed({1'b0, inverse_count, 9'd0}));
+    assign every_eps     = every_mean[29:20];
     assign every_usable  = table_ready && in_table && edge_count != 0 && edge_count <= 6'(MAX_EDGES);
 
     always_ff @(posedge clk or negedge rst_n)

@@ -12,6 +12,7 @@ module tdc_normalizer (
     input  logic [20:0] fcw,                 // FCW less the spread of the same edge, 16 fraction bits
     input  logic [20:0] fcw_ahead,           // the same for the edge two cycles after the one that stage 1 decodes
     input  logic [4:0]  band,
+    input  logic        sample_valid,        // the stage 1 registers hold an edge and its FCW
     output logic [11:0] period,
     output logic [15:0] one_reciprocal,      // measured or preset 1/P, for the newest edge
     output logic [15:0] reciprocal,          // 1/P of the edge whose samples stage 1 decodes
@@ -73,6 +74,7 @@ module tdc_normalizer (
 
     logic [35:0] reciprocal_low, reciprocal_high;   // partial products of (FCW - s) and 1/K
     logic [45:0] reciprocal_product;
+    logic        product_ready;      // the half products hold a measured K
 
     // RESTORING DIVIDER
     always_comb begin
@@ -102,8 +104,9 @@ module tdc_normalizer (
     assign next_count_low  = count_low + 7'(low_valid);
     assign next_fcw_sum    = fcw_sum + 27'(fcw);
 
-    // A band change starts a new block, and every edge waits for a period measured on the new band.
-    assign band_changed = band != band_previous;
+    // A band change starts a new block, and every edge waits for a period measured on the new band. The
+    // cycles before the stage 1 registers hold an edge and its FCW count as a band change.
+    assign band_changed = band != band_previous || !sample_valid;
 
     // PERIOD FROM THE BLOCK
     always_comb begin
@@ -284,12 +287,14 @@ module tdc_normalizer (
             reciprocal_low   <= '0;
             reciprocal_high  <= '0;
             every_reciprocal <= '0;
+            product_ready    <= 1'b0;
             every_ready      <= 1'b0;
         end else begin
             reciprocal_low   <= 36'(fcw_ahead[10:0]) * 36'(k_reciprocal);
             reciprocal_high  <= 36'(fcw_ahead[20:11]) * 36'(k_reciprocal);
             every_reciprocal <= (reciprocal_product >> 28) > 46'hffff ? 16'hffff : 16'(reciprocal_product >> 28);
-            every_ready      <= k_ready && !band_changed;
+            product_ready    <= k_ready && !band_changed;
+            every_ready      <= product_ready && !band_changed;
         end
 
     assign period         = measured ? measured_period : preset_period;
