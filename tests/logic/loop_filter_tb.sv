@@ -90,10 +90,10 @@ module loop_filter_tb;
                 break;
             end
         end
-        expect_real("filter_saturate_high_value", ui(integrator), 8388607 / 262144.0, 1e-6);
+        expect_real("filter_saturate_high_value", ui(integrator), 2097151 / 262144.0, 1e-6);
         error = -15'sd16384;
         repeat (30000) @(posedge clk);
-        #1 expect_real("filter_saturate_low_value", ui(integrator), -8388607 / 262144.0, 1e-6);
+        #1 expect_real("filter_saturate_low_value", ui(integrator), -2097151 / 262144.0, 1e-6);
 
         // gear change with one TDC step of error, which stays out of the integrator
         rst_n = 1'b0;

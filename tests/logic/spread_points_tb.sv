@@ -93,8 +93,9 @@ module spread_points_tb;
         #25 rst_n = 1'b1;
 
         // half scale: the profile's bottom is half of 0.5 % of 20
+        // the profile register takes the generator's bottom one edge after the generator
         wait (dut.spreader.step == 9'd256);
-        @(negedge fs);
+        repeat (2) @(negedge fs);
         report("spread_scale_half", spread == 16'd3277 && dut.profile == 16'd6554,
                $sformatf("direct %0d at the bottom, generator %0d", spread, dut.profile));
 
@@ -103,7 +104,7 @@ module spread_points_tb;
         repeat (100) @(negedge fs);
         report("spread_scale_waits", dut.scale == 17'd32768, $sformatf("scale %0d 100 cycles after the write", dut.scale));
         wait (dut.spreader.step == 9'd256);
-        @(negedge fs);
+        repeat (2) @(negedge fs);
         report("spread_scale_at_top", spread == 16'd6554 && late_changes == 0,
                $sformatf("direct %0d at the next bottom, %0d changes away from the top", spread, late_changes));
 

@@ -39,7 +39,7 @@ module tdc_tb;
     tdc_normalizer normalizer (.clk, .rst_n, .preset_period(12'd1920), .preset_reciprocal(16'd8738),
                                .high_width(s1_high_width), .high_valid(s1_high_valid),
                                .low_width(s1_low_width), .low_valid(s1_low_valid), .fcw(fcw), .fcw_ahead(fcw),
-                               .band(band), .period, .one_reciprocal, .reciprocal, .every_ready, .duty);
+                               .band(band), .sample_valid(1'b1), .period, .one_reciprocal, .reciprocal, .every_ready, .duty);
 
     tdc_fraction fraction (.clk, .rst_n, .reciprocal, .every_ready, .rise(s1_rise), .rise_valid(s1_rise_valid),
                            .fall(s1_fall), .fall_valid(s1_fall_valid), .edge_count(s1_edge_count),

@@ -47,22 +47,23 @@ class FigureTest(unittest.TestCase):
             model_loop.parse_figures("spread_error_ps = nan\n", ["spread_error_ps"])
 
     def test_best_delay_both_orders(self):
-        low_first = {"sweep_delay0_rms_ps": 1.0, "sweep_delay1_rms_ps": 2.0, "sweep_delay2_rms_ps": 3.0}
-        low_last = {"sweep_delay0_rms_ps": 3.0, "sweep_delay1_rms_ps": 2.0, "sweep_delay2_rms_ps": 1.0}
-        self.assertEqual(model_loop.best_delay(low_first), 0)
-        self.assertEqual(model_loop.best_delay(low_last), 2)
+        low_first = {"sweep_delay3_rms_ps": 1.0, "sweep_delay4_rms_ps": 2.0, "sweep_delay5_rms_ps": 3.0}
+        low_last = {"sweep_delay3_rms_ps": 3.0, "sweep_delay4_rms_ps": 2.0, "sweep_delay5_rms_ps": 1.0}
+        self.assertEqual(model_loop.SWEEP_DELAYS, (3, 4, 5))
+        self.assertEqual(model_loop.best_delay(low_first), 3)
+        self.assertEqual(model_loop.best_delay(low_last), 5)
 
     def test_best_delay_tie_fails(self):
         with self.assertRaises(model_loop.ModelError):
-            model_loop.best_delay({"sweep_delay0_rms_ps": 1.0, "sweep_delay1_rms_ps": 1.0,
-                                   "sweep_delay2_rms_ps": 3.0})
+            model_loop.best_delay({"sweep_delay3_rms_ps": 1.0, "sweep_delay4_rms_ps": 1.0,
+                                   "sweep_delay5_rms_ps": 3.0})
 
 
 class ModelRunTest(unittest.TestCase):
     def test_unknown_parameter_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             work = Path(folder)
-            vvp = model_loop.compile_model(work, 1)
+            vvp = model_loop.compile_model(work, model_loop.NOMINAL_DELAY)
             with self.assertRaises(model_loop.ModelError):
                 model_loop.run_model(work, vvp, {"fine_lbs": "240e3"}, "misspelt", ["freq_error_ppm"])
 
