@@ -8,7 +8,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
 # No generic ABC pass inside Yosys's synth: on this design it ran over 11 minutes without finishing, and
 # the flow's own ABC maps the logic to the kit's cells afterwards.
-export SYNTH_ARGS = -noabc
+export SYNTH_ARGS = -noabc -booth
 # ABC's delay target is in picoseconds; the flow would read the SDC's 20 (ns) as 20 ps.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
