@@ -20,7 +20,7 @@ module tdc_normalizer (
     output logic signed [15:0] duty          // high time less half the period, stages, 10 fraction bits
 );
 
-    localparam int STEPS     = 1;    // quotient bits per cycle, one for the slow corner's period
+    localparam int STEPS     = 2;    // quotient bits per cycle
     localparam int FILTER    = 4;    // K and the duty offset move 1/16 of the way each block
 
     typedef enum logic [2:0] {IDLE, DIVIDE_PERIOD, DIVIDE_RECIPROCAL, DIVIDE_HIGH, UPDATE, DIVIDE_K} phase_t;
@@ -37,10 +37,11 @@ module tdc_normalizer (
 
     phase_t      phase;
     logic [41:0] remainder;
-    logic [23:0] divisor;
+    logic [47:0] divisor;           // the divisor shifted to the quotient bit under way
     logic [24:0] quotient;
     logic [5:0]  bit_index;
     logic [41:0] step_remainder;
+    logic [47:0] step_divisor;
     logic [24:0] step_quotient;
     logic [5:0]  step_index;
     logic        step_done;
@@ -79,16 +80,19 @@ module tdc_normalizer (
     // RESTORING DIVIDER
     always_comb begin
         step_remainder = remainder;
+        step_divisor   = divisor;
         step_quotient  = quotient;
         step_index     = bit_index;
         step_done      = 1'b0;
         for (int k = 0; k < STEPS; k++) begin
             if (!step_done) begin
-                // the shifted divisor is compared in 48 bits, since it can pass the remainder's 42
-                if (48'(step_remainder) >= (48'(divisor) << step_index)) begin
-                    step_remainder = 42'(48'(step_remainder) - (48'(divisor) << step_index));
+                // the shifted divisor is compared in 48 bits, since it can pass the remainder's 42; it
+                // moves down one bit a step, so no step shifts it by a variable amount
+                if (48'(step_remainder) >= step_divisor) begin
+                    step_remainder = 42'(48'(step_remainder) - step_divisor);
                     step_quotient[step_index[4:0]] = 1'b1;
                 end
+                step_divisor = step_divisor >> 1;
                 if (step_index == 0)
                     step_done = 1'b1;
                 else
@@ -184,6 +188,7 @@ module tdc_normalizer (
                 remainder <= step_remainder;
                 quotient  <= step_quotient;
                 bit_index <= step_index;
+                divisor   <= step_divisor;
             end
 
             case (phase)
@@ -191,7 +196,7 @@ module tdc_normalizer (
                     if (block == 6'd63 && !band_changed && (next_count_high != 0 || next_count_low != 0)) begin
                         phase      <= DIVIDE_PERIOD;
                         remainder  <= 42'(period_numerator);
-                        divisor    <= 24'(period_denominator);
+                        divisor    <= 48'(period_denominator) << 15;
                         quotient   <= '0;
                         bit_index  <= 6'd15;
                         block_fcw  <= next_fcw_sum;
@@ -206,7 +211,7 @@ module tdc_normalizer (
                         block_period <= clamped_period[11:0];
                         phase     <= DIVIDE_RECIPROCAL;
                         remainder <= 42'h100_0000;
-                        divisor   <= 24'(clamped_period);
+                        divisor   <= 48'(clamped_period) << 15;
                         quotient  <= '0;
                         bit_index <= 6'd15;
                     end
@@ -220,7 +225,7 @@ module tdc_normalizer (
                         else
                             phase <= IDLE;
                         remainder <= 42'(block_sum_high) << 6;
-                        divisor   <= 24'(block_count_high);
+                        divisor   <= 48'(block_count_high) << 15;
                         quotient  <= '0;
                         bit_index <= 6'd15;
                     end
@@ -239,7 +244,7 @@ module tdc_normalizer (
                     seeded    <= 1'b1;
                     phase     <= DIVIDE_K;
                     remainder <= 42'h100_0000_0000;
-                    divisor   <= 24'(k_next);
+                    divisor   <= 48'(k_next) << 24;
                     quotient  <= '0;
                     bit_index <= 6'd24;
                 end
