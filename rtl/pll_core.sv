@@ -104,6 +104,8 @@ module pll_core #(
     logic [15:0]        profile_direct, profile, depth;
     logic [16:0]        scale;
     logic [32:0]        scaled_direct;
+    logic [24:0]        direct_low, knot_low;     // half products of the profile and the depth with the scale
+    logic [23:0]        direct_high, knot_high;
     logic [15:0]        spread_direct;
     logic signed [17:0] modulation;
     logic [20:0]        fcw_anchor, fcw_base;
@@ -296,23 +298,28 @@ module pll_core #(
         .direct(profile_direct), .depth
     );
 
-    // The generator's product is registered before its scale. The scale waits for a zero sample, so a
-    // new depth starts at the top of the profile.
+    // The generator's product is registered, and its product with the scale is formed as two half
+    // products registered before their sum. The scale waits for a zero sample, so a new depth starts at
+    // the top of the profile.
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n) begin
-            profile <= '0;
-            scale   <= 17'd65536;
+            profile     <= '0;
+            scale       <= 17'd65536;
+            direct_low  <= '0;
+            direct_high <= '0;
         end else begin
-            profile <= profile_direct;
+            profile     <= profile_direct;
             if (profile == 16'd0)
                 scale <= spread_scale;
+            direct_low  <= 25'(profile) * 25'(scale[8:0]);
+            direct_high <= 24'(profile) * 24'(scale[16:9]);
         end
 
     // The scaled profile, the signed training step and any FCW change since the loop started go
     // into the direct point, and the reference accumulator takes their sum SPREAD_REFERENCE_DELAY
     // cycles later, when the DCO runs the code that carries it. The reference accumulator adds the
     // FCW of the loop start less that sum, so an FCW write reaches both points like a spread sample.
-    assign scaled_direct = profile * scale + 33'd32768;
+    assign scaled_direct = (33'(direct_high) << 9) + 33'(direct_low) + 33'd32768;
     assign spread_direct = (scaled_direct[32:16] > 17'd65535) ? 16'hffff : scaled_direct[31:16];
     assign spread        = spread_direct;
     assign modulation    = $signed({2'b0, spread_direct}) + 18'(training);
@@ -350,7 +357,7 @@ module pll_core #(
     // Beyond half the depth the direct code continues from the knot with the lower half's gain, so the
     // code is piecewise linear and continuous. The loop's terms and the other direct terms keep the
     // upper half's gain. The knot moves only with the depth and the scale, so it is registered.
-    assign scaled_depth = depth * scale;
+    assign scaled_depth = (33'(knot_high) << 9) + 33'(knot_low);
     assign excess       = (direct_en && spread_direct > spread_knot) ? spread_direct - spread_knot : 16'd0;
     assign gain_step    = $signed({1'b0, gain_lower}) - $signed({1'b0, gain});
 
@@ -368,6 +375,8 @@ module pll_core #(
     // no term but the preset until then, so the code registers take the preset base at their first edge.
     always_ff @(posedge fs or negedge rst_n)
         if (!rst_n) begin
+            knot_low    <= '0;
+            knot_high   <= '0;
             spread_knot <= '0;
             p1_direct   <= '0;
             p1_excess   <= '0;
@@ -378,6 +387,8 @@ module pll_core #(
             gi          <= '0;
             base        <= '0;
         end else begin
+            knot_low    <= 25'(depth) * 25'(scale[8:0]);
+            knot_high   <= 24'(depth) * 24'(scale[16:9]);
             spread_knot <= scaled_depth[32:17];
             p1_direct   <= (direct_en ? 22'(modulation) : 22'sd0) + fcw_offset;
             p1_excess   <= excess;

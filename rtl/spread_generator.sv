@@ -15,11 +15,20 @@ module spread_generator (
     logic        falling;
     logic [15:0] target_depth;
     logic [37:0] depth_product;
+    logic [29:0] depth_low;
+    logic [28:0] depth_high;
     logic [20:0] headroom;
     logic [24:0] profile;
 
     // DEPTH
-    assign depth_product = fcw * DEPTH_FACTOR + 38'd8388608;
+    // The FCW's product with the depth factor is formed as two half products, registered with no reset so
+    // that they follow the FCW through reset too, before their sum.
+    always_ff @(posedge clk) begin
+        depth_low  <= 30'(fcw) * 30'(DEPTH_FACTOR[8:0]);
+        depth_high <= 29'(fcw) * 29'(DEPTH_FACTOR[16:9]);
+    end
+
+    assign depth_product = (38'(depth_high) << 9) + 38'(depth_low) + 38'd8388608;
     assign headroom      = (fcw > LOW_END) ? fcw - LOW_END : 21'd0;
 
     always_comb begin

@@ -39,6 +39,10 @@ module spread_points_tb;
         .spread_knot(), .dither()
     );
 
+    // the profile that the scaled spread of this cycle comes from, one edge old
+    logic [15:0] profile_last = '0;
+    always @(posedge fs) profile_last <= dut.profile;
+
     always #10 fs = !fs;
 
     // DCO at exactly 20 UI per cycle
@@ -93,25 +97,27 @@ module spread_points_tb;
         #25 rst_n = 1'b1;
 
         // half scale: the profile's bottom is half of 0.5 % of 20
-        // the profile register takes the generator's bottom one edge after the generator
+        // the profile register takes the generator's bottom one edge after the generator, and the scaled
+        // profile's half products one edge after that
         wait (dut.spreader.step == 9'd256);
-        repeat (2) @(negedge fs);
-        report("spread_scale_half", spread == 16'd3277 && dut.profile == 16'd6554,
-               $sformatf("direct %0d at the bottom, generator %0d", spread, dut.profile));
+        repeat (3) @(negedge fs);
+        report("spread_scale_half", spread == 16'd3277 && profile_last == 16'd6554,
+               $sformatf("direct %0d at the bottom, generator %0d", spread, profile_last));
 
         // a new scale written mid-profile waits for the top
         spread_scale = 17'd65536;
         repeat (100) @(negedge fs);
         report("spread_scale_waits", dut.scale == 17'd32768, $sformatf("scale %0d 100 cycles after the write", dut.scale));
         wait (dut.spreader.step == 9'd256);
-        repeat (2) @(negedge fs);
+        repeat (3) @(negedge fs);
         report("spread_scale_at_top", spread == 16'd6554 && late_changes == 0,
                $sformatf("direct %0d at the next bottom, %0d changes away from the top", spread, late_changes));
 
         // training step on both points
         @(negedge fs) training = 16'sd16384;
-        #1 report("training_direct_at_once", dut.point_direct == 18'(spread) + 18'sd16384 && spread == dut.profile,
-                  $sformatf("direct point %0d, spread %0d, profile %0d", dut.point_direct, spread, dut.profile));
+        #1 report("training_direct_at_once", dut.point_direct == 18'(spread) + 18'sd16384 && spread == profile_last,
+                  $sformatf("direct point %0d, spread %0d, profile an edge before %0d", dut.point_direct, spread,
+                            profile_last));
         repeat (40) @(negedge fs);
         training = -16'sd16384;
         #1 report("training_negative", dut.point_direct == 18'(spread) - 18'sd16384,
