@@ -5,10 +5,9 @@ module phase_detector (
     input  logic               rst_n,
     input  logic               start,      // this edge is the loop's first
     input  logic               running,    // this edge is one of the loop's later ones
-    input  logic [14:0]        reference,  // reference phase of this edge, UI modulo 32, 10 fraction bits
-    input  logic [4:0]         count,
+    input  logic [14:0]        offset,     // this edge's reference phase less its count, plus its sampling
+                                           // delay, UI modulo 32, 10 fraction bits
     input  logic [9:0]         eps,        // 10 fraction bits
-    input  logic [14:0]        dither,     // this edge's sampling delay in UI, 10 fraction bits
     output logic signed [14:0] error       // UI, 10 fraction bits, saturating at -16 and 16
 );
 
@@ -18,7 +17,6 @@ module phase_detector (
     localparam logic signed [16:0] HALF_RANGE = 17'sd16384;   // 16 UI
 
     logic signed [14:0] previous;
-    logic [14:0]        phase;
     logic signed [14:0] error_count, error_minus, error_plus, chosen;
     logic [15:0]        distance_count, distance_minus, distance_plus;
     logic               near_wrap;
@@ -34,14 +32,11 @@ module phase_detector (
         distance = difference[14] ? 16'(-17'(difference)) : 16'(difference);
     endfunction
 
-    // PHASE
-    // The dithered edge was sampled late by its dither delay, so that much of the period is taken back
-    // out of the phase, borrowing from the count where the fraction is smaller.
-    assign phase = {count, eps} - dither;
-
     // ERROR CANDIDATES
-    // count - 1 raises the error by one UI and count + 1 lowers it, wrapping modulo 32
-    assign error_count = reference - phase;
+    // The error is the reference phase less the phase {count, eps} less the dither delay, which was
+    // formed into the offset the stage before. count - 1 raises the error by one UI and count + 1 lowers
+    // it, wrapping modulo 32.
+    assign error_count = offset - {5'd0, eps};
     assign error_minus = error_count + 15'sd1024;
     assign error_plus  = error_count - 15'sd1024;
 

@@ -84,16 +84,14 @@ module pll_core #(
     logic               s1_newest_falling;
     logic [4:0]         s1_count;
     logic [14:0]        s1_reference;
-    logic [3:0]         s1_dither;
+    logic [14:0]        s1_dither;           // the edge's sampling delay in UI, 10 fraction bits
     logic [15:0]        s1_reciprocal;
     logic [20:0]        s1_fcw;
     logic               s1_start, s1_running;
     logic [1:0]         s1_filled;           // the stage 1 registers and the FCW beside them hold an edge
 
     // stage 2
-    logic [4:0]         s2_count;
-    logic [14:0]        s2_reference;
-    logic [14:0]        s2_dither;
+    logic [14:0]        s2_offset;           // reference phase less the count, plus the dither delay
     logic               s2_start, s2_running;
 
     // stage 3
@@ -150,6 +148,11 @@ module pll_core #(
         logic [55:0] wide;
         wide = (56'(g) * 56'(mantissa)) << (fraction - 6);
         return 36'(wide >> shift);
+    endfunction
+
+    // The dithered edge was sampled late by dither/16 of a stage, which the edge's 1/P turns into UI.
+    function automatic logic [14:0] dither_delay(input logic [3:0] code, input logic [15:0] reciprocal);
+        return 15'((20'(code) * 20'(reciprocal) + 20'd2048) >> 12);
     endfunction
 
     // RESET SYNCHRONIZER
@@ -235,7 +238,7 @@ module pll_core #(
             s1_newest_falling <= newest_falling;
             s1_count          <= count;
             s1_reference      <= reference_now;
-            s1_dither         <= dither_current;
+            s1_dither         <= dither_delay(dither_current, reciprocal);
             s1_reciprocal     <= reciprocal;
             s1_fcw            <= fcw_edge;
             s1_start          <= start;
@@ -259,26 +262,22 @@ module pll_core #(
         .newest_falling(s1_newest_falling), .one_reciprocal, .duty, .eps, .every_edge()
     );
 
-    // The dithered edge was sampled late by dither/16 of a stage, which this edge's 1/P turns into UI.
+    // The detector's terms that do not wait for the fraction are summed here.
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n) begin
-            s2_count     <= '0;
-            s2_reference <= '0;
-            s2_dither    <= '0;
+            s2_offset    <= '0;
             s2_start     <= 1'b0;
             s2_running   <= 1'b0;
         end else begin
-            s2_count     <= s1_count;
-            s2_reference <= s1_reference;
-            s2_dither    <= 15'((20'(s1_dither) * 20'(s1_reciprocal) + 20'd2048) >> 12);
+            s2_offset    <= s1_reference - {s1_count, 10'd0} + s1_dither;
             s2_start     <= s1_start;
             s2_running   <= s1_running;
         end
 
     // ===== STAGE 3: PHASE DETECTOR =====
     phase_detector detector (
-        .clk(fs), .rst_n(rst_int_n), .start(s2_start), .running(s2_running), .reference(s2_reference),
-        .count(s2_count), .eps, .dither(s2_dither), .error(detector_error)
+        .clk(fs), .rst_n(rst_int_n), .start(s2_start), .running(s2_running), .offset(s2_offset),
+        .eps, .error(detector_error)
     );
 
     always_ff @(posedge fs or negedge rst_int_n)

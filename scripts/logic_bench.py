@@ -41,7 +41,8 @@ BENCHES = [
 # testbench, sources, the file patched, the text replaced, its replacement, the testbench's plusarg
 PATCHED_BENCHES = [
     ("dither_alignment_tb", ["rtl/*.sv"], "rtl/pll_core.sv",
-     "s1_dither         <= dither_current;", "s1_dither         <= dither;", "+neighbour"),
+     "s1_dither         <= dither_delay(dither_current, reciprocal);",
+     "s1_dither         <= dither_delay(dither, reciprocal);", "+neighbour"),
 ]
 PATCH_HEADER = ("// Deliberate test bug, written by logic_bench.py into a temporary copy: this pll_core takes\n"
                 "// out the dither of the neighbouring edge, and its testbench must see it.\n")

@@ -126,9 +126,9 @@ module dither_tb;
                 subtraction_misses++;
                 if (subtraction_misses <= 5)
                     $display("MISS dither_subtraction: edge %0d dither %0d error %0.4f, expected %0.4f",
-                             n, dut_core.s2_dither, as_ui(error), expected);
+                             n, dut_core.s1_dither, as_ui(error), expected);
             end
-            if (dut_core.s2_dither > 15'd5)   // twice the tolerance
+            if (dut_core.s1_dither > 15'd5)   // twice the tolerance
                 large_codes++;
         end
 

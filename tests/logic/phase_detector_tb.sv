@@ -17,7 +17,7 @@ module phase_detector_tb;
     int  reversals, held, wrong_end;
     logic signed [14:0] last;
 
-    phase_detector dut (.clk, .rst_n, .start, .running, .reference, .count, .eps, .dither(15'd0), .error);
+    phase_detector dut (.clk, .rst_n, .start, .running, .offset(15'(reference - {count, 10'd0})), .eps, .error);
 
     always #10 clk = !clk;
 
