@@ -8,7 +8,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
 # No generic ABC pass inside Yosys's synth: on this design it ran over 11 minutes without finishing, and
 # the flow's own ABC maps the logic to the kit's cells afterwards.
-export SYNTH_ARGS = -noabc -booth
+export SYNTH_ARGS = -noabc
 # ABC's delay target is in picoseconds; the flow would read the SDC's 20 (ns) as 20 ps.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
@@ -40,3 +40,10 @@ export OR_SEED = 1
 # No adder map: ABC then maps whole adder cones for delay instead of the logic between the kit's full-adder
 # cells, which it turned back into ripple chains.
 export ADDER_MAP_FILE =
+# No full-adder, majority or three-input XOR cells: ABC maps every adder into ripple chains of them, at about
+# 0.9 ns a bit at ss_100C_1v60, and without them it builds the carries from faster two-level gates
+# (early timing of the four-stage loop: the detector stage from -4.24 to +1.23 ns).
+export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4 \
+    sky130_fd_sc_hd__xor3_1 sky130_fd_sc_hd__xor3_2 sky130_fd_sc_hd__xor3_4 \
+    sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__xnor3_2 sky130_fd_sc_hd__xnor3_4 \
+    sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__fa_4 sky130_fd_sc_hd__fah_1

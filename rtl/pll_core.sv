@@ -12,7 +12,7 @@
 // accumulator takes each spread sample that many cycles after the direct point, and the phase it
 // forms travels down the pipeline with its edge.
 module pll_core #(
-    parameter int SPREAD_REFERENCE_DELAY = 4,   // cycles from the direct point to the reference accumulator, 1 to 8
+    parameter int SPREAD_REFERENCE_DELAY = 4,   // cycles from the direct point to the reference accumulator, 2 to 8
     parameter int ACQUISITION_CYCLES     = 32
 ) (
     input  logic               fs,
@@ -127,15 +127,16 @@ module pll_core #(
     logic signed [32:0] gi;                  // gain times integrator, 16 fraction bits of an LSB
     logic signed [35:0] base;                // code less the terms of the current error, 16 fraction bits
     logic               tracking_next, handover_now;
-    logic [3:0]         alpha_m, alpha_s, rho_m, rho_s;
+    logic [19:0]        alpha_track_10, rho_track_10, alpha_acquire_10, rho_acquire_10;   // 10 fraction bits
+    logic [27:0]        alpha_track_22, rho_track_22, alpha_acquire_22, rho_acquire_22;   // 22 fraction bits
     logic [17:0]        k_loop;              // gain times (alpha + rho), LSB per UI, 10 fraction bits
     logic [23:0]        k_integral;          // gain times rho, LSB per UI, 22 fraction bits
     logic [25:0]        k_handover;          // the same plus the gain times the change of alpha
-    logic signed [26:0] k_step;
     logic signed [24:0] r_now, r_before;     // the integrator's last increments times the gain, 16 fraction bits
     logic signed [42:0] r_product;
-    logic signed [41:0] code_sum;            // 20 fraction bits of an LSB
-    logic signed [29:0] code_wide;
+    logic signed [41:0] code_sum;            // 20 fraction bits of an LSB, the residue in it
+    logic signed [29:0] code_wide, code_total;
+    logic [7:0]         residue;
     logic [16:0]        code_next;
     logic [8:0]         applied;
     logic [4:0]         band_registered;
@@ -348,9 +349,15 @@ module pll_core #(
             point_delayed[k] = point_history[k - 1];
     end
 
-    // The per-cycle 1/P of an edge takes two cycles, so it starts from the same sample a cycle earlier.
+    // The per-cycle 1/P of an edge takes two cycles, so it starts from the same sample a cycle earlier,
+    // itself registered from the sample before it.
     assign fcw_reference = 21'($signed({1'b0, fcw_base}) - point_delayed[SPREAD_REFERENCE_DELAY]);
-    assign fcw_ahead     = 21'($signed({1'b0, fcw_base}) - point_delayed[SPREAD_REFERENCE_DELAY - 1]);
+
+    always_ff @(posedge fs or negedge rst_int_n)
+        if (!rst_int_n)
+            fcw_ahead <= '0;
+        else
+            fcw_ahead <= 21'($signed({1'b0, fcw_base}) - point_delayed[SPREAD_REFERENCE_DELAY - 2]);
 
     // TWO GAINS
     // Beyond half the depth the direct code continues from the knot with the lower half's gain, so the
@@ -401,23 +408,34 @@ module pll_core #(
         end
 
     // GAINS TIMES THE NORMALISATION GAIN
-    // Registered for the gear of the next cycle, so they change with the loop filter's gear.
-    assign alpha_m = tracking_next ? track_gains[3:0]   : ALPHA_ACQUIRE_M;
-    assign alpha_s = tracking_next ? track_gains[7:4]   : ALPHA_ACQUIRE_S;
-    assign rho_m   = tracking_next ? track_gains[11:8]  : RHO_ACQUIRE_M;
-    assign rho_s   = tracking_next ? track_gains[15:12] : RHO_ACQUIRE_S;
-    assign k_step  = 27'(gain_product(gain, ALPHA_ACQUIRE_M, ALPHA_ACQUIRE_S, 22))
-                   - 27'(gain_product(gain, track_gains[3:0], track_gains[7:4], 22));
-
+    // The gain's products with each gear's gains are registered, and the next cycle picks the gear of the
+    // cycle after it, so the coefficients change with the loop filter's gear.
     always_ff @(posedge fs or negedge rst_n)
         if (!rst_n) begin
-            k_loop     <= '0;
-            k_integral <= '0;
-            k_handover <= '0;
+            alpha_track_10  <= '0;
+            rho_track_10    <= '0;
+            alpha_acquire_10 <= '0;
+            rho_acquire_10  <= '0;
+            alpha_track_22  <= '0;
+            rho_track_22    <= '0;
+            alpha_acquire_22 <= '0;
+            rho_acquire_22  <= '0;
+            k_loop          <= '0;
+            k_integral      <= '0;
+            k_handover      <= '0;
         end else begin
-            k_loop     <= 18'(gain_product(gain, alpha_m, alpha_s, 10) + gain_product(gain, rho_m, rho_s, 10));
-            k_integral <= 24'(gain_product(gain, rho_m, rho_s, 22));
-            k_handover <= 26'($signed({3'b0, 24'(gain_product(gain, rho_m, rho_s, 22))}) + k_step);
+            alpha_track_10   <= 20'(gain_product(gain, track_gains[3:0], track_gains[7:4], 10));
+            rho_track_10     <= 20'(gain_product(gain, track_gains[11:8], track_gains[15:12], 10));
+            alpha_acquire_10 <= 20'(gain_product(gain, ALPHA_ACQUIRE_M, ALPHA_ACQUIRE_S, 10));
+            rho_acquire_10   <= 20'(gain_product(gain, RHO_ACQUIRE_M, RHO_ACQUIRE_S, 10));
+            alpha_track_22   <= 28'(gain_product(gain, track_gains[3:0], track_gains[7:4], 22));
+            rho_track_22     <= 28'(gain_product(gain, track_gains[11:8], track_gains[15:12], 22));
+            alpha_acquire_22 <= 28'(gain_product(gain, ALPHA_ACQUIRE_M, ALPHA_ACQUIRE_S, 22));
+            rho_acquire_22   <= 28'(gain_product(gain, RHO_ACQUIRE_M, RHO_ACQUIRE_S, 22));
+            k_loop     <= tracking_next ? 18'(alpha_track_10 + rho_track_10) : 18'(alpha_acquire_10 + rho_acquire_10);
+            k_integral <= tracking_next ? 24'(rho_track_22) : 24'(rho_acquire_22);
+            k_handover <= 26'($signed({1'b0, tracking_next ? rho_track_22 : rho_acquire_22})
+                            + $signed({1'b0, alpha_acquire_22}) - $signed({1'b0, alpha_track_22}));
         end
 
     // INTEGRATOR INCREMENT
@@ -444,16 +462,19 @@ module pll_core #(
         .correction(), .integrator, .tracking, .tracking_next, .handover_now
     );
 
-    // A larger code means a lower frequency, so the loop's terms are subtracted.
-    assign code_sum  = (42'(base) <<< 4) - (42'(r_now) <<< 4) - 42'(phase_error) * 42'($signed({1'b0, k_loop}))
-                     + 42'sd2048;
-    assign code_wide = 30'(code_sum >>> 12);
-    assign code_next = (code_wide < 0) ? 17'd0
-                     : (code_wide > 30'sd65536) ? 17'd65536 : 17'(code_wide);
+    // A larger code means a lower frequency, so the loop's terms are subtracted. The sigma-delta's residue
+    // joins the same sum, so the code stage holds one product and one carry chain.
+    assign code_sum   = (42'(base) <<< 4) - (42'(r_now) <<< 4) - 42'(phase_error) * 42'($signed({1'b0, k_loop}))
+                      + (42'(residue) <<< 12) + 42'sd2048;
+    assign code_total = 30'(code_sum >>> 12);
+    assign code_wide  = code_total - 30'(residue);
+    assign code_next  = (code_wide < 0) ? 17'd0
+                      : (code_wide > 30'sd65536) ? 17'd65536 : 17'(code_wide);
 
     // CODE REGISTERS
     sigma_delta modulator (
-        .clk(fs), .rst_n(rst_early_n), .code(code_next), .therm(therm_registered), .sub(sub_registered), .applied
+        .clk(fs), .rst_n(rst_early_n), .total(code_total), .residue, .therm(therm_registered), .sub(sub_registered),
+        .applied
     );
 
     always_ff @(posedge fs or negedge rst_early_n)

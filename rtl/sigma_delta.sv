@@ -1,26 +1,27 @@
-// First-order sigma-delta on the fine-code fraction and the thermometer encoder.
+// First-order sigma-delta on the fine-code fraction and the thermometer encoder. The residue is added to
+// the code before the code's limits, in the same sum as the code's own terms (pll_core), so the code
+// stage holds one carry chain.
 module sigma_delta (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [16:0] code,        // 9 integer, 8 fraction bits, 0 to 256
-    output logic [15:0] therm,
-    output logic [3:0]  sub,
-    output logic [8:0]  applied      // 16 * units + sub
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic signed [29:0] total,       // code plus residue, 8 fraction bits, before the limits
+    output logic [7:0]         residue,
+    output logic [15:0]        therm,
+    output logic [3:0]         sub,
+    output logic [8:0]         applied      // 16 * units + sub
 );
 
-    logic [7:0] residue;
-    logic [8:0] sum;
-    logic [9:0] whole;
-    logic [8:0] clamped;
-    logic [4:0] units;
+    logic [8:0]  clamped;
+    logic        rail;
+    logic [4:0]  units;
     logic [15:0] therm_next;
 
     // MODULATOR
-    // The carry goes into the whole integer before the split, so 16k + 15 plus a carry
-    // becomes one more unit and not sub-units that wrap to zero.
-    assign sum     = {1'b0, residue} + {1'b0, code[7:0]};
-    assign whole   = {1'b0, code[16:8]} + 10'(sum[8]);
-    assign clamped = (whole > 10'd256) ? 9'd256 : whole[8:0];
+    // The carry of the fraction goes into the whole integer before the split, so 16k + 15 plus a carry
+    // becomes one more unit and not sub-units that wrap to zero. At either rail the residue holds, as
+    // when the code itself is held at the rail.
+    assign rail    = total < 0 || total >= 30'sd65536 + 30'sd256;
+    assign clamped = (total < 0) ? 9'd0 : (total >= 30'sd65536) ? 9'd256 : 9'(total >>> 8);
 
     // SPLIT
     assign units = clamped[8:4];
@@ -36,7 +37,8 @@ module sigma_delta (
             sub     <= '0;
             applied <= '0;
         end else begin
-            residue <= sum[7:0];
+            if (!rail)
+                residue <= total[7:0];
             therm   <= therm_next;
             sub     <= clamped[3:0];
             applied <= clamped;

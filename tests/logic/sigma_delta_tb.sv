@@ -12,7 +12,11 @@ module sigma_delta_tb;
     int          residue;
     int          expected;
 
-    sigma_delta dut (.clk, .rst_n, .code, .therm, .sub, .applied);
+    logic [7:0]  residue_out;
+
+    // pll_core adds the residue to the code in the code's own sum
+    sigma_delta dut (.clk, .rst_n, .total(30'(code) + 30'(residue_out)), .residue(residue_out), .therm, .sub,
+                     .applied);
 
     always #10 clk = !clk;
 
