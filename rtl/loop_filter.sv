@@ -30,8 +30,9 @@ module loop_filter #(
     logic [5:0]         cycles;
     logic               last_acquire;
     logic               settled;
-    logic [3:0]         alpha_mantissa, rho_mantissa;
+    logic [3:0]         alpha_mantissa, rho_mantissa;   // rho's registered, below
     logic [3:0]         alpha_shift, rho_shift;
+    logic signed [27:0] handover_held;       // the hand-over, added to the integrator a cycle later
     logic signed [27:0] error_wide;
     logic signed [27:0] proportional, integral_step, handover, integrator_sum, output_sum;
     logic signed [21:0] integrator_next;
@@ -63,8 +64,16 @@ module loop_filter #(
     assign tracking_next  = tracking || last_acquire;
     assign alpha_mantissa = tracking ? alpha_track_mantissa : alpha_acquire_mantissa;
     assign alpha_shift    = tracking ? alpha_track_shift : alpha_acquire_shift;
-    assign rho_mantissa   = tracking ? rho_track_mantissa : rho_acquire_mantissa;
-    assign rho_shift      = tracking ? rho_track_shift : rho_acquire_shift;
+
+    // rho's gear is registered from the next cycle's gear, so the integrator's step starts from registers
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            rho_mantissa <= '0;
+            rho_shift    <= '0;
+        end else begin
+            rho_mantissa <= tracking_next ? rho_track_mantissa : rho_acquire_mantissa;
+            rho_shift    <= tracking_next ? rho_track_shift : rho_acquire_shift;
+        end
 
     // TERMS
     // Error widened to 18 fraction bits, so shifts up to 8 are exact.
@@ -84,20 +93,24 @@ module loop_filter #(
         : 28'sd0;
 
     // OUTPUT
-    // The preset stands for the integrator until the loop runs.
+    // The preset stands for the integrator until the loop runs. The hand-over is formed from the error
+    // and registered, and it joins the integrator a cycle later; the correction holds it from the cycle
+    // after the gear change, as the code does.
     assign integrator_now  = running ? integrator : preset_integrator;
-    assign integrator_sum  = 28'(integrator_now) + integral_step;
+    assign integrator_sum  = 28'(integrator_now) + integral_step + handover_held;
     assign output_sum      = proportional + 28'(saturate(integrator_sum));
     assign correction      = (start || running) ? saturate(output_sum) : preset_integrator;
-    assign integrator_next = hold(integrator_sum + handover);
+    assign integrator_next = hold(integrator_sum);
     assign integrator      = 24'(integrator_state);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrator_state <= '0;
             cycles           <= '0;
+            handover_held    <= '0;
         end else if (start || running) begin
             integrator_state <= integrator_next;
+            handover_held    <= handover;
             if (!tracking)
                 cycles <= cycles + 6'd1;
         end

@@ -131,7 +131,7 @@ module pll_core #(
     logic [27:0]        alpha_track_22, rho_track_22, alpha_acquire_22, rho_acquire_22;   // 22 fraction bits
     logic [17:0]        k_loop;              // gain times (alpha + rho), LSB per UI, 10 fraction bits
     logic [23:0]        k_integral;          // gain times rho, LSB per UI, 22 fraction bits
-    logic [25:0]        k_handover;          // the same plus the gain times the change of alpha
+    logic signed [25:0] k_handover;          // the gain times the change of alpha at the gear change
     logic signed [24:0] r_now, r_before;     // the integrator's last increments times the gain, 16 fraction bits
     logic signed [42:0] r_product;
     logic signed [41:0] code_sum;            // 20 fraction bits of an LSB, the residue in it
@@ -434,13 +434,12 @@ module pll_core #(
             rho_acquire_22   <= 28'(gain_product(gain, RHO_ACQUIRE_M, RHO_ACQUIRE_S, 22));
             k_loop     <= tracking_next ? 18'(alpha_track_10 + rho_track_10) : 18'(alpha_acquire_10 + rho_acquire_10);
             k_integral <= tracking_next ? 24'(rho_track_22) : 24'(rho_acquire_22);
-            k_handover <= 26'($signed({1'b0, tracking_next ? rho_track_22 : rho_acquire_22})
-                            + $signed({1'b0, alpha_acquire_22}) - $signed({1'b0, alpha_track_22}));
+            k_handover <= 26'($signed({1'b0, alpha_acquire_22}) - $signed({1'b0, alpha_track_22}));
         end
 
     // INTEGRATOR INCREMENT
-    assign r_product = (handover_now ? 43'($signed(k_handover)) : 43'($signed({1'b0, k_integral})))
-                     * 43'(phase_error);
+    assign r_product = 43'($signed({1'b0, k_integral})) * 43'(phase_error)
+                     + (handover_now ? 43'($signed(k_handover)) * 43'(phase_error) : 43'sd0);
 
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n) begin
