@@ -36,8 +36,13 @@ module tdc_fraction (
     logic [2:0]         table_row;
     logic               in_table;
     logic [20:0]        per_edge;
+    logic signed [29:0] duty_entry [0:ROWS-1];   // duty times 1/(N P), 30 fraction bits of a UI, an edge old
+    logic [3:0]         duty_base;               // the base of those rows
+    logic signed [29:0] duty_per_edge;
+    logic               in_duty;
+    logic [2:0]         duty_row;
+    logic [12:0]        count_stages;            // 2 sum p + 3 N, half stages
 
-    logic signed [18:0] every_stages;     // stages, 6 fraction bits
     logic [7:0]         whole_periods;
     logic signed [8:0]  half_periods;
     logic [20:0]        inverse_count;
@@ -86,9 +91,11 @@ module tdc_fraction (
             inverse_base <= 4'd3;
             entry_base   <= 4'd3;
             table_ready  <= 1'b0;
+            duty_base    <= 4'd3;
             for (int k = 0; k < ROWS; k++) begin
                 inverse_entry[k] <= '0;
                 table_entry[k]   <= '0;
+                duty_entry[k]    <= '0;
             end
         end else begin
             if (!in_table)
@@ -97,6 +104,10 @@ module tdc_fraction (
             for (int k = 0; k < ROWS; k++)
                 inverse_entry[k] <= inverse(6'(table_base) + 6'(k));
             entry_base  <= inverse_base;
+            // The duty's term is about 0.02 UI, so 12 bits of each factor and an edge's delay are enough.
+            duty_base   <= entry_base;
+            for (int k = 0; k < ROWS; k++)
+                duty_entry[k] <= 30'(($signed(duty[15:4]) * $signed({1'b0, table_entry[k][20:9]})) <<< 9);
             table_ready <= every_ready;
             for (int k = 0; k < ROWS; k++)
                 table_entry[k] <= 21'((37'(inverse_entry[k]) * 37'(reciprocal)) >> 14);
@@ -132,15 +143,20 @@ module tdc_fraction (
     assign per_edge      = in_table ? table_entry[table_row[1:0]] : 21'd0;
     assign inverse_count = inverse(edge_count);
 
-    assign every_stages  = $signed({2'b0, position_sum, 6'd0}) + $signed(19'(edge_count) * 19'd96)
-                         + 19'(($signed({1'b0, falling_count}) * duty) >>> 4);
+    assign duty_row      = 3'(edge_count - 6'(duty_base));
+    assign in_duty       = edge_count >= 6'(duty_base) && edge_count < 6'(duty_base) + 6'(ROWS);
+    assign duty_per_edge = in_duty ? duty_entry[duty_row[1:0]] : 30'sd0;
+    assign count_stages  = 13'({position_sum, 1'b0}) + 13'(edge_count) * 13'd3;
     assign whole_periods = newest_falling ? (8'(edge_count - 6'd1) * 8'(edge_count - 6'd1)) >> 2
                                           : (8'(edge_count) * 8'(edge_count)) >> 2;
     assign half_periods  = $signed({3'b0, falling_count}) - $signed({whole_periods, 1'b0});
-    assign every_mean    = 42'(every_stages * $signed({1'b0, per_edge}))
-                         + 42'($signed(half_periods) * $signed({1'b0, inverse_count, 9'd0}));
+    // One sum of three products, so the stage holds one carry chain:
+    //     (2 sum p + 3 N) / 2 / (N P) + F duty / (N P) + (F - 2 sum m) / (2 N)
+    assign every_mean    = (42'($signed({1'b0, count_stages})) * 42'($signed({1'b0, per_edge})) <<< 5)
+                         + 42'($signed({1'b0, falling_count})) * 42'(duty_per_edge)
+                         + 42'($signed(half_periods)) * 42'($signed({1'b0, inverse_count, 9'd0}));
     assign every_eps     = every_mean[29:20];
-    assign every_usable  = table_ready && in_table && edge_count != 0 && edge_count <= 6'(MAX_EDGES);
+    assign every_usable  = table_ready && in_table && in_duty && edge_count != 0 && edge_count <= 6'(MAX_EDGES);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
