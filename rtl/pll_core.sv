@@ -97,6 +97,9 @@ module pll_core #(
     // stage 3
     logic signed [14:0] detector_error;
     logic               s3_start, s3_running;
+    // copies of the phase error register for the code's product and for the integrator's step, so that
+    // no bit drives every product
+    logic signed [14:0] error_code, error_step;
 
     // direct point
     logic [15:0]        profile_direct, profile, depth;
@@ -284,10 +287,16 @@ module pll_core #(
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n) begin
             phase_error <= '0;
+            error_code  <= '0;
+            error_step  <= '0;
             s3_start    <= 1'b0;
             s3_running  <= 1'b0;
         end else begin
             phase_error <= detector_error;
+            error_code  <= detector_error;
+            // the detector gives 0 on an edge outside the loop, so this gate changes nothing but keeps
+            // the copy from being merged with the others
+            error_step  <= (s2_start || s2_running) ? detector_error : 15'sd0;
             s3_start    <= s2_start;
             s3_running  <= s2_running;
         end
@@ -438,8 +447,8 @@ module pll_core #(
         end
 
     // INTEGRATOR INCREMENT
-    assign r_product = 43'($signed({1'b0, k_integral})) * 43'(phase_error)
-                     + (handover_now ? 43'($signed(k_handover)) * 43'(phase_error) : 43'sd0);
+    assign r_product = 43'($signed({1'b0, k_integral})) * 43'(error_step)
+                     + (handover_now ? 43'($signed(k_handover)) * 43'(error_step) : 43'sd0);
 
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n) begin
@@ -452,7 +461,7 @@ module pll_core #(
 
     // ===== STAGE 4: LOOP FILTER AND CODE =====
     loop_filter #(.ACQUIRE_CYCLES(ACQUISITION_CYCLES)) filter (
-        .clk(fs), .rst_n(rst_int_n), .start(s3_start), .running(s3_running), .error(phase_error),
+        .clk(fs), .rst_n(rst_int_n), .start(s3_start), .running(s3_running), .error(error_step),
         .preset_integrator,
         .alpha_acquire_mantissa(ALPHA_ACQUIRE_M), .alpha_acquire_shift(ALPHA_ACQUIRE_S),
         .rho_acquire_mantissa(RHO_ACQUIRE_M), .rho_acquire_shift(RHO_ACQUIRE_S),
@@ -463,7 +472,7 @@ module pll_core #(
 
     // A larger code means a lower frequency, so the loop's terms are subtracted. The sigma-delta's residue
     // joins the same sum, so the code stage holds one product and one carry chain.
-    assign code_sum   = (42'(base) <<< 4) - (42'(r_now) <<< 4) - 42'(phase_error) * 42'($signed({1'b0, k_loop}))
+    assign code_sum   = (42'(base) <<< 4) - (42'(r_now) <<< 4) - 42'(error_code) * 42'($signed({1'b0, k_loop}))
                       + (42'(residue) <<< 12) + 42'sd2048;
     assign code_total = 30'(code_sum >>> 12);
     assign code_wide  = code_total - 30'(residue);
