@@ -30,11 +30,13 @@ module loop_filter #(
     logic [5:0]         cycles;
     logic               last_acquire;
     logic               settled;
-    logic [3:0]         alpha_mantissa, rho_mantissa;   // rho's registered, below
-    logic [3:0]         alpha_shift, rho_shift;
+    logic [3:0]         alpha_mantissa;
+    logic [3:0]         alpha_shift;
+    logic [26:0]        rho_factor;          // rho times 2^23
+    logic signed [27:0] handover_factor;     // alpha of acquisition less alpha of tracking, times 2^23
     logic signed [27:0] handover_held;       // the hand-over, added to the integrator a cycle later
     logic signed [27:0] error_wide;
-    logic signed [27:0] proportional, integral_step, handover, integrator_sum, output_sum;
+    logic signed [27:0] proportional, handover, integrator_sum, output_sum;
     logic signed [21:0] integrator_next;
     logic signed [21:0] integrator_state;
     logic signed [23:0] integrator_now;
@@ -46,6 +48,11 @@ module loop_filter #(
             saturate = 24'(-LIMIT);
         else
             saturate = 24'(value);
+    endfunction
+
+    // a gain mantissa times 2^(23 - shift)
+    function automatic logic [26:0] factor(input logic [3:0] mantissa, input logic [3:0] shift);
+        return 27'(mantissa) << (5'd23 - 5'(shift));
     endfunction
 
     // the integrator's 22 bits, held at its limit
@@ -65,21 +72,24 @@ module loop_filter #(
     assign alpha_mantissa = tracking ? alpha_track_mantissa : alpha_acquire_mantissa;
     assign alpha_shift    = tracking ? alpha_track_shift : alpha_acquire_shift;
 
-    // rho's gear is registered from the next cycle's gear, so the integrator's step starts from registers
+    // rho's gear is registered from the next cycle's gear as one factor, the mantissa shifted by 23 less
+    // the shift, so that the integrator's step is one product of the error with a register, with no
+    // shifter on the error's path; the hand-over's factor likewise.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            rho_mantissa <= '0;
-            rho_shift    <= '0;
+            rho_factor      <= '0;
+            handover_factor <= '0;
         end else begin
-            rho_mantissa <= tracking_next ? rho_track_mantissa : rho_acquire_mantissa;
-            rho_shift    <= tracking_next ? rho_track_shift : rho_acquire_shift;
+            rho_factor      <= tracking_next ? factor(rho_track_mantissa, rho_track_shift)
+                                             : factor(rho_acquire_mantissa, rho_acquire_shift);
+            handover_factor <= $signed({1'b0, factor(alpha_acquire_mantissa, alpha_acquire_shift)})
+                             - $signed({1'b0, factor(alpha_track_mantissa, alpha_track_shift)});
         end
 
     // TERMS
     // Error widened to 18 fraction bits, so shifts up to 8 are exact.
     assign error_wide    = 28'(error) <<< 8;
     assign proportional  = (error_wide * $signed({1'b0, alpha_mantissa})) >>> alpha_shift;
-    assign integral_step = (error_wide * $signed({1'b0, rho_mantissa})) >>> rho_shift;
 
     // The proportional gain drops at the gear change, so its change moves into the integrator
     // and the correction does not step. An error within 1/8 UI is TDC quantisation, not a phase
@@ -87,17 +97,16 @@ module loop_filter #(
     // tracking gear takes microseconds to remove, so it is not moved.
     assign settled  = (error < 15'sd128) && (error > -15'sd128);
     assign handover_now = last_acquire && !settled;
-    assign handover = handover_now
-        ? ((error_wide * $signed({1'b0, alpha_acquire_mantissa})) >>> alpha_acquire_shift)
-          - ((error_wide * $signed({1'b0, alpha_track_mantissa})) >>> alpha_track_shift)
-        : 28'sd0;
+    assign handover = handover_now ? 28'((43'(error) * 43'(handover_factor)) >>> 15) : 28'sd0;
 
     // OUTPUT
     // The preset stands for the integrator until the loop runs. The hand-over is formed from the error
     // and registered, and it joins the integrator a cycle later; the correction holds it from the cycle
     // after the gear change, as the code does.
     assign integrator_now  = running ? integrator : preset_integrator;
-    assign integrator_sum  = 28'(integrator_now) + integral_step + handover_held;
+    // one sum with the step's product, the integrator and the hand-over scaled to the product's fraction
+    assign integrator_sum  = 28'(((43'(integrator_now) <<< 15) + (43'(handover_held) <<< 15)
+                                  + 43'(error) * 43'($signed({1'b0, rho_factor}))) >>> 15);
     assign output_sum      = proportional + 28'(saturate(integrator_sum));
     assign correction      = (start || running) ? saturate(output_sum) : preset_integrator;
     assign integrator_next = hold(integrator_sum);
