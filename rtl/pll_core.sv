@@ -132,12 +132,12 @@ module pll_core #(
     logic               tracking_next, handover_now;
     logic [19:0]        alpha_track_10, rho_track_10, alpha_acquire_10, rho_acquire_10;   // 10 fraction bits
     logic [27:0]        alpha_track_22, rho_track_22, alpha_acquire_22, rho_acquire_22;   // 22 fraction bits
-    logic [17:0]        k_loop;              // gain times (alpha + rho), LSB per UI, 10 fraction bits
+    logic [13:0]        k_loop;              // gain times (alpha + rho), LSB per UI, 6 fraction bits
     logic [23:0]        k_integral;          // gain times rho, LSB per UI, 22 fraction bits
     logic signed [25:0] k_handover;          // the gain times the change of alpha at the gear change
     logic signed [24:0] r_now, r_before;     // the integrator's last increments times the gain, 16 fraction bits
     logic signed [42:0] r_product;
-    logic signed [41:0] code_sum;            // 20 fraction bits of an LSB, the residue in it
+    logic signed [37:0] code_sum;            // 16 fraction bits of an LSB, the residue in it
     logic signed [29:0] code_wide, code_total;
     logic [7:0]         residue;
     logic [16:0]        code_next;
@@ -441,7 +441,8 @@ module pll_core #(
             rho_track_22     <= 28'(gain_product(gain, track_gains[11:8], track_gains[15:12], 22));
             alpha_acquire_22 <= 28'(gain_product(gain, ALPHA_ACQUIRE_M, ALPHA_ACQUIRE_S, 22));
             rho_acquire_22   <= 28'(gain_product(gain, RHO_ACQUIRE_M, RHO_ACQUIRE_S, 22));
-            k_loop     <= tracking_next ? 18'(alpha_track_10 + rho_track_10) : 18'(alpha_acquire_10 + rho_acquire_10);
+            k_loop     <= tracking_next ? 14'((21'(alpha_track_10) + 21'(rho_track_10) + 21'd8) >> 4)
+                                        : 14'((21'(alpha_acquire_10) + 21'(rho_acquire_10) + 21'd8) >> 4);
             k_integral <= tracking_next ? 24'(rho_track_22) : 24'(rho_acquire_22);
             k_handover <= 26'($signed({1'b0, alpha_acquire_22}) - $signed({1'b0, alpha_track_22}));
         end
@@ -472,9 +473,9 @@ module pll_core #(
 
     // A larger code means a lower frequency, so the loop's terms are subtracted. The sigma-delta's residue
     // joins the same sum, so the code stage holds one product and one carry chain.
-    assign code_sum   = (42'(base) <<< 4) - (42'(r_now) <<< 4) - 42'(error_code) * 42'($signed({1'b0, k_loop}))
-                      + (42'(residue) <<< 12) + 42'sd2048;
-    assign code_total = 30'(code_sum >>> 12);
+    assign code_sum   = 38'(base) - 38'(r_now) - 38'(error_code) * 38'($signed({1'b0, k_loop}))
+                      + (38'(residue) <<< 8) + 38'sd128;
+    assign code_total = 30'(code_sum >>> 8);
     assign code_wide  = code_total - 30'(residue);
     assign code_next  = (code_wide < 0) ? 17'd0
                       : (code_wide > 30'sd65536) ? 17'd65536 : 17'(code_wide);
