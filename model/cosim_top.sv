@@ -60,13 +60,48 @@ module cosim_top #(
     // crashes the Verilator shim of d_cosim and its $time stays at zero. A line names its fs edge
     // by the index of that edge from time zero. The values are read ahead of the edge's register
     // updates, so a line holds the samples of the previous fs edge, the dither code that delayed that
-    // edge and the code this edge registers.
+    // edge and the code this edge registers. The phase error of those samples leaves the pipeline
+    // PHASE_LAG edges later (and their fraction one edge before that), so each line is written then,
+    // with the error and the fraction of its own samples.
+    localparam int PHASE_LAG = 3;
+
+    logic        held_loop [0:PHASE_LAG];
+    logic [15:0] held_index [0:PHASE_LAG];
+    logic [4:0]  held_count [0:PHASE_LAG];
+    logic [16:0] held_code [0:PHASE_LAG];
+    logic [11:0] held_period [0:PHASE_LAG];
+    logic [3:0]  held_dither [0:PHASE_LAG];
+    logic [47:0] held_q [0:PHASE_LAG];
+    logic [9:0]  eps_before;
+
+    initial
+        for (int k = 0; k <= PHASE_LAG; k++)
+            held_loop[k] = 1'b0;
+
     always @(posedge fs) begin
+        for (int k = PHASE_LAG; k > 0; k--) begin
+            held_loop[k]   = held_loop[k - 1];
+            held_index[k]  = held_index[k - 1];
+            held_count[k]  = held_count[k - 1];
+            held_code[k]   = held_code[k - 1];
+            held_period[k] = held_period[k - 1];
+            held_dither[k] = held_dither[k - 1];
+            held_q[k]      = held_q[k - 1];
+        end
+        held_loop[0]   = running || core.start;
+        held_index[0]  = edge_index;
+        held_count[0]  = count;
+        held_code[0]   = core.code_next;
+        held_period[0] = period;
+        held_dither[0] = core.dither_current;
+        held_q[0]      = q;
+        if (held_loop[PHASE_LAG])
+            $display("LOOP %0d %.6f %.6f %0d %.4f %.4f %0d %012h", held_index[PHASE_LAG],
+                     $itor(phase_error) / 1024.0, $itor(eps_before) / 1024.0, held_count[PHASE_LAG],
+                     $itor(held_code[PHASE_LAG]) / 256.0, $itor(held_period[PHASE_LAG]) / 64.0,
+                     held_dither[PHASE_LAG], held_q[PHASE_LAG]);
+        eps_before = eps;
         edge_index <= edge_index + 1'b1;
-        if (running || core.start)
-            $display("LOOP %0d %.6f %.6f %0d %.4f %.4f %0d %012h", edge_index,
-                     $itor(phase_error) / 1024.0, $itor(eps) / 1024.0, count,
-                     $itor(core.code_next) / 256.0, $itor(period) / 64.0, core.dither_current, q);
     end
 
 endmodule

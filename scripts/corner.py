@@ -39,6 +39,7 @@ RESET_RELEASE = 2e-9
 WAKE_EDGE = 0.3e-9        # start of the one reference pulse before the 50 MHz train
 WAKE_HIGH = 3e-9          # the wake pulse falls 2.7 ns or more before the train's first rise, and fs with it
 FIRST_LOOP_EDGE = 1       # the wake pulse and the train's first edge clock the reset synchroniser
+PHASE_LAG = 3             # fs edges from a cycle's samples to its LOOP line, which waits for its phase error
 END_MARGIN = 3e-9         # ckv edges after the last logged fs edge
 START_ERROR_UI = 0.4      # phase error of the first loop cycle
 IN_LOCK_CYCLES = 16       # transistor run, one spur window
@@ -171,8 +172,9 @@ quit
 
 
 def run_stop(tdc, ref_delay, cycles):
-    """End of a transistor run that logs this many loop cycles: the fitted time of its last fs edge and a margin."""
-    last_edge = ref_delay + (FIRST_LOOP_EDGE + cycles - 1) / F_REF + tdc["fs_delay"]
+    """End of a transistor run that logs this many loop cycles: the fitted time of the fs edge that writes the last
+    one's line, PHASE_LAG edges after its samples, and a margin."""
+    last_edge = ref_delay + (FIRST_LOOP_EDGE + cycles + PHASE_LAG - 1) / F_REF + tdc["fs_delay"]
     return last_edge + END_MARGIN
 
 

@@ -166,10 +166,12 @@ def test_reference_delay_at_another_frequency():
 
 def test_run_stop_follows_the_last_logged_fs_edge():
     tdc = {"fs_delay": 3.3e-9}
-    # a train from 7.29 ns: first loop sample on its second edge at 30.59 ns, eight samples, one each 20 ns
-    assert corner.run_stop(tdc, 7.29e-9, 8) == pytest.approx(170.59e-9 + corner.END_MARGIN, abs=1e-13)
-    assert corner.run_stop(tdc, 7.29e-9, 17) == pytest.approx(350.59e-9 + corner.END_MARGIN, abs=1e-13)
-    assert corner.run_stop(tdc | {"fs_delay": 5.3e-9}, 7.29e-9, 8) == pytest.approx(172.59e-9 + corner.END_MARGIN, abs=1e-13)
+    # a train from 7.29 ns: first loop sample on its second edge at 30.59 ns, eight samples, one each 20 ns,
+    # and the last sample's line written three edges later, when its phase error leaves the pipeline
+    assert corner.PHASE_LAG == 3
+    assert corner.run_stop(tdc, 7.29e-9, 8) == pytest.approx(230.59e-9 + corner.END_MARGIN, abs=1e-13)
+    assert corner.run_stop(tdc, 7.29e-9, 17) == pytest.approx(410.59e-9 + corner.END_MARGIN, abs=1e-13)
+    assert corner.run_stop(tdc | {"fs_delay": 5.3e-9}, 7.29e-9, 8) == pytest.approx(232.59e-9 + corner.END_MARGIN, abs=1e-13)
 
 
 def test_loop_deck_has_one_wake_pulse_before_the_train():
