@@ -257,11 +257,13 @@ def test_step_run_follows_the_acquisition_gear(tmp_path):
                   "preset_code": "128", "tdc_step": "2e-11", "tdc_offset": "2e-11", "counter_skew": "-3e-11"}
     fitted = {"code": 128.0, "f_128": 1e9, "slope": 2.4e-4, "bow": 0.0}
     errors = model_bench.step_run(tmp_path, parameters, fitted, 0.4, cycles=60)
-    expected = loop_calc.phase_step_response(40, errors[0], 0.0, 5 / 32, 2 ** -8, gear=(2 ** -1, 2 ** -5, 32))
+    # the RTL's gears at its four cycles of latency
+    expected = loop_calc.phase_step_response(40, errors[0], 0.0, 15 / 128, 13 / 8192, gear=(9 / 64, 1 / 128, 32), latency=4)
     assert errors[0] == pytest.approx(0.4, abs=0.03)
     # one TDC step is 0.02 UI; a loop gain off by a factor of 2 moves the first cycles by 0.1 UI or more
     assert np.max(np.abs(errors[:20] - expected[:20])) < 0.05
-    slow = loop_calc.phase_step_response(40, errors[0], 0.0, 5 / 32, 2 ** -8, gear=(2 ** -1, 2 ** -5, 32), gain=0.5)
+    slow = loop_calc.phase_step_response(40, errors[0], 0.0, 15 / 128, 13 / 8192, gear=(9 / 64, 1 / 128, 32), gain=0.5,
+                                         latency=4)
     assert np.max(np.abs(slow[:20] - expected[:20])) > 0.1
 
 
