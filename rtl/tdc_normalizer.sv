@@ -36,12 +36,14 @@ module tdc_normalizer (
     logic        band_changed;
 
     phase_t      phase;
-    logic [41:0] remainder;
-    logic [47:0] divisor;           // the divisor shifted to the quotient bit under way
+    logic [21:0] remainder;         // partial remainder, below the divisor
+    logic [21:0] divisor;
+    logic [41:0] numerator;         // the numerator's bits still to come, the next one on top
     logic [24:0] quotient;
     logic [5:0]  bit_index;
-    logic [41:0] step_remainder;
-    logic [47:0] step_divisor;
+    logic [21:0] step_remainder;
+    logic [41:0] step_numerator;
+    logic [22:0] trial;
     logic [24:0] step_quotient;
     logic [5:0]  step_index;
     logic        step_done;
@@ -78,21 +80,26 @@ module tdc_normalizer (
     logic        product_ready;      // the half products hold a measured K
 
     // RESTORING DIVIDER
+    // Shift and subtract: each step brings the numerator's next bit into the partial remainder and takes
+    // the divisor out where it fits, so a step is one compare and subtract as wide as the divisor.
     always_comb begin
         step_remainder = remainder;
-        step_divisor   = divisor;
+        step_numerator = numerator;
         step_quotient  = quotient;
         step_index     = bit_index;
         step_done      = 1'b0;
+        trial          = '0;
         for (int k = 0; k < STEPS; k++) begin
             if (!step_done) begin
-                // the shifted divisor is compared in 48 bits, since it can pass the remainder's 42; it
-                // moves down one bit a step, so no step shifts it by a variable amount
-                if (48'(step_remainder) >= step_divisor) begin
-                    step_remainder = 42'(48'(step_remainder) - step_divisor);
-                    step_quotient[step_index[4:0]] = 1'b1;
+                trial = {step_remainder, step_numerator[41]};
+                step_numerator = step_numerator << 1;
+                if (trial >= 23'(divisor)) begin
+                    step_remainder = 22'(trial - 23'(divisor));
+                    step_quotient  = {step_quotient[23:0], 1'b1};
+                end else begin
+                    step_remainder = 22'(trial);
+                    step_quotient  = {step_quotient[23:0], 1'b0};
                 end
-                step_divisor = step_divisor >> 1;
                 if (step_index == 0)
                     step_done = 1'b1;
                 else
@@ -100,6 +107,17 @@ module tdc_normalizer (
             end
         end
     end
+
+    // Start of a division of a 42-bit numerator for the quotient bits top down to 0: the bits above top
+    // go into the partial remainder, which must then lie below the divisor, and the rest wait on top of
+    // the numerator register.
+    task automatic begin_division(input logic [41:0] value, input logic [21:0] by, input logic [5:0] top);
+        remainder <= 22'(value >> (top + 6'd1));
+        numerator <= value << (6'd41 - top);
+        divisor   <= by;
+        quotient  <= '0;
+        bit_index <= top;
+    endtask
 
     // HALF PERIOD SUMS
     assign next_sum_high   = sum_high + (high_valid ? 12'(high_width) : 12'd0);
@@ -186,19 +204,16 @@ module tdc_normalizer (
             // every division advances here, and a state that starts the next one overrides it below
             if (phase != IDLE) begin
                 remainder <= step_remainder;
+                numerator <= step_numerator;
                 quotient  <= step_quotient;
                 bit_index <= step_index;
-                divisor   <= step_divisor;
             end
 
             case (phase)
                 IDLE: begin
                     if (block == 6'd63 && !band_changed && (next_count_high != 0 || next_count_low != 0)) begin
                         phase      <= DIVIDE_PERIOD;
-                        remainder  <= 42'(period_numerator);
-                        divisor    <= 48'(period_denominator) << 15;
-                        quotient   <= '0;
-                        bit_index  <= 6'd15;
+                        begin_division(42'(period_numerator), 22'(period_denominator), 6'd15);
                         block_fcw  <= next_fcw_sum;
                         block_both <= next_count_high != 0 && next_count_low != 0;
                         block_sum_high   <= next_sum_high;
@@ -210,10 +225,7 @@ module tdc_normalizer (
                     if (step_done) begin
                         block_period <= clamped_period[11:0];
                         phase     <= DIVIDE_RECIPROCAL;
-                        remainder <= 42'h100_0000;
-                        divisor   <= 48'(clamped_period) << 15;
-                        quotient  <= '0;
-                        bit_index <= 6'd15;
+                        begin_division(42'h100_0000, 22'(clamped_period), 6'd15);
                     end
                 end
 
@@ -224,10 +236,7 @@ module tdc_normalizer (
                             phase <= DIVIDE_HIGH;
                         else
                             phase <= IDLE;
-                        remainder <= 42'(block_sum_high) << 6;
-                        divisor   <= 48'(block_count_high) << 15;
-                        quotient  <= '0;
-                        bit_index <= 6'd15;
+                        begin_division(42'(block_sum_high) << 6, 22'(block_count_high), 6'd15);
                     end
                 end
 
@@ -243,10 +252,7 @@ module tdc_normalizer (
                     duty      <= duty_next;
                     seeded    <= 1'b1;
                     phase     <= DIVIDE_K;
-                    remainder <= 42'h100_0000_0000;
-                    divisor   <= 48'(k_next) << 24;
-                    quotient  <= '0;
-                    bit_index <= 6'd24;
+                    begin_division(42'h100_0000_0000, k_next, 6'd24);
                 end
 
                 default: begin
