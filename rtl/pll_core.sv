@@ -412,8 +412,9 @@ module pll_core #(
             gi_low      <= 28'(gain) * 28'(integrator_now[11:0]);
             gi_high     <= 29'($signed({1'b0, gain})) * 29'($signed(integrator_now[23:12]));
             gi          <= 33'(((41'(gi_high) <<< 12) + 41'($signed({1'b0, gi_low}))) >>> 8);
-            base        <= $signed({11'd0, preset_code, 8'd0}) + 36'((p2_direct + 39'(p2_excess)) >>> 6)
-                         - 36'(gi) - 36'(r_now) - 36'(r_before);
+            // one sum at the products' 22 fraction bits, then 16
+            base        <= 36'(($signed({17'd0, preset_code, 14'd0}) + 48'(p2_direct) + 48'(p2_excess)
+                                - (48'(gi) <<< 6) - (48'(r_now) <<< 6) - (48'(r_before) <<< 6)) >>> 6);
         end
 
     // GAINS TIMES THE NORMALISATION GAIN

@@ -67,8 +67,9 @@ module tdc_normalizer (
     logic [21:0] k_period;           // reference period in stages, 10 fraction bits
     logic [24:0] k_reciprocal;       // 1/K, 30 fraction bits, for K down to 64 stages
     logic [15:0] every_reciprocal;
-    logic [40:0] k_product;
-    logic [21:0] k_block;
+    logic [25:0] k_low;              // half products of the block's period and FCW sum
+    logic [24:0] k_high;
+    logic [21:0] k_block;            // their sum, registered
     logic signed [23:0] k_step;
     logic signed [16:0] duty_block;
     logic signed [17:0] duty_step;
@@ -149,9 +150,15 @@ module tdc_normalizer (
                           : (step_quotient[15:0] < 16'd257) ? 16'd257 : step_quotient[15:0];
 
     // FILTER STEP
+    // The block's period and FCW sum stand for dozens of cycles before the update, so their product is
+    // formed as two half products (6 + 22 fraction bits) and their sum, each registered.
+    always_ff @(posedge clk) begin
+        k_low   <= 26'(block_period) * 26'(block_fcw[13:0]);
+        k_high  <= 25'(block_period) * 25'(block_fcw[26:14]);
+        k_block <= 22'(((41'(k_high) << 14) + 41'(k_low)) >> 18);
+    end
+
     // K = P (FCW - s) does not move with the spread, so it can be filtered over about 1024 cycles.
-    assign k_product  = 41'(block_period) * 41'(block_fcw);           // 6 + 22 fraction bits
-    assign k_block    = 22'(k_product >> 18);
     assign k_step     = $signed({2'b0, k_block}) - $signed({2'b0, k_period});
     assign duty_block = $signed({1'b0, block_high, 4'd0}) - $signed({2'b0, block_period, 3'd0});
     assign duty_step  = 18'(duty_block) - 18'(duty);

@@ -675,3 +675,54 @@ and model' above.
   of the written-out adders and Booth rows where it ran each operator as one. The logs that it finished match
   b0a3b4e's byte for byte. With the logic bench 27 times slower, this is why the restructure did not land; the
   benches would need a faster simulation of the same structure.
+
+## Loop pipeline
+
+The sample-to-code path became a pipeline of four fs cycles ('Loop logic', Pipeline). These failures were met on
+the way, in the logic bench (`python3 scripts/logic_bench.py`), the model bench at tt and the early timing
+(`make early-timing`, ss_100C_1v60, no wires).
+
+- **Five stages fail the lock budget.** The first cut had five stages: one for the edge search, one for 1/(N P),
+  one for the mean, one for the detector and one for the code. In the discrete loop (scripts/loop_calc.py
+  with its latency) the best acquisition gear at five cycles (1/8, 11/2048) leaves 0.0511 UI over cycles 38 to
+  59 from a 0.4 UI start with ±10 % gain and ±0.1 % frequency error, against the 0.03 UI that the lock rows
+  have (one TDC step at ff); four cycles leave 0.0230 UI with 9/64 and 1/128. The 1/(N P) step was folded into
+  stage 1 as a three-row table registered beside the edge search, so the loop has four stages.
+- **Every-edge mean four times small.** The table's entries keep 24 fraction bits and the stage sum 6, so their
+  product has 30, but the half-period term and the slice of eps still assumed 28. tdc_tb read eps 184 for an
+  exact pattern whose answer is 430, and the every-edge cases read 3 to 7 stages rms. The term and the slice now
+  take 30 fraction bits.
+- **1/P ready a cycle before its product.** The per-cycle 1/P became two half products registered before their
+  sum, but the flag that hands the mean over to it was not delayed with them, so the first cycle on a new K used
+  1/P = 0 and the dither delay of that edge came out as 0. dither_alignment_tb saw the detector jump by 0.0377
+  UI. The flag now follows the sum's register.
+- **Unknown code after a short reset.** The registers that form the code's base (the direct point, its products
+  with the gains, the gain times the integrator, the base) had no reset, and the code registers leave reset one
+  fs edge after rst_n. With fewer than five fs edges inside the reset, the first code was unknown (reset_tb,
+  cosim_tb, the model's lock case). They now reset with rst_n, a cycle before the code registers, and hold only
+  the preset's term until then.
+- **K seeded low.** The stage-1 FCW register leaves reset at 0, and one zero sample entered the first block, so K
+  came out 1/64 low and decayed at 1/16 a block. The normaliser now counts the cycles before the stage-1
+  registers hold an edge and its FCW as a band change.
+- **Integrator limit not reached.** With ρ at 13/8192 in place of 2^-8, the band-override case's integrator
+  wound up about 2.5 times slower and the rail rule sent the loop back to the search at 10.98 UI per cycle,
+  before the 32 UI per cycle limit (band_override_tt_integrator_limit, with the sequencer's branch at 9/8192).
+  8 UI per cycle times the gain is still over 1200 LSB at the lowest gain, far beyond the fine bank, so the
+  integrator now holds 8 UI per cycle in 22 bits, and its wrap fault wraps those 22 bits.
+- **Ripple carries at ss.** With the kit's full-adder, majority and three-input XOR cells available, ABC mapped
+  every adder and product into chains of maj3 cells, about 0.9 ns a bit at ss_100C_1v60: a 39-bit sum in the code
+  base took 18 of them in a row. ABC's delay target changed nothing (the same netlist at 9000 and 20000 ps), and
+  Yosys's Booth mapping made the mean and the code stage slower (-9.92 and -7.37 ns against -5.93 and -8.89).
+  With those cells on the flow's do-not-use list the detector stage went from -4.24 to +1.23 ns and the code base
+  from -10.49 to -3.99 ns in the same netlist (early timing of commit 7b58e1a). The flow's wrapped-operator
+  synthesis was stopped after 40 minutes of one core.
+- **Products after sums.** Early timing put every stage 3 to 12 ns over at first, because each stage chained a
+  sum into a product into a sum, each with its own carry chain. Each stage now holds one sum of products: the
+  mean as one sum of three products with the duty's term from a table an edge old, the code with the
+  sigma-delta's residue inside the code's sum, the integrator's step as a product of the error with a
+  registered factor, and every product of two slow values as two half products registered before their sum
+  (the scaled profile, the knot, the spread depth, 1/P).
+- **Loop lines a pipeline early.** The d_cosim wrapper wrote each cycle's line with the phase error in the
+  register at that edge, which is the error of the samples three edges before. The loop bench aligns the true
+  phase error to the line's first error, which would have moved it by the start error. The wrapper now holds
+  each line until its own error leaves the pipeline, and the transistor runs last three edges more.
