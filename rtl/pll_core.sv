@@ -137,6 +137,7 @@ module pll_core #(
     logic signed [25:0] k_handover;          // the gain times the change of alpha at the gear change
     logic signed [24:0] r_now, r_before;     // the integrator's last increments times the gain, 16 fraction bits
     logic signed [42:0] r_product;
+    logic signed [14:0] handover_error;
     logic signed [37:0] code_sum;            // 16 fraction bits of an LSB, the residue in it
     logic signed [29:0] code_wide, code_total;
     logic [7:0]         residue;
@@ -449,8 +450,9 @@ module pll_core #(
         end
 
     // INTEGRATOR INCREMENT
-    assign r_product = 43'($signed({1'b0, k_integral})) * 43'(error_step)
-                     + (handover_now ? 43'($signed(k_handover)) * 43'(error_step) : 43'sd0);
+    // the hand-over's error is gated ahead of its product, so both products fall in one sum
+    assign handover_error = handover_now ? error_step : 15'sd0;
+    assign r_product = 43'($signed({1'b0, k_integral})) * 43'(error_step) + 43'(k_handover) * 43'(handover_error);
 
     always_ff @(posedge fs or negedge rst_int_n)
         if (!rst_int_n) begin

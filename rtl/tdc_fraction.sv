@@ -41,7 +41,6 @@ module tdc_fraction (
     logic signed [29:0] duty_per_edge;
     logic               in_duty;
     logic [2:0]         duty_row;
-    logic [12:0]        count_stages;            // 2 sum p + 3 N, half stages
 
     logic [7:0]         whole_periods;
     logic signed [8:0]  half_periods;
@@ -146,13 +145,14 @@ module tdc_fraction (
     assign duty_row      = 3'(edge_count - 6'(duty_base));
     assign in_duty       = edge_count >= 6'(duty_base) && edge_count < 6'(duty_base) + 6'(ROWS);
     assign duty_per_edge = in_duty ? duty_entry[duty_row[1:0]] : 30'sd0;
-    assign count_stages  = 13'({position_sum, 1'b0}) + 13'(edge_count) * 13'd3;
     assign whole_periods = newest_falling ? (8'(edge_count - 6'd1) * 8'(edge_count - 6'd1)) >> 2
                                           : (8'(edge_count) * 8'(edge_count)) >> 2;
     assign half_periods  = $signed({3'b0, falling_count}) - $signed({whole_periods, 1'b0});
-    // One sum of three products, so the stage holds one carry chain:
-    //     (2 sum p + 3 N) / 2 / (N P) + F duty / (N P) + (F - 2 sum m) / (2 N)
-    assign every_mean    = (42'($signed({1'b0, count_stages})) * 42'($signed({1'b0, per_edge})) <<< 5)
+    // One sum of products, so the stage holds one carry chain:
+    //     (sum p + N + N / 2) / (N P) + F duty / (N P) + (F - 2 sum m) / (2 N)
+    assign every_mean    = (42'($signed({1'b0, position_sum})) * 42'($signed({1'b0, per_edge})) <<< 6)
+                         + (42'($signed({1'b0, edge_count})) * 42'($signed({1'b0, per_edge})) <<< 6)
+                         + (42'($signed({1'b0, edge_count})) * 42'($signed({1'b0, per_edge})) <<< 5)
                          + 42'($signed({1'b0, falling_count})) * 42'(duty_per_edge)
                          + 42'($signed(half_periods)) * 42'($signed({1'b0, inverse_count, 9'd0}));
     assign every_eps     = every_mean[29:20];
