@@ -20,9 +20,10 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 
-# Area: about 35 % of the core in cells, and two sites of padding each side of every cell, which keeps the
-# small multi-input cells' met1 pins apart ('Design failures', Logic and model).
-export CORE_UTILIZATION = 35
+# Area: about 25 % of the core in cells, and two sites of padding each side of every cell, which keeps the
+# small multi-input cells' met1 pins apart ('Design failures', Logic and model). At 35 % the pipelined logic,
+# about 62000 cells after synthesis, left cells that the detailed placement could not place.
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
