@@ -517,3 +517,73 @@ them, and stand on the pending list until then.
        peak and drift on both.
      - The loop bench's in-lock comparison at tt, ss and ff (in_lock_transistor_* and in_lock_model_*).
        'Real-number model', In lock.
+
+Review of the drawn core, the flow and the power bench
+------------------------------------------------------
+
+These findings came from reading the routed flow of the single-cycle logic, its timing and its power. Findings
+54, 56 and 61 (power and the flow's time) belong to the shared multiplier and the clock gating, and finding 59
+to the fine-bank weight calibration; they are answered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 53
+     - The sample-to-code path cannot be met in one cycle: about 108 ns at ss_100C_1v60 on the routed layout
+       (setup -88.66 ns), and 67.4 ns before wires after the best single-cycle restructure.
+     - serious
+     - The loop datapath is a pipeline of four fs cycles: the edge search, the fraction, the detector and the
+       code (Loop logic, Pipeline). Only what depends on the current samples lies on the path; the reference
+       phase, the dither delay, 1/P, the table of 1/(N P), the code base and the gains' products come from
+       registers. Both gears are set for four cycles: α = 15/128 and ρ = 13/8192 in tracking (LOOP reset
+       16'hdd7f), 9/64 and 1/128 in acquisition.
+     - `make early-timing` prints each stage's worst slack (flow/stages.tcl); setup_slack at both corners on
+       the routed layout (flow bench). The model bench's bandwidth, peaking and cold start at tt, ss and ff, the
+       logic bench's lock cases, and the model step run against the discrete loop at latency 4
+       (tests/test_model_bench.py, within 0.05 UI over 20 cycles, where half the loop gain moves it by 0.1 UI).
+   * - 55
+     - The band check crossed from fs to fref through about 25 ns of logic (-10.27 ns at ss).
+     - serious
+     - The sequencer runs on fs, every word between fref and fs goes from a register into a register, and the
+       band check's product of the FCW step and the gain is a serial multiply of 11 cycles, during which the
+       sequencer holds its decision on the write (Loop logic, Clock domains and Sequencer).
+     - The early timing's band_check row and the flow's slack at both corners; sequencer_tb (the hold during
+       the check) and system_tb (every band check answer equal to the one-cycle formula).
+   * - 57
+     - No three-way cut of the single-cycle path fits a stage, and a product cannot hold a register inside it
+       while the flow does not retime.
+     - serious
+     - Four stages, not three: a fifth stage would have fitted the mean's 1/(N P) product, but the discrete loop
+       leaves 0.0511 UI at five cycles against the 0.03 UI lock budget ('Design failures', Loop pipeline).
+       1/(N P) is a registered table of three rows beside the edge search; each stage holds one sum of
+       products; products of slow values are two half products registered before their sum; the flow maps
+       without the kit's full-adder cells, because ABC built ripple carries from them, and its delay target
+       changed nothing.
+     - The early timing of each stage (Loop logic, Place and route); setup_slack on the routed layout.
+   * - 58
+     - Values of one edge must travel with it down the pipeline; one cycle off in the reference path gives 5 to
+       12 ps of spread error and pulls the trained gain, and the neighbouring edge's dither leaves 0.41 stage
+       rms.
+     - serious
+     - The reference phase is formed in stage 1 beside the samples, and that edge's count, dither delay, 1/P
+       and spread sample move down with it. The reference accumulator takes each spread sample four cycles
+       after the direct point, the number of registers between the direct point and the DCO, which puts the
+       detector a + D - 1 = 7 cycles after the direct point.
+     - latency_tb and spread_points_tb count both paths exactly; the model cases of the logic bench sweep the
+       reference delay over 3, 4 and 5 cycles, where one cycle off must read over 4 ps
+       (model_spread_delay_one_cycle_off); dither_alignment_tb runs an ideal TDC apart from the dither and
+       holds the detector within 1/32 stage, while a copy patched to the neighbouring edge's dither fails it;
+       the model bench's gain accuracy against the fitted gain at tt, ss and ff.
+   * - 60
+     - 1/P moves every cycle with the spread, and a refresh every 16 to 64 cycles costs 0.57 to 2.8 ps at ss.
+     - serious
+     - 1/P = (FCW - s) / K is formed for every edge as two half products registered before their sum, from the
+       edge's own FCW less its spread sample three cycles ahead, and travels with the edge.
+     - The every-edge cases of tdc_tb (normalizer_every_edge_*, normalizer_reciprocal_sweep) and the model
+       bench's every-edge spread cases at tt, ss and ff, with the period from the logic.

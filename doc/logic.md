@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop datapath runs on fs, the sampling clock. The TDC and counter samples of one fs edge reach the code registers at the next fs edge through combinational logic, so the loop has exactly one reference cycle of latency and its open-loop gain is H(z) z^-1 / (z - 1), with H the PI filter. The PI output is a frequency correction in UI per reference cycle. It is scaled by the normalisation gain G = f_ref / K_DCO into fine-code LSBs, so the loop gain depends only on the digital coefficients.
+The loop datapath runs on fs, the sampling clock. It is a pipeline of four fs cycles: the TDC and counter samples of fs edge n reach the code registers at edge n + 4 (Pipeline, below), so the loop has four reference cycles of latency and its open-loop gain is H(z) z^-4 / (z - 1), with H the PI filter. The PI output is a frequency correction in UI per reference cycle. It is scaled by the normalisation gain G = f_ref / K_DCO into fine-code LSBs, so the loop gain depends only on the digital coefficients.
 
 pll_top is the module that the SoC instantiates. It wraps pll_core with the register block, which runs on fref, and with the sequencer, the band search, the gain calibration and the lock detector, which run on fs beside the datapath. Outside the closed-loop states pll_core is held in reset, and its preset band and code then drive the DCO, which is how the search and the gain seed steer it.
 
@@ -8,13 +8,14 @@ pll_top is the module that the SoC instantiates. It wraps pll_core with the regi
 
 | Module | Function |
 |---|---|
-| pll_core | top of the datapath, reset synchroniser, loop start, normalisation and direct point |
+| pll_core | top of the datapath and its pipeline registers, reset synchroniser, loop start, reference accumulator, code base, normalisation and direct point |
 | tdc_decoder | three-tap majority filter on q, most recent rising and falling edges, the two half-periods, count and position sum of every edge |
-| tdc_normalizer | period from 64 cycles of half-periods, reference period in stages filtered over 16 blocks, reciprocals by a sequential divider, fraction eps of the newest edge or of every edge |
+| tdc_normalizer | period from 64 cycles of half-periods, reference period in stages filtered over 16 blocks, reciprocals by a sequential divider, 1/P of every edge |
+| tdc_fraction | stages 1 and 2 of the fraction: the table of 1/(N P), and eps of the newest edge or the mean of every edge |
 | dither | 16-bit LFSR, the 4-bit sampling dither of the next fs edge and the dither of the current one |
-| phase_detector | reference accumulator, phase error, the dither taken out of the fraction, continuity near a wrap, slip count and saturation |
+| phase_detector | phase error of one edge against its reference phase, continuity near a wrap, slip count and saturation |
 | loop_filter | PI with acquisition and tracking gears and a saturating integrator |
-| spread_generator | triangle profile, its depth, and the delay of the reference path |
+| spread_generator | triangle profile and its depth |
 | sigma_delta | first-order modulator on the code fraction, thermometer and sub-unit split |
 | pll_top | top of the logic, reset synchronisers, crossings between fref and fs, preset multiplexer, band check on FCW writes |
 | registers | register port on fref, shadowed FCW fraction, range check of the committed FCW |
@@ -53,7 +54,7 @@ The crossings are:
 
 The one-cycle write strobe crosses as a plain flop, because both clocks run at one rate and each fref pulse is caught by exactly one fs edge. The band pins come through pll_core's reset multiplexer, so they are registered on fs before they cross. The sequencer takes lock one cycle after the fref lock output, so clk_en never rises ahead of lock on the pins.
 
-The spread scale, the training step and the loop gains enter the sample-to-code path of pll_core from registers. The every-edge mean lengthens that path by a table lookup, a multiply and an adder tree, and its timing is left to the flow's slack rows.
+The spread scale, the training step and the loop gains enter the sample-to-code path of pll_core from registers, and only what depends on the current samples lies on it (Pipeline, below).
 
 ## Registers
 
@@ -65,7 +66,7 @@ All registers are 16 bits, written on the rising fref edge while reg_we is high.
 | 1 | FCW_FRACTION | [15:0] fraction of the FCW, held in a shadow until the integer write | 0 |
 | 2 | FCW_INTEGER | [7:0] integer of the FCW. A write commits it and the shadowed fraction at one edge | 20 |
 | 3 | SPREAD | [15:0] depth in 0.01 % of the FCW | 50 |
-| 4 | LOOP | tracking gains, see below | 16'hd953 |
+| 4 | LOOP | tracking gains, see below | 16'hdd7f |
 | 5 | STATUS | read only: [0] lock, [1] cal_fail, [7:4] sequencer state | |
 | 6 | BAND | read: [4:0] band in use, [8] override. Write: [4:0] band, [8] override | override 0, band 16 |
 | 7 | GAIN | read only: normalisation gain, 10 integer and 6 fraction bits | 13312 (208) |
@@ -77,12 +78,12 @@ The committed word of 24 bits is checked against 16.0 to 20.0 inclusive, fractio
 
 | LOOP bits | Field | Reset |
 |---|---|---|
-| [3:0] | α mantissa, tracking | 3 |
-| [7:4] | α shift, tracking | 5 |
-| [11:8] | ρ mantissa, tracking | 9 |
+| [3:0] | α mantissa, tracking | 15 |
+| [7:4] | α shift, tracking | 7 |
+| [11:8] | ρ mantissa, tracking | 13 |
 | [15:12] | ρ shift, tracking | 13 |
 
-The gain is mantissa / 2^shift, so the reset value gives α = 3/32 and ρ = 9/8192, the pair for five cycles of loop latency. The loop of this RTL has one cycle, for which α = 5/32 and ρ = 2^-8 (16'h8155) were chosen, and the testbenches of pll_core alone still run that value. The acquisition gains (α = 1/2, ρ = 2^-5) are fixed in pll_core, because both pairs do not fit one register.
+The gain is mantissa / 2^shift, so the reset value gives α = 15/128 and ρ = 13/8192, the pair of the architecture's latency table for four cycles (Loop filter, below). The acquisition gains (α = 9/64, ρ = 1/128) are fixed in pll_core, because both pairs do not fit one register.
 
 The spread depth acts as a scale on the generator's profile, which is already FCW × 0.5 % limited to keep FCW - depth at or above 15.92. A depth of 50 or more gives that profile unchanged, and a lower depth scales it by depth × 1311 / 2^16. Depths above 0.5 % are not possible, since they would take FCW 16 below 15.92. The new scale is taken only where the profile sample is zero, at the top of the frequency profile.
 
@@ -105,7 +106,7 @@ A BAND write with the override bit set puts the written band on the DCO at once 
 
 The seed counts with the loop open, so it runs before acquisition, and acquisition then uses the seeded gain. With the calibration disabled SEED and CALIBRATE are skipped, and CALIBRATE is also skipped while the direct point is off. The paths back to the search all go through START, where the search request falls and the band search clears:
 
-- a committed FCW write in ACQUIRE, CALIBRATE, TRACK or SPREAD whose predicted fine code lies within 8 LSB of a rail. The prediction is the fine code at the write minus the FCW step times the gain. The product takes 11 cycles on the serial multiplier and the subtraction and the rail compare one each, so the answer arrives 14 cycles after the write reaches fs. The sequencer holds its decision until then, while the loop already runs on the new word. A later write restarts the check. A write that stays in fine reach leaves the loop running. Its step enters both points like a spread sample, so the code moves by G times the step at once and the reference accumulator takes the new word one cycle later.
+- a committed FCW write in ACQUIRE, CALIBRATE, TRACK or SPREAD whose predicted fine code lies within 8 LSB of a rail. The prediction is the fine code at the write minus the FCW step times the gain. The product takes 11 cycles on the serial multiplier and the subtraction and the rail compare one each, so the answer arrives 14 cycles after the write reaches fs. The sequencer holds its decision until then, while the loop already runs on the new word. A later write restarts the check. A write that stays in fine reach leaves the loop running. Its step enters both points like a spread sample, so the code moves by G times the step four cycles after the write reaches the direct point, and the reference accumulator takes the new word at the same time.
 - the fine code within 8 LSB of a rail for 64 cycles in TRACK or SPREAD.
 - any FCW write during SEARCH or SEED.
 - an accepted FCW write in FAIL, which goes through BIAS first (see below).
@@ -179,9 +180,9 @@ The lock count restarts after the code leaves a rail where it timed out, so the 
 | spread_en, direct_en | input | spread on, direct point on |
 | spread_scale[16:0] | input | scale of the spread profile, 65536 for the generator's depth |
 | training[15:0] | input | signed training step in UI per cycle, 16 fraction bits, added to the spread on both points |
-| track_gains[13:0] | input | tracking gains in the LOOP register layout |
+| track_gains[15:0] | input | tracking gains in the LOOP register layout |
 | band[4:0], therm[15:0], sub[3:0] | output | DCO controls, registered on fs |
-| phase_error, eps, period, integrator, fine_code, spread, running | output | for benches and the calibration |
+| phase_error, eps, period, integrator, fine_code, spread, running | output | for benches and the calibration; phase_error is registered at the end of stage 3 and eps at the end of stage 2 |
 | reciprocal, tracking | output | 1 / period in use for the lock threshold and the dither, tracking gear |
 | spread_knot[15:0] | output | half the current depth, UI per cycle, 16 fraction bits |
 | dither[3:0] | output | TDC sampling dither of the next fs edge |
@@ -195,38 +196,64 @@ The reciprocal of the preset period is an input because the sequential divider n
 | reference phase | unsigned, 5 integer and 16 fraction bits, wraps modulo 32 |
 | eps | unsigned, 10 fraction bits |
 | phase error | signed, 15 bits with 10 fraction bits, saturating at -16 and 16 - 2^-10 |
-| integrator and correction | signed, 24 bits with 18 fraction bits, saturating at ±32 UI per cycle |
+| integrator | signed, 22 bits with 18 fraction bits, saturating at ±8 UI per cycle (the port carries it in 24 bits) |
 | spread and depth | unsigned UI per cycle, 16 fraction bits |
 | fine code | unsigned, 9 integer and 8 fraction bits, saturating at 0 and 256 |
 | period | unsigned stages, 6 fraction bits |
 | reciprocal | unsigned 1/stages, 18 fraction bits |
 
-The code is preset_code - G (y - s + ΔFCW), with s the spread plus the training step when direct_en is high and 0 otherwise, and ΔFCW the change of the FCW since the loop started. The reference accumulator adds FCW - s one cycle later, taken as the starting FCW less the delayed sum of the three, on the detector's FCW input. Before G is applied, y - s + ΔFCW is clamped to ±8 UI per cycle, which drives the code to a rail for any G above 32.
+The code is preset_code - G (y - s + ΔFCW), with s the spread plus the training step when direct_en is high and 0 otherwise, and ΔFCW the change of the FCW since the loop started. The reference accumulator adds FCW - s four cycles after the direct point forms it. Below the code's limits the code is linear in the phase error e:
 
-## Registers on each path
+    code = preset + G D + E - G I - G (α + ρ) e
+
+with D the direct point and FCW change, E the lower half's term and I the integrator before e. Only the last term waits for e; the rest is the code base, formed from registers (Pipeline, below). The first logic clamped y - s + ΔFCW to ±8 UI per cycle before G; that clamp only ever met codes beyond the rails, and the code's own limits now stand alone.
+
+## Pipeline
+
+The code formed from the samples of fs edge n is registered at edge n + 4. Each stage does one of the four parts of the path, and every value that belongs to a sampled edge travels down the stages with it.
+
+| Stage | Work on the path | Beside it, from registers |
+|---|---|---|
+| 1 | edge search on q: newest rise and fall, half periods, edge and falling counts, position sum | the edge's reference phase (the accumulator), count, dither delay in UI (dither × 1/P), 1/P; the table of 1/(N P) for three edge counts |
+| 2 | fraction: eps of the newest edge, or the mean of every edge as one sum of products | the reference phase less the count plus the dither delay |
+| 3 | phase detector: error, continuity near a wrap, slips, saturation | |
+| 4 | code: the code base less G (α + ρ) e and the integrator's last increment, with the sigma-delta's residue in the same sum; limits and thermometer | the integrator's update, the next cycle's increment G ρ e |
+
+Only what depends on the current samples lies on the path. The table of 1/(N P) holds the three edge counts from one below the last count seen, because a chain of 48 stages holds the same number of half periods give or take one; a count outside it uses the newest edge for that cycle and moves the table. The mean is
+
+    ((Σp + N + N/2) / (N P) + F δ / (N P) + (F - 2 Σm) / (2 N)
+
+formed as one sum of products, with F δ / (N P) from a table an edge old: that term is about 0.02 UI, so 12 bits of each factor and one cycle's age are enough.
+
+The code base is formed over three registers from the direct point: the direct point and the lower half's excess, their products with the gains, and the base. The gain times the integrator is formed as two half products registered before their sum, so it is two cycles old at the base, and the base takes off the integrator's increments since then: G ρ e of the last two errors, with the gear change's hand-over, formed from each error as it leaves stage 3. The gains' products with the normalisation gain are registered for each gear, and the next cycle picks the gear of the cycle after it.
+
+Products whose operands change slowly (the scaled profile, the knot, the spread depth, the reference period K, 1/P from FCW - s and 1/K) are two half products registered before their sum. 1/P = (FCW - s) / K is formed for every edge that way, from the edge's own FCW less its spread sample three cycles ahead.
 
 | Path | Registers |
 |---|---|
-| q and count to the phase error | none |
-| q and count to therm and sub | 1 (the sigma-delta output registers) |
-| phase error to the integrator | 1 |
-| spread profile, training step and FCW change to the code (direct point) | 1 (the same code registers) |
-| spread profile, training step and FCW change to the reference accumulator | 2 (one delay register, then the accumulator) |
+| q and count to the phase error | 3 (stages 1 to 3) |
+| q and count to therm and sub | 4 (the sigma-delta's output registers end stage 4) |
+| phase error to the integrator and to the next cycle's increment | 1 |
+| direct point to the code (a) | 4: the direct point, its products with the gains, the base, the code |
+| direct point to the reference accumulator | 4 (SPREAD_REFERENCE_DELAY) |
+| the accumulator to the detector | 2 (stage 1 register, stage 2's offset) |
+| direct point to the detector | a + D - 1 = 7 |
+| training step or spread sample to the phase error that it moves | 8, against 2 in the first logic, so gain_calibration delays its weights by 6 (PHASE_DELAY) |
 | TDC half-periods to the period and its reciprocal | 64-cycle block, then 16 cycles of division |
-| the same block to K, 1/K and every edge | about 25 more cycles of division, then one register for 1/P |
+| the same block to K, 1/K and every edge | about 25 more cycles of division, then three registers for 1/P |
 | dither code to the TDC | 1 (set at one fs edge for the next) |
 | rst_n release to the code registers | 1 synchroniser stage (the preset is shown before) |
 | rst_n release to the first loop cycle | 2 synchroniser stages |
 
-The spread sample that the direct point puts into the code at one edge enters the reference accumulator one edge later. The scaled profile, the training step and the FCW change are added first, and the reference path delays that sum, so the two points always carry the same samples. The DCO runs that code for a whole cycle before the phase it gains is sampled, so the two points line up. The delay of the reference path is the parameter SPREAD_REFERENCE_DELAY (default 1), which exists for the delay sweep only.
+The DCO runs the code registered at edge n - 1 during the cycle whose phase is sampled at edge n, so the reference phase of edge n must include the spread sample of that code. The direct point reaches the code registers through four registers, and the reference accumulator takes the same sum four cycles after the direct point forms it. The logic bench counts both paths exactly (latency_tb, spread_points_tb), and the delay sweep of the model cases reads the spread error at 3, 4 and 5 cycles.
 
 ## Phase detector
 
-On the first loop cycle the reference phase loads count + 0.5, so an integer FCW locks with fs at mid-period. After that it adds FCW - s every cycle. The DCO phase is count + eps, and their difference is taken modulo 32 into [-16, 16).
+On the first loop cycle the reference phase loads count + 0.5, so an integer FCW locks with fs at mid-period. After that it adds FCW - s every cycle. The accumulator runs in stage 1 beside the samples, and each edge's reference phase travels with it. The DCO phase is count + eps, and their difference is taken modulo 32 into [-16, 16); the reference phase less the count, plus the dither delay, is summed in stage 2, so the detector subtracts eps alone.
 
 A jump of more than 16 UI in that difference from one cycle to the next is a slip of 32 UI, because the error cannot move that far in one cycle. The detector counts one slip either way, adds it back, and holds the error at -16 or +16 while the count is not zero. A frequency error that the loop cannot follow, as with the code at a rail, therefore gives an error of one sign, and the integrator runs to its limit instead of integrating a sawtooth. The count returns to zero only when the phase comes back through the same wrap, so a loop that recovers after slipping more than one turn locks a whole number of cycles away, which does not matter. In lock the error stays near zero, and the rule never acts.
 
-The TDC samples each edge late by the dither d of that edge, d/16 of a stage, so the detector takes d / 16 × reciprocal out of count + eps before the error is formed. A fraction below the dither borrows from the count. The dither module sets the code at one fs edge for the next and keeps the code of the edge whose samples are being decoded. It advances a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1) four bits a cycle, so successive codes share no bits, and holds both codes at 0 through reset.
+The TDC samples each edge late by the dither d of that edge, d/16 of a stage, so d / 16 × 1/P of that edge (formed in stage 1) is taken out of count + eps before the error is formed. A fraction below the dither borrows from the count. The dither module sets the code at one fs edge for the next and keeps the code of the edge whose samples are being decoded. It advances a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1) four bits a cycle, so successive codes share no bits, and holds both codes at 0 through reset.
 
 Where eps is below 0.25 or above 0.75, the counter and the TDC can disagree by one cycle. The zone is read on eps as sampled, before the dither is taken out, because the disagreement belongs to the sample. There the detector takes count - 1, count or count + 1, whichever keeps the error nearest its previous value, with the distances taken modulo 32 UI like the error. The rule holds only while the disagreement stays inside that zone. In the model the counter sees fs and the TDC sees fs - d0, so d0 plus one TDC stage must stay below 0.25 UI (250 ps at 1 GHz). The zone was 0.1 UI at first, but the model fitted at ss has d0 plus one stage near 180 ps, and its spread runs slipped by 1 UI every 45 to 59 cycles. The lock point (0.5 UI) and the largest change of the error in one cycle after the acquisition step (0.4 UI) both stay clear of the wider zone.
 
@@ -240,21 +267,21 @@ The chain holds 4 to 8 DCO edges, and once the period is measured on the current
 
     eps = ((Σp + 1.5 N + F δ) / P + F / 2 - Σm) / N
 
-N edges are seen, F of them falling, and Σm is floor(N² / 4) when the newest edge rises and floor((N - 1)² / 4) when it falls. The decoder gives N and F as popcounts and Σp as the sum over the six position bits of each bit's popcount weighted by its place, so the mean needs no search for each edge. 1/(N P) is formed from a table of 1/N beside that sum, and a single multiply follows it. Above 15 edges the newest edge serves.
+N edges are seen, F of them falling, and Σm is floor(N² / 4) when the newest edge rises and floor((N - 1)² / 4) when it falls. The decoder gives N and F as popcounts and Σp as the sum over the six position bits of each bit's popcount weighted by its place, so the mean needs no search for each edge. 1/(N P) comes from the three-row table of stage 1, and the mean is one sum of products in stage 2 (Pipeline, above). Above 15 edges the newest edge serves.
 
-An edge m half-periods back carries m times any error of the period, so the period must not lag the spread. The normaliser filters the reference period in stages, K = P (FCW - s), which the spread does not move: each block gives K from its period and the mean of the detector's FCW input over the block, and K moves 1/16 of the way to it (about 1024 cycles), seeded by the first block. The duty offset δ, the mean high time less half the period, is filtered beside it. The divider forms 1/K after each update, and each cycle 1/P = (FCW - s) / K is registered for the next. A band change clears K and starts a new block, so the first block after it, and the preset period before any block, use the newest edge alone. The divider takes 2 quotient bits a cycle. A first cut with a 26-bit 1/K overflowed for K below 241 stages, which takes in ss (236 stages), and put the mean 1.9 stages late there. The quotient now has 25 bits of a 2^40 numerator, enough for K down to 64 stages.
+An edge m half-periods back carries m times any error of the period, so the period must not lag the spread. The normaliser filters the reference period in stages, K = P (FCW - s), which the spread does not move: each block gives K from its period and the mean of the detector's FCW input over the block, and K moves 1/16 of the way to it (about 1024 cycles), seeded by the first block. The duty offset δ, the mean high time less half the period, is filtered beside it. The divider forms 1/K after each update, and 1/P = (FCW - s) / K is formed for every edge as two half products registered before their sum. A band change clears K and starts a new block, so the first block after it, and the preset period before any block, use the newest edge alone. The divider takes 2 quotient bits a cycle, each a shift and subtract as wide as the divisor. A first cut with a 26-bit 1/K overflowed for K below 241 stages, which takes in ss (236 stages), and put the mean 1.9 stages late there. The quotient now has 25 bits of a 2^40 numerator, enough for K down to 64 stages.
 
 ## Loop filter
 
-The correction is y = α e + I, where I already includes ρ e of the current cycle. This is the form for which the tracking gains α = 5/32 and ρ = 2^-8 give 1.96 MHz and 1.0 dB of peaking with one cycle of latency. The first 32 loop cycles use α = 1/2 and ρ = 2^-5. On the last of them (α_acquire - α_track) e is added to the integrator, so the correction does not step at the gear change. An error within 1/8 UI is not moved. At that size it is TDC quantisation, and moving one step of it left the integrator 2.7 LSB off in the tt settling run, which the tracking gear took microseconds to remove (2.22 TDC steps in the lock window against 1.21 without the move, model fitted at tt). The integrator saturates at ±(2^23 - 1) LSB and never wraps.
+The correction is y = α e + I, where I already includes ρ e of the current cycle. With four cycles of latency the tracking gains α = 15/128 and ρ = 13/8192 give 2.10 to 2.33 MHz and at most 1.18 dB of peaking over ±4 % of gain error in the discrete loop (scripts/loop_calc.py with latency 4). The first 32 loop cycles use α = 9/64 and ρ = 1/128, which leave at most 0.0230 UI over cycles 38 to 59 from a 0.4 UI start with ±10 % gain and ±0.1 % frequency error. The one-cycle gears (5/32 and 2^-8 after 1/2 and 2^-5) are not stable at this latency. On the last acquisition cycle (α_acquire - α_track) e is formed and joins the integrator a cycle later, while the code's increment takes it in the same cycle, so neither the correction nor the code steps at the gear change. The integrator's step and the hand-over are products of the error with factors registered from the gear of the next cycle, in one sum with the integrator. An error within 1/8 UI is not moved. At that size it is TDC quantisation, and moving one step of it left the integrator 2.7 LSB off in the tt settling run, which the tracking gear took microseconds to remove (2.22 TDC steps in the lock window against 1.21 without the move, model fitted at tt). The integrator saturates at ±(2^21 - 1), 8 UI per cycle, and never wraps.
 
 ## Spread generator
 
-The profile is s = depth · k / 256, with k rising from 0 to 256 and falling back, 512 reference cycles a period. The depth is FCW × 0.5 %, computed as FCW × 83886 / 2^24, and limited so that FCW - depth stays at or above 15.92. The depth changes only where k is 0, where the spread is zero. pll_core then multiplies the profile by spread_scale / 2^16 and rounds, and takes a new scale only on a zero sample.
+The profile is s = depth · k / 256, with k rising from 0 to 256 and falling back, 512 reference cycles a period. The depth is FCW × 0.5 %, computed as FCW × 83886 / 2^24 in two registered half products, and limited so that FCW - depth stays at or above 15.92. The depth changes only where k is 0, where the spread is zero. pll_core registers the profile, multiplies it by spread_scale / 2^16 as two registered half products and rounds, and takes a new scale only on a zero sample.
 
 ## Sigma-delta
 
-The 8 fraction bits are added to an 8-bit residue every cycle. The carry goes into the whole 9-bit integer, which saturates at 256, and only then is the integer split into units (integer / 16, thermometer) and sub-units (integer % 16). Code 256 gives all 16 units and sub 0.
+The 8 fraction bits are added to an 8-bit residue every cycle. The residue is added inside the code's own sum in pll_core, so the code stage holds one carry chain. The carry goes into the whole 9-bit integer, which saturates at 256, and only then is the integer split into units (integer / 16, thermometer) and sub-units (integer % 16). Code 256 gives all 16 units and sub 0. At either rail the residue holds.
 
 ## Reset and start
 
@@ -262,14 +289,14 @@ rst_n clears every register at once. While the code registers are in reset, band
 
 | Parameter of pll_core | Default | Use |
 |---|---|---|
-| SPREAD_REFERENCE_DELAY | 1 | cycles from the direct point to the reference path, 0 and 2 for the delay sweep only |
+| SPREAD_REFERENCE_DELAY | 4 | cycles from the direct point to the reference accumulator, 3 and 5 for the delay sweep only (2 to 8) |
 | ACQUISITION_CYCLES | 32 | cycles of the acquisition gear, 0 starts in tracking |
 
 ## d_cosim wrapper
 
 model/cosim_top.sv wraps pll_core for ngspice d_cosim, built with Icarus (simulation="ivlng") or with Verilator through vlnggen. The presets are module parameters (FCW, PRESET_BAND, PRESET_CODE, PRESET_INTEGRATOR, GAIN, PERIOD, SPREAD_EN, DIRECT_EN) in the fixed-point formats above, and the wrapper computes the preset reciprocal from PERIOD. The input is two ports, din_high[22:0] = {fs, rst_n, count[4:0], q[47:32]} and din_low[31:0] = q[31:0], and the output is dout[28:0] = {band[4:0], therm[15:0], sub[3:0], dither[3:0]}. The wrapper gives both gain ports the GAIN parameter. The input is split because d_cosim passes at most 32 bits through one port (with Icarus the bits above 31 were folded onto the low word). In port order the XSPICE node list is fs, rst_n, count4 to count0, q47 to q0.
 
-From the first loop cycle on, the wrapper prints one line per fs edge on standard output: LOOP, the index of the fs edge from time zero, the phase error in UI, eps, count, the fine code in LSB, the period in stages, the dither code that delayed the previous fs edge, and that edge's 48 TDC samples in hexadecimal (q47 first). Each line holds the samples of the previous fs edge and the code registered at that edge. Standard output is used because file output crashed the Verilator shim of d_cosim.
+From the first loop cycle on, the wrapper prints one line per fs edge on standard output: LOOP, the index of the fs edge from time zero, the phase error in UI, eps, count, the fine code in LSB, the period in stages, the dither code that delayed the previous fs edge, and that edge's 48 TDC samples in hexadecimal (q47 first). Each line holds the samples of the previous fs edge and the code registered at that edge, with the phase error of those samples, so the wrapper writes it three edges later, when that error leaves the pipeline. Standard output is used because file output crashed the Verilator shim of d_cosim.
 
 ## Model
 
@@ -464,7 +491,9 @@ the synthesised netlist of the flow run of commit 97972e2) to -88.66 ns. The res
 
 ## Timing restructuring
 
-The sample-to-code path has exactly one cycle, and the loop gains need it, so it can be shortened by structure
+This section records the attempts on the single-cycle logic, which the pipeline (above) replaced.
+
+The sample-to-code path had exactly one cycle, and the loop gains needed it, so it could be shortened by structure
 alone. This section records a restructure that was built and measured on branch timing22 (commits ee3f393 to
 67bf3f4) and did not land: it took the path from -122.93 to -48.79 ns before wires, still far from met, while
 its written-out adders and Booth rows made the logic bench 27 times slower in Icarus and pushed the model bench
