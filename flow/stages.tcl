@@ -24,6 +24,9 @@ foreach {name pattern} {
   normaliser           {core.normalizer.*}
   band_check           {check_multiplier.* check_* predicted_code* band_needed* control.*}
   gain_calibration     {calibrator.*}
+  band_search          {searcher.*}
+  lock_detector        {detector.*}
+  any_register         {*}
 } {
   set pins {}
   foreach p $pattern {

@@ -36,8 +36,10 @@ module band_search #(
     logic [4:0]  chosen_band;
 
     logic [5:0]  depth_limited;
+    logic [26:0] fcw_depth;
     logic [36:0] half_depth_product;
-    logic [20:0] half_depth;
+    logic [20:0] half_depth;              // registered, as the target: the FCW and depth stand still
+                                          // for many cycles before a search
     logic [25:0] target;                  // UI over the count window, 16 fraction bits
     logic        below;
     logic [9:0]  lower_now, upper_now;
@@ -47,9 +49,13 @@ module band_search #(
 
     // TARGET
     assign depth_limited      = (spread_depth > 16'd50) ? 6'd50 : spread_depth[5:0];
-    assign half_depth_product = fcw * depth_limited * HALF_DEPTH_FACTOR;
-    assign half_depth         = 21'(half_depth_product >> 24);
-    assign target             = 26'(fcw - half_depth) << 5;
+    assign half_depth_product = 37'(fcw_depth) * 37'(HALF_DEPTH_FACTOR);
+
+    always_ff @(posedge clk) begin
+        fcw_depth  <= 27'(fcw) * 27'(depth_limited);
+        half_depth <= 21'(half_depth_product >> 24);
+        target     <= 26'(fcw - half_depth) << 5;
+    end
 
     function automatic logic [26:0] distance(input logic [9:0] measured, input logic [25:0] goal);
         logic [26:0] scaled;

@@ -24,8 +24,8 @@ or one that no band reaches. The SoC sees a register port on the reference clock
               │  ┌────────────────────┴─────────────────────────────────┐
  bias ◄───────┼──┤ pll_top: registers (fref), sequencer, band search,   │◄── reg port, rst_n
  (fast)       │  │ gain calibration, lock detector (fs)                 │──► lock, cal_fail
-   │ nbias    │  │ pll_core: phase detector, every-edge TDC normaliser, │
-   ▼          │  │ sampling dither, PI filter, spread, sigma-delta (fs) │
+   │ nbias    │  │ pll_core, four fs stages: edge search, every-edge    │
+   ▼          │  │ fraction, phase detector, PI code and sigma-delta    │
  ┌───────┐    │  └───┬──────────────┬──────────────┬───────────────────┘
  │ dco   │◄───┼──────┘ dco_en       │ band[4:0]    │ therm[15:0], sub[3:0]
  │ ring  │◄───┼─────────────────────┘              │
