@@ -40,11 +40,16 @@ foreach {name pattern} {
     puts stderr "stages.tcl: no registers for $name ($pattern)"
     exit 1
   }
-  set path [lindex [find_timing_paths -path_delay max -from $sources -to $pins -group_path_count 1] 0]
-  if {$path eq ""} {
+  # the worst path into each endpoint, of every clock group, and the worst of those
+  set worst ""
+  foreach path [find_timing_paths -path_delay max -from $sources -to $pins -group_path_count 100000 \
+                  -endpoint_path_count 1 -sort_by_slack] {
+    if {$worst eq "" || [$path slack] < [$worst slack]} { set worst $path }
+  }
+  if {$worst eq ""} {
     puts stderr "stages.tcl: no timed path into $name"
     exit 1
   }
-  puts $out [format "%-18s %9.3f ns  %s" $name [expr {[$path slack] * 1e9}] [get_full_name [$path pin]]]
+  puts $out [format "%-18s %9.3f ns  %s" $name [expr {[$worst slack] * 1e9}] [get_full_name [$worst pin]]]
 }
 close $out
