@@ -505,7 +505,9 @@ them, and stand on the pending list until then.
        sampling error of about one stage on every cycle with bit 3 set. The sub-unit MSB fault waits for
        spread_error to be met ('TDC', Planted fault).
      - The fault in CI's signoff run (fails = spec:bandwidth): bandwidth 1.151, 1.129 and 1.869 MHz at tt, ss
-       and ff with the patch against 2.091, 1.884 and 1.808 without it (model bench in a patched copy).
+       and ff with the patch against 2.091, 1.884 and 1.808 without it (model bench in a patched copy). With the
+       loop's four cycles of latency the fault lifts the peaking instead (1.54 to 1.65 dB against 1.5 from the
+       logs of the patched copy in the clean-clone CI of commit 717912b), so it now aims at spec:peaking.
    * - 48
      - The ss in-lock run read 282.7 ppm over its 16 cycles against 22.4 ppm in the model's settling run, so
        the transistor loop seemed to wander about one TDC step where the model wandered a tenth of that.

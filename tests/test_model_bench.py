@@ -142,6 +142,12 @@ def test_closed_loop_figures_reject_short_or_flat_traces():
     trace[700] = np.nan
     with pytest.raises(model_bench.BenchError):
         model_bench.closed_loop_figures(trace, 50)
+    # a loop that never pulls its offset steps back in
+    unsettled = np.zeros(50 + 8 * 1024 + 16)
+    for index in range(8):
+        unsettled[50 + index * 1024:] = 0.2 if index % 2 == 0 else 0.0
+    with pytest.raises(model_bench.BenchError):
+        model_bench.closed_loop_figures(unsettled, [50 + index * 1024 for index in range(8)])
     # a second step that never came
     with pytest.raises(model_bench.BenchError):
         model_bench.closed_loop_figures(stepped_trace(steps=1, noise=0.0), [50, 1074])

@@ -66,11 +66,15 @@ The datasheet gives the bits, reset values and timing.
 ## Results
 
 The table gives the worst case over tt, ss and ff. The figures are from the clean-clone `bash .ci/run` of commit
-6998219 with an empty HOME on the whole 8-core machine. It took 68 minutes 19 seconds and ended SIGNOFF PASS for
-signoff/dco.toml and SIGNOFF OPEN with exit 0 for signoff/pegspread.toml. Its sign-off runs took 167.7 CPU
-minutes, against the budget of 130, and the logic's flow before them 131.2 ('Loop run plan', Wall time). Every
-bench and every transistor run in it simulates the extracted layout of the DCO core; the other blocks are
-schematics. The rows that did not change read the same as in the CI of commit 26896e1.
+717912b with an empty HOME on the whole 8-core machine, the loop logic as a pipeline of four fs cycles. It took
+76 minutes 38 seconds and ended SIGNOFF PASS for signoff/dco.toml and SIGNOFF FAIL for signoff/pegspread.toml on
+two items: the power row, which was not yet on the pending list, and the planted fault tdc_dither_msb_width,
+whose model bench stopped on its settling check instead of printing a bandwidth. The commit after it lists the
+power row as pending, reads the bandwidth runs' settling on the mean of their responses and points the fault at
+the peaking row, which its logs read at 1.54 to 1.65 dB; that commit was not run through CI before it was
+submitted. The sign-off runs took 192.7 CPU minutes, against the budget of 130, and the logic's flow before them
+120.4 ('Loop run plan', Wall time). Every bench and every transistor run simulates the extracted layout of the DCO
+core; the other blocks are schematics.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -82,43 +86,40 @@ schematics. The rows that did not change read the same as in the CI of commit 26
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
 | TDC step | none | 45.9 to 83.6 ps | | tdc bench, schematic | stretch |
 | Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 9.08 ppm | ss | loop bench, settling run on the model fitted at the corner | met |
-| Lock phase error | at most 2 steps | 1.06 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -62.9 dBc | ss | loop bench, in-lock run on transistors, extracted DCO | met (stretch -35 met) |
-| Model against transistors | at most 20 % | 16.10 % | ff | loop bench, step run on transistors, extracted DCO, against the model | met |
-| Power | at most 22 mW | 20.75 mW | tt | power bench: whole deck with the extracted DCO core, 4.46 mW, and the routed logic from OpenSTA with its SPEF, 16.29 mW | met |
-| Cold start | at most 50 us | 31.38 us | every corner | model bench, model fitted to the extracted DCO | met |
-| Loop bandwidth | 1.5 to 2.5 MHz | 1.81 to 2.09 MHz | ff, tt | model bench | met |
-| Peaking | at most 1.5 dB | 1.12 dB | ff | model bench | met |
-| Spread phase error | at most 4 ps | 11.46 ps | tt | model bench, the schematic's worst fine-bench sample (+0.313 LSB) at every hand-over | pending |
-| Spread error, direct point off | at least 15 ps | 102.5 ps | ff | model bench | met |
-| Calibrated gain error | none | -0.19 to +0.13 % | ss, ff | model bench | stretch |
+| Lock frequency error | at most 200 ppm | 57.68 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
+| Lock phase error | at most 2 steps | 0.574 steps | ff | loop bench, settling run on the model fitted at the corner | met |
+| Reference spur | at most -32 dBc | -54.92 dBc | ss | loop bench, in-lock run on transistors, extracted DCO | met (stretch -35 met) |
+| Model against transistors | at most 20 % | 4.14 % | ff | loop bench, step run on transistors, extracted DCO, against the model | met |
+| Power | at most 22 mW | 26.5 mW | tt | power bench: whole deck with the extracted DCO core, 4.46 mW, and the routed logic from OpenSTA with its SPEF, 22.04 mW | pending (20.75 mW with the single-cycle logic) |
+| Cold start | at most 50 us | 31.4 us | every corner | model bench, model fitted to the extracted DCO | met |
+| Loop bandwidth | 1.5 to 2.5 MHz | 2.087 to 2.341 MHz | ff | model bench | met |
+| Peaking | at most 1.5 dB | 1.287 dB | ss | model bench | met |
+| Spread phase error | at most 4 ps | 16.1 ps | ff | model bench, the schematic's worst fine-bench sample (+0.313 LSB) at every hand-over | pending |
+| Spread error, direct point off | at least 15 ps | 237.7 ps | ss | model bench | met |
+| Calibrated gain error | none | -0.40 to -0.13 % | tt, ff | model bench | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
 | Unreachable word flagged | at least 1 | 8 | | logic bench, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, Icarus | met |
 | Routing violations | 0 | 0 | | flow bench, stock OpenROAD flow of the logic | met |
 | Antenna violations | 0 | 0 | | flow bench | met |
-| Setup slack, 5 % derate | at least 0 ns | -88.66 ns | slow corner | flow bench, routed layout with SPEF | pending, five recorded attempts |
-| Hold slack, 5 % derate | at least 0 ns | 0.143 ns | fast corner | flow bench, routed layout with SPEF | met |
+| Setup slack, 5 % derate | at least 0 ns | 0.393 ns | slow corner | flow bench, routed layout with SPEF | met |
+| Hold slack, 5 % derate | at least 0 ns | 0.145 ns | fast corner | flow bench, routed layout with SPEF | met |
 
-The four planted faults were caught: bias_startup_rail by bias_start, integrator_wrap by the logic bench,
-tdc_dither_msb_width by the bandwidth row, and therm_short, two thermometer lines shorted in the drawn core, by
-lvs. The logic goes through the kit's stock OpenROAD flow by `make flow` and routes with no violation, and hold
-is met; setup misses by 88.66 ns at the slow corner, because the path from the samples to the code, which has
-exactly one reference cycle, is more than five cycles long there ('Loop logic', Place and route and Timing
-restructuring). The drawn core runs at 0.84 to
-0.87 of its schematic, and its starving mirrors (12 times the diode) and the fine bank without a fixed load were
-chosen on the extracted netlist at the corners and the crossings ('DCO', Bands for the drawn core). Every in-lock
-run counted right and corrected with the right sign, and both transistor runs started 131 to 147 ppm slow at
-every corner, at the integer codes that the fits put 98 to 121 ppm below 1 GHz. The model agreement read 14.02,
-13.21 and 16.10 % at tt, ss and ff, and the model wanders in lock within 0.07 step rms of the transistors at
-every corner ('Real-number model', In lock). The spread row still takes the schematic's worst fine-bench sample
-as its stand-in, while the fine bench on the extracted core reads 0.184 LSB on its worst sample. The logic's
-learned map of the fine bank's weights is to carry that row.
+In that run bias_startup_rail was caught by bias_start, integrator_wrap by the logic bench and therm_short, two
+thermometer lines shorted in the drawn core, by lvs; tdc_dither_msb_width was not caught, as said above. The
+logic goes through the kit's stock OpenROAD flow by `make flow`, routes with no violation and meets setup and hold
+at both corners, with its sample-to-code path cut into four stages ('Loop logic', Pipeline; the single-cycle logic
+missed setup by 88.66 ns). The pipeline's 2663 flops and 71465 cells take the logic to 22.04 mW, so the power row,
+met before at 20.75 mW, misses until the slow banks are clock-gated and the slow products share one multiplier.
+The drawn core runs at 0.84 to 0.87 of its schematic ('DCO', Bands for the drawn core). The model agreement read
+0.22, 1.67 and 4.14 % at tt, ss and ff. The spread row still takes the schematic's worst fine-bench sample as its
+stand-in, while the fine bench on the extracted core reads 0.184 LSB on its worst sample; the logic's learned map
+of the fine bank's weights is to carry that row.
 
-The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 15.4 to 15.9 CPU minutes and
-the step runs 8.0 to 8.6. The sum of 167.7 CPU minutes is over the budget of 130 and stays on the pending list
+The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 22.6 to 24.6 CPU minutes and
+the step runs 12.4 to 14.2, three loop cycles longer than before, because each cycle's line waits for its phase
+error to leave the pipeline. The sum of 192.7 CPU minutes is over the budget of 130 and stays on the pending list
 ('Loop run plan', Wall time).
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`

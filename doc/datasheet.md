@@ -38,7 +38,7 @@ All registers are 16 bits, written on the rising reference edge while reg_we is 
 | 1 | FCW_FRACTION | [15:0] fraction, held until the integer write | 0 |
 | 2 | FCW_INTEGER | [7:0] integer; the write commits both parts at one edge, and a word outside 16.0 to 20.0 is refused (the loop keeps the last good word) | 20 |
 | 3 | SPREAD | depth in 0.01 % of the FCW, taken at the top of the profile | 50 |
-| 4 | LOOP | tracking α and ρ as 4-bit mantissa and shift | 16'hd953 (α = 3/32, ρ = 9/8192) |
+| 4 | LOOP | tracking α and ρ as 4-bit mantissa and shift | 16'hdd7f (α = 15/128, ρ = 13/8192, the tracking pair for the loop's four cycles of latency) |
 | 5 | STATUS | read only: [0] lock, [1] cal_fail, [7:4] sequencer state | |
 | 6 | BAND | read [4:0] band in use; write [4:0] band and [8] override | override 0, band 16 |
 | 7 | GAIN | read only: normalisation gain, 10 integer and 6 fraction bits | 13312 |
@@ -49,50 +49,53 @@ All registers are 16 bits, written on the rising reference edge while reg_we is 
 After reset the sequencer waits 2 µs for the bias with its filter bypassed and enables the DCO halfway through
 that wait. It then searches the band with five binary counts and one on the neighbouring band, 32 cycles each,
 seeds the normalisation gain by counting, acquires, trains the gain by LMS, tracks, and turns the spread on.
-Lock came 31.38 µs after reset at tt, ss and ff in the model bench, and 31.45 to 32.19 µs in the logic bench's
+Lock came 31.4 µs after reset at tt, ss and ff in the model bench (clean-clone CI of commit 717912b), and 31.45 to 32.19 µs in the logic bench's
 cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 26896e1 (README, Results).
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 717912b (README, Results), with the loop logic as a pipeline of four fs cycles; rows marked 26896e1 are from that commit's CI, with the single-cycle logic, and were not read again.
 The settling run uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and
 step runs have every block on transistors, the DCO core from its extracted layout, the output buffer enabled
 ('Loop run plan').
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 0.84 | 9.08 | 4.27 | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.84 | 0.90 | 1.06 | settling run, model |
-| Start frequency of the in-lock run (ppm) | -141.5 | -145.0 | -130.8 | in-lock run, transistors |
-| Reference spur over 16 cycles (dBc) | -66.5 | -62.9 | -74.6 | in-lock run, transistors |
-| Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, transistors |
-| Sign of the correction | right | right | right | in-lock run, transistors |
-| Supply power without the logic (mW) | 4.60 | 4.25 | 5.12 | in-lock run, transistors, spread off |
-| Phase error's rms in lock, transistors and model (TDC steps) | 0.25, 0.20 | 0.47, 0.41 | 0.23, 0.20 | in-lock run, transistors, and the model from its start |
-| Step response, model against transistors (%) | 14.02 | 13.21 | 16.10 | step run, transistors, and model |
-| Reset to lock with search and calibration (us) | 31.38 | 31.38 | 31.38 | model bench |
-| Loop bandwidth, worst of calibrated and ±4 % (MHz) | 2.091 | 1.884 | 1.808 | model bench |
-| Peaking, worst of the same (dB) | 1.038 | 1.053 | 1.122 | model bench |
-| Calibrated gains against the fitted gains of their halves (%) | -0.13, -0.03 | -0.19, +0.07 | +0.13, +0.04 | model bench, upper and lower half |
-| Spread phase error, 16 periods averaged, gains calibrated (ps) | 3.44 | 2.78 | 2.05 | model bench |
-| The same, gains 1 % high and low (ps) | 3.39, 3.32 | 3.18, 2.76 | 3.12, 3.05 | model bench |
-| The same, worst fine-bench sample at every hand-over (ps) | 11.46 | 10.05 | 10.36 | model bench, the row's figure, limit 4 (not met) |
-| The same with the direct point off (ps) | 102.9 | 102.6 | 102.5 | model bench |
+| Frequency error, 0.8 to 1.12 us (ppm) | 57.68 | 28.05 | 4.61 | settling run, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.534 | 0.479 | 0.574 | settling run, model |
+| Start frequency of the step run (ppm) | -139.1 | -146.1 | -147.2 | step run, transistors |
+| Reference spur over 16 cycles (dBc) | -73.38 | -54.92 | -65.89 | in-lock run, transistors |
+| Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, transistors, 26896e1 |
+| Sign of the correction | right | right | right | in-lock run, transistors, 26896e1 |
+| Supply power without the logic (mW) | 4.60 | 4.25 | 5.12 | in-lock run, transistors, spread off, 26896e1 |
+| Phase error's rms in lock, transistors and model (TDC steps) | 0.25, 0.21 | 0.53, 0.51 | 0.30, 0.32 | in-lock run, transistors, and the model from its start |
+| Step response, model against transistors (%) | 0.22 | 1.67 | 4.14 | step run, transistors, and model |
+| Reset to lock with search and calibration (us) | 31.4 | 31.4 | 31.4 | model bench |
+| Loop bandwidth, calibrated and ±4 % (MHz) | 2.125 to 2.334 | 2.109 to 2.317 | 2.087 to 2.341 | model bench |
+| Peaking, worst of the same (dB) | 1.234 | 1.287 | 1.229 | model bench |
+| Calibrated gains against the fitted gains of their halves (%) | +0.24, -0.40 | -0.16, -0.09 | -0.13, -0.04 | model bench, upper and lower half |
+| Spread phase error, 16 periods averaged, gains calibrated (ps) | 2.75 | 2.10 | 1.89 | model bench |
+| The same, gains 1 % high and low (ps) | 4.33, 4.93 | 3.99, 4.52 | 4.41, 4.23 | model bench |
+| The same, worst fine-bench sample at every hand-over (ps) | 16.0 | 15.9 | 16.1 | model bench, the row's figure, limit 4 (not met) |
+| The same with the direct point off (ps) | 239.9 | 237.7 | 239.3 | model bench |
 
-The model is fitted to the extracted DCO core. The calibrated gains are within 0.19 % of the local gain in the
-middle of each half of the spread at every corner. The spread phase error meets 4 ps with the gains calibrated and
-with them 1 % high or low at every corner, but the row takes the schematic's worst fine-bench sample's hand-over
-error (+0.313 LSB) at every hand-over, and misses there by about three times. The fine bench on the extracted core
+The model is fitted to the extracted DCO core, and the loop has four cycles of latency (the one-cycle loop of
+the CI of commit 6998219 read 3.44, 2.78 and 2.05 ps with the gains calibrated and 11.46, 10.05 and 10.36 ps
+with the worst sample). The calibrated gains are within 0.41 % of the local gain in the middle of each half of the
+spread at every corner. The spread phase error meets 4 ps with the gains calibrated at every corner, but with them
+1 % off it reads up to 4.93 ps, because terms that repeat with the profile grow with the latency, and the row
+takes the schematic's worst fine-bench sample's hand-over error (+0.313 LSB) at every hand-over, and misses there
+by about four times. The fine bench on the extracted core
 reads 0.184 LSB on its worst sample. That error is the fine bank's ('Design failures', Spread error by source).
 
 | Spread phase error by source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Every edge, gains calibrated (the design) | 3.44 | 2.78 | 2.05 |
-| Newest TDC edge alone | 5.48 | 8.21 | 4.45 |
-| Exact fraction in place of the TDC | 1.62 | 1.62 | 1.88 |
-| Exact fraction, fine-bank bow off | 1.84 | 1.46 | 1.59 |
-| Uniform quantiser of one stage, no dither | 10.51 | 16.19 | 8.85 |
-| The same with the sampling dither | 5.15 | 6.27 | 3.56 |
+| Every edge, gains calibrated (the design) | 2.75 | 2.10 | 1.89 |
+| Newest TDC edge alone | 5.24 | 7.90 | 4.39 |
+| Exact fraction in place of the TDC | 1.53 | 1.77 | 1.83 |
+| Exact fraction, fine-bank bow off | 1.34 | 1.33 | 1.39 |
+| Uniform quantiser of one stage, no dither | 6.80 | 9.98 | 9.07 |
+| The same with the sampling dither | 4.17 | 5.69 | 3.08 |
 
 ## Spread
 

@@ -726,3 +726,15 @@ the way, in the logic bench (`python3 scripts/logic_bench.py`), the model bench 
   register at that edge, which is the error of the samples three edges before. The loop bench aligns the true
   phase error to the line's first error, which would have moved it by the start error. The wrapper now holds
   each line until its own error leaves the pipeline, and the transistor runs last three edges more.
+- **Power over its row.** The pipelined logic reads 22.04 mW routed at tt (OpenSTA with the SPEF, 13.28 internal
+  and 8.76 switching) against 16.29 for the single-cycle logic, and the power row 26.5 mW against 22 (clean-clone
+  CI of commit 717912b). It has 2663 flops against 1129, and 71465 cells against 33384: the pipeline's registers,
+  every slow product as registered halves and the gains' products for each gear, and the mapping without the
+  kit's full-adder cells. The row stands on the pending list until the slow banks are clock-gated and the slow
+  products share one multiplier.
+- **Fault read as a bench error.** With the dither's bit 3 drawn wide, the bandwidth runs' responses carry about
+  one stage of random sampling error, and at four cycles of latency the last of the four offset steps in the tt
+  and ss runs missed the per-step settling check (the mean of its last 64 cycles within 5 % of the step), so the
+  model bench stopped and the fault was not caught (clean-clone CI of commit 717912b). The check now reads the
+  mean of the four responses, which the figures use, over its last quarter; the same logs then give 2.12 to 2.13
+  MHz and 1.54 to 1.65 dB of peaking, so the fault now aims at the peaking row.

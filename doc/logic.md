@@ -457,37 +457,62 @@ settle 2 ns before the next fs edge; the register port and status have 2 ns at t
 |---|---|---|
 | CORNERS | slow fast | the flow repairs both corners, as sign-off times both |
 | HOLD_SLACK_MARGIN | 0.15 ns | keeps hold at the fast corner above zero after the route's wires |
-| SYNTH_ARGS | -noabc | Yosys's generic ABC pass inside synth did not finish in 11 minutes on this logic |
+| SYNTH_ARGS | -noabc | Yosys's generic ABC pass inside synth did not finish in 11 minutes on this logic; Yosys's Booth mapping (-booth) was slower at ss |
+| ADDER_MAP_FILE | empty | ABC maps whole adder cones rather than the logic between the kit's full-adder cells |
+| DONT_USE_CELLS | adds the kit's fa, fah, maj3, xor3 and xnor3 cells | ABC built every carry from them, about 0.9 ns a bit at ss_100C_1v60 ('Design failures', Loop pipeline) |
 | ABC_CLOCK_PERIOD_IN_PS | 20000 | the flow would read the SDC's 20 (ns) as 20 ps |
-| CORE_UTILIZATION | 35 % | with the padding below, 44 % of the core ends up in cells |
+| CORE_UTILIZATION | 25 % | at 35 % the pipelined logic left cells that the detailed placement could not place |
 | PLACE_DENSITY | 0.65 | |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2 | keeps the small multi-input cells' met1 pins apart |
 | FASTROUTE_TCL | flow/fastroute.tcl | met1 keeps 40 % of its tracks for the global route, the other layers 80 % |
 | DETAILED_ROUTE_END_ITERATION | 20 | |
 | OR_SEED | 1 | the flow's only seed, fixed |
 
-Flow run in the clean-clone CI of commit 6998219 (`make build` of `bash .ci/run`, all 8 cores, routed layout with
-the SPEF from the flow's extraction), RTL as on main since commit 49f1947:
+Flow run in the clean-clone CI of commit 717912b (`make build` of `bash .ci/run`, all 8 cores, routed layout with
+the SPEF from the flow's extraction), the four-stage pipeline:
 
 | Figure | Value |
 |---|---|
-| Cells, without fill and taps | 33384 (1129 flops, 22796 multi-input cells, 7524 repair buffers, 297 clock cells, 15 antenna diodes) |
-| Cell area | 318786 um^2, 44 % of a 716765 um^2 core |
-| Routing violations | 0, after the third pass of the detailed route |
+| Cells after synthesis | 67028 (439157 µm², 2621 flops) |
+| Cells routed, without fill and taps | 71465 (2663 flops, 59888 multi-input cells, 7036 repair buffers, 421 clock buffers, 1301 inverters, 156 antenna diodes) |
+| Core | 521232 µm² of cells, 30 % of the core |
+| Routing violations | 0 |
 | Antenna violations | 0 nets |
-| Setup slack, slow / fast | -88.66 / -15.47 ns, from q[5] (slow) and q[1] (fast) to the sigma-delta's therm registers |
-| Setup slack of the fs to fref crossing, slow | -10.27 ns, from the calibrator's gain[4] to the sequencer's dco_en register |
-| Hold slack, fast / slow | 0.143 / 0.318 ns, from the reset synchroniser of fref to the sequencer's cycle count |
-| Wall time, CPU | 2101 s, 131.2 CPU minutes: synthesis 108 s, floorplan 310 s, placement 189 s, clock tree 508 s, global route 571 s, detailed route 307 s, report 63 s; most of the floorplan, clock tree and global route went to repair_timing |
+| Setup slack, slow / fast | +0.393 / +1.585 ns; slow: from the phase error register to the sigma-delta's residue (stage 4) |
+| Hold slack, fast / slow | +0.145 / +0.322 ns, from the core's reset synchroniser to the fine code register |
+| Wall time, CPU | 1932 s, 120.4 CPU minutes: synthesis 213 s, floorplan 38 s, placement 501 s, clock tree 102 s, global route 390 s, detailed route 514 s, report 109 s |
 
-An earlier run on 4 cores (flow run of commit 97972e2, with timing repair on every failing endpoint and its last
-gasp) read the same routing and antenna counts, -88.79 / -15.60 ns of setup and the same hold, in 2120 s.
-Repair on the worst 5 % of endpoints without the last gasp did not shorten the clock tree's repair (470 s
-against 445 s), because each of its moves on the long path costs as much.
+The single-cycle logic read -88.66 / -15.47 ns of setup on the routed layout (clean-clone CI of commit 6998219),
+from the samples to the sigma-delta's therm registers, and -10.27 ns on the band check's fs to fref crossing.
 
-The sample-to-code path is more than five reference periods long at the slow corner, and the routed setup row
-fails on it. The flow's own repair took it from -103.09 ns after synthesis (ideal clocks, no wires, OpenSTA on
-the synthesised netlist of the flow run of commit 97972e2) to -88.66 ns. The restructuring attempts are in 'Timing restructuring' below.
+### Early timing of the pipeline
+
+`make early-timing` (scripts/early_timing.sh) runs the flow's synthesis alone and times its netlist at
+ss_100C_1v60 with the SDC's 5 % derate, ideal clocks and no wires, then prints the worst setup slack into each
+stage's registers and into the other blocks (flow/stages.tcl), timed from every register but the reset
+synchronisers, which drive hundreds of loads unbuffered before the flow places and buffers them. A stage has
+about 18.7 ns from the samples (1 ns after fs), 18.8 ns between registers and 17.2 ns into the code outputs
+(2 ns before fs).
+
+| Group | Worst setup slack (ns) | Endpoint |
+|---|---|---|
+| stage 1, edge search and the table of 1/(N P) | +1.058 | s1_high_width[5] |
+| stage 2, fraction | +0.646 | fraction.eps[9] |
+| stage 3, detector | +1.499 | phase_error[13] |
+| stage 4, code | +0.620 | modulator.residue[2] |
+| integrator and its increment | +1.467 | filter.integrator_state[21] |
+| code base | +1.492 | p2_excess[31] |
+| normaliser | +2.589 | normalizer.reciprocal_high[33] |
+| band check | +5.895 | check_multiplier.upper[16] |
+| gain calibration | +1.863 | calibrator.gain_lower[10] |
+| band search | +2.691 | searcher.code[8] |
+| lock detector | +7.791 | detector.lock |
+| every register | +0.620 | modulator.residue[2] |
+
+These figures are the synthesised netlist of commit 11c2dcc, timed with flow/stages.tcl of commit 717912b (the
+RTL is the same): 67028 cells, 439157 µm², 2621 flops. ABC's result moves by up to 4 ns between netlists that
+differ only elsewhere: the code stage read -4.92 ns at commit 5c15eee's RTL before two changes outside it. The
+routed figures are the flow bench's (Place and route, above).
 
 ## Timing restructuring
 
@@ -545,7 +570,6 @@ The model bench at tt of 67bf3f4 (`signoff sim signoff/pegspread.toml model --co
 
 ## Open issues
 
-- The sample-to-code path fails setup at both corners of the routed design (Place and route above). The restructure of 'Timing restructuring' reached -48.79 ns before wires and did not land.
 - An FCW write out of fine reach leaves the loop running on the railed code for the 14 cycles of the band check, with clk_en still high, before the sequencer returns to the search.
 - The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
 - The training centre does not follow FCW or the spread depth (Gain calibration above).

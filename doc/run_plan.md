@@ -357,6 +357,17 @@ transistor runs may share their cores with another bench.
 
 ## Wall time
 
+A clean clone of commit 717912b, the loop logic as a pipeline of four fs cycles, ran `bash .ci/run` with an empty
+HOME on the whole 8-core machine, alone, in 76 minutes 38 seconds (from 23:56:48 to 01:13:26 by the clock). It
+ended SIGNOFF PASS for signoff/dco.toml and SIGNOFF FAIL for signoff/pegspread.toml on the power row (26.5 mW,
+listed as pending in the next commit) and on the planted fault tdc_dither_msb_width, whose model bench stopped on
+its settling check (README, Results). `make build` ran the flow first, alone: 1932 s and 120.4 CPU minutes. The
+sign-off run of pegspread then took 2037 s for its rows and 350 s for its faults, 192.7 CPU minutes in all: loop
+121.1, fine 20.9, power 11.3, tdc 10.4, dco 8.8, model 8.5, fault tdc_dither_msb_width 8.0, fault
+integrator_wrap 1.5, logic 1.2, the rest under 1. The in-lock runs took 22.6 to 24.6 CPU minutes and the step
+runs 12.4 to 14.2, because every transistor run lasts three loop cycles more for the pipeline's lines. The run
+below, of commit 6998219, had the single-cycle logic.
+
 A clean clone of commit 6998219, the first with the logic's flow and the power bench on its routed netlist, ran
 `bash .ci/run` with an empty HOME on the whole 8-core machine, alone. It took 68 minutes 19 seconds (4099 s by its
 own count) and ended SIGNOFF PASS for signoff/dco.toml and SIGNOFF OPEN with exit 0 for signoff/pegspread.toml,
