@@ -72,7 +72,6 @@ module pll_core #(
     logic [20:0]        reference;           // reference phase of the edge sampled at this fs edge, 16 fraction bits
     logic [14:0]        reference_now;
     logic [20:0]        fcw_edge;            // FCW less the spread of the edge sampled at this fs edge
-    logic [11:0]        one_period;
     logic [15:0]        one_reciprocal;
     logic               every_ready;
     logic signed [15:0] duty;
@@ -85,7 +84,6 @@ module pll_core #(
     logic [4:0]         s1_count;
     logic [14:0]        s1_reference;
     logic [14:0]        s1_dither;           // the edge's sampling delay in UI, 10 fraction bits
-    logic [15:0]        s1_reciprocal;
     logic [20:0]        s1_fcw;
     logic               s1_start, s1_running;
     logic [1:0]         s1_filled;           // the stage 1 registers and the FCW beside them hold an edge
@@ -223,7 +221,6 @@ module pll_core #(
             s1_count          <= '0;
             s1_reference      <= '0;
             s1_dither         <= '0;
-            s1_reciprocal     <= '0;
             s1_fcw            <= '0;
             s1_start          <= 1'b0;
             s1_running        <= 1'b0;
@@ -244,7 +241,6 @@ module pll_core #(
             s1_count          <= count;
             s1_reference      <= reference_now;
             s1_dither         <= dither_delay(dither_current, reciprocal);
-            s1_reciprocal     <= reciprocal;
             s1_fcw            <= fcw_edge;
             s1_start          <= start;
             s1_running        <= running;
@@ -255,10 +251,8 @@ module pll_core #(
     tdc_normalizer normalizer (
         .clk(fs), .rst_n(rst_int_n), .preset_period, .preset_reciprocal,
         .high_width(s1_high_width), .high_valid(s1_high_valid), .low_width(s1_low_width), .low_valid(s1_low_valid),
-        .fcw(s1_fcw), .fcw_ahead, .band, .sample_valid(s1_filled[1]), .period(one_period), .one_reciprocal, .reciprocal, .every_ready, .duty
+        .fcw(s1_fcw), .fcw_ahead, .band, .sample_valid(s1_filled[1]), .period, .one_reciprocal, .reciprocal, .every_ready, .duty
     );
-
-    assign period = one_period;
 
     tdc_fraction fraction (
         .clk(fs), .rst_n(rst_int_n), .reciprocal, .every_ready,
