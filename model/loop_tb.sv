@@ -13,7 +13,7 @@ module loop_tb #(
     real fcw_value, f_ref, preset_code_value, preset_integrator_value, gain_error, gain_lower_error, start_error;
     real start_offset;      // stages, where the first phase lies from the middle of its TDC step
     real first_delay;       // s, the start cycle's sample taken this much later than the others
-    real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui;
+    real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui, preset_period_stages;
     int  preset_band_value, spread_on, direct_on, cycles, settle_periods, measure_periods;
     int  offset_steps, ideal_fraction, offset_step_cycle, offset_step_spacing, dither_on, one_edge;
     real offset_step_ui;
@@ -126,6 +126,7 @@ module loop_tb #(
         offset_step_cycle       = int'(parameter_value("offset_step_cycle", 0));
         offset_step_ui          = parameter_value("offset_step_ui", 0.0);
         offset_step_spacing     = int'(parameter_value("offset_step_spacing", 0));
+        preset_period_stages    = parameter_value("preset_period_stages", 0.0);
         #0;
         tdc_step   = tdc.step;
         tdc_offset = tdc.offset;
@@ -157,7 +158,10 @@ module loop_tb #(
         preset_integrator = 24'($rtoi(preset_integrator_value * 262144.0));
         gain              = 16'($rtoi(gain_true * (1.0 + gain_error) * 64.0 + 0.5));
         gain_lower        = 16'($rtoi(gain_true * (1.0 + gain_lower_error) * 64.0 + 0.5));
-        preset_period     = 12'($rtoi(period_stages * 64.0 + 0.5));
+        // 0 presets the exact period of the fitted chain
+        if (preset_period_stages <= 0.0)
+            preset_period_stages = period_stages;
+        preset_period     = 12'($rtoi(preset_period_stages * 64.0 + 0.5));
         preset_reciprocal = 16'($rtoi(16777216.0 / preset_period + 0.5));
         spread_en         = (spread_on != 0);
         direct_en         = (direct_on != 0);

@@ -9,6 +9,7 @@ $SIGNOFF_DIR. For a run by hand, --header, --netlist and --dir give the same thr
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -201,10 +202,18 @@ def transistor_run(corner, preset, ref_delay, stop, name, max_step, window=None)
     return log, cpu, rows, ckv_edges, edges
 
 
-def preset_for(dco, step, code, **extra):
+def top_preset_period(path=ROOT / "rtl/pll_top.sv"):
+    """The preset period that pll_top gives pll_core, in stages with 6 fraction bits."""
+    found = re.findall(r"localparam\s+logic\s*\[11:0\]\s*PRESET_PERIOD\s*=\s*12'd(\d+)\s*;", Path(path).read_text())
+    if len(found) != 1 or not 0 < int(found[0]) < 4096:
+        raise BenchError(f"{path} has no single PRESET_PERIOD of 12 bits")
+    return int(found[0])
+
+
+def preset_for(dco, code, **extra):
     return {"FCW": int(FCW * 65536), "PRESET_BAND": dco["band"], "PRESET_CODE": round(code * 256),
             "PRESET_INTEGRATOR": 0, "GAIN": round(F_REF / dco["lsb_hz"] * 64),
-            "PERIOD": round(1 / (FCW * F_REF * step) * 64), "SPREAD_EN": 0, "DIRECT_EN": 1} | extra
+            "PERIOD": top_preset_period(), "SPREAD_EN": 0, "DIRECT_EN": 1} | extra
 
 
 # SETTLING RUN
@@ -219,16 +228,34 @@ def model_parameters(dco, tdc, start_error, offset=0.0, first_delay=0.0):
     return delays | {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
             "fine_lsb": f"{dco['local_lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
             "preset_code": str(dco["code"]), "start_error": f"{start_error:.6g}",
-            "start_offset_stages": f"{offset:.4f}", "first_sample_delay": f"{first_delay:.4g}", "fcw": f"{FCW}"}
+            "start_offset_stages": f"{offset:.4f}", "first_sample_delay": f"{first_delay:.4g}", "fcw": f"{FCW}",
+            "preset_period_stages": f"{top_preset_period() / 64:.6g}"}
 
 
 def settling_run(corner, dco, tdc):
-    """The 1.12 us lock run on the real-number DCO, counter and TDC fitted at this corner, real logic."""
+    """The 1.12 us lock runs on the real-number DCO, counter and TDC fitted at this corner, real logic, from a
+    phase error of +0.4 and -0.4 UI; {label: figures}, the + run under "lock"."""
     (corner.dir / "settling").mkdir(exist_ok=True)
+    runs = {}
     try:
-        return model_loop.lock_case(corner.dir / "settling", model_parameters(dco, tdc, START_ERROR_UI))
+        for label, error in (("lock", START_ERROR_UI), ("lock_minus", -START_ERROR_UI)):
+            runs[label] = model_loop.lock_case(corner.dir / "settling", model_parameters(dco, tdc, error), label)
     except model_loop.ModelError as error:
         raise BenchError(f"settling run: {error}") from None
+    return runs
+
+
+def worst_lock(runs):
+    """The largest frequency and phase errors over the settling runs, each with its run's label."""
+    if not runs:
+        raise BenchError("no settling run to judge")
+    figures = {}
+    for name in ("freq_error_ppm", "phase_error_steps"):
+        values = [(abs(run[name]), label) for label, run in runs.items()]
+        if not all(np.isfinite(value) for value, _ in values):
+            raise BenchError(f"a settling run's {name} is not a number")
+        figures[name] = max(values)
+    return figures
 
 
 # IN-LOCK RUN
@@ -289,7 +316,7 @@ def in_lock_run(corner, dco, tdc):
     The reference edge is placed so that the loop starts with no phase error and fs at the 0.5 UI lock point.
     """
     target = FCW * F_REF
-    preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0)
+    preset = preset_for(dco, dco["code"], ACQUISITION_CYCLES=0)
     delay = reference_delay(dco, tdc, 0.5)
     stop = run_stop(tdc, delay, IN_LOCK_CYCLES + 1)
     log, cpu, rows, ckv_edges, edges = transistor_run(corner, preset, delay, stop, "in_lock", dco["max_step"])
@@ -433,7 +460,7 @@ def print_trace(label, trace, true_error, logic_error):
 def step_run(corner, dco, tdc):
     """The same codes with the 0.4 UI phase error, in the acquisition gear, for the model comparison."""
     target = FCW * F_REF
-    preset = preset_for(dco, tdc["step"], dco["code"])
+    preset = preset_for(dco, dco["code"])
     delay = reference_delay(dco, tdc, 0.5 - START_ERROR_UI)
     stop = run_stop(tdc, delay, STEP_CYCLES)
     _, cpu, rows, ckv_edges, edges = transistor_run(corner, preset, delay, stop, "step", dco["max_step"])
@@ -503,10 +530,14 @@ def loop(corner):
 
     # settling run: real-number DCO, counter and TDC fitted above, the real logic
     settled = settling_run(corner, dco, tdc)
-    print(f"# settling run on the real-number blocks fitted at {corner.name}: lock figures below")
-    print(f"start_error_ui = {settled['start_error_ui']:.4g}")
-    print(f"freq_error_ppm = {abs(settled['freq_error_ppm']):.4g}")
-    print(f"phase_error_steps = {abs(settled['phase_error_steps']):.4g}")
+    print(f"# settling runs on the real-number blocks fitted at {corner.name} from +{START_ERROR_UI:g} and "
+          f"-{START_ERROR_UI:g} UI: the worst of the two below")
+    for label, run in settled.items():
+        for name in ("start_error_ui", "freq_error_ppm", "phase_error_steps"):
+            print(f"settling_{label}_{name} = {run[name]:.4g}")
+    for name, (value, label) in worst_lock(settled).items():
+        print(f"# {name} from the {label} run")
+        print(f"{name} = {value:.4g}")
 
     # in-lock and step runs on transistors, side by side
     with ThreadPoolExecutor(2) as pool:
@@ -581,7 +612,7 @@ def slice_run(corner):
     dco = fit.fit_dco(corner, target, step)
     tdc = fit.tdc_fit(corner, step)
     fitted = children_cpu()
-    preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0)
+    preset = preset_for(dco, dco["code"], ACQUISITION_CYCLES=0)
     delay = reference_delay(dco, tdc, 0.5)
     _, cpu, rows, ckv_edges, _ = transistor_run(corner, preset, delay, SLICE_STOP, "slice", step)
     print(f"slice_max_step_ps = {step * 1e12:.4g}")
@@ -612,7 +643,7 @@ def power_transistors(corner):
     target = FCW * F_REF
     dco = fit.fit_dco(corner, target, loop_step())
     tdc = fit.tdc_fit(corner, dco["max_step"])
-    preset = preset_for(dco, tdc["step"], dco["code"], ACQUISITION_CYCLES=0, SPREAD_EN=1)
+    preset = preset_for(dco, dco["code"], ACQUISITION_CYCLES=0, SPREAD_EN=1)
     delay = reference_delay(dco, tdc, 0.5)
     start = delay + FIRST_LOOP_EDGE / F_REF
     window = (start, start + POWER_CYCLES / F_REF)

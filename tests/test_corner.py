@@ -356,3 +356,39 @@ def test_start_frequency_skips_the_ring_start():
     assert corner.start_frequency_ppm(rows, np.array(slow), 1e9) == pytest.approx(-200, abs=5)
     with pytest.raises(measure.MeasureError):
         corner.start_frequency_ppm(SimpleNamespace(time_s=np.array([20.5e-9])), np.array(edges), 1e9)
+
+
+# PRESET PERIOD OF THE TOP LEVEL
+
+def test_top_preset_period_reads_pll_top():
+    assert corner.top_preset_period() == 1600
+
+
+def test_top_preset_period_known_answer_and_garbled(tmp_path):
+    path = tmp_path / "top.sv"
+    path.write_text("    localparam logic [11:0] PRESET_PERIOD     = 12'd1056;    // 16.5 stages\n")
+    assert corner.top_preset_period(path) == 1056
+    for text in ("    localparam logic [11:0] PRESET_PERIOD = 12'd1056;\n" * 2,
+                 "    localparam logic [11:0] PRESET_PERIOD = 12'd5000;\n",
+                 "    localparam logic [11:0] PRESET_PERIOD = 16;\n", ""):
+        path.write_text(text)
+        with pytest.raises(fit.BenchError):
+            corner.top_preset_period(path)
+
+
+# WORST OF THE SETTLING RUNS
+
+def test_worst_lock_both_orders():
+    plus = {"freq_error_ppm": -150.0, "phase_error_steps": 0.5}
+    minus = {"freq_error_ppm": 20.0, "phase_error_steps": 1.5}
+    for runs in ({"lock": plus, "lock_minus": minus}, {"lock_minus": minus, "lock": plus}):
+        worst = corner.worst_lock(runs)
+        assert worst["freq_error_ppm"] == (150.0, "lock")
+        assert worst["phase_error_steps"] == (1.5, "lock_minus")
+
+
+def test_worst_lock_rejects_empty_and_nan():
+    with pytest.raises(fit.BenchError):
+        corner.worst_lock({})
+    with pytest.raises(fit.BenchError):
+        corner.worst_lock({"lock": {"freq_error_ppm": float("nan"), "phase_error_steps": 0.1}})
