@@ -45,7 +45,7 @@ module cosim_top #(
     assign dout = {band, therm, sub, dither} ^ 29'(INVERTED_LINES);
 
     pll_core #(.ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
-        .fs, .rst_n, .q, .count,
+        .fs, .rst_n, .measure_rst_n(rst_n), .q, .count,
         .fcw(21'(FCW)), .preset_band(5'(PRESET_BAND)), .preset_code(17'(PRESET_CODE)),
         .preset_integrator(24'(PRESET_INTEGRATOR)), .gain(16'(GAIN)), .gain_lower(16'(GAIN)),
         .preset_period(12'(PERIOD)), .preset_reciprocal(16'(RECIPROCAL)),

@@ -16,12 +16,13 @@ module loop_tb #(
     real tdc_step, tdc_offset, period_stages, gain_true, f_target, step_ui, preset_period_stages;
     int  preset_band_value, spread_on, direct_on, cycles, settle_periods, measure_periods;
     int  offset_steps, ideal_fraction, offset_step_cycle, offset_step_spacing, dither_on, one_edge;
+    int  release_cycles;    // cycles the loop is held at the preset while the period is measured
     real offset_step_ui;
     string log_name;
     integer log_file;
 
     // LOGIC PORTS
-    logic               fs, rst_n;
+    logic               fs, rst_n, measure_rst_n;
     logic [47:0]        q;
     logic [4:0]         count;
     logic [20:0]        fcw;
@@ -62,7 +63,7 @@ module loop_tb #(
             preset_therm[k] = (preset_code[16:12] > 5'(k));
 
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY), .ACQUISITION_CYCLES(ACQUISITION_CYCLES)) core (
-        .fs, .rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain, .gain_lower,
+        .fs, .rst_n, .measure_rst_n, .q, .count, .fcw, .preset_band, .preset_code, .preset_integrator, .gain, .gain_lower,
         .preset_period, .preset_reciprocal, .spread_en, .direct_en,
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hDD7F),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .running,
@@ -126,7 +127,8 @@ module loop_tb #(
         offset_step_cycle       = int'(parameter_value("offset_step_cycle", 0));
         offset_step_ui          = parameter_value("offset_step_ui", 0.0);
         offset_step_spacing     = int'(parameter_value("offset_step_spacing", 0));
-        preset_period_stages    = parameter_value("preset_period_stages", 0.0);
+        preset_period_stages    = parameter_value("preset_period_stages", 25.0);
+        release_cycles          = int'(parameter_value("release_cycles", 100));
         #0;
         tdc_step   = tdc.step;
         tdc_offset = tdc.offset;
@@ -158,9 +160,13 @@ module loop_tb #(
         preset_integrator = 24'($rtoi(preset_integrator_value * 262144.0));
         gain              = 16'($rtoi(gain_true * (1.0 + gain_error) * 64.0 + 0.5));
         gain_lower        = 16'($rtoi(gain_true * (1.0 + gain_lower_error) * 64.0 + 0.5));
-        // 0 presets the exact period of the fitted chain
+        // The preset defaults to pll_top's, which the measured period replaces before the loop starts. A run
+        // that stands in for a transistor run starts the loop at once on that run's preset, and 0 presets
+        // the exact period of the fitted chain.
         if (preset_period_stages <= 0.0)
             preset_period_stages = period_stages;
+        if (release_cycles < 0 || release_cycles > 1000)
+            $fatal(1, "loop_tb: release_cycles %0d is outside 0 to 1000", release_cycles);
         preset_period     = 12'($rtoi(preset_period_stages * 64.0 + 0.5));
         preset_reciprocal = 16'($rtoi(16777216.0 / preset_period + 0.5));
         spread_en         = (spread_on != 0);
@@ -175,6 +181,7 @@ module loop_tb #(
     initial begin
         fs = 1'b0;
         rst_n = 1'b0;
+        measure_rst_n = 1'b0;
         hold = 1'b1;
         edge_index = 0;
         #1;
@@ -186,7 +193,7 @@ module loop_tb #(
         begin
             real t_sample, tau, phase;
             int  stages;
-            t_sample = 10.0e-9 + 2.0 * t_period;
+            t_sample = 10.0e-9 + (2.0 + release_cycles) * t_period;
             stages = int'($floor((0.5 - start_error) / step_ui));
             tau = (stages + 0.5 + start_offset) * tdc_step;
             phase = 100.0 - (t_sample + first_delay - tdc_offset - tau) * dco.frequency_of(preset_band, preset_therm, preset_code[11:8]);
@@ -205,6 +212,11 @@ module loop_tb #(
             end
             begin
                 #(25.0e-9 * 1e12 - 1.0);
+                measure_rst_n = 1'b1;
+                #(release_cycles * t_period * 1e12);
+                if (release_cycles > 0 && core.period_ready !== 1'b1)
+                    $fatal(1, "loop_tb: the loop starts %0d cycles after reset without a measured period", release_cycles);
+                $display("release_period_stages = %.6f", real'(core.period) / 64.0);
                 rst_n = 1'b1;
             end
         join_none
@@ -214,9 +226,9 @@ module loop_tb #(
     // takes the start cycle's sample, with its own delay where a run's first sample came early or late.
     always @(posedge fs) begin
         edge_index++;
-        if (edge_index == 2)
+        if (edge_index == release_cycles + 2)
             #1 tdc.extra_delay = -first_delay;
-        if (edge_index == 3) begin
+        if (edge_index == release_cycles + 3) begin
             #1 hold = 1'b0;
             tdc.extra_delay = 0.0;
         end

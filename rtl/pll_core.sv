@@ -17,6 +17,7 @@ module pll_core #(
 ) (
     input  logic               fs,
     input  logic               rst_n,
+    input  logic               measure_rst_n,       // period measurement, held through the loop's resets
     input  logic [47:0]        q,
     input  logic [4:0]         count,
     input  logic [20:0]        fcw,                 // 5 integer, 16 fraction bits
@@ -44,6 +45,7 @@ module pll_core #(
     output logic [15:0]        reciprocal,
     output logic [15:0]        spread_knot,         // half the current depth, UI per cycle, 16 fraction bits
     output logic [3:0]         dither,              // TDC dither lines for the next fs edge
+    output logic               period_ready,        // TDC period measured on the band shown
     output logic               running,
     output logic               tracking
 );
@@ -57,7 +59,8 @@ module pll_core #(
     localparam logic [3:0] ALPHA_ACQUIRE_M = 4'd9, ALPHA_ACQUIRE_S = 4'd6;   // 9/64
     localparam logic [3:0] RHO_ACQUIRE_M   = 4'd1, RHO_ACQUIRE_S   = 4'd7;   // 1/128
 
-    logic [1:0]         reset_sync;
+    logic [1:0]         reset_sync, measure_sync;
+    logic               rst_measure_n;
     logic               rst_early_n;
     logic               rst_int_n;
     logic               start;
@@ -87,6 +90,7 @@ module pll_core #(
     logic [20:0]        s1_fcw;
     logic               s1_start, s1_running;
     logic [1:0]         s1_filled;           // the stage 1 registers and the FCW beside them hold an edge
+    logic [1:0]         s1_sampled;          // the half periods hold an edge
 
     // stage 2
     logic [14:0]        s2_offset;           // reference phase less the count, plus the dither delay
@@ -180,6 +184,14 @@ module pll_core #(
     assign rst_early_n = reset_sync[0];
     assign rst_int_n   = reset_sync[1];
 
+    always_ff @(posedge fs or negedge measure_rst_n)
+        if (!measure_rst_n)
+            measure_sync <= '0;
+        else
+            measure_sync <= {measure_sync[0], 1'b1};
+
+    assign rst_measure_n = measure_sync[1];
+
     // ===== STAGE 1: EDGE SEARCH, AND THE EDGE'S OWN VALUES BESIDE IT =====
     tdc_decoder decoder (
         .q, .rise, .rise_valid, .fall, .fall_valid,
@@ -220,10 +232,6 @@ module pll_core #(
             s1_rise_valid     <= 1'b0;
             s1_fall           <= '0;
             s1_fall_valid     <= 1'b0;
-            s1_high_width     <= '0;
-            s1_high_valid     <= 1'b0;
-            s1_low_width      <= '0;
-            s1_low_valid      <= 1'b0;
             s1_edge_count     <= '0;
             s1_falling_count  <= '0;
             s1_position_sum   <= '0;
@@ -240,10 +248,6 @@ module pll_core #(
             s1_rise_valid     <= rise_valid;
             s1_fall           <= fall;
             s1_fall_valid     <= fall_valid;
-            s1_high_width     <= high_width;
-            s1_high_valid     <= high_valid;
-            s1_low_width      <= low_width;
-            s1_low_valid      <= low_valid;
             s1_edge_count     <= edge_count;
             s1_falling_count  <= falling_count;
             s1_position_sum   <= position_sum;
@@ -257,11 +261,29 @@ module pll_core #(
             s1_filled         <= {s1_filled[0], 1'b1};
         end
 
+    // The half periods feed the period measurement, which runs through the loop's resets, so that the loop
+    // starts on a period measured on the band that the DCO runs.
+    always_ff @(posedge fs or negedge rst_measure_n)
+        if (!rst_measure_n) begin
+            s1_high_width <= '0;
+            s1_high_valid <= 1'b0;
+            s1_low_width  <= '0;
+            s1_low_valid  <= 1'b0;
+            s1_sampled    <= '0;
+        end else begin
+            s1_high_width <= high_width;
+            s1_high_valid <= high_valid;
+            s1_low_width  <= low_width;
+            s1_low_valid  <= low_valid;
+            s1_sampled    <= {s1_sampled[0], 1'b1};
+        end
+
     // ===== STAGES 1 AND 2: PERIOD AND FRACTION =====
     tdc_normalizer normalizer (
-        .clk(fs), .rst_n(rst_int_n), .preset_period, .preset_reciprocal,
+        .clk(fs), .rst_n(rst_measure_n), .preset_period, .preset_reciprocal,
         .high_width(s1_high_width), .high_valid(s1_high_valid), .low_width(s1_low_width), .low_valid(s1_low_valid),
-        .fcw(s1_fcw), .fcw_ahead, .band, .sample_valid(s1_filled[1]), .period, .one_reciprocal, .reciprocal, .every_ready, .duty
+        .fcw(s1_fcw), .fcw_ahead, .band, .sample_valid(s1_sampled[1]), .loop_valid(s1_filled[1]), .period_ready,
+        .period, .one_reciprocal, .reciprocal, .every_ready, .duty
     );
 
     tdc_fraction fraction (

@@ -79,6 +79,7 @@ module pll_top (
     logic [16:0]        fine_code;
     logic [15:0]        spread, spread_knot, reciprocal;
     logic               running;
+    logic               period_ready;
 
     // RESET SYNCHRONIZERS
     always_ff @(posedge fref or negedge rst_n)
@@ -194,7 +195,7 @@ module pll_top (
     sequencer control (
         .clk(fs), .rst_n(rst_sample_n), .enable(enable_fs), .spread_en(spread_fs), .direct_en(direct_fs),
         .calibrate_en(calibrate_fs), .search_done, .search_fail, .seed_done, .train_done, .near_rail,
-        .fcw_write(write_fs), .check_done, .band_needed, .fcw_refused(refused_fs), .lock(lock_seen), .state,
+        .fcw_write(write_fs), .check_done, .band_needed, .fcw_refused(refused_fs), .period_ready, .lock(lock_seen), .state,
         .bias_fast, .dco_en, .search, .seed, .loop_run, .train, .detect, .spread_run, .cal_fail(cal_fail_sample),
         .clk_en
     );
@@ -253,18 +254,19 @@ module pll_top (
     // LOOP
     // The datapath is held in reset outside the closed-loop states and then shows its preset
     // band and code on the DCO, which is how the search and the seed drive it. A band override
-    // also reaches the running loop, whose band register follows the preset every cycle.
+    // also reaches the running loop, whose band register follows the preset every cycle. The TDC
+    // period is measured through those states, and the preset period serves only before any block.
     assign core_rst_n   = rst_n && loop_run;
     assign loop_band    = (override_fs && loop_run) ? override_band_fs : search_band;
     assign preset_code  = loop_run ? MID_CODE : seed ? {seed_code, 8'd0} : {search_code, 8'd0};
     assign spread_scale = (depth_fs >= 16'd50) ? 17'd65536 : 17'(depth_fs * 16'd1311);
 
     pll_core core (
-        .fs, .rst_n(core_rst_n), .q, .count, .fcw(fcw_fs), .preset_band(loop_band), .preset_code,
+        .fs, .rst_n(core_rst_n), .measure_rst_n(rst_n), .q, .count, .fcw(fcw_fs), .preset_band(loop_band), .preset_code,
         .preset_integrator(24'sd0), .gain, .gain_lower, .preset_period(PRESET_PERIOD), .preset_reciprocal(PRESET_RECIPROCAL),
         .spread_en(spread_run), .direct_en(direct_fs), .spread_scale, .training, .track_gains(gains_fs),
         .band, .therm, .sub, .phase_error, .eps(), .period(), .integrator(), .fine_code, .spread, .reciprocal,
-        .spread_knot, .dither, .running, .tracking()
+        .spread_knot, .dither, .period_ready, .running, .tracking()
     );
 
 endmodule

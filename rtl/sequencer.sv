@@ -20,6 +20,7 @@ module sequencer #(
     input  logic       check_done,         // band check of the latest write answered
     input  logic       band_needed,        // with check_done: the new FCW is out of fine reach
     input  logic       fcw_refused,        // the committed FCW lies outside 16.0 to 20.0
+    input  logic       period_ready,       // TDC period measured on the band in use
     input  logic       lock,
     output logic [3:0] state,
     output logic       bias_fast,
@@ -62,8 +63,11 @@ module sequencer #(
             RESET:     next = BIAS;
             BIAS:      if (cycles == 8'(BIAS_CYCLES - 1)) next = START;
             START:     if (cycles == 8'(START_CYCLES - 1)) next = SEARCH;
-            SEARCH:    if (search_done) next = search_fail ? FAIL : (calibrate_en ? SEED : ACQUIRE);
-            SEED:      if (seed_done) next = ACQUIRE;
+            // The loop closes only on a TDC period measured on the searched band. The seed's two counts
+            // always give one; without the seed the search holds its band until the period is measured.
+            SEARCH:    if (search_done && (search_fail || calibrate_en || period_ready))
+                           next = search_fail ? FAIL : (calibrate_en ? SEED : ACQUIRE);
+            SEED:      if (seed_done && period_ready) next = ACQUIRE;
             ACQUIRE:   if (cycles == 8'(ACQUISITION_CYCLES - 1))
                            next = (calibrate_en && direct_en) ? CALIBRATE : TRACK;
             CALIBRATE: if (train_done || !calibrate_en || !direct_en) next = TRACK;

@@ -2,7 +2,7 @@
 // this cycle's 1/P = (FCW - s) / K for the every-edge mean.
 module tdc_normalizer (
     input  logic        clk,
-    input  logic        rst_n,
+    input  logic        rst_n,               // the sampling clock's own reset, not the loop's
     input  logic [11:0] preset_period,       // stages, 6 fraction bits
     input  logic [15:0] preset_reciprocal,   // 1/stages, 18 fraction bits
     input  logic [5:0]  high_width,          // the edge search's half periods, registered at the end of stage 1
@@ -12,7 +12,9 @@ module tdc_normalizer (
     input  logic [20:0] fcw,                 // FCW less the spread of the same edge, 16 fraction bits
     input  logic [20:0] fcw_ahead,           // the same for the edge two cycles after the one that stage 1 decodes
     input  logic [4:0]  band,
-    input  logic        sample_valid,        // the stage 1 registers hold an edge and its FCW
+    input  logic        sample_valid,        // the stage 1 registers hold an edge's half periods
+    input  logic        loop_valid,          // and the FCW of a running loop
+    output logic        period_ready,        // period measured on this band
     output logic [11:0] period,
     output logic [15:0] one_reciprocal,      // measured or preset 1/P, for the newest edge
     output logic [15:0] reciprocal,          // 1/P of the edge whose samples stage 1 decodes
@@ -34,6 +36,8 @@ module tdc_normalizer (
     logic [26:0] next_fcw_sum;
     logic [4:0]  band_previous;
     logic        band_changed;
+    logic        loop_previous;
+    logic        restart;
 
     phase_t      phase;
     logic [21:0] remainder;         // partial remainder, below the divisor
@@ -132,8 +136,11 @@ module tdc_normalizer (
     assign next_fcw_sum    = fcw_sum + 27'(fcw);
 
     // A band change starts a new block, and every edge waits for a period measured on the new band. The
-    // cycles before the stage 1 registers hold an edge and its FCW count as a band change.
+    // cycles before the stage 1 registers hold an edge count as a band change. The period is measured
+    // while the loop is held, so the loop starts on a period measured on its band. K needs the FCW of a
+    // running loop, so it waits for the loop, whose first edge starts a new block.
     assign band_changed = band != band_previous || !sample_valid;
+    assign restart      = band_changed || (loop_valid && !loop_previous);
 
     // PERIOD FROM THE BLOCK
     always_comb begin
@@ -171,7 +178,7 @@ module tdc_normalizer (
 
     // CLOCK GATES
     // The products follow block_period and block_fcw on the two edges after either loads.
-    assign division_start  = phase == IDLE && block == 6'd63 && !band_changed
+    assign division_start  = phase == IDLE && block == 6'd63 && !restart
                              && (next_count_high != 0 || next_count_low != 0);
     assign block_start     = phase == IDLE && block == 6'd63;
     assign period_done     = phase == DIVIDE_PERIOD && step_done;
@@ -183,8 +190,8 @@ module tdc_normalizer (
                              .gated_clk(divisor_clk));
     clock_gate block_gate (.clk, .enable(block_start || period_done || high_done), .gated_clk(block_clk));
     clock_gate measured_gate (.clk, .enable(reciprocal_done), .gated_clk(measured_clk));
-    clock_gate filter_gate (.clk, .enable(phase == UPDATE || (phase == DIVIDE_K && step_done) || band_changed),
-                            .gated_clk(filter_clk));
+    clock_gate filter_gate (.clk, .enable(phase == UPDATE || (phase == DIVIDE_K && step_done) || band_changed
+                                          || !loop_valid), .gated_clk(filter_clk));
     clock_gate product_gate (.clk, .enable(operands_moved != 2'b00), .gated_clk(product_clk));
 
     // BLOCK SUMS AND PHASE
@@ -198,14 +205,16 @@ module tdc_normalizer (
             count_low      <= '0;
             fcw_sum        <= '0;
             band_previous  <= '0;
+            loop_previous  <= 1'b0;
             phase          <= IDLE;
             operands_moved <= 2'b11;
         end else begin
             band_previous <= band;
-            block <= band_changed ? 6'd0 : block + 6'd1;
+            loop_previous <= loop_valid;
+            block <= restart ? 6'd0 : block + 6'd1;
             operands_moved <= {operands_moved[0], block_start || period_done};
 
-            if (block == 6'd63 || band_changed) begin
+            if (block == 6'd63 || restart) begin
                 sum_high   <= '0;
                 sum_low    <= '0;
                 count_high <= '0;
@@ -228,7 +237,7 @@ module tdc_normalizer (
                         phase <= DIVIDE_RECIPROCAL;
                 // one polarity alone gives no duty offset, so K waits for a block with both
                 DIVIDE_RECIPROCAL:
-                    if (step_done && block_both)
+                    if (step_done && block_both && loop_valid)
                         phase <= DIVIDE_HIGH;
                     else if (step_done)
                         phase <= IDLE;
@@ -242,8 +251,8 @@ module tdc_normalizer (
                         phase <= IDLE;
             endcase
 
-            // a band change voids the filtered period, and whatever division is under way
-            if (band_changed)
+            // a new block voids whatever division is under way
+            if (restart)
                 phase <= IDLE;
         end
     end
@@ -341,7 +350,7 @@ module tdc_normalizer (
                 k_reciprocal <= step_quotient;
                 k_ready      <= 1'b1;
             end
-            if (band_changed) begin
+            if (band_changed || !loop_valid) begin
                 seeded  <= 1'b0;
                 k_ready <= 1'b0;
             end
@@ -350,18 +359,27 @@ module tdc_normalizer (
 
     // RESULTS
     // Period and reciprocal are written together at the end of their second division, so the
-    // fraction never mixes an old period with a new reciprocal. The presets stand in until then.
+    // fraction never mixes an old period with a new reciprocal. The presets stand in until then, and
+    // the last band's period until the first block on a new band.
     always_ff @(posedge measured_clk or negedge rst_n) begin
         if (!rst_n) begin
             measured            <= 1'b0;
             measured_period     <= '0;
             measured_reciprocal <= '0;
-        end else if (phase == DIVIDE_RECIPROCAL && step_done && !band_changed) begin
+        end else if (phase == DIVIDE_RECIPROCAL && step_done && !restart) begin
             measured            <= 1'b1;
             measured_period     <= block_period;
             measured_reciprocal <= step_quotient[15:0];
         end
     end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            period_ready <= 1'b0;
+        else if (band_changed)
+            period_ready <= 1'b0;
+        else if (reciprocal_done && !restart)
+            period_ready <= 1'b1;
 
     // 1/P = (FCW - s) / K moves every cycle with the spread, so it is formed for every edge, as two
     // half products registered before their sum. fcw_ahead is the FCW less the spread of the edge that
@@ -379,8 +397,8 @@ module tdc_normalizer (
             reciprocal_low   <= 36'(fcw_ahead[10:0]) * 36'(k_reciprocal);
             reciprocal_high  <= 36'(fcw_ahead[20:11]) * 36'(k_reciprocal);
             every_reciprocal <= (reciprocal_product >> 28) > 46'hffff ? 16'hffff : 16'(reciprocal_product >> 28);
-            product_ready    <= k_ready && !band_changed;
-            every_ready      <= product_ready && !band_changed;
+            product_ready    <= k_ready && !band_changed && loop_valid;
+            every_ready      <= product_ready && !band_changed && loop_valid;
         end
 
     assign period         = measured ? measured_period : preset_period;

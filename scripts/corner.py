@@ -210,26 +210,34 @@ def top_preset_period(path=ROOT / "rtl/pll_top.sv"):
     return int(found[0])
 
 
-def preset_for(dco, code, **extra):
+def preset_for(dco, code, period_stages, **extra):
+    """The transistor runs' logic parameters. The period is the one that the logic measured at the preset codes
+    before its release in the model at this corner, which the loop starts from in the chip."""
     return {"FCW": int(FCW * 65536), "PRESET_BAND": dco["band"], "PRESET_CODE": round(code * 256),
             "PRESET_INTEGRATOR": 0, "GAIN": round(F_REF / dco["lsb_hz"] * 64),
-            "PERIOD": top_preset_period(), "SPREAD_EN": 0, "DIRECT_EN": 1} | extra
+            "PERIOD": round(period_stages * 64), "SPREAD_EN": 0, "DIRECT_EN": 1} | extra
 
 
 # SETTLING RUN
 
-def model_parameters(dco, tdc, start_error, offset=0.0, first_delay=0.0):
+def model_parameters(dco, tdc, start_error, offset=0.0, first_delay=0.0, period_stages=None):
     # The model's fine bank is linear, so it is laid through the measured frequency at the preset code with the
     # local slope there. The logic's gain keeps the mean LSB, as on transistors. The dither delays, where given,
     # are the dither stage's own, which the logic takes as a sixteenth of a stage a code.
+    # The settling run holds the loop at the preset codes with pll_top's preset period until the logic has
+    # measured the period, as the chip does. A run that stands in for a transistor run starts the loop at once
+    # with that run's period (period_stages).
+    if period_stages is None:
+        start = {"preset_period_stages": f"{top_preset_period() / 64:.6g}"}
+    else:
+        start = {"preset_period_stages": f"{period_stages:.6g}", "release_cycles": "0"}
     centre = dco["f_code"] + (dco["code"] - 128) * dco["local_lsb_hz"]
     step = tdc["step"]
     delays = {f"tdc_dither_{code}": f"{delay:.6g}" for code, delay in enumerate(tdc.get("dither", ()))}
     return delays | {"f_center": f"{centre:.9g}", f"f_band_{dco['band']}": f"{centre:.9g}",
             "fine_lsb": f"{dco['local_lsb_hz']:.6g}", "tdc_step": f"{step:.6g}", "preset_band": str(dco["band"]),
             "preset_code": str(dco["code"]), "start_error": f"{start_error:.6g}",
-            "start_offset_stages": f"{offset:.4f}", "first_sample_delay": f"{first_delay:.4g}", "fcw": f"{FCW}",
-            "preset_period_stages": f"{top_preset_period() / 64:.6g}"}
+            "start_offset_stages": f"{offset:.4f}", "first_sample_delay": f"{first_delay:.4g}", "fcw": f"{FCW}"} | start
 
 
 def settling_run(corner, dco, tdc):
@@ -243,6 +251,16 @@ def settling_run(corner, dco, tdc):
     except model_loop.ModelError as error:
         raise BenchError(f"settling run: {error}") from None
     return runs
+
+
+def release_period(corner, dco, tdc):
+    """The period that the logic holds when its loop is released at the preset codes, in the model at this corner."""
+    (corner.dir / "release").mkdir(exist_ok=True)
+    try:
+        run = model_loop.lock_case(corner.dir / "release", model_parameters(dco, tdc, START_ERROR_UI), "release")
+    except model_loop.ModelError as error:
+        raise BenchError(f"release run: {error}") from None
+    return run["release_period_stages"]
 
 
 def worst_lock(runs):
@@ -310,13 +328,13 @@ def start_frequency_ppm(rows, ckv_edges, target):
     return measure.frequency_error_ppm(ckv_edges, START_SETTLED, rows.time_s[0] - 1e-9, target).signed_ppm
 
 
-def in_lock_run(corner, dco, tdc):
+def in_lock_run(corner, dco, tdc, period):
     """16 reference cycles and more on transistors alone, from the fitted code, in the tracking gear.
 
     The reference edge is placed so that the loop starts with no phase error and fs at the 0.5 UI lock point.
     """
     target = FCW * F_REF
-    preset = preset_for(dco, dco["code"], ACQUISITION_CYCLES=0)
+    preset = preset_for(dco, dco["code"], period, ACQUISITION_CYCLES=0)
     delay = reference_delay(dco, tdc, 0.5)
     stop = run_stop(tdc, delay, IN_LOCK_CYCLES + 1)
     log, cpu, rows, ckv_edges, edges = transistor_run(corner, preset, delay, stop, "in_lock", dco["max_step"])
@@ -457,10 +475,10 @@ def print_trace(label, trace, true_error, logic_error):
 
 # STEP RUN
 
-def step_run(corner, dco, tdc):
+def step_run(corner, dco, tdc, period):
     """The same codes with the 0.4 UI phase error, in the acquisition gear, for the model comparison."""
     target = FCW * F_REF
-    preset = preset_for(dco, dco["code"])
+    preset = preset_for(dco, dco["code"], period)
     delay = reference_delay(dco, tdc, 0.5 - START_ERROR_UI)
     stop = run_stop(tdc, delay, STEP_CYCLES)
     _, cpu, rows, ckv_edges, edges = transistor_run(corner, preset, delay, stop, "step", dco["max_step"])
@@ -474,14 +492,14 @@ def step_run(corner, dco, tdc):
             "cpu_s_per_ns": measure.cpu_seconds_per_ns(cpu, stop)}
 
 
-def model_in_lock(corner, dco, tdc, start_error, offset, first_delay):
+def model_in_lock(corner, dco, tdc, start_error, offset, first_delay, period):
     """The fitted model from the in-lock run's codes and first phase, in the tracking gear; its true phase errors.
 
     Both sides start their dither from reset with the same seed, so the model's first loop cycle takes the same code.
     """
     (corner.dir / "in_lock_model").mkdir(exist_ok=True)
     try:
-        model_loop.lock_case(corner.dir / "in_lock_model", model_parameters(dco, tdc, start_error, offset, first_delay), "in_lock", 0)
+        model_loop.lock_case(corner.dir / "in_lock_model", model_parameters(dco, tdc, start_error, offset, first_delay, period), "in_lock", 0)
     except model_loop.ModelError as error:
         raise BenchError(f"in-lock run on the model: {error}") from None
     return measure.read_model_log(corner.dir / "in_lock_model" / "in_lock.log", "true_error_ui")
@@ -498,11 +516,11 @@ def print_wander(transistor, model, step_ui):
           ", ".join(f"{n} {a:.3f} {b:.3f}" for n, (a, b) in enumerate(zip(transistor, model))))
 
 
-def model_step(corner, dco, tdc, start_error, offset, first_delay):
+def model_step(corner, dco, tdc, start_error, offset, first_delay, period):
     """The model fitted at this corner from the transistor run's own first phase; its logic's and its true phase errors."""
     (corner.dir / "step_model").mkdir(exist_ok=True)
     try:
-        model_loop.lock_case(corner.dir / "step_model", model_parameters(dco, tdc, start_error, offset, first_delay), "step")
+        model_loop.lock_case(corner.dir / "step_model", model_parameters(dco, tdc, start_error, offset, first_delay, period), "step")
     except model_loop.ModelError as error:
         raise BenchError(f"step run on the model: {error}") from None
     path = corner.dir / "step_model" / "step.log"
@@ -538,11 +556,14 @@ def loop(corner):
     for name, (value, label) in worst_lock(settled).items():
         print(f"# {name} from the {label} run")
         print(f"{name} = {value:.4g}")
+    # the transistor runs start from the period that the logic held at its release from the preset codes
+    period = settled["lock"]["release_period_stages"]
+    print(f"release_period_stages = {period:.6g}")
 
     # in-lock and step runs on transistors, side by side
     with ThreadPoolExecutor(2) as pool:
-        lock_future = pool.submit(in_lock_run, corner, dco, tdc)
-        step_future = pool.submit(step_run, corner, dco, tdc)
+        lock_future = pool.submit(in_lock_run, corner, dco, tdc, period)
+        step_future = pool.submit(step_run, corner, dco, tdc, period)
         (held, lock), stepped = lock_future.result(), step_future.result()
     print(f"# in-lock run on transistors alone, {IN_LOCK_CYCLES} reference cycles")
     for name, value in lock.items():
@@ -562,7 +583,7 @@ def loop(corner):
     # in lock, transistors against the model from the same start
     cycles = IN_LOCK_CYCLES + 1
     in_lock_model = model_in_lock(corner, dco, tdc, held["rows"].phase_error_ui[0], start_offset(lock_trace),
-                                  lock_trace["first_delay_s"])
+                                  lock_trace["first_delay_s"], period)
     print(f"# in-lock run on transistors against the model from its codes, first phase and dither seed, "
           f"{cycles} loop cycles")
     print_wander(held["true_error_ui"][:cycles], in_lock_model[:cycles], step * target)
@@ -572,7 +593,8 @@ def loop(corner):
     # The logic's errors are whole TDC steps on both sides, so the row compares the true phase errors.
     logic = stepped["rows"].phase_error_ui[:STEP_CYCLES]
     transistor = stepped["true_error_ui"][:STEP_CYCLES]
-    model_logic, model = model_step(corner, dco, tdc, logic[0], start_offset(step_trace), step_trace["first_delay_s"])
+    model_logic, model = model_step(corner, dco, tdc, logic[0], start_offset(step_trace), step_trace["first_delay_s"],
+                                    period)
     print(f"# step run on transistors, {STEP_CYCLES} loop cycles in the acquisition gear, against the model")
     print(f"transistor_step_start_freq_ppm = {stepped['start_freq_ppm']:.4g}")
     print(f"transistor_step_start_error_ui = {logic[0]:.4g}")
@@ -612,7 +634,7 @@ def slice_run(corner):
     dco = fit.fit_dco(corner, target, step)
     tdc = fit.tdc_fit(corner, step)
     fitted = children_cpu()
-    preset = preset_for(dco, dco["code"], ACQUISITION_CYCLES=0)
+    preset = preset_for(dco, dco["code"], release_period(corner, dco, tdc), ACQUISITION_CYCLES=0)
     delay = reference_delay(dco, tdc, 0.5)
     _, cpu, rows, ckv_edges, _ = transistor_run(corner, preset, delay, SLICE_STOP, "slice", step)
     print(f"slice_max_step_ps = {step * 1e12:.4g}")
@@ -643,7 +665,7 @@ def power_transistors(corner):
     target = FCW * F_REF
     dco = fit.fit_dco(corner, target, loop_step())
     tdc = fit.tdc_fit(corner, dco["max_step"])
-    preset = preset_for(dco, dco["code"], ACQUISITION_CYCLES=0, SPREAD_EN=1)
+    preset = preset_for(dco, dco["code"], release_period(corner, dco, tdc), ACQUISITION_CYCLES=0, SPREAD_EN=1)
     delay = reference_delay(dco, tdc, 0.5)
     start = delay + FIRST_LOOP_EDGE / F_REF
     window = (start, start + POWER_CYCLES / F_REF)

@@ -83,10 +83,9 @@ def run_model(work, vvp, parameters, name, required):
 def lock_case(work, base, label="lock", acquisition_cycles=32):
     vvp = compile_model(work, NOMINAL_DELAY, acquisition_cycles=acquisition_cycles)
     parameters = dict(base, spread_en="0")
-    figures = run_model(work, vvp, parameters, label,
-                        ["start_error_ui", "freq_error_ppm", "phase_error_steps"])
-    return {name: figures[name] for name in ("start_error_ui", "freq_error_ppm", "phase_error_steps",
-                                             "true_phase_error_steps")}
+    names = ("start_error_ui", "freq_error_ppm", "phase_error_steps", "true_phase_error_steps", "release_period_stages")
+    figures = run_model(work, vvp, parameters, label, names)
+    return {name: figures[name] for name in names}
 
 
 def spread_case(work, base):

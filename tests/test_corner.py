@@ -392,3 +392,10 @@ def test_worst_lock_rejects_empty_and_nan():
         corner.worst_lock({})
     with pytest.raises(fit.BenchError):
         corner.worst_lock({"lock": {"freq_error_ppm": float("nan"), "phase_error_steps": 0.1}})
+
+
+def test_preset_for_takes_the_released_period():
+    dco = {"band": 12, "lsb_hz": 300e3}
+    preset = corner.preset_for(dco, 116.5, 11.984375, ACQUISITION_CYCLES=0)
+    assert preset["PERIOD"] == 767 and preset["PRESET_CODE"] == 29824 and preset["ACQUISITION_CYCLES"] == 0
+    assert corner.preset_for(dco, 116.5, 16.5)["PERIOD"] == 1056

@@ -25,7 +25,7 @@ module dither_alignment_tb;
     real                mean, worst;
 
     pll_core dut (
-        .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
+        .fs, .rst_n, .measure_rst_n(rst_n), .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'(PERIOD_STAGES * 64)),
         .preset_reciprocal(16'd10486), .spread_en(1'b0), .direct_en(1'b0),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),

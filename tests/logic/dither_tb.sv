@@ -23,7 +23,7 @@ module dither_tb;
     dither dut_dither (.clk, .rst_n, .code, .current);
 
     pll_core dut_core (
-        .fs(clk), .rst_n(core_rst_n), .q, .count, .fcw, .preset_band(5'd16), .preset_code(17'd32768),
+        .fs(clk), .rst_n(core_rst_n), .measure_rst_n(core_rst_n), .q, .count, .fcw, .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'd1056),
         .preset_reciprocal(RECIPROCAL), .spread_en(1'b0), .direct_en(1'b0),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),

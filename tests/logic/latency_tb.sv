@@ -28,7 +28,7 @@ module latency_tb #(
     // its twin differ only in the direct point's path into the code. The spread would drive the open
     // loop's code to a rail, so the phase step is taken on a pair without it.
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) dut (
-        .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
+        .fs, .rst_n, .measure_rst_n(rst_n), .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'd1600),
         .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
@@ -37,7 +37,7 @@ module latency_tb #(
     );
 
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) undirected (
-        .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
+        .fs, .rst_n, .measure_rst_n(rst_n), .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'd1600),
         .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b0),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
@@ -46,7 +46,7 @@ module latency_tb #(
     );
 
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) steady (
-        .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
+        .fs, .rst_n, .measure_rst_n(rst_n), .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'd1600),
         .preset_reciprocal(16'd10486), .spread_en(1'b0), .direct_en(1'b1),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
@@ -55,7 +55,7 @@ module latency_tb #(
     );
 
     pll_core #(.SPREAD_REFERENCE_DELAY(SPREAD_DELAY)) stepped (
-        .fs, .rst_n, .q(q_stepped), .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
+        .fs, .rst_n, .measure_rst_n(rst_n), .q(q_stepped), .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'd1600),
         .preset_reciprocal(16'd10486), .spread_en(1'b0), .direct_en(1'b1),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),

@@ -15,7 +15,7 @@ module reset_tb;
     logic signed [23:0] integrator;
     logic [16:0]        fine_code;
     logic [15:0]        spread;
-    logic               running;
+    logic               running, period_ready;
     logic [15:0]        reciprocal;
     logic               tracking;
     logic [15:0]        spread_knot;
@@ -27,8 +27,8 @@ module reset_tb;
     real                top_phase;
     logic [15:0]        top_therm;
     logic [3:0]         top_sub;
-    logic [156:0]       core_outputs;
-    logic [206:0]       outputs;
+    logic [157:0]       core_outputs;
+    logic [207:0]       outputs;
     logic [49:0]        top_outputs;
     logic [74:0]        code_outputs;
     int                 unknown, samples;
@@ -36,12 +36,12 @@ module reset_tb;
     bit                 inputs_known_in_reset;
 
     pll_core dut (
-        .fs, .rst_n, .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
+        .fs, .rst_n, .measure_rst_n(rst_n), .q, .count, .fcw(21'd1310720), .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13000),
         .preset_period(12'd1600), .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
         .spread_scale(17'd65536), .training(16'd0), .track_gains(16'hdd7f),
         .band, .therm, .sub, .phase_error, .eps, .period, .integrator, .fine_code, .spread, .reciprocal,
-        .spread_knot, .dither, .running, .tracking
+        .spread_knot, .dither, .period_ready, .running, .tracking
     );
 
     pll_top top (
@@ -51,7 +51,7 @@ module reset_tb;
     );
 
     assign core_outputs = {band, therm, sub, phase_error, eps, period, integrator, fine_code, spread, reciprocal,
-                           running, tracking, spread_knot, dither};
+                           running, tracking, spread_knot, dither, period_ready};
     assign top_outputs  = {reg_rdata, bias_fast, dco_en, top_band, top_therm, top_sub, top_dither, lock, cal_fail,
                            clk_en};
     assign outputs      = {core_outputs, top_outputs};

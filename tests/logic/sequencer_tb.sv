@@ -12,6 +12,11 @@ module sequencer_tb;
     logic       search_done = 1'b0, search_fail = 1'b0, seed_done = 1'b0, train_done = 1'b0;
     logic       near_rail = 1'b0, fcw_write = 1'b0, check_done = 1'b0, band_needed = 1'b0, fcw_refused = 1'b0;
     logic       lock = 1'b0;
+    logic       period_ready = 1'b0;
+    int         period_count = 0;
+    int         period_wait = 20;        // cycles from the search's answer to a measured period
+    int         early_closes = 0;        // loop closed without a measured period
+    int         search_hold, seed_hold;  // cycles held after the answer for want of a period
     logic [3:0] state;
     logic       bias_fast, dco_en, search, seed, loop_run, train, detect, spread_run, cal_fail, clk_en;
     int         cycles, bias_cycles, overlap_cycles, acquire_cycles;
@@ -27,7 +32,7 @@ module sequencer_tb;
 
     sequencer dut (
         .clk, .rst_n, .enable, .spread_en, .direct_en, .calibrate_en, .search_done, .search_fail,
-        .seed_done, .train_done, .near_rail, .fcw_write, .check_done, .band_needed, .fcw_refused, .lock, .state,
+        .seed_done, .train_done, .near_rail, .fcw_write, .check_done, .band_needed, .fcw_refused, .period_ready, .lock, .state,
         .bias_fast,
         .dco_en, .search, .seed, .loop_run, .train, .detect, .spread_run, .cal_fail, .clk_en
     );
@@ -42,6 +47,17 @@ module sequencer_tb;
         bias_cycles <= bias_fast ? bias_cycles + 1 : bias_cycles;
         overlap_cycles <= bias_fast && dco_en ? overlap_cycles + 1 : overlap_cycles;
         acquire_cycles <= (state == ACQUIRE) ? acquire_cycles + 1 : acquire_cycles;
+    end
+
+    // The period is measured period_wait cycles after the search's bands stand still, and holds until the
+    // next search.
+    always @(posedge clk) begin
+        period_count <= (search && !search_done) ? 0 : period_count + 1;
+        period_ready <= !(search && !search_done) && period_count + 1 >= period_wait;
+        if (dut.next == ACQUIRE && state != ACQUIRE && !period_ready)
+            early_closes++;
+        search_hold <= (state == SEARCH && search_done) ? search_hold + 1 : search_hold;
+        seed_hold <= (state == SEED && seed_done) ? seed_hold + 1 : seed_hold;
     end
 
     // The lock detector answers 16 cycles after it is armed, registered like the lock output.
@@ -225,8 +241,24 @@ module sequencer_tb;
 
         // CALIBRATION OFF
         calibrate_en = 1'b0;
+        search_hold = 0;
         reach(TRACK, 2000);
         report("sequencer_calibration_off", path == " 3 5 7", $sformatf("states%s", path));
+        report("sequencer_search_waits_for_period", search_hold >= period_wait - 2,
+               $sformatf("the search held its answer %0d cycles for a period measured %0d cycles after it",
+                         search_hold, period_wait));
+
+        // A SEED SHORTER THAN THE PERIOD MEASUREMENT
+        calibrate_en = 1'b1;
+        period_wait = 60;
+        seed_hold = 0;
+        @(negedge clk) near_rail = 1'b1;
+        @(negedge clk) near_rail = 1'b0;
+        reach(TRACK, 2000);
+        report("sequencer_seed_waits_for_period", path == " 2 3 4 5 6 7" && seed_hold > 0,
+               $sformatf("states%s, the seed held its answer %0d cycles", path, seed_hold));
+        period_wait = 20;
+        calibrate_en = 1'b0;
         calibrate_en = 1'b1;
         direct_en = 1'b0;
         pulse_write(1'b1);
@@ -285,6 +317,8 @@ module sequencer_tb;
                $sformatf("states%s, bias_fast for %0d cycles", path, bias_cycles));
         report("sequencer_clk_en_only_after_lock", enable_faults == 0,
                $sformatf("%0d cycles with clk_en high before a lock or outside the loop over the whole run", enable_faults));
+        report("sequencer_closes_on_a_period", early_closes == 0,
+               $sformatf("%0d closes of the loop without a measured period over the whole run", early_closes));
 
         $finish;
     end

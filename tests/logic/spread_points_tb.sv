@@ -30,7 +30,7 @@ module spread_points_tb;
     logic [16:0]        scale_before;
 
     pll_core #(.SPREAD_REFERENCE_DELAY(DELAY)) dut (
-        .fs, .rst_n, .q, .count, .fcw, .preset_band(5'd16), .preset_code(17'd32768),
+        .fs, .rst_n, .measure_rst_n(rst_n), .q, .count, .fcw, .preset_band(5'd16), .preset_code(17'd32768),
         .preset_integrator(24'sd0), .gain(16'd13333), .gain_lower(16'd13333), .preset_period(12'd1600),
         .preset_reciprocal(16'd10486), .spread_en(1'b1), .direct_en(1'b1),
         .spread_scale, .training, .track_gains(16'hdd7f),

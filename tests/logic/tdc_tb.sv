@@ -13,6 +13,7 @@ module tdc_tb;
     logic [5:0]  edge_count, falling_count;
     logic [10:0] position_sum;
     logic        newest_falling, every_edge, every_ready;
+    logic        loop_valid = 1'b1, period_ready;
     logic signed [15:0] duty;
     int          misses, bubble_cases;
     logic [20:0] fcw = 21'(20 * 65536);
@@ -39,7 +40,7 @@ module tdc_tb;
     tdc_normalizer normalizer (.clk, .rst_n, .preset_period(12'd1920), .preset_reciprocal(16'd8738),
                                .high_width(s1_high_width), .high_valid(s1_high_valid),
                                .low_width(s1_low_width), .low_valid(s1_low_valid), .fcw(fcw), .fcw_ahead(fcw),
-                               .band(band), .sample_valid(1'b1), .period, .one_reciprocal, .reciprocal, .every_ready, .duty);
+                               .band(band), .sample_valid(1'b1), .loop_valid, .period_ready, .period, .one_reciprocal, .reciprocal, .every_ready, .duty);
 
     tdc_fraction fraction (.clk, .rst_n, .reciprocal, .every_ready, .next_edge_count(edge_count),
                            .rise(s1_rise), .rise_valid(s1_rise_valid),
@@ -261,6 +262,36 @@ module tdc_tb;
             #1;
             $display("%s normalizer_band_change (every edge %0d after the change, %0d a block later)",
                      (every_cycles == 0 && every_edge == 1) ? "PASS" : "FAIL", every_cycles, every_edge);
+        end
+
+        // HELD LOOP
+        // The period is measured while the loop is held and kept when it starts, and K waits for the loop.
+        begin
+            logic [11:0] held_period;
+            logic        held_ready, held_every, started_ready, started_every, band_ready;
+            logic [11:0] started_period, band_period;
+            loop_valid = 1'b0;
+            rst_n = 1'b0;
+            q = pattern(9, 12, 13);
+            #1 rst_n = 1'b1;
+            repeat (64 + 32) @(negedge clk);
+            #1;
+            {held_period, held_ready, held_every} = {period, period_ready, every_edge};
+            loop_valid = 1'b1;
+            repeat (2) @(negedge clk);
+            #1;
+            {started_period, started_ready, started_every} = {period, period_ready, every_edge};
+            repeat (64 + 54) @(negedge clk);
+            #1;
+            held_every = held_every || started_every || !every_edge;
+            band = 5'd14;
+            repeat (2) @(negedge clk);
+            #1;
+            {band_period, band_ready} = {period, period_ready};
+            $display("%s normalizer_held_loop (held: period %0d ready %b; started: period %0d ready %b; every edge only a block after the start %b; band change: period %0d ready %b)",
+                     (held_period == 25 * 64 && held_ready && started_period == 25 * 64 && started_ready && !held_every
+                      && band_period == 25 * 64 && !band_ready) ? "PASS" : "FAIL",
+                     held_period, held_ready, started_period, started_ready, !held_every, band_period, band_ready);
         end
         $finish;
     end

@@ -754,3 +754,17 @@ netlists with their own activity (scripts/power.py).
   0.17 ns later than before, behind the gate, and the routed layout of commit 22185d4 missed setup by 0.273 ns
   at the slow corner, from k_loop to the sigma-delta's residue (the integrator's path from ρ had 0.25 ns left).
   The coefficients and ρ (72 flops) now load through an enable on fs, and the products behind them stay gated.
+
+## Lock from the preset period
+
+- **Loop released on a period the chip never measured.** pll_top tied the normaliser's preset to 25 stages,
+  and the normaliser was reset with the loop, so every release used that preset with the newest edge alone
+  until its first block and divider were done, about 80 cycles in, after the lock window. At 1 GHz the period
+  is about 12 stages at ss and 16.6 at tt, so the fraction spanned only half a UI at ss and wrapped at the lock
+  point. The settling run hid it, because it preset the corner's exact period, a value that pll_top never
+  has. Given pll_top's preset, the model around the DCO tables of tests/cases read 820 and 1041 ppm with 2.28
+  and 4.19 TDC steps at ss from +0.4 and -0.4 UI, and 1662 ppm with 17.7 steps at tt from +0.4 UI. The
+  period measurement now runs on its own reset through the search, the seed and every other state with the
+  loop held, a release keeps the measured period and only voids K, and the sequencer closes the loop only on a
+  period measured on the band in use. The same runs then read at most 62 ppm and 0.70 steps.
+

@@ -2,7 +2,7 @@
 
 The loop datapath runs on fs, the sampling clock. It is a pipeline of four fs cycles: the TDC and counter samples of fs edge n reach the code registers at edge n + 4 (Pipeline, below), so the loop has four reference cycles of latency and its open-loop gain is H(z) z^-4 / (z - 1), with H the PI filter. The PI output is a frequency correction in UI per reference cycle. It is scaled by the normalisation gain G = f_ref / K_DCO into fine-code LSBs, so the loop gain depends only on the digital coefficients.
 
-pll_top is the module that the SoC instantiates. It wraps pll_core with the register block, which runs on fref, and with the sequencer, the band search, the gain calibration and the lock detector, which run on fs beside the datapath. Outside the closed-loop states pll_core is held in reset, and its preset band and code then drive the DCO, which is how the search and the gain seed steer it.
+pll_top is the module that the SoC instantiates. It wraps pll_core with the register block, which runs on fref, and with the sequencer, the band search, the gain calibration and the lock detector, which run on fs beside the datapath. Outside the closed-loop states pll_core is held in reset, and its preset band and code then drive the DCO, which is how the search and the gain seed steer it. Its TDC period measurement has a reset of its own and runs through those states, so the loop starts on a period measured on its band.
 
 ## Modules
 
@@ -142,15 +142,15 @@ A BAND write with the override bit set puts the written band on the DCO at once 
 | 0 | RESET | at once, unless CONTROL.enable is 0 | 0 | |
 | 1 | BIAS | after 100 reference cycles (2 µs) | 1 from cycle 50 | bias_fast |
 | 2 | START | after 8 cycles | 1 | |
-| 3 | SEARCH | the band search is done | 1 | band search runs |
-| 4 | SEED | the gain seed is done | 1 | gain seed runs |
+| 3 | SEARCH | the band search is done, and with the calibration disabled a period is measured on its band | 1 | band search runs |
+| 4 | SEED | the gain seed is done and a period is measured on the band | 1 | gain seed runs |
 | 5 | ACQUIRE | after 100 cycles (2 µs) | 1 | loop runs, acquisition gear for its first 32 cycles |
 | 6 | CALIBRATE | the training LMS is done | 1 | loop runs, training step on both points |
 | 7 | TRACK | CONTROL.spread enable is set | 1 | loop runs, lock detector armed |
 | 8 | SPREAD | CONTROL.spread enable is cleared | 1 | loop runs, spread on, background LMS, lock detector armed |
 | 9 | FAIL | an accepted FCW write (to BIAS), or CONTROL.enable cleared | 0 | cal_fail, band and fine code held at the failed values |
 
-The seed counts with the loop open, so it runs before acquisition, and acquisition then uses the seeded gain. With the calibration disabled SEED and CALIBRATE are skipped, and CALIBRATE is also skipped while the direct point is off. The paths back to the search all go through START, where the search request falls and the band search clears:
+The seed counts with the loop open, so it runs before acquisition, and acquisition then uses the seeded gain. The loop is closed only once the normaliser holds a TDC period measured on the band in use (period_ready). The seed's 3.1 µs on the searched band always give one, while without the seed the search holds its band for a block of 64 cycles and the division. With the calibration disabled SEED and CALIBRATE are skipped, and CALIBRATE is also skipped while the direct point is off. The paths back to the search all go through START, where the search request falls and the band search clears:
 
 - a committed FCW write in ACQUIRE, CALIBRATE, TRACK or SPREAD whose predicted fine code lies within 8 LSB of a rail. The prediction is the fine code at the write minus the FCW step times the gain. The product takes 11 cycles on the serial multiplier and the subtraction and the rail compare one each, so the answer arrives 14 cycles after the write reaches fs. The sequencer holds its decision until then, while the loop already runs on the new word. A later write restarts the check. A write that stays in fine reach leaves the loop running. Its step enters both points like a spread sample, so the code moves by G times the step four cycles after the write reaches the direct point, and the reference accumulator takes the new word at the same time.
 - the fine code within 8 LSB of a rail for 64 cycles in TRACK or SPREAD.
@@ -213,6 +213,7 @@ The lock count restarts after the code leaves a rail where it timed out, so the 
 | Port | Direction | Format |
 |---|---|---|
 | fs, rst_n | input | rst_n asynchronous, active low, released on fs |
+| measure_rst_n | input | reset of the TDC period measurement, asynchronous, active low, synchronised inside; pll_top gives it the chip's reset, so it is not reset with the loop |
 | q[47:0] | input | q[i] = ckv(t_fs - d0 - (i + 1) step) |
 | count[4:0] | input | ckv rising edges up to the first one after fs, modulo 32 |
 | fcw[20:0] | input | 5 integer and 16 fraction bits |
@@ -221,7 +222,7 @@ The lock count restarts after the code leaves a rail where it timed out, so the 
 | preset_integrator[23:0] | input | signed, UI per cycle, 18 fraction bits |
 | gain[15:0] | input | G1 in LSB per UI per cycle, 10 integer and 6 fraction bits: the loop, and the spread above the knot |
 | gain_lower[15:0] | input | G2, the same format, the spread beyond the knot |
-| preset_period[11:0] | input | TDC period in stages, 6 fraction bits |
+| preset_period[11:0] | input | TDC period in stages, 6 fraction bits, used before the first measured block |
 | preset_reciprocal[15:0] | input | 1 / preset_period in 1/stages, 18 fraction bits |
 | spread_en, direct_en | input | spread on, direct point on |
 | spread_scale[16:0] | input | scale of the spread profile, 65536 for the generator's depth |
@@ -232,8 +233,9 @@ The lock count restarts after the code leaves a rail where it timed out, so the 
 | reciprocal, tracking | output | 1 / period in use for the lock threshold and the dither, tracking gear |
 | spread_knot[15:0] | output | half the current depth, UI per cycle, 16 fraction bits |
 | dither[3:0] | output | TDC sampling dither of the next fs edge |
+| period_ready | output | a period measured on the band shown since the last band change |
 
-The reciprocal of the preset period is an input because the sequential divider needs 8 cycles and the loop starts two cycles after reset. The wrapper computes it from its PERIOD parameter.
+pll_top presets 25 stages, which no released loop uses, because the sequencer waits for period_ready. The reciprocal of the preset is an input because the sequential divider needs 8 cycles. The wrapper computes it from its PERIOD parameter, which stands for the period that the logic holds when it is released.
 
 ## Fixed-point formats
 
@@ -315,7 +317,7 @@ The chain holds 4 to 8 DCO edges, and once the period is measured on the current
 
 N edges are seen, F of them falling, and Σm is floor(N² / 4) when the newest edge rises and floor((N - 1)² / 4) when it falls. The decoder gives N and F as popcounts and Σp as the sum over the six position bits of each bit's popcount weighted by its place, so the mean needs no search for each edge. 1/(N P) comes from the three-row table of stage 1, and the mean is one sum of products in stage 2 (Pipeline, above). Above 15 edges the newest edge serves.
 
-An edge m half-periods back carries m times any error of the period, so the period must not lag the spread. The normaliser filters the reference period in stages, K = P (FCW - s), which the spread does not move: each block gives K from its period and the mean of the detector's FCW input over the block, and K moves 1/16 of the way to it (about 1024 cycles), seeded by the first block. The duty offset δ, the mean high time less half the period, is filtered beside it. The divider forms 1/K after each update, and 1/P = (FCW - s) / K is formed for every edge as two half products registered before their sum. A band change clears K and starts a new block, so the first block after it, and the preset period before any block, use the newest edge alone. The divider takes 2 quotient bits a cycle, each a shift and subtract as wide as the divisor. A first cut with a 26-bit 1/K overflowed for K below 241 stages, which takes in ss (236 stages), and put the mean 1.9 stages late there. The quotient now has 25 bits of a 2^40 numerator, enough for K down to 64 stages.
+An edge m half-periods back carries m times any error of the period, so the period must not lag the spread. The normaliser filters the reference period in stages, K = P (FCW - s), which the spread does not move: each block gives K from its period and the mean of the detector's FCW input over the block, and K moves 1/16 of the way to it (about 1024 cycles), seeded by the first block. The duty offset δ, the mean high time less half the period, is filtered beside it. The divider forms 1/K after each update, and 1/P = (FCW - s) / K is formed for every edge as two half products registered before their sum. The period is measured whenever the DCO runs, the loop held or not, on a reset of its own. A band change starts a new block, and until it is measured the last band's period serves. The loop's release keeps the period, starts a new block and leaves K void until that block, because K needs the FCW of the running loop and a DCO at the command word. The first block after a band change or a release therefore uses the newest edge alone, on the period measured before. The divider takes 2 quotient bits a cycle, each a shift and subtract as wide as the divisor. A first cut with a 26-bit 1/K overflowed for K below 241 stages, which takes in ss (236 stages), and put the mean 1.9 stages late there. The quotient now has 25 bits of a 2^40 numerator, enough for K down to 64 stages.
 
 ## Loop filter
 
@@ -340,7 +342,7 @@ rst_n clears every register at once. While the code registers are in reset, band
 
 ## d_cosim wrapper
 
-model/cosim_top.sv wraps pll_core for ngspice d_cosim, built with Icarus (simulation="ivlng") or with Verilator through vlnggen. The presets are module parameters (FCW, PRESET_BAND, PRESET_CODE, PRESET_INTEGRATOR, GAIN, PERIOD, SPREAD_EN, DIRECT_EN) in the fixed-point formats above, and the wrapper computes the preset reciprocal from PERIOD. The input is two ports, din_high[22:0] = {fs, rst_n, count[4:0], q[47:32]} and din_low[31:0] = q[31:0], and the output is dout[28:0] = {band[4:0], therm[15:0], sub[3:0], dither[3:0]}. The wrapper gives both gain ports the GAIN parameter. The input is split because d_cosim passes at most 32 bits through one port (with Icarus the bits above 31 were folded onto the low word). In port order the XSPICE node list is fs, rst_n, count4 to count0, q47 to q0.
+model/cosim_top.sv wraps pll_core for ngspice d_cosim, built with Icarus (simulation="ivlng") or with Verilator through vlnggen. The presets are module parameters (FCW, PRESET_BAND, PRESET_CODE, PRESET_INTEGRATOR, GAIN, PERIOD, SPREAD_EN, DIRECT_EN) in the fixed-point formats above, and the wrapper computes the preset reciprocal from PERIOD. Its rst_n resets the loop and the period measurement together. The input is two ports, din_high[22:0] = {fs, rst_n, count[4:0], q[47:32]} and din_low[31:0] = q[31:0], and the output is dout[28:0] = {band[4:0], therm[15:0], sub[3:0], dither[3:0]}. The wrapper gives both gain ports the GAIN parameter. The input is split because d_cosim passes at most 32 bits through one port (with Icarus the bits above 31 were folded onto the low word). In port order the XSPICE node list is fs, rst_n, count4 to count0, q47 to q0.
 
 From the first loop cycle on, the wrapper prints one line per fs edge on standard output: LOOP, the index of the fs edge from time zero, the phase error in UI, eps, count, the fine code in LSB, the period in stages, the dither code that delayed the previous fs edge, and that edge's 48 TDC samples in hexadecimal (q47 first). Each line holds the samples of the previous fs edge and the code registered at that edge, with the phase error of those samples, so the wrapper writes it three edges later, when that error leaves the pipeline. Standard output is used because file output crashed the Verilator shim of d_cosim.
 
@@ -363,6 +365,8 @@ The closed-loop testbench model/loop_tb.sv runs the unchanged pll_core around re
 | preset_band, preset_code, preset_integrator | 16, 128, 0 | |
 | gain_error | 0 | relative error of G against the model's own slope |
 | start_error | 0.4 | UI of phase error on the first loop cycle |
+| release_cycles | 100 | fs cycles that the loop is held at the preset codes while the period is measured, as the chip does; 0 starts the loop at once on the preset period |
+| preset_period_stages | 25 | the preset period, pll_top's; 0 gives the exact period of the fitted chain |
 | spread_en, direct_en | 0, 1 | |
 | settle_periods, measure_periods | 2, 16 | profile periods before and during the spread figures |
 | tdc_offset_steps | 1 | move the TDC offset by 1/16 stage per measured period |
@@ -630,5 +634,4 @@ The model bench at tt of 67bf3f4 (`signoff sim signoff/pegspread.toml model --co
 - The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
 - The training centre does not follow FCW or the spread depth (Gain calibration above).
 - The seed uses counts only, so it can be 5 % off at 39 UI, against the 12.7 % that the training covers.
-- The normaliser restarts from the preset period of 25 stages every time the loop is released, and at a TDC step far from 40 ps its first 80 cycles use a wrong fraction. The acquisition gear and the lock figures above were not affected at 60 and 84 ps.
 - The measured period shows a bias of up to 0.5 % when the phase stands still (25.125 stages for 25 in the wrapper bench), because the two half-period means then come from different cycles.
