@@ -159,5 +159,35 @@ xlq47 q47 vss vss vdd vdd qb47 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+run
+
+* EARLIEST SAMPLE CHANGE AFTER FS, cycles 2 to 4
+* The ones among the samples are counted at every point. The first time after an fs edge that the count
+* moves by one is the earliest change of any sample, which the logic's hold check takes as the samples'
+* least arrival after fs.
+let half = v(vdd)[0]/2
+let ones = (v(q0) gt half) + (v(q1) gt half) + (v(q2) gt half) + (v(q3) gt half) + (v(q4) gt half) + (v(q5) gt half) + (v(q6) gt half) + (v(q7) gt half) + (v(q8) gt half) + (v(q9) gt half) + (v(q10) gt half) + (v(q11) gt half) + (v(q12) gt half) + (v(q13) gt half) + (v(q14) gt half) + (v(q15) gt half) + (v(q16) gt half) + (v(q17) gt half) + (v(q18) gt half) + (v(q19) gt half) + (v(q20) gt half) + (v(q21) gt half) + (v(q22) gt half) + (v(q23) gt half) + (v(q24) gt half) + (v(q25) gt half) + (v(q26) gt half) + (v(q27) gt half) + (v(q28) gt half) + (v(q29) gt half) + (v(q30) gt half) + (v(q31) gt half) + (v(q32) gt half) + (v(q33) gt half) + (v(q34) gt half) + (v(q35) gt half) + (v(q36) gt half) + (v(q37) gt half) + (v(q38) gt half) + (v(q39) gt half) + (v(q40) gt half) + (v(q41) gt half) + (v(q42) gt half) + (v(q43) gt half) + (v(q44) gt half) + (v(q45) gt half) + (v(q46) gt half) + (v(q47) gt half)
+let q_earliest_ps = 1e6
+* A failed measure keeps its last value, so each is cleared first, and an edge without a change reads
+* as zero, which fails the row.
+foreach edge 2 3 4
+  let fs_at = 0
+  let q_at = 0
+  meas tran fs_at when v(fs)=$&half rise=$edge
+  let after = fs_at + 2n
+  meas tran ones_at find ones at=$&fs_at
+  let moved = abs(ones - ones_at)
+  meas tran q_at when moved=0.5 rise=1 from=$&fs_at to=$&after
+  let q_after_ps = (q_at - fs_at)*1e12
+  if fs_at <= 0 or q_at <= fs_at
+    let q_after_ps = 0
+  end
+  echo "q_after_ps_fs$edge = $&q_after_ps"
+  if q_after_ps < q_earliest_ps
+    let q_earliest_ps = q_after_ps
+  end
+end
+echo "q_earliest_ps = $&q_earliest_ps"
+quit
 .endc
 .end
