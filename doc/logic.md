@@ -499,8 +499,9 @@ violations after the route and the worst setup and hold slack over the two corne
 not used, as it fails as installed. `make early-timing` runs the flow's synthesis alone and times it at the
 slow corner with ideal clocks and no wires.
 
-fs and fref are one 20 ns clock each, fs 4.0 ns late with 0.3 ns of uncertainty either way, which covers the
-window delay of 3.7 to 4.3 ns over the corners. The samples arrive 1 ns after fs; the codes and the dither must
+fs and fref are one 20 ns clock each, fs 4.0 ns late with 0.3 ns of uncertainty either way. The TDC bench reads
+the window delay as 2.78 ns (ff) to 4.99 ns (ss at -40 °C) over the corners and crossings, so the crossings
+between the two clocks are timed over a narrower range than the circuit's. The samples arrive 1 ns after fs; the codes and the dither must
 settle 2 ns before the next fs edge; the register port and status have 2 ns at the SoC's side.
 
 | Setting | Value | Why |
