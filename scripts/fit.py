@@ -252,6 +252,10 @@ def tdc_fit(corner, step=MAX_STEP):
     timing = (".meas tran t_ckv_rise when v(ckv)='vdd/2' rise=1\n"   # the 23.5 ns edge of cycle 2
               ".meas tran fit_fs_delay param='t_fs2-22n'\n"          # second reference ramp starts at 22 ns
               ".meas tran fit_input_delay param='t_in2-t_ckv_rise'\n")
+    # The bench's own control block reads cycles 2 to 4, which the fit does not run, so the fit runs in batch.
+    deck, blocks = re.subn(r"(?s)\n\.control\n.*?\n\.endc\n", "\n.control\nset num_threads=1\n.endc\n", deck)
+    if blocks != 1:
+        raise BenchError("benches/tdc.sp has no single .control block")
     deck = deck.replace(source, buffered).replace("\n.control", "\n" + timing + ".control")
 
     # The fit needs cycles 1 and 2 alone, so the deck stops after them, and the figures of later cycles go.

@@ -399,3 +399,22 @@ def test_preset_for_takes_the_released_period():
     preset = corner.preset_for(dco, 116.5, 11.984375, ACQUISITION_CYCLES=0)
     assert preset["PERIOD"] == 767 and preset["PRESET_CODE"] == 29824 and preset["ACQUISITION_CYCLES"] == 0
     assert corner.preset_for(dco, 116.5, 16.5)["PERIOD"] == 1056
+
+
+# TDC FIT DECK
+
+def test_tdc_fit_runs_the_bench_in_batch(monkeypatch):
+    decks = []
+
+    def fake_ngspice(corner, name, deck, **_):
+        decks.append(deck)
+        return "step_ps = 60.0\nfit_fs_delay = 3.6e-09\nfit_input_delay = 2.3e-10\nka2_error = 0.9\n", 1.0
+
+    monkeypatch.setattr(fit, "ngspice", fake_ngspice)
+    place = SimpleNamespace(name="tt", header="h.sp", netlist="n.sp", kit="k.sp")
+    found = fit.tdc_fit(place, 10e-12)
+    assert found["step"] == pytest.approx(60e-12) and found["offset_stages"] == 0.9
+    deck = decks[0]
+    assert deck.count("\n.control\nset num_threads=1\n.endc\n") == 1
+    assert "q_earliest" not in deck and "\nrun\n" not in deck and "xrefbuf" in deck
+    assert re.search(r"(?m)^\.tran 10p \S+ 0 10p$", deck)
