@@ -589,3 +589,26 @@ to the fine-bank weight calibration; they are answered with those parts.
        edge's own FCW less its spread sample three cycles ahead, and travels with the edge.
      - The every-edge cases of tdc_tb (normalizer_every_edge_*, normalizer_reciprocal_sweep) and the model
        bench's every-edge spread cases at tt, ss and ff, with the period from the logic.
+
+Faults found in the pipelined logic
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 62
+     - A release normalised on the 25-stage preset until its first block: 1041 ppm at ss.
+     - serious
+     - The period is measured with the loop held and kept at release.
+     - Settling runs from ±0.4 UI; normalizer_held_loop.
+   * - 63
+     - Hold on the TDC samples was timed from 1 ns; they change 96.6 ps after fs.
+     - serious
+     - The SDC times hold from 0.09 ns.
+     - hold_slack; tdc_q_arrival.

@@ -16,8 +16,12 @@ set_clock_uncertainty -hold 0.3 -from [get_clocks fs] -to [get_clocks fref]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
-# TDC samples and the count come from the sense-amplifier and retiming flops on fs: 1 ns of clock to output.
-set_input_delay 1.0 -clock fs [get_ports {q[*] count[*]}]
+# The TDC samples change 96.6 ps after fs at the earliest (the TDC bench's q_earliest_ps, ff), so hold is timed
+# from 0.09 ns. Setup keeps 1 ns, which the bench does not measure. The count leaves the retiming flops on ckr
+# 1.5 to 2.5 ckv periods after fs, so its 1 ns is early, which is safe for its hold check but not for setup.
+set_input_delay -max 1.0 -clock fs [get_ports {q[*] count[*]}]
+set_input_delay -min 0.09 -clock fs [get_ports {q[*]}]
+set_input_delay -min 1.0 -clock fs [get_ports {count[*]}]
 # The register port and reset are synchronous to fref, driven by the SoC's flops: 2 ns into the cycle.
 set_input_delay 2.0 -clock fref [get_ports {reg_addr[*] reg_wdata[*] reg_we rst_n}]
 

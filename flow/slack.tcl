@@ -6,8 +6,6 @@ read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design pll_top
 read_sdc $::env(SDC)
-# The TDC samples change 96.6 ps after fs at the earliest (TDC bench, ff), not the SDC's 1 ns.
-set_input_delay -min 0.09 -clock fs [get_ports {q[*]}]
 if { [info exists ::env(SPEF)] && $::env(SPEF) ne "" } {
   set_propagated_clock [all_clocks]
   read_spef $::env(SPEF)

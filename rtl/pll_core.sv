@@ -101,7 +101,7 @@ module pll_core #(
     logic               s3_start, s3_running;
     // copies of the phase error register for the code's product and for the integrator's step, so that
     // no bit drives every product
-    logic signed [14:0] error_code, error_step;
+    logic signed [14:0] error_code, error_step, error_filter;
 
     // direct point
     logic [15:0]        profile_direct, profile, depth;
@@ -316,6 +316,7 @@ module pll_core #(
             phase_error <= '0;
             error_code  <= '0;
             error_step  <= '0;
+            error_filter <= 15'sd1;
             s3_start    <= 1'b0;
             s3_running  <= 1'b0;
         end else begin
@@ -324,6 +325,9 @@ module pll_core #(
             // the detector gives 0 on an edge outside the loop, so this gate changes nothing but keeps
             // the copy from being merged with the others
             error_step  <= (s2_start || s2_running) ? detector_error : 15'sd0;
+            // The loop filter's own copy starts the integrator's path at a lightly loaded register. Its reset
+            // value keeps synthesis from merging it with error_step, and the filter reads it only in the loop.
+            error_filter <= (s2_start || s2_running) ? detector_error : 15'sd0;
             s3_start    <= s2_start;
             s3_running  <= s2_running;
         end
@@ -548,7 +552,7 @@ module pll_core #(
 
     // ===== STAGE 4: LOOP FILTER AND CODE =====
     loop_filter #(.ACQUIRE_CYCLES(ACQUISITION_CYCLES)) filter (
-        .clk(fs), .rst_n(rst_int_n), .start(s3_start), .running(s3_running), .error(error_step),
+        .clk(fs), .rst_n(rst_int_n), .start(s3_start), .running(s3_running), .error(error_filter),
         .preset_integrator,
         .alpha_acquire_mantissa(ALPHA_ACQUIRE_M), .alpha_acquire_shift(ALPHA_ACQUIRE_S),
         .rho_acquire_mantissa(RHO_ACQUIRE_M), .rho_acquire_shift(RHO_ACQUIRE_S),

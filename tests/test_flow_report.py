@@ -98,3 +98,15 @@ def test_flow_time_known_answer_and_garbled():
     for text in ("", "2785.71 10459.57", "wall user system", "0 1 1", "10 -1 1"):
         with pytest.raises(flow_report.ReportError):
             flow_report.flow_time(text)
+
+
+def test_sdc_least_arrival_of_the_samples_is_the_tdc_row():
+    import re
+    import tomllib
+    root = Path(__file__).resolve().parent.parent
+    sdc = (root / "flow/constraint.sdc").read_text()
+    found = re.findall(r"^set_input_delay -min ([0-9.]+) -clock fs \[get_ports \{q\[\*\]\}\]$", sdc, re.M)
+    rows = [row for row in tomllib.loads((root / "signoff/pegspread.toml").read_text())["spec"]
+            if row["figure"] == "tdc.q_earliest_ps"]
+    assert len(found) == 1 and len(rows) == 1
+    assert float(found[0]) * 1000 == pytest.approx(rows[0]["min"])

@@ -768,3 +768,19 @@ netlists with their own activity (scripts/power.py).
   loop held, a release keeps the measured period and only voids K, and the sequencer closes the loop only on a
   period measured on the band in use. The same runs then read at most 62 ppm and 0.70 steps.
 
+## Hold of the TDC samples
+
+- **Hold timed from a clock-to-output the TDC does not have.** The SDC gave q[*] 1 ns of input delay for hold as
+  well as setup, a figure never measured, so the flow's hold repair saw about 0.9 ns more arrival than the
+  samplers give and left the paths from q into stage 1 short. The TDC bench now prints the earliest change of
+  the samples after fs (96.6 ps at ff, 143.3 at tt, 209.3 at ss, schematic). With that arrival the routed netlist
+  of commit 167a650 read -0.148 ns of hold at the fast corner (q[47] to core.s1_low_valid) and -0.070 ns at the
+  slow one. The SDC now times hold on q from 0.09 ns, and a row holds the TDC bench to at least 90 ps.
+- **Setup lost with the period measurement and the hold repair.** The flow of the logic with its period
+  measurement on its own reset and with hold timed on q from 0.09 ns read -0.039 ns of setup at the slow corner
+  (flow run by hand, 4 threads), from core.error_step into the loop filter's integrator, a path that had read
+  +0.120 ns. error_step also feeds the code base's two integrator products, so each bit drove about 30 loads
+  through three buf_16 stages (0.92 ns after a 1.11 ns clock to output). The loop filter now reads its own copy
+  of the phase error, error_filter, and the same flow read +0.556 ns of setup (stage 2's eps) and +0.147 ns of
+  hold.
+

@@ -501,8 +501,11 @@ slow corner with ideal clocks and no wires.
 
 fs and fref are one 20 ns clock each, fs 4.0 ns late with 0.3 ns of uncertainty either way. The TDC bench reads
 the window delay as 2.78 ns (ff) to 4.99 ns (ss at -40 °C) over the corners and crossings, so the crossings
-between the two clocks are timed over a narrower range than the circuit's. The samples arrive 1 ns after fs; the codes and the dither must
-settle 2 ns before the next fs edge; the register port and status have 2 ns at the SoC's side.
+between the two clocks are timed over a narrower range than the circuit's. The TDC samples change 96.6 ps after
+fs at the earliest (the TDC bench's q_earliest_ps at ff, 143.3 ps at tt and 209.3 ps at ss, schematic), so hold
+is timed from 0.09 ns, which the TDC bench's tdc_q_arrival row holds it to at every corner. Setup keeps 1 ns of
+arrival for the samples and the count. The codes and the dither must settle 2 ns before the next fs edge, and
+the register port and status have 2 ns at the SoC's side.
 
 | Setting | Value | Why |
 |---|---|---|
@@ -631,6 +634,7 @@ The model bench at tt of 67bf3f4 (`signoff sim signoff/pegspread.toml model --co
 - The flow takes 2007 s of wall time and 137.1 CPU minutes in CI (commit 8ec0dff) against the 15 and 30 minutes
   budgeted for it (design review 56), and the logic 15.81 mW routed against its 6 mW; the slow products do not
   yet share one multiplier.
+- The SDC times the count's setup at 1 ns of arrival, while its retiming flops on ckr give it 1.5 to 2.5 ckv periods after fs (up to about 3.1 ns at 796 MHz). No bench prints the count's arrival yet.
 - An FCW write out of fine reach leaves the loop running on the railed code for the 14 cycles of the band check, with clk_en still high, before the sequencer returns to the search.
 - The background LMS sees the TDC lag that follows the profile as a gain error of the same sign pattern. In a scratch copy of the model bench's cold start at ff with the spread switched on after lock (400 µs, 39 updates), the gain held within -0.08 to +0.48 % of the fitted gain mid-profile, so the pull is below one or two of its steps.
 - The training centre does not follow FCW or the spread depth (Gain calibration above).

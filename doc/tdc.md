@@ -143,6 +143,19 @@ The 10 ps maximum step leaves noise on the single steps, most at ff. The whole T
 
 A flop whose d reversed 300 ps after clk and stayed reversed for the 10 ns of evaluation kept its q at tt and at ff, 125 C, 1.71 V (scratch deck). This matters because the chain keeps moving after the decision, and the low StrongARM output then has no path to ground through its own input device.
 
+The logic's hold check needs the samples' earliest change after fs. The bench counts the samples that are high at
+every point and takes the first change of that count after each fs edge of cycles 2 to 4, which is the earliest
+change of any sample, and prints the least of the three (q_earliest_ps). The SDC times hold on q from 0.09 ns,
+and the row tdc_q_arrival holds the bench to at least 90 ps at every corner.
+
+| q_earliest_ps, schematic | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| earliest change of the samples after fs (ps) | 143.3 | 209.3 | 96.6 | 199.9 | 141.0 |
+
+These come from `signoff sim signoff/pegspread.toml tdc --corner tt,ss,ff` and `make crossings
+CROSSINGS_BENCHES=tdc` on commit 20bd830; the passives crossed against the transistors read as the corner of
+the same transistors.
+
 The setup and hold window is about 80 ps wide, but a pushed-out clock to q only matters to the logic 20 ns later. What sets the resolution is the decision point, which all flops share (mismatch was not simulated).
 
 ## Size
