@@ -316,7 +316,7 @@ module pll_core #(
             phase_error <= '0;
             error_code  <= '0;
             error_step  <= '0;
-            error_filter <= 15'sd1;
+            error_filter <= '1;
             s3_start    <= 1'b0;
             s3_running  <= 1'b0;
         end else begin
@@ -325,8 +325,9 @@ module pll_core #(
             // the detector gives 0 on an edge outside the loop, so this gate changes nothing but keeps
             // the copy from being merged with the others
             error_step  <= (s2_start || s2_running) ? detector_error : 15'sd0;
-            // The loop filter's own copy starts the integrator's path at a lightly loaded register. Its reset
-            // value keeps synthesis from merging it with error_step, and the filter reads it only in the loop.
+            // The loop filter's own copy starts the integrator's path at a lightly loaded register. It resets to
+            // all ones, so that synthesis merges none of its bits with error_step's, and the filter reads it only
+            // in the loop.
             error_filter <= (s2_start || s2_running) ? detector_error : 15'sd0;
             s3_start    <= s2_start;
             s3_running  <= s2_running;

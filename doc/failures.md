@@ -781,6 +781,7 @@ netlists with their own activity (scripts/power.py).
   (flow run by hand, 4 threads), from core.error_step into the loop filter's integrator, a path that had read
   +0.120 ns. error_step also feeds the code base's two integrator products, so each bit drove about 30 loads
   through three buf_16 stages (0.92 ns after a 1.11 ns clock to output). The loop filter now reads its own copy
-  of the phase error, error_filter, and the same flow read +0.556 ns of setup (stage 2's eps) and +0.147 ns of
-  hold.
+  of the phase error, error_filter. With its reset at 1, synthesis merged bits 1 to 14 with error_step's and kept
+  bit 0 apart (+0.556 ns of setup in the clean-clone CI of commit 60ca025). The copy now resets to all ones, every
+  bit stands apart, and the flow read +0.634 ns of setup and +0.124 ns of hold (flow run by hand, 8 threads).
 
