@@ -66,11 +66,12 @@ The datasheet gives the bits, reset values and timing.
 ## Results
 
 The table gives the worst case over tt, ss and ff. The figures are from the clean-clone `bash .ci/run` of commit
-8ec0dff with an empty HOME on the whole 8-core machine, the loop logic as a pipeline of four fs cycles with its
-slow banks clock-gated; the commit after it changes only the notes. It took 83 minutes 47 seconds and ended
+bd5f8a2 with an empty HOME on the whole 8-core machine, the loop logic as a pipeline of four fs cycles with its
+slow banks clock-gated, its TDC period measured before the loop's release and hold on the TDC samples timed from
+their measured arrival; the commit after it changes only the notes. It took 71 minutes 50 seconds and ended
 SIGNOFF PASS for signoff/dco.toml and SIGNOFF OPEN for signoff/pegspread.toml, with every row that is not on the
-pending list met and all four planted faults caught. The sign-off runs took 246.3 CPU minutes, against the budget
-of 130, and the logic's flow before them 137.1 ('Loop run plan', Wall time). Every bench and every transistor run
+pending list met and all four planted faults caught. The sign-off runs took 190.4 CPU minutes, against the budget
+of 130, and the logic's flow before them 132.6 ('Loop run plan', Wall time). Every bench and every transistor run
 simulates the extracted layout of the DCO core; the other blocks are schematics.
 
 | Row | Limit | Worst | Where | Run | Status |
@@ -83,44 +84,46 @@ simulates the extracted layout of the DCO core; the other blocks are schematics.
 | TDC span | at least 1257 ps | 2204 ps | ff | tdc bench, schematic | met |
 | TDC step | none | 45.9 to 83.6 ps | | tdc bench, schematic | stretch |
 | Bias start | at most 2 us | 0.85 us | ss | bias bench, schematic | met |
-| Lock frequency error | at most 200 ppm | 57.68 ppm | tt | loop bench, settling run on the model fitted at the corner | met |
-| Lock phase error | at most 2 steps | 0.574 steps | ff | loop bench, settling run on the model fitted at the corner | met |
-| Reference spur | at most -32 dBc | -54.92 dBc | ss | loop bench, in-lock run on transistors, extracted DCO | met (stretch -35 met) |
+| Lock frequency error | at most 200 ppm | 101.8 ppm | ss, from -0.4 UI | loop bench, settling runs from +0.4 and -0.4 UI on the model fitted at the corner, loop released on the period that the logic measured | met |
+| Lock phase error | at most 2 steps | 0.936 steps | ff, from -0.4 UI | loop bench, the same settling runs | met |
+| Reference spur | at most -32 dBc | -55.05 dBc | ss | loop bench, in-lock run on transistors, extracted DCO | met (stretch -35 met) |
 | Model against transistors | at most 20 % | 4.14 % | ff | loop bench, step run on transistors, extracted DCO, against the model | met |
-| Power | at most 22 mW | 20.28 mW | tt | power bench: whole deck with the extracted DCO core, 4.46 mW, and the routed logic from OpenSTA with its SPEF, 15.81 mW | met (1.72 mW of margin) |
+| Power | at most 22 mW | 20.12 mW | tt | power bench: whole deck with the extracted DCO core, 4.46 mW, and the routed logic from OpenSTA with its SPEF, 15.65 mW | met (1.88 mW of margin) |
 | Cold start | at most 50 us | 31.4 us | every corner | model bench, model fitted to the extracted DCO | met |
-| Loop bandwidth | 1.5 to 2.5 MHz | 2.087 to 2.341 MHz | ff | model bench | met |
-| Peaking | at most 1.5 dB | 1.287 dB | ss | model bench | met |
-| Spread phase error | at most 4 ps | 16.1 ps | ff | model bench, the schematic's worst fine-bench sample (+0.313 LSB) at every hand-over | pending |
-| Spread error, direct point off | at least 15 ps | 237.7 ps | ss | model bench | met |
-| Calibrated gain error | none | -0.40 to -0.13 % | tt, ff | model bench | stretch |
+| Loop bandwidth | 1.5 to 2.5 MHz | 2.092 to 2.327 MHz | ss, ff | model bench | met |
+| Peaking | at most 1.5 dB | 1.254 dB | ff | model bench | met |
+| Spread phase error | at most 4 ps | 16.41 ps | ff | model bench, the schematic's worst fine-bench sample (+0.313 LSB) at every hand-over | pending |
+| Spread error, direct point off | at least 15 ps | 238.0 ps | ss | model bench | met |
+| Calibrated gain error | none | -0.38 to -0.13 % | tt, ff | model bench | stretch |
 | Random jitter | at most 15 ps | | | not built | pending |
 | Logic bench failures | 0 | 0 | | logic bench, Icarus | met |
 | Unreachable word flagged | at least 1 | 8 | | logic bench, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, Icarus | met |
 | Routing violations | 0 | 0 | | flow bench, stock OpenROAD flow of the logic | met |
 | Antenna violations | 0 | 0 | | flow bench | met |
-| Setup slack, 5 % derate | at least 0 ns | 0.120 ns | slow corner | flow bench, routed layout with SPEF | met |
-| Hold slack, 5 % derate | at least 0 ns | 0.141 ns | fast corner | flow bench, routed layout with SPEF | met |
+| Setup slack, 5 % derate | at least 0 ns | 0.634 ns | slow corner | flow bench, routed layout with SPEF | met |
+| Hold slack, 5 % derate | at least 0 ns | 0.124 ns | fast corner | flow bench, routed layout with SPEF, the TDC samples from 0.09 ns after fs | met |
+| TDC samples' earliest change after fs (the project's own row, for the SDC) | at least 90 ps | 96.6 ps | ff | tdc bench, schematic | met |
 
 In that run bias_startup_rail was caught by bias_start, integrator_wrap by the logic bench, tdc_dither_msb_width
-by peaking (1.562 to 1.744 dB against 1.5) and therm_short, two thermometer lines shorted in the drawn core, by
+by peaking (1.542 to 1.916 dB against 1.5) and therm_short, two thermometer lines shorted in the drawn core, by
 lvs. The
 logic goes through the kit's stock OpenROAD flow by `make flow`, routes with no violation and meets setup and hold
 at both corners, with its sample-to-code path cut into four stages ('Loop logic', Pipeline; the single-cycle logic
-missed setup by 88.66 ns). Every bank that updates less often than every cycle is clock-gated (1353 of the 2702 flops on
-25 of the kit's clock gates, 'Loop logic', Clock gating), which takes the routed logic from 22.04 to 15.81 mW
-(3.67 mW in the flops, 7.29 in the gates, 4.85 in the clock tree) and the power row to 20.28 mW against 22.
+missed setup by 88.66 ns). Every bank that updates less often than every cycle is clock-gated (1353 of the 2716 flops on
+25 of the kit's clock gates, 'Loop logic', Clock gating), which takes the routed logic from 22.04 to 15.65 mW
+(3.65 mW in the flops, 7.23 in the gates, 4.77 in the clock tree) and the power row to 20.12 mW against 22.
 The drawn core runs at 0.84 to 0.87 of its schematic ('DCO', Bands for the drawn core). The model agreement read
-0.22, 1.67 and 4.14 % at tt, ss and ff. The spread row still takes the schematic's worst fine-bench sample as its
+0.21, 1.67 and 4.14 % at tt, ss and ff. The spread row still takes the schematic's worst fine-bench sample as its
 stand-in, while the fine bench on the extracted core reads 0.184 LSB on its worst sample; the logic's learned map
 of the fine bank's weights is to carry that row.
 
-The transistor runs stay at a 10 ps maximum step. In this run the in-lock runs took 27.2 to 28.8 CPU minutes,
-over the per-run limit of 25, and the step runs 15.3 to 16.6. The benches without logic ran 34 to 47 % longer
-than in the CI of commit 717912b on the same decks (fine 28.2 against 20.9 CPU minutes), so the machine ran
-slower than in that run, and the whole run took 83 minutes 47 seconds against the 80 that CI aims at. The sum of
-246.3 CPU minutes is over the budget of 130 and stays on the pending list ('Loop run plan', Wall time).
+The loop is released only on a TDC period that the logic measured on its band while the loop was held, so the
+settling runs hold the loop at the preset codes for 100 cycles first, and the transistor runs start from the
+period that the logic held at that release ('Loop logic', TDC normalisation). The transistor runs stay at a 10 ps
+maximum step. In this run the in-lock runs took 19.8 to 21.5 CPU minutes, within the per-run limit of 25, and the
+step runs 11.3 to 12.9, and the whole run took 71 minutes 50 seconds, within the 80 that CI aims at. The sum of
+190.4 CPU minutes is over the budget of 130 and stays on the pending list ('Loop run plan', Wall time).
 
 doc/plots holds the DCO tuning curves, the lock runs and the spread profile at tt, drawn by `make plots`
 (scripts/plots.py) from the CI run of commit 26896e1, and doc/plots/dco_layout.png the drawn DCO core (`make

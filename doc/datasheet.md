@@ -48,54 +48,58 @@ All registers are 16 bits, written on the rising reference edge while reg_we is 
 
 After reset the sequencer waits 2 µs for the bias with its filter bypassed and enables the DCO halfway through
 that wait. It then searches the band with five binary counts and one on the neighbouring band, 32 cycles each,
-seeds the normalisation gain by counting, acquires, trains the gain by LMS, tracks, and turns the spread on.
-Lock came 31.4 µs after reset at tt, ss and ff in the model bench (clean-clone CI of commit 717912b), and 31.45 to 32.19 µs in the logic bench's
-cold starts on the five recorded DCO tables, against 50 µs.
+seeds the normalisation gain by counting, acquires, trains the gain by LMS, tracks, and turns the spread on. The
+loop is closed only on a TDC period that the logic has measured on the searched band, which the seed's counts
+always give time for. Lock came 31.4 µs after reset at tt, ss and ff in the model bench (clean-clone CI of commit
+bd5f8a2), and 31.47 to 32.21 µs in the logic bench's cold starts on the five recorded DCO tables, against 50 µs.
 
 ## Results
 
-Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit 717912b (README, Results), with the loop logic as a pipeline of four fs cycles; rows marked 26896e1 are from that commit's CI, with the single-cycle logic, and were not read again.
-The settling run uses the real-number DCO, counter and TDC fitted at the corner around the logic; the in-lock and
-step runs have every block on transistors, the DCO core from its extracted layout, the output buffer enabled
-('Loop run plan').
+Closed loop at 1 GHz (FCW 20.0) and the model, from the clean-clone CI run of commit bd5f8a2 (README, Results), with the loop logic as a pipeline of four fs cycles; rows marked 26896e1 are from that commit's CI, with the single-cycle logic, and were not read again.
+The settling runs use the real-number DCO, counter and TDC fitted at the corner around the logic. They hold the
+loop at the preset codes for 100 cycles while the logic measures the TDC period, as the chip does, and then
+start it from +0.4 and -0.4 UI; the table gives the worse of the two. The in-lock and step runs have every block
+on transistors, the DCO core from its extracted layout, the output buffer enabled, and start from the period that
+the logic held at the settling run's release ('Loop run plan').
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error, 0.8 to 1.12 us (ppm) | 57.68 | 28.05 | 4.61 | settling run, model |
-| Phase error, 0.8 to 1.12 us (TDC steps) | 0.534 | 0.479 | 0.574 | settling run, model |
+| Frequency error, 0.8 to 1.12 us (ppm) | 57.59 | 101.8 | 41.79 | settling runs, model |
+| Phase error, 0.8 to 1.12 us (TDC steps) | 0.599 | 0.596 | 0.936 | settling runs, model |
+| TDC period held at the release (stages) | 16.61 | 11.97 | 21.77 | settling run from +0.4 UI, model |
 | Start frequency of the step run (ppm) | -139.1 | -146.1 | -147.2 | step run, transistors |
-| Reference spur over 16 cycles (dBc) | -73.38 | -54.92 | -65.89 | in-lock run, transistors |
-| Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, transistors, 26896e1 |
-| Sign of the correction | right | right | right | in-lock run, transistors, 26896e1 |
-| Supply power without the logic (mW) | 4.60 | 4.25 | 5.12 | in-lock run, transistors, spread off, 26896e1 |
-| Phase error's rms in lock, transistors and model (TDC steps) | 0.25, 0.21 | 0.53, 0.51 | 0.30, 0.32 | in-lock run, transistors, and the model from its start |
-| Step response, model against transistors (%) | 0.22 | 1.67 | 4.14 | step run, transistors, and model |
+| Reference spur over 16 cycles (dBc) | -72.21 | -55.05 | -65.89 | in-lock run, transistors |
+| Count errors over 16 cycles | 0 | 0 | 0 | in-lock run, transistors |
+| Sign of the regression of the code's step on the error's step | -1 | +1 | +1 | in-lock run, transistors; the code answers an error four cycles later, so in lock this no longer tells the correction's sign |
+| Supply power without the logic (mW) | 4.60 | 4.25 | 5.12 | in-lock run, transistors, spread off |
+| Phase error's rms in lock, transistors and model (TDC steps) | 0.24, 0.20 | 0.51, 0.45 | 0.30, 0.32 | in-lock run, transistors, and the model from its start |
+| Step response, model against transistors (%) | 0.21 | 1.67 | 4.14 | step run, transistors, and model |
 | Reset to lock with search and calibration (us) | 31.4 | 31.4 | 31.4 | model bench |
-| Loop bandwidth, calibrated and ±4 % (MHz) | 2.125 to 2.334 | 2.109 to 2.317 | 2.087 to 2.341 | model bench |
-| Peaking, worst of the same (dB) | 1.234 | 1.287 | 1.229 | model bench |
-| Calibrated gains against the fitted gains of their halves (%) | +0.24, -0.40 | -0.16, -0.09 | -0.13, -0.04 | model bench, upper and lower half |
-| Spread phase error, 16 periods averaged, gains calibrated (ps) | 2.75 | 2.10 | 1.89 | model bench |
-| The same, gains 1 % high and low (ps) | 4.33, 4.93 | 3.99, 4.52 | 4.41, 4.23 | model bench |
-| The same, worst fine-bench sample at every hand-over (ps) | 16.0 | 15.9 | 16.1 | model bench, the row's figure, limit 4 (not met) |
-| The same with the direct point off (ps) | 239.9 | 237.7 | 239.3 | model bench |
+| Loop bandwidth, calibrated and ±4 % (MHz) | 2.133 to 2.283 | 2.092 to 2.300 | 2.098 to 2.327 | model bench |
+| Peaking, worst of the same (dB) | 1.228 | 1.245 | 1.254 | model bench |
+| Calibrated gains against the fitted gains of their halves (%) | +0.24, -0.38 | -0.18, -0.11 | -0.13, -0.04 | model bench, upper and lower half |
+| Spread phase error, 16 periods averaged, gains calibrated (ps) | 2.76 | 2.06 | 1.99 | model bench |
+| The same, gains 1 % high and low (ps) | 4.55, 4.89 | 4.14, 4.82 | 4.62, 3.91 | model bench |
+| The same, worst fine-bench sample at every hand-over (ps) | 16.09 | 16.27 | 16.41 | model bench, the row's figure, limit 4 (not met) |
+| The same with the direct point off (ps) | 239.5 | 238.0 | 238.8 | model bench |
 
 The model is fitted to the extracted DCO core, and the loop has four cycles of latency (the one-cycle loop of
 the CI of commit 6998219 read 3.44, 2.78 and 2.05 ps with the gains calibrated and 11.46, 10.05 and 10.36 ps
-with the worst sample). The calibrated gains are within 0.41 % of the local gain in the middle of each half of the
+with the worst sample). The calibrated gains are within 0.38 % of the local gain in the middle of each half of the
 spread at every corner. The spread phase error meets 4 ps with the gains calibrated at every corner, but with them
-1 % off it reads up to 4.93 ps, because terms that repeat with the profile grow with the latency, and the row
+1 % off it reads up to 4.89 ps, because terms that repeat with the profile grow with the latency, and the row
 takes the schematic's worst fine-bench sample's hand-over error (+0.313 LSB) at every hand-over, and misses there
 by about four times. The fine bench on the extracted core
 reads 0.184 LSB on its worst sample. That error is the fine bank's ('Design failures', Spread error by source).
 
 | Spread phase error by source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Every edge, gains calibrated (the design) | 2.75 | 2.10 | 1.89 |
-| Newest TDC edge alone | 5.24 | 7.90 | 4.39 |
-| Exact fraction in place of the TDC | 1.53 | 1.77 | 1.83 |
-| Exact fraction, fine-bank bow off | 1.34 | 1.33 | 1.39 |
+| Every edge, gains calibrated (the design) | 2.76 | 2.06 | 1.99 |
+| Newest TDC edge alone | 5.23 | 7.27 | 4.94 |
+| Exact fraction in place of the TDC | 1.59 | 1.74 | 1.87 |
+| Exact fraction, fine-bank bow off | 1.36 | 1.40 | 1.58 |
 | Uniform quantiser of one stage, no dither | 6.80 | 9.98 | 9.07 |
-| The same with the sampling dither | 4.17 | 5.69 | 3.08 |
+| The same with the sampling dither | 4.35 | 6.04 | 3.62 |
 
 ## Spread
 
@@ -192,7 +196,7 @@ corner; the counter bench has no row, so `signoff run` does not run it.
 
 ## Power
 
-Supply power at tt and 1 GHz with the spread on, from the power bench in the clean-clone CI of commit 8ec0dff,
+Supply power at tt and 1 GHz with the spread on, from the power bench in the clean-clone CI of commit bd5f8a2,
 on the routed logic of that run's flow ('Loop run plan', Power). The blocks are transistors in the whole deck
 (schematics, extracted DCO core), averaged over 100 ns in lock. The logic's figure is OpenSTA's, on the routed
 netlist with its SPEF, with that netlist's own activity over one spread period in Icarus.
@@ -207,10 +211,10 @@ netlist with its SPEF, with that netlist's own activity over one spread period i
 | Reference buffer | 0.01 |
 | Logic's code-line output cells | 0.002 |
 | Transistors | 4.46 |
-| Logic, routed netlist with parasitics: flops 3.67, gates 7.29, clock tree 4.85 | 15.81 |
-| Total | 20.28 (limit 22) |
+| Logic, routed netlist with parasitics: flops 3.65, gates 7.23, clock tree 4.77 | 15.65 |
+| Total | 20.12 (limit 22) |
 
-The logic has 2702 flops, 1353 of them behind 25 clock gates that open only when their bank loads ('Loop
+The logic has 2716 flops, 1353 of them behind 25 clock gates that open only when their bank loads ('Loop
 logic', Clock gating). Without the gates the same pipeline read 22.04 mW (clean-clone CI of commit 717912b).
 
 ## Not yet characterised

@@ -766,7 +766,8 @@ netlists with their own activity (scripts/power.py).
   and 4.19 TDC steps at ss from +0.4 and -0.4 UI, and 1662 ppm with 17.7 steps at tt from +0.4 UI. The
   period measurement now runs on its own reset through the search, the seed and every other state with the
   loop held, a release keeps the measured period and only voids K, and the sequencer closes the loop only on a
-  period measured on the band in use. The same runs then read at most 62 ppm and 0.70 steps.
+  period measured on the band in use. The same runs then read at most 62 ppm and 0.70 steps, and the loop bench in the clean-clone CI of commit
+  bd5f8a2 read at most 101.8 ppm (ss, from -0.4 UI) and 0.936 steps (ff, from -0.4 UI).
 
 ## Hold of the TDC samples
 

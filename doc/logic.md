@@ -413,8 +413,8 @@ The figures below come from the logic bench in the clean-clone CI run of commit 
 | logic bench failures | 0, with no listed miss | 0 | `python3 scripts/logic_bench.py` |
 | unreachable_flagged | 7 of 7 words | at least 1 | same run, system_tb |
 | reset_unknown_outputs | 0 | 0 | same run, reset_tb |
-| lock, preset code 124 (+0.096 %) | 0.0 ppm, 1.07 TDC steps, start 0.400 UI | 200 ppm, 2 steps | same run |
-| lock, preset code 132 (-0.096 %) | -14.9 ppm, 0.56 TDC steps, start 0.400 UI | 200 ppm, 2 steps | same run |
+| lock, preset code 124 (+0.096 %) | 15.0 ppm, 0.81 TDC steps, start 0.400 UI | 200 ppm, 2 steps | logic bench in the clean-clone CI of commit bd5f8a2, loop released on the measured period |
+| lock, preset code 132 (-0.096 %) | 60.1 ppm, 0.76 TDC steps, start 0.400 UI | 200 ppm, 2 steps | the same run |
 | spread_error_ps, 16 periods, offset ramped | 1.95 | 4 | same run |
 | spread_open_ps, direct point off | 101.29 | above 15 | same run |
 | delay sweep 0, 1, 2, rms of the averaged error | 1.53, 0.55, 1.53 ps | minimum at 1 | same run |
@@ -523,20 +523,23 @@ the register port and status have 2 ns at the SoC's side.
 | DETAILED_ROUTE_END_ITERATION | 20 | |
 | OR_SEED | 1 | the flow's only seed, fixed |
 
-Flow run in the clean-clone CI of commit 8ec0dff (`make build` of `bash .ci/run`, all 8 cores, routed layout with
-the SPEF from the flow's extraction), the four-stage pipeline with its slow banks clock-gated:
+Flow run in the clean-clone CI of commit bd5f8a2 (`make build` of `bash .ci/run`, all 8 cores, routed layout with
+the SPEF from the flow's extraction), the four-stage pipeline with its slow banks clock-gated and hold on the TDC
+samples timed from 0.09 ns:
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 65962 (432974 µm², 2702 flops, 25 clock gates) |
-| Cells routed, without fill and taps | 70028 (6410 buffers, 502 clock buffers, 1476 inverters, 21 hold delay cells) |
+| Cells after synthesis | 65732 (434104 µm², 2716 flops, 25 clock gates) |
+| Cells routed, without fill, taps and decaps | 68814 (5260 buffers, 513 clock buffers, 1336 inverters, 149 clock inverters, 118 hold delay cells) |
 | Routing violations | 0 |
 | Antenna violations | 0 nets |
-| Setup slack, slow / fast | +0.120 / +1.615 ns; slow: from the phase error's copy for the integrator to the integrator |
-| Hold slack, fast / slow | +0.141 / +0.355 ns, from the core's reset synchroniser to the band register |
-| Wall time, CPU | 2007 s, 137.1 CPU minutes: synthesis 277 s, floorplan 15 s, placement 399 s, clock tree 78 s, global route 344 s, detailed route 745 s, report 103 s |
+| Setup slack, slow / fast | +0.634 / +1.674 ns; slow: from the phase error to the sigma-delta's residue; from the TDC samples +0.818 ns |
+| Hold slack, fast / slow | +0.124 / +0.238 ns, from the sampling clock's reset synchroniser to the band search's flags; from the TDC samples +0.262 / +0.960 ns |
+| Wall time, CPU | 1996 s, 132.6 CPU minutes: synthesis 258 s, floorplan 16 s, placement 336 s, clock tree 55 s, global route 433 s, detailed route 761 s, report 89 s |
 
-The flow of commit 717912b, before the clock gates, read +0.393 / +1.585 ns of setup and 0.145 ns of hold with
+The flow of commit 8ec0dff, with the TDC samples timed from 1 ns, read +0.120 / +1.615 ns of setup and +0.141 ns
+of hold; with the samples' measured arrival its routed netlist read -0.148 ns of hold ('Design failures', Hold of
+the TDC samples). The flow of commit 717912b, before the clock gates, read +0.393 / +1.585 ns of setup and 0.145 ns of hold with
 71465 routed cells in 1932 s. The flow's wall time is still over the 15 minutes that it is budgeted ('Open
 issues').
 
@@ -631,8 +634,8 @@ The model bench at tt of 67bf3f4 (`signoff sim signoff/pegspread.toml model --co
 
 ## Open issues
 
-- The flow takes 2007 s of wall time and 137.1 CPU minutes in CI (commit 8ec0dff) against the 15 and 30 minutes
-  budgeted for it (design review 56), and the logic 15.81 mW routed against its 6 mW; the slow products do not
+- The flow takes 1996 s of wall time and 132.6 CPU minutes in CI (commit bd5f8a2) against the 15 and 30 minutes
+  budgeted for it (design review 56), and the logic 15.65 mW routed (commit bd5f8a2) against its 6 mW; the slow products do not
   yet share one multiplier.
 - The SDC times the count's setup at 1 ns of arrival, while its retiming flops on ckr give it 1.5 to 2.5 ckv periods after fs (up to about 3.1 ns at 796 MHz). No bench prints the count's arrival yet.
 - An FCW write out of fine reach leaves the loop running on the railed code for the 14 cycles of the band check, with clk_en still high, before the sequencer returns to the search.

@@ -12,12 +12,14 @@ side by side, one in lock and one from the step.
 |---|---|---|---|
 | DCO fit | DCO with its bias, output buffer and load, codes held by sources | 50 ns a point, about 10 points | band, fine code, LSB (edges 20 to 40), time of the 20th ckv edge |
 | TDC fit | TDC bench with the reference buffer in front | 42 ns | stage delay, fref to fs delay, input delay, sampler offset |
-| Settling run | real-number DCO, counter and TDC fitted above, logic in Icarus | 1.12 us | `freq_error_ppm`, `phase_error_steps` |
+| Settling runs | real-number DCO, counter and TDC fitted above, logic in Icarus, the loop held 100 cycles at the preset codes while the logic measures the period, then released from +0.4 and from -0.4 UI | 2 us and 1.12 us each | `freq_error_ppm`, `phase_error_steps` (the worse run), the period held at the release |
 | In-lock run | every block on transistors, logic in Verilator through d_cosim, tracking gear | 17 loop cycles, about 355 ns | start frequency, count, sign, spur, transistor lock figures |
 | Step run | as the in-lock run, acquisition gear, 0.4 UI error | 8 loop cycles, about 175 ns | the transistor side of `model_error_pct` |
 | Model step | the settling run's model from the step run's first phase error | 1.12 us | the model side of `model_error_pct` |
 
-The in-lock and step runs are independent decks, so the bench starts them together and each holds one core.
+The in-lock and step runs start the logic at once, with the period that it held at the release of the settling
+run from +0.4 UI as its preset, because 100 cycles of transistors before the release would take two to three CPU
+hours. They are independent decks, so the bench starts them together and each holds one core.
 Each stops 3 ns after the fitted time of its last logged fs edge, the reference ramp's start plus the fs delay of
 the TDC fit. The logic's reset synchroniser takes two fs edges, and its first loop cycle takes its reference
 phase from the samples of the edge before it, which must therefore lie one reference period earlier. So the
@@ -215,6 +217,9 @@ commit 8ec0dff, the four-stage pipeline with its slow banks clock-gated, whose t
 | Logic of commit 8ec0dff: sequential, combinational, clock | 3.674, 7.286, 4.853 |
 | Logic of commit 8ec0dff, 2702 flops and 25 clock gates | 15.81 |
 | Sum of commit 8ec0dff, `total_mw` | 20.28 of 22 |
+| Logic of commit bd5f8a2: sequential, combinational, clock | 3.651, 7.230, 4.772 |
+| Logic of commit bd5f8a2, 2716 flops and 25 clock gates | 15.65 |
+| Sum of commit bd5f8a2, `total_mw` (clean-clone CI) | 20.12 of 22 |
 
 The fit put 1 GHz at band 13, code 116, and the deck started at -142.8 ppm with no count error over its 5 loop
 cycles, while the code moved over 0.52 LSB. read_vcd annotated 110982 pins. The routed logic (33384 cells
@@ -362,6 +367,17 @@ The loop bench's time-out (`minutes` in signoff/pegspread.toml) is 90, for a 2-c
 transistor runs may share their cores with another bench.
 
 ## Wall time
+
+A clean clone of commit bd5f8a2, whose loop is released only on a measured TDC period and whose SDC times hold on
+the TDC samples from their measured arrival, ran `bash .ci/run` with an empty HOME on the whole 8-core machine,
+alone, in 71 minutes 50 seconds (4310 s by its own count). It ended SIGNOFF PASS for signoff/dco.toml and SIGNOFF
+OPEN for signoff/pegspread.toml, all four planted faults caught. `make -j4 build` ran the flow: 1996 s and 132.6
+CPU minutes. The sign-off run of pegspread then took 190.4 CPU minutes: loop 111.4, fine 24.6, tdc 12.6, power
+11.2, dco 10.3, model 8.5, fault tdc_dither_msb_width 8.3, fault integrator_wrap 1.3, logic 1.1, the rest under 1.
+The in-lock runs took 19.8 to 21.5 CPU minutes, within the per-run limit of 25, and the step runs 11.3 to 12.9.
+The benches whose decks did not change took less CPU than in the run below (fine 24.6 against 28.2, dco 10.3
+against 11.8 CPU minutes), so the machine ran faster than in that run. The clean-clone CI of commit 60ca025, the same logic
+but for the reset of the loop filter's copy of the phase error, took 69 minutes 5 seconds and 181.5 CPU minutes.
 
 A clean clone of commit 8ec0dff, the pipelined logic with its slow banks clock-gated, ran `bash .ci/run` with an
 empty HOME on the whole 8-core machine, alone, in 83 minutes 47 seconds (5027 s by its own count). It ended
