@@ -145,7 +145,9 @@ A flop whose d reversed 300 ps after clk and stayed reversed for the 10 ns of ev
 
 The logic's hold check needs the samples' earliest change after fs. The bench counts the samples that are high at
 every point and takes the first change of that count after each fs edge of cycles 2 to 4, which is the earliest
-change of any sample, and prints the least of the three (q_earliest_ps). The SDC times hold on q from 0.09 ns,
+change of any sample, and prints the least of the three (q_earliest_ps). The count jumps between two time
+points, so the figure is good to half the simulator's step there (tests/test_tdc_bench.py reads known
+changes within 2 ps at a 2 ps step). The SDC times hold on q from 0.09 ns,
 and the row tdc_q_arrival holds the bench to at least 90 ps at every corner.
 
 | q_earliest_ps, schematic | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
