@@ -247,15 +247,13 @@ def tdc_fit(corner, step=MAX_STEP):
     """
     deck = (ROOT / "benches/tdc.sp").read_text().split("\n", 1)[1]
     source, buffered = "rfref fref_src fref 50\n", "rfref fref_src ref_in 50\nxrefbuf vdd vss ref_in fref refbuf\n"
-    if deck.count(source) != 1 or deck.count("\n.control") != 1:
-        raise BenchError("benches/tdc.sp no longer drives fref through rfref, or has no single .control")
     timing = (".meas tran t_ckv_rise when v(ckv)='vdd/2' rise=1\n"   # the 23.5 ns edge of cycle 2
               ".meas tran fit_fs_delay param='t_fs2-22n'\n"          # second reference ramp starts at 22 ns
               ".meas tran fit_input_delay param='t_in2-t_ckv_rise'\n")
     # The bench's own control block reads cycles 2 to 4, which the fit does not run, so the fit runs in batch.
     deck, blocks = re.subn(r"(?s)\n\.control\n.*?\n\.endc\n", "\n.control\nset num_threads=1\n.endc\n", deck)
-    if blocks != 1:
-        raise BenchError("benches/tdc.sp has no single .control block")
+    if deck.count(source) != 1 or blocks != 1:
+        raise BenchError("benches/tdc.sp no longer drives fref through rfref, or has no single .control block")
     deck = deck.replace(source, buffered).replace("\n.control", "\n" + timing + ".control")
 
     # The fit needs cycles 1 and 2 alone, so the deck stops after them, and the figures of later cycles go.

@@ -22,8 +22,8 @@ def pwl(points):
 
 
 def deck(changes):
-    """fs rising 1 ns before each of its edges 2 to 4 and falling 10 ns later; each q held at 0 but for the
-    listed changes, (bit, time, new level)."""
+    """fs with its first edge at 6 ns and edges 2 to 4 at FS_RISES, each falling 10 ns later; each q held at 0
+    but for the listed changes, (bit, time, new level)."""
     fs = [(0, 0), (6e-9, 0), (6e-9 + EDGE, 1.8), (16e-9, 1.8), (16e-9 + EDGE, 0)]
     for rise in FS_RISES:
         fs += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1.8), (rise + 10e-9, 1.8), (rise + 10e-9 + EDGE, 0)]
